@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Closed-loop bench at one corner and divide ratio, in the specification's two-run form."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tintrim import measure, ring, spice  # noqa: E402
+
+FREF = 250e6
+PHASE_STEP = 100e-12      # reference starts this much early
+KVCO_TARGET_PER_N = 44e6  # calibrated Kvco/N, Hz/V
+SETTLE_TIME = 0.3e-6
+LOCK_CYCLES = 25
+TRAN_CYCLES = 10
+C1_NODE = "xlf.c1t"       # top plate of C1 inside lf
+MODEL = spice.ROOT / "model"
+
+
+def driver(name, source, out, fins=2):
+    """Two transistor inverters: a clock with real edges into a block input."""
+    mid = "%s_mid" % name
+    return [ring._device("N%s1p" % name, mid, source, "vdrv", "vdrv", "pmos_lvt", fins, "20n"),
+            ring._device("N%s1n" % name, mid, source, "0", "0", "nmos_lvt", fins, "20n"),
+            ring._device("N%s2p" % name, out, mid, "vdrv", "vdrv", "pmos_lvt", fins, "20n"),
+            ring._device("N%s2n" % name, out, mid, "0", "0", "nmos_lvt", fins, "20n"),
+            "Cw_%s %s 0 {0.15f*wscale*cspread}" % (mid, mid)]
+
+
+def ref_source(name, first_edge):
+    """250 MHz reference with 20 ps edges whose first rising edge is at first_edge."""
+    period = 1 / FREF
+    delay = first_edge % period
+    return "V%s %s 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)" % (
+        name, name, delay - 10e-12, period / 2 - 20e-12, period)
+
+
+def static(net, high):
+    """A static control level through a source resistance."""
+    return "R%s %s %s 1k" % (net, net, "vdd" if high else "0")
+
+
+def choose_codes(corner, ndiv, folder):
+    """Band search at vdd/2, gain calibration at KVCO 7, lock voltage."""
+    target = ndiv * FREF
+    sweep = ring.Sweep(corner, folder, name="ring")
+    ftrim = ring.find_code(sweep, target, kvco=3)
+    step = corner.vdd / 14
+    high, low = sweep([(ftrim, 7, corner.vdd / 2 + step), (ftrim, 7, corner.vdd / 2 - step)])
+    kvco7 = (high - low) / (2 * step)
+    scaled = [abs(kvco7) * (3 + k) / 10 / ndiv for k in range(8)]
+    kvco = int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+    ftrim = ring.find_code(sweep, target, kvco=kvco)
+    fit = ring.tuning_fit(sweep, ftrim, kvco)
+    vlock = ring.vctrl_for(fit, target)
+    return {"ftrim": ftrim, "kvco": kvco, "vlock": vlock, "fit": fit,
+            "kvco_hz_v": ring.gain(fit, vlock), "kvco7_hz_v": kvco7}
+
+
+def controls(ftrim, kvco, ndiv, cpen=True):
+    """Static controls of the loop in normal operation."""
+    lines = []
+    for bit in range(7):
+        lines.append(static("ftrim%d" % bit, (ftrim >> bit) & 1))
+    for bit in range(3):
+        lines.append(static("kvco%d" % bit, (kvco >> bit) & 1))
+    m = ndiv // 2 - 8
+    for bit in range(3):
+        lines.append(static("m%d" % bit, (m >> bit) & 1))
+    for net, high in (("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
+        lines.append(static(net, high))
+    if cpen:
+        lines.append(static("cpen", 1))
+    return lines
+
+
+def settling_deck(corner, ndiv, codes, stop, data):
+    """Transistor detector, pump, bias and filter around the fitted oscillator and dividers.
+
+    The reference leads the divider by PHASE_STEP at the start; vctrl and C1 start at the
+    lock voltage found on the ring bench.
+    """
+    fit, vlock = codes["fit"], codes["vlock"]
+    kv = ring.gain(fit, vlock)
+    k2 = float(fit.deriv(2)(vlock)) / 2
+    f0 = float(fit(vlock))
+    first_div = 2e-9
+    phi0 = -(first_div * f0 / ndiv)
+    lines = ["* settling run: behavioural oscillator and dividers", spice.includes(corner),
+             ".include %s" % (MODEL / "osc_div.sp"), "",
+             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
+    lines += ["", "* detector, pump, bias, filter",
+              "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp",
+              "xbias ibias vbp vdd 0 bias",
+              "xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf", ""]
+    lines += ["* fitted oscillator and dividers",
+              "xosc vctrl divsrc vdd 0 osc_div f0=%.9g kv=%.6g k2=%.6g v0=%.6g ndiv=%d phi0=%.9g trise=20p"
+              % (f0, kv, k2, vlock, ndiv, phi0)]
+    lines += driver("ddiv", "divsrc", "divin")
+    lines += [ref_source("refsrc", first_div - PHASE_STEP)]
+    lines += driver("dref", "refsrc", "refin")
+    # varactor side of vctrl: the three varbanks with their ring nodes at mid-supply
+    lines += ["Vnode ringnode 0 {vdd/2}"]
+    lines += ["xvb%d ringnode vctrl vmid kvco0 kvco1 kvco2 vdd 0 varbank" % i for i in range(3)]
+    lines += ["", "* wire loads between blocks"]
+    for net in ("up", "upb", "dn", "dnb", "ibias", "vbp", "vmid", "divin", "refin"):
+        lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
+    lines.append("Cw_vctrl vctrl 0 {3f*wscale*cspread}")
+    lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), "",
+              ".control", "set num_threads=1", "option method=trap",
+              "option reltol=1e-4", "tran 2p %.6g 0 20p" % stop,
+              "wrdata %s v(refin) v(divin) v(vctrl)" % data,
+              "echo tintrim-done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step):
+    """The whole transistor loop, started near lock with the reference PHASE_STEP early."""
+    lines = ["* transistor loop", spice.includes(corner, "vco", "divm", "pll"), "",
+             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv, cpen=False)
+    # divider reset released early with a real edge; pump enabled just before the first compare
+    lines += ["Vrst rstsrc 0 pwl(0 0 100p 0 120p {vdd})", "Rrst rstsrc divrstb 1k",
+              "Ven ensrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (first_ref - 1.0e-9, first_ref - 0.98e-9),
+              "Rcpen ensrc cpen 1k"]
+    lines += [ref_source("refsrc", first_ref)]
+    lines += driver("dref", "refsrc", "refin")
+    lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 m0 m1 m2"
+              " hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd 0 pll",
+              "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
+    # the ring starts by itself from the operating point; forcing its nodes breaks that point
+    lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vc1), "",
+              ".control", "set num_threads=1", "option method=trap",
+              "tran %.4g %.6g 0 %.4g" % (step, stop, step),
+              "wrdata %s v(refin) v(div) v(xpll.ringdiv) v(xpll.vctrl) i(vdd)" % data,
+              "echo tintrim-done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rising(data, column, level):
+    return measure.edge_times(data[:, 0], data[:, column], level)
+
+
+def settling_run(corner, ndiv, codes, folder):
+    stop = 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
+    spice.run(settling_deck(corner, ndiv, codes, stop, "settle.txt"), folder, "settle")
+    data = spice.read_wrdata(folder / "settle.txt")
+    time = data[:, 0]
+    ref = rising(data, 1, corner.vdd / 2)
+    div = rising(data, 3, corner.vdd / 2)
+    pairs, errors = measure.pair_edges(ref, div)
+    np.savetxt(folder / "settle_phase.csv", np.column_stack([pairs, errors]),
+               header="ref_edge_s div_minus_ref_s", delimiter=",")
+    vctrl = data[:, 5]
+    tail = time >= time[-1] - LOCK_CYCLES / FREF
+    return {"lock_s": measure.lock_error(ref, div, LOCK_CYCLES),
+            "vctrl": float(vctrl[-1]),
+            "ripple_spur_dbc": measure.ripple_spur_dbc(time[tail], vctrl[tail], codes["kvco_hz_v"], FREF),
+            "mean_error_s": float(np.mean(errors[-LOCK_CYCLES:]))}
+
+
+def transistor_run(corner, ndiv, codes, vlock, folder, step):
+    """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
+    level = corner.vdd / 2
+    spice.run(transistor_deck(corner, ndiv, codes, vlock, vlock, 1e-6, 7e-9, "pre.txt", step),
+              folder, "pre")
+    pre = spice.read_wrdata(folder / "pre.txt")
+    div = rising(pre, 3, level)
+    ringdiv = rising(pre, 5, level)
+    if div.size < 1 or ringdiv.size < 8:
+        raise spice.SimulationError("pre-run gave %d divider and %d ring edges" % (div.size, ringdiv.size))
+    # second divider edge from the first and the ring's period after start-up
+    ring_period = float(np.median(np.diff(ringdiv[-6:])))
+    second = div[0] + ndiv * ring_period
+    first_ref = second - PHASE_STEP
+    stop = second + (TRAN_CYCLES + 0.5) / FREF
+    spice.run(transistor_deck(corner, ndiv, codes, vlock, vlock, first_ref, stop, "tran.txt", step),
+              folder, "tran")
+    data = spice.read_wrdata(folder / "tran.txt")
+    time = data[:, 0]
+    ref = rising(data, 1, level)
+    ref = ref[ref >= first_ref - 1e-12]
+    div = rising(data, 3, level)
+    div = div[div >= second - 0.5 / FREF]
+    ringdiv = rising(data, 5, level)
+    pairs, errors = measure.pair_edges(ref, div)
+    np.savetxt(folder / "tran_phase.csv", np.column_stack([pairs - pairs[0], errors]),
+               header="ref_edge_s div_minus_ref_s", delimiter=",")
+    counts = [np.count_nonzero((ringdiv > a) & (ringdiv <= b)) for a, b in zip(div[:-1], div[1:])]
+    tail = time >= time[-1] - 5 / FREF
+    power = measure.average_power(time[tail], -data[tail, 9], corner.vdd)
+    return {"errors": errors, "counts": counts, "power_w": power,
+            "count_errors": sum(1 for c in counts if c != ndiv),
+            "correction_s": float(errors[0] - errors[-1])}
+
+
+def main():
+    corner = spice.Corner()
+    if corner.ndiv not in (16, 18, 20, 22, 24):
+        raise spice.SimulationError("ndiv %s is not a ratio of the loop" % corner.ndiv)
+    ndiv = corner.ndiv
+    folder = corner.dir
+
+    codes = choose_codes(corner, ndiv, folder)
+    settle = settling_run(corner, ndiv, codes, folder)
+    tran = transistor_run(corner, ndiv, codes, settle["vctrl"], folder, step=2e-12)
+
+    spice.figure("ftrim", codes["ftrim"])
+    spice.figure("kvco_code", codes["kvco"])
+    spice.figure("kvco_per_n_mhz_v", codes["kvco_hz_v"] / ndiv / 1e6)
+    spice.figure("vlock_v", codes["vlock"])
+    spice.figure("lock_ps", settle["lock_s"] * 1e12)
+    spice.figure("settled_error_ps", settle["mean_error_s"] * 1e12)
+    spice.figure("spur_dbc", settle["ripple_spur_dbc"])
+    spice.figure("count_errors", tran["count_errors"])
+    spice.figure("correction_ps", tran["correction_s"] * 1e12)
+    spice.figure("wrong_sign", 0 if tran["correction_s"] > 0 else 1)
+    spice.figure("power_mw", tran["power_w"] * 1e3)
+    spice.figure("cpu_s", spice.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

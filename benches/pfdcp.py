@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Detector and pump bench: static phase error under mismatch, pump currents, reset pulse."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tintrim import pfdcp  # noqa: E402
+from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
+                           with_mismatch)
+
+SEEDS = range(1, 17)
+PERIOD = 4e-9
+FIRST_EDGE = 0.3e-9
+EDGE = 20e-12
+NEAR = 20e-12  # offsets either side of lock for the zero crossing
+FAR = 200e-12  # offset for the pump currents
+HOLD_BAND = 1e-3  # hold settles C1 and vctrl to within 1 mV
+WINDOW = 0.15  # tuning window, vdd/2 +- 0.15 V
+R_FILTER = 22e3
+
+DECK = """\
+* pfdcp {label}
+{includes}
+
+vdd vdd 0 {vdd}
+vvc vctrl 0 {vmid}
+
+* reference and divider edges, each through two inverters
+vref refs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+vdiv divs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+Nri1 refi refs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri2 refi refs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri3 ref refi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri4 ref refi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi1 divi divs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi2 divi divs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi3 div divi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi4 div divi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* static controls through 10 kohm
+vcpen cpens 0 {vdd}
+Rcpen cpens cpen 10k
+Risel0 isel0 0 10k
+Risel1 isel1 0 10k
+Rhold hold 0 10k
+Rvtap0 vtap0 0 10k
+Rvtap1 vtap1 0 10k
+
+Xpfd ref div cpen up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xbias ibias vbp vdd 0 bias
+
+* the oscillator header that vbp feeds
+vhdr hdr 0 0
+Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* wire loads between blocks
+Cw_ref ref 0 {{1f*wscale*cspread}}
+Cw_div div 0 {{1f*wscale*cspread}}
+Cw_up up 0 {{1f*wscale*cspread}}
+Cw_upb upb 0 {{1f*wscale*cspread}}
+Cw_dn dn 0 {{1f*wscale*cspread}}
+Cw_dnb dnb 0 {{1f*wscale*cspread}}
+Cw_ibias ibias 0 {{1f*wscale*cspread}}
+Cw_vbp vbp 0 {{1f*wscale*cspread}}
+Cw_vmid vmid 0 {{1f*wscale*cspread}}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+
+.control
+{control}
+echo tintrim-done
+.endc
+.end
+"""
+
+# vctrl is held by vvc; the pump's charge in one reference cycle is the integral of its current
+CASE = """\
+alter vvc dc = {vctrl:.6g}
+alter @vdiv[pulse] = [ 0 {vdd} {delay:.6g} {edge} {edge} {width:.6g} {period} ]
+tran {step} {stop:.6g} 0 {tmax}
+meas tran q integ i(vvc) from={start:.6g} to={stop:.6g}
+meas tran tr when v(ref)={half} rise=2
+meas tran td when v(div)={half} rise=2
+meas tran tu when v(up)={half} rise=2
+meas tran tn when v(dn)={half} rise=2
+meas tran tuf when v(up)={half} fall=2
+meas tran tnf when v(dn)={half} fall=2
+echo "pfdcp {key} q=$&q tr=$&tr td=$&td tu=$&tu tn=$&tn tuf=$&tuf tnf=$&tnf"
+destroy all
+"""
+
+LEAK = """\
+alter vcpen dc = 0
+{points}
+alter vcpen dc = {vdd}
+"""
+
+LEAK_POINT = """\
+alter vvc dc = {vctrl:.6g}
+op
+echo "pfdcp {key} i=$&i(vvc) hdr=$&i(vhdr)"
+destroy all
+"""
+
+# filter alone, vctrl floating: hold rises at 1 ns and pulls C1 and vctrl from one edge of the
+# tuning window to the tap step on the far side
+HOLD_DECK = """\
+* pfdcp hold {label}
+{includes}
+
+vdd vdd 0 {vdd}
+vholds holds 0 pulse({vdd} 0 1n {edge} {edge} 1 2)
+Nhi1 hold holds vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nhi2 hold holds 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+vtap0 vtap0 0 {tap0}
+vtap1 vtap1 0 {tap1}
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Cw_hold hold 0 {{1f*wscale*cspread}}
+Cw_vmid vmid 0 {{1f*wscale*cspread}}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+.ic v(vctrl)={start:.6g} v(xlf.c1t)={start:.6g}
+
+.control
+tran 5p 100n 0 50p
+wrdata {data} v(hold) v(vctrl) v(xlf.c1t)
+echo tintrim-done
+.endc
+.end
+"""
+
+# bias and header alone, vdd ramped up from zero: the beta multiplier must start by itself
+START_DECK = """\
+* pfdcp bias start-up
+{includes}
+
+vdd vdd 0 pwl(0 0 20n {vdd})
+Xbias ibias vbp vdd 0 bias
+Nload ibias ibias vdd vdd pmos_lvt l=60n nfin=24 asej={{24*7.29e-16}} adej={{24*7.29e-16}} psej={{50*27e-9}} pdej={{50*27e-9}}
+vhdr hdr 0 0
+Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Cw_ibias ibias 0 {{1f*wscale*cspread}}
+Cw_vbp vbp 0 {{1f*wscale*cspread}}
+
+.control
+tran 10p 400n 0 200p
+meas tran hdr avg i(vhdr) from=380n to=400n
+echo "pfdcp start hdr=$&hdr"
+echo tintrim-done
+.endc
+.end
+"""
+
+
+def deck(corner, netlist, label, control):
+    return DECK.format(
+        label=label, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+        vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
+        width=PERIOD / 2 - EDGE, period=PERIOD, control=control)
+
+
+def case(corner, key, vctrl, offset):
+    return CASE.format(
+        key=key, vctrl=vctrl, vdd=corner.vdd, delay=FIRST_EDGE + offset, edge=EDGE,
+        width=PERIOD / 2 - EDGE, period=PERIOD, step="1p", tmax="10p",
+        start=FIRST_EDGE + PERIOD - PERIOD / 4, stop=FIRST_EDGE + 2 * PERIOD - PERIOD / 4,
+        half=corner.vdd / 2)
+
+
+def points(corner):
+    return [corner.vdd / 2 - WINDOW, corner.vdd / 2, corner.vdd / 2 + WINDOW]
+
+
+def run_seed(corner, seed, text):
+    folder = corner.dir / ("seed%02d" % seed)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(with_mismatch(text, seed))
+    control, keys = [], []
+    for k, vctrl in enumerate(points(corner)):
+        key = "v%d" % k
+        control.append(case(corner, key, vctrl, 0.0))
+        keys.append(key)
+    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control)), folder, "seed")
+    return pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn"))
+
+
+def run_nominal(corner, text):
+    folder = corner.dir / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    control, keys = [], []
+    offsets = {"m": -NEAR, "p": NEAR, "z": 0.0, "fm": -FAR, "fp": FAR}
+    for k, vctrl in enumerate(points(corner)):
+        for name, offset in offsets.items():
+            key = "v%d%s" % (k, name)
+            control.append(case(corner, key, vctrl, offset))
+            keys.append(key)
+    leak_keys = ["leak%d" % k for k in range(3)]
+    control.append(LEAK.format(vdd=corner.vdd, points="".join(
+        LEAK_POINT.format(key=key, vctrl=vctrl) for key, vctrl in zip(leak_keys, points(corner)))))
+    log = run(deck(corner, netlist, "nominal", "\n".join(control)), folder, "nominal")
+    results = pfdcp.parse_results(log)
+    pfdcp.require(results, leak_keys, ("i", "hdr"))
+    return pfdcp.require(results, keys, ("q", "tr", "td", "tu", "tn", "tuf", "tnf")), results
+
+
+def run_hold(corner, text):
+    folder = corner.dir / "hold"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    mid = corner.vdd / 2
+    worst_time = 0.0
+    # tap 01 is the low step, 10 the high step
+    for name, start, tap0, tap1 in (("down", mid + WINDOW, corner.vdd, 0.0), ("up", mid - WINDOW, 0.0, corner.vdd)):
+        data = folder / ("hold_%s.txt" % name)
+        run(HOLD_DECK.format(label=name, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+                             vdd=corner.vdd, edge=EDGE, tap0=tap0, tap1=tap1, start=start, data=data.name),
+            folder, "hold_%s" % name)
+        wave = read_wrdata(data)
+        time, hold = wave[:, 0], wave[:, 1]
+        rise = np.nonzero(hold > corner.vdd / 2)[0]
+        if rise.size == 0:
+            raise pfdcp.MeasureError("hold never rose")
+        edge = time[rise[0]]
+        for column in (3, 5):
+            worst_time = max(worst_time, pfdcp.settle_time(time, wave[:, column], edge, HOLD_BAND))
+    return worst_time
+
+
+def run_startup(corner, text):
+    folder = corner.dir / "start"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    log = run(START_DECK.format(includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+                                vdd=corner.vdd), folder, "start")
+    return pfdcp.require(pfdcp.parse_results(log), ["start"], ("hdr",))["start"]["hdr"]
+
+
+def main():
+    corner = Corner()
+    text = corner.netlist.read_text()
+
+    nominal, extra = run_nominal(corner, text)
+    icp, up, down = [], [], []
+    for k in range(3):
+        r = nominal
+        iu, idn = pfdcp.pump_currents(r["v%dfm" % k]["q"], r["v%dz" % k]["q"], r["v%dfp" % k]["q"], FAR)
+        up.append(iu)
+        down.append(idn)
+        icp.append(0.5 * (iu + idn))
+    zero = nominal["v1z"]
+    reset = 0.5 * ((zero["tuf"] - zero["tu"]) + (zero["tnf"] - zero["tn"]))
+    leak = pfdcp.worst(abs(extra["leak%d" % k]["i"]) for k in range(3))
+    header = extra["leak1"]["hdr"]
+    started = run_startup(corner, text)
+    hold = run_hold(corner, text)
+
+    # Each seed is run at zero offset only; the charge-to-offset slope near lock comes from the
+    # nominal run at +-20 ps, which keeps a point within about 5 CPU minutes.
+    slope = [(nominal["v%dp" % k]["q"] - nominal["v%dm" % k]["q"]) / (2 * NEAR) for k in range(3)]
+    if min(slope) <= 0:
+        raise pfdcp.MeasureError("net charge does not rise with the offset")
+    spe = {k: [] for k in range(3)}
+    skew = {k: [] for k in range(3)}
+    for seed in SEEDS:
+        r = run_seed(corner, seed, text)
+        for k in range(3):
+            c = r["v%d" % k]
+            spe[k].append(pfdcp.zero_offset([0.0, NEAR], [c["q"], c["q"] + slope[k] * NEAR]))
+            skew[k].append((c["tu"] - c["tr"]) - (c["tn"] - c["td"]))
+
+    spe_ps = pfdcp.worst(pfdcp.mean_3sigma(np.array(spe[k]) * 1e12) for k in range(3))
+    skew_ps = pfdcp.worst(3 * np.std(np.array(skew[k]) * 1e12, ddof=1) for k in range(3))
+    current_ps = pfdcp.worst(pfdcp.mean_3sigma((np.array(spe[k]) - np.array(skew[k])) * 1e12) for k in range(3))
+
+    figure("spe_nominal_ps", pfdcp.worst(abs(pfdcp.zero_offset(
+        [-NEAR, 0.0, NEAR], [nominal["v%d%s" % (k, n)]["q"] for n in "mzp"])) * 1e12 for k in range(3)))
+    figure("spe_ps", spe_ps)
+    figure("skew_3sigma_ps", skew_ps)
+    figure("current_term_ps", current_ps)
+    figure("icp_ua", icp[1] * 1e6)
+    figure("icp_var_pct", pfdcp.deviation_pct(up + down, icp[1]))
+    figure("updn_mismatch_pct", pfdcp.worst(pfdcp.mismatch_pct(u, d) for u, d in zip(up, down)))
+    figure("leak_na", leak * 1e9)
+    figure("reset_ps", reset * 1e12)
+    figure("icpr_v", icp[1] * R_FILTER * corner.rspread)
+    figure("vbp_ua", header * 1e6)
+    figure("vbp_start_ua", started * 1e6)
+    figure("hold_ns", hold * 1e9)
+    figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, pfdcp.MeasureError) as error:
+        print("pfdcp failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

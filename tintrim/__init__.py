@@ -1,0 +1,1 @@
+"""tintrim bench and measurement code."""

@@ -1,0 +1,390 @@
+"""Ring oscillator sweeps: frequencies, band coverage and tuning fits."""
+
+from pathlib import Path
+
+import numpy as np
+
+from tintrim import spice
+
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 3
+START_CYCLES = 8
+STEPS_PER_CYCLE = 50
+WINDOW = 0.15  # tuning window, volts either side of vdd/2
+CODES = 128
+KVCO_CODES = 8
+
+
+# waveform and band arithmetic
+
+def rising_edges(time, volts, level):
+    """Times at which volts rises through level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise ValueError("time and voltage must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError("waveform holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    below = volts[:-1] < level
+    above = volts[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, volts, level, skip=SETTLE_CYCLES, cycles=MEASURE_CYCLES):
+    """Mean frequency over `cycles` periods after the first `skip` rising edges."""
+    edges = rising_edges(time, volts, level)
+    if edges.size < skip + cycles + 1:
+        raise ValueError("only %d rising edges, %d needed" % (edges.size, skip + cycles + 1))
+    span = edges[skip + cycles] - edges[skip]
+    return cycles / span
+
+
+def _bands(bands):
+    """Bands as a checked (code, low, high) array, sorted by code."""
+    table = np.asarray(bands, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 1:
+        raise ValueError("bands must be rows of (code, f_low, f_high)")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("bands hold non-finite values")
+    table = table[np.argsort(table[:, 0])]
+    if np.any(np.diff(table[:, 0]) != 1):
+        raise ValueError("band codes must be consecutive")
+    if np.any(table[:, 2] < table[:, 1]):
+        raise ValueError("a band's high end lies below its low end")
+    return table
+
+
+def coverage(bands, low=4.0e9, high=6.0e9):
+    """Contiguous frequency span covered by the bands' windows.
+
+    The span is the merged run of bands that holds `low`; when `low` is not
+    covered, the run that overlaps low..high most is taken. A gap inside
+    low..high therefore ends the span there. Returns (cover_low, cover_high).
+    """
+    table = _bands(bands)
+    order = np.argsort(table[:, 1])
+    runs = []
+    for start, stop in table[order, 1:]:
+        if runs and start <= runs[-1][1]:
+            runs[-1][1] = max(runs[-1][1], stop)
+        else:
+            runs.append([start, stop])
+    for start, stop in runs:
+        if start <= low <= stop:
+            return start, stop
+    share = [min(stop, high) - max(start, low) for start, stop in runs]
+    best = int(np.argmax(share))
+    return runs[best][0], runs[best][1]
+
+
+def overlaps(bands, low=4.0e9, high=6.0e9):
+    """Overlap of each adjacent pair of bands as a share of the band step.
+
+    Frequency falls with code, so band c+1 meets band c where the top of
+    c+1 passes the bottom of c. A gap gives a negative share. Only pairs
+    whose meeting interval touches low..high are returned, as
+    (code, percent) rows.
+    """
+    table = _bands(bands)
+    rows = []
+    for (code, low_a, high_a), (_, low_b, high_b) in zip(table[:-1], table[1:]):
+        step = (low_a + high_a) / 2 - (low_b + high_b) / 2
+        if step <= 0:
+            raise ValueError("band %d is not faster than band %d" % (code, code + 1))
+        meet_low, meet_high = sorted((low_a, high_b))
+        if meet_high >= low and meet_low <= high:
+            rows.append((int(code), 100.0 * (high_b - low_a) / step))
+    if not rows:
+        raise ValueError("no adjacent bands meet within the range")
+    return rows
+
+
+def least_overlap(bands, low=4.0e9, high=6.0e9):
+    """Smallest overlap share within low..high, as (code, percent)."""
+    rows = overlaps(bands, low, high)
+    return min(rows, key=lambda row: row[1])
+
+
+def fit_tuning(vctrl, freq, degree=2):
+    """Polynomial fit of f(vctrl) over at least five points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.shape != freq.shape or vctrl.size < 5:
+        raise ValueError("a tuning fit needs at least five (vctrl, f) points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise ValueError("tuning points hold non-finite values")
+    if np.unique(vctrl).size != vctrl.size:
+        raise ValueError("tuning points repeat a voltage")
+    return np.polynomial.Polynomial.fit(vctrl, freq, degree)
+
+
+def gain(fit, vctrl):
+    """Kvco in Hz/V: the slope of the fit at vctrl."""
+    return float(fit.deriv()(vctrl))
+
+
+def vctrl_for(fit, target):
+    """Voltage at which the fit reaches target.
+
+    Within the fitted range the root is taken. Outside it the chord across
+    the range is extended, because the quadratic bends back beyond its ends
+    and the edge slope of a saturating varactor would overstate a drift.
+    """
+    v_low, v_high = fit.domain
+    grid = np.linspace(v_low, v_high, 1201)
+    error = fit(grid) - target
+    crossing = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+    if crossing.size:
+        middle = (v_low + v_high) / 2
+        index = crossing[np.argmin(abs(grid[crossing] - middle))]
+        vctrl = grid[index] - error[index] * (grid[index + 1] - grid[index]) / (error[index + 1] - error[index])
+        for _ in range(3):
+            vctrl -= (fit(vctrl) - target) / fit.deriv()(vctrl)
+        return float(vctrl)
+    if error[0] == 0:
+        return float(v_low)
+    f_low, f_high = fit(v_low), fit(v_high)
+    if f_high == f_low:
+        raise ValueError("tuning curve is flat")
+    edge, value = (v_low, f_low) if abs(f_low - target) < abs(f_high - target) else (v_high, f_high)
+    return float(edge + (target - value) * (v_high - v_low) / (f_high - f_low))
+
+
+def settle_cycles(before, after):
+    """Cycles to skip after stepping from point `before` to point `after`.
+
+    A bit that switches its capacitor off leaves the bottom plate floating,
+    and that node takes longer to find its level the larger the capacitor,
+    so the wait grows with the highest bit turned off. The first point of a
+    run waits START_CYCLES for the ring to start up.
+    """
+    if before is None:
+        return START_CYCLES
+    dropped = before[0] & ~after[0]
+    if dropped:
+        return SETTLE_CYCLES + dropped.bit_length()
+    if before[:2] != after[:2]:
+        return SETTLE_CYCLES + 1
+    return 1  # a vctrl step settles within a cycle
+
+
+# decks
+
+def _device(name, drain, gate, source, bulk, model, fins, length):
+    return ("%s %s %s %s %s %s l=%s nfin=%d asej={%d*7.29e-16} adej={%d*7.29e-16} "
+            "psej={%d*27e-9} pdej={%d*27e-9}"
+            % (name, drain, gate, source, bulk, model, length, fins, fins, fins,
+               2 * fins + 2, 2 * fins + 2))
+
+
+def _inverter(name, inp, out):
+    return [_device("N%sp" % name, out, inp, "vdd", "vdd", "pmos_lvt", 2, "20n"),
+            _device("N%sn" % name, out, inp, "0", "0", "nmos_lvt", 2, "20n")]
+
+
+def _bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+EDGE = 20e-12  # code and vctrl steps between points
+
+
+def _pwl(name, plus, values, starts):
+    """Source that holds each value from its start time, stepping with real edges."""
+    pairs = ["0 %.6g" % values[0]]
+    for value, before, start in zip(values[1:], values[:-1], starts[1:]):
+        if value != before:
+            pairs.append("%.6g %.6g %.6g %.6g" % (start - EDGE, before, start, value))
+    return "V%s %s 0 PWL(%s)" % (name, plus, " ".join(pairs))
+
+
+def vco_deck(corner, points, starts, stop, step, path, temp=None):
+    """One ngspice deck that runs the vco through every (ftrim, kvco, vctrl) point.
+
+    The ring runs on through the whole transient and the codes and vctrl step
+    at `starts`, because a fresh operating point for each point costs more
+    and the BSIM-CMG varactors make it fragile.
+    """
+    vdd = corner.vdd
+    lines = ["* vco frequency sweep", spice.includes(corner, "vco"), ""]
+
+    # bias stand-in: the bias block's diode fed by its nominal current
+    lines += ["* bias stand-in",
+              _device("Nbias", "vbp", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
+              "Ibias vbp 0 {10u/(rspread*rspread)}",
+              "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
+
+    lines += ["Vdd vdd 0 {vdd}",
+              _pwl("ctrl", "vctrl", [p[2] for p in points], starts),
+              "Vfix vfix 0 %.6g" % (vdd / 2),
+              "Cw_vctrl vctrl 0 {3f*wscale*cspread}",
+              "Cw_vfix vfix 0 {1f*wscale*cspread}", ""]
+
+    # The code lines are static within a point, so they come straight from
+    # sources with 20 ps edges: driver inverters would add a fifth to the run time.
+    lines.append("* code lines")
+    for name, index, width in (("ftrim", 0, 7), ("kvco", 1, 3)):
+        for bit in range(width):
+            net = "%s%d" % (name, bit)
+            values = [vdd if _bits(p[index], width)[bit] else 0.0 for p in points]
+            lines.append(_pwl(net, net, values, starts))
+            lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
+    lines.append("")
+
+    lines.append("Xvco vctrl vfix %s %s vbp out div_out vdd 0 vco"
+                 % (" ".join("ftrim%d" % b for b in range(7)), " ".join("kvco%d" % b for b in range(3))))
+
+    # next stages: clock buffer on out, divider on div_out
+    lines.append("* tap loads")
+    for tap in ("out", "div_out"):
+        lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (tap, tap))
+        for index in range(2):
+            load = "%s_l%d" % (tap, index)
+            lines += _inverter(load, tap, load)
+            lines.append("Cw_%s %s 0 {0.15f*wscale*cspread}" % (load, load))
+    # Gmin stepping can meet a singular matrix at the internal drain node of a
+    # varactor (drain tied to source), so the operating point goes straight to
+    # source stepping, with a 10 TOhm shunt on every node.
+    lines += ["", "* start the ring off its metastable point",
+              ".ic v(xvco.n0)=0 v(xvco.n1)=%.6g" % vdd,
+              ".option noopiter gminsteps=0 rshunt=1e13", ""]
+
+    lines += [".control", "set num_threads=1", "option method=trap"]
+    if temp is not None:
+        lines.append("option temp=%g" % temp)
+    lines += ["tran %.4g %.4g 0 %.4g" % (step, stop, step),
+              "wrdata %s v(out)" % path,
+              "echo tintrim-done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3):
+    """Frequencies in Hz of the vco at (ftrim, kvco, vctrl) points, one session.
+
+    `guesses` (Hz) set each point's time slot and the step; points that show
+    too few edges are run again with longer slots, up to `attempts` times.
+    `temp` overrides the corner's temperature for every point.
+    """
+    points = [(int(f), int(k), float(v)) for f, k, v in points]
+    for ftrim, kvco, _ in points:
+        if not (0 <= ftrim < CODES and 0 <= kvco < KVCO_CODES):
+            raise ValueError("code out of range: ftrim %d kvco %d" % (ftrim, kvco))
+    guesses = [6e9] * len(points) if guesses is None else [float(g) for g in guesses]
+    folder = Path(folder)
+    result = [None] * len(points)
+    todo = list(range(len(points)))
+    for attempt in range(attempts):
+        if not todo:
+            break
+        run_name = "%s_%d" % (name, attempt)
+        todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][2]))
+        skips = [settle_cycles(points[a] if n else None, points[b])
+                 for n, (a, b) in enumerate(zip([None] + todo[:-1], todo))]
+        slots = [(skip + MEASURE_CYCLES + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
+        starts = np.concatenate([[0.0], np.cumsum(slots)[:-1]])
+        stop = float(np.sum(slots))
+        step = 1 / (STEPS_PER_CYCLE * max(guesses[i] for i in todo))
+        path = "%s.txt" % run_name
+        deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp)
+        log = spice.run(deck, folder, run_name)
+        if temp is not None and "TEMP = %f" % temp not in log:
+            raise spice.SimulationError("%s: temperature %g not applied" % (run_name, temp))
+        data = spice.read_wrdata(folder / path)
+        left = []
+        for i, skip, begin, slot in zip(todo, skips, starts, slots):
+            inside = (data[:, 0] >= begin) & (data[:, 0] <= begin + slot)
+            try:
+                result[i] = frequency(data[inside, 0], data[inside, 1], corner.vdd / 2, skip)
+            except ValueError:
+                guesses[i] /= 1.5
+                left.append(i)
+        todo = left
+    if todo:
+        raise spice.SimulationError("no steady oscillation at %s" % [points[i] for i in todo])
+    return result
+
+
+class Sweep:
+    """Frequencies at one corner and temperature, simulated on demand and kept."""
+
+    def __init__(self, corner, folder, temp=None, name="vco"):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.temp = temp
+        self.name = name
+        self.known = {}
+        self.runs = 0
+
+    def guess(self, ftrim, kvco, vctrl):
+        """Rough frequency from a line of 1/f against code through known points."""
+        table = {}
+        for (f, k, v), value in self.known.items():
+            if k == kvco:
+                table.setdefault(f, []).append(1 / value)
+        if len(table) < 2:
+            return 9e9 / (1 + 0.03 * ftrim)
+        codes = np.array(sorted(table), dtype=float)
+        inverse = np.array([np.mean(table[c]) for c in sorted(table)])
+        value = np.interp(ftrim, codes, inverse, left=np.nan, right=np.nan)
+        if not np.isfinite(value):
+            slope, offset = np.polyfit(codes, inverse, 1)
+            value = offset + slope * ftrim
+        return float(1 / value) if value > 0 else 2e9
+
+    def __call__(self, points):
+        points = [(int(f), int(k), round(float(v), 6)) for f, k, v in points]
+        new = sorted(set(p for p in points if p not in self.known))
+        guesses = {p: self.guess(*p) for p in new}
+        new.sort(key=lambda p: -guesses[p])
+        while new:
+            # one session per group of similar speed, so the step fits each point
+            group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
+            found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
+                             self.temp, [guesses[p] for p in group])
+            self.runs += 1
+            self.known.update(zip(group, found))
+            new = new[len(group):]
+        return [self.known[p] for p in points]
+
+
+def find_code(sweep, target, kvco=0, vctrl=None):
+    """FTRIM code whose frequency at vctrl (default vdd/2) is nearest target.
+
+    Codes are predicted from a line of 1/f against code and simulated a few
+    at a time until two adjacent codes bracket target (or an end code is
+    reached); the nearer of the two is returned.
+    """
+    vctrl = sweep.corner.vdd / 2 if vctrl is None else vctrl
+    known = lambda: {f: value for (f, k, v), value in sweep.known.items()
+                     if k == kvco and v == round(vctrl, 6)}
+    sweep([(0, kvco, vctrl), (CODES - 1, kvco, vctrl)])
+    for _ in range(8):
+        table = known()
+        codes = sorted(table)
+        faster = [c for c in codes if table[c] >= target]
+        slower = [c for c in codes if table[c] < target]
+        if not faster:
+            return 0
+        if not slower:
+            return CODES - 1
+        low, high = max(faster), min(slower)
+        if high == low + 1:
+            return low if table[low] - target <= target - table[high] else high
+        inverse_low, inverse_high = 1 / table[low], 1 / table[high]
+        guess = low + (1 / target - inverse_low) / (inverse_high - inverse_low) * (high - low)
+        centre = int(np.clip(round(guess), low + 1, high - 1))
+        trial = sorted(set(np.clip([centre - 1, centre, centre + 1], low + 1, high - 1)))
+        sweep([(int(c), kvco, vctrl) for c in trial])
+    raise spice.SimulationError("band search did not converge at %.3g Hz" % target)
+
+
+def tuning_fit(sweep, ftrim, kvco=0, points=5, window=WINDOW):
+    """Fit of f(vctrl) over the tuning window at one code."""
+    middle = sweep.corner.vdd / 2
+    vctrl = np.linspace(middle - window, middle + window, points)
+    freqs = sweep([(ftrim, kvco, v) for v in vctrl])
+    return fit_tuning(vctrl, freqs)

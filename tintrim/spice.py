@@ -1,0 +1,165 @@
+"""Running ngspice from the benches."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+
+# ngspice prints these on a failed run and may still exit 0
+FATAL = re.compile(
+    r"^(error|fatal|.*\btimestep too small\b|.*\bsingular matrix\b|"
+    r".*\bno such (vector|device)\b|.*\bunknown (subckt|model|parameter)\b|"
+    r".*\bcould not find\b|.*\bcan't find\b|.*\bnot found\b)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a bench runs at, from signoff's environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not env.get(k)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        self.name = env.get("SIGNOFF_CORNER", "")
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.dir = Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.process = env.get("SIGNOFF_PROCESS", "tt")
+        self.rspread = float(env.get("SIGNOFF_RSPREAD", "1"))
+        self.cspread = float(env.get("SIGNOFF_CSPREAD", "1"))
+        self.wscale = float(env.get("SIGNOFF_WSCALE", "1"))
+        self.ndiv = None
+        if env.get("SIGNOFF_NDIV"):
+            ndiv = float(env["SIGNOFF_NDIV"])
+            if ndiv != int(ndiv):
+                raise SimulationError("ndiv %s is not whole" % env["SIGNOFF_NDIV"])
+            self.ndiv = int(ndiv)
+        self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else 1
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError("missing %s" % path)
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    return path
+
+
+def includes(corner, *parents):
+    """Header, leaf cells and the parent subcircuits a deck needs."""
+    lines = [".include %s" % corner.header, ".include %s" % corner.netlist]
+    lines += [".include %s" % (ANALOG / ("%s.sp" % p)) for p in parents]
+    return "\n".join(lines)
+
+
+def run(deck, folder, name="run", timeout_steps=None):
+    """Run one deck in batch mode in its own folder; returns the log text.
+
+    Fails on a non-zero exit, on an error line in the log, and on a missing
+    'tintrim-done' echo, which every deck prints as its last control line.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi_path())
+    path = folder / ("%s.sp" % name)
+    path.write_text(deck)
+    log = folder / ("%s.log" % name)
+    with open(log, "w") as handle:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d\n%s" % (path, proc.returncode, text[-2000:]))
+    bad = FATAL.search(text)
+    if bad:
+        raise SimulationError("%s: %s" % (path, bad.group(0)))
+    if "tintrim-done" not in text:
+        raise SimulationError("%s: run did not finish\n%s" % (path, text[-2000:]))
+    return text
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as one array (x y x y ... pairs)."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError("missing data %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise SimulationError("bad data %s" % path)
+    return data
+
+
+def measures(text):
+    """name = value pairs that .meas or print wrote to a log."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+    return found
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def figure(name, value):
+    """Print one figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError("figure %s has no value" % name)
+    print("%s = %.6g" % (name, value), flush=True)
+
+
+SIGMA_VT_1FIN = 0.029  # one fin at L = 20 nm
+
+_DEVICE = re.compile(r"^(N\S*\s.*?)\s*$", re.IGNORECASE)
+_PARAM = re.compile(r"\b(nfin|l)\s*=\s*\{?([-+0-9.eE]+)([a-zA-Z]*)\}?", re.IGNORECASE)
+_SCALE = {"": 1.0, "n": 1e-9, "u": 1e-6, "p": 1e-12}
+
+
+def _number(text, unit):
+    return float(text) * _SCALE[unit.lower()]
+
+
+def with_mismatch(netlist, seed):
+    """The netlist with a seeded delvtrand on every transistor.
+
+    Each device line (name starting with N, on one line) gets its own offset,
+    sigma = 29 mV / sqrt(nfin * L / 20 nm). Lines that already carry delvtrand
+    are left alone.
+    """
+    rng = np.random.default_rng(seed)
+    out = []
+    for line in netlist.splitlines():
+        match = _DEVICE.match(line)
+        if match and not line.lstrip().startswith("*") and "delvtrand" not in line.lower():
+            params = {k.lower(): _number(v, u) for k, v, u in _PARAM.findall(line)}
+            if "nfin" not in params or "l" not in params:
+                raise SimulationError("device without nfin and l: %s" % line)
+            sigma = SIGMA_VT_1FIN / np.sqrt(params["nfin"] * params["l"] / 20e-9)
+            line = "%s delvtrand=%.5g" % (match.group(1), rng.normal(0.0, sigma))
+        out.append(line)
+    return "\n".join(out) + "\n"
