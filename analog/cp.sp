@@ -20,6 +20,7 @@ Ndndp gdd gno vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} 
 Ndndn gdd gno vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
 
 * segment enables: isel 00 12 units, 01 9, 10 6, 11 4 (units A 4, B 2, C 3, D 3)
+* B is on unless isel = 11: its pmos switch takes enb, its nmos switch enbb.
 Nsdp1 m5 isel0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nsdp2 end isel1 m5 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nsdn1 end isel0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
@@ -28,12 +29,13 @@ Nsdip endb end vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16}
 Nsdin endb end vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nscp enc isel1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nscn enc isel1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbp1 enbb isel0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbp2 enbb isel1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbn1 enbb isel0 m6 vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbn2 m6 isel1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbip enb enbb vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nsbin enb enbb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbip i0b isel0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbin i0b isel0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbn1 enb isel0 isel1 vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbp1 enb i0b isel1 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbn2 enb i0b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbp3 enbb enb vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsbn3 enbb enb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 
 * up sources, 5 x ibias: 120 fins against the 24-fin diode, long and wide for headroom and output resistance
 * Every branch has its series switch, also the diode's and unit A's (always on), so all see the same drop.
@@ -41,7 +43,7 @@ Npsw0 pq0 vss vdd vdd pmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-1
 Npdio ibias ibias pq0 vdd pmos_lvt l=60n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
 NpswA pqa vss vdd vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 NpA sp ibias pqa vdd pmos_lvt l=60n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
-NpswB pqb enbb vdd vdd pmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
+NpswB pqb enb vdd vdd pmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
 NpB sp ibias pqb vdd pmos_lvt l=60n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
 NpswC pqc isel1 vdd vdd pmos_lvt l=20n nfin=30 asej={30*7.29e-16} adej={30*7.29e-16} psej={62*27e-9} pdej={62*27e-9}
 NpC sp ibias pqc vdd pmos_lvt l=60n nfin=30 asej={30*7.29e-16} adej={30*7.29e-16} psej={62*27e-9} pdej={62*27e-9}
@@ -51,7 +53,7 @@ NpD sp ibias pqd vdd pmos_lvt l=60n nfin=30 asej={30*7.29e-16} adej={30*7.29e-16
 * down sinks, gate vgn from the replica amplifier
 NnswA nqa vdd vss vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 NnA sn vgn nqa vss nmos_lvt l=60n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
-NnswB nqb enb vss vss nmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
+NnswB nqb enbb vss vss nmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
 NnB sn vgn nqb vss nmos_lvt l=60n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={42*27e-9} pdej={42*27e-9}
 NnswC nqc enc vss vss nmos_lvt l=20n nfin=30 asej={30*7.29e-16} adej={30*7.29e-16} psej={62*27e-9} pdej={62*27e-9}
 NnC sn vgn nqc vss nmos_lvt l=60n nfin=30 asej={30*7.29e-16} adej={30*7.29e-16} psej={62*27e-9} pdej={62*27e-9}
@@ -64,16 +66,16 @@ Nswud vdm gpd sp vdd pmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16
 Nswdo vctrl gno sn vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
 Nswdd vdm gdd sn vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
 
-* replica branch: one fifth of a full pump, always on, with the same switch drops
+* replica branch: a full pump, always on, with the same switch drops
 * The trim amplifier sets vgn so that this branch balances with rep at vctrl. It is kept apart from the
 * dummy node because steering pulses push vdm around: with one node for both, a long dn pulse drove vgn
 * to the rail and the sinks took some 150 ns to recover.
-Nrpsw rq vss vdd vdd pmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nrp rsp ibias rq vdd pmos_lvt l=60n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nrps rep vss rsp vdd pmos_lvt l=20n nfin=3 asej={3*7.29e-16} adej={3*7.29e-16} psej={8*27e-9} pdej={8*27e-9}
-Nrns rep vdd rsn vss nmos_lvt l=20n nfin=3 asej={3*7.29e-16} adej={3*7.29e-16} psej={8*27e-9} pdej={8*27e-9}
-Nrn rsn vgn rnq vss nmos_lvt l=60n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nrnsw rnq vdd vss vss nmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
+Nrpsw rq vss vdd vdd pmos_lvt l=20n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
+Nrp rsp ibias rq vdd pmos_lvt l=60n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
+Nrps rep vss rsp vdd pmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
+Nrns rep vdd rsn vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
+Nrn rsn vgn rnq vss nmos_lvt l=60n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
+Nrnsw rnq vdd vss vss nmos_lvt l=20n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
 
 * amplifier tails, 4.5 uA for the trim and 9 uA for the dummy buffer
 * The slvt pairs in weak inversion keep some gain down to vctrl = 0.18 V.
@@ -93,6 +95,8 @@ Nob dm db vdd vdd pmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej
 Nmd dm dm vss vss nmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Nmo vgn dm vss vss nmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Cc vgn vss {2p*cspread}
+* the steering switches kick the sources' shared gate; 1 pF holds it
+Cib ibias vss {1p*cspread}
 
 * dummy buffer: a unity-gain follower holds vdm at vctrl, Cdm takes the steering pulses
 Nfa fa vctrl tl2 vss nmos_slvt l=40n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
@@ -115,7 +119,7 @@ Cw_enc enc vss {0.15f*wscale*cspread}
 Cw_enbb enbb vss {0.15f*wscale*cspread}
 Cw_enb enb vss {0.15f*wscale*cspread}
 Cw_m5 m5 vss {0.15f*wscale*cspread}
-Cw_m6 m6 vss {0.15f*wscale*cspread}
+Cw_i0b i0b vss {0.15f*wscale*cspread}
 Cw_pq0 pq0 vss {0.15f*wscale*cspread}
 Cw_pqa pqa vss {0.15f*wscale*cspread}
 Cw_pqb pqb vss {0.15f*wscale*cspread}

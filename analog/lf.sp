@@ -6,7 +6,7 @@ C1 c1t vss {5.2p*cspread}
 C2 vctrl vss {130f*cspread}
 
 * ladder, 14 x 100 ohm: t7 = vdd/2, t6 and t8 one step below and above
-* Low resistance because C1 charges from it through one mux and one hold switch in 40 ns.
+* Low resistance because C1 charges from it through the mux and two switches in 40 ns.
 Rl1 vdd t13 {100*rspread}
 Rl2 t13 t12 {100*rspread}
 Rl3 t12 t11 {100*rspread}
@@ -22,52 +22,49 @@ Rl12 t3 t2 {100*rspread}
 Rl13 t2 t1 {100*rspread}
 Rl14 t1 vss {100*rspread}
 
-* hold buffers and tap select: 01 low step, 10 high step, 00 and 11 mid, every select low while hold is low
-Nhip holdb hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nhin holdb hold vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Nhgp holdg holdb vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
-Nhgn holdg holdb vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
+* tap select: 01 low step, 10 high step, 00 and 11 mid
 Nv0p v0b vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nv0n v0b vtap0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nv1p v1b vtap1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nv1n v1b vtap1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns6p1 s6x v0b vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns6p2 s6y vtap1 s6x vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns6p3 s6 holdb s6y vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns6p1 m1 v0b vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns6p2 s6 vtap1 m1 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6n1 s6 v0b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6n2 s6 vtap1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns6n3 s6 holdb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns8p1 s8x vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns8p2 s8y v1b s8x vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns8p3 s8 holdb s8y vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns8p1 m2 vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns8p2 s8 v1b m2 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8n1 s8 vtap0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8n2 s8 v1b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns8n3 s8 holdb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7p1 s7x s6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7p2 s7y s8 s7x vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7p3 s7 holdb s7y vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7p1 m3 s6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7p2 s7 s8 m3 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7n1 s7 s6 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7n2 s7 s8 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7n3 s7 holdb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6ip s6b s6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6in s6b s6 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7ip s7b s7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7in s7b s7 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8ip s8b s8 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8in s8b s8 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nhip holdb hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nhin holdb hold vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nhgp holdg holdb vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
+Nhgn holdg holdb vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
 
-* tap mux, 500 ohm transmission gates
-Nm6n t6 s6 vh vss nmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nm6p t6 s6b vh vdd pmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nm7n vmid s7 vh vss nmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nm7p vmid s7b vh vdd pmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nm8n t8 s8 vh vss nmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
-Nm8p t8 s8b vh vdd pmos_lvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
+* tap mux, 250 ohm transmission gates into vm
+Nm6n t6 s6 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm6p t6 s6b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm7n vmid s7 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm7p vmid s7b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm8n t8 s8 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm8p t8 s8b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 
-* hold switches on vctrl and on C1's top plate
-* While hold is low, vh is pulled to vdd and the mux is open, so no switch idles at zero drain-source
-* voltage: there BSIM-CMG's gate tunnelling split stalled the transient. Only nmos switches, so the off
-* ones see a gate below both terminals and leak little. The slvt devices stay under 1 kohm at ss, 0.665 V.
+* hold: vm to vh through an isolating gate, then nmos switches onto vctrl and C1's top plate
+* While hold is low, vh is pulled to vdd, so no off switch idles at zero drain-source voltage.
+* There, with the kit's gate tunnelling, the first pass stalled the transient (hold switches between
+* vh, vctrl and C1 all near vdd/2). Only nmos switches touch vctrl and C1, so off they see a gate
+* below both terminals and leak little; slvt keeps them well on at ss, 0.665 V.
+Nisn vm holdg vh vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nisp vm holdb vh vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nvhup vh hold vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={6*27e-9} pdej={6*27e-9}
 Nhv vh holdg vctrl vss nmos_slvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
 Nhc vh holdg c1t vss nmos_slvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
@@ -76,18 +73,15 @@ Nhc vh holdg c1t vss nmos_slvt l=20n nfin=24 asej={24*7.29e-16} adej={24*7.29e-1
 Cw_c1t c1t vss {0.15f*wscale*cspread}
 Cw_holdb holdb vss {0.15f*wscale*cspread}
 Cw_holdg holdg vss {0.15f*wscale*cspread}
+Cw_m1 m1 vss {0.15f*wscale*cspread}
+Cw_m2 m2 vss {0.15f*wscale*cspread}
+Cw_m3 m3 vss {0.15f*wscale*cspread}
 Cw_s6 s6 vss {0.15f*wscale*cspread}
 Cw_s7 s7 vss {0.15f*wscale*cspread}
 Cw_s8 s8 vss {0.15f*wscale*cspread}
 Cw_s6b s6b vss {0.15f*wscale*cspread}
 Cw_s7b s7b vss {0.15f*wscale*cspread}
 Cw_s8b s8b vss {0.15f*wscale*cspread}
-Cw_s6x s6x vss {0.15f*wscale*cspread}
-Cw_s7x s7x vss {0.15f*wscale*cspread}
-Cw_s8x s8x vss {0.15f*wscale*cspread}
-Cw_s6y s6y vss {0.15f*wscale*cspread}
-Cw_s7y s7y vss {0.15f*wscale*cspread}
-Cw_s8y s8y vss {0.15f*wscale*cspread}
 Cw_t1 t1 vss {0.15f*wscale*cspread}
 Cw_t2 t2 vss {0.15f*wscale*cspread}
 Cw_t3 t3 vss {0.15f*wscale*cspread}
@@ -103,4 +97,5 @@ Cw_t13 t13 vss {0.15f*wscale*cspread}
 Cw_v0b v0b vss {0.15f*wscale*cspread}
 Cw_v1b v1b vss {0.15f*wscale*cspread}
 Cw_vh vh vss {0.15f*wscale*cspread}
+Cw_vm vm vss {0.15f*wscale*cspread}
 .ends lf

@@ -18,6 +18,20 @@ LOCK_CYCLES = 25
 TRAN_CYCLES = 10
 C1_NODE = "xlf.c1t"       # top plate of C1 inside lf
 MODEL = spice.ROOT / "model"
+ENABLE = 30e-9            # pump enabled once bias and pump have settled from power-up
+RELEASE = 0.1e-9          # divider reset released with the ring running
+# The BSIM-CMG currents come out in steps of about 0.1 pA, and a node held by leakage
+# alone can then stall the simulator ("timestep too small") at some edge, in a way that
+# moves with any detail of the run. 10 GOhm from every node to ground gives each a
+# defined conductance (35 pA at mid-supply, 0.01 ps of phase error). Where a run still
+# stalls, it is repeated with the next settings in turn; the bench prints which one ran.
+# Gear comes first in the settling run: trap stalled in the detector after a few tens of ns
+# where gear ran the same deck through.
+SETTLE_ATTEMPTS = [("gear", ".option rshunt=1e10", 20e-12),
+                   ("gear", ".option rshunt=1e10", 10e-12),
+                   ("gear", ".option rshunt=1e13 abstol=1e-11", 20e-12),
+                   ("trap", ".option rshunt=1e10", 20e-12)]
+TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e13", ".option rshunt=1e9"]
 
 
 def driver(name, source, out, fins=2):
@@ -38,6 +52,21 @@ def ref_source(name, first_edge):
         name, name, delay - 10e-12, period / 2 - 20e-12, period)
 
 
+def power_up():
+    """Supplies ramping up in 1 ns, for a run that starts from rest (uic).
+
+    The operating point of the detector, pump and filter is not found at the cold
+    corners, and one with up or dn asserted pulls the pump's dummy node to a rail,
+    so the settling run powers up instead, with the pump off until ENABLE.
+    """
+    return "Vdd vdd 0 pwl(0 0 1n {vdd})\nVdrv vdrv 0 pwl(0 0 1n {vdd})\n"
+
+
+def enable(at):
+    """cpen rising at `at` with a real edge, between reference edges."""
+    return ["Ven ensrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (at, at + 20e-12), "Rcpen ensrc cpen 1k"]
+
+
 def static(net, high):
     """A static control level through a source resistance."""
     return "R%s %s %s 1k" % (net, net, "vdd" if high else "0")
@@ -46,7 +75,7 @@ def static(net, high):
 def choose_codes(corner, ndiv, folder):
     """Band search at vdd/2, gain calibration at KVCO 7, lock voltage."""
     target = ndiv * FREF
-    sweep = ring.Sweep(corner, folder, name="ring")
+    sweep = ring.Sweep(corner, folder, name="ring", bias_block=True)
     ftrim = ring.find_code(sweep, target, kvco=3)
     step = corner.vdd / 14
     high, low = sweep([(ftrim, 7, corner.vdd / 2 + step), (ftrim, 7, corner.vdd / 2 - step)])
@@ -77,7 +106,7 @@ def controls(ftrim, kvco, ndiv, cpen=True):
     return lines
 
 
-def settling_deck(corner, ndiv, codes, stop, data):
+def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
     """Transistor detector, pump, bias and filter around the fitted oscillator and dividers.
 
     The reference leads the divider by PHASE_STEP at the start; vctrl and C1 start at the
@@ -87,12 +116,12 @@ def settling_deck(corner, ndiv, codes, stop, data):
     kv = ring.gain(fit, vlock)
     k2 = float(fit.deriv(2)(vlock)) / 2
     f0 = float(fit(vlock))
-    first_div = 2e-9
+    first_div = ENABLE + 2e-9
     phi0 = -(first_div * f0 / ndiv)
     lines = ["* settling run: behavioural oscillator and dividers", spice.includes(corner),
-             ".include %s" % (MODEL / "osc_div.sp"), "",
-             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
-    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
+             ".include %s" % (MODEL / "osc_div.sp"), "", power_up()]
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv, cpen=False)
+    lines += enable(ENABLE)
     lines += ["", "* detector, pump, bias, filter",
               "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp",
@@ -111,30 +140,35 @@ def settling_deck(corner, ndiv, codes, stop, data):
     for net in ("up", "upb", "dn", "dnb", "ibias", "vbp", "vmid", "divin", "refin"):
         lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
     lines.append("Cw_vctrl vctrl 0 {3f*wscale*cspread}")
-    lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), "",
-              ".control", "set num_threads=1", "option method=trap",
-              "option reltol=1e-4", "tran 2p %.6g 0 20p" % stop,
+    method, options, tmax = SETTLE_ATTEMPTS[attempt]
+    lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), options, "",
+              ".control", "set num_threads=1", "option method=%s" % method,
+              "option reltol=1e-4", "tran 2p %.6g 0 %.3g uic" % (stop, tmax),
               "wrdata %s v(refin) v(divin) v(vctrl)" % data,
               "echo tintrim-done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step):
+def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step, attempt=0):
     """The whole transistor loop, started near lock with the reference PHASE_STEP early."""
     lines = ["* transistor loop", spice.includes(corner, "vco", "divm", "pll"), "",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
     lines += controls(codes["ftrim"], codes["kvco"], ndiv, cpen=False)
-    # divider reset released early with a real edge; pump enabled just before the first compare
-    lines += ["Vrst rstsrc 0 pwl(0 0 100p 0 120p {vdd})", "Rrst rstsrc divrstb 1k",
-              "Ven ensrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (first_ref - 1.0e-9, first_ref - 0.98e-9),
-              "Rcpen ensrc cpen 1k"]
+    # divider released once the supply is up; pump enabled between edges, before the first compare
+    lines += ["Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (RELEASE, RELEASE + 20e-12),
+              "Rrst rstsrc divrstb 1k"]
+    lines += enable(first_ref - 1e-9)
     lines += [ref_source("refsrc", first_ref)]
     lines += driver("dref", "refsrc", "refin")
     lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 m0 m1 m2"
               " hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd 0 pll",
               "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
     # the ring starts by itself from the operating point; forcing its nodes breaks that point
-    lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vc1), "",
+    # From an operating point, so that vctrl and C1 start where they are set; gmin stepping
+    # meets a singular matrix at a varactor's internal drain node, so it goes straight to
+    # source stepping, as in the ring bench.
+    lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vc1),
+              TRAN_ATTEMPTS[attempt] + " noopiter gminsteps=0", "",
               ".control", "set num_threads=1", "option method=trap",
               "tran %.4g %.6g 0 %.4g" % (step, stop, step),
               "wrdata %s v(refin) v(div) v(xpll.ringdiv) v(xpll.vctrl) i(vdd)" % data,
@@ -142,13 +176,27 @@ def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step
     return "\n".join(lines)
 
 
+def retry(run, attempts, first=0):
+    """Runs attempt first, first + 1, ... until one finishes; returns its number."""
+    for attempt in range(first, attempts):
+        try:
+            run(attempt)
+            return attempt
+        except spice.SimulationError as error:
+            last = error
+            print("attempt %d failed: %s" % (attempt, str(error).splitlines()[0][-160:]),
+                  file=sys.stderr)
+    raise last
+
+
 def rising(data, column, level):
     return measure.edge_times(data[:, 0], data[:, column], level)
 
 
 def settling_run(corner, ndiv, codes, folder):
-    stop = 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
-    spice.run(settling_deck(corner, ndiv, codes, stop, "settle.txt"), folder, "settle")
+    stop = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
+    attempt = retry(lambda n: spice.run(settling_deck(corner, ndiv, codes, stop, "settle.txt", n),
+                                        folder, "settle%d" % n), len(SETTLE_ATTEMPTS))
     data = spice.read_wrdata(folder / "settle.txt")
     time = data[:, 0]
     ref = rising(data, 1, corner.vdd / 2)
@@ -161,14 +209,15 @@ def settling_run(corner, ndiv, codes, folder):
     return {"lock_s": measure.lock_error(ref, div, LOCK_CYCLES),
             "vctrl": float(vctrl[-1]),
             "ripple_spur_dbc": measure.ripple_spur_dbc(time[tail], vctrl[tail], codes["kvco_hz_v"], FREF),
-            "mean_error_s": float(np.mean(errors[-LOCK_CYCLES:]))}
+            "mean_error_s": float(np.mean(errors[-LOCK_CYCLES:])), "attempt": attempt}
 
 
 def transistor_run(corner, ndiv, codes, vlock, folder, step):
     """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
     level = corner.vdd / 2
-    spice.run(transistor_deck(corner, ndiv, codes, vlock, vlock, 1e-6, 7e-9, "pre.txt", step),
-              folder, "pre")
+    attempt = retry(lambda n: spice.run(
+        transistor_deck(corner, ndiv, codes, vlock, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
+        folder, "pre%d" % n), len(TRAN_ATTEMPTS))
     pre = spice.read_wrdata(folder / "pre.txt")
     div = rising(pre, 3, level)
     ringdiv = rising(pre, 5, level)
@@ -179,8 +228,9 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     second = div[0] + ndiv * ring_period
     first_ref = second - PHASE_STEP
     stop = second + (TRAN_CYCLES + 0.5) / FREF
-    spice.run(transistor_deck(corner, ndiv, codes, vlock, vlock, first_ref, stop, "tran.txt", step),
-              folder, "tran")
+    attempt = retry(lambda n: spice.run(
+        transistor_deck(corner, ndiv, codes, vlock, vlock, first_ref, stop, "tran.txt", step, n),
+        folder, "tran%d" % n), len(TRAN_ATTEMPTS), first=attempt)
     data = spice.read_wrdata(folder / "tran.txt")
     time = data[:, 0]
     ref = rising(data, 1, level)
@@ -196,7 +246,7 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     power = measure.average_power(time[tail], -data[tail, 9], corner.vdd)
     return {"errors": errors, "counts": counts, "power_w": power,
             "count_errors": sum(1 for c in counts if c != ndiv),
-            "correction_s": float(errors[0] - errors[-1])}
+            "correction_s": float((errors[0] - errors[-1]) * np.sign(errors[0])), "attempt": attempt}
 
 
 def main():
@@ -221,6 +271,8 @@ def main():
     spice.figure("correction_ps", tran["correction_s"] * 1e12)
     spice.figure("wrong_sign", 0 if tran["correction_s"] > 0 else 1)
     spice.figure("power_mw", tran["power_w"] * 1e3)
+    spice.figure("settle_attempt", settle["attempt"])
+    spice.figure("tran_attempt", tran["attempt"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
 

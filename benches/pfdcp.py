@@ -71,6 +71,10 @@ Cw_vbp vbp 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 
+* The BSIM-CMG currents come out in steps of about 0.1 pA, and a node held by leakage
+* alone can stall the simulator: 10 GOhm from every node gives each a defined conductance.
+.option rshunt=1e10
+
 .control
 {control}
 echo tintrim-done

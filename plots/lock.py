@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/tintrim.sim.loop/spec/loop/tt_ndiv_24"
+RUN = ROOT / "build/signoff/tintrim.sim.loop/spec/loop/tt_ndiv_24.0"
 
 
 def main(folder=RUN, out=ROOT / "plots/lock_tt.png"):
@@ -22,20 +22,20 @@ def main(folder=RUN, out=ROOT / "plots/lock_tt.png"):
     wave = np.loadtxt(folder / "settle.txt", ndmin=2)
     tran = np.loadtxt(folder / "tran_phase.csv", delimiter=",", ndmin=2)
 
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(phase[:, 0] * 1e6, phase[:, 1] * 1e12, ".-", ms=3, label="settling run")
-    top.plot(tran[:, 0] * 1e6 + phase[0, 0] * 1e6, tran[:, 1] * 1e12, "s", ms=3,
-             label="transistor run (own time origin)")
-    top.axhline(50, color="grey", lw=0.5)
-    top.axhline(-50, color="grey", lw=0.5)
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6))
+    top.plot(phase[:, 0] * 1e6, phase[:, 1] * 1e12, ".-", ms=3)
     top.set_ylabel("div - ref (ps)")
-    top.legend(fontsize=7)
-    top.set_title("Lock at tt, N = 24 (transistor detector, pump and filter)", fontsize=9)
-    bottom.plot(wave[:, 0] * 1e6, wave[:, 5], lw=0.6)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
+    top.set_title("Settling run at tt, N = 24: transistor detector, pump, bias and filter,\n"
+                  "fitted oscillator and dividers; pump enabled at 30 ns", fontsize=8)
+    middle.plot(wave[:, 0] * 1e6, wave[:, 5], lw=0.6)
+    middle.set_ylabel("vctrl (V)")
+    middle.set_xlabel("time (us)")
+    bottom.plot(np.arange(len(tran)), tran[:, 1] * 1e12, "s-", ms=3)
+    bottom.set_ylabel("div - ref (ps)")
+    bottom.set_xlabel("reference cycle")
+    bottom.set_title("Transistor run of the whole loop, ten cycles from near lock", fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=80)
     print("wrote %s" % out)
 
 

@@ -2,7 +2,7 @@
 
 It runs its own sweep (every eighth FTRIM band at KVCO 0 and three bands at
 KVCO 7, five vctrl points each) on the leaf cells in analog/, with the header
-of a ring bench run at tt, by default build/signoff/tintrim.sim.ring/spec/ring/tt.
+of a bench run at tt, by default the loop run that `make` leaves.
 
     python3 plots/tuning.py [RUN_FOLDER]
 """
@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from tintrim import ring, spice  # noqa: E402
 
-RUN = ROOT / "build/signoff/tintrim.sim.ring/spec/ring/tt"
+RUN = ROOT / "build/signoff/tintrim.sim.loop/spec/loop/tt_ndiv_24.0"
 OUT = ROOT / "plots/tuning_tt.png"
 CODES = list(range(0, 128, 8)) + [127]
 WIDE_CODES = [8, 32, 64]
@@ -30,7 +30,7 @@ WIDE_CODES = [8, 32, 64]
 def main(run):
     header = (run / "header.spice").read_text()
     vdd = float(header.split(".param vdd=")[1].split()[0])
-    folder = Path("/tmp/tintrim_tuning")
+    folder = ROOT / "build/plots/tuning"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text("".join((spice.ANALOG / ("%s.sp" % cell)).read_text()

@@ -202,7 +202,7 @@ def _pwl(name, plus, values, starts):
     return "V%s %s 0 PWL(%s)" % (name, plus, " ".join(pairs))
 
 
-def vco_deck(corner, points, starts, stop, step, path, temp=None):
+def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=False):
     """One ngspice deck that runs the vco through every (ftrim, kvco, vctrl) point.
 
     The ring runs on through the whole transient and the codes and vctrl step
@@ -212,11 +212,19 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None):
     vdd = corner.vdd
     lines = ["* vco frequency sweep", spice.includes(corner, "vco"), ""]
 
-    # bias stand-in: the bias block's diode fed by its nominal current
-    lines += ["* bias stand-in",
-              _device("Nbias", "vbp", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
-              "Ibias vbp 0 {10u/(rspread*rspread)}",
-              "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
+    if bias_block:
+        # the bias block itself, its ibias sunk from a diode like the pump's
+        lines += ["* bias block",
+                  "Xbias ibias vbp vdd 0 bias",
+                  _device("Nibias", "ibias", "ibias", "vdd", "vdd", "pmos_lvt", 24, "60n"),
+                  "Cw_ibias ibias 0 {1f*wscale*cspread}",
+                  "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
+    else:
+        # bias stand-in: the bias block's diode fed by its nominal current
+        lines += ["* bias stand-in",
+                  _device("Nbias", "vbp", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
+                  "Ibias vbp 0 {10u/(rspread*rspread)}",
+                  "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
 
     lines += ["Vdd vdd 0 {vdd}",
               _pwl("ctrl", "vctrl", [p[2] for p in points], starts),
@@ -224,14 +232,15 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None):
               "Cw_vctrl vctrl 0 {3f*wscale*cspread}",
               "Cw_vfix vfix 0 {1f*wscale*cspread}", ""]
 
-    # The code lines are static within a point, so they come straight from
-    # sources with 20 ps edges: driver inverters would add a fifth to the run time.
+    # The code lines are static within a point, so they come from sources with
+    # 20 ps edges through 1 kOhm: driver inverters would add a fifth to the run time.
     lines.append("* code lines")
     for name, index, width in (("ftrim", 0, 7), ("kvco", 1, 3)):
         for bit in range(width):
             net = "%s%d" % (name, bit)
             values = [vdd if _bits(p[index], width)[bit] else 0.0 for p in points]
-            lines.append(_pwl(net, net, values, starts))
+            lines.append(_pwl(net, net + "_src", values, starts))
+            lines.append("R%s %s_src %s 1k" % (net, net, net))
             lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
     lines.append("")
 
@@ -262,7 +271,8 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None):
     return "\n".join(lines)
 
 
-def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3):
+def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
+             bias_block=False):
     """Frequencies in Hz of the vco at (ftrim, kvco, vctrl) points, one session.
 
     `guesses` (Hz) set each point's time slot and the step; points that show
@@ -289,8 +299,15 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         stop = float(np.sum(slots))
         step = 1 / (STEPS_PER_CYCLE * max(guesses[i] for i in todo))
         path = "%s.txt" % run_name
-        deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp)
-        log = spice.run(deck, folder, run_name)
+        deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp,
+                        bias_block)
+        try:
+            log = spice.run(deck, folder, run_name)
+        except spice.SimulationError:
+            # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
+            # every node instead of 10 TOhm gives each node a defined conductance.
+            deck = deck.replace("rshunt=1e13", "rshunt=1e10")
+            log = spice.run(deck, folder, run_name + "s")
         if temp is not None and "TEMP = %f" % temp not in log:
             raise spice.SimulationError("%s: temperature %g not applied" % (run_name, temp))
         data = spice.read_wrdata(folder / path)
@@ -311,7 +328,8 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
 class Sweep:
     """Frequencies at one corner and temperature, simulated on demand and kept."""
 
-    def __init__(self, corner, folder, temp=None, name="vco"):
+    def __init__(self, corner, folder, temp=None, name="vco", bias_block=False):
+        self.bias_block = bias_block
         self.corner = corner
         self.folder = Path(folder)
         self.temp = temp
@@ -344,7 +362,8 @@ class Sweep:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group])
+                             self.temp, [guesses[p] for p in group],
+                             bias_block=self.bias_block)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]

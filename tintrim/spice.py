@@ -12,8 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 
 # ngspice prints these on a failed run and may still exit 0
+# A "singular matrix" warning during gmin stepping is not among them: ngspice goes on
+# to source stepping, and a failed operating point still says so below.
 FATAL = re.compile(
-    r"^(error|fatal|.*\btimestep too small\b|.*\bsingular matrix\b|"
+    r"^(error|fatal|.*\btimestep too small\b|.*\bsimulation\(s\) aborted\b|"
+    r".*\bop failed\b|.*\bcould not be simulated\b|"
     r".*\bno such (vector|device)\b|.*\bunknown (subckt|model|parameter)\b|"
     r".*\bcould not find\b|.*\bcan't find\b|.*\bnot found\b)",
     re.IGNORECASE | re.MULTILINE,
