@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tintrim import ring, spice
+from tintrim import measure, ring, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -31,7 +31,7 @@ def test_rising_edges_only():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     volts = np.array([0.0, 1.0, 1.0, 0.0, 1.0])
     # rising through 0.5 at 0.5 and 3.5; the fall at 2.5 must not count
-    assert ring.rising_edges(time, volts, 0.5) == pytest.approx([0.5, 3.5])
+    assert measure.edge_times(time, volts, 0.5) == pytest.approx([0.5, 3.5])
 
 
 def test_settle_edges_skipped():
@@ -61,7 +61,7 @@ def test_too_few_edges_fail():
 
 def test_time_must_increase():
     with pytest.raises(ValueError):
-        ring.rising_edges([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+        measure.edge_times([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
 
 
 # coverage and overlap

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tintrim import spice
+from tintrim import measure, spice
 
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
@@ -17,26 +17,9 @@ KVCO_CODES = 8
 
 # waveform and band arithmetic
 
-def rising_edges(time, volts, level):
-    """Times at which volts rises through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise ValueError("time and voltage must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError("waveform holds non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    below = volts[:-1] < level
-    above = volts[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def frequency(time, volts, level, skip=SETTLE_CYCLES, cycles=MEASURE_CYCLES):
     """Mean frequency over `cycles` periods after the first `skip` rising edges."""
-    edges = rising_edges(time, volts, level)
+    edges = measure.edge_times(time, volts, level)
     if edges.size < skip + cycles + 1:
         raise ValueError("only %d rising edges, %d needed" % (edges.size, skip + cycles + 1))
     span = edges[skip + cycles] - edges[skip]
