@@ -89,7 +89,54 @@ Loop
    * - Calibrated Kvco/N
      - 44 MHz/V per N
 
-PERFORMANCE_TABLE
+Performance
+-----------
+
+From the CI run of commit c411c6c (signoff run of every bench at tt, ss_hot and ff_cold). "Settling
+run" and "transistor run" are the two runs of the loop bench: the first has transistor detector,
+pump, bias and filter around a fitted oscillator and dividers, the second is the whole transistor
+loop for ten reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Frequency covered at KVCO 0
+     - 3.88 to 6.25 GHz or wider, every corner at -40 and 105 C
+     - transistors, schematic; ring bench
+   * - Least band overlap in 4 to 6 GHz
+     - 34 % of a band step (ss_hot, -40 C)
+     - transistors, schematic; ring bench
+   * - Band step near 6 GHz, tt
+     - 111 MHz; Kvco at KVCO 0 0.81 GHz/V
+     - transistors, schematic; ring bench
+   * - Lock error over the last 25 cycles
+     - 0.94 ps (tt, N = 24), 1.0 ps (tt, N = 16), 7.4 ps (ss_hot, N = 24)
+     - transistors, schematic; settling run
+   * - Reference spur, N = 24
+     - -80.5 dBc (tt), -70.3 dBc (ss_hot), estimated from vctrl ripple
+     - transistors, schematic; settling run
+   * - Power at 6.0 GHz, tt, buffer into 50 fF included
+     - 1.15 mW
+     - transistors, schematic; transistor run
+   * - Static phase error, abs(mean) + 3 sigma
+     - 14.9 ps (tt, 105 C), 17.1 ps (ss_hot, 105 C), 13.8 ps (ff_cold, 105 C), 38.0 ps (ss_hot, -40 C)
+     - transistors, schematic; pfdcp bench, 16 seeds
+   * - Pump current at vdd/2
+     - 48.3 uA (tt, 105 C), 34.8 uA (ss_hot, -40 C), 61.7 uA (ff_cold, 105 C)
+     - transistors, schematic; pfdcp bench
+   * - Icp R
+     - 0.92 to 1.09 V
+     - transistors, schematic; pfdcp bench
+   * - Divider
+     - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods
+       plus 69 to 142 ps
+     - transistors, schematic; divider bench
+   * - Tile clock edge, duty
+     - 4.9 to 12.4 ps, 51.8 to 51.9 %
+     - transistors, schematic; clkbuf bench
 
 Not yet characterised
 ---------------------

@@ -60,7 +60,8 @@ built yet, and the case stands in the sign-off's pending list.
        only.
      - pfdcp bench prints Icp R at every corner; the crossings R 0.8 at 105 C and R 1.2 at -40 C
        are a recorded make target.
-     - covered by the pfdcp bench; crossings pending
+     - covered by the pfdcp bench (Icp R 0.92 to 1.09 V over the points that ran); crossings
+       pending
    * - R6
      - Kvco goes as f^2, so holding Kvco/N leaves 3.7 % code headroom at N = 16; a corner 1.29
        times fast reaches only 0.8 of the target at code 7.
@@ -105,7 +106,7 @@ built yet, and the case stands in the sign-off's pending list.
      - Both paths symmetric and sized to fins x L/20 nm >= 4; input stages in the bench.
      - pfdcp at both temperature ends with skew and current terms printed apart; pytest planting a
        10 ps skew in each path in turn.
-     - covered
+     - covered: skew 3 sigma 2.1 to 3.4 ps; the row itself is open for the pump's current term
    * - R12
      - About 39 bench points with full 256-band sweeps and long loop runs: 47 to 214 minutes on 8
        cores.
@@ -130,7 +131,7 @@ built yet, and the case stands in the sign-off's pending list.
        a project row. Where it is short, the logic steps FTRIM in lock from a vctrl window
        detector (not built yet).
      - ring bench, project row temp_hold_margin
-     - see the sign-off table
+     - open: -0.89 to -1.01 V, the ring drifts about 20 % at fixed codes (pending)
    * - S2
      - cpen rises about 100 ps after a reference edge, so a lagging divider's edge is the first the
        PFD sees: a 3.7 ns down pulse slips a cycle and lock may never be declared.

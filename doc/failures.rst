@@ -127,12 +127,25 @@ Closed loop
 -----------
 
 Operating point of the whole loop at the cold corners
-   The loop's operating point failed at ff_cold and at tt -40 C, and an operating point with up
-   or dn asserted pulled the pump's dummy node to a rail. The gate-tunnelling currents of the
+   The operating point of the settling run failed at ff_cold and at tt -40 C, and one with up or
+   dn asserted pulled the pump's dummy node to a rail. The gate-tunnelling currents of the
    BSIM-CMG devices come out in steps of about 0.1 pA, so nodes held only by leakage have no
-   stable solution. The loop runs now start from rest with the supplies ramping up in 1 ns, and
-   the pump is enabled between reference edges once the bias has settled.
+   stable solution. The settling run now starts from rest with the supplies ramping up in 1 ns
+   and the pump enabled between reference edges at 30 ns, with a 10 GOhm shunt on every node. The
+   transistor run keeps its operating point, reached by source stepping. The settling run still
+   stalls at ff_cold in all four settings it tries; that row is open.
 
 Trapezoidal integration in the settling run
    Trap stopped with "timestep too small" in the detector after a few tens of ns where gear ran
-   the same deck through, so the settling run uses gear.
+   the same deck through, so the settling run tries gear first.
+
+Ring fitted with the stand-in bias
+   The loop bench first fitted the ring with the ring bench's stand-in for the bias (a fixed
+   10 uA over R squared). At ss_hot the real bias block gives another header current, the ring
+   in the transistor run ran 2 % off the fitted frequency, and the ten cycles drifted 3.2 ns. The
+   loop bench now measures the ring with the bias block itself.
+
+Predicted divider phase
+   The transistor run places the reference from the divider's first edge in a short pre-run.
+   With the supplies ramping up in the same run, vctrl was disturbed and the prediction missed by
+   1.2 ns. The transistor run now starts from an operating point with vctrl and C1 preset.
