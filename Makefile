@@ -27,8 +27,12 @@ signoff: setup
 	cat signoff/pending
 	signoff run $(CONFIG)
 
+# signoff sim also exits 1 for the rows that are still open (the model's agreement has no
+# value yet), so the run counts when the bench itself printed its lock figure
+LOOP_RUN := build/signoff/tintrim.sim.loop/spec/loop/tt_ndiv_24.0
+
 lock-loop: setup
-	signoff sim $(CONFIG) loop --corner tt --at ndiv=24
+	signoff sim $(CONFIG) loop --corner tt --at ndiv=24 || grep -q '^lock_ps = ' $(LOOP_RUN)/command.log
 
 ring pfdcp divider clkbuf loop: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -76,6 +76,8 @@ def choose_codes(corner, ndiv, folder):
     """Band search at vdd/2, gain calibration at KVCO 7, lock voltage."""
     target = ndiv * FREF
     sweep = ring.Sweep(corner, folder, name="ring", bias_block=True)
+
+    # search with the reset KVCO code, calibrate, search again with the chosen code
     ftrim = ring.find_code(sweep, target, kvco=3)
     step = corner.vdd / 14
     high, low = sweep([(ftrim, 7, corner.vdd / 2 + step), (ftrim, 7, corner.vdd / 2 - step)])
@@ -89,8 +91,8 @@ def choose_codes(corner, ndiv, folder):
             "kvco_hz_v": ring.gain(fit, vlock), "kvco7_hz_v": kvco7}
 
 
-def controls(ftrim, kvco, ndiv, cpen=True):
-    """Static controls of the loop in normal operation."""
+def controls(ftrim, kvco, ndiv):
+    """Static controls of the loop in normal operation; cpen comes from enable()."""
     lines = []
     for bit in range(7):
         lines.append(static("ftrim%d" % bit, (ftrim >> bit) & 1))
@@ -101,8 +103,6 @@ def controls(ftrim, kvco, ndiv, cpen=True):
         lines.append(static("m%d" % bit, (m >> bit) & 1))
     for net, high in (("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
         lines.append(static(net, high))
-    if cpen:
-        lines.append(static("cpen", 1))
     return lines
 
 
@@ -120,7 +120,7 @@ def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
     phi0 = -(first_div * f0 / ndiv)
     lines = ["* settling run: behavioural oscillator and dividers", spice.includes(corner),
              ".include %s" % (MODEL / "osc_div.sp"), "", power_up()]
-    lines += controls(codes["ftrim"], codes["kvco"], ndiv, cpen=False)
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
     lines += enable(ENABLE)
     lines += ["", "* detector, pump, bias, filter",
               "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
@@ -153,7 +153,7 @@ def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step
     """The whole transistor loop, started near lock with the reference PHASE_STEP early."""
     lines = ["* transistor loop", spice.includes(corner, "vco", "divm", "pll"), "",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
-    lines += controls(codes["ftrim"], codes["kvco"], ndiv, cpen=False)
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
     # divider released once the supply is up; pump enabled between edges, before the first compare
     lines += ["Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (RELEASE, RELEASE + 20e-12),
               "Rrst rstsrc divrstb 1k"]
