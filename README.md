@@ -42,7 +42,8 @@ three 2/3 cells divide by N = 2 (8 + m).
 ## Results
 
 Every figure below is from the CI run of commit c411c6c (`make test` in a clean clone, which
-ran `signoff run signoff/tintrim.toml`; its last line was `SIGNOFF OPEN`). All are transistors,
+ran `signoff run signoff/tintrim.toml`; its last line was `SIGNOFF OPEN`). A second such run, of
+commit 5574146, gave the same figures. All are transistors,
 schematic (pre-layout), unless the row says otherwise. The closed loop uses the specification's
 two-run form, because the whole transistor loop needs about 12 CPU seconds a nanosecond at a 2 ps
 step, so the 0.4 us it takes to settle would cost about 80 CPU minutes a point:
