@@ -149,12 +149,12 @@ def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
     return "\n".join(lines)
 
 
-def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step, attempt=0):
+def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, attempt=0):
     """The whole transistor loop, started near lock with the reference PHASE_STEP early."""
     lines = ["* transistor loop", spice.includes(corner, "vco", "divm", "pll"), "",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
     lines += controls(codes["ftrim"], codes["kvco"], ndiv)
-    # divider released once the supply is up; pump enabled between edges, before the first compare
+    # divider released with the ring running; pump enabled between edges, before the first compare
     lines += ["Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (RELEASE, RELEASE + 20e-12),
               "Rrst rstsrc divrstb 1k"]
     lines += enable(first_ref - 1e-9)
@@ -163,11 +163,11 @@ def transistor_deck(corner, ndiv, codes, vlock, vc1, first_ref, stop, data, step
     lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 m0 m1 m2"
               " hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd 0 pll",
               "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
-    # the ring starts by itself from the operating point; forcing its nodes breaks that point
-    # From an operating point, so that vctrl and C1 start where they are set; gmin stepping
-    # meets a singular matrix at a varactor's internal drain node, so it goes straight to
-    # source stepping, as in the ring bench.
-    lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vc1),
+    # From an operating point, so that vctrl and C1 start where they are set; the ring starts
+    # by itself from it, and forcing its nodes breaks that point. Gmin stepping meets a
+    # singular matrix at a varactor's internal drain node, so it goes straight to source
+    # stepping, as in the ring bench.
+    lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vlock),
               TRAN_ATTEMPTS[attempt] + " noopiter gminsteps=0", "",
               ".control", "set num_threads=1", "option method=trap",
               "tran %.4g %.6g 0 %.4g" % (step, stop, step),
@@ -216,7 +216,7 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
     level = corner.vdd / 2
     attempt = retry(lambda n: spice.run(
-        transistor_deck(corner, ndiv, codes, vlock, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
+        transistor_deck(corner, ndiv, codes, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
         folder, "pre%d" % n), len(TRAN_ATTEMPTS))
     pre = spice.read_wrdata(folder / "pre.txt")
     div = rising(pre, 3, level)
@@ -229,7 +229,7 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     first_ref = second - PHASE_STEP
     stop = second + (TRAN_CYCLES + 0.5) / FREF
     attempt = retry(lambda n: spice.run(
-        transistor_deck(corner, ndiv, codes, vlock, vlock, first_ref, stop, "tran.txt", step, n),
+        transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, "tran.txt", step, n),
         folder, "tran%d" % n), len(TRAN_ATTEMPTS), first=attempt)
     data = spice.read_wrdata(folder / "tran.txt")
     time = data[:, 0]
