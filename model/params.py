@@ -1,0 +1,155 @@
+"""Parameters of the behavioural loop, fitted per corner."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, fields
+
+FTRIM_BITS = 7
+
+
+@dataclass
+class Params:
+    vdd: float
+    fref: float
+    temp: float
+
+    # ring: period(code, k, v, T) = a0 + sum a[b] bit_b + (3 + k)(d1 x + d2 x^2 + d3 x^3)
+    osc_temps: tuple
+    osc_a0: tuple
+    osc_a: tuple
+    osc_d: tuple
+    osc_vdd_sens: float
+    osc_fit_err_pct: float
+
+    # detector and pump
+    i_up: float
+    i_dn: float
+    reset_s: float
+    delay_ref_s: float
+    delay_div_s: float
+
+    # filter and hold
+    r: float
+    c1: float
+    c2: float
+    c_var: float
+    hold_r: float
+
+    div_latency_s: float
+
+    vwin_offset_v: float = 0.0
+    vwin_hyst_v: float = 5e-3
+    vwin_delay_s: float = 50e-9
+    gate_delay_cycles: float = 2.0
+
+    def __post_init__(self):
+        self.osc_temps = tuple(float(t) for t in self.osc_temps)
+        self.osc_a0 = tuple(float(a) for a in self.osc_a0)
+        self.osc_a = tuple(tuple(float(a) for a in row) for row in self.osc_a)
+        self.osc_d = tuple(tuple(float(d) for d in row) for row in self.osc_d)
+        self.check()
+
+    def check(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if field.name.startswith("osc_") and isinstance(value, tuple):
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError("parameter %s is not a finite number: %r" % (field.name, value))
+        count = len(self.osc_temps)
+        if not 1 <= count <= 3:
+            raise ValueError("osc_temps holds %d temperatures, 1 to 3 expected" % count)
+        if any(b <= a for a, b in zip(self.osc_temps, self.osc_temps[1:])):
+            raise ValueError("osc_temps not ascending: %s" % (self.osc_temps,))
+        if len(self.osc_a0) != count or len(self.osc_a) != count or len(self.osc_d) != count:
+            raise ValueError("oscillator coefficients do not match osc_temps")
+        if any(len(row) != FTRIM_BITS for row in self.osc_a) or any(len(row) != 3 for row in self.osc_d):
+            raise ValueError("osc_a rows need 7 values and osc_d rows 3")
+        values = list(self.osc_temps) + list(self.osc_a0)
+        values += [a for row in self.osc_a for a in row] + [d for row in self.osc_d for d in row]
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError("oscillator coefficients are not all finite")
+        positive = ("vdd", "fref", "i_up", "i_dn", "reset_s", "r", "c1", "c2", "hold_r", "vwin_delay_s")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ValueError("parameter %s must be positive" % name)
+        if min(self.osc_a0) <= 0:
+            raise ValueError("osc_a0 must be positive")
+
+    # coefficients at one temperature, held flat outside osc_temps
+    def coefficients(self, temp):
+        temps = self.osc_temps
+        if temp <= temps[0] or len(temps) == 1:
+            index, weight = 0, 0.0
+        elif temp >= temps[-1]:
+            index, weight = len(temps) - 2, 1.0
+        else:
+            index = max(i for i in range(len(temps) - 1) if temps[i] <= temp)
+            weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
+
+        def blend(rows):
+            low = rows[index]
+            high = rows[min(index + 1, len(rows) - 1)]
+            if isinstance(low, tuple):
+                return tuple((1 - weight) * a + weight * b for a, b in zip(low, high))
+            return (1 - weight) * low + weight * high
+
+        return blend(self.osc_a0), blend(self.osc_a), blend(self.osc_d)
+
+    def period(self, code, kvco, vctrl, temp=None, vdd=None):
+        """Ring period in seconds; vdd is the supply the ring sees."""
+        a0, a, d = self.coefficients(self.temp if temp is None else temp)
+        x = vctrl - self.vdd / 2
+        period = a0 + sum(a[b] for b in range(FTRIM_BITS) if (int(code) >> b) & 1)
+        period += (3 + kvco) * (d[0] * x + d[1] * x**2 + d[2] * x**3)
+        if vdd is not None:
+            period /= 1 + self.osc_vdd_sens * (vdd - self.vdd)
+        return period
+
+    def frequency(self, code, kvco, vctrl, temp=None, vdd=None):
+        return 1.0 / self.period(code, kvco, vctrl, temp, vdd)
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError("params are not JSON: %s" % error) from None
+        if not isinstance(data, dict):
+            raise ValueError("params JSON is not an object")
+        names = {field.name for field in fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError("unknown parameters: %s" % ", ".join(sorted(unknown)))
+        missing = names - set(data)
+        if missing:
+            raise ValueError("missing parameters: %s" % ", ".join(sorted(missing)))
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ValueError("bad params: %s" % error) from None
+
+    @classmethod
+    def typical(cls, vdd=0.7, temp=25.0):
+        """Plausible typical figures for tests; the benches fit their own."""
+        temps = (-40.0, 25.0, 105.0)
+
+        # 5 ps a code step puts code 25 at 6 GHz with 3 % steps there; 17 % drift over temperature
+        def scaled(t):
+            return 1 + 0.00117 * (t - 25.0)
+
+        unit = 5e-12
+        a0 = tuple(41.667e-12 * scaled(t) for t in temps)
+        a = tuple(tuple(unit * 2**b * scaled(t) for b in range(FTRIM_BITS)) for t in temps)
+
+        # (3 + 1) d1 = -27.8 ps/V gives 1 GHz/V at 6 GHz and KVCO 1
+        d = tuple((-6.94e-12, 1e-12, 10e-12) for _ in temps)
+        return cls(vdd=vdd, fref=250e6, temp=temp,
+                   osc_temps=temps, osc_a0=a0, osc_a=a, osc_d=d,
+                   osc_vdd_sens=0.5, osc_fit_err_pct=0.0,
+                   i_up=45e-6, i_dn=45e-6, reset_s=40e-12, delay_ref_s=30e-12, delay_div_s=30e-12,
+                   r=22e3, c1=5.2e-12, c2=133e-15, c_var=20e-15, hold_r=2e3,
+                   div_latency_s=60e-12)

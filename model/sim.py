@@ -1,0 +1,491 @@
+"""Behavioural loop runs: the fitted oscillator, the detector, pump and filter, and the shipped logic."""
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model.params import Params
+from tintrim.spice import SimulationError, cpu_seconds, run
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl"
+VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
+
+# reference rising edges at REF_START + k / fref, 20 ps edges
+REF_START = 1e-9
+EDGE_S = 20e-12
+FALL_S = 500e-12
+COPY_C = 1e-12
+DIGITAL_S = 1e-12  # every bridge and gate delay that stands for "none", the XSPICE minimum
+
+# step control, see README
+MAX_STEP = 200e-12
+RELTOL = 1e-4
+EDGE_STEP_LIMIT = 5e-12
+
+# dout of ctrl_cosim, most significant first
+CONTROLS = [("ftrim", 7), ("kvco", 3), ("m", 3), ("hold", 1), ("vtap", 2), ("cpen", 1), ("isel", 2),
+            ("divrstb", 1), ("clk_en", 1), ("lock", 1), ("lol", 1), ("busy", 1), ("cal_fail", 1)]
+ANALOG_CONTROLS = ("ftrim", "kvco", "m", "hold", "vtap", "cpen", "isel", "divrstb", "clk_en")
+
+
+@dataclass
+class Scenario:
+    stop_s: float
+    ops: list = field(default_factory=list)
+    temp_pwl: list = None
+    vdd_pwl: list = None
+    ref_step: tuple = None
+    pin_hz: float = None
+    kvco_scale: float = 1.0
+    seed: int = 1
+    preset: dict = None
+
+
+@dataclass
+class Trace:
+    time: np.ndarray
+    vctrl: np.ndarray
+    c1: np.ndarray
+    f_ring: np.ndarray
+    gate: np.ndarray
+    ref_edges: np.ndarray
+    div_edges: np.ndarray
+    edge_step: float
+    events: dict
+    reads: list
+    cpu_s: float
+
+    def value_at(self, name, time):
+        """A controller output just after time (its last change at or before it)."""
+        changes = self.events[name]
+        index = np.searchsorted(changes[:, 0], time, side="right") - 1
+        if index < 0:
+            raise SimulationError("%s has no value at %g s" % (name, time))
+        return int(changes[index, 1])
+
+
+def _shell(command, folder, log):
+    with open(folder / log, "w") as handle:
+        proc = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    if proc.returncode != 0:
+        raise SimulationError("%s failed, see %s" % (command[0], folder / log))
+
+
+class Build:
+    """The oscillator's OSDI and the logic's d_cosim library, built once in folder."""
+
+    def __init__(self, folder, sources=None):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if sources is None:
+            sources = sorted(RTL.glob("tintrim_*.sv"))
+        if not sources:
+            raise SimulationError("no logic sources in %s" % RTL)
+
+        self.osdi = self.folder / "vco.osdi"
+        _shell(["openvaf", str(MODEL / "vco.va"), "-o", str(self.osdi)], self.folder, "openvaf.log")
+        if not self.osdi.is_file():
+            raise SimulationError("openvaf wrote no %s" % self.osdi)
+
+        # vlnggen names the library after the .v file and refuses a folder with stale headers
+        cosim = self.folder / "cosim"
+        if cosim.exists():
+            shutil.rmtree(cosim)
+        cosim.mkdir()
+        shutil.copy(MODEL / "ctrl_cosim.v", cosim / "ctrl_cosim.v")
+        command = ["ngspice", "-b", str(VLNGGEN), "--", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", "ctrl_cosim", "ctrl_cosim.v"] + [str(Path(s).resolve()) for s in sources]
+        _shell(command, cosim, "vlnggen.log")
+        self.library = cosim / "ctrl_cosim.so"
+        if not self.library.is_file():
+            raise SimulationError("vlnggen built no library, see %s" % (cosim / "vlnggen.log"))
+        self.outputs = self._outputs(cosim / "ctrl_cosim_obj_dir" / "outputs.h")
+
+    @staticmethod
+    def _outputs(header):
+        """Output bit names in the order d_cosim drives its output list."""
+        names = []
+        for match in re.finditer(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", header.read_text()):
+            vector, msb, lsb = match.group(1), int(match.group(2)), int(match.group(3))
+            names += ["%s%d" % (vector, bit) for bit in range(msb, lsb - 1, -1)]
+        if sorted(names) != sorted(["dout%d" % b for b in range(25)] + ["rdata%d" % b for b in range(8)]):
+            raise SimulationError("unexpected cosim outputs in %s: %s" % (header, names))
+        return names
+
+
+def _dout_names():
+    """dout bit number of each control bit name, e.g. ftrim6 -> 24."""
+    names, bit = {}, 25
+    for name, width in CONTROLS:
+        for index in range(width - 1, -1, -1):
+            bit -= 1
+            names["%s%d" % (name, index) if width > 1 else name] = bit
+    return names
+
+
+def _seed_phase(seed):
+    return float(np.random.default_rng(seed).random())
+
+
+def _pwl(points, name):
+    if not points:
+        raise SimulationError("empty %s" % name)
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])) or times[0] < 0:
+        raise SimulationError("%s times must rise from 0" % name)
+    return "PWL(" + " ".join("%.12g %.12g" % (t, v) for t, v in points) + ")"
+
+
+def _vco_params(params, pin_hz, kvco_scale, phase):
+    temps = list(params.osc_temps) + [params.osc_temps[-1]] * (3 - len(params.osc_temps))
+    rows = list(range(len(params.osc_temps))) + [len(params.osc_temps) - 1] * (3 - len(params.osc_temps))
+    values = {"vdd": params.vdd, "fref": params.fref, "vdd_sens": params.osc_vdd_sens,
+              "kvco_scale": kvco_scale, "pin_hz": pin_hz or 0.0, "latency": params.div_latency_s,
+              "phi0": phase, "trise": EDGE_S, "tfall": FALL_S}
+    for index, row in enumerate(rows):
+        values["t%d" % index] = temps[index]
+        values["a0_%d" % index] = params.osc_a0[row]
+        for bit in range(7):
+            values["a%d_b%d" % (index, bit)] = params.osc_a[row][bit]
+        for order in range(3):
+            values["d%d_%d" % (index, order + 1)] = params.osc_d[row][order]
+    return " ".join("%s=%.12g" % item for item in values.items())
+
+
+def osc_lines(params, instance, vctrl_node, div_node, ftrim, kvco, ndiv, seed, osdi,
+              divrstb_node=None, temp=None, vsup_node=None, pin_hz=None, kvco_scale=1.0, gnd="0"):
+    """Deck lines for the fitted ring and divider with fixed codes, and the line that loads it.
+
+    Returns (lines, control) where control is the `pre_osdi` line for the deck's .control
+    block (or, as `osdi PATH`, for .spiceinit). Without divrstb_node the divider runs from
+    time 0. The frequency monitor is node {instance}_fmon, in GHz.
+    """
+    if not 0 <= ftrim <= 127 or not 0 <= kvco <= 7:
+        raise SimulationError("codes out of range: ftrim %s kvco %s" % (ftrim, kvco))
+    if ndiv not in (16, 18, 20, 22, 24):
+        raise SimulationError("ndiv %s is not 16 to 24 in steps of 2" % ndiv)
+    m = ndiv // 2 - 8
+    high, low = "%s_hi" % instance, gnd
+    bits = [high if (ftrim >> b) & 1 else low for b in range(7)]
+    bits += [high if (kvco >> b) & 1 else low for b in range(3)]
+    bits += [high if (m >> b) & 1 else low for b in range(3)]
+    lines = ["V%s_hi %s %s %.6g" % (instance, high, gnd, params.vdd),
+             "V%s_temp %s_temp %s %.6g" % (instance, instance, gnd, params.temp if temp is None else temp)]
+    if divrstb_node is None:
+        divrstb_node = high
+    if vsup_node is None:
+        vsup_node = high
+    model = "%s_vco" % instance
+    lines.append("N%s %s %s %s %s_temp %s %s %s_fmon %s %s" % (
+        instance, vctrl_node, " ".join(bits), divrstb_node, instance, vsup_node, div_node, instance, gnd, model))
+    lines.append(".model %s tintrim_vco %s" % (model, _vco_params(params, pin_hz, kvco_scale, _seed_phase(seed))))
+    lines += _edge_helper(div_node, params.vdd, "%s_" % instance, gnd)
+    return lines, "pre_osdi %s" % Path(osdi).resolve()
+
+
+def _edge_helper(node, vdd, prefix, gnd="0"):
+    # ngspice picks its step from the charge error of capacitors, and a B-source edge with
+    # nothing but fF on it is stepped over. A copy on 1 pF puts points about 1 ps apart
+    # through every rising edge, which the adc bridges and the edge times need.
+    return ["B%sedge %sedge %s V = v(%s, %s)" % (prefix, prefix, gnd, node, gnd),
+            "C%sedge %sedge %s %g" % (prefix, prefix, gnd, COPY_C)]
+
+
+def _ops_memory(ops, fref):
+    """ops.mem lines: each op on the first reference edge after its time, one op a cycle."""
+    words, cycles, last = [], [], -1
+    for op in sorted(ops, key=lambda o: o[0]):
+        if len(op) not in (3, 4) or op[1] not in ("w", "r"):
+            raise SimulationError("bad bus op %r" % (op,))
+        time, kind, addr = op[0], op[1], int(op[2])
+        data = int(op[3]) if kind == "w" else 0
+        if len(op) != (4 if kind == "w" else 3) or not 0 <= addr < 32 or not 0 <= data < 256:
+            raise SimulationError("bad bus op %r" % (op,))
+        cycle = max(int(np.ceil((time - REF_START) * fref - 1e-9)), 0, last + 1)
+        last = cycle
+        cycles.append((cycle, kind, addr))
+        words.append("%08x%02x%02x%02x00" % (cycle, 1 if kind == "w" else 2, addr, data))
+    if len(words) >= 4096:
+        raise SimulationError("%d bus ops, at most 4095" % len(words))
+    return "\n".join(words) + "\n", cycles
+
+
+def _ref_source(params, stop, ref_step):
+    """The reference as PULSE sources in series, and its rising edges.
+
+    Each rising edge is made of two 10 ps ramps that meet at the edge time, 1 mV above
+    vdd/2. ngspice puts a breakpoint on every corner, so the bridges see the edge exactly
+    there. A PWL would do the same, but ngspice searches a PWL from its start at every
+    load, which made long runs several times slower.
+    """
+    period = 1 / params.fref
+    count = int(np.ceil((stop - REF_START) * params.fref)) + 2
+    rising = REF_START + np.arange(count) * period
+    trains = [(REF_START, None)]
+    if ref_step:
+        when, shift = ref_step
+        # the step lands in the middle of a low half-cycle, so that it cannot cut an edge
+        before = int(np.ceil((when - REF_START) * params.fref - 0.75)) + 1
+        rising[before:] += shift
+        trains = [(REF_START, before), (rising[before], None)]
+    half, width = EDGE_S / 2, period / 2 - EDGE_S / 2
+    lines, node = [], "ref"
+    for index, (first, pulses) in enumerate(trains):
+        for part, (level, start) in enumerate(((params.vdd / 2 + 1e-3, first - half),
+                                                (params.vdd / 2 - 1e-3, first))):
+            below = "0" if (index, part) == (len(trains) - 1, 1) else "ref%d%d" % (index, part)
+            lines.append("Vref%d%d %s %s PULSE(0 %.6g %.15g %g %g %.15g %.15g%s)" % (
+                index, part, node, below, level, start, half, half, width, period,
+                "" if pulses is None else " %d" % pulses))
+            node = below
+    return "\n".join(lines), rising
+
+
+def deck(params, scenario, build):
+    """The loop deck and the reference's rising edges."""
+    p, s = params, scenario
+    vdd = p.vdd
+    dout = _dout_names()
+    digital = {name: "dq_%s" % name for name in build.outputs}
+    lines = ["* tintrim behavioural loop with the shipped logic", ""]
+
+    # supply and temperature seen by the ring
+    lines.append("Vsup vsup 0 %s" % (_pwl(s.vdd_pwl, "vdd_pwl") if s.vdd_pwl else "%.6g" % vdd))
+    lines.append("Vtemp tnode 0 %s" % (_pwl(s.temp_pwl, "temp_pwl") if s.temp_pwl else "%.6g" % p.temp))
+    ref_line, rising = _ref_source(p, s.stop_s, s.ref_step)
+    lines += ["", "* reference", ref_line]
+
+    # controls to analog levels
+    lines += ["", "* controls"]
+    for name in ANALOG_CONTROLS:
+        width = dict(CONTROLS)[name]
+        for index in range(width):
+            bit = "%s%d" % (name, index) if width > 1 else name
+            lines.append("adac_%s [%s] [%s] dac" % (bit, digital["dout%d" % dout[bit]], bit))
+
+    # ring and divider
+    lines += ["", "* ring and divider"]
+    ports = ["ftrim%d" % b for b in range(7)] + ["kvco%d" % b for b in range(3)] + ["m%d" % b for b in range(3)]
+    lines.append("Nvco vctrl %s divrstb tnode vsup div fmon 0 vco" % " ".join(ports))
+    lines.append(".model vco tintrim_vco %s" % _vco_params(p, s.pin_hz, s.kvco_scale, _seed_phase(s.seed)))
+    lines += _edge_helper("div", vdd, "div")
+
+    # detector: reset through an AND with the reset pulse, held reset while cpen is low
+    lines += ["", "* detector",
+              "aadc [ref div] [dref ddiv] adc",
+              "apu dhi pullup", "apd dlo pulldown",
+              "aup dhi dref dlo drst up upn dff_ref",
+              "adn dhi ddiv dlo drst dn dnn dff_div",
+              "aand [up dn] dboth reset_and",
+              "acpn %s dcpenb inverter" % digital["dout%d" % dout["cpen"]],
+              "aor [dboth dcpenb] drst or",
+              "aupdn [up dn] [upa dna] dac"]
+
+    # pump, hold, vwin and clock gate
+    lines += ["", "* pump, hold, vwin, clock gate and filter",
+              "Nloop upa dna cpen isel0 isel1 hold vtap0 vtap1 clk_en fmon vctrl c1top vhia vloa gate 0 loop",
+              ".model loop tintrim_loop vdd=%.6g i_up=%.6g i_dn=%.6g hold_r=%.6g vwin_offset=%.6g"
+              " vwin_hyst=%.6g gate_cycles=%.6g"
+              % (vdd, p.i_up, p.i_dn, p.hold_r, p.vwin_offset_v, p.vwin_hyst_v, p.gate_delay_cycles),
+              "Rfilt vctrl c1top %.6g" % p.r,
+              "C1 c1top 0 %.6g" % p.c1,
+              "C2 vctrl 0 %.6g" % (p.c2 + p.c_var),
+              "awin [vhia vloa] [dvhi0 dvlo0] adc",
+              "avhi dvhi0 dvhi vwin_delay", "avlo dvlo0 dvlo vwin_delay"]
+
+    # logic
+    order = " ".join(digital[name] for name in build.outputs)
+    lines += ["", "* logic",
+              "actrl [dref ddiv dvhi dvlo] [%s] ctrl" % order,
+              '.model ctrl d_cosim simulation="%s" delay=%g' % (build.library, DIGITAL_S)]
+
+    d = DIGITAL_S
+    lines += ["",
+              ".model adc adc_bridge(in_low=%.6g in_high=%.6g rise_delay=%g fall_delay=%g)" % (vdd / 2, vdd / 2, d, d),
+              ".model dac dac_bridge(out_low=0 out_high=%.6g out_undef=%.6g input_load=0 t_rise=10p t_fall=10p)"
+              % (vdd, vdd / 2),
+              ".model pullup d_pullup(load=0)", ".model pulldown d_pulldown(load=0)",
+              ".model dff_ref d_dff(clk_delay=%g set_delay=%g reset_delay=%g ic=0 rise_delay=%g fall_delay=%g"
+              " data_load=0 clk_load=0 set_load=0 reset_load=0)" % (max(p.delay_ref_s - d, d), d, d, d, d),
+              ".model dff_div d_dff(clk_delay=%g set_delay=%g reset_delay=%g ic=0 rise_delay=%g fall_delay=%g"
+              " data_load=0 clk_load=0 set_load=0 reset_load=0)" % (max(p.delay_div_s - d, d), d, d, d, d),
+              ".model reset_and d_and(rise_delay=%g fall_delay=%g input_load=0)" % (p.reset_s, d),
+              ".model or d_or(rise_delay=%g fall_delay=%g input_load=0)" % (d, d),
+              ".model inverter d_inverter(rise_delay=%g fall_delay=%g input_load=0)" % (d, d),
+              ".model vwin_delay d_buffer(rise_delay=%g fall_delay=%g input_load=0)"
+              % (p.vwin_delay_s, p.vwin_delay_s)]
+
+    preset = s.preset or {}
+    unknown = set(preset) - {"vctrl", "c1"}
+    if unknown:
+        raise SimulationError("unknown preset %s" % ", ".join(sorted(unknown)))
+    lines += ["", ".ic v(vctrl)=%.9g v(c1top)=%.9g" % (preset.get("vctrl", vdd / 2), preset.get("c1", vdd / 2)),
+              ".option reltol=%g method=trap" % RELTOL,
+              ".tran %g %.12g 0 %g uic" % (MAX_STEP / 4, s.stop_s, MAX_STEP),
+              ".save v(div) v(vctrl) v(c1top) v(fmon) v(gate)",
+              "", ".control", "pre_osdi %s" % build.osdi, "set num_threads=1", "run",
+              "set filetype=binary", "write loop.raw v(div) v(vctrl) v(c1top) v(fmon) v(gate)",
+              "eprvcd %s > logic.vcd" % " ".join(digital[name] for name in build.outputs),
+              "echo tintrim-done", ".endc", ".end", ""]
+    return "\n".join(lines), rising
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of real data, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError("%s is not a binary raw file" % path)
+    header = blob[:marker].decode(errors="replace")
+    count = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    if not count or not points or "complex" in header:
+        raise SimulationError("%s: unreadable header" % path)
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", header.split("\nVariables:", 1)[-1], re.MULTILINE)[:count]
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + 8)
+    if len(names) != count or data.size != count * points:
+        raise SimulationError("%s: %d values for %d vectors of %d points" % (path, data.size, count, points))
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError("%s holds values that are not finite" % path)
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def read_vcd(path):
+    """Bit changes of a VCD file: {name: [(time_s, 0 or 1), ...]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    text = path.read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise SimulationError("%s: no timescale" % path)
+    unit = int(scale.group(1)) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale.group(2)]
+    ids = dict((code, name) for code, name in re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not ids:
+        raise SimulationError("%s: no variables" % path)
+    changes = {name: [] for name in ids.values()}
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2:
+        raise SimulationError("%s: no definitions end" % path)
+    now = 0.0
+    for token in body[1].split():
+        if token.startswith("#"):
+            now = int(token[1:]) * unit
+        elif token[0] in "01xXzZ" and token[1:] in ids:
+            value = {"0": 0, "1": 1}.get(token[0])
+            if value is None:
+                value = -1
+            changes[ids[token[1:]]].append((now, value))
+        elif token.startswith("$"):
+            continue
+        else:
+            raise SimulationError("%s: unparsed token %r" % (path, token))
+    return changes
+
+
+def _words(bits, names):
+    """Change events of a multi-bit word from its bits' changes; -1 while any bit is unknown."""
+    times = sorted({t for name in names for t, _ in bits[name]})
+    out, state = [], {name: 0 for name in names}
+    position = {name: 0 for name in names}
+    for now in times:
+        for name in names:
+            changes = bits[name]
+            while position[name] < len(changes) and changes[position[name]][0] <= now:
+                state[name] = changes[position[name]][1]
+                position[name] += 1
+        if any(state[name] < 0 for name in names):
+            value = -1
+        else:
+            value = sum(state[name] << (len(names) - 1 - index) for index, name in enumerate(names))
+        if not out or out[-1][1] != value:
+            out.append((now, value))
+    return np.array(out, dtype=float).reshape(-1, 2)
+
+
+def rising_edges(time, wave, level, steps=False):
+    """Interpolated rising crossings; with steps, also the time step that spans each."""
+    below = wave[:-1] < level
+    index = np.nonzero(below & (wave[1:] >= level))[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    edges = time[index] + fraction * (time[index + 1] - time[index])
+    if steps:
+        return edges, time[index + 1] - time[index]
+    return edges
+
+
+def simulate(params, scenario, folder, build=None):
+    """Run one scenario in folder; build is made there when not given."""
+    if not isinstance(params, Params):
+        raise SimulationError("params must be a Params")
+    params.check()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if build is None:
+        build = Build(folder / "build")
+    if not scenario.stop_s > REF_START:
+        raise SimulationError("stop_s %g too short" % scenario.stop_s)
+
+    memory, op_cycles = _ops_memory(scenario.ops, params.fref)
+    (folder / "ops.mem").write_text(memory)
+    text, rising = deck(params, scenario, build)
+    for stale in ("loop.raw", "logic.vcd"):
+        if (folder / stale).exists():
+            (folder / stale).unlink()
+
+    start = cpu_seconds()
+    log = run(text, folder, "loop")
+    cpu = cpu_seconds() - start
+
+    vectors = read_raw(folder / "loop.raw")
+    needed = ("time", "v(div)", "v(vctrl)", "v(c1top)", "v(fmon)", "v(gate)")
+    missing = [name for name in needed if name not in vectors]
+    if missing:
+        raise SimulationError("loop.raw lacks %s" % ", ".join(missing))
+    time = vectors["time"]
+    if abs(time[-1] - scenario.stop_s) > 1e-12:
+        raise SimulationError("run stopped at %g s of %g" % (time[-1], scenario.stop_s))
+
+    bits = read_vcd(folder / "logic.vcd")
+    bits = {name[3:] if name.startswith("dq_") else name: changes for name, changes in bits.items()}
+    dout = _dout_names()
+    events = {}
+    for name, width in CONTROLS:
+        names = ["%s%d" % (name, i) for i in range(width - 1, -1, -1)] if width > 1 else [name]
+        events[name] = _words(bits, ["dout%d" % dout[n] for n in names])
+    rdata = _words(bits, ["rdata%d" % b for b in range(7, -1, -1)])
+
+    ref = rising[rising <= time[-1]]
+
+    reads = []
+    for op, (cycle, kind, addr) in zip(sorted(scenario.ops, key=lambda o: o[0]), op_cycles):
+        if kind != "r":
+            continue
+        # the address is driven after edge `cycle`; rdata is read just before the next edge
+        if cycle + 1 >= ref.size:
+            raise SimulationError("read at %g s falls after the run" % op[0])
+        sample = ref[cycle + 1] - 1e-12
+        index = np.searchsorted(rdata[:, 0], sample, side="right") - 1
+        if index < 0 or rdata[index, 1] < 0:
+            raise SimulationError("rdata unknown at %g s" % sample)
+        reads.append((op[0], addr, int(rdata[index, 1])))
+
+    div_edges, spans = rising_edges(time, vectors["v(div)"], params.vdd / 2, steps=True)
+    if spans.size and spans.max() > EDGE_STEP_LIMIT:
+        raise SimulationError("a divider edge was crossed in one step of %.3g s" % spans.max())
+    return Trace(time=time, vctrl=vectors["v(vctrl)"], c1=vectors["v(c1top)"], f_ring=vectors["v(fmon)"] * 1e9,
+                 gate=vectors["v(gate)"] / params.vdd, ref_edges=ref,
+                 div_edges=div_edges, edge_step=float(spans.max()) if spans.size else 0.0,
+                 events=events, reads=reads, cpu_s=cpu)

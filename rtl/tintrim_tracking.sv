@@ -1,0 +1,92 @@
+// FTRIM tracking in lock, driven by vwin on C1's top plate.
+// vhi (vlo) held for 64 cycles asks for one band faster (slower), at most one step every 500
+// cycles (2 us). A faster step would overclock the tile while the loop pulls in, so the gate
+// closes one cycle before it and opens again GATE_CYCLES after it. The first check is made when
+// lock is first declared after a release, whatever MODE.tracking says, and clk_en waits for it.
+module tintrim_tracking #(
+  parameter logic [6:0] HOLD_CYCLES    = 7'd64,
+  parameter logic [8:0] SPACING_CYCLES = 9'd500,
+  // covers the 0.3 us the phase error needs to fall under 50 ps after a step
+  parameter logic [6:0] GATE_CYCLES    = 7'd96
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       lock,
+  input  logic       tracking,
+  input  logic       vhi,
+  input  logic       vlo,
+  input  logic [6:0] ftrim,
+  output logic       step_faster,
+  output logic       step_slower,
+  output logic       gate,
+  output logic       ready
+);
+
+  logic [6:0] high_cycles, low_cycles, gate_cycles;
+  logic [8:0] spacing;
+  logic       pending, want_faster, want_slower, allowed;
+
+  assign want_faster = high_cycles == HOLD_CYCLES && ftrim != 7'd0;
+  assign want_slower = low_cycles == HOLD_CYCLES && ftrim != 7'd127;
+  assign allowed     = lock && !gate && (!ready || (tracking && spacing == SPACING_CYCLES));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      high_cycles <= '0;
+      low_cycles  <= '0;
+      gate_cycles <= '0;
+      spacing     <= '0;
+      pending     <= 1'b0;
+      step_faster <= 1'b0;
+      step_slower <= 1'b0;
+      gate        <= 1'b0;
+      ready       <= 1'b0;
+    end else if (!enable) begin
+      high_cycles <= '0;
+      low_cycles  <= '0;
+      gate_cycles <= '0;
+      spacing     <= SPACING_CYCLES;
+      pending     <= 1'b0;
+      step_faster <= 1'b0;
+      step_slower <= 1'b0;
+      gate        <= 1'b0;
+      ready       <= 1'b0;
+    end else begin
+      step_faster <= 1'b0;
+      step_slower <= 1'b0;
+
+      // vwin hold counts
+      high_cycles <= !vhi ? 7'd0 : high_cycles == HOLD_CYCLES ? high_cycles : high_cycles + 7'd1;
+      low_cycles  <= !vlo ? 7'd0 : low_cycles == HOLD_CYCLES ? low_cycles : low_cycles + 7'd1;
+      if (spacing != SPACING_CYCLES)
+        spacing <= spacing + 9'd1;
+
+      // faster step one cycle after the gate closes
+      if (pending) begin
+        pending     <= 1'b0;
+        step_faster <= 1'b1;
+        gate_cycles <= GATE_CYCLES;
+      end else if (gate) begin
+        if (gate_cycles == '0)
+          gate <= 1'b0;
+        else
+          gate_cycles <= gate_cycles - 7'd1;
+      end
+
+      if (allowed) begin
+        ready <= 1'b1;
+        if (want_faster) begin
+          gate        <= 1'b1;
+          pending     <= 1'b1;
+          high_cycles <= '0;
+          spacing     <= '0;
+        end else if (want_slower) begin
+          step_slower <= 1'b1;
+          low_cycles  <= '0;
+          spacing     <= '0;
+        end
+      end
+    end
+
+endmodule

@@ -1,0 +1,114 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import sim
+from model.params import Params
+from tintrim.spice import SimulationError, measures, read_wrdata, run
+
+CASES = Path(__file__).parent / "cases"
+TOOLS = all(shutil.which(tool) for tool in ("ngspice", "openvaf", "verilator"))
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if not TOOLS:
+        pytest.fail("ngspice, openvaf and verilator are needed")
+    folder = tmp_path_factory.mktemp("vco")
+    path = folder / "vco.osdi"
+    subprocess.run(["openvaf", str(sim.MODEL / "vco.va"), "-o", str(path)], check=True, capture_output=True)
+    return path
+
+
+def test_period_by_hand():
+    params = Params.typical()
+
+    # a0 + 25 codes of 5 ps at vdd/2
+    assert params.period(25, 1, 0.35) == pytest.approx(166.667e-12, rel=1e-5)
+
+    # x = 0.1 V at KVCO 1: 4 (-0.694 + 0.01 + 0.01) ps
+    assert params.period(25, 1, 0.45) == pytest.approx(166.667e-12 - 2.696e-12, rel=1e-5)
+    assert params.period(25, 5, 0.45) == pytest.approx(166.667e-12 - 2 * 2.696e-12, rel=1e-5)
+
+    # halfway from 25 to 105 C the bank is 1 + 0.00117 * 40 slower, and flat beyond 105 C
+    assert params.period(25, 1, 0.35, temp=65) == pytest.approx(166.667e-12 * 1.0468, rel=1e-5)
+    assert params.period(25, 1, 0.35, temp=150) == pytest.approx(166.667e-12 * 1.0936, rel=1e-5)
+    assert params.period(25, 1, 0.35, temp=-60) == pytest.approx(166.667e-12 * 0.92395, rel=1e-5)
+
+    # a higher supply makes the ring faster
+    assert params.frequency(25, 1, 0.35, vdd=0.75) == pytest.approx(6e9 * 1.025, rel=1e-5)
+
+
+def test_params_round_trip():
+    params = Params.typical(vdd=0.665, temp=-40)
+    assert Params.from_json(params.to_json()) == params
+
+
+@pytest.mark.parametrize("case", ["model_params_garbled.json", "model_params_truncated.json"])
+def test_garbled_params_fail(case):
+    with pytest.raises(ValueError):
+        Params.from_json((CASES / case).read_text())
+
+
+def test_params_not_finite_fail():
+    text = Params.typical().to_json().replace('"c1": 5.2e-12', '"c1": NaN')
+    with pytest.raises(ValueError):
+        Params.from_json(text)
+
+
+def test_garbled_vcd_fails():
+    # the case holds one good change before the garbled one
+    with pytest.raises(SimulationError, match="unparsed"):
+        sim.read_vcd(CASES / "model_logic_garbled_vcd.txt")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        sim.read_raw(tmp_path / "loop.raw")
+
+
+def test_vco_matches_python_and_restarts(osdi, tmp_path):
+    """The compiled ring at fixed codes, and the divider's first edge after release."""
+    params = Params.typical()
+    lines, control = sim.osc_lines(params, "fit", "vctrl", "dfit", 25, 1, 24, seed=7, osdi=osdi, temp=65)
+    pinned, control = sim.osc_lines(params, "pin", "vctrl", "dpin", 25, 1, 24, seed=7, osdi=osdi,
+                                    divrstb_node="rstb", pin_hz=6e9)
+    deck = "\n".join(["* vco check", "Vc vctrl 0 0.45", "Vr rstb 0 PWL(0 0 10n 0 10.001n 0.7)"]
+                     + lines + pinned
+                     + [".option trtol=1", ".tran 5p 60n 0 50p uic", ".control", control, "run",
+                        "meas tran fmon find v(fit_fmon) at=5n", "wrdata pin.dat v(dpin)",
+                        "echo tintrim-done", ".endc", ".end"])
+    found = measures(run(deck, tmp_path, "vco"))
+    expected = params.frequency(25, 1, 0.45, temp=65)
+    assert found["fmon"] * 1e9 == pytest.approx(expected, rel=1e-6)
+
+    data = read_wrdata(tmp_path / "pin.dat")
+    edges = sim.rising_edges(data[:, 0], data[:, 1], 0.35)
+    release = 10.0005e-9
+    phase = 24 * 250e6 * release + sim._seed_phase(7)
+    first = release + (24 - (phase - math.floor(phase))) / 6e9 + params.div_latency_s
+    assert edges[0] == pytest.approx(first, abs=1e-12)
+    assert np.mean(np.diff(edges)) == pytest.approx(4e-9, abs=0.01e-12)
+    assert np.diff(edges) == pytest.approx(4e-9, abs=0.3e-12)
+
+
+def test_pinned_loop_period(tmp_path):
+    """Through the logic: with the ring pinned at N fref, every divider period is 4 ns."""
+    if not TOOLS:
+        pytest.fail("ngspice, openvaf and verilator are needed")
+    params = Params.typical()
+    ops = [(20e-9 + 4e-9 * r, "w", 0x08 + r, 0x81) for r in range(5)]
+    ops += [(44e-9, "w", 0x00, 4), (48e-9, "w", 0x01, 1), (1.9e-6, "r", 0x00)]
+    trace = sim.simulate(params, sim.Scenario(stop_s=2e-6, ops=ops, pin_hz=24 * 250e6), tmp_path)
+
+    released = trace.events["divrstb"]
+    last = released[released[:, 1] == 1][-1, 0]
+    edges = trace.div_edges[trace.div_edges > last + 10e-9]
+    assert edges.size > 50
+    assert np.diff(edges) == pytest.approx(4e-9, abs=0.1e-12)
+    assert trace.reads == [(1.9e-6, 0, 4)]
+    assert np.all(np.abs(trace.f_ring - 6e9) < 1)
