@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff lock-loop ring pfdcp divider clkbuf loop behav crossings plots clean
+.PHONY: all setup test pytest signoff lock-loop ring pfdcp divider clkbuf loop model logic crossings plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -27,18 +27,18 @@ signoff: setup
 	cat signoff/pending
 	signoff run $(CONFIG)
 
-# signoff sim also exits 1 for the rows that are still open (the model's agreement has no
-# value yet), so the run counts when the bench itself printed its lock figure
-LOOP_RUN := build/signoff/tintrim.sim.loop/spec/loop/tt_ndiv_24.0
+# signoff sim exits 1 while any row of the bench is open, so the job judges the lock row alone by
+# the line signoff prints for it, and fails when that row is not met
+LOOP_LOG := build/lock-loop.log
 
 lock-loop: setup
-	signoff sim $(CONFIG) loop --corner tt --at ndiv=24 || grep -q '^lock_ps = ' $(LOOP_RUN)/command.log
+	mkdir -p build
+	signoff sim $(CONFIG) loop --corner tt --at ndiv=24 2>&1 | tee $(LOOP_LOG) || true
+	@grep '^row lock_typical,' $(LOOP_LOG) || { echo "no lock_typical row in $(LOOP_LOG)"; exit 1; }
+	@grep -q '^row lock_typical, met' $(LOOP_LOG)
 
-ring pfdcp divider clkbuf loop: setup
+ring pfdcp divider clkbuf loop model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-behav: setup
-	$(PY) model/run_behav.py build/model --plot
 
 plots: setup
 	$(PY) plots/tuning.py

@@ -24,7 +24,8 @@ Nvl1 oa oa vss vss nmos_lvt l=60n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} pse
 Nvl2 og oa vss vss nmos_lvt l=60n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
 Nvi ibias og vs vss nmos_slvt l=60n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
 Rb vs vss {5.75k*rspread}
-Cg og vss {200f*cspread}
+* 30 fF puts the V-to-I loop at 30 to 120 MHz with about 100 degrees; 200 fF took 70 ns to settle ibias
+Cg og vss {30f*cspread}
 
 * wire loads
 Cw_vbn vbn vss {0.15f*wscale*cspread}

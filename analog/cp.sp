@@ -77,12 +77,13 @@ Nrns rep vdd rsn vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16
 Nrn rsn vgn rnq vss nmos_lvt l=60n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
 Nrnsw rnq vdd vss vss nmos_lvt l=20n nfin=120 asej={120*7.29e-16} adej={120*7.29e-16} psej={242*27e-9} pdej={242*27e-9}
 
-* amplifier tails, 4.5 uA for the trim and 9 uA for the dummy buffer
+* amplifier tails, 9 uA for the trim and 9 uA for the dummy buffer
 * The slvt pairs in weak inversion keep some gain down to vctrl = 0.18 V.
 Npsw1 pq1 vss vdd vdd pmos_lvt l=20n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={26*27e-9} pdej={26*27e-9}
 Npt nbt ibias pq1 vdd pmos_lvt l=60n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={26*27e-9} pdej={26*27e-9}
 Nbt nbt nbt vss vss nmos_lvt l=60n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={26*27e-9} pdej={26*27e-9}
-Ntl tl nbt vss vss nmos_lvt l=60n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={26*27e-9} pdej={26*27e-9}
+* 24 fins: the trim tail slews vgn and its Miller capacitor at power-up
+Ntl tl nbt vss vss nmos_lvt l=60n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
 Ntl2 tl2 nbt vss vss nmos_lvt l=60n nfin=24 asej={24*7.29e-16} adej={24*7.29e-16} psej={50*27e-9} pdej={50*27e-9}
 
 * trim amplifier: rep above vctrl raises vgn
@@ -94,9 +95,17 @@ Noa vgn da vdd vdd pmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} pse
 Nob dm db vdd vdd pmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Nmd dm dm vss vss nmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Nmo vgn dm vss vss nmos_lvt l=60n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
-Cc vgn vss {2p*cspread}
-* the steering switches kick the sources' shared gate; 1 pF holds it
-Cib ibias vss {1p*cspread}
+* Miller compensation across the replica sink (150 fF from vgn to rep) gives 60 degrees or more at
+* every corner, and 0.5 pF to ground keeps the steering kicks on vgn out of the down current.
+* The first cut held vgn with 2 pF to ground alone, which the 4.5 uA tail slewed at 2.3 mV/ns,
+* so the sinks reached their current about 100 ns after the supply and a pump enabled sooner gave up
+* charge where the detector asked for down. Now vgn is within 1 mV of its value 21 ns after the
+* supply at ss_hot.
+Cm vgn rep {150f*cspread}
+Cc vgn vss {0.5p*cspread}
+* 0.3 pF on the sources' shared gate holds the steering kicks; 1 pF was still 3 mV short 30 ns after
+* the supply at ss_hot
+Cib ibias vss {0.3p*cspread}
 
 * dummy buffer: a unity-gain follower holds vdm at vctrl, Cdm takes the steering pulses
 Nfa fa vctrl tl2 vss nmos_slvt l=40n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}

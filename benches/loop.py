@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Closed-loop bench at one corner and divide ratio, in the specification's two-run form."""
+"""Closed-loop bench at one corner and divide ratio: the two-run form, and the model against it."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,18 +9,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tintrim import measure, ring, spice  # noqa: E402
+from model import sim  # noqa: E402
+from model.params import Params  # noqa: E402
+from tintrim import agree, fit, measure, ring, spice  # noqa: E402
 
 FREF = 250e6
 PHASE_STEP = 100e-12      # reference starts this much early
+REF_STEP = 100e-12        # reference later by this once settled
 KVCO_TARGET_PER_N = 44e6  # calibrated Kvco/N, Hz/V
 SETTLE_TIME = 0.3e-6
 LOCK_CYCLES = 25
 TRAN_CYCLES = 10
 C1_NODE = "xlf.c1t"       # top plate of C1 inside lf
-MODEL = spice.ROOT / "model"
+SEED = 1                  # ring start phase of the model's oscillator
+MODEL_OPS_AT = 40e-9      # model: bus writes once the logic is out of reset
+MODEL_STEP_AT = 3e-6      # model: search, release and lock flag come well before this
+MODEL_PRE_CYCLES = 50
 ENABLE = 30e-9            # pump enabled once bias and pump have settled from power-up
 RELEASE = 0.1e-9          # divider reset released with the ring running
+STEP_AT = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
 # The BSIM-CMG currents come out in steps of about 0.1 pA, and a node held by leakage
 # alone can then stall the simulator ("timestep too small") at some edge, in a way that
 # moves with any detail of the run. 10 GOhm from every node to ground gives each a
@@ -50,6 +58,22 @@ def ref_source(name, first_edge):
     delay = first_edge % period
     return "V%s %s 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)" % (
         name, name, delay - 10e-12, period / 2 - 20e-12, period)
+
+
+def ref_stepped(name, first_edge, stop, step_at, step):
+    """The reference of ref_source as a PWL, every cycle rising after step_at moved by step."""
+    period = 1 / FREF
+    rises = first_edge + period * np.arange(-np.floor(first_edge / period), np.ceil(stop / period))
+    rises = rises[(rises >= 10e-12) & (rises < stop)]
+    rises = rises + np.where(rises > step_at, step, 0.0)
+    points = ["0 0"]
+    for rise in rises:
+        for at, high in ((-10e-12, 0), (10e-12, 1), (period / 2 - 10e-12, 1), (period / 2 + 10e-12, 0)):
+            points.append("%.6g %s" % (rise + at, "{vdd}" if high else "0"))
+    lines = ["V%s %s 0 pwl(" % (name, name)]
+    lines += ["+ %s" % " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def power_up():
@@ -106,20 +130,101 @@ def controls(ftrim, kvco, ndiv):
     return lines
 
 
-def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
-    """Transistor detector, pump, bias and filter around the fitted oscillator and dividers.
+def model_params(corner, ndiv, codes, folder):
+    """Params at this corner from the blocks' own decks.
 
-    The reference leads the divider by PHASE_STEP at the start; vctrl and C1 start at the
-    lock voltage found on the ring bench.
+    The loop runs at one temperature, so the ring is fitted there alone, over the global
+    points and five vctrl points at the loop's codes, which are weighted.
     """
-    fit, vlock = codes["fit"], codes["vlock"]
-    kv = ring.gain(fit, vlock)
-    k2 = float(fit.deriv(2)(vlock)) / 2
-    f0 = float(fit(vlock))
-    first_div = ENABLE + 2e-9
-    phi0 = -(first_div * f0 / ndiv)
-    lines = ["* settling run: behavioural oscillator and dividers", spice.includes(corner),
-             ".include %s" % (MODEL / "osc_div.sp"), "", power_up()]
+    ftrim, kvco = codes["ftrim"], codes["kvco"]
+    blocks = fit.filter_values(corner)
+    blocks.update(fit.measure_pump(corner, folder))
+    latency = fit.measure_divider(corner, folder)
+    if ndiv not in latency:
+        raise fit.FitError("no divider latency measured at N = %d" % ndiv)
+    blocks["hold_r"], _ = fit.hold_resistance(corner, folder, blocks["c1"], blocks["c2"])
+    c_var = fit.varactor_load(corner, folder, ftrim, [kvco], corner.temp)[kvco]
+
+    ring_runs = fit.Ring(corner, folder)
+    points, freqs = fit.global_points(ring_runs, corner.temp)
+    operating = fit.operating_points({0: (ftrim, kvco)})
+    operating_freqs = ring_runs(corner.temp, operating)
+    weights = [1.0] * len(points) + [fit.OPERATING_WEIGHT] * len(operating)
+    a0, a, d = fit.fit_period(points + operating, list(freqs) + list(operating_freqs), weights)
+    error = float(np.max(np.abs(fit.errors_pct((a0, a, d), operating, operating_freqs))))
+
+    # Both runs here hold the ring's supply at vdd, where the supply term is zero whatever
+    # its slope, so the slope is not measured.
+    params = Params(vdd=corner.vdd, fref=FREF, temp=corner.temp, osc_temps=(corner.temp,),
+                    osc_a0=(a0,), osc_a=(a,), osc_d=(d,), osc_vdd_sens=0.0,
+                    osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency[ndiv], **blocks)
+    vlock = fit.lock_voltage(params, ftrim, kvco, ndiv * FREF, corner.temp)
+    if abs(vlock - corner.vdd / 2) > ring.WINDOW:
+        raise fit.FitError("the fitted ring locks at %.4g V, outside the tuning window" % vlock)
+    return params, vlock
+
+
+def oscillator(params, codes, ndiv, out):
+    """The model's ring and divider at the loop's codes, from time 0.
+
+    Returns the time of a divider rising edge at the preset voltage, the deck lines and
+    the .control lines that load the oscillator.
+    """
+    lines, control = sim.osc_lines(params, "xosc", "vctrl", out, codes["ftrim"], codes["kvco"], ndiv,
+                                   SEED, codes["osdi"])
+    phase = re.search(r"\bphi0=(\S+)", "\n".join(lines))
+    if not phase:
+        raise spice.SimulationError("no start phase in the oscillator's model line")
+    # theta = fref t + (phi0 - f latency) / N, and the divider rises where theta crosses 1
+    f = params.frequency(codes["ftrim"], codes["kvco"], codes["vstart"])
+    first = (1 - (float(phase.group(1)) - f * params.div_latency_s) / ndiv) / FREF
+    return first, lines, [control]
+
+
+def model_run(params, codes, ndiv, build, folder):
+    """The model with the shipped logic: codes preset as calibrated, enable, search and lock,
+    then the reference step."""
+    ratio = ndiv // 2 - 8
+    ops = []
+    for other in range(5):
+        ops += [(MODEL_OPS_AT, "w", 0x08 + other, 0x80 | codes["kvco"]),
+                (MODEL_OPS_AT, "w", 0x10 + other, codes["ftrim"])]
+    ops += [(MODEL_OPS_AT, "w", 0x00, ratio), (MODEL_OPS_AT, "w", 0x01, 0x01)]
+    stop = MODEL_STEP_AT + (agree.COMPARE_CYCLES + 2) / FREF
+    scenario = sim.Scenario(stop_s=stop, ops=ops, ref_step=(MODEL_STEP_AT, REF_STEP), seed=SEED,
+                            preset={"vctrl": codes["vstart"], "c1": codes["vstart"]})
+    trace = sim.simulate(params, scenario, folder, build)
+
+    # the run's own step time: the last reference edge that was not moved
+    ref = trace.ref_edges
+    moved = np.flatnonzero(ref - (sim.REF_START + np.arange(ref.size) / FREF) > REF_STEP / 2)
+    if moved.size == 0 or ref[moved[0]] < MODEL_STEP_AT:
+        raise spice.SimulationError("the model's reference was not stepped after %g s" % MODEL_STEP_AT)
+    step_time = ref[moved[0] - 1] + 0.5 / FREF
+    lock = trace.events["lock"]
+    rises = lock[lock[:, 1] == 1, 0]
+    if rises.size == 0 or trace.value_at("lock", step_time) != 1:
+        raise spice.SimulationError("the model is not locked at its reference step")
+
+    window = ref[ref > step_time - MODEL_PRE_CYCLES / FREF]
+    div = trace.div_edges[trace.div_edges > window[0] - 0.5 / FREF]
+    pairs, errors = measure.pair_edges(window, div)
+    np.savetxt(folder / "model_phase.csv", np.column_stack([pairs, errors]),
+               header="ref_edge_s div_minus_ref_s", delimiter=",")
+    return {"response": agree.Response(pairs, errors, step_time, REF_STEP),
+            "ftrim": trace.value_at("ftrim", step_time), "kvco": trace.value_at("kvco", step_time),
+            "lock_s": float(rises[0]), "cpu_s": trace.cpu_s}
+
+
+def settling_deck(corner, ndiv, codes, params, stop, data, attempt=0):
+    """Transistor detector, pump, bias and filter around the model's oscillator and dividers.
+
+    The reference leads the divider by PHASE_STEP at the start and comes REF_STEP later
+    from STEP_AT on; vctrl and C1 start at the fitted ring's lock voltage.
+    """
+    vlock = codes["vstart"]
+    first_div, osc, control = oscillator(params, codes, ndiv, "divsrc")
+    lines = ["* settling run: fitted oscillator and dividers", spice.includes(corner), "", power_up()]
     lines += controls(codes["ftrim"], codes["kvco"], ndiv)
     lines += enable(ENABLE)
     lines += ["", "* detector, pump, bias, filter",
@@ -127,11 +232,9 @@ def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
               "xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp",
               "xbias ibias vbp vdd 0 bias",
               "xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf", ""]
-    lines += ["* fitted oscillator and dividers",
-              "xosc vctrl divsrc vdd 0 osc_div f0=%.9g kv=%.6g k2=%.6g v0=%.6g ndiv=%d phi0=%.9g trise=20p"
-              % (f0, kv, k2, vlock, ndiv, phi0)]
+    lines += ["* fitted oscillator and dividers"] + osc
     lines += driver("ddiv", "divsrc", "divin")
-    lines += [ref_source("refsrc", first_div - PHASE_STEP)]
+    lines += [ref_stepped("refsrc", first_div - PHASE_STEP, stop, STEP_AT, REF_STEP)]
     lines += driver("dref", "refsrc", "refin")
     # varactor side of vctrl: the three varbanks with their ring nodes at mid-supply
     lines += ["Vnode ringnode 0 {vdd/2}"]
@@ -142,7 +245,7 @@ def settling_deck(corner, ndiv, codes, stop, data, attempt=0):
     lines.append("Cw_vctrl vctrl 0 {3f*wscale*cspread}")
     method, options, tmax = SETTLE_ATTEMPTS[attempt]
     lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), options, "",
-              ".control", "set num_threads=1", "option method=%s" % method,
+              ".control"] + control + ["set num_threads=1", "option method=%s" % method,
               "option reltol=1e-4", "tran 2p %.6g 0 %.3g uic" % (stop, tmax),
               "wrdata %s v(refin) v(divin) v(vctrl)" % data,
               "echo tintrim-done", ".endc", ".end", ""]
@@ -193,9 +296,9 @@ def rising(data, column, level):
     return measure.edge_times(data[:, 0], data[:, column], level)
 
 
-def settling_run(corner, ndiv, codes, folder):
-    stop = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
-    attempt = retry(lambda n: spice.run(settling_deck(corner, ndiv, codes, stop, "settle.txt", n),
+def settling_run(corner, ndiv, codes, params, folder):
+    stop = STEP_AT + (agree.COMPARE_CYCLES + 2) / FREF
+    attempt = retry(lambda n: spice.run(settling_deck(corner, ndiv, codes, params, stop, "settle.txt", n),
                                         folder, "settle%d" % n), len(SETTLE_ATTEMPTS))
     data = spice.read_wrdata(folder / "settle.txt")
     time = data[:, 0]
@@ -205,11 +308,16 @@ def settling_run(corner, ndiv, codes, folder):
     np.savetxt(folder / "settle_phase.csv", np.column_stack([pairs, errors]),
                header="ref_edge_s div_minus_ref_s", delimiter=",")
     vctrl = data[:, 5]
-    tail = time >= time[-1] - LOCK_CYCLES / FREF
-    return {"lock_s": measure.lock_error(ref, div, LOCK_CYCLES),
-            "vctrl": float(vctrl[-1]),
+
+    # lock figures over the last LOCK_CYCLES before the step
+    before = ref < STEP_AT
+    settled = errors[pairs < STEP_AT]
+    tail = (time >= STEP_AT - LOCK_CYCLES / FREF) & (time <= STEP_AT)
+    return {"lock_s": measure.lock_error(ref[before], div, LOCK_CYCLES),
+            "vctrl": float(np.interp(STEP_AT, time, vctrl)),
             "ripple_spur_dbc": measure.ripple_spur_dbc(time[tail], vctrl[tail], codes["kvco_hz_v"], FREF),
-            "mean_error_s": float(np.mean(errors[-LOCK_CYCLES:])), "attempt": attempt}
+            "mean_error_s": float(np.mean(settled[-LOCK_CYCLES:])), "attempt": attempt,
+            "response": agree.Response(pairs, errors, STEP_AT, REF_STEP)}
 
 
 def transistor_run(corner, ndiv, codes, vlock, folder, step):
@@ -257,7 +365,10 @@ def main():
     folder = corner.dir
 
     codes = choose_codes(corner, ndiv, folder)
-    settle = settling_run(corner, ndiv, codes, folder)
+    params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit")
+    build = sim.Build(folder / "model_build")
+    codes["osdi"] = build.osdi
+    settle = settling_run(corner, ndiv, codes, params, folder)
     tran = transistor_run(corner, ndiv, codes, settle["vctrl"], folder, step=2e-12)
 
     spice.figure("ftrim", codes["ftrim"])
@@ -273,6 +384,21 @@ def main():
     spice.figure("power_mw", tran["power_w"] * 1e3)
     spice.figure("settle_attempt", settle["attempt"])
     spice.figure("tran_attempt", tran["attempt"])
+    spice.figure("prestep_ppm_tran", agree.prestep_ppm(settle["response"]))
+
+    # model against the settling run on the reference step
+    model = model_run(params, codes, ndiv, build, folder / "model")
+    spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
+    spice.figure("vstart_v", codes["vstart"])
+    spice.figure("model_ftrim", model["ftrim"])
+    spice.figure("model_kvco_code", model["kvco"])
+    spice.figure("model_lock_us", model["lock_s"] * 1e6)
+    spice.figure("prestep_ppm_model", agree.prestep_ppm(model["response"]))
+    shares = [agree.normalised(settle["response"]), agree.normalised(model["response"])]
+    np.savetxt(folder / "agree.csv", np.column_stack([np.arange(shares[0].size)] + shares),
+               header="cycle transistor model", delimiter=",")
+    spice.figure("agree_pct", agree.agreement_pct(settle["response"], model["response"]))
+    spice.figure("model_cpu_s", model["cpu_s"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: static phase error under mismatch, pump currents, reset pulse."""
+"""Detector and pump bench: static phase error under mismatch, pump currents, reset pulse, charge into the filter."""
 
 import sys
 from pathlib import Path
@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tintrim import pfdcp  # noqa: E402
+from tintrim import measure, pfdcp  # noqa: E402
 from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
                            with_mismatch)
 
@@ -21,6 +21,20 @@ FAR = 200e-12  # offset for the pump currents
 HOLD_BAND = 1e-3  # hold settles C1 and vctrl to within 1 mV
 WINDOW = 0.15  # tuning window, vdd/2 +- 0.15 V
 R_FILTER = 22e3
+C1_FILTER = 5.2e-12
+C2_FILTER = 130e-15
+
+# charge into the real filter: the supply rises at 0, and 30 ns later, on a reference falling edge,
+# hold falls and cpen rises, as in the loop bench's settling run
+CHARGE_ERRORS = {"m100": -100e-12, "m030": -30e-12, "p030": 30e-12, "p100": 100e-12}
+CHARGE_RELEASE = FIRST_EDGE + PERIOD / 2 + 7 * PERIOD
+CHARGE_CYCLES = 16
+CHARGE_LEAD = 0.5e-9  # charge sampled this long before each reference edge
+CHARGE_TOLERANCE = 2e-12  # measured edge spacing against the source offset
+# trtol=1 makes gear resolve the switches' turn-off: at the default, the charge a pulse leaves on
+# the filter came out 0.3 fC apart from one cycle to the next
+CHARGE_ATTEMPTS = [("gear", "10p", ".option rshunt=1e10 trtol=1"), ("gear", "5p", ".option rshunt=1e10 trtol=1"),
+                   ("trap", "10p", ".option rshunt=1e10")]
 
 DECK = """\
 * pfdcp {label}
@@ -159,6 +173,75 @@ echo tintrim-done
 .end
 """
 
+# detector, pump, bias and filter from rest, vctrl free, with a fixed phase error
+CHARGE_DECK = """\
+* pfdcp charge {label}
+{includes}
+
+vdd vdd 0 pwl(0 0 1n {vdd})
+.ic v(vctrl)={vmid} v(xlf.c1t)={vmid}
+
+* reference and divider edges, each through two inverters
+vref refs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+vdiv divs 0 pulse(0 {vdd} {delay:.6g} {edge} {edge} {width} {period})
+Nri1 refi refs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri2 refi refs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri3 ref refi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nri4 ref refi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi1 divi divs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi2 divi divs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi3 div divi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi4 div divi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* release: cpen rises and hold falls, each through two inverters
+vcpen cpens 0 pwl(0 0 {release:.6g} 0 {release_end:.6g} {vdd})
+vhold holds 0 pwl(0 {vdd} {release:.6g} {vdd} {release_end:.6g} 0)
+Nci1 cpeni cpens vdd vdd pmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nci2 cpeni cpens 0 0 nmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nci3 cpen cpeni vdd vdd pmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nci4 cpen cpeni 0 0 nmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nhi1 holdi holds vdd vdd pmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nhi2 holdi holds 0 0 nmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nhi3 hold holdi vdd vdd pmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Nhi4 hold holdi 0 0 nmos_lvt l=20n nfin=2 asej={{2*7.29e-16}} adej={{2*7.29e-16}} psej={{6*27e-9}} pdej={{6*27e-9}}
+Risel0 isel0 0 10k
+Risel1 isel1 0 10k
+Rvtap0 vtap0 0 10k
+Rvtap1 vtap1 0 10k
+
+Xpfd ref div cpen up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xbias ibias vbp vdd 0 bias
+vhdr hdr 0 0
+Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* wire loads between blocks
+Cw_ref ref 0 {{1f*wscale*cspread}}
+Cw_div div 0 {{1f*wscale*cspread}}
+Cw_cpen cpen 0 {{1f*wscale*cspread}}
+Cw_hold hold 0 {{1f*wscale*cspread}}
+Cw_up up 0 {{1f*wscale*cspread}}
+Cw_upb upb 0 {{1f*wscale*cspread}}
+Cw_dn dn 0 {{1f*wscale*cspread}}
+Cw_dnb dnb 0 {{1f*wscale*cspread}}
+Cw_ibias ibias 0 {{1f*wscale*cspread}}
+Cw_vbp vbp 0 {{1f*wscale*cspread}}
+Cw_vmid vmid 0 {{1f*wscale*cspread}}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+Cw_cpeni cpeni 0 {{0.15f*wscale*cspread}}
+Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
+{options}
+
+.control
+option method={method}
+tran 2p {stop:.6g} 0 {tmax} uic
+wrdata {data} v(ref) v(div) v(cpen) v(vctrl) v(xlf.c1t)
+echo tintrim-done
+.endc
+.end
+"""
+
 
 def deck(corner, netlist, label, control):
     return DECK.format(
@@ -248,6 +331,88 @@ def run_startup(corner, text):
     return pfdcp.require(pfdcp.parse_results(log), ["start"], ("hdr",))["start"]["hdr"]
 
 
+def run_held(corner, text):
+    """Up and down currents from the charge check's phase errors with vctrl held at vdd/2.
+
+    Same integration settings as the charge runs: the one-cycle charges of the trap runs above
+    scatter by 0.1 to 0.2 fC, which is several percent of the 70 ps between the two errors.
+    """
+    folder = corner.dir / "held"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    control = ["option method=gear", "option trtol=1"]
+    for key, error in CHARGE_ERRORS.items():
+        control.append(case(corner, key, corner.vdd / 2, error))
+    log = run(deck(corner, netlist, "held", "\n".join(control)), folder, "held")
+    results = pfdcp.require(pfdcp.parse_results(log), list(CHARGE_ERRORS), ("q",))
+    held = {key: ([error], [results[key]["q"]]) for key, error in CHARGE_ERRORS.items()}
+    return (pfdcp.charge_gains(held["p100"], held["p030"], 1.0)[0],
+            pfdcp.charge_gains(held["m100"], held["m030"], 1.0)[0])
+
+
+def run_charge(corner, text, up, down):
+    """Charge per cycle against phase error into the real filter, from cpen's rising edge.
+
+    Returns the per-cycle gains of each sign as shares of up and down, the currents that the same
+    phase errors give with vctrl held at vdd/2.
+    """
+    folder = corner.dir / "charge"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    first_compare = CHARGE_RELEASE + PERIOD / 2
+    stop = first_compare + CHARGE_CYCLES * PERIOD + PERIOD / 4
+    c1 = (C1_FILTER + 0.15e-15 * corner.wscale) * corner.cspread
+    c2 = (C2_FILTER + 3e-15 * corner.wscale) * corner.cspread
+    level = corner.vdd / 2
+    found, attempts = {}, []
+    for key, error in CHARGE_ERRORS.items():
+        data = folder / ("charge_%s.txt" % key)
+
+        def attempt(n):
+            method, tmax, options = CHARGE_ATTEMPTS[n]
+            run(CHARGE_DECK.format(
+                label=key, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+                vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, delay=FIRST_EDGE + error, edge=EDGE,
+                width=PERIOD / 2 - EDGE, period=PERIOD, release=CHARGE_RELEASE,
+                release_end=CHARGE_RELEASE + EDGE, stop=stop, method=method, tmax=tmax, options=options,
+                data=data.name),
+                folder, "charge_%s_%d" % (key, n))
+
+        attempts.append(retry(attempt, len(CHARGE_ATTEMPTS)))
+        time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(data, 5)
+        released = measure.edge_times(time, cpen, level)
+        if released.size != 1:
+            raise pfdcp.MeasureError("cpen rose %d times" % released.size)
+        ref_edges = measure.edge_times(time, ref, level)
+        ref_edges = ref_edges[ref_edges > released[0]]
+        # The two input paths are copies, so the phase error at the detector is the source offset. The
+        # interpolated edges scatter by about 1 ps with the time step, so they only confirm it.
+        measured = pfdcp.cycle_errors(ref_edges, measure.edge_times(time, div, level), CHARGE_CYCLES, PERIOD / 4)
+        if np.any(np.abs(measured - error) > CHARGE_TOLERANCE):
+            raise pfdcp.MeasureError("phase error %g s where %g s was set" % (measured[0], error))
+        errors = np.full(CHARGE_CYCLES, error)
+        charges = pfdcp.cycle_charges(time, pfdcp.filter_charge(c1_top, vctrl, c1, c2), ref_edges,
+                                      CHARGE_LEAD, CHARGE_CYCLES)
+        found[key] = (errors, charges)
+    gain_up = pfdcp.charge_gains(found["p100"], found["p030"], up)
+    gain_down = pfdcp.charge_gains(found["m100"], found["m030"], down)
+    return gain_up, gain_down, max(attempts)
+
+
+def retry(attempt, count):
+    """Runs attempt 0, 1, ... until one finishes; returns its number."""
+    for n in range(count):
+        try:
+            attempt(n)
+            return n
+        except SimulationError as error:
+            last = error
+            print("attempt %d failed: %s" % (n, str(error).splitlines()[0][-160:]), file=sys.stderr)
+    raise last
+
+
 def main():
     corner = Corner()
     text = corner.netlist.read_text()
@@ -266,6 +431,8 @@ def main():
     header = extra["leak1"]["hdr"]
     started = run_startup(corner, text)
     hold = run_hold(corner, text)
+    held_up, held_down = run_held(corner, text)
+    gain_up, gain_down, charge_attempt = run_charge(corner, text, held_up, held_down)
 
     # Each seed is run at zero offset only; the charge-to-offset slope near lock comes from the
     # nominal run at +-20 ps, which keeps a point within about 5 CPU minutes.
@@ -299,12 +466,16 @@ def main():
     figure("vbp_ua", header * 1e6)
     figure("vbp_start_ua", started * 1e6)
     figure("hold_ns", hold * 1e9)
+    figure("charge_gain_up_pct", 100 * float(np.mean(gain_up)))
+    figure("charge_gain_dn_pct", 100 * float(np.mean(gain_down)))
+    figure("charge_dev_pct", pfdcp.gain_deviation_pct(gain_up, gain_down))
+    figure("charge_attempt", charge_attempt)
     figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, pfdcp.MeasureError) as error:
+    except (SimulationError, pfdcp.MeasureError, measure.MeasureError) as error:
         print("pfdcp failed: %s" % error, file=sys.stderr)
         sys.exit(1)

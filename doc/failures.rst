@@ -60,93 +60,76 @@ Dynamic nodes in the detector
    by 0.12 V in 2 ns. The detector now uses static flip-flops. A version built of pass gates
    stalled the simulator at every reference edge and was dropped.
 
+Down current missing after power-up
+   The settling run enabled the pump 30 ns after the supply came up, and for about 50 ns after
+   that the sinks gave almost no current while the sources worked, so C1 took up charge where the
+   detector asked for down and the loop undershot to -130 ps where its linear loop gives -20 ps.
+   The sink gate vgn comes from the replica trim amplifier, whose 4.5 uA tail slewed its 2 pF
+   load at about 2.3 mV/ns, and the bias V-to-I left ibias moving for about 70 ns. The trim loop
+   is now Miller compensated (150 fF from vgn to the replica node, 0.5 pF to ground), its tail is
+   doubled, and the capacitors on ibias and in the bias loop are smaller. vgn and ibias settle
+   within 1 mV 10 to 22 ns after the supply over the corners, and the settling run at tt and
+   N = 24 undershoots to -18 ps. The pfdcp bench now measures the pump's charge against phase
+   error into the real filter from cpen's rising edge.
+
+Pump charge into the real filter short of its held current
+   With vctrl free the pump delivers 91 to 95 % of the charge per unit phase error that it gives
+   into a held vctrl, steadily over the cycles after cpen rises. The drain capacitance of the
+   output switches moves with vctrl during each pulse and that charge goes to the dummy node;
+   with C2 ten times larger the two agree. It is inside the pump's 10 % current tolerance and the
+   model takes the held current, so the agreement row carries it. Not fixed yet.
+
 Pump and filter budgets missed at the slow corner
    The architecture's block budgets are not all met yet: the reset pulse is 52.9 ps at ss_hot
    and 105 C (budget 30 to 50 ps, gate delays spread 1.7 times over the corners), the up/down
    mismatch is 6.6 % at ss_hot and -40 C (budget 3 %), and hold settling takes 54 ns at ss_hot
    (budget 40 ns). They stand in the pending list.
 
-Behavioural loop
-----------------
+Behavioural loop and model
+--------------------------
 
 Detector locked to the time grid
    The first behavioural loop, at a 10 ps maximum step, settled with a drifting 4.6 ps static
    error: adc_bridge sees an edge only at the first time point past it, and ngspice placed no point
-   on a B-source edge loaded by 1 fF, below its charge tolerance. A 1 pF copy of the output inside
-   osc_div and reltol = 1e-4 now put points about 1.4 ps apart on every edge.
+   on a B-source edge loaded by 1 fF, below its charge tolerance. A 1 pF copy of each divider
+   edge now makes the simulator resolve it, in the first loop's model and in the present one.
 
 Edges stepped over
    With 5 ps edges and a 50 ps maximum step the simulator jumped whole edges and the loop showed
-   5 ps of error. The edges stay at 20 ps and the maximum step at or below the edge time.
+   5 ps of error. The edges stay at 20 ps and the maximum step at or below the edge time. The
+   model now fails any run in which a divider edge was crossed in a step longer than 5 ps.
 
-Oscillator
-----------
+Integrator start values
+   A leak on an integrator node in the Verilog-A oscillator set its operating point at rate over
+   leak (2e13 cycles), and divider periods came out 2 ps off. The model now starts with uic, so
+   every integrator starts at zero.
 
-Operating points at every sweep point
-   A fresh operating point for each sweep point met "singular matrix" at the internal drain
-   node of a varactor (drain tied to source). The ring bench now runs one transient a session
-   with the codes and vctrl stepped by sources, and the operating point goes straight to source
-   stepping with a 10 TOhm shunt on every node.
+Divider restart stalled the model
+   The nodes that remember the release time and ring phase tracked with a 1 fs time constant, so
+   when divrstb fell the release-time node had to jump 73 V in femtoseconds ("timestep too small").
+   They now track with 10 ps and the lag is added back. A restart phase that wrapped during the
+   release ramp also reached the output while both used the same threshold of divrstb; the
+   output is now enabled above 0.65 vdd and the tracking runs below 0.35 vdd.
 
-Weak varactors
-   LVT varactors of two fins a unit gave 0.11 GHz/V and saturated above mid-window. They are
-   now SLVT, 28 fins a unit, with a base of three units: 0.72 to 0.95 GHz/V near 6 GHz.
+Reference edges seen late
+   With long steps the XSPICE bridges saw reference edges up to 0.5 ns late and a count window
+   opened a quarter cycle late, so the search ended two codes off. The reference is now built of
+   PULSE sources with a corner exactly at each crossing, the XSPICE devices use trtol = 1, the
+   step is at most 200 ps, and the logic's outputs appear 2 ps after the reference edge.
 
-Tuning range too narrow for the corners
-   The drive spreads about 2 times between ff_cold at -40 C and ss_hot at 105 C, and the
-   capacitor spread adds 1.5 times, so the planned 2.6:1 bank could not cover 4 to 6 GHz at every
-   corner. The bank now spans 10.5 to 2.1 GHz at tt.
+PWL sources slow long runs
+   ngspice searches a PWL source from its start at every step, so a 100 us cold start took about
+   1000 CPU seconds. With PULSE sources it takes about 220.
 
-Wire load on floating bottom plates
-   The 0.15 fF wire on each bottom plate weakens the small bits, and the carry steps grew to
-   1.4 times (0.9 % overlap at ss_hot). The bank, varactors, ring and header were scaled by two
-   and the capacitors sized halfway between single and double wire load.
+Wide output vectors of d_cosim
+   The ngspice side of d_cosim builds bit masks with a shift of an int, so a vector of more than
+   32 bits loses its top bits. The controller's 33 output bits go out as two vectors (controls and
+   status, and rdata), and the model reads their order from the header that vlnggen writes and
+   refuses any other.
 
-Slow settling after a bit turns off
-   A bottom plate left floating by a switch that turns off takes several cycles, about 0.3 % of
-   frequency, to find its level. The ring bench waits 2 cycles plus the number of the highest bit
-   turned off after such a step, and 8 cycles at start-up.
-
-Temperature drift
-   At fixed codes the ring moves about 20 % from -40 to 105 C, far beyond the tuning window.
-   This is open: see the pending row temp_hold_margin.
-
-Dividers and clock buffer
--------------------------
-
-Swallow lost in the first 2/3 cell
-   In the first TSPC 2/3 cell the flop outputs changed just after the clock edge, before the
-   slow clock had turned off the clocked PMOS of stage one, and M = 12 counted as 8. The clocked
-   PMOS now sits next to the internal node, with the state fed back through the output buffer.
-
-TSPC state lost at slow clocks
-   Cells one and two run at a few hundred MHz, and a floating node settled at 0.22 V from PMOS
-   off-current and drained the next node within 0.5 ns, so M = 9 counted as 13. The 2/3 cells now
-   use static master-slave flip-flops; div2 stays TSPC because it always runs at the ring's rate.
-
-First output after reset
-   From an all-zero hold state the first output came 15 divm inputs after release for every M,
-   up to 10 ring periods off N, which would bias the band search. The hold state is now A = p,
-   B = 1, E = 0 with a retiming flop on the modulus output, so the first output comes exactly N
-   ring edges after the first edge that follows release.
-
-Singular operating point in the divider decks
-   With floating stack nodes during hold, the divider and ring decks met "singular matrix" in
-   their operating points. Both decks now start from rest (uic), with the ring started by two
-   node voltages.
-
-Too few steps a cycle
-   Twelve steps per input cycle gave "timestep too small" on the clock node; the divider bench
-   uses 25.
-
-Restart missing its first edge at 12 GHz
-   With the reset released about 40 ps before an input edge, the first period after release held
-   N + 1 edges, while the steady counts were right. The count check allows the first period one
-   extra edge and asks for exact counts after it.
-
-Clock buffer edge at ss_hot
-   The first buffer (4/12/36/96 fins) gave 16.7 ps at ss_hot. The last two stages are now
-   stronger and PMOS-heavy.
+XSPICE delays
+   The smallest delay an XSPICE device takes is 1 ps (1e-13 s makes ngspice exit 1), and d_cosim
+   delays its outputs by 1 ns unless told otherwise. Every delay is set to 1 ps.
 
 Closed loop
 -----------
@@ -174,3 +157,34 @@ Predicted divider phase
    The transistor run places the reference from the divider's first edge in a short pre-run.
    With the supplies ramping up in the same run, vctrl was disturbed and the prediction missed by
    1.2 ns. The transistor run now starts from an operating point with vctrl and C1 preset.
+
+Supply sensitivity window at N = 16
+   The fit measured the ring's supply sensitivity in a window sized for 6 GHz, and at the
+   N = 16 codes (4 GHz) it caught too few edges. The window now follows the codes' frequency.
+
+Logic
+-----
+
+Lock detector blind to 0.3 %
+   The plan's rule (lock after 128 cycles with the running sum within +-1, loss of lock when it
+   leaves +-2) cannot see a ring 0.3 % off: the sum drifts 0.38 counts in 128 cycles, so the
+   model ring pinned 0.3 % and 1 % off was called locked 0.53 us after release, and loss of lock
+   came 2.7 us and 1.2 us after release where 2/(eps fref) allows 2.67 and 0.8 us. A count can
+   only show a whole slip, so the qualifying time must exceed 1/eps. The detector now counts the
+   div edges on the falling reference edge, half a cycle from where a locked divider's edges sit,
+   so a locked loop reads exactly one edge a cycle and any other count is a slip. Lock needs 352
+   cycles without a slip (longer than the 333 cycles between slips at 0.3 %), and two net slips
+   raise loss of lock, which comes within 1.5/eps of release. The lock flag now rises about
+   1.4 us after release where it rose after 0.5 us.
+
+Slower tracking step overclocked the tile
+   The plan kept the tile clock running through a slower tracking step, because a slower ring
+   only lengthens periods. After the step the loop runs fast for a while to win back the phase it
+   lost, and the model showed tile periods 1.5 % short within 0.1 us. The gate now closes one
+   cycle before either step and opens GATE_CYCLES after it.
+
+Count reset in Icarus
+   The div-domain flops of the edge counter first took the raw reset. A reset that starts low has
+   no falling edge, so Icarus left the count unknown and the whole controller stalled. They now
+   take the synchronised reset, and divrstb holds the divider for many cycles after it, so no div
+   edge comes near its release.

@@ -23,7 +23,7 @@ module tintrim_divcount (
       div_gray  <= div_next ^ (div_next >> 1);
     end
 
-  // reference domain
+  // reference domain, rising-edge samples for the search and calibration counts
   // Only one Gray bit moves per div edge, so a sample caught during a change reads either the
   // old or the new count and never a third value.
   logic [3:0] gray_meta, gray_sync, count_now, count_prev, step;
@@ -39,13 +39,38 @@ module tintrim_divcount (
       gray_sync  <= '0;
       count_prev <= '0;
       total      <= '0;
-      delta      <= '0;
     end else begin
       gray_meta  <= div_gray;
       gray_sync  <= gray_meta;
       count_prev <= count_now;
       total      <= total + {9'd0, step};
-      delta      <= step[2:0];
+    end
+
+  // falling-edge samples for the lock detector
+  // In lock the div edges sit on the rising reference edges, where a sample reads either count.
+  // Taken half a cycle away, a locked loop reads exactly one edge a cycle, so any other count is
+  // a real slip.
+  logic [3:0] gray_fall, gray_fall_sync, half_now, half_prev;
+  logic [2:0] half_step;
+
+  assign half_now  = gray_fall_sync ^ (gray_fall_sync >> 1) ^ (gray_fall_sync >> 2) ^ (gray_fall_sync >> 3);
+  assign half_step = 3'(half_now - half_prev);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      gray_fall <= '0;
+    else
+      gray_fall <= div_gray;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gray_fall_sync <= '0;
+      half_prev      <= '0;
+      delta          <= '0;
+    end else begin
+      gray_fall_sync <= gray_fall;
+      half_prev      <= half_now;
+      delta          <= half_step;
     end
 
 endmodule

@@ -1,8 +1,9 @@
 // FTRIM tracking in lock, driven by vwin on C1's top plate.
 // vhi (vlo) held for 64 cycles asks for one band faster (slower), at most one step every 500
-// cycles (2 us). A faster step would overclock the tile while the loop pulls in, so the gate
-// closes one cycle before it and opens again GATE_CYCLES after it. The first check is made when
-// lock is first declared after a release, whatever MODE.tracking says, and clk_en waits for it.
+// cycles (2 us). The gate closes one cycle before either step and opens again GATE_CYCLES after
+// it: a faster step overclocks the tile while the loop pulls in, and after a slower one the loop
+// runs fast for a while to win back the phase it lost. The first check is made when lock is
+// first declared after a release, whatever MODE.tracking says, and clk_en waits for it.
 module tintrim_tracking #(
   parameter logic [6:0] HOLD_CYCLES    = 7'd64,
   parameter logic [8:0] SPACING_CYCLES = 9'd500,
@@ -25,7 +26,7 @@ module tintrim_tracking #(
 
   logic [6:0] high_cycles, low_cycles, gate_cycles;
   logic [8:0] spacing;
-  logic       pending, want_faster, want_slower, allowed;
+  logic       pending, pending_faster, want_faster, want_slower, allowed;
 
   assign want_faster = high_cycles == HOLD_CYCLES && ftrim != 7'd0;
   assign want_slower = low_cycles == HOLD_CYCLES && ftrim != 7'd127;
@@ -37,7 +38,8 @@ module tintrim_tracking #(
       low_cycles  <= '0;
       gate_cycles <= '0;
       spacing     <= '0;
-      pending     <= 1'b0;
+      pending        <= 1'b0;
+      pending_faster <= 1'b0;
       step_faster <= 1'b0;
       step_slower <= 1'b0;
       gate        <= 1'b0;
@@ -47,7 +49,8 @@ module tintrim_tracking #(
       low_cycles  <= '0;
       gate_cycles <= '0;
       spacing     <= SPACING_CYCLES;
-      pending     <= 1'b0;
+      pending        <= 1'b0;
+      pending_faster <= 1'b0;
       step_faster <= 1'b0;
       step_slower <= 1'b0;
       gate        <= 1'b0;
@@ -62,10 +65,11 @@ module tintrim_tracking #(
       if (spacing != SPACING_CYCLES)
         spacing <= spacing + 9'd1;
 
-      // faster step one cycle after the gate closes
+      // step one cycle after the gate closes
       if (pending) begin
         pending     <= 1'b0;
-        step_faster <= 1'b1;
+        step_faster <= pending_faster;
+        step_slower <= !pending_faster;
         gate_cycles <= GATE_CYCLES;
       end else if (gate) begin
         if (gate_cycles == '0)
@@ -77,14 +81,17 @@ module tintrim_tracking #(
       if (allowed) begin
         ready <= 1'b1;
         if (want_faster) begin
-          gate        <= 1'b1;
-          pending     <= 1'b1;
-          high_cycles <= '0;
-          spacing     <= '0;
+          gate           <= 1'b1;
+          pending        <= 1'b1;
+          pending_faster <= 1'b1;
+          high_cycles    <= '0;
+          spacing        <= '0;
         end else if (want_slower) begin
-          step_slower <= 1'b1;
-          low_cycles  <= '0;
-          spacing     <= '0;
+          gate           <= 1'b1;
+          pending        <= 1'b1;
+          pending_faster <= 1'b0;
+          low_cycles     <= '0;
+          spacing        <= '0;
         end
       end
     end

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tintrim import pfdcp
+from tintrim import measure, pfdcp
 
 CASES = Path(__file__).parent / "cases"
 
@@ -121,3 +121,91 @@ def test_settle_time_bad_input_fails():
         pfdcp.settle_time(t, np.full_like(t, np.nan), 1e-9, 1e-3)
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.settle_time(t, np.zeros_like(t), 20e-9, 1e-3)
+
+
+# charge into the filter: waves of an ideal 45 uA pump written by pfdcp_make_charge.py
+C1, C2 = 5.2e-12, 133e-15
+CHARGE_CYCLES = 5
+
+
+def charge_case(name, cycles=CHARGE_CYCLES):
+    time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(CASES / ("pfdcp_charge_%s.txt" % name), 5)
+    released = measure.edge_times(time, cpen, 0.35)
+    edges = measure.edge_times(time, ref, 0.35)
+    edges = edges[edges > released[0]]
+    errors = pfdcp.cycle_errors(edges, measure.edge_times(time, div, 0.35), cycles, 1e-9)
+    charges = pfdcp.cycle_charges(time, pfdcp.filter_charge(c1_top, vctrl, C1, C2), edges, 0.5e-9, cycles)
+    return errors, charges
+
+
+def test_charge_per_cycle_known_answer():
+    errors, charges = charge_case("p100")
+    assert errors == pytest.approx(np.full(CHARGE_CYCLES, 100e-12), abs=0.01e-12)
+    # 45 uA for 100 ps, 0.2 fC of injection, 50 pA of leakage over 4 ns
+    assert charges == pytest.approx(np.full(CHARGE_CYCLES, 4.5e-15 + 0.2e-15 - 0.2e-18), rel=1e-4)
+    errors, charges = charge_case("m030")
+    assert errors == pytest.approx(np.full(CHARGE_CYCLES, -30e-12), abs=0.01e-12)
+    assert charges == pytest.approx(np.full(CHARGE_CYCLES, -1.35e-15 + 0.2e-15 - 0.2e-18), rel=1e-4)
+
+
+def test_charge_gains_known_answer():
+    up = pfdcp.charge_gains(charge_case("p100"), charge_case("p030"), 45e-6)
+    down = pfdcp.charge_gains(charge_case("m100"), charge_case("m030"), 45e-6)
+    assert up == pytest.approx(np.ones(CHARGE_CYCLES), abs=1e-4)
+    assert down == pytest.approx(np.ones(CHARGE_CYCLES), abs=1e-4)
+    assert pfdcp.gain_deviation_pct(up, down) < 0.01
+    # a pump twice as strong as the current it is held to reads 200 %
+    assert pfdcp.charge_gains(charge_case("p100"), charge_case("p030"), 22.5e-6) == pytest.approx(
+        np.full(CHARGE_CYCLES, 2.0), abs=1e-4)
+
+
+def test_charge_gains_swapped_sign():
+    far, near = charge_case("m100"), charge_case("m030")
+    # down charge read as up charge: the gain turns negative and the deviation is 200 %
+    flipped = pfdcp.charge_gains((-far[0], far[1]), (-near[0], near[1]), 45e-6)
+    assert flipped == pytest.approx(np.full(CHARGE_CYCLES, -1.0), abs=1e-4)
+    assert pfdcp.gain_deviation_pct(flipped) == pytest.approx(200.0, abs=0.01)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_gains(near, far, 45e-6)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_gains(charge_case("p100"), near, 45e-6)
+
+
+def test_missing_down_current_after_release():
+    late = pfdcp.charge_gains(charge_case("late_m100"), charge_case("late_m030"), 45e-6)
+    assert late[:3] == pytest.approx(np.zeros(3), abs=1e-4)
+    assert late[3:] == pytest.approx(np.ones(2), abs=1e-4)
+    up = pfdcp.charge_gains(charge_case("p100"), charge_case("p030"), 45e-6)
+    assert pfdcp.gain_deviation_pct(up, late) == pytest.approx(100.0, abs=0.01)
+    assert pfdcp.gain_deviation_pct(late, up) == pytest.approx(100.0, abs=0.01)
+
+
+def test_gain_deviation_in_both_orders():
+    assert pfdcp.gain_deviation_pct([1.02, 0.97], [1.01]) == pytest.approx(3.0)
+    assert pfdcp.gain_deviation_pct([1.01], [0.97, 1.02]) == pytest.approx(3.0)
+    assert pfdcp.gain_deviation_pct([1.05, 0.99]) == pytest.approx(5.0)
+    assert pfdcp.gain_deviation_pct([0.99, 1.05]) == pytest.approx(5.0)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.gain_deviation_pct([])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.gain_deviation_pct([1.0, np.nan])
+
+
+def test_charge_bad_input_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_wave(CASES / "pfdcp_charge_garbled.txt", 5)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_wave(CASES / "pfdcp_charge_missing.txt", 5)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_wave(CASES / "pfdcp_charge_p100.txt", 4)
+    time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(CASES / "pfdcp_charge_p100.txt", 5)
+    edges = measure.edge_times(time, ref, 0.35)
+    charge = pfdcp.filter_charge(c1_top, vctrl, C1, C2)
+    # more cycles than the record holds
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.cycle_charges(time, charge, edges, 0.5e-9, edges.size)
+    # a divider edge missing near a reference edge
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.cycle_errors(edges, measure.edge_times(time, div, 0.35)[::2], 6, 1e-9)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_gains(([100e-12], [np.nan]), ([30e-12], [1e-15]), 45e-6)

@@ -1,4 +1,4 @@
-"""Static phase error, pump currents and path skew from detector and pump runs."""
+"""Static phase error, pump currents, path skew and charge per cycle from detector and pump runs."""
 
 import re
 
@@ -149,3 +149,92 @@ def settle_time(time, values, start, band):
     if t[-1] - settled < 0.1 * (t[-1] - start):
         raise MeasureError("wave has not settled")
     return float(settled - start)
+
+
+def read_wave(path, columns):
+    """Columns of an ngspice wrdata file as (time, [values...]), failing on anything odd.
+
+    wrdata writes a time column before every vector; all of them must agree.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError("cannot read %s: %s" % (path, error)) from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise MeasureError("%s: expected %d vectors, found %d columns and %d rows"
+                           % (path, columns, data.shape[1], data.shape[0]))
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s holds NaN or infinity" % path)
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]) or np.any(np.diff(time) <= 0):
+        raise MeasureError("%s: time columns disagree or do not rise" % path)
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def filter_charge(c1_top, vctrl, c1, c2):
+    """Charge held on C1 and C2 (with its wire load) above ground."""
+    return c1 * np.asarray(c1_top, dtype=float) + c2 * np.asarray(vctrl, dtype=float)
+
+
+def cycle_charges(time, charge, edges, lead, cycles):
+    """Charge taken in each of the first `cycles` reference cycles.
+
+    The charge is sampled `lead` before each reference edge, after the last pulse has ended, and
+    cycle k runs from the sample before edge k to the one before edge k + 1. Charge that moves
+    between C2 and C1 through R is counted once, so vctrl's ripple does not matter.
+    """
+    t = np.asarray(time, dtype=float)
+    q = np.asarray(charge, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or t.shape != q.shape or t.size < 2:
+        raise MeasureError("need a charge wave")
+    if cycles < 1 or edges.size < cycles + 1:
+        raise MeasureError("%d reference edges for %d cycles" % (edges.size, cycles))
+    samples = edges[:cycles + 1] - lead
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise MeasureError("samples outside the wave")
+    return np.diff(np.interp(samples, t, q))
+
+
+def charge_gains(far, near, current):
+    """Charge per unit phase error in each cycle, as a share of current.
+
+    far and near are (phase errors, charges) of one sign, cycle by cycle, with |far| > |near|.
+    Taking the difference of the two removes what does not depend on the error: the reset
+    overlap with any up/down mismatch, injection and leakage.
+    """
+    error_far, charge_far = (np.asarray(x, dtype=float) for x in far)
+    error_near, charge_near = (np.asarray(x, dtype=float) for x in near)
+    arrays = (error_far, charge_far, error_near, charge_near)
+    if any(a.ndim != 1 or a.shape != error_far.shape for a in arrays) or error_far.size == 0:
+        raise MeasureError("phase errors and charges must be one per cycle")
+    if not all(np.all(np.isfinite(a)) for a in arrays) or not current > 0:
+        raise MeasureError("bad phase errors, charges or current")
+    if np.any(np.sign(error_far) != np.sign(error_near)) or np.any(np.abs(error_far) <= np.abs(error_near)):
+        raise MeasureError("far and near errors must share a sign, far the larger")
+    return (charge_far - charge_near) / ((error_far - error_near) * current)
+
+
+def gain_deviation_pct(*gains):
+    """Largest |gain - 1| over every cycle of every sign, in percent."""
+    values = [np.asarray(g, dtype=float) for g in gains]
+    if not values or any(v.ndim != 1 or v.size == 0 or not np.all(np.isfinite(v)) for v in values):
+        raise MeasureError("nothing to pick from")
+    return float(100.0 * max(np.max(np.abs(v - 1.0)) for v in values))
+
+
+def cycle_errors(ref_edges, div_edges, cycles, window):
+    """div edge minus ref edge for the first `cycles` reference edges (positive: div late).
+
+    Each ref edge takes its nearest div edge, which must lie within window of it.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if ref.ndim != 1 or div.ndim != 1 or ref.size < cycles or div.size == 0 or cycles < 1:
+        raise MeasureError("%d reference edges for %d cycles" % (ref.size, cycles))
+    ref = ref[:cycles]
+    nearest = div[np.argmin(np.abs(div[None, :] - ref[:, None]), axis=1)]
+    errors = nearest - ref
+    if np.any(np.abs(errors) > window):
+        raise MeasureError("a divider edge is missing near a reference edge")
+    return errors

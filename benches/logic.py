@@ -1,0 +1,651 @@
+#!/usr/bin/env python3
+"""Logic bench: the shipped controller closed around the behavioural loop."""
+
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.params import Params  # noqa: E402
+from model.sim import REF_START, Build, Scenario, simulate  # noqa: E402
+from tintrim import logic, rtl, spice  # noqa: E402
+from tintrim.logic import Events, LogicError  # noqa: E402
+from tintrim.spice import SimulationError, cpu_seconds  # noqa: E402
+
+# registers
+RATIO, MODE, STATUS, FTRIM, KVCO, SEARCHES, STEPS = range(7)
+CALK, CALF = 0x08, 0x10
+ENABLE, AUTO_RELOCK, TRACKING = 1, 2, 4
+
+SETUP_S = 40e-9
+LOCK_LIMIT_S = 2e-6         # lock flag after release
+SEARCH_S = 1.5e-6           # longest search we wait for before the next step
+CAL_S = 17.9e-6             # search and gain calibration of one ratio
+READ_S = 0.4e-6             # from the end of a calibration to reading its codes
+
+# R1: the target this fraction below the trial code's band, or above it where negative. The
+# model's divider restart gives its first edge up to a ring period early, so a short window errs
+# towards fast and the points just above the trial code are the ones that find it.
+R1_SWEEP = {64: (0.07, 0.04, 0.01, -0.01, -0.015, -0.02, -0.03), 32: (0.07, 0.01, -0.01, -0.02)}
+
+R2_ERRORS = (0.003, -0.003, 0.01, -0.01)
+R3_WINDOW_CYCLES = (0, 8, 15)   # first, middle and last cycle of the first search window
+KVCO_AT_ZERO = (0.45e9, 1.0e9)  # Hz/V at KVCO 0 and 6 GHz
+
+
+def edge_time(cycle, fref):
+    return REF_START + cycle / fref
+
+
+class Run:
+    """One model run and what the checks need from it."""
+
+    def __init__(self, params, scenario, trace):
+        self.params = params
+        self.scenario = scenario
+        self.trace = trace
+        self.end = float(trace.time[-1])
+        self.signal = {name: Events(changes[:, 0], changes[:, 1], name)
+                       for name, changes in trace.events.items()}
+        for name, signal in self.signal.items():
+            if np.any(signal.values < 0):
+                raise LogicError("%s is unknown at %.3f us" % (
+                    name, signal.times[np.argmax(signal.values < 0)] * 1e6))
+
+    def __getitem__(self, name):
+        return self.signal[name]
+
+    def read(self, addr, after=0.0, before=np.inf):
+        found = [value for t, a, value in self.trace.reads if a == addr and after <= t < before]
+        if not found:
+            raise LogicError("no read of register 0x%02x between %.3f and %.3f us" % (addr, after * 1e6, before * 1e6))
+        return found[0]
+
+    def searches(self):
+        """(start, release) of every search that released the loop."""
+        return [(a, b) for a, b in self["busy"].high(0.0, self.end) if b < self.end]
+
+    def ring_hz(self, t):
+        return float(np.interp(t, self.trace.time, self.trace.f_ring))
+
+    def lock_after(self, t):
+        rises = self["lock"].rises(t)
+        return rises[0] if rises else None
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.build = Build(self.folder / "build")
+        self.failures = 0
+        self.checks = 0
+        self.cpu = {}
+        self.notes = {}
+
+    def simulate(self, name, params, scenario):
+        start = cpu_seconds()
+        trace = simulate(params, scenario, self.folder / name, build=self.build)
+        run = Run(params, scenario, trace)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu_seconds() - start
+        return run
+
+    def check(self, case, what, function, *args, **kwargs):
+        """Counts one check; a check that cannot run fails."""
+        self.checks += 1
+        try:
+            problems = function(*args, **kwargs)
+        except (LogicError, SimulationError) as error:
+            problems = ["could not judge: %s" % error]
+        if problems:
+            self.failures += 1
+            print("FAIL %s %s: %s" % (case, what, "; ".join(problems)), flush=True)
+        return not problems
+
+    def done(self, case):
+        print("case %s done in %.1f cpu s" % (case, self.cpu.get(case, 0.0)), flush=True)
+
+
+# model variants
+
+def scaled_ring(params, factor):
+    """The ring's bands moved together: every fixed period term times factor."""
+    return replace(params, osc_a0=tuple(a * factor for a in params.osc_a0),
+                   osc_a=tuple(tuple(a * factor for a in row) for row in params.osc_a))
+
+
+def scaled_gain(params, factor):
+    return replace(params, osc_d=tuple(tuple(d * factor for d in row) for row in params.osc_d))
+
+
+def linear_gain(params):
+    return replace(params, osc_d=tuple((row[0], 0.0, 0.0) for row in params.osc_d))
+
+
+def placed(params, ratio, trial, offset):
+    """Ring moved so that the target lies offset below the trial code's band at vdd/2."""
+    target = logic.ndiv(ratio) * params.fref
+    return scaled_ring(params, (1 - offset) / target / params.period(trial, 0, params.vdd / 2))
+
+
+def taps(params):
+    return params.vdd / 2 + params.vdd / 14, params.vdd / 2 - params.vdd / 14
+
+
+def calibration_codes(params, ratio, code):
+    high, low = taps(params)
+    return logic.expected_kvco_codes(params.frequency(code, 7, high), params.frequency(code, 7, low),
+                                     ratio, params.div_latency_s, fref=params.fref, vdd=params.vdd)
+
+
+def stored(params):
+    """What a calibration would store: {ratio: (KVCO, FTRIM)} at the ideal band."""
+    codes = {}
+    for ratio in range(5):
+        code = logic.ideal_code(params, ratio)
+        codes[ratio] = (min(calibration_codes(params, ratio, code)), code)
+    return codes
+
+
+def preset_ops(codes, at=SETUP_S):
+    ops = []
+    for ratio, (kvco, ftrim) in sorted(codes.items()):
+        ops += [(at, "w", CALK + ratio, 0x80 | kvco), (at, "w", CALF + ratio, ftrim)]
+    return ops
+
+
+def start_ops(ratio, mode, at=SETUP_S):
+    return [(at + 20e-9, "w", RATIO, ratio), (at + 30e-9, "w", MODE, mode)]
+
+
+# shared checks
+
+def judge_search(bench, case, run, start, release, ideal=None):
+    """Code, release, residual and lock of one search; returns the divider's lead at release."""
+    p = run.params
+    if ideal is not None:
+        bench.check(case, "R1 final code", logic.search_code, run["ftrim"].at(release), ideal)
+        bench.check(case, "R1 binary part", lambda: logic.search_code(
+            logic.binary_trials(run["ftrim"], start, release)[-1], ideal))
+
+    lead = []
+
+    def release_check():
+        problems, value = logic.release_problems(
+            run.trace.ref_edges, run.trace.div_edges, release, run["cpen"], run["hold"], run.ring_hz(release),
+            int(run["m"].at(release)), p.div_latency_s, p.fref)
+        lead.append(value)
+        return problems
+
+    bench.check(case, "S2 release", release_check)
+    bench.check(case, "R3 lock in 2 us", logic.rises_within, run["lock"], release, LOCK_LIMIT_S, run.end)
+    locked = run.lock_after(release)
+    if locked is not None:
+        residual = logic.search_residual(run.trace.time, run.trace.c1, p.vdd, locked)
+        bench.notes.setdefault("residual", []).append(residual)
+        bench.check(case, "S5 residual", logic.residual_inside, residual, p.vdd, p.vwin_hyst_v)
+    return lead[0] if lead else None
+
+
+def gate_lead(params, ratio):
+    """clk_en must fall this long before FTRIM moves: the gate's retiming and latch."""
+    return (params.gate_delay_cycles + 1) / (logic.ndiv(ratio) * params.fref)
+
+
+def judge_gate(bench, case, run, ratio):
+    bench.check(case, "S3 clock gate", logic.clock_gate, run["ftrim"], run["clk_en"], run["lock"], run["busy"],
+                gate_lead(run.params, ratio))
+
+
+# cases
+
+def case_r1(bench, base):
+    leads = []
+    seed = 100
+    for ratio in (0, 4):
+        for trial, offsets in R1_SWEEP.items():
+            for offset in offsets:
+                seed += 1
+                case = "R1_n%d_code%d_%+.1fpct" % (logic.ndiv(ratio), trial, -offset * 100)
+                params = placed(base, ratio, trial, offset)
+                ops = preset_ops(stored(params)) + start_ops(ratio, ENABLE)
+                run = bench.simulate(case, params, Scenario(stop_s=SETUP_S + SEARCH_S + LOCK_LIMIT_S,
+                                                            ops=ops, seed=seed))
+                ideal = logic.ideal_code(params, ratio)
+                searches = run.searches()
+                if bench.check(case, "R1 one search", logic.equals, "searches released", len(searches), 1):
+                    lead = judge_search(bench, case, run, *searches[0], ideal=ideal)
+                    if lead is not None:
+                        leads.append(lead)
+                judge_gate(bench, case, run, ratio)
+                bench.done(case)
+
+    bench.check("S2", "divider leading and lagging", logic.both_signs, leads, "lead of the divider at release")
+    return leads
+
+
+def case_r2(bench, base):
+    codes = stored(base)
+    for error in R2_ERRORS:
+        ratio = 0 if error > 0 else 4
+        case = "R2_%+.1fpct" % (error * 100)
+        limit = logic.loss_of_lock_limit(error, base.fref)
+        scenario = Scenario(stop_s=SETUP_S + SEARCH_S + 1.5 * limit + 0.5e-6,
+                            ops=preset_ops(codes) + start_ops(ratio, ENABLE),
+                            pin_hz=logic.ndiv(ratio) * base.fref * (1 + error), seed=200 + int(error * 1e4))
+        run = bench.simulate(case, base, scenario)
+        searches = run.searches()
+        if bench.check(case, "R2 released", logic.equals, "searches released", len(searches), 1):
+            release = searches[0][1]
+            bench.check(case, "R2 lock stays low", logic.stays_low, run["lock"], release, run.end)
+            bench.check(case, "R2 loss of lock", logic.rises_within, run["lol"], release, limit, run.end)
+            rises = run["lol"].rises(release)
+            print("%s: lol %s, limit %.2f us" % (case, "rose %.2f us after release" % ((rises[0] - release) * 1e6)
+                                                 if rises else "never rose", limit * 1e6))
+        bench.done(case)
+
+
+def relock_ops(first, writes):
+    """Ratio writes at the given times, with SEARCHES read before the first and at the end."""
+    return [(first - 0.2e-6, "r", SEARCHES)] + [(t, "w", RATIO, r) for t, r in writes]
+
+
+def case_r3(bench, base):
+    codes = stored(base)
+    period = 1 / base.fref
+
+    # plain relocks: write in lock
+    case = "R3_relock_S4_registers"
+    locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
+    writes = [(locked_at, 4), (locked_at + 4e-6, 0)]
+    counted = locked_at + 8e-6
+    ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
+    ops.append((counted - 0.1e-6, "r", SEARCHES))
+    more, equal_at, accepted_at, refused, stop = register_ops(counted + 0.1e-6)
+    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops + more, seed=301))
+    judge_relocks(bench, case, run, writes, locked_at, counted)
+    judge_registers(bench, case, run, equal_at, accepted_at, refused)
+
+    # cycles from the write of 4 to the first window of its search
+    write_cycle = int(np.ceil((writes[0][0] - REF_START) * base.fref - 1e-9))
+    rises = run["divrstb"].rises(writes[0][0])
+    delay = None
+    if bench.check(case, "R3 window found", logic.present, rises, "search window after the write"):
+        delay = int(round((rises[0] - edge_time(write_cycle, base.fref)) * base.fref))
+    bench.done(case)
+    if delay is None:
+        return
+
+    # writes of 0 inside the first window of the search for 24
+    case = "R3_in_window"
+    writes, placed_at, t = [], [], locked_at
+    for cycle in R3_WINDOW_CYCLES:
+        first = int(np.ceil((t - REF_START) * base.fref - 1e-9))
+        writes.append((edge_time(first, base.fref), 4))
+        writes.append((edge_time(first + delay + cycle, base.fref), 0))
+        placed_at.append((first + delay, cycle))
+        t += 4e-6
+    stop = t + 0.5e-6
+    ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
+    ops.append((stop - 0.1e-6, "r", SEARCHES))
+    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, seed=302))
+
+    for window, cycle in placed_at:
+        bench.check(case, "R3 write in window cycle %d" % cycle, logic.window_holds, run["divrstb"],
+                    edge_time(window, base.fref), cycle, period)
+    judge_relocks(bench, case, run, writes, locked_at, stop)
+    bench.done(case)
+
+
+def judge_relocks(bench, case, run, writes, locked_at, stop):
+    before = run.read(SEARCHES, 0, writes[0][0])
+    after = run.read(SEARCHES, stop - 0.2e-6)
+    bench.check(case, "R3 one search a write", logic.search_count, before, after, len(writes))
+    bench.check(case, "R3 no loss of lock", logic.stays_low, run["lol"], locked_at - 0.5e-6, run.end)
+    ratio = int(run["m"].at(run.end))
+    for start, release in run.searches():
+        if writes[0][0] < release < stop:
+            locked = run.lock_after(release)
+            bench.check(case, "R3 lock in 2 us", logic.rises_within, run["lock"], release, LOCK_LIMIT_S, run.end)
+            if locked is not None:
+                bench.notes.setdefault("relock", []).append(locked - release)
+    judge_gate(bench, case, run, ratio)
+
+
+def cold_ops(extra_writes=()):
+    """Cold start of every ratio, with the stored codes and STATUS read once it is over."""
+    ops = start_ops(0, ENABLE | AUTO_RELOCK) + [(t, "w", RATIO, r) for t, r in extra_writes]
+    read_at = SETUP_S + 5 * CAL_S + READ_S
+    for ratio in range(5):
+        ops += [(read_at, "r", CALK + ratio), (read_at, "r", CALF + ratio)]
+    ops.append((read_at, "r", STATUS))
+    return ops, read_at
+
+
+def read_codes(run, after):
+    return {addr: run.read(addr, after) for ratio in range(5) for addr in (CALK + ratio, CALF + ratio)}
+
+
+def register_ops(t):
+    """An equal ratio write, ratios 5 to 7 and an accepted write, from time t in lock at ratio 0.
+    Returns the ops, the times of the equal and accepted writes, the refused writes and the end."""
+    ops = [(t - 0.1e-6, "r", SEARCHES), (t, "w", RATIO, 0)]
+    equal_at = t
+    t += SEARCH_S + LOCK_LIMIT_S
+    ops.append((t - 0.1e-6, "r", SEARCHES))
+    refused = []
+    for value in (5, 6, 7):
+        ops += [(t, "w", RATIO, value), (t + 0.05e-6, "r", STATUS), (t + 0.06e-6, "r", RATIO),
+                (t + 0.07e-6, "r", SEARCHES)]
+        refused.append((t, value))
+        t += 0.2e-6
+    ops += [(t, "w", RATIO, 0), (t + 0.05e-6, "r", STATUS)]
+    return ops, equal_at, t, refused, t + SEARCH_S + LOCK_LIMIT_S
+
+
+def judge_registers(bench, case, run, equal_at, accepted_at, refused):
+    equal_before = run.read(SEARCHES, equal_at - 0.2e-6, equal_at)
+    equal_after = run.read(SEARCHES, equal_at + 0.1e-6)
+    bench.check(case, "S4 equal write searches", logic.search_count, equal_before, equal_after, 1)
+
+    for t, value in refused:
+        bench.check(case, "ratio %d refused" % value, logic.refused_ratio,
+                    run.read(STATUS, t), run.read(RATIO, t), 0, run["m"].before(t), run["m"].at(t + 0.15e-6),
+                    run.read(SEARCHES, refused[0][0] - 0.2e-6), run.read(SEARCHES, t))
+        bench.check(case, "ratio %d keeps lock" % value, logic.stays_low, run["busy"], t - 0.01e-6, t + 0.15e-6)
+    status = run.read(STATUS, accepted_at)
+    bench.check(case, "error cleared by a good write", logic.status_flag, status, "error", 0)
+    for start, release in run.searches():
+        if release > equal_at:
+            judge_search(bench, case, run, start, release)
+
+
+def case_cold(bench, base):
+    """The undisturbed cold start: R9's reference, and the code chosen at each ratio."""
+    case = "cold_start"
+    ops, read_at = cold_ops()
+    stop = read_at + SEARCH_S + LOCK_LIMIT_S
+    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, seed=401))
+    codes = read_codes(run, read_at)
+    bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
+    bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
+    for ratio in range(5):
+        calk, calf = codes[CALK + ratio], codes[CALF + ratio]
+        if bench.check(case, "R6 code valid at N %d" % logic.ndiv(ratio), logic.equals, "CALK valid bit", calk >> 7, 1):
+            bench.check(case, "R6 code at N %d" % logic.ndiv(ratio), logic.code_choice, calk & 7,
+                        calibration_codes(base, ratio, calf))
+        print("%s: ratio %d stored KVCO %d at FTRIM %d" % (case, ratio, calk & 7, calf))
+    for start, release in run.searches():
+        if release > read_at - READ_S:
+            judge_search(bench, case, run, start, release)
+    judge_gate(bench, case, run, 0)
+    bench.done(case)
+    return codes
+
+
+def case_r9(bench, base, undisturbed):
+    case = "R9_writes_in_cold_start"
+    ops, read_at = cold_ops([(25e-6, 4), (60e-6, 0)])
+    run = bench.simulate(case, base, Scenario(stop_s=read_at + 0.2e-6, ops=ops, seed=402))
+    bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
+    bench.check(case, "R9 stored codes", logic.stored_codes, read_codes(run, read_at), undisturbed)
+    bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
+    bench.check(case, "R9 newest ratio", logic.equals, "m after the cold start", run["m"].at(run.end), 0)
+    bench.done(case)
+
+
+def one_calibration(bench, case, params, ratio, seed, scale=1.0, released=False):
+    """Enable with every ratio but one stored; returns the run and the read time. With released,
+    the run goes on through the search that follows and the release."""
+    codes = stored(params)
+    del codes[ratio]
+    read_at = SETUP_S + CAL_S + READ_S
+    ops = preset_ops(codes) + start_ops(ratio, ENABLE)
+    ops += [(read_at, "r", CALK + ratio), (read_at, "r", CALF + ratio), (read_at, "r", STATUS)]
+    stop = read_at + 0.2e-6
+    if released:
+        stop += SEARCH_S
+        ops.append((stop - 0.1e-6, "r", STATUS))
+    run = bench.simulate(case, params, Scenario(stop_s=stop, ops=ops, seed=seed, kvco_scale=scale))
+    return run, read_at
+
+
+def boundary_ring(base, ratio, count):
+    """A ring with a linear gain whose counts at KVCO 7 differ by exactly count, each count a
+    little under half-way between integers so that the ring's phase cannot change it, placed so
+    that the search ends where we computed it. Returns (params, code), or (None, None)."""
+    params = linear_gain(base)
+    n = logic.ndiv(ratio)
+    code = logic.ideal_code(params, ratio)
+    fixed = params.period(code, 0, params.vdd / 2)
+    per_hz = logic.CAL_WINDOW / (n * params.fref) - params.div_latency_s / n
+    span = 10 * params.osc_d[0][0] * 2 * params.vdd / 14
+    for low in range(logic.CAL_WINDOW - count, logic.CAL_WINDOW + 1):
+        high_hz, low_hz = (low + count + 0.45) / per_hz, (low + 0.45) / per_hz
+        ring = (1 / high_hz + 1 / low_hz) / 2 / fixed
+        gain = (1 / high_hz - 1 / low_hz) / span
+        trial = scaled_gain(scaled_ring(params, ring), gain)
+        if predicted_search(trial, ratio) == code and calibration_codes(trial, ratio, code) == {
+                logic.kvco_code_for_count(count, fref=params.fref, vdd=params.vdd)}:
+            return trial, code
+    return None, None
+
+
+def predicted_search(params, ratio, kvco=7):
+    """The band the search ends at, from the ring's exact counts; None when a decision is in doubt."""
+    n = logic.ndiv(ratio)
+    mid, (high, low) = params.vdd / 2, taps(params)
+
+    def fast(code, volts, window):
+        f = params.frequency(code, kvco, volts)
+        exact = window * f / (n * params.fref) - f * params.div_latency_s / n
+        if exact >= window + 0.05:
+            return True
+        if exact + 1.0 / n < window - 0.05:
+            return False
+        raise LogicError("decision at code %d in doubt" % code)
+
+    try:
+        base, code, decision = 0, 64, False
+        for bit in range(6, -1, -1):
+            code = base | (1 << bit)
+            decision = fast(code, mid, 16 if bit >= 2 else 32)
+            if decision:
+                base = code
+        if decision:
+            while code < 127 and fast(code + 1, mid, 32):
+                code += 1
+            if code == 127:
+                return code
+            slower = code + 1
+        else:
+            while code > 0 and not fast(code - 1, mid, 32):
+                code -= 1
+            if code == 0:
+                return code
+            slower = code
+        if fast(slower, high, 32):
+            return slower
+        return slower if fast(slower - 1, low, 32) else slower - 1
+    except LogicError:
+        return None
+
+
+def case_boundaries(bench, base):
+    bounds = logic.count_boundaries(fref=base.fref, vdd=base.vdd)
+    seed = 500
+    for k, bound in enumerate(bounds):
+        for side, count in (("below", int(np.floor(bound))), ("above", int(np.ceil(bound)))):
+            seed += 1
+            ratio = 4 if k % 2 == 0 else 0
+            case = "R7_boundary_%d%d_%s" % (k, k + 1, side)
+            params, code = boundary_ring(base, ratio, count)
+            if params is None:
+                bench.check(case, "R7 case placed", logic.present, [], "ring with a count difference of %d" % count)
+                continue
+            run, read_at = one_calibration(bench, case, params, ratio, seed)
+            judge_calibration(bench, case, run, params, ratio, read_at, code_wanted=k + 1 if side == "below" else k)
+            bench.done(case)
+
+
+def case_r6(bench, base):
+    seed = 520
+    for kvco_hz in KVCO_AT_ZERO:
+        seed += 1
+        ratio = 4
+        case = "R6_kvco_%.2f_ghz" % (kvco_hz / 1e9)
+        code = logic.ideal_code(base, ratio)
+        f = base.frequency(code, 0, base.vdd / 2)
+        slope = 3 * -base.osc_d[0][0] * f * f
+        params = scaled_gain(base, kvco_hz / slope)
+        run, read_at = one_calibration(bench, case, params, ratio, seed)
+        judge_calibration(bench, case, run, params, ratio, read_at)
+        bench.done(case)
+
+
+def judge_calibration(bench, case, run, params, ratio, read_at, code_wanted=None):
+    calk, calf, status = run.read(CALK + ratio, read_at), run.read(CALF + ratio, read_at), run.read(STATUS, read_at)
+
+    print("%s: KVCO %d at FTRIM %d" % (case, calk & 7, calf))
+    if not (bench.check(case, "calibration over", logic.status_flag, status, "calibrating", 0)
+            and bench.check(case, "calibration stored", logic.equals, "CALK valid bit", calk >> 7, 1)):
+        return
+    allowed = calibration_codes(params, ratio, calf)
+    if code_wanted is not None and not bench.check(case, "R7 case on its boundary", logic.equals,
+                                                   "codes the count allows", allowed, {code_wanted}):
+        return
+    bench.check(case, "R7 code choice", logic.code_choice, calk & 7, allowed)
+
+
+def case_fallback(bench, base):
+    for case, ratio, scale, high in (("R8_forced_high", 4, 4.0, True), ("cal_fail_low", 0, 0.05, False)):
+        run, read_at = one_calibration(bench, case, base, ratio, 600 + ratio, scale=scale, released=True)
+        searches = [s for s in run.searches() if s[1] > read_at - CAL_S / 2]
+        if bench.check(case, "fallback released", logic.present, searches, "release after the calibration"):
+            release = searches[-1][1]
+            bench.check(case, "fallback codes", logic.fallback, run["kvco"].at(release), run["isel"].at(release),
+                        run.read(STATUS, run.end - 0.2e-6), high, logic.fallback_isel(ratio))
+        bench.check(case, "cal_fail raised", logic.equals, "cal_fail", run["cal_fail"].at(run.end), 1)
+        bench.done(case)
+
+
+def case_t5(bench, base):
+    case = "T5_kvco_correction"
+    codes = stored(base)
+    presets = dict(codes)
+    presets[0] = (codes[0][0], min(codes[0][1] + 30, 127))
+    presets[4] = (codes[4][0], max(codes[4][1] - 25, 0))
+    second = SETUP_S + SEARCH_S + 0.5e-6
+    ops = preset_ops(presets) + start_ops(0, ENABLE) + [(second, "w", RATIO, 4)]
+    run = bench.simulate(case, base, Scenario(stop_s=second + SEARCH_S + 0.3e-6, ops=ops, seed=701))
+    searches = run.searches()
+    if bench.check(case, "T5 two searches", logic.equals, "searches released", len(searches), 2):
+        for (start, release), ratio in zip(searches, (0, 4)):
+            kvco, code = presets[ratio]
+            bench.check(case, "T5 KVCO at N %d" % logic.ndiv(ratio), logic.kvco_correction, kvco, code,
+                        run["ftrim"].at(release), run["kvco"].at(release))
+    bench.done(case)
+
+
+def case_tracking(bench, base):
+    case = "T2_T3_temperature_ramp"
+    ratio = 4
+    locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
+    # heat through two faster steps, hold past the step-back time, then cool through a slower one
+    temps = [(0, 25.0), (locked_at, 25.0), (locked_at + 8e-6, 85.0), (locked_at + 29e-6, 85.0),
+             (locked_at + 33e-6, 50.0), (locked_at + 36e-6, 50.0)]
+    stop = temps[-1][0]
+    ops = preset_ops(stored(base)) + start_ops(ratio, ENABLE | TRACKING) + [(stop - 0.1e-6, "r", STEPS)]
+    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=801))
+
+    first = run.lock_after(0)
+    steps = logic.tracking_steps(run["ftrim"], run["busy"], first or 0)
+    bench.check(case, "T2 no step back", logic.no_step_back, steps)
+    bench.check(case, "T1 one-code steps", logic.one_code_steps, run["ftrim"], run["busy"], first or 0)
+    bench.check(case, "T3 clock back under 50 ps", logic.regate, run["clk_en"], steps, run.trace.ref_edges,
+                run.trace.div_edges)
+    bench.check(case, "STEPS register", logic.equals, "STEPS", run.read(STEPS, stop - 0.2e-6), len(steps) % 256)
+    judge_gate(bench, case, run, ratio)
+
+    if first is None:
+        bench.check(case, "T3 lock", logic.present, [], "lock")
+        bench.done(case)
+        return None
+    _, periods = logic.tile_periods(run.trace.time, run.trace.f_ring, run["clk_en"], run.params.gate_delay_cycles,
+                                    first, run.end)
+    gated = logic.gated_time(run["clk_en"], first, run.end)
+    print("%s: %d tracking steps (%s)" % (case, len(steps), " ".join("%+d@%.1fus" % (d, t * 1e6) for t, d in steps)))
+    bench.done(case)
+    return periods.min() if periods.size else None, gated
+
+
+GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "boundaries"]
+
+# The sweep of every count boundary takes 14 calibrations, about 10 CPU minutes, so it runs only
+# when named.
+LONG = ["boundaries"]
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    base = Params.typical()
+
+    groups = sys.argv[1:] or [name for name in GROUPS if name not in LONG]
+    wrong = [name for name in groups if name not in GROUPS]
+    if wrong:
+        raise LogicError("unknown case groups %s, known: %s" % (" ".join(wrong), " ".join(GROUPS)))
+    for name in GROUPS:
+        if name not in groups:
+            print("case group %s not run" % name)
+
+    unknown = rtl.reset_unknown_outputs(work=folder / "reset")
+    bench = Bench(folder)
+    tile = None
+    if "cold" in groups:
+        undisturbed = case_cold(bench, base)
+        case_r9(bench, base, undisturbed)
+    if "r1" in groups:
+        case_r1(bench, base)
+    if "r2" in groups:
+        case_r2(bench, base)
+    if "r3" in groups:
+        case_r3(bench, base)
+    if "r6" in groups:
+        case_r6(bench, base)
+    if "boundaries" in groups:
+        case_boundaries(bench, base)
+    if "fallback" in groups:
+        case_fallback(bench, base)
+        case_t5(bench, base)
+    if "tracking" in groups:
+        tile = case_tracking(bench, base)
+
+    spice.figure("failures", bench.failures)
+    spice.figure("checks", bench.checks)
+    spice.figure("unknown_outputs", unknown)
+    residual = bench.notes.get("residual")
+    if residual:
+        spice.figure("search_residual_mv", max(residual) * 1e3)
+    relock = bench.notes.get("relock")
+    if relock:
+        spice.figure("relock_lock_us", max(relock) * 1e6)
+    if tile and tile[0] is not None:
+        spice.figure("min_tile_period_ps", tile[0] * 1e12)
+        spice.figure("tile_overclock_ppm", (1 / (logic.ndiv(4) * base.fref) / tile[0] - 1) * 1e6)
+        spice.figure("gated_us", tile[1] * 1e6)
+    spice.figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, LogicError, rtl.RtlError) as error:
+        print("logic bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,510 @@
+"""Checks of the controller's sequences on a model trace."""
+
+import math
+
+import numpy as np
+
+FREF = 250e6
+VDD = 0.7
+CAL_WINDOW = 2048            # reference cycles of each gain count
+KVCO_TARGET_PER_N = 44e6     # Hz/V
+KVCO_CODES = 8
+TRACK_HOLD_S = 20e-6         # no step back within this after a tracking step
+REGATE_PHASE_S = 50e-12      # clk_en may rise after a faster step once the phase error is under this
+CODES_PER_KVCO_STEP = (10, 15)
+
+
+# Every check returns its problems, each a short sentence of what was seen, and an empty list for a
+# pass. Missing or garbled input raises LogicError instead, so that a check which cannot run fails.
+class LogicError(ValueError):
+    pass
+
+
+def ndiv(ratio):
+    return 16 + 2 * int(ratio)
+
+
+# controller outputs
+
+class Events:
+    """One controller output as change events: each value holds from its time on."""
+
+    def __init__(self, times, values, name="signal"):
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if times.ndim != 1 or values.ndim != 1 or times.size != values.size:
+            raise LogicError("%s: times and values must be 1-d arrays of one length" % name)
+        if times.size == 0:
+            raise LogicError("%s: no events" % name)
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+            raise LogicError("%s: events hold NaN or infinity" % name)
+        if np.any(np.diff(times) < 0):
+            raise LogicError("%s: event times go backwards" % name)
+        self.name = name
+        self.times = times
+        self.values = values
+
+    @classmethod
+    def from_pairs(cls, pairs, name="signal"):
+        pairs = list(pairs)
+        if not pairs or any(len(p) != 2 for p in pairs):
+            raise LogicError("%s: events must be (time, value) pairs" % name)
+        return cls([p[0] for p in pairs], [p[1] for p in pairs], name)
+
+    def at(self, t):
+        """Value in force at t, after every change at or before t."""
+        index = np.searchsorted(self.times, t, side="right") - 1
+        if index < 0:
+            raise LogicError("%s: no value before %.4g s" % (self.name, t))
+        return float(self.values[index])
+
+    def before(self, t):
+        """Value in force just before t."""
+        index = np.searchsorted(self.times, t, side="left") - 1
+        if index < 0:
+            raise LogicError("%s: no value before %.4g s" % (self.name, t))
+        return float(self.values[index])
+
+    def changes(self, start=-math.inf, end=math.inf):
+        """(time, old, new) of every real change with start <= time < end."""
+        found = []
+        for i in range(1, self.times.size):
+            t = self.times[i]
+            if start <= t < end and self.values[i] != self.values[i - 1]:
+                found.append((float(t), float(self.values[i - 1]), float(self.values[i])))
+        return found
+
+    def rises(self, start=-math.inf, end=math.inf):
+        return [t for t, old, new in self.changes(start, end) if old == 0 and new != 0]
+
+    def falls(self, start=-math.inf, end=math.inf):
+        return [t for t, old, new in self.changes(start, end) if old != 0 and new == 0]
+
+    def high(self, start, end):
+        """(from, to) intervals inside [start, end] where the value is not zero."""
+        intervals = []
+        level = self.at(start) != 0
+        opened = start if level else None
+        for t, old, new in self.changes(start, end):
+            if old == 0 and new != 0:
+                opened = t
+            elif old != 0 and new == 0 and opened is not None:
+                intervals.append((opened, t))
+                opened = None
+        if opened is not None:
+            intervals.append((opened, end))
+        return intervals
+
+
+def edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise LogicError("%s edges are not a finite 1-d array" % name)
+    if np.any(np.diff(edges) <= 0):
+        raise LogicError("%s edges are not increasing" % name)
+    return edges
+
+
+def status_bits(value):
+    value = int(value)
+    if not 0 <= value <= 255:
+        raise LogicError("status byte %r out of range" % value)
+    names = ("lock", "lol", "busy", "cal_fail", "cal_high", "error", "calibrating", "clk_en")
+    return {name: (value >> bit) & 1 for bit, name in enumerate(names)}
+
+
+# band search
+
+def ideal_code(params, ratio, temp=None):
+    """FTRIM code whose band at vdd/2 lies nearest the target."""
+    target = ndiv(ratio) * params.fref
+    errors = [abs(params.frequency(code, 0, params.vdd / 2, temp) - target) for code in range(128)]
+    return int(np.argmin(errors))
+
+
+def binary_trials(ftrim, start, end):
+    """The seven binary trial codes of the search between start and end, MSB first."""
+    codes = [new for _, _, new in ftrim.changes(start, end)]
+    if (not codes or codes[0] != 64) and ftrim.at(start) == 64:
+        codes.insert(0, 64)
+    if len(codes) < 7 or codes[0] != 64:
+        raise LogicError("search from %.3f us has no binary start at 64: %s" % (start * 1e6, codes[:8]))
+    trials = [int(c) for c in codes[:7]]
+    for index in range(1, 7):
+        bit = 1 << (6 - index)
+        previous = trials[index - 1]
+        if trials[index] not in (previous | bit, (previous & ~(bit << 1)) | bit):
+            raise LogicError("codes %s are not a binary search" % trials)
+    return trials
+
+
+def search_code(final, ideal):
+    if abs(int(final) - int(ideal)) > 1:
+        return ["search ended at code %d, ideal %d" % (final, ideal)]
+    return []
+
+
+def search_residual(c1_time, c1, vdd, when):
+    """|C1 top plate - vdd/2| at time when, in volts."""
+    c1_time = np.asarray(c1_time, dtype=float)
+    c1 = np.asarray(c1, dtype=float)
+    if c1_time.size < 2 or c1_time.size != c1.size or not np.all(np.isfinite(c1)):
+        raise LogicError("C1 record missing or garbled")
+    if not c1_time[0] <= when <= c1_time[-1]:
+        raise LogicError("residual asked at %.4g s, outside the record" % when)
+    return abs(float(np.interp(when, c1_time, c1)) - vdd / 2)
+
+
+def residual_inside(residual, vdd, hysteresis=0.0):
+    """The lock voltage after a search must sit inside vwin's window, so no step is needed."""
+    limit = 3 * vdd / 14 - hysteresis
+    if not residual < limit:
+        return ["lock voltage %.1f mV from vdd/2, window %.1f mV" % (residual * 1e3, limit * 1e3)]
+    return []
+
+
+# lock detector
+
+def stays_low(signal, start, end):
+    if signal.at(start) != 0:
+        return ["%s high at %.3f us" % (signal.name, start * 1e6)]
+    rises = signal.rises(start, end)
+    if rises:
+        return ["%s rose at %.3f us" % (signal.name, rises[0] * 1e6)]
+    return []
+
+
+def rises_within(signal, start, limit, end):
+    """signal must be high by start + limit; end is the end of the record."""
+    if end < start + limit:
+        raise LogicError("record ends %.3f us after %.3f us, %.3f us needed"
+                         % ((end - start) * 1e6, start * 1e6, limit * 1e6))
+    if signal.at(start) != 0:
+        return []
+    rises = signal.rises(start, end)
+    if not rises:
+        return ["%s never rose after %.3f us" % (signal.name, start * 1e6)]
+    if rises[0] > start + limit:
+        return ["%s rose %.3f us after %.3f us, limit %.3f us"
+                % (signal.name, (rises[0] - start) * 1e6, start * 1e6, limit * 1e6)]
+    return []
+
+
+def loss_of_lock_limit(error, fref=FREF):
+    """Time for a ring off by the fraction error to leave the detector's +-2 counts."""
+    if error == 0:
+        raise LogicError("no frequency error")
+    return 2 / (abs(error) * fref)
+
+
+def search_count(before, after, writes):
+    """SEARCHES counts modulo 256."""
+    started = (int(after) - int(before)) % 256
+    if started != writes:
+        return ["%d searches for %d writes" % (started, writes)]
+    return []
+
+
+# gain calibration
+
+def kvco_code_for_count(delta, window=CAL_WINDOW, fref=FREF, vdd=VDD, target=KVCO_TARGET_PER_N):
+    """KVCO code whose Kvco/N lies nearest the target, from the count difference at KVCO 7.
+
+    The two counts are taken at vdd/2 -+ vdd/14, so the step is vdd/7 and
+    Kvco/N at code k is delta fref / (window vdd/7) (3 + k) / 10; N cancels.
+    """
+    if not np.isfinite(delta) or delta <= 0:
+        raise LogicError("count difference %r is not positive" % delta)
+    per_count = fref / (window * vdd / 7)
+    errors = [abs(delta * per_count * (3 + k) / 10 - target) for k in range(KVCO_CODES)]
+    return int(np.argmin(errors))
+
+
+def count_boundaries(window=CAL_WINDOW, fref=FREF, vdd=VDD, target=KVCO_TARGET_PER_N):
+    """Count differences at which the nearest code changes from k to k + 1, k = 0..6."""
+    per_count = fref / (window * vdd / 7)
+    product = target * 10 / per_count
+    return [2 * product / (7 + 2 * k) for k in range(KVCO_CODES - 1)]
+
+
+def window_count(frequency, ratio, window=CAL_WINDOW, fref=FREF):
+    """Exact divider edges of a ring at frequency over window reference cycles."""
+    return frequency * window / (ndiv(ratio) * fref)
+
+
+def window_counts(frequency, ratio, latency, window=CAL_WINDOW, fref=FREF):
+    """Divider edges the controller can count in one window of a divider restarted on a reference
+    edge: the first edge comes N ring periods after the restart, less the ring's phase there (0 to 1
+    period), plus the latency, so the count is one of two values."""
+    n = ndiv(ratio)
+    exact = window_count(frequency, ratio, window, fref) - frequency * latency / n
+    return {int(np.floor(exact)), int(np.floor(exact + 1.0 / n))}
+
+
+def expected_kvco_codes(high_hz, low_hz, ratio, latency, window=CAL_WINDOW, fref=FREF, vdd=VDD):
+    """Codes the gain calibration may choose from the ring at the high and low taps."""
+    codes = set()
+    for high in window_counts(high_hz, ratio, latency, window, fref):
+        for low in window_counts(low_hz, ratio, latency, window, fref):
+            if high - low > 0:
+                codes.add(kvco_code_for_count(high - low, window, fref, vdd))
+    if not codes:
+        raise LogicError("no positive count difference at %.4g and %.4g Hz" % (high_hz, low_hz))
+    return codes
+
+
+def code_choice(seen, expected):
+    """expected is a code or a set of codes the count allows."""
+    allowed = {int(expected)} if np.isscalar(expected) else {int(c) for c in expected}
+    if int(seen) not in allowed:
+        return ["KVCO code %d, expected %s" % (seen, " or ".join(str(c) for c in sorted(allowed)))]
+    return []
+
+
+def fallback(kvco, isel, status, high, isel_table):
+    """Every segment on, isel from the table, STATUS with cal_fail and its side."""
+    bits = status_bits(status)
+    problems = []
+    if int(kvco) != 7:
+        problems.append("KVCO %d in fallback, 7 expected" % kvco)
+    if int(isel) != int(isel_table):
+        problems.append("isel %d in fallback, table gives %d" % (isel, isel_table))
+    if not bits["cal_fail"]:
+        problems.append("STATUS 0x%02x without cal_fail" % status)
+    elif bits["cal_high"] != int(bool(high)):
+        problems.append("STATUS 0x%02x says %s, failure was %s" % (
+            status, "high" if bits["cal_high"] else "low", "high" if high else "low"))
+    return problems
+
+
+def fallback_isel(ratio):
+    """Pump setting in fallback, from the KVCO code typical of the ratio (4 at N = 16 down to 2 at
+    N = 24): (3 + k)/10 rounded to the nearest of the pump scales 1, 3/4, 1/2, 1/3."""
+    typical = 4 - ratio / 2
+    scales = (1.0, 0.75, 0.5, 1 / 3)
+    return int(np.argmin([abs((3 + typical) / 10 - scale) for scale in scales]))
+
+
+def stored_codes(seen, expected):
+    """CALK and CALF of every ratio, as read back, against an undisturbed run."""
+    if sorted(seen) != sorted(expected):
+        raise LogicError("stored codes of registers %s read, %s expected" % (sorted(seen), sorted(expected)))
+    return ["register 0x%02x reads 0x%02x, undisturbed run 0x%02x" % (addr, seen[addr], expected[addr])
+            for addr in sorted(expected) if seen[addr] != expected[addr]]
+
+
+def kvco_correction(stored, stored_code, final_code, kvco, per_step=CODES_PER_KVCO_STEP):
+    """KVCO after a search that ended away from the code its calibration was found at.
+
+    At a fixed output frequency Kvco goes as 1/C, so a lower code (less capacitance) needs fewer
+    segments: one step per 10 to 15 codes of offset, clamped to 0..7.
+    """
+    offset = int(stored_code) - int(final_code)
+    fewest, most = abs(offset) // per_step[1], -(-abs(offset) // per_step[0])
+    sign = -1 if offset > 0 else 1
+    allowed = {min(max(int(stored) + sign * n, 0), 7) for n in range(fewest, most + 1)}
+    if int(kvco) not in allowed:
+        return ["KVCO %d after a search at code %d (calibrated %d at code %d), expected one of %s"
+                % (kvco, final_code, stored, stored_code, sorted(allowed))]
+    return []
+
+
+# release sequence
+
+def release_problems(ref_edges, div_edges, release, cpen, hold, ring_hz, ratio, latency,
+                     fref=FREF, tolerance=100e-12):
+    """One release at time release (divrstb rising): it must fall on a reference rising edge,
+    cpen must rise and hold fall on the next falling edge, and the first divider edge must come
+    about N ring periods after the restart, once the pump is on.
+
+    ring_hz is the ring frequency at the release. Returns (problems, lead), lead being the time
+    by which the first divider edge comes before the reference edge one period after the
+    restart (positive when the divider leads).
+    """
+    ref = edge_array(ref_edges, "reference")
+    div = edge_array(div_edges, "divider")
+    problems = []
+    nearest = ref[np.argmin(np.abs(ref - release))]
+    if abs(release - nearest) > tolerance:
+        problems.append("divrstb rose %.0f ps from a reference rising edge" % ((release - nearest) * 1e12))
+    falling = nearest + 0.5 / fref
+
+    enables = cpen.rises(release - tolerance)
+    if not enables:
+        problems.append("cpen never rose after the release")
+    elif abs(enables[0] - falling) > tolerance:
+        problems.append("cpen rose %.0f ps after the release, falling edge at %.0f ps"
+                        % ((enables[0] - release) * 1e12, (falling - release) * 1e12))
+    frees = hold.falls(release - tolerance)
+    if not frees:
+        problems.append("hold never fell after the release")
+    elif abs(frees[0] - falling) > tolerance:
+        problems.append("hold fell %.0f ps after the release, falling edge at %.0f ps"
+                        % ((frees[0] - release) * 1e12, (falling - release) * 1e12))
+
+    after = div[div > release]
+    if after.size == 0:
+        raise LogicError("no divider edge after the release at %.3f us" % (release * 1e6))
+    first = after[0]
+    count = ndiv(ratio)
+    early = release + (count - 1) / ring_hz + latency - tolerance
+    late = release + (count + 1) / ring_hz + latency + tolerance
+    if not early <= first <= late:
+        problems.append("first divider edge %.0f ps after the release, %d ring periods are %.0f ps"
+                        % ((first - release) * 1e12, count, count / ring_hz * 1e12))
+    if enables and first < enables[0]:
+        problems.append("first divider edge before cpen rose")
+    return problems, float(nearest + 1 / fref - first)
+
+
+# clock gate and tracking
+
+def clock_gate(ftrim, clk_en, lock, busy, lead, start=0.0, end=math.inf):
+    """clk_en must be low lead seconds before FTRIM moves in a search or one code faster, and may
+    rise only while lock is high."""
+    problems = []
+    for t, old, new in ftrim.changes(start, end):
+        guarded = busy.at(t) != 0 or new < old
+        if not guarded:
+            continue
+        if clk_en.at(t - lead) != 0 or clk_en.rises(t - lead, t) or clk_en.at(t) != 0:
+            problems.append("FTRIM %d -> %d at %.3f us with clk_en high within %.0f ps"
+                            % (old, new, t * 1e6, lead * 1e12))
+    for t in clk_en.rises(start, end):
+        if lock.at(t) == 0:
+            problems.append("clk_en rose at %.3f us without lock" % (t * 1e6))
+    return problems
+
+
+def tracking_steps(ftrim, busy, start=0.0, end=math.inf):
+    """(time, direction) of FTRIM steps taken while not busy; +1 is a slower step."""
+    return [(t, 1 if new > old else -1) for t, old, new in ftrim.changes(start, end) if busy.at(t) == 0]
+
+
+def one_code_steps(ftrim, busy, start=0.0, end=math.inf):
+    """Tracking steps move FTRIM by exactly one code on one edge, never through other codes."""
+    return ["FTRIM %d -> %d at %.3f us while tracking" % (old, new, t * 1e6)
+            for t, old, new in ftrim.changes(start, end) if busy.at(t) == 0 and abs(new - old) != 1]
+
+
+def no_step_back(steps, hold=TRACK_HOLD_S):
+    """No tracking step in the opposite direction within hold of a step."""
+    if not steps:
+        raise LogicError("no tracking step to judge")
+    problems = []
+    for (t0, d0), (t1, d1) in zip(steps, steps[1:]):
+        if d1 != d0 and t1 - t0 < hold:
+            problems.append("step back %.2f us after a step at %.2f us" % ((t1 - t0) * 1e6, t0 * 1e6))
+    return problems
+
+
+def ring_edges(time, f_ring):
+    """Ring rising edges from the integrated frequency, the first at the start of the record."""
+    time = np.asarray(time, dtype=float)
+    f_ring = np.asarray(f_ring, dtype=float)
+    if time.size < 2 or time.size != f_ring.size:
+        raise LogicError("ring frequency record missing or of unequal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(f_ring))) or np.any(np.diff(time) < 0):
+        raise LogicError("ring frequency record garbled")
+    if np.any(f_ring <= 0):
+        raise LogicError("ring frequency not positive")
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f_ring[1:] + f_ring[:-1]) * np.diff(time))])
+    cycles = np.arange(1, int(np.floor(phase[-1])) + 1)
+    return np.concatenate([[time[0]], np.interp(cycles, phase, time)])
+
+
+def tile_periods(time, f_ring, clk_en, delay_cycles, start, end):
+    """Periods of the tile clock: whole ring periods inside the windows where the gate passes.
+
+    The gate opens and closes delay_cycles ring cycles after clk_en (its retiming flip-flops).
+    """
+    edges = ring_edges(time, f_ring)
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 2:
+        raise LogicError("no whole ring period between %.3g and %.3g s" % (start, end))
+    periods = np.diff(edges)
+    keep = np.zeros(periods.size, dtype=bool)
+    for opened, closed in clk_en.high(start, end):
+        first = np.searchsorted(edges, opened, side="left") + int(math.ceil(delay_cycles))
+        last = np.searchsorted(edges, closed, side="left") + int(math.ceil(delay_cycles))
+        keep[first:min(last, periods.size)] = True
+    return edges[:-1][keep], periods[keep]
+
+
+def gated_time(clk_en, start, end):
+    """Time clk_en spends low between start and end."""
+    return (end - start) - sum(b - a for a, b in clk_en.high(start, end))
+
+
+def regate(clk_en, steps, ref_edges, div_edges, limit=REGATE_PHASE_S):
+    """After a faster tracking step clk_en may rise only once the phase error is under limit."""
+    ref = edge_array(ref_edges, "reference")
+    div = edge_array(div_edges, "divider")
+    problems = []
+    for t, direction in steps:
+        if direction > 0:
+            continue
+        rises = clk_en.rises(t)
+        if not rises:
+            continue
+        before = div[div <= rises[0]]
+        if before.size == 0:
+            raise LogicError("no divider edge before clk_en rose")
+        error = before[-1] - ref[np.argmin(np.abs(ref - before[-1]))]
+        if abs(error) >= limit:
+            problems.append("clk_en rose at %.3f us with %.0f ps phase error" % (rises[0] * 1e6, error * 1e12))
+    return problems
+
+
+# ratio register
+
+def refused_ratio(status, ratio_read, running, m_before, m_after, searches_before, searches_after):
+    """A ratio of 5 to 7: error set, the running ratio and divider kept, no search."""
+    problems = []
+    if not status_bits(status)["error"]:
+        problems.append("STATUS 0x%02x without error" % status)
+    if int(ratio_read) & 7 != int(running):
+        problems.append("RATIO reads %d, running ratio %d" % (ratio_read, running))
+    if int(m_after) != int(m_before):
+        problems.append("m moved from %d to %d" % (m_before, m_after))
+    problems += search_count(searches_before, searches_after, 0)
+    return problems
+
+
+# registers and counts
+
+def equals(what, seen, wanted):
+    """A count or a register that must read exactly one value."""
+    if seen != wanted:
+        return ["%s is %s, expected %s" % (what, seen, wanted)]
+    return []
+
+
+def present(items, what):
+    if not len(items):
+        return ["no %s" % what]
+    return []
+
+
+def status_flag(status, name, wanted):
+    if status_bits(status)[name] != wanted:
+        return ["STATUS 0x%02x has %s %d" % (status, name, 1 - wanted)]
+    return []
+
+
+def both_signs(values, what):
+    """Values on both sides of zero, such as releases with the divider leading and lagging."""
+    if not len(values):
+        raise LogicError("no %s" % what)
+    if not min(values) < 0 < max(values):
+        return ["every %s is %s" % (what, "positive" if min(values) > 0 else "negative or zero")]
+    return []
+
+
+def window_holds(divrstb, opens, cycle, period):
+    """A count window (divrstb high) opens at time opens and is still open in its cycle `cycle`."""
+    if divrstb.before(opens) != 0 or divrstb.at(opens + period / 2) == 0:
+        return ["no window opens at %.3f us" % (opens * 1e6)]
+    if divrstb.changes(opens + period / 2, opens + (cycle + 0.5) * period):
+        return ["window from %.3f us closed before its cycle %d" % (opens * 1e6, cycle)]
+    return []
