@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff lock-loop ring pfdcp divider clkbuf loop model logic crossings plots clean
+.PHONY: all setup test pytest signoff lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -39,6 +39,11 @@ lock-loop: setup
 
 ring pfdcp divider clkbuf loop model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the code choice one count either side of each boundary, through the model (about 11 CPU minutes)
+logic-boundaries: setup
+	mkdir -p build/logic-boundaries
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic-boundaries $(PY) benches/logic.py boundaries | tee build/logic-boundaries/result.txt
 
 plots: setup
 	$(PY) plots/tuning.py

@@ -72,6 +72,122 @@ Pins
      - supply
      -
 
+Controller
+----------
+
+``tintrim_ctrl`` (SystemVerilog, ``rtl/``) runs on the 250 MHz reference and drives every
+control pin of the analog block. After reset it holds vctrl at vdd/2 with the pump off and the
+tile clock gated. Setting MODE.enable starts the cold start: every ratio without a valid stored
+code is searched and calibrated in turn (about 18 us each, 88 us for all five), and then the
+current ratio is searched and the loop released. A write to RATIO starts a search of the new
+ratio with its stored KVCO code, corrected by one step per 12 codes that the search ends away
+from the code the calibration was found at.
+
+A search holds vctrl at vdd/2, runs a binary search of FTRIM over windows of 16, 16, 16, 16, 16,
+32 and 32 reference cycles, each restarting the divider on a reference edge, then takes one-band
+steps at 32 cycles to the flip and decides between the two bands at the flip from counts at the
+high and low hold taps. It takes 254 reference cycles (1.0 us) from the write to the release when
+no one-band step is needed, and 38 more for each step. At release the divider restarts on a
+rising reference edge, and cpen rises and hold falls on the following falling edge. Lock is
+declared after 352 reference cycles without a slip of the divider against the reference, and the
+tile clock (clk_en) rises with it. With MODE.tracking set, vwin on C1's top plate steps FTRIM one
+code in lock, at most every 2 us, and the tile clock is gated for 96 cycles around each step.
+
+.. list-table:: Controller ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 250 MHz reference
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released synchronously
+   * - div
+     - in
+     - divider output, counted in its own clock domain
+   * - vhi, vlo
+     - in
+     - vwin: C1's top plate above or below vdd/2 +- 3 vdd/14 (synchronised inside)
+   * - wr, addr[4:0], wdata[7:0]
+     - in
+     - register write, one cycle
+   * - rdata[7:0]
+     - out
+     - register at addr
+   * - ftrim[6:0], kvco[2:0], m[2:0], hold, vtap[1:0], cpen, isel[1:0], divrstb, clk_en
+     - out
+     - to the pins of the same names on ``pll`` and the clock gate
+   * - lock, lol, busy, cal_fail
+     - out
+     - status, also in STATUS
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - RATIO
+     - rw
+     - 0
+     - [2:0] ratio 0 to 4, N = 16 + 2 ratio. Writes of 5 to 7 are refused and set STATUS.error.
+       Every accepted write starts a search, also an equal one. A write during calibration is
+       applied after it, and a write during a search restarts the search with the new ratio.
+   * - 0x01
+     - MODE
+     - rw
+     - 0
+     - [0] enable, [1] auto-relock on loss of lock, [2] tracking
+   * - 0x02
+     - STATUS
+     - ro
+     - 0
+     - [0] lock, [1] lol, [2] busy, [3] cal_fail (any ratio), [4] a failed ratio failed high,
+       [5] error (cleared by the next accepted RATIO write), [6] calibrating, [7] clk_en
+   * - 0x03
+     - FTRIM
+     - ro
+     - 64
+     - [6:0] band code in use
+   * - 0x04
+     - KVCO
+     - ro
+     - 3
+     - [2:0] varactor code in use
+   * - 0x05
+     - SEARCHES
+     - ro
+     - 0
+     - searches started, modulo 256
+   * - 0x06
+     - STEPS
+     - ro
+     - 0
+     - tracking steps, modulo 256
+   * - 0x08 + r
+     - CALK r
+     - rw
+     - 0x03
+     - [7] valid, [6] failed, [5] failed high, [2:0] stored KVCO code of ratio r (r = 0 to 4).
+       Writable, so that firmware can restore a calibration.
+   * - 0x10 + r
+     - CALF r
+     - rw
+     - 64
+     - [6:0] FTRIM code at which CALK r was found
+
+The gain calibration counts divider edges over 2048 reference cycles at KVCO 7 with the hold at
+vdd/2 + vdd/14 and at vdd/2 - vdd/14. With the count difference dC, it stores the code k that
+minimises abs(dC (3 + k) / 10 - 36.04), the count of 44 MHz/V per N at any supply. A dC outside
+18 to 140 counts marks the ratio failed, low or high, and that ratio then runs with every segment
+on and the pump current from isel (3/4 for ratios 0 and 1, 1/2 for 2 to 4).
+
 Loop
 ----
 

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements
 and the plan and worked concrete cases through it. A second reading of the plan added the cases
-S1 to S5. Each fault below was fixed in the plan or in the design, and each names the test or run
-that covers it and whether that test runs today. "Pending" means the part that will cover it is not
-built yet, and the case stands in the sign-off's pending list.
+S1 to S5, and a review of the revision after the first loop (in-lock tracking, the clock gate,
+the release sequence, the two-sided last search decision and the KVCO correction) added T1 to T5.
+Each fault below was fixed in the plan or in the design, and each names the test or run that
+covers it and whether that test runs today. "Pending" means the part that will cover it is not
+built yet, and the case stands in the sign-off's pending list. Figures are from the runs named
+in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -27,15 +30,21 @@ built yet, and the case stands in the sign-off's pending list.
        with a seeded random ring phase.
      - Logic-bench sweep at N = 16 and 24 with the target 0 to 8 % below each trial code; the old
        schedule as a planted logic fault.
-     - pending (logic, logic bench, fault-logic-search)
+     - covered: logic bench, 22 searches at N = 16 and 24 from code 64 and code 32 with the target 7
+       % below to 3 % above the trial code, each ending at the ideal code or its neighbour; the
+       short-window schedule is the fault tests/faults/logic_short_windows.patch, which the logic
+       bench catches where the binary part of the search ends
    * - R2
      - Lock at abs(D - W) <= 1 of 256 cycles and loss of lock at >= 4: a ring pinned 1 % off reads
        2 or 3 and raises neither flag.
      - breaks lock
-     - Running sum of D - W without restarts; lock after 128 cycles within +-1, loss of lock when
-       it leaves +-2, and loss of lock 3 us after release without lock.
+     - Running sum of div edges less reference cycles without restarts, with the edges counted on
+       the falling reference edge so that a locked loop reads exactly one a cycle; lock after 352
+       cycles without a slip (the plan's 128 cycles within +-1 cannot see 0.3 %, see the design
+       failure notes), loss of lock at two net slips, and 3 us after release without lock.
      - Logic bench with the model ring pinned 0.3 % and 1 % off.
-     - pending (logic bench)
+     - covered: logic bench, lock stays low, loss of lock 2.02 to 2.03 us after release at +-0.3 %
+       (limit 2.67 us) and 0.60 to 0.61 us at +-1 % (limit 0.80 us)
    * - R3
      - The lock window that spans a ratio write sees D << W and raises loss of lock, and with
        auto-relock a second search follows every write.
@@ -43,7 +52,8 @@ built yet, and the case stands in the sign-off's pending list.
      - Detector disarmed while busy, restarted at release, loss of lock armed only after lock.
      - Logic bench, auto-relock on, 16 to 24 to 16 with the write at the first, middle and last
        cycle of a window.
-     - pending (logic bench)
+     - covered: logic bench, writes at cycles 0, 8 and 15 of the first window, one search each, no
+       loss of lock, lock flag 1.42 us after release
    * - R4
      - ss_hot at N = 24: the R C zero, Icp +10 %, the ladder step, KVCO rounding and one count
        stack to 1.55 times the loop gain, and the phase margin falls to 53.5 to 54.7 deg.
@@ -68,21 +78,26 @@ built yet, and the case stands in the sign-off's pending list.
      - degrades margin
      - Kvco at KVCO 0 near 6 GHz of 0.67 GHz/V, 3.6 steps a band, KVCO about 2 at N = 24 and 4 at
        N = 16.
-     - Ring bench prints Kvco; the loop bench prints each N's code and Kvco/N; model bench pending.
-     - partly covered (ring and loop benches)
+     - Model bench prints each ratio's code and achieved-to-target Kvco/N; logic bench with Kvco
+       0.45 and 1.0 GHz/V; pytest of the code choice (tests/test_gaincal.py).
+     - covered: logic bench KVCO 4 at 0.45 GHz/V and KVCO 0 at 1.0 GHz/V (N = 24); pytest at N = 16
+       and 24; model bench at every corner
    * - R7
      - Counting at KVCO 0 gives 8 to 11 counts, so one count is more than half a code step.
      - degrades margin
      - Count at KVCO 7 over 2048 cycles and scale by (3 + k)/10.
-     - pytest of code choice at +-1 count around each boundary; model at both supply ends.
-     - pending (logic, model)
+     - pytest of the code choice one count either side of each boundary on the RTL
+       (tests/test_gaincal.py); the same sweep through the model is the make target
+       logic-boundaries.
+     - covered: all 14 boundary points and the sane-range edges (18 to 140 counts) in pytest
    * - R8
      - Fallback with every segment on gives 10/(3 + k) times the calibrated gain: 24 to 38 MHz and
        41 to 54 deg at N = 24.
      - degrades margin, stretch rows
      - Every segment on, Icp scaled by isel from a table of typical codes; status says high or low.
      - Fallback rows of the model at N = 24; logic-bench case forcing a high failure.
-     - pending (model, logic bench); the pump's isel port is built
+     - covered: logic bench forced high failure (KVCO 7, isel from the table, STATUS high); model
+       bench fallback rows at every corner
    * - R9
      - A ratio write at 25 us into the 85 us cold-start calibration leaves codes at their reset
        value, mixes counts or raises cal_fail falsely.
@@ -90,7 +105,7 @@ built yet, and the case stands in the sign-off's pending list.
      - Writes during calibration are latched; a valid bit per ratio, reset value 3; a ratio
        without a valid code calibrates first.
      - Logic-bench case writing ratio 4 at 25 us and ratio 0 at 60 us.
-     - pending (logic bench)
+     - covered: logic bench, stored codes equal to those of the undisturbed cold start, cal_fail low
    * - R10
      - Starting model and transistors from "the same" state: a 0.1 % start-frequency offset alone
        gives 20 % disagreement, and a two-point fit misses the bow.
@@ -99,7 +114,8 @@ built yet, and the case stands in the sign-off's pending list.
        phase; fit at the operating codes over five or more vctrl points.
      - Known-answer pytest of the agreement measure; the loop bench prints the pre-step frequency
        error. The five-point fit at the operating codes is in the loop bench now.
-     - partly covered (five-point fit); agreement pending (model)
+     - covered: tests/test_agree.py (0.1 % offset reads 0.34 %, a copy scaled by 1.25 reads 25 %);
+       loop bench agree_pct and the pre-step frequency error at N = 16 and 24
    * - R11
      - Minimum-size PFD paths at ss, -40 C: 3 sigma skew 18 to 24 ps before the pump's term.
      - breaks static_phase_error
@@ -126,40 +142,93 @@ built yet, and the case stands in the sign-off's pending list.
      - Lock at N = 24 and -40 C, then the tile heats to 105 C with no new search. A ring drifts by
        several percent over that range, vctrl leaves the pump's window and lock is lost.
      - breaks lock
-     - The ring bench keeps the codes found at one temperature end and finds the vctrl that holds
-       6.0 GHz at the other; the margin left in the window after half a band of search residual is
-       a project row. Where it is short, the logic steps FTRIM in lock from a vctrl window
-       detector (not built yet).
-     - ring bench, project row temp_hold_margin
-     - open: -0.89 to -1.01 V, the ring drifts about 20 % at fixed codes (pending)
+     - The logic steps FTRIM in lock from vwin on C1's top plate (T2, T3). The ring bench keeps its
+       project row on the margin at fixed codes, which shows that fixed codes cannot hold.
+     - logic bench temperature ramp with tracking; model bench ramp case; ring bench project row
+       temp_hold_margin
+     - covered by tracking in the logic bench and the model's ramp; temp_hold_margin stays unmet
+       (-0.89 to -1.01 V at fixed codes), pending
    * - S2
      - cpen rises about 100 ps after a reference edge, so a lagging divider's edge is the first the
        PFD sees: a 3.7 ns down pulse slips a cycle and lock may never be declared.
      - breaks lock
      - At release the divider restarts on a reference rising edge, then cpen rises and hold drops
        on the following falling edge. The transistor loop run enables the pump between edges.
-     - logic-bench cases with the divider leading and lagging, routed delays
-     - pending (release-sequence)
+     - logic-bench cases with the divider leading and lagging at release
+     - covered: logic bench S2, cpen and hold on the falling edge after divrstb, first compared edge
+       a divider edge
    * - S3
      - The search tries code 16 at 6.7 GHz for at least 16 reference cycles, and the ring drives
        the tile with no gate.
      - breaks the tile's timing
      - A glitch-free clock gate ahead of clkbuf, closed before a search first changes FTRIM and
        opened after lock.
-     - clock-gate bench and logic-bench sequence
-     - pending (clkgate)
+     - logic-bench sequence with the model's behavioural gate; transistor clock-gate bench
+     - logic bench covered (clk_en low before FTRIM moves, high only after lock); transistor clkgate
+       pending
    * - S4
      - The power manager rewrites the same ratio after a supply change of 10 %; without a search
        the loop cannot hold 6 GHz.
      - breaks lock
      - Every accepted ratio write starts a search, also when the value is unchanged.
-     - model case with a supply step and an equal write
-     - pending (equal-ratio-write)
+     - logic bench S4; model bench case with a supply step and an equal write
+     - covered: logic bench S4; model bench equal write after a 25 mV supply step searched once and
+       relocked
    * - S5
      - At N = 16 and W = 32 one count is five bands, so the counts cannot show the nearer band;
        latency and ring phase can leave the search 1.3 bands off.
      - degrades lock, breaks the residual claim
      - Keep the slower band of the flip pair, bound the restart latency so that its count error
        stays under one band, and budget drift and acquisition for a one-band residual.
-     - logic-bench row on the residual
-     - pending (search-residual)
+     - logic bench search residual in mV of vctrl over the sweep
+     - covered: largest residual 89.5 mV against the 145 mV window
+   * - T1
+     - Tracking with slowed FTRIM edges at N = 16 near code 64, stepping 64 to 63: bit 6 falls while
+       bits 0 to 5 rise, all 127 units are on for 130 to 230 ns, the ring slows 40 % and lock is
+       lost; the reverse order passes through code 0.
+     - breaks lock and the tile's timing
+     - All seven bits change on one edge from one register at the bank.
+     - the controller's FTRIM register (one register drives all seven bits); ring bench steps every
+       FTRIM carry in 4 to 6 GHz
+     - RTL built so; the transistor register at the bank and the carry steps on the ring bench are
+       pending
+   * - T2
+     - vwin at vdd/2 +- 2 vdd/14 is narrower than one band plus undershoot, so the loop steps back
+       and forth every 2 us; the pump's spikes on vctrl trip it; the one-sided tap rule leaves a
+       fifth of relocks below the low threshold.
+     - breaks the tile's timing
+     - vwin on C1's top plate at vdd/2 +- 3 vdd/14 with hysteresis and offset budgets; two-sided tap
+       rule; one tracking step before clk_en rises if the lock voltage is outside.
+     - logic bench: no step back within 20 us after a tracking step while the temperature holds, and
+       the residual over the sweep; vwin bench
+     - logic bench covered (behavioural vwin with 5 mV hysteresis and 50 ns delay); transistor vwin
+       pending
+   * - T3
+     - A faster tracking step at 6.0 GHz makes the running tile clock up to 5 ps short for about 50
+       ns.
+     - breaks the tile's timing
+     - clk_en falls one cycle before a tracking step and rises 96 cycles after it. The plan kept the
+       clock on through a slower step, but the model showed the loop running 1.5 % fast after one
+       while it wins back phase, so the gate now closes for both.
+     - logic bench and model bench temperature ramps: shortest tile period while clk_en is high, and
+       the time gated
+     - covered: logic bench shortest period 166.55 ps at 6.0 GHz (700 ppm short), 1.18 us gated over
+       the ramp
+   * - T4
+     - clk_en changes at a phase to the ring fixed by the divider's delay, and some part at some
+       temperature puts it in the gate latch's aperture at every lock, so a runt pulse reaches the
+       tile.
+     - breaks the tile's timing
+     - Two flip-flops on the ring clock retime en ahead of the latch.
+     - clkgate bench sweeping en across one ring period in 2 ps steps at the crossings
+     - pending (clkgate); the model carries the gate as a retimer of two ring cycles
+   * - T5
+     - KVCO is calibrated once; after the tile warms, tracking removes about 17 % of the capacitance
+       and Kvco/N rises about 20 %, so the phase margin falls to about 53.5 deg at every later
+       relock.
+     - breaks phase_margin away from the calibration temperature
+     - The FTRIM code is stored with each KVCO code, and after each search KVCO moves one step per
+       12 codes of offset.
+     - logic bench T5; model bench: calibration at one temperature end, ramp to the other, relock
+       there, bandwidth and margin
+     - covered: logic bench T5 (KVCO corrected after a search far from the calibration code)

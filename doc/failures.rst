@@ -159,8 +159,10 @@ Predicted divider phase
    1.2 ns. The transistor run now starts from an operating point with vctrl and C1 preset.
 
 Supply sensitivity window at N = 16
-   The fit measured the ring's supply sensitivity in a window sized for 6 GHz, and at the
-   N = 16 codes (4 GHz) it caught too few edges. The window now follows the codes' frequency.
+   The fit measures the ring's supply sensitivity in a window sized for 6 GHz, and at the N = 16
+   codes (4 GHz) it caught too few edges. The model bench measures it at ratio 4's codes only,
+   and the loop bench does not measure it: both of its runs hold the ring's supply at vdd, where
+   that term is zero.
 
 Logic
 -----

@@ -14,7 +14,8 @@ from tintrim.spice import SimulationError, cpu_seconds, run
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
-VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
+# ngspice's own script that builds a d_cosim library with Verilator, beside its install
+VLNGGEN = Path(shutil.which("ngspice") or "/usr/local/bin/ngspice").resolve().parent.parent / "share/ngspice/scripts/vlnggen"
 
 # reference rising edges at REF_START + k / fref, 20 ps edges
 REF_START = 1e-9

@@ -187,13 +187,17 @@ module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon
     parameter real vwin_hyst = 5e-3;
     parameter real gate_cycles = 2;
 
-    real s0, s1, scale, tap, h, high, low, en;
+    real s0, s1, scale, room_up, room_dn, tap, h, high, low, en;
 
     analog begin
         s0 = V(isel0, gnd) / vdd;
         s1 = V(isel1, gnd) / vdd;
         scale = (1 - s0) * (1 - s1) + 0.75 * s0 * (1 - s1) + 0.5 * (1 - s0) * s1 + s0 * s1 / 3;
-        I(vctrl, gnd) <+ -V(cpen, gnd) / vdd * scale * (i_up * V(up, gnd) - i_dn * V(dn, gnd)) / vdd;
+        // the sources run out of headroom within 50 mV of vdd and the sinks within 50 mV of ground
+        room_up = 0.5 * (1 + tanh((vdd - 0.05 - V(vctrl, gnd)) / 0.02));
+        room_dn = 0.5 * (1 + tanh((V(vctrl, gnd) - 0.05) / 0.02));
+        I(vctrl, gnd) <+ -V(cpen, gnd) / vdd * scale
+            * (i_up * room_up * V(up, gnd) - i_dn * room_dn * V(dn, gnd)) / vdd;
 
         tap = vdd / 2 + vdd / 14 * (V(vtap1, gnd) - V(vtap0, gnd)) / vdd;
         h = V(hold, gnd) / vdd;

@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""Model bench: measure the blocks at the corner, fit the model and run it with the shipped logic."""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import linear, sim  # noqa: E402
+from tintrim import fit, logic, measure, spice  # noqa: E402
+
+# registers
+RATIO, MODE, STATUS, SEARCHES, STEPS = 0x00, 0x01, 0x02, 0x05, 0x06
+CALK, CALF = 0x08, 0x10
+ENABLE, TRACKING = 0x01, 0x04
+VALID = 0x80
+FAILED = 0x40
+CALIBRATING = 0x40
+CAL_HIGH_BIT = 0x20         # CALK: a restored failure was high
+
+BUS_START = 0.05e-6
+POLL = 0.25e-6
+COLD_STOP = 93e-6           # five calibrations of two 2048-cycle counts (88 us at tt), search and lock
+FALLBACK_CAL = 20e-6        # one calibration, then the search and lock
+RELOCK_WINDOW = 5e-6        # 1.25 times the specification's relock limit
+LOCK_WAIT = 3e-6
+SUPPLY_DROP = 0.025
+SUPPLY_EDGE = 10e-9
+SUPPLY_WAIT = 2e-6
+VISIT = 3e-6                # search, release and the lock flag at a ratio
+
+# the gain calibration's sane range of the count difference (two windows of 2048 cycles)
+COUNT_WINDOW = 2048
+COUNT_HIGH = 140
+FALLBACK_MARGIN = 1.1
+
+# temperature ramp: 145 C in 100 us (1.45 C/us), a tile heating faster than it will in use
+RAMP_FROM, RAMP_TO = fit.COLD, fit.HOT
+RAMP_TIME = 100e-6
+RAMP_SETTLE = 2e-6
+
+
+class Model:
+    """The fitted loop and one compiled logic, with a run folder for each scenario."""
+
+    def __init__(self, params, folder):
+        self.params = params
+        self.folder = Path(folder)
+        self.build = sim.Build(self.folder / "build")
+        self.cpu = 0.0
+        self.costs = {}
+        self.retries = 0
+
+    def run(self, name, scenario):
+        # A run can abort in the logic's co-simulation ("XSPICE time is behind vtime"). It is run
+        # once more with the next seed, and the bench prints how many runs needed that.
+        try:
+            trace = sim.simulate(self.params, scenario, self.folder / name, self.build)
+        except spice.SimulationError as error:
+            fit.log("model %s failed, run again with seed %d: %s"
+                    % (name, scenario.seed + 1, str(error).splitlines()[0][-160:]))
+            self.retries += 1
+            scenario.seed += 1
+            trace = sim.simulate(self.params, scenario, self.folder / (name + "_again"), self.build)
+        self.cpu += trace.cpu_s
+        self.costs[name] = trace.cpu_s
+        fit.log("model %s: %.1f us simulated in %.0f CPU s" % (name, scenario.stop_s * 1e6, trace.cpu_s))
+        return trace
+
+
+def write_edge(params, when):
+    """Reference edge on which a write at `when` takes effect."""
+    cycles = max(int(np.ceil((when - sim.REF_START) * params.fref - 1e-9)), 0)
+    return sim.REF_START + cycles / params.fref
+
+
+def preset_ops(codes, start=BUS_START, skip=(), flags=0):
+    ops = []
+    for ratio, (ftrim, kvco) in sorted(codes.items()):
+        if ratio in skip:
+            continue
+        ops.append((start + len(ops) * 4e-9, "w", CALK + ratio, VALID | flags | kvco))
+        ops.append((start + len(ops) * 4e-9, "w", CALF + ratio, ftrim))
+    return ops
+
+
+def reads_of(trace, address, start=0.0, end=np.inf):
+    return [(t, value) for t, addr, value in trace.reads if addr == address and start <= t <= end]
+
+
+def last_read(trace, address):
+    found = reads_of(trace, address)
+    if not found:
+        raise spice.SimulationError("register 0x%02x was not read" % address)
+    return found[-1][1]
+
+
+def events(trace, name):
+    changes = trace.events[name]
+    return logic.Events(changes[:, 0], changes[:, 1], name)
+
+
+def readback_ops(when):
+    ops = []
+    for ratio in fit.RATIOS:
+        ops.append((when + len(ops) * 4e-9, "r", CALK + ratio))
+        ops.append((when + len(ops) * 4e-9, "r", CALF + ratio))
+    ops.append((when + len(ops) * 4e-9, "r", STATUS))
+    return ops
+
+
+# cold start
+
+def cold_start(model, name, kvco_scale=1.0, ratio=4, extra_ops=(), stop=COLD_STOP, preset=()):
+    first = BUS_START + len(preset) * 4e-9
+    ops = list(preset) + [(first, "w", RATIO, ratio), (first + 4e-9, "w", MODE, ENABLE)]
+    ops += [(t, "r", STATUS) for t in np.arange(first + POLL, stop - 1e-6, POLL)]
+    ops += readback_ops(stop - 0.5e-6)
+    ops += list(extra_ops)
+    scenario = sim.Scenario(stop_s=stop, ops=ops, kvco_scale=kvco_scale)
+    trace = model.run(name, scenario)
+
+    codes, failed, calks = {}, {}, {}
+    for r in fit.RATIOS:
+        calk = calks[r] = last_read(trace, CALK + r)
+        if not calk & VALID:
+            raise spice.SimulationError("%s: ratio %d has no valid code at %.0f us" % (name, r, stop * 1e6))
+        codes[r] = (last_read(trace, CALF + r) & 0x7F, calk & 0x07)
+        failed[r] = bool(calk & FAILED)
+    polls = reads_of(trace, STATUS, 0.0, stop - 1e-6)
+    calibrating = [t for t, value in polls if value & CALIBRATING]
+    if not calibrating:
+        raise spice.SimulationError("%s: the logic never reported calibrating" % name)
+    if polls[-1][1] & CALIBRATING:
+        raise spice.SimulationError("%s: still calibrating at %.0f us" % (name, stop * 1e6))
+    done = min(t for t, value in polls if t > calibrating[-1])
+    enable = write_edge(model.params, first + 4e-9)
+    status = last_read(trace, STATUS)
+    return {"codes": codes, "failed": failed, "calk": calks, "cal_time_s": done - enable, "status": status,
+            "cal_fail": int(trace.value_at("cal_fail", stop - 1e-9)), "trace": trace}
+
+
+# figures of the linear loop
+
+def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+    """Bandwidth and margin at the lock voltage, or None when the ring cannot reach N fref there."""
+    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel)
+    if found is None:
+        return None
+    loop, vlock, kvco_n = found
+    return {"bw_hz": linear.bandwidth(loop), "pm_deg": linear.phase_margin(loop), "vlock": vlock,
+            "kvco_n": kvco_n, "inside": int(abs(vlock - params.vdd / 2) <= fit.WINDOW)}
+
+
+def print_loop(prefix, figures):
+    """Loop figures under prefix; a code at which the ring cannot reach N fref prints a flag of 0.
+
+    Such a loop has no bandwidth or margin, so it counts as 0 in the rows' least values.
+    """
+    spice.figure(prefix + "_reach", 0 if figures is None else 1)
+    if figures is None:
+        print("%s: the ring cannot reach N fref at this code" % prefix, flush=True)
+        return 0.0, 0.0
+    spice.figure(prefix + "_vlock_v", figures["vlock"])
+    spice.figure(prefix + "_inside", figures["inside"])
+    spice.figure(prefix + "_bw_mhz", figures["bw_hz"] / 1e6)
+    spice.figure(prefix + "_pm_deg", figures["pm_deg"])
+    return figures["bw_hz"], figures["pm_deg"]
+
+
+# relock
+
+def relock(trace, start, end):
+    """Relock time after a write at start, judged on the edges before end (None: not settled)."""
+    div = trace.div_edges[trace.div_edges < end]
+    ref = trace.ref_edges[trace.ref_edges < end]
+    return fit.relock_time(ref, div, start)
+
+
+def relock_run(model, codes):
+    """Lock at N = 16 from preset codes, relock 16 -> 24 and 24 -> 16, then visit N = 18, 20 and 22.
+
+    At N = 22 the ring's supply then drops and the same ratio is written again. Returns the
+    relock times and the codes each ratio runs at after its own search.
+    """
+    vdd = model.params.vdd
+    first = BUS_START + 12 * 4e-9
+    up_write = first + LOCK_WAIT
+    down_write = up_write + RELOCK_WINDOW
+    visits = [down_write + RELOCK_WINDOW + n * VISIT for n in range(3)]
+    drop = visits[-1] + VISIT
+    equal_write = drop + SUPPLY_WAIT
+    stop = equal_write + RELOCK_WINDOW
+    ops = preset_ops(codes) + [(first, "w", RATIO, 0), (first + 4e-9, "w", MODE, ENABLE),
+                               (up_write, "w", RATIO, 4), (down_write, "w", RATIO, 0)]
+    ops += [(t, "w", RATIO, r) for t, r in zip(visits, (1, 2, 3))]
+    ops += [(equal_write - 0.2e-6, "r", SEARCHES), (equal_write, "w", RATIO, 3), (stop - 0.2e-6, "r", SEARCHES)]
+    supply = [(0.0, vdd), (drop, vdd), (drop + SUPPLY_EDGE, vdd - SUPPLY_DROP), (stop, vdd - SUPPLY_DROP)]
+    trace = model.run("relock", sim.Scenario(stop_s=stop, ops=ops, vdd_pwl=supply,
+                                             preset={"vctrl": vdd / 2, "c1": vdd / 2}))
+    up_edge, down_edge, equal_edge = (write_edge(model.params, t) for t in (up_write, down_write, equal_write))
+    visit_edges = [write_edge(model.params, t) for t in visits]
+    before, after = [value for _, value in reads_of(trace, SEARCHES)]
+    ends = {4: down_edge, 0: visit_edges[0], 1: visit_edges[1], 2: visit_edges[2], 3: drop}
+    return {"up": relock(trace, up_edge, down_edge), "down": relock(trace, down_edge, visit_edges[0]),
+            "supply": relock(trace, equal_edge, stop), "searches": (after - before) % 256,
+            "lock_before_write": int(trace.value_at("lock", equal_edge - 1e-9)),
+            "running": running_codes(trace, ends)}
+
+
+def running_codes(trace, ends):
+    """FTRIM, KVCO and lock of each ratio just before the write that ends its stay."""
+    return {r: tuple(trace.value_at(name, t - 10e-9) for name in ("ftrim", "kvco", "lock"))
+            for r, t in ends.items()}
+
+
+def print_relock(name, value):
+    """A relock that does not settle in its window prints the window and a flag of 0."""
+    spice.figure(name + "_us", (RELOCK_WINDOW if value is None else value) * 1e6)
+    spice.figure(name + "_settled", 0 if value is None else 1)
+    if value is None:
+        print("%s: no relock within the %.0f us window" % (name, RELOCK_WINDOW * 1e6), flush=True)
+
+
+# scenarios
+
+def fallback_scale(params, ftrim, ratio):
+    """kvco_scale that puts the count difference at KVCO 7 above its sane range."""
+    mid, step = params.vdd / 2, params.vdd / 14
+    delta = params.frequency(ftrim, 7, mid + step) - params.frequency(ftrim, 7, mid - step)
+    count = COUNT_WINDOW * delta / fit.ndiv(ratio) / params.fref
+    return FALLBACK_MARGIN * COUNT_HIGH / count, count
+
+
+def fallback(model, codes):
+    """Calibration of N = 16 forced to fail, then relock 16 -> 24 -> 16 in the fallback.
+
+    Ratios 1 to 4 are restored as failed calibrations, as firmware could, because each
+    calibration costs some 18 us of model time; 1 to 3 are visited at the end so that the
+    logic's own isel table is read at every ratio.
+    """
+    scale, count = fallback_scale(model.params, codes[0][0], 0)
+    fit.log("fallback: count difference %.1f at N = 16, %.1f scaled by %.3g" % (count, count * scale, scale))
+    restored = {r: (codes[r][0], 7) for r in (1, 2, 3, 4)}
+    preset = preset_ops(restored, flags=FAILED | CAL_HIGH_BIT)
+    up_write = FALLBACK_CAL + LOCK_WAIT
+    down_write = up_write + RELOCK_WINDOW
+    visits = [down_write + RELOCK_WINDOW + n * VISIT for n in range(3)]
+    stop = visits[-1] + VISIT
+    ops = [(up_write, "w", RATIO, 4), (down_write, "w", RATIO, 0)]
+    ops += [(t, "w", RATIO, r) for t, r in zip(visits, (1, 2, 3))]
+    result = cold_start(model, "fallback", kvco_scale=scale, ratio=0, extra_ops=ops, stop=stop, preset=preset)
+    trace = result["trace"]
+    up_edge, down_edge = write_edge(model.params, up_write), write_edge(model.params, down_write)
+    visit_edges = [write_edge(model.params, t) for t in visits]
+    ends = {4: down_edge, 0: visit_edges[0], 1: visit_edges[1], 2: visit_edges[2], 3: stop}
+    running = running_codes(trace, ends)
+    isel = {r: trace.value_at("isel", t - 10e-9) for r, t in ends.items()}
+    # the side of the forced failure, from ratio 0's own flag: the restored ones are high too
+    return {"scale": scale, "cal_fail": result["cal_fail"], "high": int(bool(result["calk"][0] & CAL_HIGH_BIT)),
+            "failed": result["failed"][0], "isel": isel, "running": running,
+            "up": relock(trace, up_edge, down_edge), "down": relock(trace, down_edge, visits[0])}
+
+
+def temperature_ramp(model, codes, c_var):
+    """Calibrate ratio 4 at the cold end, heat with tracking on, then rewrite the ratio there."""
+    params = model.params
+    first = BUS_START + 12 * 4e-9
+    ramp_start = first + 20e-6 + RAMP_SETTLE
+    ramp_end = ramp_start + RAMP_TIME
+    write = ramp_end + RAMP_SETTLE
+    stop = write + RELOCK_WINDOW
+    ops = preset_ops(codes, skip=(4,)) + [(first, "w", RATIO, 4), (first + 4e-9, "w", MODE, ENABLE | TRACKING),
+                                          (ramp_start - 0.5e-6, "r", CALK + 4), (ramp_start - 0.5e-6 + 4e-9, "r", CALF + 4),
+                                          (write - 0.2e-6, "r", STEPS), (write, "w", RATIO, 4)]
+    scenario = sim.Scenario(stop_s=stop, ops=ops,
+                            temp_pwl=[(0.0, RAMP_FROM), (ramp_start, RAMP_FROM), (ramp_end, RAMP_TO), (stop, RAMP_TO)],
+                            preset={"vctrl": params.vdd / 2, "c1": params.vdd / 2})
+    trace = model.run("ramp", scenario)
+
+    calk = last_read(trace, CALK + 4)
+    if not calk & VALID:
+        raise spice.SimulationError("ramp: ratio 4 not calibrated before the ramp")
+    if trace.value_at("lock", ramp_start) != 1:
+        print("ramp: not locked when the ramp starts", flush=True)
+    lock = events(trace, "lock")
+    lost = int(lock.at(ramp_start) != 0 and any(lock.changes(ramp_start, write)) and lock.at(write - 1e-9) == 0
+               or bool(events(trace, "lol").rises(ramp_start, write)))
+    clk_en = events(trace, "clk_en")
+    if clk_en.high(ramp_start, write):
+        _, periods = logic.tile_periods(trace.time, trace.f_ring, clk_en, params.gate_delay_cycles,
+                                        ramp_start, write)
+    else:
+        periods = np.array([])
+    edge = write_edge(params, write)
+    ftrim = trace.value_at("ftrim", stop - 1e-9)
+    kvco = trace.value_at("kvco", stop - 1e-9)
+    figures = loop_figures(params, 4, ftrim, kvco, RAMP_TO, c_var)
+    return {"cold_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
+            "steps": last_read(trace, STEPS), "min_period_s": float(periods.min()) if periods.size else None,
+            "gated_s": logic.gated_time(clk_en, ramp_start, write), "relock": relock(trace, edge, stop),
+            "lost": lost,
+            "figures": figures}
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.dir
+    wall = time.time()
+    holder = {}
+
+    # The cold start on the global fit sets where the ring is refitted. The search can end a band
+    # away on the refitted model, so the cold start runs again on it, and when that brings new
+    # codes the ring is measured there too and refitted once more.
+    def pick_codes(provisional):
+        holder["model"] = Model(provisional, folder / "model")
+        return cold_start(holder["model"], "cold_global")["codes"]
+
+    result = fit.fit_corner(corner, folder / "fit", pick_codes)
+    model = holder["model"]
+    model.params = result.params
+    cold = cold_start(model, "cold")
+    codes = cold["codes"]
+    spice.figure("codes_moved", int(codes != result.codes))
+    if codes != result.codes:
+        print("the cold start on the refitted model chose %s, on the global fit %s" % (codes, result.codes),
+              flush=True)
+    if fit.refit_codes(result, codes):
+        model.params = result.params
+    params = result.params
+    (folder / "params.json").write_text(params.to_json())
+
+    # blocks
+    spice.figure("i_up_ua", params.i_up * 1e6)
+    spice.figure("i_dn_ua", params.i_dn * 1e6)
+    spice.figure("reset_ps", params.reset_s * 1e12)
+    spice.figure("delay_ref_ps", params.delay_ref_s * 1e12)
+    spice.figure("delay_div_ps", params.delay_div_s * 1e12)
+    for n, value in sorted(result.figures["div_latency"].items()):
+        spice.figure("div_latency_n%d_ps" % n, value * 1e12)
+    spice.figure("hold_r_ohm", params.hold_r)
+    for k, value in sorted(result.c_var.items()):
+        spice.figure("c_var_k%d_ff" % k, value * 1e15)
+    spice.figure("osc_vdd_sens_per_v", params.osc_vdd_sens)
+    spice.figure("osc_global_err_pct", result.global_error_pct)
+
+    # cold start on the refitted model
+    spice.figure("cal_time_us", cold["cal_time_s"] * 1e6)
+    spice.figure("cal_fail", cold["cal_fail"])
+    for ratio in fit.RATIOS:
+        spice.figure("cal_ftrim_r%d" % ratio, codes[ratio][0])
+        spice.figure("cal_kvco_r%d" % ratio, codes[ratio][1])
+
+    # relock from the stored codes, each ratio's own search, the equal write after a supply step
+    runs = relock_run(model, codes)
+    up, down = runs["up"], runs["down"]
+    print_relock("relock_16_24", up)
+    print_relock("relock_24_16", down)
+    spice.figure("relock_us", (RELOCK_WINDOW if up is None or down is None else max(up, down)) * 1e6)
+    spice.figure("supply_lock_before_write", runs["lock_before_write"])
+    spice.figure("supply_searches", runs["searches"])
+    print_relock("supply_relock", runs["supply"])
+
+    # bandwidth and margin where each ratio runs: the FTRIM of its own search, the stored KVCO
+    running = {r: (f, k) for r, (f, k, _) in runs["running"].items()}
+    if fit.refit_codes(result, running):
+        print("the ratios run at codes away from those of the calibration: %s" % running, flush=True)
+        model.params = params = result.params
+    spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
+    bandwidths, margins = [], []
+    for ratio in fit.RATIOS:
+        ftrim, kvco, locked = runs["running"][ratio]
+        spice.figure("ftrim_r%d" % ratio, ftrim)
+        spice.figure("kvco_r%d" % ratio, kvco)
+        spice.figure("locked_r%d" % ratio, locked)
+        here = loop_figures(params, ratio, ftrim, kvco, params.temp, result.c_var)
+        if here is not None:
+            spice.figure("kvco_n_ratio_r%d" % ratio, here["kvco_n"] / fit.KVCO_TARGET_PER_N)
+        bandwidth, margin = print_loop("r%d" % ratio, here)
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+        for side, other in (("below", kvco - 1), ("above", kvco + 1)):
+            if 0 <= other <= 7:
+                print_loop("r%d_%s" % (ratio, side), loop_figures(params, ratio, ftrim, other, params.temp,
+                                                                   result.c_var))
+    spice.figure("bw_min_mhz", min(bandwidths) / 1e6)
+    spice.figure("bw_max_mhz", max(bandwidths) / 1e6)
+    spice.figure("pm_min_deg", min(margins))
+
+    # fallback
+    back = fallback(model, codes)
+    spice.figure("fallback_kvco_scale", back["scale"])
+    spice.figure("fallback_cal_fail", back["cal_fail"])
+    spice.figure("fallback_r0_failed", int(back["failed"]))
+    spice.figure("fallback_cal_high", back["high"])
+    fallback_bw, fallback_pm = [], []
+    for ratio in fit.RATIOS:
+        ftrim, kvco, locked = back["running"][ratio]
+        spice.figure("fallback_isel_r%d" % ratio, back["isel"][ratio])
+        spice.figure("fallback_ftrim_r%d" % ratio, ftrim)
+        spice.figure("fallback_kvco_r%d" % ratio, kvco)
+        spice.figure("fallback_locked_r%d" % ratio, locked)
+        bandwidth, margin = print_loop("fallback_r%d" % ratio, loop_figures(
+            params, ratio, ftrim, 7, params.temp, result.c_var, back["isel"][ratio]))
+        fallback_bw.append(bandwidth)
+        fallback_pm.append(margin)
+    spice.figure("fallback_bw_min_mhz", min(fallback_bw) / 1e6)
+    spice.figure("fallback_bw_max_mhz", max(fallback_bw) / 1e6)
+    spice.figure("fallback_pm_min_deg", min(fallback_pm))
+    print_relock("fallback_relock_16_24", back["up"])
+    print_relock("fallback_relock_24_16", back["down"])
+    spice.figure("fallback_relock_us",
+                 (RELOCK_WINDOW if back["up"] is None or back["down"] is None else max(back["up"], back["down"])) * 1e6)
+
+    # temperature ramp with tracking
+    ramp = temperature_ramp(model, codes, result.c_var)
+    spice.figure("ramp_c_per_us", (RAMP_TO - RAMP_FROM) / (RAMP_TIME * 1e6))
+    spice.figure("ramp_cold_ftrim", ramp["cold_codes"][0])
+    spice.figure("ramp_cold_kvco", ramp["cold_codes"][1])
+    spice.figure("ramp_steps", ramp["steps"])
+    spice.figure("ramp_lost_lock", ramp["lost"])
+    if ramp["lost"]:
+        print("ramp: the loop lost lock while the tile heated", flush=True)
+    spice.figure("ramp_ftrim", ramp["ftrim"])
+    spice.figure("ramp_kvco", ramp["kvco"])
+    print_loop("ramp", ramp["figures"])
+    if ramp["figures"] is not None:
+        spice.figure("ramp_kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure("ramp_clock_ran", 0 if ramp["min_period_s"] is None else 1)
+    if ramp["min_period_s"] is None:
+        print("ramp: the tile clock never ran during the ramp", flush=True)
+    else:
+        spice.figure("ramp_min_period_ps", ramp["min_period_s"] * 1e12)
+    spice.figure("ramp_gated_us", ramp["gated_s"] * 1e6)
+    print_relock("ramp_relock", ramp["relock"])
+
+    spice.figure("model_retries", model.retries)
+    spice.figure("ring_points", result.points)
+    spice.figure("cpu_measure_s", spice.cpu_seconds() - model.cpu)
+    for name, value in model.costs.items():
+        spice.figure("cpu_%s_s" % name, value)
+    spice.figure("cpu_s", spice.cpu_seconds())
+    fit.log("wall %.0f s" % (time.time() - wall))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, logic.LogicError, ValueError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,367 @@
+"""Ring period fit and the block measurements behind the model's parameters."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.params import Params
+from tintrim import fit, measure, pfdcp
+
+CASES = Path(__file__).parent / "cases"
+
+A0 = 40e-12
+A = tuple(5e-12 * 2 ** b * (1 + 0.03 * b) for b in range(7))
+D = (-7e-12, 2e-12, 9e-12)
+KNOWN = (A0, A, D)
+
+
+def point_set():
+    """The bench's global pattern: bits alone and combinations at mid, two bands over the window."""
+    points = [(c, 0, 0.0) for c in fit.GLOBAL_CODES]
+    points += [(c, k, x) for c in (25, 54) for k in (0, 7) for x in fit.GLOBAL_OFFSETS]
+    points += [(25, 7, 0.0), (54, 7, 0.0)]
+    return points
+
+
+def frequencies(coeffs, points):
+    return [1 / fit.period(coeffs, c, k, x) for c, k, x in points]
+
+
+# period fit
+
+def test_known_coefficients_come_back():
+    points = point_set()
+    a0, a, d = fit.fit_period(points, frequencies(KNOWN, points))
+    assert a0 == pytest.approx(A0, rel=1e-6)
+    assert a == pytest.approx(A, rel=1e-6)
+    assert d == pytest.approx(D, rel=1e-6)
+
+
+@pytest.mark.parametrize("which", ["a0", "a3", "a6", "d1", "d3"])
+def test_doubled_coefficient_is_seen(which):
+    a0, a, d = A0, list(A), list(D)
+    if which == "a0":
+        a0 *= 2
+    elif which[0] == "a":
+        a[int(which[1])] *= 2
+    else:
+        d[int(which[1]) - 1] *= 2
+    points = point_set()
+    wrong = frequencies((a0, tuple(a), tuple(d)), points)
+    fitted = fit.fit_period(points, wrong)
+    assert fitted[0] == pytest.approx(a0, rel=1e-6)
+    assert fitted[1] == pytest.approx(tuple(a), rel=1e-6)
+    assert fitted[2] == pytest.approx(tuple(d), rel=1e-6)
+    # the known coefficients miss these points by far more than a fit error
+    assert np.max(np.abs(fit.errors_pct(KNOWN, points, wrong))) > 0.1
+
+
+def test_error_is_relative_to_the_measured_frequency():
+    points = [(25, 0, 0.0)]
+    measured = [1 / fit.period(KNOWN, 25, 0, 0.0) / 1.02]
+    assert fit.errors_pct(KNOWN, points, measured)[0] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_weighted_points_are_fitted_closer():
+    points = point_set()
+    freqs = np.array(frequencies(KNOWN, points))
+    # a bow the period form cannot follow, at the operating band only
+    bowed = freqs * np.array([1 + 0.004 * (c == 25) * (1 - (x / 0.15) ** 2) for c, _, x in points])
+    operating = [i for i, (c, _, _) in enumerate(points) if c == 25]
+    plain = fit.fit_period(points, bowed)
+    weights = [fit.OPERATING_WEIGHT if i in operating else 1.0 for i in range(len(points))]
+    weighted = fit.fit_period(points, bowed, weights)
+    chosen = [points[i] for i in operating]
+
+    def worst(coeffs):
+        return np.sqrt(np.mean(fit.errors_pct(coeffs, chosen, bowed[operating]) ** 2))
+
+    assert worst(weighted) < worst(plain)
+
+
+def test_missing_bit_fails():
+    points = [p for p in point_set() if not (p[0] >> 6) & 1]
+    with pytest.raises(fit.FitError):
+        fit.fit_period(points, frequencies(KNOWN, points))
+
+
+def test_three_voltages_cannot_set_a_cubic():
+    points = [p for p in point_set() if abs(p[2]) != 0.075]
+    with pytest.raises(fit.FitError):
+        fit.fit_period(points, frequencies(KNOWN, points))
+
+
+@pytest.mark.parametrize("bad", [np.nan, -6e9, 0.0])
+def test_garbled_frequency_fails(bad):
+    points = point_set()
+    freqs = frequencies(KNOWN, points)
+    freqs[4] = bad
+    with pytest.raises(fit.FitError):
+        fit.fit_period(points, freqs)
+
+
+def test_frequency_count_must_match():
+    points = point_set()
+    with pytest.raises(fit.FitError):
+        fit.fit_period(points, frequencies(KNOWN, points)[:-1])
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(fit.FitError):
+        fit.design_row(128, 0, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.design_row(3, 8, 0.0)
+
+
+# gain, lock voltage and codes from a fit
+
+def typical_with_tuning(d):
+    base = Params.typical()
+    base.osc_d = tuple(tuple(d) for _ in base.osc_temps)
+    base.check()
+    return base
+
+
+def test_gain_of_a_linear_curve():
+    p = typical_with_tuning((-7e-12, 0.0, 0.0))
+    mid = p.vdd / 2
+    period = p.period(25, 1, mid, 25.0)
+    # dP/dv = 4 d1, so df/dv = -4 d1 / P^2
+    assert fit.gain(p, 25, 1, mid, 25.0) == pytest.approx(4 * 7e-12 / period ** 2, rel=1e-9)
+    # three more units give 7/4 of the gain
+    assert fit.gain(p, 25, 4, mid, 25.0) == pytest.approx(7 / 4 * fit.gain(p, 25, 1, mid, 25.0), rel=1e-9)
+
+
+def test_lock_voltage_reaches_target():
+    p = typical_with_tuning(D)
+    mid = p.vdd / 2
+    target = p.frequency(25, 2, mid, 25.0) * 1.004
+    v = fit.lock_voltage(p, 25, 2, target, 25.0)
+    assert v > mid
+    assert p.frequency(25, 2, v, 25.0) == pytest.approx(target, rel=1e-9)
+    lower = fit.lock_voltage(p, 25, 2, target / 1.008, 25.0)
+    assert lower < mid
+    assert p.frequency(25, 2, lower, 25.0) == pytest.approx(target / 1.008, rel=1e-9)
+
+
+def test_lock_voltage_out_of_reach_is_none():
+    p = typical_with_tuning((-7e-12, 0.0, 0.0))
+    mid = p.vdd / 2
+    # a band away is some 3 % here, far beyond what 0.35 V of a 1 GHz/V curve reaches
+    assert fit.lock_voltage(p, 25, 0, p.frequency(25, 0, mid, 25.0) * 1.3, 25.0) is None
+
+
+def test_predicted_codes_take_the_nearest_band_and_gain():
+    p = typical_with_tuning((-7e-12, 0.0, 0.0))
+    codes = fit.predicted_codes(p, 25.0)
+    mid = p.vdd / 2
+    for ratio, (ftrim, kvco) in codes.items():
+        target = fit.ndiv(ratio) * p.fref
+        here = abs(p.frequency(ftrim, 3, mid, 25.0) - target)
+        for other in (ftrim - 1, ftrim + 1):
+            if 0 <= other < 128:
+                assert here <= abs(p.frequency(other, 3, mid, 25.0) - target)
+        per_unit = fit.gain(p, ftrim, 7, mid, 25.0) / 10 / fit.ndiv(ratio)
+        best = min(range(8), key=lambda k: abs((3 + k) * per_unit - fit.KVCO_TARGET_PER_N))
+        assert kvco == best
+    # slower ratios sit at slower bands
+    assert codes[0][0] > codes[4][0]
+
+
+# filter values from the netlist
+
+def test_filter_values_follow_the_spreads():
+    text = (CASES / "fit_filter.spice").read_text()
+    spread = {"rspread": 1.2, "cspread": 0.8, "wscale": 1.0}
+    assert fit.netlist_value(text, "lf", "Rz", spread) == pytest.approx(26.4e3)
+    assert fit.netlist_value(text, "lf", "C1", spread) == pytest.approx(4.16e-12)
+    # C2 of lf, not the capbank's C2 further down
+    assert fit.netlist_value(text, "lf", "C2", spread) == pytest.approx(104e-15)
+
+
+def test_filter_value_missing_or_garbled_fails():
+    text = (CASES / "fit_filter.spice").read_text()
+    spread = {"rspread": 1.0, "cspread": 1.0}
+    with pytest.raises(fit.FitError):
+        fit.netlist_value(text, "lf", "C3", spread)
+    with pytest.raises(fit.FitError):
+        fit.netlist_value(text, "cp", "C1", spread)
+    with pytest.raises(fit.FitError):
+        fit.netlist_value((CASES / "fit_filter_garbled.spice").read_text(), "lf", "Rz", spread)
+
+
+# detector and pump
+
+def test_pump_figures_of_known_log():
+    found = fit.pump_figures(pfdcp.parse_results((CASES / "fit_pump_log.txt").read_text()))
+    assert found["i_up"] == pytest.approx(45e-6, rel=1e-6)
+    assert found["i_dn"] == pytest.approx(40e-6, rel=1e-6)
+    assert found["delay_ref_s"] == pytest.approx(20e-12, rel=1e-6)
+    assert found["delay_div_s"] == pytest.approx(25e-12, rel=1e-6)
+    assert found["reset_s"] == pytest.approx(37e-12, rel=1e-6)
+
+
+def test_pump_with_swapped_offsets_fails():
+    text = (CASES / "fit_pump_log.txt").read_text()
+    swapped = text.replace("pfdcp m ", "pfdcp x ").replace("pfdcp p ", "pfdcp m ").replace("pfdcp x ", "pfdcp p ")
+    with pytest.raises(pfdcp.MeasureError):
+        fit.pump_figures(pfdcp.parse_results(swapped))
+
+
+def test_pump_garbled_or_missing_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.parse_results((CASES / "fit_pump_garbled.txt").read_text())
+    text = (CASES / "fit_pump_log.txt").read_text()
+    short = "\n".join(line for line in text.splitlines() if not line.startswith("pfdcp z"))
+    with pytest.raises(pfdcp.MeasureError):
+        fit.pump_figures(pfdcp.parse_results(short))
+
+
+# divider restart
+
+def divider_edges(n, period, delay, release):
+    clock = np.arange(80) * period + 0.3 * period
+    after = clock[clock > release]
+    out = np.array([after[n] + delay, after[2 * n] + delay])
+    return clock, out
+
+
+@pytest.mark.parametrize("n, period", [(16, 250e-12), (24, 166.7e-12)])
+def test_divider_latency_from_the_nth_edge(n, period):
+    clock, out = divider_edges(n, period, 98e-12, 2.0e-9)
+    # the output follows edge n + 1 after release by 98 ps: one period after the n-th
+    assert fit.divider_latency(clock, out, 2.0e-9, n) == pytest.approx(period + 98e-12, rel=1e-9)
+
+
+def test_divider_latency_needs_edges():
+    clock, out = divider_edges(16, 250e-12, 98e-12, 2.0e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.divider_latency(clock, out[:0], 2.0e-9, 16)
+    with pytest.raises(fit.FitError):
+        fit.divider_latency(clock[:12], out[:1], 2.0e-9, 16)
+
+
+# hold path and varactor load
+
+def test_decay_constant_of_known_exponential():
+    time = np.linspace(0, 100e-9, 4001)
+    start = 1e-9
+    wave = 0.35 + 0.15 * np.exp(-np.clip(time - start, 0, None) / 6e-9)
+    assert fit.decay_constant(time, wave, 0.35, start) == pytest.approx(6e-9, rel=1e-3)
+    falling = 0.35 - 0.15 * np.exp(-np.clip(time - start, 0, None) / 3e-9)
+    assert fit.decay_constant(time, falling, 0.35, start) == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_decay_that_never_settles_fails():
+    time = np.linspace(0, 100e-9, 401)
+    with pytest.raises(fit.FitError):
+        fit.decay_constant(time, 0.5 + 0 * time, 0.35, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.decay_constant(time, 0.5 + np.nan * time, 0.35, 1e-9)
+
+
+def test_cycle_mean_ignores_whole_ripple_cycles():
+    period = 1 / 6e9
+    time = np.linspace(0, 2e-9, 20001)
+    current = 1.5e-6 + 40e-6 * np.sin(2 * np.pi * time / period)
+    clock = np.arange(0, 2e-9, period) + 0.1 * period
+    assert fit.cycle_mean(time, current, clock, 0.1e-9, 1.9e-9) == pytest.approx(1.5e-6, rel=1e-3)
+
+
+def test_cycle_mean_needs_cycles():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(fit.FitError):
+        fit.cycle_mean(time, time * 0, np.array([0.1e-9, 0.2e-9]), 0.0, 1e-9)
+
+
+# relock time
+
+def settling_edges(lag, tau, cycles=400, write=0.2e-6, period=4e-9):
+    """Reference edges and divider edges whose phase error decays from lag with tau after write."""
+    ref = np.arange(cycles) * period
+    error = np.where(ref > write, lag * np.exp(-np.clip(ref - write, 0, None) / tau), lag)
+    return ref, ref + error
+
+
+@pytest.mark.parametrize("lag", [400e-12, -400e-12])
+def test_relock_of_known_decay(lag):
+    tau = 0.3e-6
+    ref, div = settling_edges(lag, tau)
+    # the phase reaches 50 ps at tau ln 8, and the frequency error, |error| / tau, reaches
+    # 100 ppm where |error| = 100e-6 tau = 30 ps, later
+    found = fit.relock_time(ref, div, 0.2e-6)
+    expected = max(tau * np.log(abs(lag) / 50e-12), tau * np.log(abs(lag) / (100e-6 * tau)))
+    assert found == pytest.approx(expected, abs=8e-9)
+
+
+def test_slower_of_two_relocks_is_longer():
+    fast = fit.relock_time(*settling_edges(400e-12, 0.2e-6), 0.2e-6)
+    slow = fit.relock_time(*settling_edges(400e-12, 0.4e-6), 0.2e-6)
+    assert slow > fast
+    assert fit.relock_time(*settling_edges(400e-12, 0.2e-6), 0.2e-6) == fast
+
+
+def test_no_relock_is_none():
+    ref, div = settling_edges(400e-12, 10e-6)
+    assert fit.relock_time(ref, div, 0.2e-6) is None
+    # settled, but not for 25 cycles before the record ends
+    ref, div = settling_edges(400e-12, 0.3e-6, cycles=200)
+    assert fit.relock_time(ref, div, 0.2e-6) is None
+
+
+def test_relock_garbled_edges_fail():
+    ref, div = settling_edges(400e-12, 0.3e-6)
+    div[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        fit.relock_time(ref, div, 0.2e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.relock_time(ref[:1], div, 0.2e-6)
+
+
+def test_varactor_load_between_measured_codes():
+    measured = {1: 40e-15, 7: 100e-15}
+    assert fit.c_var_at(measured, 7) == 100e-15
+    assert fit.c_var_at(measured, 3) == pytest.approx(60e-15)
+    with pytest.raises(fit.FitError):
+        fit.c_var_at({1: 40e-15}, 3)
+
+
+class FakeRing:
+    """Ring runs answered from the known period form."""
+
+    def __init__(self):
+        self.asked = []
+
+    def __call__(self, temp, points):
+        self.asked += list(points)
+        return frequencies(KNOWN, points)
+
+    def points(self):
+        return len(set(self.asked))
+
+
+class FakeCorner:
+    vdd, temp, rspread, cspread, wscale = 0.7, 25.0, 1.0, 1.0, 1.0
+
+
+def test_refit_measures_only_new_codes():
+    ring_runs = FakeRing()
+    points = point_set()
+    global_set = (points, frequencies(KNOWN, points))
+    codes = {r: (54 - 7 * r, 2) for r in range(5)}
+    blocks = {"i_up": 45e-6, "i_dn": 45e-6, "reset_s": 40e-12, "delay_ref_s": 20e-12, "delay_div_s": 20e-12,
+              "r": 22e3, "c1": 5.2e-12, "c2": 133e-15, "hold_r": 1e3, "div_latency_s": 300e-12}
+    result = fit.Fit(codes=codes, c_var={2: 50e-15, 7: 100e-15})
+    result.state = {"corner": FakeCorner(), "ring": ring_runs, "sets": {25.0: global_set},
+                    "operating": {25.0: fit.operating_points(codes)}, "errors": {25.0: 0.0},
+                    "coeffs": {25.0: KNOWN}, "temps": [25.0], "blocks": blocks, "sensitivity": 1.0}
+    assert not fit.refit_codes(result, codes)
+    assert ring_runs.asked == []
+    moved = dict(codes)
+    moved[1] = (48, 3)
+    assert fit.refit_codes(result, moved)
+    assert (48, 3, 0.0) in ring_runs.asked
+    assert result.codes[1] == (48, 3)
+    assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
+    assert result.params.c_var == 50e-15

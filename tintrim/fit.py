@@ -1,0 +1,819 @@
+"""Block measurements at one corner and the fit of the behavioural model's parameters."""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from tintrim import edges, measure, pfdcp, ring, spice
+
+FREF = 250e6
+RATIOS = range(5)
+COLD, HOT = -40.0, 105.0
+WINDOW = ring.WINDOW
+KVCO_TARGET_PER_N = 44e6   # calibrated Kvco/N, Hz/V
+BITS = 7
+UNKNOWNS = 1 + BITS + 3
+
+# global ring points: every bit alone and a few combinations at mid-window, then the bands near
+# 6 and 4 GHz over the window at KVCO 0 and 7
+GLOBAL_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 85, 42]
+GLOBAL_OFFSETS = [-0.15, -0.075, 0.075, 0.15]
+SPAN_TARGETS = [6.0e9, 4.0e9]
+OPERATING_OFFSETS = [-0.15, -0.075, 0.0, 0.075, 0.15]
+OPERATING_WEIGHT = 5.0
+END_RATIOS = (0, 2, 4)      # ratios refitted at a temperature end other than the corner's own
+SUPPLY_STEP = 0.025
+SUPPLY_CYCLES = 6
+
+EDGE = 20e-12
+WIRE_VCTRL = 3e-15          # wire load on vctrl, before wscale and cspread
+
+
+def ndiv(ratio):
+    return 16 + 2 * ratio
+
+
+class FitError(ValueError):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# period form
+
+def design_row(code, kvco, x):
+    """Row of the linear period form: a0, a[7], then (3 + k) x, x^2, x^3."""
+    code, kvco = int(code), int(kvco)
+    if not (0 <= code < 2 ** BITS and 0 <= kvco < 8):
+        raise FitError("code out of range: ftrim %d kvco %d" % (code, kvco))
+    units = 3 + kvco
+    return np.array([1.0] + [(code >> b) & 1 for b in range(BITS)]
+                    + [units * x, units * x ** 2, units * x ** 3], dtype=float)
+
+
+def period(coeffs, code, kvco, x):
+    """Ring period in seconds from (a0, a[7], d[3]) at vctrl - vdd/2 = x."""
+    a0, a, d = coeffs
+    return float(design_row(code, kvco, x) @ np.concatenate([[a0], a, d]))
+
+
+def fit_period(points, freqs, weights=None):
+    """Least-squares (a0, a[7], d[3]) from (ftrim, kvco, x) points and their frequencies.
+
+    Residuals are relative, so a point weighs by its share of error rather than
+    by its period. Fails when the points cannot set every coefficient.
+    """
+    points = list(points)
+    freqs = np.asarray(freqs, dtype=float)
+    if len(points) == 0 or freqs.shape != (len(points),):
+        raise FitError("need one frequency for every point")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise FitError("frequencies must be positive and finite")
+    weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
+    if weights.shape != freqs.shape or not np.all(weights > 0):
+        raise FitError("weights must be positive, one a point")
+    rows = np.array([design_row(c, k, x) for c, k, x in points])
+    if not np.all(np.isfinite(rows)):
+        raise FitError("points must be finite")
+    periods = 1.0 / freqs
+    scale = weights / periods
+    matrix = rows * scale[:, None]
+    # columns scaled to one so the rank test sees the x^3 column
+    norm = np.linalg.norm(matrix, axis=0)
+    if np.any(norm == 0):
+        raise FitError("points leave a coefficient unset")
+    solution, _, rank, _ = np.linalg.lstsq(matrix / norm, periods * scale, rcond=None)
+    if rank < UNKNOWNS:
+        raise FitError("points set only %d of %d coefficients" % (rank, UNKNOWNS))
+    solution = solution / norm
+    return float(solution[0]), tuple(solution[1:1 + BITS]), tuple(solution[1 + BITS:])
+
+
+def errors_pct(coeffs, points, freqs):
+    """Error of the fitted frequency at each point, in percent of the measured one."""
+    freqs = np.asarray(freqs, dtype=float)
+    fitted = np.array([1.0 / period(coeffs, c, k, x) for c, k, x in points])
+    return 100.0 * (fitted / freqs - 1.0)
+
+
+def gain(params, code, kvco, vctrl, temp):
+    """Kvco in Hz/V at vctrl: -P'/P^2."""
+    a0, a, d = params.coefficients(temp)
+    x = vctrl - params.vdd / 2
+    slope = (3 + kvco) * (d[0] + 2 * d[1] * x + 3 * d[2] * x ** 2)
+    return -slope / period((a0, a, d), code, kvco, x) ** 2
+
+
+def lock_voltage(params, code, kvco, target, temp):
+    """vctrl at which the fitted ring reaches target, the crossing nearest vdd/2.
+
+    The search spans the rails, as the model's oscillator does; the caller says whether the
+    voltage lies inside the tuning window. None when the ring cannot reach target at all.
+    """
+    mid = params.vdd / 2
+    grid = np.linspace(0.0, params.vdd, 701)
+    error = np.array([params.frequency(code, kvco, v, temp) for v in grid]) - target
+    crossing = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+    if crossing.size == 0:
+        return None
+    index = crossing[np.argmin(np.abs(grid[crossing] - mid))]
+    return float(brentq(lambda v: params.frequency(code, kvco, v, temp) - target,
+                        grid[index], grid[index + 1], xtol=1e-9))
+
+
+def predicted_codes(params, temp, ratios=RATIOS):
+    """Codes an ideal search and gain calibration would pick from the fit at temp.
+
+    The search takes the band nearest the target at vdd/2; the gain count at KVCO 7
+    across the taps vdd/2 -+ vdd/14 is scaled by (3 + k)/10 and the code nearest
+    KVCO_TARGET_PER_N kept.
+    """
+    mid = params.vdd / 2
+    step = params.vdd / 14
+    codes = {}
+    for ratio in ratios:
+        target = ndiv(ratio) * params.fref
+        table = [params.frequency(c, 3, mid, temp) for c in range(2 ** BITS)]
+        ftrim = int(np.argmin(np.abs(np.array(table) - target)))
+        kvco7 = (params.frequency(ftrim, 7, mid + step, temp)
+                 - params.frequency(ftrim, 7, mid - step, temp)) / (2 * step)
+        scaled = [abs(kvco7) * (3 + k) / 10 / ndiv(ratio) for k in range(8)]
+        kvco = int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+        codes[ratio] = (ftrim, kvco)
+    return codes
+
+
+def codes_for_span(coeffs, targets):
+    """FTRIM codes whose mid-window frequency at KVCO 0 is nearest each target."""
+    table = np.array([1.0 / period(coeffs, c, 0, 0.0) for c in range(2 ** BITS)])
+    return [int(np.argmin(np.abs(table - t))) for t in targets]
+
+
+def fit_mid(points, freqs):
+    """a0 and a[7] alone, from mid-window points (the d terms vanish there)."""
+    rows = np.array([design_row(c, k, x)[:1 + BITS] for c, k, x in points])
+    periods = 1.0 / np.asarray(freqs, dtype=float)
+    solution, _, rank, _ = np.linalg.lstsq(rows / periods[:, None], np.ones(len(points)), rcond=None)
+    if rank < 1 + BITS:
+        raise FitError("mid-window points set only %d of %d band coefficients" % (rank, 1 + BITS))
+    return float(solution[0]), tuple(solution[1:]), (0.0, 0.0, 0.0)
+
+
+# values read from the netlist
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def netlist_value(text, subckt, name, params):
+    """Value of element `name` inside `subckt`, evaluating {number*param*...} forms."""
+    body = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b" % re.escape(subckt), text,
+                     re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise FitError("no subcircuit %s in the netlist" % subckt)
+    line = re.search(r"^%s\s+\S+\s+\S+\s+(\S+)" % re.escape(name), body.group(0),
+                     re.MULTILINE | re.IGNORECASE)
+    if not line:
+        raise FitError("no element %s in %s" % (name, subckt))
+    expression = line.group(1).strip("{}")
+    value = 1.0
+    for factor in expression.split("*"):
+        match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", factor, re.IGNORECASE)
+        if match:
+            value *= float(match.group(1)) * _SUFFIX[match.group(2).lower()]
+        elif factor.lower() in params:
+            value *= params[factor.lower()]
+        else:
+            raise FitError("cannot evaluate %s of %s: %r" % (name, subckt, factor))
+    return value
+
+
+def filter_values(corner):
+    """R, C1 and C2 (with the vctrl wire) of lf at the corner."""
+    text = corner.netlist.read_text()
+    spread = {"rspread": corner.rspread, "cspread": corner.cspread, "wscale": corner.wscale}
+    return {"r": netlist_value(text, "lf", "Rz", spread),
+            "c1": netlist_value(text, "lf", "C1", spread),
+            "c2": netlist_value(text, "lf", "C2", spread) + WIRE_VCTRL * corner.wscale * corner.cspread}
+
+
+# ring
+
+def _temp_name(temp):
+    return ("m%d" % -temp) if temp < 0 else ("t%d" % temp)
+
+
+class Ring:
+    """Ring frequencies at each temperature, one sweep (and run folder) a temperature."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.sweeps = {}
+
+    def __call__(self, temp, points):
+        """Frequencies at (ftrim, kvco, x) points, x = vctrl - vdd/2."""
+        if temp not in self.sweeps:
+            name = _temp_name(temp)
+            self.sweeps[temp] = ring.Sweep(self.corner, self.folder / ("ring_" + name), temp=temp,
+                                           name="ring", bias_block=True)
+        mid = self.corner.vdd / 2
+        return self.sweeps[temp]([(c, k, mid + x) for c, k, x in points])
+
+    def points(self):
+        return sum(len(s.known) for s in self.sweeps.values())
+
+
+def global_points(ring_runs, temp):
+    """Global point set at one temperature and its frequencies."""
+    mid_points = [(c, 0, 0.0) for c in GLOBAL_CODES]
+    mid_freqs = ring_runs(temp, mid_points)
+    span = codes_for_span(fit_mid(mid_points, mid_freqs), SPAN_TARGETS)
+    window_points = [(c, k, x) for c in sorted(set(span)) for k in (0, 7) for x in GLOBAL_OFFSETS]
+    window_points += [(c, 7, 0.0) for c in sorted(set(span))]
+    points = mid_points + window_points
+    return points, mid_freqs + ring_runs(temp, window_points)
+
+
+def operating_points(codes):
+    return sorted(set((f, k, x) for f, k in codes.values() for x in OPERATING_OFFSETS))
+
+
+def supply_sensitivity(corner, folder, ftrim, kvco, temp):
+    """Relative frequency change per volt of supply at fixed vctrl, vfix following vdd/2."""
+    mid = corner.vdd / 2
+    freqs = []
+    for sign in (-1, 1):
+        vdd = corner.vdd + sign * SUPPLY_STEP
+        shifted = _Shifted(corner, vdd)
+        run_folder = Path(folder) / "supply"
+        name = "supply_%s" % ("low" if sign < 0 else "high")
+        guess = ndiv(RATIOS[-1]) * FREF
+        slot = (ring.START_CYCLES + SUPPLY_CYCLES + 2) / (0.92 * guess)
+        deck = ring.vco_deck(shifted, [(ftrim, kvco, mid)], [0.0], slot, 1 / (ring.STEPS_PER_CYCLE * guess),
+                             "%s.txt" % name, temp, bias_block=True)
+        deck = _replace_once(deck, "Vdd vdd 0 {vdd}", "Vdd vdd 0 %.6g" % vdd)
+        spice.run(deck, run_folder, name)
+        data = spice.read_wrdata(run_folder / ("%s.txt" % name))
+        freqs.append(ring.frequency(data[:, 0], data[:, 1], vdd / 2, ring.START_CYCLES, SUPPLY_CYCLES))
+    return (freqs[1] - freqs[0]) / (2 * SUPPLY_STEP) / (0.5 * (freqs[0] + freqs[1])), freqs
+
+
+class _Shifted:
+    """A corner seen at another supply, for the deck's code levels and vfix."""
+
+    def __init__(self, corner, vdd):
+        self.__dict__.update(corner.__dict__)
+        self.vdd = vdd
+
+
+def _replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise spice.SimulationError("deck line %r found %d times" % (old, text.count(old)))
+    return text.replace(old, new)
+
+
+# varactor load on vctrl
+
+CVAR_DELTA = 0.03       # vctrl ramps mid -+ CVAR_DELTA
+CVAR_SETTLE = 1.5e-9
+CVAR_RAMP = 2.0e-9
+
+
+def cvar_deck(corner, ftrim, kvcos, temp, data):
+    """vco at each KVCO code in turn, vctrl ramped up and down by a source.
+
+    The mean vctrl current over whole ring cycles of each ramp is C_var times the
+    slope, plus any steady current, which the up and down ramps cancel.
+    """
+    mid = corner.vdd / 2
+    segment = CVAR_SETTLE + 2 * CVAR_RAMP
+    starts = [n * segment for n in range(len(kvcos))]
+    points = [(ftrim, k, mid) for k in kvcos]
+    stop = segment * len(kvcos)
+    deck = ring.vco_deck(corner, points, starts, stop, 1 / (ring.STEPS_PER_CYCLE * 7e9), data, temp,
+                         bias_block=True)
+    pairs = []
+    for start in starts:
+        low, high = mid - CVAR_DELTA, mid + CVAR_DELTA
+        turn = start + CVAR_SETTLE
+        pairs += ["%.6g %.6g" % (start + EDGE, low), "%.6g %.6g" % (turn, low),
+                  "%.6g %.6g" % (turn + CVAR_RAMP, high), "%.6g %.6g" % (turn + 2 * CVAR_RAMP, low)]
+    source = [line for line in deck.splitlines() if line.startswith("Vctrl vctrl 0 PWL(")]
+    if len(source) != 1:
+        raise spice.SimulationError("vctrl source not found in the vco deck")
+    deck = deck.replace(source[0], "Vctrl vctrl 0 PWL(0 %.6g %s)" % (mid - CVAR_DELTA, " ".join(pairs)))
+    # the wire on vctrl belongs to C2, not to the varactors
+    deck = _replace_once(deck, "Cw_vctrl vctrl 0 {3f*wscale*cspread}\n", "")
+    deck = _replace_once(deck, "wrdata %s v(out)" % data, "wrdata %s v(out) i(vctrl)" % data)
+    return deck, starts
+
+
+def cycle_mean(time, current, clock_edges, begin, end):
+    """Mean of current over the whole clock cycles that fit inside begin..end."""
+    inside = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
+    if inside.size < 4:
+        raise FitError("only %d clock edges between %.4g and %.4g s" % (inside.size, begin, end))
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    first, last = np.interp([inside[0], inside[-1]], time, charge)
+    return (last - first) / (inside[-1] - inside[0])
+
+
+def varactor_load(corner, folder, ftrim, kvcos, temp):
+    """C_var in farads at each KVCO code, at one FTRIM code."""
+    kvcos = sorted(set(int(k) for k in kvcos))
+    run_folder = Path(folder) / "cvar"
+    deck, starts = cvar_deck(corner, ftrim, kvcos, temp, "cvar.txt")
+    spice.run(deck, run_folder, "cvar")
+    data = spice.read_wrdata(run_folder / "cvar.txt")
+    time, out, current = data[:, 0], data[:, 1], -data[:, 3]   # current into the varactors
+    clock = measure.edge_times(time, out, corner.vdd / 2)
+    slope = 2 * CVAR_DELTA / CVAR_RAMP
+    found = {}
+    margin = 0.1e-9
+    for k, start in zip(kvcos, starts):
+        turn = start + CVAR_SETTLE
+        rising = cycle_mean(time, current, clock, turn + margin, turn + CVAR_RAMP - margin)
+        falling = cycle_mean(time, current, clock, turn + CVAR_RAMP + margin, turn + 2 * CVAR_RAMP - margin)
+        value = (rising - falling) / (2 * slope)
+        if not value > 0:
+            raise FitError("varactor load at kvco %d is %.3g F" % (k, value))
+        found[k] = value
+    return found
+
+
+def c_var_at(c_var, kvco):
+    """Varactor load at a KVCO code: measured, or from a line through the measured codes.
+
+    Each segment is (3 + k) units of one varactor with its own switch, so the load is
+    close to linear in k.
+    """
+    if kvco in c_var:
+        return c_var[kvco]
+    if len(c_var) < 2:
+        raise FitError("varactor load measured at %d code, two needed to reach KVCO %d" % (len(c_var), kvco))
+    codes = sorted(c_var)
+    slope, offset = np.polyfit(codes, [c_var[k] for k in codes], 1)
+    return float(offset + slope * kvco)
+
+
+# hold path
+
+HOLD_DECK = """\
+* hold path settling
+{includes}
+
+vdd vdd 0 {vdd}
+vholds holds 0 pulse({vdd} 0 1n {edge} {edge} 1 2)
+Nhi1 hold holds vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nhi2 hold holds 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Rvtap0 vtap0 0 1k
+Rvtap1 vtap1 0 1k
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Cw_hold hold 0 {{1f*wscale*cspread}}
+Cw_vmid vmid 0 {{1f*wscale*cspread}}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+.ic v(vctrl)={start:.6g} v(xlf.c1t)={start:.6g}
+
+.control
+set num_threads=1
+tran 5p 120n 0 50p
+wrdata {data} v(hold) v(vctrl) v(xlf.c1t)
+echo tintrim-done
+.endc
+.end
+"""
+
+HOLD_BAND = (0.3, 0.02)   # fit the decay between these shares of the start deviation
+
+
+def decay_constant(time, values, final, start, band=HOLD_BAND):
+    """Time constant of an exponential settling after start, from the log-linear fit
+    of |v - final| while it falls from band[0] to band[1] of its value at start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 3 or not np.all(np.isfinite(values)):
+        raise FitError("need a finite wave")
+    after = time >= start
+    if not after.any():
+        raise FitError("start lies beyond the wave")
+    deviation = np.abs(values - final)
+    initial = deviation[after][0]
+    if not initial > 0:
+        raise FitError("no deviation to settle")
+    share = deviation / initial
+    chosen = after & (share <= band[0]) & (share >= band[1])
+    if np.count_nonzero(chosen) < 3:
+        raise FitError("settling passes too few samples between %g and %g of its start" % band)
+    slope = np.polyfit(time[chosen], np.log(deviation[chosen]), 1)[0]
+    if not slope < 0:
+        raise FitError("wave does not settle")
+    return -1.0 / slope
+
+
+def hold_resistance(corner, folder, c1, c2):
+    """Effective source resistance of the hold path, from C1 settling to vdd/2."""
+    run_folder = Path(folder) / "hold"
+    start = corner.vdd / 2 + WINDOW
+    deck = HOLD_DECK.format(includes=spice.includes(corner), vdd=corner.vdd, edge=EDGE,
+                            start=start, data="hold.txt")
+    spice.run(deck, run_folder, "hold")
+    data = spice.read_wrdata(run_folder / "hold.txt")
+    time, hold, c1t = data[:, 0], data[:, 1], data[:, 5]
+    rise = measure.edge_times(time, hold, corner.vdd / 2)
+    if rise.size != 1:
+        raise FitError("hold rose %d times" % rise.size)
+    tau = decay_constant(time, c1t, corner.vdd / 2, rise[0])
+    return tau / (c1 + c2), tau
+
+
+# detector and pump
+
+PUMP_DECK = """\
+* detector and pump at a held vctrl
+{includes}
+
+vdd vdd 0 {vdd}
+vvc vctrl 0 {mid}
+
+* reference and divider edges, each through two inverters
+vref refs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+vdiv divs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+{drivers}
+
+* static controls through 10 kohm
+vcpen cpens 0 {vdd}
+Rcpen cpens cpen 10k
+Risel0 isel0 0 10k
+Risel1 isel1 0 10k
+Rhold hold 0 10k
+Rvtap0 vtap0 0 10k
+Rvtap1 vtap1 0 10k
+
+Xpfd ref div cpen up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xbias ibias vbp vdd 0 bias
+
+* the oscillator header on vbp
+vhdr hdr 0 0
+{header}
+
+* wire loads between blocks
+{wires}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+
+* BSIM-CMG currents come in steps of about 0.1 pA: 10 GOhm on every node gives each a defined conductance
+.option rshunt=1e10
+
+.control
+set num_threads=1
+{cases}
+echo tintrim-done
+.endc
+.end
+"""
+
+PUMP_CASE = """\
+alter @vdiv[pulse] = [ 0 {vdd} {delay:.6g} {edge} {edge} {width:.6g} {period} ]
+tran 1p {stop:.6g} 0 {tmax}
+meas tran q integ i(vvc) from={start:.6g} to={stop:.6g}
+meas tran tr when v(ref)={half} rise=2
+meas tran td when v(div)={half} rise=2
+meas tran tu when v(up)={half} rise=2
+meas tran tn when v(dn)={half} rise=2
+meas tran tuf when v(up)={half} fall=2
+meas tran tnf when v(dn)={half} fall=2
+echo "pfdcp {key} q=$&q tr=$&tr td=$&td tu=$&tu tn=$&tn tuf=$&tuf tnf=$&tnf"
+destroy all
+"""
+
+PERIOD = 1 / FREF
+FIRST_EDGE = 0.3e-9
+PUMP_OFFSET = 200e-12
+# At ff_cold and -40 C a 10 ps largest step stalls at the driver inverters ("timestep too
+# small" at an inner node), where 2 ps runs through; the shorter step is taken only after a stall.
+PUMP_STEPS = ("10p", "2p")
+
+
+def _fet(name, drain, gate, source, bulk, model, fins, length="20n"):
+    return ring._device(name, drain, gate, source, bulk, model, fins, length)
+
+
+def pump_deck(corner, tmax=PUMP_STEPS[0]):
+    drivers = []
+    for name, src in (("ref", "refs"), ("div", "divs")):
+        mid = name + "i"
+        drivers += [_fet("N%s1" % name, mid, src, "vdd", "vdd", "pmos_lvt", 4),
+                    _fet("N%s2" % name, mid, src, "0", "0", "nmos_lvt", 4),
+                    _fet("N%s3" % name, name, mid, "vdd", "vdd", "pmos_lvt", 4),
+                    _fet("N%s4" % name, name, mid, "0", "0", "nmos_lvt", 4),
+                    "Cw_%s %s 0 {0.15f*wscale*cspread}" % (mid, mid)]
+    wires = ["Cw_%s %s 0 {1f*wscale*cspread}" % (n, n)
+             for n in ("ref", "div", "up", "upb", "dn", "dnb", "ibias", "vbp", "vmid")]
+    cases = []
+    for key, offset in (("m", -PUMP_OFFSET), ("z", 0.0), ("p", PUMP_OFFSET)):
+        cases.append(PUMP_CASE.format(
+            key=key, vdd=corner.vdd, delay=FIRST_EDGE + offset, edge=EDGE, width=PERIOD / 2 - EDGE,
+            period=PERIOD, start=FIRST_EDGE + PERIOD - PERIOD / 4, stop=FIRST_EDGE + 2 * PERIOD - PERIOD / 4,
+            half=corner.vdd / 2, tmax=tmax))
+    return PUMP_DECK.format(
+        includes=spice.includes(corner), vdd=corner.vdd, mid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
+        width=PERIOD / 2 - EDGE, period=PERIOD, drivers="\n".join(drivers),
+        header=_fet("Nhdr", "hdr", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
+        wires="\n".join(wires), cases="\n".join(cases))
+
+
+def pump_figures(results):
+    """Currents, reset pulse and input-to-output delays from the three cases."""
+    found = pfdcp.require(results, ["m", "z", "p"], ("q", "tr", "td", "tu", "tn", "tuf", "tnf"))
+    # the pump's current into vctrl flows on through vvc from its plus node, so q is the pump's charge
+    charges = [found[key]["q"] for key in ("m", "z", "p")]
+    up, down = pfdcp.pump_currents(charges[0], charges[1], charges[2], PUMP_OFFSET)
+    zero = found["z"]
+    figures = {"i_up": up, "i_dn": down,
+               "reset_s": 0.5 * ((zero["tuf"] - zero["tu"]) + (zero["tnf"] - zero["tn"])),
+               "delay_ref_s": zero["tu"] - zero["tr"], "delay_div_s": zero["tn"] - zero["td"]}
+    for name in ("reset_s", "delay_ref_s", "delay_div_s"):
+        if not 0 < figures[name] < PERIOD / 4:
+            raise FitError("%s of %.3g s is not a detector figure" % (name, figures[name]))
+    return figures
+
+
+def measure_pump(corner, folder):
+    run_folder = Path(folder) / "pump"
+    for attempt, tmax in enumerate(PUMP_STEPS):
+        try:
+            text = spice.run(pump_deck(corner, tmax), run_folder, "pump%d" % attempt)
+            break
+        except spice.SimulationError as error:
+            if attempt == len(PUMP_STEPS) - 1:
+                raise
+            log("pump run with a %s step failed: %s" % (tmax, str(error).splitlines()[0][-160:]))
+    return pump_figures(pfdcp.parse_results(text))
+
+
+# divider restart
+
+DIVIDER_RATIOS = (0, 4)
+DIVIDER_STEPS = 25
+
+
+def divider_deck(corner, data):
+    """div2 + divm for N = 16 and 24, each clocked at its own N x fref through a vco-like tap."""
+    release = 3.25 / (ndiv(DIVIDER_RATIOS[0]) * FREF)
+    stop = release + (ndiv(DIVIDER_RATIOS[0]) + 4) / (ndiv(DIVIDER_RATIOS[0]) * FREF)
+    step = 1 / (DIVIDER_STEPS * ndiv(DIVIDER_RATIOS[-1]) * FREF)
+    lines = ["* divider restart", spice.includes(corner, "divm"), "", "Vdd vdd 0 {vdd}",
+             "Vrel rel 0 pwl(0 {vdd} %.5g {vdd} %.5g 0)" % (release, release + EDGE)]
+    vectors = []
+    for index, ratio in enumerate(DIVIDER_RATIOS):
+        fin = ndiv(ratio) * FREF
+        bits = " ".join("vdd" if (ratio >> b) & 1 else "0" for b in range(3))
+        lines += ["* N = %d" % ndiv(ratio),
+                  # a sine through the vco's tap inverter gives ring-like edges
+                  "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %.6g)" % (index, index, fin),
+                  _fet("Nc%dp" % index, "clk%d" % index, "src%d" % index, "vdd", "vdd", "pmos_lvt", 3),
+                  _fet("Nc%dn" % index, "clk%d" % index, "src%d" % index, "0", "0", "nmos_lvt", 3),
+                  _fet("Nr%dp" % index, "rstb%d" % index, "rel", "vdd", "vdd", "pmos_lvt", 2),
+                  _fet("Nr%dn" % index, "rstb%d" % index, "rel", "0", "0", "nmos_lvt", 2),
+                  "Xd2_%d clk%d rstb%d q%d qb%d vdd 0 div2" % (index, index, index, index, index),
+                  "Xdm_%d q%d %s rstb%d out%d vdd 0 divm" % (index, index, bits, index, index),
+                  _fet("Np%dp" % index, "pfd%d" % index, "out%d" % index, "vdd", "vdd", "pmos_lvt", 2),
+                  _fet("Np%dn" % index, "pfd%d" % index, "out%d" % index, "0", "0", "nmos_lvt", 2),
+                  "Cw_pfd%d pfd%d 0 {0.15f*wscale*cspread}" % (index, index)]
+        lines += ["Cw_%s%d %s%d 0 {1f*wscale*cspread}" % (n, index, n, index)
+                  for n in ("clk", "rstb", "q", "qb", "out")]
+        vectors.append("v(clk%d) v(out%d) v(rstb%d)" % (index, index, index))
+    lines += [".control", "set num_threads=1", "option method=trap",
+              "tran %.4g %.5g 0 %.4g uic" % (step, stop, step),
+              "wrdata %s %s" % (data, " ".join(vectors)),
+              "echo tintrim-done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def divider_latency(clock, out, release, n):
+    """Output edge after release, from the n-th clock rising edge after release."""
+    latency, _ = edges.restart_latency(clock, out, release)
+    after = np.asarray(clock)[np.asarray(clock) > release]
+    if after.size < n:
+        raise FitError("only %d clock edges after release, %d needed" % (after.size, n))
+    return latency - (after[n - 1] - after[0])
+
+
+def measure_divider(corner, folder):
+    run_folder = Path(folder) / "divider"
+    spice.run(divider_deck(corner, "divider.txt"), run_folder, "divider")
+    data = spice.read_wrdata(run_folder / "divider.txt")
+    level = corner.vdd / 2
+    found = {}
+    for index, ratio in enumerate(DIVIDER_RATIOS):
+        time = data[:, 6 * index]
+        clock = measure.edge_times(time, data[:, 6 * index + 1], level)
+        out = measure.edge_times(time, data[:, 6 * index + 3], level)
+        release = measure.edge_times(time, data[:, 6 * index + 5], level)
+        if release.size != 1:
+            raise FitError("divider release seen %d times" % release.size)
+        found[ndiv(ratio)] = divider_latency(clock, out, release[0], ndiv(ratio))
+    return found
+
+
+# the model's parameters
+
+@dataclass
+class Fit:
+    """Everything measured and fitted at one corner, with the Params built from it."""
+    params: object = None
+    codes: dict = field(default_factory=dict)
+    c_var: dict = field(default_factory=dict)
+    global_error_pct: float = 0.0
+    operating_error_pct: float = 0.0
+    points: int = 0
+    figures: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)
+
+
+def make_params(**values):
+    sys.path.insert(0, str(spice.ROOT))
+    from model.params import Params
+    return Params(**values)
+
+
+def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct):
+    return make_params(
+        vdd=corner.vdd, fref=FREF, temp=corner.temp,
+        osc_temps=tuple(temps), osc_a0=tuple(coeffs[t][0] for t in temps),
+        osc_a=tuple(tuple(coeffs[t][1]) for t in temps), osc_d=tuple(tuple(coeffs[t][2]) for t in temps),
+        osc_vdd_sens=sensitivity, osc_fit_err_pct=error_pct,
+        i_up=blocks["i_up"], i_dn=blocks["i_dn"], reset_s=blocks["reset_s"],
+        delay_ref_s=blocks["delay_ref_s"], delay_div_s=blocks["delay_div_s"],
+        r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], c_var=c_var, hold_r=blocks["hold_r"],
+        div_latency_s=blocks["div_latency_s"])
+
+
+def fit_corner(corner, folder, pick_codes=None):
+    """Measure the blocks at the corner and fit the model.
+
+    pick_codes(params) returns {ratio: (ftrim, kvco)} at the corner's temperature from a
+    provisional Params; the bench passes the model's own cold start. Without it the codes
+    are predicted from the global fit (predicted_codes).
+    """
+    folder = Path(folder)
+    blocks = dict(filter_values(corner))
+    for name in ("r", "c1", "c2"):
+        log("filter %s = %.4g" % (name, blocks[name]))
+
+    pump = measure_pump(corner, folder)
+    blocks.update(pump)
+    log("pump i_up %.4g A, i_dn %.4g A, reset %.4g s, ref delay %.4g s, div delay %.4g s"
+        % (pump["i_up"], pump["i_dn"], pump["reset_s"], pump["delay_ref_s"], pump["delay_div_s"]))
+
+    latency = measure_divider(corner, folder)
+    blocks["div_latency_s"] = float(np.mean(list(latency.values())))
+    log("divider latency %s" % ", ".join("N %d %.4g s" % item for item in sorted(latency.items())))
+
+    blocks["hold_r"], tau = hold_resistance(corner, folder, blocks["c1"], blocks["c2"])
+    log("hold time constant %.4g s, resistance %.4g ohm" % (tau, blocks["hold_r"]))
+
+    # global ring fit at each temperature
+    temps = sorted(set([COLD, HOT, corner.temp]))
+    ring_runs = Ring(corner, folder)
+    sets, coeffs, global_error = {}, {}, 0.0
+    for temp in temps:
+        points, freqs = global_points(ring_runs, temp)
+        sets[temp] = (points, freqs)
+        coeffs[temp] = fit_period(points, freqs)
+        worst = float(np.max(np.abs(errors_pct(coeffs[temp], points, freqs))))
+        global_error = max(global_error, worst)
+        log("ring %g C: global fit of %d points, largest error %.3g %%" % (temp, len(points), worst))
+
+    # provisional parameters; the varactor load at the predicted codes
+    provisional = _params(corner, coeffs, temps, blocks, 0.0, 0.0, global_error)
+    guess = predicted_codes(provisional, corner.temp)
+    c_var = varactor_load(corner, folder, guess[4][0], [k for _, k in guess.values()] + [7], corner.temp)
+    provisional = _params(corner, coeffs, temps, blocks, c_var_at(c_var, guess[4][1]), 0.0, global_error)
+
+    codes = pick_codes(provisional) if pick_codes else guess
+    codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
+    if sorted(codes) != list(RATIOS):
+        raise FitError("codes for ratios %s, all of %s needed" % (sorted(codes), list(RATIOS)))
+    missing = sorted(set(k for _, k in codes.values()) - set(c_var))
+    if missing:
+        c_var.update(varactor_load(corner, folder, codes[4][0], missing, corner.temp))
+
+    # operating points and the weighted refit
+    operating, errors = {}, {}
+    for temp in temps:
+        local = codes if temp == corner.temp else predicted_codes(provisional, temp, END_RATIOS)
+        operating[temp] = operating_points(local)
+        coeffs[temp], errors[temp] = _refit(ring_runs, temp, sets[temp], operating[temp])
+
+    sensitivity, supply_freqs = supply_sensitivity(corner, folder, codes[4][0], codes[4][1], corner.temp)
+    log("supply sensitivity %.4g /V (%.5g and %.5g Hz)" % (sensitivity, *supply_freqs))
+    log("varactor load %s" % ", ".join("KVCO %d %.4g F" % item for item in sorted(c_var.items())))
+
+    result = Fit(codes=codes, c_var=c_var, global_error_pct=global_error,
+                 figures={"div_latency": latency, "hold_tau_s": tau})
+    result.state = {"corner": corner, "ring": ring_runs, "sets": sets, "operating": operating,
+                    "errors": errors, "coeffs": coeffs, "temps": temps, "blocks": blocks,
+                    "sensitivity": sensitivity}
+    _finish(result)
+    return result
+
+
+def _refit(ring_runs, temp, global_set, points):
+    freqs = ring_runs(temp, points)
+    weights = [1.0] * len(global_set[0]) + [OPERATING_WEIGHT] * len(points)
+    coeffs = fit_period(global_set[0] + points, list(global_set[1]) + list(freqs), weights)
+    worst = float(np.max(np.abs(errors_pct(coeffs, points, freqs))))
+    log("ring %g C: %d operating points, largest error after refit %.3g %%" % (temp, len(points), worst))
+    return coeffs, worst
+
+
+def _finish(result):
+    state = result.state
+    result.operating_error_pct = max(state["errors"].values())
+    result.points = state["ring"].points()
+    result.params = _params(state["corner"], state["coeffs"], state["temps"], state["blocks"],
+                            c_var_at(result.c_var, result.codes[4][1]), state["sensitivity"],
+                            result.operating_error_pct)
+
+
+def refit_codes(result, codes):
+    """Refit at the corner's temperature when codes brings operating points not yet measured.
+
+    Returns True when it did; result.params is then rebuilt.
+    """
+    state = result.state
+    temp = state["corner"].temp
+    points = operating_points(codes)
+    if set(points) <= set(state["operating"][temp]):
+        return False
+    state["operating"][temp] = sorted(set(state["operating"][temp]) | set(points))
+    state["coeffs"][temp], state["errors"][temp] = _refit(state["ring"], temp, state["sets"][temp],
+                                                          state["operating"][temp])
+    result.codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
+    _finish(result)
+    return True
+
+
+# figures of the fitted loop
+
+PHASE_LIMIT = 50e-12
+PPM_LIMIT = 100e-6
+HOLD_CYCLES = 25
+ISEL_SCALE = {0: 1.0, 1: 0.75, 2: 0.5, 3: 1.0 / 3.0}
+
+
+def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+    """Linear loop of the fitted figures at one ratio and code, locked at N fref.
+
+    Returns the loop, the lock voltage and Kvco/N there, or None when the ring cannot
+    reach N fref at that code.
+    """
+    sys.path.insert(0, str(spice.ROOT))
+    from model import linear
+    target = ndiv(ratio) * params.fref
+    vlock = lock_voltage(params, ftrim, kvco, target, temp)
+    if vlock is None:
+        return None
+    kvco_n = gain(params, ftrim, kvco, vlock, temp) / ndiv(ratio)
+    icp = 0.5 * (params.i_up + params.i_dn) * ISEL_SCALE[int(isel)]
+    loop = linear.Loop(icp=icp, r=params.r, c1=params.c1, c2=params.c2 + c_var, kvco_n=kvco_n,
+                       f_ref=params.fref, delay=True)
+    return loop, vlock, kvco_n
+
+
+def relock_time(ref_edges, div_edges, start, phase_limit=PHASE_LIMIT, ppm_limit=PPM_LIMIT,
+                hold_cycles=HOLD_CYCLES):
+    """Time from start until the phase error and the divider's frequency error both stay
+    inside their limits to the end of the record, over at least hold_cycles divider cycles.
+
+    Returns None when the record does not end settled for that long: a loop that never
+    locks is a result, not an error. Missing or garbled edges raise.
+    """
+    ref = measure._edges(ref_edges, "reference")
+    div = measure._edges(div_edges, "divider")
+    if ref.size < 2:
+        raise measure.MeasureError("fewer than two reference edges")
+    ref_period = float(np.median(np.diff(ref)))
+    div = div[div > start]
+    if div.size < hold_cycles + 2:
+        return None
+    nearest = np.clip(np.searchsorted(ref, div), 1, ref.size - 1)
+    nearest = np.where(div - ref[nearest - 1] <= ref[nearest] - div, nearest - 1, nearest)
+    phase = div - ref[nearest]
+    ppm = ref_period / np.diff(div) - 1.0
+    good = (np.abs(phase[1:]) <= phase_limit) & (np.abs(ppm) <= ppm_limit)
+    if not good[-1]:
+        return None
+    bad = np.flatnonzero(~good)
+    first = bad[-1] + 1 if bad.size else 0
+    if good.size - first < hold_cycles:
+        return None
+    return float(div[first + 1] - start)
