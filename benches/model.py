@@ -306,6 +306,29 @@ def temperature_ramp(model, codes, c_var):
             "figures": figures}
 
 
+def print_ramp(ramp):
+    """Figures of the temperature ramp case."""
+    spice.figure("ramp_c_per_us", (RAMP_TO - RAMP_FROM) / (RAMP_TIME * 1e6))
+    spice.figure("ramp_cold_ftrim", ramp["cold_codes"][0])
+    spice.figure("ramp_cold_kvco", ramp["cold_codes"][1])
+    spice.figure("ramp_steps", ramp["steps"])
+    spice.figure("ramp_lost_lock", ramp["lost"])
+    if ramp["lost"]:
+        print("ramp: the loop lost lock while the tile heated", flush=True)
+    spice.figure("ramp_ftrim", ramp["ftrim"])
+    spice.figure("ramp_kvco", ramp["kvco"])
+    print_loop("ramp", ramp["figures"])
+    if ramp["figures"] is not None:
+        spice.figure("ramp_kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure("ramp_clock_ran", 0 if ramp["min_period_s"] is None else 1)
+    if ramp["min_period_s"] is None:
+        print("ramp: the tile clock never ran during the ramp", flush=True)
+    else:
+        spice.figure("ramp_min_period_ps", ramp["min_period_s"] * 1e12)
+    spice.figure("ramp_gated_us", ramp["gated_s"] * 1e6)
+    print_relock("ramp_relock", ramp["relock"])
+
+
 def main():
     corner = spice.Corner()
     folder = corner.dir
@@ -416,26 +439,18 @@ def main():
                  (RELOCK_WINDOW if back["up"] is None or back["down"] is None else max(back["up"], back["down"])) * 1e6)
 
     # temperature ramp with tracking
-    ramp = temperature_ramp(model, codes, result.c_var)
-    spice.figure("ramp_c_per_us", (RAMP_TO - RAMP_FROM) / (RAMP_TIME * 1e6))
-    spice.figure("ramp_cold_ftrim", ramp["cold_codes"][0])
-    spice.figure("ramp_cold_kvco", ramp["cold_codes"][1])
-    spice.figure("ramp_steps", ramp["steps"])
-    spice.figure("ramp_lost_lock", ramp["lost"])
-    if ramp["lost"]:
-        print("ramp: the loop lost lock while the tile heated", flush=True)
-    spice.figure("ramp_ftrim", ramp["ftrim"])
-    spice.figure("ramp_kvco", ramp["kvco"])
-    print_loop("ramp", ramp["figures"])
-    if ramp["figures"] is not None:
-        spice.figure("ramp_kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
-    spice.figure("ramp_clock_ran", 0 if ramp["min_period_s"] is None else 1)
-    if ramp["min_period_s"] is None:
-        print("ramp: the tile clock never ran during the ramp", flush=True)
-    else:
-        spice.figure("ramp_min_period_ps", ramp["min_period_s"] * 1e12)
-    spice.figure("ramp_gated_us", ramp["gated_s"] * 1e6)
-    print_relock("ramp_relock", ramp["relock"])
+    # The ramp feeds no specification row. Where its run aborts twice in the co-simulation, the
+    # bench says so and prints none of its figures, so the project row on its relock reads no
+    # value and fails, and the figures above still stand.
+    try:
+        ramp = temperature_ramp(model, codes, result.c_var)
+    except spice.SimulationError as error:
+        print("ramp: the model run failed twice, no ramp figures: %s" % str(error).splitlines()[0][-200:],
+              flush=True)
+        ramp = None
+    spice.figure("ramp_ran", 0 if ramp is None else 1)
+    if ramp is not None:
+        print_ramp(ramp)
 
     spice.figure("model_retries", model.retries)
     spice.figure("ring_points", result.points)
