@@ -28,6 +28,8 @@ DIGITAL_S = 1e-12  # every bridge and gate delay that stands for "none", the XSP
 MAX_STEP = 200e-12
 RELTOL = 1e-4
 EDGE_STEP_LIMIT = 5e-12
+COSIM_BEHIND = "XSPICE time is behind vtime"
+COSIM_BEHIND_LIMIT = 20000
 
 # dout of ctrl_cosim, most significant first
 CONTROLS = [("ftrim", 7), ("kvco", 3), ("m", 3), ("hold", 1), ("vtap", 2), ("cpen", 1), ("isel", 2),
@@ -447,7 +449,9 @@ def simulate(params, scenario, folder, build=None):
             (folder / stale).unlink()
 
     start = cpu_seconds()
-    log = run(text, folder, "loop")
+    # d_cosim can repeat "XSPICE time is behind vtime" without end once the analog step backs up
+    # past the logic's time. A run that recovers has shown up to a few thousand of them.
+    log = run(text, folder, "loop", give_up=(COSIM_BEHIND, COSIM_BEHIND_LIMIT))
     cpu = cpu_seconds() - start
 
     vectors = read_raw(folder / "loop.raw")

@@ -73,11 +73,13 @@ def includes(corner, *parents):
     return "\n".join(lines)
 
 
-def run(deck, folder, name="run", timeout_steps=None):
+def run(deck, folder, name="run", give_up=None):
     """Run one deck in batch mode in its own folder; returns the log text.
 
     Fails on a non-zero exit, on an error line in the log, and on a missing
     'tintrim-done' echo, which every deck prints as its last control line.
+    give_up = (pattern, count) stops the run once that many log lines match,
+    for a message that ngspice can repeat without end.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -86,9 +88,22 @@ def run(deck, folder, name="run", timeout_steps=None):
     path = folder / ("%s.sp" % name)
     path.write_text(deck)
     log = folder / ("%s.log" % name)
+    repeats = 0
     with open(log, "w") as handle:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True,
+                                errors="replace")
+        for line in proc.stdout:
+            handle.write(line)
+            if give_up and give_up[0] in line:
+                repeats += 1
+                if repeats > give_up[1]:
+                    proc.kill()
+                    break
+        proc.stdout.close()
+        proc.wait()
+    if give_up and repeats > give_up[1]:
+        raise SimulationError("%s: stopped after %d lines of '%s'" % (path, repeats, give_up[0]))
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError("%s: ngspice exit %d\n%s" % (path, proc.returncode, text[-2000:]))

@@ -1,0 +1,28 @@
+"""ngspice runs: a message repeated without end stops the run."""
+
+import pytest
+
+from tintrim import spice
+
+DECK = """* repeated message
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+repeat 50
+echo spam line
+end
+echo tintrim-done
+.endc
+.end
+"""
+
+
+def test_repeated_message_stops_the_run(tmp_path):
+    with pytest.raises(spice.SimulationError, match="stopped after 11 lines"):
+        spice.run(DECK, tmp_path, "spam", give_up=("spam line", 10))
+
+
+def test_run_under_the_limit_finishes(tmp_path):
+    text = spice.run(DECK, tmp_path, "spam", give_up=("spam line", 50))
+    assert text.count("spam line") == 50
