@@ -208,10 +208,11 @@ Loop
 Performance
 -----------
 
-From the CI run of commit c411c6c (signoff run of every bench at tt, ss_hot and ff_cold). "Settling
-run" and "transistor run" are the two runs of the loop bench: the first has transistor detector,
-pump, bias and filter around a fitted oscillator and dividers, the second is the whole transistor
-loop for ten reference cycles.
+From one clean-clone run of the sign-off at commit 5501837 (every bench at tt, ss_hot and ff_cold).
+"Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
+detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
+is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
+each corner to the blocks' own benches, with the controller's RTL in it.
 
 .. list-table::
    :header-rows: 1
@@ -228,24 +229,48 @@ loop for ten reference cycles.
    * - Band step near 6 GHz, tt
      - 111 MHz; Kvco at KVCO 0 0.81 GHz/V
      - transistors, schematic; ring bench
-   * - Lock error over the last 25 cycles
-     - 0.94 ps (tt, N = 24), 1.0 ps (tt, N = 16), 7.4 ps (ss_hot, N = 24)
+   * - Loop bandwidth over N = 16 to 24
+     - 10.4 to 14.9 MHz (tt), 7.8 to 13.9 MHz (ss_hot), 7.8 to 10.3 MHz (ff_cold)
+     - model, linear loop at each ratio's calibrated code
+   * - Phase margin, least over N
+     - 62.3 deg (tt), 62.4 deg (ss_hot), 58.8 deg (ff_cold)
+     - model, linear loop
+   * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
+     - 1.45 us (tt), 1.82 us (ss_hot), 1.46 us (ff_cold), slower direction
+     - model with the controller
+   * - Cold-start calibration of all five ratios
+     - 88 us
+     - model with the controller
+   * - Relock after an equal ratio write following a 25 mV supply step
+     - 1.72 us (tt), 1.82 us (ss_hot), 1.14 us (ff_cold)
+     - model with the controller
+   * - Fallback (every segment on): bandwidth, margin, relock
+     - 9.5 to 18.0 MHz, at least 54.7 deg (ss_hot), relock 3.03 us (ss_hot) or less
+     - model with the controller
+   * - Lock error over 25 cycles
+     - 1.8 ps (tt, N = 24), 2.0 ps (tt, N = 16), 8.7 ps (ss_hot, N = 24), 4.3 ps (ss_hot, N = 16)
      - transistors, schematic; settling run
+   * - Agreement of model and transistors on a 100 ps reference step
+     - 1.9 to 2.0 % (tt), 3.1 to 4.3 % (ss_hot)
+     - model against the settling run
    * - Reference spur, N = 24
-     - -80.5 dBc (tt), -70.3 dBc (ss_hot), estimated from vctrl ripple
+     - -75.1 dBc (tt), -67.6 dBc (ss_hot), estimated from vctrl ripple
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
-     - 1.15 mW
+     - 1.16 mW
      - transistors, schematic; transistor run
    * - Static phase error, abs(mean) + 3 sigma
-     - 14.9 ps (tt, 105 C), 17.1 ps (ss_hot, 105 C), 13.8 ps (ff_cold, 105 C), 38.0 ps (ss_hot, -40 C)
+     - 14.8 ps (tt, 105 C), 17.3 ps (ss_hot, 105 C), 13.8 ps (ff_cold, 105 C); no value at -40 C
      - transistors, schematic; pfdcp bench, 16 seeds
    * - Pump current at vdd/2
-     - 48.3 uA (tt, 105 C), 34.8 uA (ss_hot, -40 C), 61.7 uA (ff_cold, 105 C)
+     - 48.3 uA (tt, 105 C), 38.3 uA (ss_hot, 105 C), 61.7 uA (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
-   * - Icp R
-     - 0.92 to 1.09 V
+   * - Pump charge into the real filter against its held current
+     - 90.7 to 95.5 % per unit phase error from cpen's rise, worst deviation 9.6 % (tt, 105 C)
      - transistors, schematic; pfdcp bench
+   * - Shortest tile period while clk_en is high, tracking from -40 to 105 C
+     - 166.63 ps at 6.0 GHz (tt), 3.5 us gated in all
+     - model with the controller
    * - Divider
      - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods
        plus 69 to 142 ps
@@ -257,6 +282,8 @@ loop for ten reference cycles.
 Not yet characterised
 ---------------------
 
-The area estimate, the bandwidth and lock in the fallback mode (every varactor segment on), the
-relock time, the loop bandwidth and phase margin over N and corners, and the jitter budget all need
-the model bench and the logic, which are not built yet. They stand in the sign-off's pending list.
+The jitter budget, the area estimate and the logic's layout are not built yet, and the window
+comparators (vwin) and the clock gate exist only as behavioural parts of the model. At -40 C the
+pfdcp bench, and at ff_cold the loop bench's settling run, stop with "timestep too small", so the
+static phase error at -40 C and the closed-loop figures at ff_cold have no value. These stand in
+the sign-off's pending list.

@@ -61,7 +61,8 @@ in the README's results.
      - C1/C2 = 40, Icp = 45 uA; Icp R and the calibration step both follow vdd; count at KVCO 7.
      - Model rows at every corner with the margin at the chosen code and one code either side;
        pytest of the margin sum with known answers.
-     - partly covered: pytest of the linear loop (tests/test_linear.py); model rows pending
+     - covered: model bench at every corner, least margin 58.8 deg at the chosen codes (ff_cold);
+       one KVCO code either side is printed too; pytest of the linear loop (tests/test_linear.py)
    * - R5
      - A beta-multiplier pump current goes as T^m/R^2, so at R -20 % and 105 C the bandwidth is 24
        to 28 MHz with 52.6 deg, and at R +20 % and -40 C 4.6 to 5.4 MHz.
@@ -97,7 +98,8 @@ in the README's results.
      - Every segment on, Icp scaled by isel from a table of typical codes; status says high or low.
      - Fallback rows of the model at N = 24; logic-bench case forcing a high failure.
      - covered: logic bench forced high failure (KVCO 7, isel from the table, STATUS high); model
-       bench fallback rows at every corner
+       bench fallback at every corner, 9.5 to 18.0 MHz and at least 54.7 deg (ss_hot, under the 55
+       deg stretch row)
    * - R9
      - A ratio write at 25 us into the 85 us cold-start calibration leaves codes at their reset
        value, mixes counts or raises cal_fail falsely.
@@ -212,8 +214,8 @@ in the README's results.
        while it wins back phase, so the gate now closes for both.
      - logic bench and model bench temperature ramps: shortest tile period while clk_en is high, and
        the time gated
-     - covered: logic bench shortest period 166.55 ps at 6.0 GHz (700 ppm short), 1.18 us gated over
-       the ramp
+     - covered: logic bench shortest period 166.55 ps at 6.0 GHz (700 ppm short), 1.18 us gated;
+       model bench ramp at tt 166.63 ps, 3.5 us gated
    * - T4
      - clk_en changes at a phase to the ring fixed by the divider's delay, and some part at some
        temperature puts it in the gate latch's aperture at every lock, so a runt pulse reaches the
@@ -231,4 +233,7 @@ in the README's results.
        12 codes of offset.
      - logic bench T5; model bench: calibration at one temperature end, ramp to the other, relock
        there, bandwidth and margin
-     - covered: logic bench T5 (KVCO corrected after a search far from the calibration code)
+     - logic bench T5 covered (KVCO corrected after a search far from the calibration code); the
+       model's ramp case does not relock at 105 C after calibration at -40 C (the search ends at a
+       band the ring cannot bring to 6.0 GHz at KVCO 0), so bandwidth and margin there have no
+       value: open (pending, ramp_relock)
