@@ -164,6 +164,26 @@ Supply sensitivity window at N = 16
    and the loop bench does not measure it: both of its runs hold the ring's supply at vdd, where
    that term is zero.
 
+Pump deck stalls at ff_cold and -40 C
+   The model bench's own pump deck stopped with "timestep too small" at the driver's inner node
+   with a 10 ps largest step at ff_cold and -40 C. It runs again with a 2 ps step after such a
+   stall. Since the pump's start-up fix the pfdcp bench also stops at ss_hot and -40 C, where it
+   ran before, so no corner has a value at -40 C. The cause is not found yet.
+
+Model's codes moved after the refit
+   The cold start on the global ring fit chose other codes than on the fit refined at the
+   operating points (at ss_hot code 24 for N = 16 needed 0.1 V more vctrl), and calibration
+   searches at KVCO 7 can store an FTRIM a band away from the one the ratio's own search picks.
+   The model bench runs the cold start again on the refined fit, refits where new codes appear,
+   and judges bandwidth and margin at the codes each ratio really runs at.
+
+Relock after the temperature ramp
+   After calibration at -40 C and tracking up to 105 C, the relock search at the hot end ends at
+   FTRIM 21 with KVCO 0 (tt), which the fitted ring cannot bring to 6.0 GHz, so the loop does not
+   relock in 5 us. At ss_hot and ff_cold the ramp run stops in the co-simulation near the end of
+   the ramp ("XSPICE time is behind vtime"), at ss_hot without end, so the model's runs now stop
+   after 20,000 repeats of that message. Neither is fixed; the ramp_relock row is open.
+
 Logic
 -----
 
