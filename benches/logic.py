@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Logic bench: the shipped controller closed around the behavioural loop."""
 
+import multiprocessing
 import os
 import sys
-from dataclasses import replace
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +39,8 @@ R1_SWEEP = {64: (0.07, 0.04, 0.01, -0.01, -0.015, -0.02, -0.03), 32: (0.07, 0.01
 R2_ERRORS = (0.003, -0.003, 0.01, -0.01)
 R3_WINDOW_CYCLES = (0, 8, 15)   # first, middle and last cycle of the first search window
 KVCO_AT_ZERO = (0.45e9, 1.0e9)  # Hz/V at KVCO 0 and 6 GHz
+
+WORKERS = 8                     # model runs at once, unless TINTRIM_JOBS says otherwise
 
 
 def edge_time(cycle, fref):
@@ -78,20 +83,96 @@ class Run:
         return rises[0] if rises else None
 
 
+def model_run(params, scenario, folder, build):
+    """One model run in a worker process; returns the run and its CPU seconds."""
+    start = cpu_seconds()
+    run = Run(params, scenario, simulate(params, scenario, folder, build=build))
+    return run, cpu_seconds() - start
+
+
+@dataclass
+class Job:
+    name: str
+    params: Params = None
+    scenario: Scenario = None
+    after: str = None       # the run this one is made from
+    make: object = None     # make(that run) gives (params, scenario), or None for no run
+
+
+def worker_count(env=None):
+    return spice.worker_count(WORKERS, env)
+
+
 class Bench:
-    def __init__(self, folder):
+    def __init__(self, folder, workers=WORKERS):
         self.folder = Path(folder)
-        self.build = Build(self.folder / "build")
+        self.workers = workers
+        self.jobs = {}
+        self.runs = {}
         self.failures = 0
         self.checks = 0
         self.cpu = {}
         self.notes = {}
+        self.wall = 0.0
 
-    def simulate(self, name, params, scenario):
-        start = cpu_seconds()
-        trace = simulate(params, scenario, self.folder / name, build=self.build)
-        run = Run(params, scenario, trace)
-        self.cpu[name] = self.cpu.get(name, 0.0) + cpu_seconds() - start
+    def plan(self, name, params=None, scenario=None, after=None, make=None):
+        if name in self.jobs:
+            raise LogicError("run %s planned twice" % name)
+        if (after is None) != (make is None) or (after is None) == (scenario is None):
+            raise LogicError("run %s needs either a scenario or a run to make it from" % name)
+        self.jobs[name] = Job(name, params, scenario, after, make)
+
+    def execute(self, build, work=model_run):
+        """Every planned run in the worker processes, the longest first.
+
+        A run made from another is started once that one is back. Whatever a run raises is kept
+        and raised again when a judge asks for the run, so a failed run ends the bench at that
+        case, after the checks of the cases before it."""
+        started = time.monotonic()
+        ready = [job for job in self.jobs.values() if job.after is None]
+        later = [job for job in self.jobs.values() if job.after is not None]
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=self.workers, mp_context=context) as pool:
+            running = {}
+            while ready or running:
+                ready.sort(key=lambda job: job.scenario.stop_s)
+                while ready and len(running) < self.workers:
+                    job = ready.pop()
+                    future = pool.submit(work, job.params, job.scenario, self.folder / job.name, build)
+                    running[future] = job
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    job = running.pop(future)
+                    try:
+                        self.runs[job.name], self.cpu[job.name] = future.result()
+                    except Exception as error:
+                        self.runs[job.name] = error
+
+                for job in [job for job in later if job.after in self.runs]:
+                    later.remove(job)
+                    source = self.runs[job.after]
+                    if isinstance(source, BaseException):
+                        self.runs[job.name] = SimulationError("%s not run: %s failed" % (job.name, job.after))
+                        continue
+                    try:
+                        made = job.make(source)
+                    except Exception as error:
+                        self.runs[job.name] = error
+                        continue
+                    if made is not None:
+                        job.params, job.scenario = made
+                        ready.append(job)
+        for job in later:
+            self.runs[job.name] = SimulationError("%s not run: %s made no run" % (job.name, job.after))
+        self.wall = time.monotonic() - started
+
+    def run(self, name):
+        """A finished run, or what it raised."""
+        if name not in self.runs:
+            raise LogicError("run %s was not made" % name)
+        run = self.runs[name]
+        if isinstance(run, BaseException):
+            raise run
         return run
 
     def check(self, case, what, function, *args, **kwargs):
@@ -202,9 +283,12 @@ def judge_gate(bench, case, run, ratio):
 
 
 # cases
+#
+# Each case plans its runs and returns the judge that checks them once every run is back, so
+# that the checks come out in one order however the runs were spread over the workers.
 
 def case_r1(bench, base):
-    leads = []
+    cases = []
     seed = 100
     for ratio in (0, 4):
         for trial, offsets in R1_SWEEP.items():
@@ -213,23 +297,29 @@ def case_r1(bench, base):
                 case = "R1_n%d_code%d_%+.1fpct" % (logic.ndiv(ratio), trial, -offset * 100)
                 params = placed(base, ratio, trial, offset)
                 ops = preset_ops(stored(params)) + start_ops(ratio, ENABLE)
-                run = bench.simulate(case, params, Scenario(stop_s=SETUP_S + SEARCH_S + LOCK_LIMIT_S,
-                                                            ops=ops, seed=seed))
-                ideal = logic.ideal_code(params, ratio)
-                searches = run.searches()
-                if bench.check(case, "R1 one search", logic.equals, "searches released", len(searches), 1):
-                    lead = judge_search(bench, case, run, *searches[0], ideal=ideal)
-                    if lead is not None:
-                        leads.append(lead)
-                judge_gate(bench, case, run, ratio)
-                bench.done(case)
+                bench.plan(case, params, Scenario(stop_s=SETUP_S + SEARCH_S + LOCK_LIMIT_S, ops=ops, seed=seed))
+                cases.append((case, ratio))
 
-    bench.check("S2", "divider leading and lagging", logic.both_signs, leads, "lead of the divider at release")
-    return leads
+    def judge():
+        leads = []
+        for case, ratio in cases:
+            run = bench.run(case)
+            ideal = logic.ideal_code(run.params, ratio)
+            searches = run.searches()
+            if bench.check(case, "R1 one search", logic.equals, "searches released", len(searches), 1):
+                lead = judge_search(bench, case, run, *searches[0], ideal=ideal)
+                if lead is not None:
+                    leads.append(lead)
+            judge_gate(bench, case, run, ratio)
+            bench.done(case)
+        bench.check("S2", "divider leading and lagging", logic.both_signs, leads, "lead of the divider at release")
+
+    return judge
 
 
 def case_r2(bench, base):
     codes = stored(base)
+    cases = []
     for error in R2_ERRORS:
         ratio = 0 if error > 0 else 4
         case = "R2_%+.1fpct" % (error * 100)
@@ -237,16 +327,23 @@ def case_r2(bench, base):
         scenario = Scenario(stop_s=SETUP_S + SEARCH_S + 1.5 * limit + 0.5e-6,
                             ops=preset_ops(codes) + start_ops(ratio, ENABLE),
                             pin_hz=logic.ndiv(ratio) * base.fref * (1 + error), seed=200 + int(error * 1e4))
-        run = bench.simulate(case, base, scenario)
-        searches = run.searches()
-        if bench.check(case, "R2 released", logic.equals, "searches released", len(searches), 1):
-            release = searches[0][1]
-            bench.check(case, "R2 lock stays low", logic.stays_low, run["lock"], release, run.end)
-            bench.check(case, "R2 loss of lock", logic.rises_within, run["lol"], release, limit, run.end)
-            rises = run["lol"].rises(release)
-            print("%s: lol %s, limit %.2f us" % (case, "rose %.2f us after release" % ((rises[0] - release) * 1e6)
-                                                 if rises else "never rose", limit * 1e6))
-        bench.done(case)
+        bench.plan(case, base, scenario)
+        cases.append((case, limit))
+
+    def judge():
+        for case, limit in cases:
+            run = bench.run(case)
+            searches = run.searches()
+            if bench.check(case, "R2 released", logic.equals, "searches released", len(searches), 1):
+                release = searches[0][1]
+                bench.check(case, "R2 lock stays low", logic.stays_low, run["lock"], release, run.end)
+                bench.check(case, "R2 loss of lock", logic.rises_within, run["lol"], release, limit, run.end)
+                rises = run["lol"].rises(release)
+                print("%s: lol %s, limit %.2f us" % (case, "rose %.2f us after release" % ((rises[0] - release) * 1e6)
+                                                     if rises else "never rose", limit * 1e6))
+            bench.done(case)
+
+    return judge
 
 
 def relock_ops(first, writes):
@@ -254,34 +351,18 @@ def relock_ops(first, writes):
     return [(first - 0.2e-6, "r", SEARCHES)] + [(t, "w", RATIO, r) for t, r in writes]
 
 
-def case_r3(bench, base):
-    codes = stored(base)
-    period = 1 / base.fref
+def first_window(run, write):
+    """Rises of divrstb after a ratio write, and the reference cycles from the write to the first."""
+    fref = run.params.fref
+    rises = run["divrstb"].rises(write)
+    if not rises:
+        return rises, None
+    write_cycle = int(np.ceil((write - REF_START) * fref - 1e-9))
+    return rises, int(round((rises[0] - edge_time(write_cycle, fref)) * fref))
 
-    # plain relocks: write in lock
-    case = "R3_relock_S4_registers"
-    locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
-    writes = [(locked_at, 4), (locked_at + 4e-6, 0)]
-    counted = locked_at + 8e-6
-    ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
-    ops.append((counted - 0.1e-6, "r", SEARCHES))
-    more, equal_at, accepted_at, refused, stop = register_ops(counted + 0.1e-6)
-    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops + more, seed=301))
-    judge_relocks(bench, case, run, writes, locked_at, counted)
-    judge_registers(bench, case, run, equal_at, accepted_at, refused)
 
-    # cycles from the write of 4 to the first window of its search
-    write_cycle = int(np.ceil((writes[0][0] - REF_START) * base.fref - 1e-9))
-    rises = run["divrstb"].rises(writes[0][0])
-    delay = None
-    if bench.check(case, "R3 window found", logic.present, rises, "search window after the write"):
-        delay = int(round((rises[0] - edge_time(write_cycle, base.fref)) * base.fref))
-    bench.done(case)
-    if delay is None:
-        return
-
-    # writes of 0 inside the first window of the search for 24
-    case = "R3_in_window"
+def in_window(base, codes, locked_at, delay):
+    """Writes of 0 inside the first window of the search for 24, delay cycles after the write of 4."""
     writes, placed_at, t = [], [], locked_at
     for cycle in R3_WINDOW_CYCLES:
         first = int(np.ceil((t - REF_START) * base.fref - 1e-9))
@@ -292,13 +373,50 @@ def case_r3(bench, base):
     stop = t + 0.5e-6
     ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
     ops.append((stop - 0.1e-6, "r", SEARCHES))
-    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, seed=302))
+    return writes, placed_at, stop, Scenario(stop_s=stop, ops=ops, seed=302)
 
-    for window, cycle in placed_at:
-        bench.check(case, "R3 write in window cycle %d" % cycle, logic.window_holds, run["divrstb"],
-                    edge_time(window, base.fref), cycle, period)
-    judge_relocks(bench, case, run, writes, locked_at, stop)
-    bench.done(case)
+
+def case_r3(bench, base):
+    codes = stored(base)
+    period = 1 / base.fref
+
+    # plain relocks: write in lock
+    relock = "R3_relock_S4_registers"
+    locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
+    writes = [(locked_at, 4), (locked_at + 4e-6, 0)]
+    counted = locked_at + 8e-6
+    ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
+    ops.append((counted - 0.1e-6, "r", SEARCHES))
+    more, equal_at, accepted_at, refused, stop = register_ops(counted + 0.1e-6)
+    bench.plan(relock, base, Scenario(stop_s=stop, ops=ops + more, seed=301))
+
+    # The in-window writes are placed from the first run's window delay, so this run waits for it.
+    def make(run):
+        delay = first_window(run, writes[0][0])[1]
+        return None if delay is None else (base, in_window(base, codes, locked_at, delay)[3])
+
+    case = "R3_in_window"
+    bench.plan(case, after=relock, make=make)
+
+    def judge():
+        run = bench.run(relock)
+        judge_relocks(bench, relock, run, writes, locked_at, counted)
+        judge_registers(bench, relock, run, equal_at, accepted_at, refused)
+        rises, delay = first_window(run, writes[0][0])
+        bench.check(relock, "R3 window found", logic.present, rises, "search window after the write")
+        bench.done(relock)
+        if delay is None:
+            return
+
+        window_writes, placed_at, window_stop, _ = in_window(base, codes, locked_at, delay)
+        run = bench.run(case)
+        for window, cycle in placed_at:
+            bench.check(case, "R3 write in window cycle %d" % cycle, logic.window_holds, run["divrstb"],
+                        edge_time(window, base.fref), cycle, period)
+        judge_relocks(bench, case, run, window_writes, locked_at, window_stop)
+        bench.done(case)
+
+    return judge
 
 
 def judge_relocks(bench, case, run, writes, locked_at, stop):
@@ -365,42 +483,55 @@ def judge_registers(bench, case, run, equal_at, accepted_at, refused):
 
 
 def case_cold(bench, base):
-    """The undisturbed cold start: R9's reference, and the code chosen at each ratio."""
+    """The undisturbed cold start: R9's reference, and the code chosen at each ratio. Its judge
+    returns the stored codes."""
     case = "cold_start"
     ops, read_at = cold_ops()
     stop = read_at + SEARCH_S + LOCK_LIMIT_S
-    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, seed=401))
-    codes = read_codes(run, read_at)
-    bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
-    bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
-    for ratio in range(5):
-        calk, calf = codes[CALK + ratio], codes[CALF + ratio]
-        if bench.check(case, "R6 code valid at N %d" % logic.ndiv(ratio), logic.equals, "CALK valid bit", calk >> 7, 1):
-            bench.check(case, "R6 code at N %d" % logic.ndiv(ratio), logic.code_choice, calk & 7,
-                        calibration_codes(base, ratio, calf))
-        print("%s: ratio %d stored KVCO %d at FTRIM %d" % (case, ratio, calk & 7, calf))
-    for start, release in run.searches():
-        if release > read_at - READ_S:
-            judge_search(bench, case, run, start, release)
-    judge_gate(bench, case, run, 0)
-    bench.done(case)
-    return codes
+    bench.plan(case, base, Scenario(stop_s=stop, ops=ops, seed=401))
+
+    def judge():
+        run = bench.run(case)
+        codes = read_codes(run, read_at)
+        bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
+        bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
+        for ratio in range(5):
+            calk, calf = codes[CALK + ratio], codes[CALF + ratio]
+            if bench.check(case, "R6 code valid at N %d" % logic.ndiv(ratio), logic.equals, "CALK valid bit",
+                           calk >> 7, 1):
+                bench.check(case, "R6 code at N %d" % logic.ndiv(ratio), logic.code_choice, calk & 7,
+                            calibration_codes(base, ratio, calf))
+            print("%s: ratio %d stored KVCO %d at FTRIM %d" % (case, ratio, calk & 7, calf))
+        for start, release in run.searches():
+            if release > read_at - READ_S:
+                judge_search(bench, case, run, start, release)
+        judge_gate(bench, case, run, 0)
+        bench.done(case)
+        return codes
+
+    return judge
 
 
-def case_r9(bench, base, undisturbed):
+def case_r9(bench, base):
+    """Its judge takes the cold start's stored codes."""
     case = "R9_writes_in_cold_start"
     ops, read_at = cold_ops([(25e-6, 4), (60e-6, 0)])
-    run = bench.simulate(case, base, Scenario(stop_s=read_at + 0.2e-6, ops=ops, seed=402))
-    bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
-    bench.check(case, "R9 stored codes", logic.stored_codes, read_codes(run, read_at), undisturbed)
-    bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
-    bench.check(case, "R9 newest ratio", logic.equals, "m after the cold start", run["m"].at(run.end), 0)
-    bench.done(case)
+    bench.plan(case, base, Scenario(stop_s=read_at + 0.2e-6, ops=ops, seed=402))
+
+    def judge(undisturbed):
+        run = bench.run(case)
+        bench.check(case, "cold start over", logic.status_flag, run.read(STATUS, read_at), "calibrating", 0)
+        bench.check(case, "R9 stored codes", logic.stored_codes, read_codes(run, read_at), undisturbed)
+        bench.check(case, "R9 cal_fail low", logic.stays_low, run["cal_fail"], 0, run.end)
+        bench.check(case, "R9 newest ratio", logic.equals, "m after the cold start", run["m"].at(run.end), 0)
+        bench.done(case)
+
+    return judge
 
 
 def one_calibration(bench, case, params, ratio, seed, scale=1.0, released=False):
-    """Enable with every ratio but one stored; returns the run and the read time. With released,
-    the run goes on through the search that follows and the release."""
+    """Enable with every ratio but one stored; returns the read time. With released, the run
+    goes on through the search that follows and the release."""
     codes = stored(params)
     del codes[ratio]
     read_at = SETUP_S + CAL_S + READ_S
@@ -410,8 +541,8 @@ def one_calibration(bench, case, params, ratio, seed, scale=1.0, released=False)
     if released:
         stop += SEARCH_S
         ops.append((stop - 0.1e-6, "r", STATUS))
-    run = bench.simulate(case, params, Scenario(stop_s=stop, ops=ops, seed=seed, kvco_scale=scale))
-    return run, read_at
+    bench.plan(case, params, Scenario(stop_s=stop, ops=ops, seed=seed, kvco_scale=scale))
+    return read_at
 
 
 def boundary_ring(base, ratio, count):
@@ -468,15 +599,23 @@ def predicted_search(params, ratio, kvco=7):
             if code == 0:
                 return code
             slower = code
-        if fast(slower, high, 32):
-            return slower
-        return slower if fast(slower - 1, low, 32) else slower - 1
+        return slower if fast(slower, high, 32) else slower - 1
     except LogicError:
         return None
 
 
+def may_drop(params, ratio, code, kvco):
+    """None where the search may have taken one segment off (the band kept is fast at the low tap
+    with one segment more, or nearly so), else False."""
+    target = logic.ndiv(ratio) * params.fref
+    low = taps(params)[1]
+    fast = params.frequency(int(code), min(int(kvco) + 1, 7), low) >= target * (1 - 0.003)
+    return None if fast else False
+
+
 def case_boundaries(bench, base):
     bounds = logic.count_boundaries(fref=base.fref, vdd=base.vdd)
+    cases = []
     seed = 500
     for k, bound in enumerate(bounds):
         for side, count in (("below", int(np.floor(bound))), ("above", int(np.ceil(bound)))):
@@ -484,15 +623,24 @@ def case_boundaries(bench, base):
             ratio = 4 if k % 2 == 0 else 0
             case = "R7_boundary_%d%d_%s" % (k, k + 1, side)
             params, code = boundary_ring(base, ratio, count)
+            read_at = None
+            if params is not None:
+                read_at = one_calibration(bench, case, params, ratio, seed)
+            cases.append((case, ratio, count, params, read_at, k + 1 if side == "below" else k))
+
+    def judge():
+        for case, ratio, count, params, read_at, wanted in cases:
             if params is None:
                 bench.check(case, "R7 case placed", logic.present, [], "ring with a count difference of %d" % count)
                 continue
-            run, read_at = one_calibration(bench, case, params, ratio, seed)
-            judge_calibration(bench, case, run, params, ratio, read_at, code_wanted=k + 1 if side == "below" else k)
+            judge_calibration(bench, case, bench.run(case), params, ratio, read_at, code_wanted=wanted)
             bench.done(case)
+
+    return judge
 
 
 def case_r6(bench, base):
+    cases = []
     seed = 520
     for kvco_hz in KVCO_AT_ZERO:
         seed += 1
@@ -502,9 +650,15 @@ def case_r6(bench, base):
         f = base.frequency(code, 0, base.vdd / 2)
         slope = 3 * -base.osc_d[0][0] * f * f
         params = scaled_gain(base, kvco_hz / slope)
-        run, read_at = one_calibration(bench, case, params, ratio, seed)
-        judge_calibration(bench, case, run, params, ratio, read_at)
-        bench.done(case)
+        read_at = one_calibration(bench, case, params, ratio, seed)
+        cases.append((case, ratio, params, read_at))
+
+    def judge():
+        for case, ratio, params, read_at in cases:
+            judge_calibration(bench, case, bench.run(case), params, ratio, read_at)
+            bench.done(case)
+
+    return judge
 
 
 def judge_calibration(bench, case, run, params, ratio, read_at, code_wanted=None):
@@ -522,15 +676,23 @@ def judge_calibration(bench, case, run, params, ratio, read_at, code_wanted=None
 
 
 def case_fallback(bench, base):
+    cases = []
     for case, ratio, scale, high in (("R8_forced_high", 4, 4.0, True), ("cal_fail_low", 0, 0.05, False)):
-        run, read_at = one_calibration(bench, case, base, ratio, 600 + ratio, scale=scale, released=True)
-        searches = [s for s in run.searches() if s[1] > read_at - CAL_S / 2]
-        if bench.check(case, "fallback released", logic.present, searches, "release after the calibration"):
-            release = searches[-1][1]
-            bench.check(case, "fallback codes", logic.fallback, run["kvco"].at(release), run["isel"].at(release),
-                        run.read(STATUS, run.end - 0.2e-6), high, logic.fallback_isel(ratio))
-        bench.check(case, "cal_fail raised", logic.equals, "cal_fail", run["cal_fail"].at(run.end), 1)
-        bench.done(case)
+        read_at = one_calibration(bench, case, base, ratio, 600 + ratio, scale=scale, released=True)
+        cases.append((case, ratio, high, read_at))
+
+    def judge():
+        for case, ratio, high, read_at in cases:
+            run = bench.run(case)
+            searches = [s for s in run.searches() if s[1] > read_at - CAL_S / 2]
+            if bench.check(case, "fallback released", logic.present, searches, "release after the calibration"):
+                release = searches[-1][1]
+                bench.check(case, "fallback codes", logic.fallback, run["kvco"].at(release), run["isel"].at(release),
+                            run.read(STATUS, run.end - 0.2e-6), high, logic.fallback_isel(ratio))
+            bench.check(case, "cal_fail raised", logic.equals, "cal_fail", run["cal_fail"].at(run.end), 1)
+            bench.done(case)
+
+    return judge
 
 
 def case_t5(bench, base):
@@ -541,17 +703,24 @@ def case_t5(bench, base):
     presets[4] = (codes[4][0], max(codes[4][1] - 25, 0))
     second = SETUP_S + SEARCH_S + 0.5e-6
     ops = preset_ops(presets) + start_ops(0, ENABLE) + [(second, "w", RATIO, 4)]
-    run = bench.simulate(case, base, Scenario(stop_s=second + SEARCH_S + 0.3e-6, ops=ops, seed=701))
-    searches = run.searches()
-    if bench.check(case, "T5 two searches", logic.equals, "searches released", len(searches), 2):
-        for (start, release), ratio in zip(searches, (0, 4)):
-            kvco, code = presets[ratio]
-            bench.check(case, "T5 KVCO at N %d" % logic.ndiv(ratio), logic.kvco_correction, kvco, code,
-                        run["ftrim"].at(release), run["kvco"].at(release))
-    bench.done(case)
+    bench.plan(case, base, Scenario(stop_s=second + SEARCH_S + 0.3e-6, ops=ops, seed=701))
+
+    def judge():
+        run = bench.run(case)
+        searches = run.searches()
+        if bench.check(case, "T5 two searches", logic.equals, "searches released", len(searches), 2):
+            for (start, release), ratio in zip(searches, (0, 4)):
+                kvco, code = presets[ratio]
+                final, seen = run["ftrim"].at(release), run["kvco"].at(release)
+                bench.check(case, "T5 KVCO at N %d" % logic.ndiv(ratio), logic.kvco_correction, kvco, code,
+                            final, seen, fewer=may_drop(base, ratio, final, seen))
+        bench.done(case)
+
+    return judge
 
 
 def case_tracking(bench, base):
+    """Its judge returns the shortest tile clock period after lock and the time gated, or None."""
     case = "T2_T3_temperature_ramp"
     ratio = 4
     locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
@@ -560,27 +729,32 @@ def case_tracking(bench, base):
              (locked_at + 33e-6, 50.0), (locked_at + 36e-6, 50.0)]
     stop = temps[-1][0]
     ops = preset_ops(stored(base)) + start_ops(ratio, ENABLE | TRACKING) + [(stop - 0.1e-6, "r", STEPS)]
-    run = bench.simulate(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=801))
+    bench.plan(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=801))
 
-    first = run.lock_after(0)
-    steps = logic.tracking_steps(run["ftrim"], run["busy"], first or 0)
-    bench.check(case, "T2 no step back", logic.no_step_back, steps)
-    bench.check(case, "T1 one-code steps", logic.one_code_steps, run["ftrim"], run["busy"], first or 0)
-    bench.check(case, "T3 clock back under 50 ps", logic.regate, run["clk_en"], steps, run.trace.ref_edges,
-                run.trace.div_edges)
-    bench.check(case, "STEPS register", logic.equals, "STEPS", run.read(STEPS, stop - 0.2e-6), len(steps) % 256)
-    judge_gate(bench, case, run, ratio)
+    def judge():
+        run = bench.run(case)
+        first = run.lock_after(0)
+        steps = logic.tracking_steps(run["ftrim"], run["busy"], first or 0)
+        bench.check(case, "T2 no step back", logic.no_step_back, steps)
+        bench.check(case, "T1 one-code steps", logic.one_code_steps, run["ftrim"], run["busy"], first or 0)
+        bench.check(case, "T3 clock back under 50 ps", logic.regate, run["clk_en"], steps, run.trace.ref_edges,
+                    run.trace.div_edges)
+        bench.check(case, "STEPS register", logic.equals, "STEPS", run.read(STEPS, stop - 0.2e-6), len(steps) % 256)
+        judge_gate(bench, case, run, ratio)
 
-    if first is None:
-        bench.check(case, "T3 lock", logic.present, [], "lock")
+        if first is None:
+            bench.check(case, "T3 lock", logic.present, [], "lock")
+            bench.done(case)
+            return None
+        _, periods = logic.tile_periods(run.trace.time, run.trace.f_ring, run["clk_en"],
+                                        run.params.gate_delay_cycles, first, run.end)
+        gated = logic.gated_time(run["clk_en"], first, run.end)
+        print("%s: %d tracking steps (%s)" % (case, len(steps), " ".join("%+d@%.1fus" % (d, t * 1e6)
+                                                                          for t, d in steps)))
         bench.done(case)
-        return None
-    _, periods = logic.tile_periods(run.trace.time, run.trace.f_ring, run["clk_en"], run.params.gate_delay_cycles,
-                                    first, run.end)
-    gated = logic.gated_time(run["clk_en"], first, run.end)
-    print("%s: %d tracking steps (%s)" % (case, len(steps), " ".join("%+d@%.1fus" % (d, t * 1e6) for t, d in steps)))
-    bench.done(case)
-    return periods.min() if periods.size else None, gated
+        return periods.min() if periods.size else None, gated
+
+    return judge
 
 
 GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "boundaries"]
@@ -593,7 +767,7 @@ LONG = ["boundaries"]
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "logic"
     folder.mkdir(parents=True, exist_ok=True)
     base = Params.typical()
 
@@ -605,27 +779,31 @@ def main():
         if name not in groups:
             print("case group %s not run" % name)
 
+    workers = worker_count()
     unknown = rtl.reset_unknown_outputs(work=folder / "reset")
-    bench = Bench(folder)
-    tile = None
+
+    # plan every run, then judge in this order
+    bench = Bench(folder, workers)
+    judges = []
     if "cold" in groups:
-        undisturbed = case_cold(bench, base)
-        case_r9(bench, base, undisturbed)
-    if "r1" in groups:
-        case_r1(bench, base)
-    if "r2" in groups:
-        case_r2(bench, base)
-    if "r3" in groups:
-        case_r3(bench, base)
-    if "r6" in groups:
-        case_r6(bench, base)
-    if "boundaries" in groups:
-        case_boundaries(bench, base)
+        cold, r9 = case_cold(bench, base), case_r9(bench, base)
+        judges.append(lambda: r9(cold()))
+    for name, case in (("r1", case_r1), ("r2", case_r2), ("r3", case_r3), ("r6", case_r6),
+                       ("boundaries", case_boundaries)):
+        if name in groups:
+            judges.append(case(bench, base))
     if "fallback" in groups:
-        case_fallback(bench, base)
-        case_t5(bench, base)
+        judges += [case_fallback(bench, base), case_t5(bench, base)]
+    outcome = {}
     if "tracking" in groups:
-        tile = case_tracking(bench, base)
+        tracking = case_tracking(bench, base)
+        judges.append(lambda: outcome.update(tile=tracking()))
+
+    # The d_cosim library is built here once, because workers building it side by side would
+    # write over each other's Verilator objects.
+    bench.execute(Build(folder / "build"))
+    for judge in judges:
+        judge()
 
     spice.figure("failures", bench.failures)
     spice.figure("checks", bench.checks)
@@ -636,10 +814,14 @@ def main():
     relock = bench.notes.get("relock")
     if relock:
         spice.figure("relock_lock_us", max(relock) * 1e6)
+    tile = outcome.get("tile")
     if tile and tile[0] is not None:
         spice.figure("min_tile_period_ps", tile[0] * 1e12)
         spice.figure("tile_overclock_ppm", (1 / (logic.ndiv(4) * base.fref) / tile[0] - 1) * 1e6)
         spice.figure("gated_us", tile[1] * 1e6)
+    spice.figure("runs", len(bench.cpu))
+    spice.figure("workers", workers)
+    spice.figure("wall_s", bench.wall)
     spice.figure("cpu_s", cpu_seconds())
 
 

@@ -96,10 +96,9 @@ def static(net, high):
     return "R%s %s %s 1k" % (net, net, "vdd" if high else "0")
 
 
-def choose_codes(corner, ndiv, folder):
+def choose_codes(corner, ndiv, sweep):
     """Band search at vdd/2, gain calibration at KVCO 7, lock voltage."""
     target = ndiv * FREF
-    sweep = ring.Sweep(corner, folder, name="ring", bias_block=True)
 
     # search with the reset KVCO code, calibrate, search again with the chosen code
     ftrim = ring.find_code(sweep, target, kvco=3)
@@ -130,11 +129,12 @@ def controls(ftrim, kvco, ndiv):
     return lines
 
 
-def model_params(corner, ndiv, codes, folder):
+def model_params(corner, ndiv, codes, folder, ring_runs):
     """Params at this corner from the blocks' own decks.
 
     The loop runs at one temperature, so the ring is fitted there alone, over the global
-    points and five vctrl points at the loop's codes, which are weighted.
+    points and five vctrl points at the loop's codes, which are weighted. ring_runs holds
+    the ring's runs of the code choice, and the operating points are among them.
     """
     ftrim, kvco = codes["ftrim"], codes["kvco"]
     blocks = fit.filter_values(corner)
@@ -145,7 +145,6 @@ def model_params(corner, ndiv, codes, folder):
     blocks["hold_r"], _ = fit.hold_resistance(corner, folder, blocks["c1"], blocks["c2"])
     c_var = fit.varactor_load(corner, folder, ftrim, [kvco], corner.temp)[kvco]
 
-    ring_runs = fit.Ring(corner, folder)
     points, freqs = fit.global_points(ring_runs, corner.temp)
     operating = fit.operating_points({0: (ftrim, kvco)})
     operating_freqs = ring_runs(corner.temp, operating)
@@ -279,27 +278,15 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     return "\n".join(lines)
 
 
-def retry(run, attempts, first=0):
-    """Runs attempt first, first + 1, ... until one finishes; returns its number."""
-    for attempt in range(first, attempts):
-        try:
-            run(attempt)
-            return attempt
-        except spice.SimulationError as error:
-            last = error
-            print("attempt %d failed: %s" % (attempt, str(error).splitlines()[0][-160:]),
-                  file=sys.stderr)
-    raise last
-
-
 def rising(data, column, level):
     return measure.edge_times(data[:, 0], data[:, column], level)
 
 
 def settling_run(corner, ndiv, codes, params, folder):
     stop = STEP_AT + (agree.COMPARE_CYCLES + 2) / FREF
-    attempt = retry(lambda n: spice.run(settling_deck(corner, ndiv, codes, params, stop, "settle.txt", n),
-                                        folder, "settle%d" % n), len(SETTLE_ATTEMPTS))
+    attempt, _ = ring.retry(lambda n: spice.run(
+        settling_deck(corner, ndiv, codes, params, stop, "settle.txt", n),
+        folder, "settle%d" % n), len(SETTLE_ATTEMPTS), label="settle")
     data = spice.read_wrdata(folder / "settle.txt")
     time = data[:, 0]
     ref = rising(data, 1, corner.vdd / 2)
@@ -323,9 +310,9 @@ def settling_run(corner, ndiv, codes, params, folder):
 def transistor_run(corner, ndiv, codes, vlock, folder, step):
     """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
     level = corner.vdd / 2
-    attempt = retry(lambda n: spice.run(
+    attempt, _ = ring.retry(lambda n: spice.run(
         transistor_deck(corner, ndiv, codes, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
-        folder, "pre%d" % n), len(TRAN_ATTEMPTS))
+        folder, "pre%d" % n), len(TRAN_ATTEMPTS), label="pre")
     pre = spice.read_wrdata(folder / "pre.txt")
     div = rising(pre, 3, level)
     ringdiv = rising(pre, 5, level)
@@ -336,9 +323,9 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     second = div[0] + ndiv * ring_period
     first_ref = second - PHASE_STEP
     stop = second + (TRAN_CYCLES + 0.5) / FREF
-    attempt = retry(lambda n: spice.run(
+    attempt, _ = ring.retry(lambda n: spice.run(
         transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, "tran.txt", step, n),
-        folder, "tran%d" % n), len(TRAN_ATTEMPTS), first=attempt)
+        folder, "tran%d" % n), len(TRAN_ATTEMPTS), first=attempt, label="tran")
     data = spice.read_wrdata(folder / "tran.txt")
     time = data[:, 0]
     ref = rising(data, 1, level)
@@ -364,8 +351,10 @@ def main():
     ndiv = corner.ndiv
     folder = corner.dir
 
-    codes = choose_codes(corner, ndiv, folder)
-    params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit")
+    # one set of ring runs serves the code choice and the model's fit
+    ring_runs = fit.Ring(corner, folder / "fit")
+    codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp))
+    params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
     build = sim.Build(folder / "model_build")
     codes["osdi"] = build.osdi
     settle = settling_run(corner, ndiv, codes, params, folder)

@@ -46,13 +46,28 @@ RAMP_SETTLE = 2e-6
 class Model:
     """The fitted loop and one compiled logic, with a run folder for each scenario."""
 
-    def __init__(self, params, folder):
+    def __init__(self, params, folder, build):
         self.params = params
         self.folder = Path(folder)
-        self.build = sim.Build(self.folder / "build")
+        self.build = build
         self.cpu = 0.0
         self.costs = {}
         self.retries = 0
+
+    def submit(self, pool, scenario, *args):
+        """scenario(model, *args) in a worker, on the model as it stands now."""
+        return pool.submit(_scenario, scenario, self.params, self.folder, self.build, args)
+
+    def collect(self, task):
+        """The scenario's result, with its runs' cost and retries added here."""
+        value, error, costs, retries = task.result()
+        for name, cost in costs.items():
+            self.cpu += cost
+            self.costs[name] = cost
+        self.retries += retries
+        if error is not None:
+            raise error
+        return value
 
     def run(self, name, scenario):
         # A run can abort in the logic's co-simulation ("XSPICE time is behind vtime"). It is run
@@ -69,6 +84,14 @@ class Model:
         self.costs[name] = trace.cpu_s
         fit.log("model %s: %.1f us simulated in %.0f CPU s" % (name, scenario.stop_s * 1e6, trace.cpu_s))
         return trace
+
+
+def _scenario(scenario, params, folder, build, args):
+    model = Model(params, folder, build)
+    try:
+        return scenario(model, *args), None, model.costs, model.retries
+    except Exception as error:
+        return None, error, model.costs, model.retries
 
 
 def write_edge(params, when):
@@ -140,7 +163,12 @@ def cold_start(model, name, kvco_scale=1.0, ratio=4, extra_ops=(), stop=COLD_STO
     enable = write_edge(model.params, first + 4e-9)
     status = last_read(trace, STATUS)
     return {"codes": codes, "failed": failed, "calk": calks, "cal_time_s": done - enable, "status": status,
-            "cal_fail": int(trace.value_at("cal_fail", stop - 1e-9)), "trace": trace}
+            "cal_fail": int(trace.value_at("cal_fail", stop - 1e-9))}, trace
+
+
+def calibrate(model, name):
+    """Cold start figures without the trace, which is too large to pass between processes."""
+    return cold_start(model, name)[0]
 
 
 # figures of the linear loop
@@ -252,8 +280,8 @@ def fallback(model, codes):
     stop = visits[-1] + VISIT
     ops = [(up_write, "w", RATIO, 4), (down_write, "w", RATIO, 0)]
     ops += [(t, "w", RATIO, r) for t, r in zip(visits, (1, 2, 3))]
-    result = cold_start(model, "fallback", kvco_scale=scale, ratio=0, extra_ops=ops, stop=stop, preset=preset)
-    trace = result["trace"]
+    result, trace = cold_start(model, "fallback", kvco_scale=scale, ratio=0, extra_ops=ops, stop=stop,
+                               preset=preset)
     up_edge, down_edge = write_edge(model.params, up_write), write_edge(model.params, down_write)
     visit_edges = [write_edge(model.params, t) for t in visits]
     ends = {4: down_edge, 0: visit_edges[0], 1: visit_edges[1], 2: visit_edges[2], 3: stop}
@@ -329,23 +357,22 @@ def print_ramp(ramp):
     print_relock("ramp_relock", ramp["relock"])
 
 
-def main():
-    corner = spice.Corner()
-    folder = corner.dir
-    wall = time.time()
+def run_bench(corner, folder, pool):
+    """Everything the bench prints but its CPU; returns the model and the fit."""
+    build = pool.submit(sim.Build, folder / "model" / "build")
     holder = {}
 
     # The cold start on the global fit sets where the ring is refitted. The search can end a band
     # away on the refitted model, so the cold start runs again on it, and when that brings new
     # codes the ring is measured there too and refitted once more.
     def pick_codes(provisional):
-        holder["model"] = Model(provisional, folder / "model")
-        return cold_start(holder["model"], "cold_global")["codes"]
+        model = holder["model"] = Model(provisional, folder / "model", build.result())
+        return model.collect(model.submit(pool, calibrate, "cold_global"))["codes"]
 
-    result = fit.fit_corner(corner, folder / "fit", pick_codes)
+    result = fit.fit_corner(corner, folder / "fit", pick_codes, pool)
     model = holder["model"]
     model.params = result.params
-    cold = cold_start(model, "cold")
+    cold = model.collect(model.submit(pool, calibrate, "cold"))
     codes = cold["codes"]
     spice.figure("codes_moved", int(codes != result.codes))
     if codes != result.codes:
@@ -378,7 +405,7 @@ def main():
         spice.figure("cal_kvco_r%d" % ratio, codes[ratio][1])
 
     # relock from the stored codes, each ratio's own search, the equal write after a supply step
-    runs = relock_run(model, codes)
+    runs = model.collect(model.submit(pool, relock_run, codes))
     up, down = runs["up"], runs["down"]
     print_relock("relock_16_24", up)
     print_relock("relock_24_16", down)
@@ -392,6 +419,11 @@ def main():
     if fit.refit_codes(result, running):
         print("the ratios run at codes away from those of the calibration: %s" % running, flush=True)
         model.params = params = result.params
+
+    # the fallback and the ramp run side by side on the model as refitted here
+    fallback_run = model.submit(pool, fallback, codes)
+    ramp_run = model.submit(pool, temperature_ramp, codes, result.c_var)
+
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
     bandwidths, margins = [], []
     for ratio in fit.RATIOS:
@@ -414,7 +446,7 @@ def main():
     spice.figure("pm_min_deg", min(margins))
 
     # fallback
-    back = fallback(model, codes)
+    back = model.collect(fallback_run)
     spice.figure("fallback_kvco_scale", back["scale"])
     spice.figure("fallback_cal_fail", back["cal_fail"])
     spice.figure("fallback_r0_failed", int(back["failed"]))
@@ -443,7 +475,7 @@ def main():
     # bench says so and prints none of its figures, so the project row on its relock reads no
     # value and fails, and the figures above still stand.
     try:
-        ramp = temperature_ramp(model, codes, result.c_var)
+        ramp = model.collect(ramp_run)
     except spice.SimulationError as error:
         print("ramp: the model run failed twice, no ramp figures: %s" % str(error).splitlines()[0][-200:],
               flush=True)
@@ -451,6 +483,14 @@ def main():
     spice.figure("ramp_ran", 0 if ramp is None else 1)
     if ramp is not None:
         print_ramp(ramp)
+    return model, result
+
+
+def main():
+    corner = spice.Corner()
+    wall = time.time()
+    with fit.Pool(fit.jobs()) as pool:
+        model, result = run_bench(corner, corner.dir, pool)
 
     spice.figure("model_retries", model.retries)
     spice.figure("ring_points", result.points)

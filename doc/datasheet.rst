@@ -86,7 +86,9 @@ from the code the calibration was found at.
 A search holds vctrl at vdd/2, runs a binary search of FTRIM over windows of 16, 16, 16, 16, 16,
 32 and 32 reference cycles, each restarting the divider on a reference edge, then takes one-band
 steps at 32 cycles to the flip and decides between the two bands at the flip from counts at the
-high and low hold taps. It takes 254 reference cycles (1.0 us) from the write to the release when
+high and low hold taps. The slower band is kept when it reaches the target at the high tap,
+and otherwise the faster one, which runs with one varactor segment fewer when it is still fast at
+the low tap, because it will lock below that tap where the ring's gain is highest. It takes 254 reference cycles (1.0 us) from the write to the release when
 no one-band step is needed, and 38 more for each step. At release the divider restarts on a
 rising reference edge, and cpen rises and hold falls on the following falling edge. Lock is
 declared after 352 reference cycles without a slip of the divider against the reference, and the

@@ -178,11 +178,44 @@ Model's codes moved after the refit
    and judges bandwidth and margin at the codes each ratio really runs at.
 
 Relock after the temperature ramp
-   After calibration at -40 C and tracking up to 105 C, the relock search at the hot end ends at
-   FTRIM 21 with KVCO 0 (tt), which the fitted ring cannot bring to 6.0 GHz, so the loop does not
-   relock in 5 us. At ss_hot and ff_cold the ramp run stops in the co-simulation near the end of
-   the ramp ("XSPICE time is behind vtime"), at ss_hot without end, so the model's runs now stop
-   after 20,000 repeats of that message. Neither is fixed; the ramp_relock row is open.
+   After calibration at -40 C and tracking up to 105 C, the relock search at the hot end ended
+   at FTRIM 21 with KVCO 0 (tt), which the fitted ring cannot bring to 6.0 GHz, so the loop did
+   not relock in 5 us. Both tap checks were right: band 21 at the high tap gave 5.960 GHz and
+   band 20 at the low tap 6.012 GHz. With both checks failing the search kept the slower band,
+   but every fitted ring bows, with its gain falling to zero just above the tuning window, and at
+   KVCO 0 band 21 peaks at 5.996 GHz. The search now keeps the faster band unless the slower
+   one reaches the target at the high tap, and when the faster band is still fast at the low tap
+   it runs with one varactor segment fewer, because it will lock below that tap where the gain is
+   highest. Over the three corners' fits at six temperatures, N = 16, 20 and 24 and the
+   calibrated and corrected codes, the old rule left 46 of 630 such cases unable to reach the
+   target (bandwidth down to 1.2 MHz, margin down to 34 deg); the new one none (lock voltage
+   within 0.114 V of vdd/2, 8.6 to 18.9 MHz, at least 58.5 deg). The faster band without the
+   segment change reached 22.6 MHz. The ramp then relocked in 1.75 us at tt (FTRIM 20, KVCO 0),
+   1.72 to 1.79 us at ss_hot and 1.26 us at ff_cold, from the bench's ramp scenario on the
+   parameters fitted in the clean-clone sign-off of 5501837.
+
+Model runs stalled after 122 us
+   The ramp at ss_hot and ff_cold stopped in the co-simulation ("XSPICE time is behind vtime"),
+   and so did a locked run at constant temperature at tt, at 122.073 us. The two PULSE ramps of
+   each reference edge met at one instant, and past 2^-13 s ngspice took zero-length steps there
+   until d_cosim stalled. It showed with the reference and the controller alone. The second ramp
+   now starts 0.5 ps after the first ends, and no run since has printed the message (the tt ramp
+   printed it 1851 times before). The runs still stop after 20,000 repeats of it.
+
+Model ring latched at the rail
+   With the two fixes above, the ff_cold ramp lost lock at its first tracking step and sat at the
+   rail for 95 us. The fitted cubic turns back down beyond its maximum (0.157 V above vdd/2 at ff
+   and -40 C), just outside the 0.15 V it is fitted over, so a loop pushed past it saw the gain
+   change sign. The model holds the tuning at that turning point, the same in ``vco.va`` and in
+   ``Params.period``, and nothing changes inside the window.
+
+High window threshold at the tuning top
+   At ff_cold the high vwin threshold (vdd/2 + 3 vdd/14, 0.525 V) sits at the ring's tuning top
+   (0.5247 V at -40 C), so every tracking step there comes after the loop has lost frequency
+   control at the rail. After a faster step the tile clock opens 96 cycles later while the ring
+   is still 0.6 % fast, and the ramp's shortest tile period is 165.63 ps at ff_cold against
+   166.63 ps at tt. It is not fixed; it needs the threshold or the tuning window to move, and it
+   is listed with the transistor vwin.
 
 Logic
 -----
@@ -204,6 +237,10 @@ Slower tracking step overclocked the tile
    only lengthens periods. After the step the loop runs fast for a while to win back the phase it
    lost, and the model showed tile periods 1.5 % short within 0.1 us. The gate now closes one
    cycle before either step and opens GATE_CYCLES after it.
+
+Relative run folder in the logic bench
+   With a relative SIGNOFF_DIR, iverilog in the reset test could not write its image and the bench
+   failed before any model run. The bench now makes the folder absolute first.
 
 Count reset in Icarus
    The div-domain flops of the edge counter first took the raw reset. A reset that starts low has

@@ -96,10 +96,19 @@ class Params:
 
         return blend(self.osc_a0), blend(self.osc_a), blend(self.osc_d)
 
+    def tuning_top(self, temp=None):
+        """x = vctrl - vdd/2 where the fitted cubic first stops raising the frequency (vdd/2 if never)."""
+        _, _, (d1, d2, d3) = self.coefficients(self.temp if temp is None else temp)
+        disc = d2 * d2 - 3 * d1 * d3
+        if d1 < 0 and disc >= 0 and d2 + math.sqrt(disc) > 0:
+            return min(self.vdd / 2, -d1 / (d2 + math.sqrt(disc)))
+        return self.vdd / 2
+
     def period(self, code, kvco, vctrl, temp=None, vdd=None):
-        """Ring period in seconds; vdd is the supply the ring sees."""
+        """Ring period in seconds, held flat above tuning_top as vco.va holds it; vdd is the
+        supply the ring sees."""
         a0, a, d = self.coefficients(self.temp if temp is None else temp)
-        x = vctrl - self.vdd / 2
+        x = min(max(vctrl - self.vdd / 2, -self.vdd / 2), self.tuning_top(temp))
         period = a0 + sum(a[b] for b in range(FTRIM_BITS) if (int(code) >> b) & 1)
         period += (3 + kvco) * (d[0] * x + d[1] * x**2 + d[2] * x**3)
         if vdd is not None:

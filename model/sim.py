@@ -20,6 +20,7 @@ VLNGGEN = Path(shutil.which("ngspice") or "/usr/local/bin/ngspice").resolve().pa
 # reference rising edges at REF_START + k / fref, 20 ps edges
 REF_START = 1e-9
 EDGE_S = 20e-12
+REF_PLATEAU_S = 0.5e-12
 FALL_S = 500e-12
 COPY_C = 1e-12
 DIGITAL_S = 1e-12  # every bridge and gate delay that stands for "none", the XSPICE minimum
@@ -223,10 +224,15 @@ def _ops_memory(ops, fref):
 def _ref_source(params, stop, ref_step):
     """The reference as PULSE sources in series, and its rising edges.
 
-    Each rising edge is made of two 10 ps ramps that meet at the edge time, 1 mV above
+    Each rising edge is made of two 10 ps ramps, the first ending at the edge time 1 mV above
     vdd/2. ngspice puts a breakpoint on every corner, so the bridges see the edge exactly
     there. A PWL would do the same, but ngspice searches a PWL from its start at every
     load, which made long runs several times slower.
+
+    The second ramp starts REF_PLATEAU_S after the first ends, on both edges. Where the two
+    sources put a corner at the same time, ngspice took zero steps and steps of one rounding
+    unit (2.7e-20 s) there from 2^-13 s (122.07 us) on, and d_cosim then repeated "XSPICE time
+    is behind vtime" until the run stalled.
     """
     period = 1 / params.fref
     count = int(np.ceil((stop - REF_START) * params.fref)) + 2
@@ -242,7 +248,7 @@ def _ref_source(params, stop, ref_step):
     lines, node = [], "ref"
     for index, (first, pulses) in enumerate(trains):
         for part, (level, start) in enumerate(((params.vdd / 2 + 1e-3, first - half),
-                                                (params.vdd / 2 - 1e-3, first))):
+                                                (params.vdd / 2 - 1e-3, first + REF_PLATEAU_S))):
             below = "0" if (index, part) == (len(trains) - 1, 1) else "ref%d%d" % (index, part)
             lines.append("Vref%d%d %s %s PULSE(0 %.6g %.15g %g %g %.15g %.15g%s)" % (
                 index, part, node, below, level, start, half, half, width, period,

@@ -1,6 +1,7 @@
 // tintrim ring oscillator and divider on phase
 //
 //   P = a0(T) + sum a_b(T) bit_b + (3 + k) s (d1 x + d2 x^2 + d3 x^3),  x = vctrl - vdd/2
+//   x is held at or below x_top, the cubic's first maximum of frequency above vdd/2
 //   f = (1 + vdd_sens (vsup - vdd)) / P,  or pin_hz when it is set
 //   ring phase  = N fref t + rph + phi0,          d rph/dt = f - N fref,   N = 2 (8 + m)
 //               (N, t, rph held at release as N_r, t_r, rph_r)
@@ -69,7 +70,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real tfall = 20e-12;
 
     real vt, temp, w1, w2, xv, period, f, ndiv, run, on, theta, frac_r, ring_r, ksharp;
-    real gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3;
+    real gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3, disc, xtop;
 
     analog function real bit;
         input v, half, swing;
@@ -101,8 +102,16 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
         d2  = d0_2  + w1 * (d1_2  - d0_2)  + w2 * (d2_2  - d1_2);
         d3  = d0_3  + w1 * (d1_3  - d0_3)  + w2 * (d2_3  - d1_3);
 
+        // The fit covers vdd/2 +- 0.15 V, and beyond it the cubic can turn over, which makes a
+        // loop at the rail latch there. Varactor capacitance only moves one way with vctrl, so the
+        // period is held at its minimum above the turning point x_top.
+        disc = d2 * d2 - 3 * d1 * d3;
+        xtop = vdd / 2;
+        if (d1 < 0 && disc >= 0 && d2 + sqrt(max(disc, 0.0)) > 0)
+            xtop = min(vdd / 2, -d1 / (d2 + sqrt(max(disc, 0.0))));
+
         // ring period
-        xv = min(max(V(vctrl, gnd) - vdd / 2, -vdd / 2), vdd / 2);
+        xv = min(max(V(vctrl, gnd) - vdd / 2, -vdd / 2), xtop);
         period = a0
             + ab0 * bit(V(f0, gnd), vdd / 2, vt) + ab1 * bit(V(f1, gnd), vdd / 2, vt)
             + ab2 * bit(V(f2, gnd), vdd / 2, vt) + ab3 * bit(V(f3, gnd), vdd / 2, vt)

@@ -85,7 +85,7 @@ module tintrim_ctrl (
 
   // band search and gain calibration
   logic       search_start, gaincal_start, clear;
-  logic       search_done, search_run;
+  logic       search_done, search_run, search_fewer;
   logic [6:0] search_code;
   logic [1:0] search_vtap;
   logic       gaincal_done, gaincal_run;
@@ -98,7 +98,8 @@ module tintrim_ctrl (
     .code  (search_code),
     .vtap  (search_vtap),
     .run   (search_run),
-    .done  (search_done)
+    .done  (search_done),
+    .fewer (search_fewer)
   );
 
   tintrim_gaincal #(.HOLD_SETTLE(HOLD_SETTLE)) gaincal (
@@ -133,7 +134,7 @@ module tintrim_ctrl (
     .enable, .auto_relock, .ratio, .ratio_written, .valid, .failed, .codes, .cal_ftrims,
     .search_started, .cal_store, .cal_ratio, .calibrating,
     .search_start, .gaincal_start, .clear,
-    .search_done, .search_code, .search_vtap, .search_run,
+    .search_done, .search_fewer, .search_code, .search_vtap, .search_run,
     .gaincal_done, .gaincal_vtap, .gaincal_run,
     .lock, .lol, .step_faster, .step_slower, .gate, .ready, .loop_closed,
     .ftrim, .kvco, .m, .hold, .vtap, .cpen, .isel, .divrstb, .clk_en, .busy

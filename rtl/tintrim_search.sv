@@ -2,8 +2,9 @@
 // A binary search sets the seven bits from the MSB down; each trial releases the divider on a
 // reference edge and calls the ring fast when it gives at least W div edges in W cycles. One-band
 // steps at W = 32 then walk to the code where that decision flips. Of the two bands there we keep
-// the slower if it reaches the target at the high tap, else the faster if it does at the low tap,
-// else the slower.
+// the slower if it reaches the target at the high tap, else the faster. When the faster is still
+// fast at the low tap too, it will lock below that tap, where the ring's gain is highest, so we
+// ask for one varactor segment fewer (fewer).
 module tintrim_search #(
   parameter logic [3:0] FTRIM_SETTLE = 4'd2,
   parameter logic [3:0] HOLD_SETTLE  = 4'd10
@@ -16,7 +17,8 @@ module tintrim_search #(
   output logic [6:0]  code,
   output logic [1:0]  vtap,
   output logic        run,
-  output logic        done
+  output logic        done,
+  output logic        fewer
 );
 
   localparam logic [1:0]  TAP_MID     = 2'b00;
@@ -77,6 +79,7 @@ module tintrim_search #(
       window_settle  <= HOLD_SETTLE;
       window_length  <= STEP_WINDOW;
       done           <= 1'b0;
+      fewer          <= 1'b0;
     end else begin
       window_start <= 1'b0;
       done         <= 1'b0;
@@ -84,6 +87,7 @@ module tintrim_search #(
       if (clear) begin
         state <= IDLE;
         vtap  <= TAP_MID;
+        fewer <= 1'b0;
       end else if (start) begin
         // first trial at mid-scale, after the hold has settled
         state         <= BINARY;
@@ -91,6 +95,7 @@ module tintrim_search #(
         base          <= '0;
         bit_index     <= 3'd6;
         vtap          <= TAP_MID;
+        fewer         <= 1'b0;
         window_start  <= 1'b1;
         window_settle <= HOLD_SETTLE;
         window_length <= search_window(3'd6);
@@ -167,10 +172,10 @@ module tintrim_search #(
               window_settle <= HOLD_SETTLE;
             end
 
-          // faster band at the low tap, else the slower
+          // The faster band is kept either way. Above the high tap the ring barely tunes, and at
+          // KVCO 0 the slower band may never reach the target at all.
           default: begin
-            if (window_fast)
-              code <= code + 7'd1;
+            fewer <= window_fast;
             finish();
           end
         endcase

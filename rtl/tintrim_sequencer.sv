@@ -29,6 +29,7 @@ module tintrim_sequencer #(
   output logic        gaincal_start,
   output logic        clear,
   input  logic        search_done,
+  input  logic        search_fewer,
   input  logic [6:0]  search_code,
   input  logic [1:0]  search_vtap,
   input  logic        search_run,
@@ -66,7 +67,7 @@ module tintrim_sequencer #(
   logic [2:0] target, first_invalid;
   logic       cal_all, fallback;
   logic [3:0] settle;
-  logic [2:0] run_kvco;
+  logic [2:0] corrected, run_kvco;
 
   // KVCO after the search: Kvco goes as 1/C, so each KVCO_CODES_PER_STEP codes below the code the
   // calibration was made at take one KVCO step off, and each as many above add one
@@ -104,9 +105,10 @@ module tintrim_sequencer #(
         first_invalid = 3'(r);
   end
 
+  // The fallback keeps every segment on, also when the search asks for one fewer.
   assign fallback  = failed[target];
-  assign run_kvco  = fallback ? 3'd7
-                   : corrected_kvco(codes[target * 3 +: 3], search_code, cal_ftrims[target * 7 +: 7]);
+  assign corrected = corrected_kvco(codes[target * 3 +: 3], search_code, cal_ftrims[target * 7 +: 7]);
+  assign run_kvco  = fallback ? 3'd7 : corrected - 3'(search_fewer && corrected != 3'd0);
   assign cal_store = state == CAL && gaincal_done;
   assign cal_ratio = target;
   assign clear     = state == IDLE;

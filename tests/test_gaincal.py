@@ -3,17 +3,17 @@
 import math
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from tintrim import logic
+from tintrim import logic, rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
+CASES_DIR = ROOT / "tests" / "cases"
 
 FREF = 250e6
 VDD = 0.7
@@ -33,11 +33,9 @@ DONE_LIMIT = 3 * WINDOW
 RESULT = re.compile(
     r"^case (\d+) edges_high (\d+) edges_low (\d+) code (\d) fail (\d) high (\d) "
     r"dones (\d+) vtap (\d) run (\d)\s*$")
-FINISHED = re.compile(r"^finished (\d+)\s*$")
 
 
-class GaincalError(RuntimeError):
-    pass
+GaincalError = rtl.RtlError
 
 
 @dataclass(frozen=True)
@@ -221,9 +219,12 @@ module gaincal_tb;
       else if (vtap_pin == 2'b01) edges_low += step;
     end
 
+  `include "start_and_wait.svh"
+
   task automatic run_case(input int index, input int high_count, input int low_count,
                           input int start_high, input int start_low);
-    int waited, dones;
+    bit finished;
+    int dones;
     rate_high  = high_count;
     rate_low   = low_count;
     phase_high = start_high;
@@ -231,27 +232,13 @@ module gaincal_tb;
     edges_high = 0;
     edges_low  = 0;
 
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-
-    waited = 0;
-    while (!done && waited < {DONE_LIMIT}) begin
-      @(negedge clk);
-      waited++;
-    end
-    if (!done) begin
+    start_and_wait({DONE_LIMIT}, finished, dones);
+    if (!finished) begin
       $display("timeout %0d", index);
       return;
     end
-
-    // results held after the done pulse, and no second pulse
-    dones = 0;
-    repeat (16) begin
-      @(negedge clk);
-      if (done) dones++;
-    end
     $display("case %0d edges_high %0d edges_low %0d code %0d fail %0d high %0d dones %0d vtap %0d run %0d",
-             index, edges_high, edges_low, code, fail, high, dones + 1, vtap, run);
+             index, edges_high, edges_low, code, fail, high, dones, vtap, run);
   endtask
 
   initial begin
@@ -276,58 +263,15 @@ endmodule
 """
 
 
-def _run(command, cwd, env=None):
-    try:
-        return subprocess.run([str(c) for c in command], cwd=cwd, capture_output=True, text=True,
-                              env=env)
-    except FileNotFoundError as error:
-        raise GaincalError("%s is not installed" % command[0]) from error
-
-
 def parse(text, cases):
-    """Results by case index; every case must give exactly one line, the codes on it valid."""
-    results = {}
-    finished = []
-    for line in text.splitlines():
-        if line.startswith("case "):
-            match = RESULT.match(line)
-            if not match:
-                raise GaincalError("garbled result line: %r" % line)
-            index = int(match.group(1))
-            if index in results or index >= len(cases):
-                raise GaincalError("unexpected result line: %r" % line)
-            results[index] = Result(*(int(value) for value in match.groups()[1:]))
-        elif line.startswith("finished"):
-            match = FINISHED.match(line)
-            if not match:
-                raise GaincalError("garbled line: %r" % line)
-            finished.append(int(match.group(1)))
-    missing = [cases[i].name for i in range(len(cases)) if i not in results]
-    if missing:
-        raise GaincalError("no result for %s:\n%s" % (", ".join(missing), text))
-    if finished != [len(cases)]:
-        raise GaincalError("the bench did not finish all %d cases:\n%s" % (len(cases), text))
-    return [results[i] for i in range(len(cases))]
+    """Results by case index; every case must give exactly one line."""
+    return [Result(*values) for values in rtl.case_lines(text, RESULT, [case.name for case in cases])]
 
 
 def simulate(cases, work, folder=RTL, env=None):
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    bench = work / "gaincal_tb.sv"
-    bench.write_text(bench_text(cases, hold_settle(folder)))
-    sources = sorted(Path(folder).resolve().glob("tintrim_*.sv"))
-    if not any(source.name == "tintrim_gaincal.sv" for source in sources):
-        raise GaincalError("no tintrim_gaincal.sv in %s" % folder)
-
-    image = work / "gaincal_tb.vvp"
-    result = _run(["iverilog", "-g2012", "-s", "gaincal_tb", "-o", image, bench, *sources], work, env)
-    if result.returncode != 0:
-        raise GaincalError("iverilog failed:\n" + result.stdout + result.stderr)
-    result = _run(["vvp", "-n", image], work, env)
-    text = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise GaincalError("vvp exited with %d:\n%s" % (result.returncode, text))
-    return parse(result.stdout, cases)
+    text = rtl.bench("gaincal_tb", bench_text(cases, hold_settle(folder)), "tintrim_gaincal", work, folder, env,
+                     includes=[CASES_DIR])
+    return parse(text, cases)
 
 
 def misses(cases, results):
@@ -429,35 +373,3 @@ def test_missing_done_fails(tmp_path):
     source.write_text(source.read_text().replace("done  <= 1'b1;", "done  <= 1'b0;"))
     with pytest.raises(GaincalError, match="no result"):
         simulate(boundary_cases()[:1], tmp_path / "run", folder)
-
-
-def test_compile_error_fails(tmp_path):
-    folder = rtl_copy(tmp_path)
-    source = folder / "tintrim_gaincal.sv"
-    source.write_text(source.read_text().replace("endmodule", "endmodul"))
-    with pytest.raises(GaincalError, match="iverilog failed"):
-        simulate(boundary_cases()[:1], tmp_path / "run", folder)
-
-
-def test_missing_simulator_fails(tmp_path):
-    empty = tmp_path / "bin"
-    empty.mkdir()
-    with pytest.raises(GaincalError, match="not installed"):
-        simulate(boundary_cases()[:1], tmp_path / "run", env={"PATH": str(empty)})
-
-
-def test_garbled_or_short_output_fails():
-    cases = boundary_cases()[:2]
-    line = "case %d edges_high 2100 edges_low 2000 code 3 fail 0 high 0 dones 1 vtap 0 run 0"
-    good = "\n".join([line % 0, line % 1, "finished 2"])
-    assert len(parse(good, cases)) == 2
-    with pytest.raises(GaincalError, match="no result"):
-        parse("\n".join([line % 0, "finished 2"]), cases)
-    with pytest.raises(GaincalError, match="garbled"):
-        parse(good.replace("code 3", "code x"), cases)
-    with pytest.raises(GaincalError, match="unexpected"):
-        parse("\n".join([line % 0, line % 0, line % 1, "finished 2"]), cases)
-    with pytest.raises(GaincalError, match="did not finish"):
-        parse("\n".join([line % 0, line % 1]), cases)
-    with pytest.raises(GaincalError):
-        parse("", cases)

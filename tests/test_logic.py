@@ -181,6 +181,17 @@ def test_kvco_correction_direction_and_size():
     assert logic.kvco_correction(3, 64, 66, 3) == []
 
 
+def test_kvco_correction_one_segment_fewer():
+    # searched to the calibration code itself: 3 alone, or 2 with the segment off
+    assert logic.kvco_correction(3, 64, 64, 2, fewer=True) == []
+    assert logic.kvco_correction(3, 64, 64, 3, fewer=True)
+    assert logic.kvco_correction(3, 64, 64, 2)
+    assert logic.kvco_correction(3, 64, 64, 2, fewer=None) == []
+    assert logic.kvco_correction(3, 64, 64, 3, fewer=None) == []
+    assert logic.kvco_correction(3, 64, 64, 1, fewer=None)
+    assert logic.kvco_correction(0, 64, 64, 0, fewer=True) == []
+
+
 # release sequence
 
 def release_case(name):

@@ -26,3 +26,17 @@ def test_repeated_message_stops_the_run(tmp_path):
 def test_run_under_the_limit_finishes(tmp_path):
     text = spice.run(DECK, tmp_path, "spam", give_up=("spam line", 50))
     assert text.count("spam line") == 50
+
+
+# worker count
+
+def test_worker_count_default_and_override():
+    assert spice.worker_count(4, {}) == 4
+    assert spice.worker_count(4, {"TINTRIM_JOBS": "1"}) == 1
+    assert spice.worker_count(8, {"TINTRIM_JOBS": "7"}) == 7
+
+
+@pytest.mark.parametrize("text", ["0", "00", "-2", "2.5", "two", "", " 3", "3 "])
+def test_worker_count_not_a_positive_integer_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.worker_count(4, {"TINTRIM_JOBS": text})

@@ -1,7 +1,10 @@
 """Block measurements at one corner and the fit of the behavioural model's parameters."""
 
+import contextlib
+import multiprocessing
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -216,14 +219,17 @@ class Ring:
         self.folder = Path(folder)
         self.sweeps = {}
 
-    def __call__(self, temp, points):
-        """Frequencies at (ftrim, kvco, x) points, x = vctrl - vdd/2."""
+    def sweep(self, temp):
         if temp not in self.sweeps:
             name = _temp_name(temp)
             self.sweeps[temp] = ring.Sweep(self.corner, self.folder / ("ring_" + name), temp=temp,
                                            name="ring", bias_block=True)
+        return self.sweeps[temp]
+
+    def __call__(self, temp, points):
+        """Frequencies at (ftrim, kvco, x) points, x = vctrl - vdd/2."""
         mid = self.corner.vdd / 2
-        return self.sweeps[temp]([(c, k, mid + x) for c, k, x in points])
+        return self.sweep(temp)([(c, k, mid + x) for c, k, x in points])
 
     def points(self):
         return sum(len(s.known) for s in self.sweeps.values())
@@ -238,6 +244,15 @@ def global_points(ring_runs, temp):
     window_points += [(c, 7, 0.0) for c in sorted(set(span))]
     points = mid_points + window_points
     return points, mid_freqs + ring_runs(temp, window_points)
+
+
+def _global_task(ring_runs, temp):
+    points, freqs = global_points(ring_runs, temp)
+    return points, freqs, ring_runs.sweep(temp)
+
+
+def _ring_task(ring_runs, temp, points):
+    return ring_runs(temp, points), ring_runs.sweep(temp)
 
 
 def operating_points(codes):
@@ -547,14 +562,8 @@ def pump_figures(results):
 
 def measure_pump(corner, folder):
     run_folder = Path(folder) / "pump"
-    for attempt, tmax in enumerate(PUMP_STEPS):
-        try:
-            text = spice.run(pump_deck(corner, tmax), run_folder, "pump%d" % attempt)
-            break
-        except spice.SimulationError as error:
-            if attempt == len(PUMP_STEPS) - 1:
-                raise
-            log("pump run with a %s step failed: %s" % (tmax, str(error).splitlines()[0][-160:]))
+    _, text = ring.retry(lambda n: spice.run(pump_deck(corner, PUMP_STEPS[n]), run_folder, "pump%d" % n),
+                         len(PUMP_STEPS), label="pump")
     return pump_figures(pfdcp.parse_results(text))
 
 
@@ -623,6 +632,94 @@ def measure_divider(corner, folder):
     return found
 
 
+# worker processes
+
+JOBS = 4
+
+
+def jobs(env=None):
+    return spice.worker_count(JOBS, env)
+
+
+class _Held:
+    """A stream that keeps what a task writes, in order with the task's other stream."""
+
+    def __init__(self, parts, name):
+        self.parts = parts
+        self.name = name
+
+    def write(self, text):
+        self.parts.append((self.name, text))
+        return len(text)
+
+    def flush(self):
+        pass
+
+
+def _task(function, args):
+    parts = []
+    with contextlib.redirect_stdout(_Held(parts, "stdout")), \
+            contextlib.redirect_stderr(_Held(parts, "stderr")):
+        try:
+            return function(*args), None, parts
+        except Exception as error:
+            return None, error, parts
+
+
+class Task:
+    """One submitted run; result() writes out what it printed, then returns or raises."""
+
+    def __init__(self, future=None, outcome=None):
+        self._future = future
+        self._outcome = outcome
+
+    def result(self):
+        if self._outcome is None:
+            self._outcome = self._future.result()
+        value, error, parts = self._outcome
+        for name, text in parts:
+            getattr(sys, name).write(text)
+        parts.clear()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        if error is not None:
+            raise error
+        return value
+
+
+class Pool:
+    """Runs in worker processes, or in turn in this one for a single job.
+
+    What a run prints is held until its result is taken, so that the output reads as it
+    would with the runs in turn. A worker's CPU counts in spice.cpu_seconds() once the
+    pool is closed.
+    """
+
+    def __init__(self, jobs=1):
+        self._executor = None
+        if jobs > 1:
+            self._executor = ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork"))
+
+    def submit(self, function, *args):
+        if self._executor is None:
+            return Task(outcome=_task(function, args))
+        # flushed first, so that no forked worker writes this process's buffered output again
+        sys.stdout.flush()
+        sys.stderr.flush()
+        return Task(future=self._executor.submit(_task, function, args))
+
+    def close(self):
+        if self._executor is not None:
+            self._executor.shutdown(wait=True, cancel_futures=True)
+            self._executor = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+
 # the model's parameters
 
 @dataclass
@@ -656,36 +753,44 @@ def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct):
         div_latency_s=blocks["div_latency_s"])
 
 
-def fit_corner(corner, folder, pick_codes=None):
+def fit_corner(corner, folder, pick_codes=None, pool=None):
     """Measure the blocks at the corner and fit the model.
 
     pick_codes(params) returns {ratio: (ftrim, kvco)} at the corner's temperature from a
     provisional Params; the bench passes the model's own cold start. Without it the codes
-    are predicted from the global fit (predicted_codes).
+    are predicted from the global fit (predicted_codes). Runs that need no other's result
+    go to the pool's workers side by side.
     """
     folder = Path(folder)
+    pool = Pool() if pool is None else pool
     blocks = dict(filter_values(corner))
     for name in ("r", "c1", "c2"):
         log("filter %s = %.4g" % (name, blocks[name]))
 
-    pump = measure_pump(corner, folder)
+    # the ring's global points at each temperature first, because they take longest
+    temps = sorted(set([COLD, HOT, corner.temp]))
+    ring_runs = Ring(corner, folder)
+    global_runs = {temp: pool.submit(_global_task, ring_runs, temp) for temp in temps}
+    pump = pool.submit(measure_pump, corner, folder)
+    divider = pool.submit(measure_divider, corner, folder)
+    hold = pool.submit(hold_resistance, corner, folder, blocks["c1"], blocks["c2"])
+
+    pump = pump.result()
     blocks.update(pump)
     log("pump i_up %.4g A, i_dn %.4g A, reset %.4g s, ref delay %.4g s, div delay %.4g s"
         % (pump["i_up"], pump["i_dn"], pump["reset_s"], pump["delay_ref_s"], pump["delay_div_s"]))
 
-    latency = measure_divider(corner, folder)
+    latency = divider.result()
     blocks["div_latency_s"] = float(np.mean(list(latency.values())))
     log("divider latency %s" % ", ".join("N %d %.4g s" % item for item in sorted(latency.items())))
 
-    blocks["hold_r"], tau = hold_resistance(corner, folder, blocks["c1"], blocks["c2"])
+    blocks["hold_r"], tau = hold.result()
     log("hold time constant %.4g s, resistance %.4g ohm" % (tau, blocks["hold_r"]))
 
     # global ring fit at each temperature
-    temps = sorted(set([COLD, HOT, corner.temp]))
-    ring_runs = Ring(corner, folder)
     sets, coeffs, global_error = {}, {}, 0.0
     for temp in temps:
-        points, freqs = global_points(ring_runs, temp)
+        points, freqs, ring_runs.sweeps[temp] = global_runs[temp].result()
         sets[temp] = (points, freqs)
         coeffs[temp] = fit_period(points, freqs)
         worst = float(np.max(np.abs(errors_pct(coeffs[temp], points, freqs))))
@@ -695,25 +800,34 @@ def fit_corner(corner, folder, pick_codes=None):
     # provisional parameters; the varactor load at the predicted codes
     provisional = _params(corner, coeffs, temps, blocks, 0.0, 0.0, global_error)
     guess = predicted_codes(provisional, corner.temp)
-    c_var = varactor_load(corner, folder, guess[4][0], [k for _, k in guess.values()] + [7], corner.temp)
+    loads = pool.submit(varactor_load, corner, folder, guess[4][0], [k for _, k in guess.values()] + [7],
+                        corner.temp)
+    # the other temperatures' operating points hang on the global fit alone, so they run
+    # beside the codes' own run
+    operating = {temp: operating_points(predicted_codes(provisional, temp, END_RATIOS))
+                 for temp in temps if temp != corner.temp}
+    ends = {temp: pool.submit(_ring_task, ring_runs, temp, points) for temp, points in operating.items()}
+    c_var = loads.result()
     provisional = _params(corner, coeffs, temps, blocks, c_var_at(c_var, guess[4][1]), 0.0, global_error)
 
     codes = pick_codes(provisional) if pick_codes else guess
     codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
     if sorted(codes) != list(RATIOS):
         raise FitError("codes for ratios %s, all of %s needed" % (sorted(codes), list(RATIOS)))
+    operating[corner.temp] = operating_points(codes)
+    here = pool.submit(_ring_task, ring_runs, corner.temp, operating[corner.temp])
+    supply = pool.submit(supply_sensitivity, corner, folder, codes[4][0], codes[4][1], corner.temp)
     missing = sorted(set(k for _, k in codes.values()) - set(c_var))
     if missing:
-        c_var.update(varactor_load(corner, folder, codes[4][0], missing, corner.temp))
+        c_var.update(pool.submit(varactor_load, corner, folder, codes[4][0], missing, corner.temp).result())
 
     # operating points and the weighted refit
-    operating, errors = {}, {}
+    errors = {}
     for temp in temps:
-        local = codes if temp == corner.temp else predicted_codes(provisional, temp, END_RATIOS)
-        operating[temp] = operating_points(local)
-        coeffs[temp], errors[temp] = _refit(ring_runs, temp, sets[temp], operating[temp])
+        freqs, ring_runs.sweeps[temp] = (here if temp == corner.temp else ends[temp]).result()
+        coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs)
 
-    sensitivity, supply_freqs = supply_sensitivity(corner, folder, codes[4][0], codes[4][1], corner.temp)
+    sensitivity, supply_freqs = supply.result()
     log("supply sensitivity %.4g /V (%.5g and %.5g Hz)" % (sensitivity, *supply_freqs))
     log("varactor load %s" % ", ".join("KVCO %d %.4g F" % item for item in sorted(c_var.items())))
 
@@ -727,7 +841,10 @@ def fit_corner(corner, folder, pick_codes=None):
 
 
 def _refit(ring_runs, temp, global_set, points):
-    freqs = ring_runs(temp, points)
+    return _refit_with(temp, global_set, points, ring_runs(temp, points))
+
+
+def _refit_with(temp, global_set, points, freqs):
     weights = [1.0] * len(global_set[0]) + [OPERATING_WEIGHT] * len(points)
     coeffs = fit_period(global_set[0] + points, list(global_set[1]) + list(freqs), weights)
     worst = float(np.max(np.abs(errors_pct(coeffs, points, freqs))))

@@ -293,16 +293,23 @@ def stored_codes(seen, expected):
             for addr in sorted(expected) if seen[addr] != expected[addr]]
 
 
-def kvco_correction(stored, stored_code, final_code, kvco, per_step=CODES_PER_KVCO_STEP):
+def kvco_correction(stored, stored_code, final_code, kvco, per_step=CODES_PER_KVCO_STEP, fewer=False):
     """KVCO after a search that ended away from the code its calibration was found at.
 
     At a fixed output frequency Kvco goes as 1/C, so a lower code (less capacitance) needs fewer
-    segments: one step per 10 to 15 codes of offset, clamped to 0..7.
+    segments: one step per 10 to 15 codes of offset, clamped to 0..7. fewer is True where the
+    search kept the faster band while it was still fast at the low tap, which takes one segment
+    more off, and None where that decision is in doubt.
     """
     offset = int(stored_code) - int(final_code)
     fewest, most = abs(offset) // per_step[1], -(-abs(offset) // per_step[0])
     sign = -1 if offset > 0 else 1
     allowed = {min(max(int(stored) + sign * n, 0), 7) for n in range(fewest, most + 1)}
+    dropped = {max(code - 1, 0) for code in allowed}
+    if fewer is None:
+        allowed |= dropped
+    elif fewer:
+        allowed = dropped
     if int(kvco) not in allowed:
         return ["KVCO %d after a search at code %d (calibrated %d at code %d), expected one of %s"
                 % (kvco, final_code, stored, stored_code, sorted(allowed))]

@@ -1,5 +1,6 @@
 """Ring oscillator sweeps: frequencies, band coverage and tuning fits."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ MEASURE_CYCLES = 3
 START_CYCLES = 8
 STEPS_PER_CYCLE = 50
 WINDOW = 0.15  # tuning window, volts either side of vdd/2
+SHUNTS = ("rshunt=1e13", "rshunt=1e10")  # every node to ground; the second after a stall
 CODES = 128
 KVCO_CODES = 8
 
@@ -243,7 +245,7 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
     # source stepping, with a 10 TOhm shunt on every node.
     lines += ["", "* start the ring off its metastable point",
               ".ic v(xvco.n0)=0 v(xvco.n1)=%.6g" % vdd,
-              ".option noopiter gminsteps=0 rshunt=1e13", ""]
+              ".option noopiter gminsteps=0 %s" % SHUNTS[0], ""]
 
     lines += [".control", "set num_threads=1", "option method=trap"]
     if temp is not None:
@@ -252,6 +254,26 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
               "wrdata %s v(out)" % path,
               "echo tintrim-done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# stalled runs
+
+def retry(run, count, first=0, label="run"):
+    """Calls run(n) for n = first, first + 1, ... below count until one finishes.
+
+    Returns n and what run returned. Each failed attempt is logged and the last one's
+    error raised.
+    """
+    if not 0 <= first < count:
+        raise ValueError("no attempt from %d below %d" % (first, count))
+    for attempt in range(first, count):
+        try:
+            return attempt, run(attempt)
+        except spice.SimulationError as error:
+            lines = str(error).splitlines() or [""]
+            print("%s attempt %d failed: %s" % (label, attempt, lines[0][-160:]), file=sys.stderr, flush=True)
+            if attempt == count - 1:
+                raise
 
 
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
@@ -284,13 +306,10 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         path = "%s.txt" % run_name
         deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp,
                         bias_block)
-        try:
-            log = spice.run(deck, folder, run_name)
-        except spice.SimulationError:
-            # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
-            # every node instead of 10 TOhm gives each node a defined conductance.
-            deck = deck.replace("rshunt=1e13", "rshunt=1e10")
-            log = spice.run(deck, folder, run_name + "s")
+        # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
+        # every node instead of 10 TOhm gives each node a defined conductance.
+        _, log = retry(lambda n: spice.run(deck.replace(SHUNTS[0], SHUNTS[n]), folder, run_name + "s" * n),
+                       len(SHUNTS), label=run_name)
         if temp is not None and "TEMP = %f" % temp not in log:
             raise spice.SimulationError("%s: temperature %g not applied" % (run_name, temp))
         data = spice.read_wrdata(folder / path)

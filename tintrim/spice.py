@@ -137,6 +137,16 @@ def measures(text):
     return found
 
 
+def worker_count(default, env=None):
+    """Worker processes for runs that do not wait on each other: default, or TINTRIM_JOBS."""
+    text = (os.environ if env is None else env).get("TINTRIM_JOBS")
+    if text is None:
+        return default
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise SimulationError("TINTRIM_JOBS must be a positive integer, not %r" % text)
+    return int(text)
+
+
 def cpu_seconds():
     """CPU seconds of this process and its finished children."""
     own = resource.getrusage(resource.RUSAGE_SELF)
