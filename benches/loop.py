@@ -96,8 +96,23 @@ def static(net, high):
     return "R%s %s %s 1k" % (net, net, "vdd" if high else "0")
 
 
+def last_decision(corner, sweep, target, code, kvco):
+    """The controller's choice between the two bands at the flip: the slower if it reaches target
+    at the high tap, else the faster, with one segment fewer if that is still fast at the low tap."""
+    middle, step = corner.vdd / 2, corner.vdd / 14
+    (at_middle,) = sweep([(code, kvco, middle)])
+    slower = code + 1 if at_middle >= target else code
+    if slower == 0 or slower > ring.CODES - 1:
+        return code, kvco
+    (high,) = sweep([(slower, kvco, middle + step)])
+    if high >= target:
+        return slower, kvco
+    (low,) = sweep([(slower - 1, kvco, middle - step)])
+    return slower - 1, kvco - 1 if low >= target and kvco > 0 else kvco
+
+
 def choose_codes(corner, ndiv, sweep):
-    """Band search at vdd/2, gain calibration at KVCO 7, lock voltage."""
+    """Band search at vdd/2 and the taps, gain calibration at KVCO 7, lock voltage."""
     target = ndiv * FREF
 
     # search with the reset KVCO code, calibrate, search again with the chosen code
@@ -107,7 +122,7 @@ def choose_codes(corner, ndiv, sweep):
     kvco7 = (high - low) / (2 * step)
     scaled = [abs(kvco7) * (3 + k) / 10 / ndiv for k in range(8)]
     kvco = int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
-    ftrim = ring.find_code(sweep, target, kvco=kvco)
+    ftrim, kvco = last_decision(corner, sweep, target, ring.find_code(sweep, target, kvco=kvco), kvco)
     fit = ring.tuning_fit(sweep, ftrim, kvco)
     vlock = ring.vctrl_for(fit, target)
     return {"ftrim": ftrim, "kvco": kvco, "vlock": vlock, "fit": fit,

@@ -180,10 +180,12 @@ in the README's results.
      - At N = 16 and W = 32 one count is five bands, so the counts cannot show the nearer band;
        latency and ring phase can leave the search 1.3 bands off.
      - degrades lock, breaks the residual claim
-     - Keep the slower band of the flip pair, bound the restart latency so that its count error
-       stays under one band, and budget drift and acquisition for a one-band residual.
+     - Keep the slower band of the flip pair when it reaches the target at the high tap, else the
+       faster one, bound the restart latency so that its count error stays under one band, and
+       budget drift and acquisition for a one-band residual.
      - logic bench search residual in mV of vctrl over the sweep
-     - covered: largest residual 89.5 mV against the 145 mV window
+     - covered: largest residual 120.8 mV against the 145 mV window (sign-off of RUNID; 89.5 mV
+       before the faster band was kept where the slower cannot reach)
    * - T1
      - Tracking with slowed FTRIM edges at N = 16 near code 64, stepping 64 to 63: bit 6 falls while
        bits 0 to 5 rise, all 127 units are on for 130 to 230 ns, the ring slows 40 % and lock is
@@ -214,8 +216,10 @@ in the README's results.
        while it wins back phase, so the gate now closes for both.
      - logic bench and model bench temperature ramps: shortest tile period while clk_en is high, and
        the time gated
-     - covered: logic bench shortest period 166.55 ps at 6.0 GHz (700 ppm short), 1.18 us gated;
-       model bench ramp at tt 166.63 ps, 3.5 us gated
+     - covered: logic bench shortest period 166.55 ps at 6.0 GHz (703 ppm short), 1.18 us gated;
+       model bench ramp 166.63 ps at tt (3.5 us gated), 166.48 ps at ss_hot (2.4 us), 165.63 ps at
+       ff_cold (6.7 us), where the high window threshold sits at the ring's tuning top (sign-off of
+       RUNID; listed with the transistor vwin)
    * - T4
      - clk_en changes at a phase to the ring fixed by the divider's delay, and some part at some
        temperature puts it in the gate latch's aperture at every lock, so a runt pulse reaches the
@@ -233,7 +237,8 @@ in the README's results.
        12 codes of offset.
      - logic bench T5; model bench: calibration at one temperature end, ramp to the other, relock
        there, bandwidth and margin
-     - logic bench T5 covered (KVCO corrected after a search far from the calibration code); the
-       model's ramp case does not relock at 105 C after calibration at -40 C (the search ends at a
-       band the ring cannot bring to 6.0 GHz at KVCO 0), so bandwidth and margin there have no
-       value: open (pending, ramp_relock)
+     - covered: logic bench T5 (KVCO corrected after a search far from the calibration code); the
+       model's ramp relocks at 105 C after calibration at -40 C in 1.74 us at tt (12.1 MHz,
+       64.7 deg), 1.73 us at ss_hot (17.1 MHz, 60.8 deg) and 1.26 us at ff_cold (7.8 MHz,
+       59.2 deg) (sign-off of RUNID). Before the search kept the faster band where the slower
+       cannot reach, it did not relock there.
