@@ -210,7 +210,7 @@ Loop
 Performance
 -----------
 
-From one clean-clone run of the sign-off at commit 5501837 (every bench at tt, ss_hot and ff_cold).
+From one clean-clone run of the sign-off at commit b464b4f (every bench at tt, ss_hot and ff_cold).
 "Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
 detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
 is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
@@ -232,31 +232,31 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 111 MHz; Kvco at KVCO 0 0.81 GHz/V
      - transistors, schematic; ring bench
    * - Loop bandwidth over N = 16 to 24
-     - 10.4 to 14.9 MHz (tt), 7.8 to 13.9 MHz (ss_hot), 7.8 to 10.3 MHz (ff_cold)
+     - 10.4 to 14.9 MHz (tt), 10.6 to 17.1 MHz (ss_hot), 7.8 to 10.3 MHz (ff_cold)
      - model, linear loop at each ratio's calibrated code
    * - Phase margin, least over N
-     - 62.3 deg (tt), 62.4 deg (ss_hot), 58.8 deg (ff_cold)
+     - 62.3 deg (tt), 60.8 deg (ss_hot), 58.8 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.45 us (tt), 1.82 us (ss_hot), 1.46 us (ff_cold), slower direction
+     - 1.44 us (tt), 1.78 us (ss_hot), 1.46 us (ff_cold), slower direction
      - model with the controller
    * - Cold-start calibration of all five ratios
      - 88 us
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.72 us (tt), 1.82 us (ss_hot), 1.14 us (ff_cold)
+     - 1.70 us (tt), 1.78 us (ss_hot), 1.13 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
-     - 9.5 to 18.0 MHz, at least 54.7 deg (ss_hot), relock 3.03 us (ss_hot) or less
+     - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.62 us (ss_hot) or less
      - model with the controller
    * - Lock error over 25 cycles
-     - 1.8 ps (tt, N = 24), 2.0 ps (tt, N = 16), 8.7 ps (ss_hot, N = 24), 4.3 ps (ss_hot, N = 16)
+     - 1.6 ps (tt, N = 24), 1.8 ps (tt, N = 16), 1.6 ps (ss_hot, N = 24), 3.8 ps (ss_hot, N = 16)
      - transistors, schematic; settling run
    * - Agreement of model and transistors on a 100 ps reference step
-     - 1.9 to 2.0 % (tt), 3.1 to 4.3 % (ss_hot)
+     - 2.0 % (tt), 2.5 to 2.8 % (ss_hot)
      - model against the settling run
    * - Reference spur, N = 24
-     - -75.1 dBc (tt), -67.6 dBc (ss_hot), estimated from vctrl ripple
+     - -75.2 dBc (tt), -69.2 dBc (ss_hot), estimated from vctrl ripple
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
      - 1.16 mW
@@ -271,7 +271,11 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 90.7 to 95.5 % per unit phase error from cpen's rise, worst deviation 9.6 % (tt, 105 C)
      - transistors, schematic; pfdcp bench
    * - Shortest tile period while clk_en is high, tracking from -40 to 105 C
-     - 166.63 ps at 6.0 GHz (tt), 3.5 us gated in all
+     - 166.63 ps at 6.0 GHz (tt, 3.5 us gated in all), 166.48 ps (ss_hot, 2.4 us), 165.63 ps
+       (ff_cold, 6.7 us)
+     - model with the controller
+   * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
+     - 1.74 us (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
      - model with the controller
    * - Divider
      - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods
@@ -287,5 +291,7 @@ Not yet characterised
 The jitter budget, the area estimate and the logic's layout are not built yet, and the window
 comparators (vwin) and the clock gate exist only as behavioural parts of the model. At -40 C the
 pfdcp bench, and at ff_cold the loop bench's settling run, stop with "timestep too small", so the
-static phase error at -40 C and the closed-loop figures at ff_cold have no value. These stand in
-the sign-off's pending list.
+static phase error at -40 C and the closed-loop figures at ff_cold have no value. At ff_cold the
+high window threshold (0.525 V) sits at the ring's tuning top, so a tracking step there comes
+after the loop has reached the rail, and the model's ramp shows a tile period 0.6 % short while
+clk_en is high. These stand in the sign-off's pending list.

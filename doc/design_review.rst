@@ -98,8 +98,8 @@ in the README's results.
      - Every segment on, Icp scaled by isel from a table of typical codes; status says high or low.
      - Fallback rows of the model at N = 24; logic-bench case forcing a high failure.
      - covered: logic bench forced high failure (KVCO 7, isel from the table, STATUS high); model
-       bench fallback at every corner, 9.5 to 18.0 MHz and at least 54.7 deg (ss_hot, under the 55
-       deg stretch row)
+       bench fallback at every corner, 9.5 to 17.9 MHz and at least 54.8 deg (ss_hot, under the 55
+       deg stretch row; sign-off of b464b4f)
    * - R9
      - A ratio write at 25 us into the 85 us cold-start calibration leaves codes at their reset
        value, mixes counts or raises cal_fail falsely.
@@ -184,7 +184,7 @@ in the README's results.
        faster one, bound the restart latency so that its count error stays under one band, and
        budget drift and acquisition for a one-band residual.
      - logic bench search residual in mV of vctrl over the sweep
-     - covered: largest residual 120.8 mV against the 145 mV window (sign-off of RUNID; 89.5 mV
+     - covered: largest residual 120.8 mV against the 145 mV window (sign-off of b464b4f; 89.5 mV
        before the faster band was kept where the slower cannot reach)
    * - T1
      - Tracking with slowed FTRIM edges at N = 16 near code 64, stepping 64 to 63: bit 6 falls while
@@ -219,7 +219,7 @@ in the README's results.
      - covered: logic bench shortest period 166.55 ps at 6.0 GHz (703 ppm short), 1.18 us gated;
        model bench ramp 166.63 ps at tt (3.5 us gated), 166.48 ps at ss_hot (2.4 us), 165.63 ps at
        ff_cold (6.7 us), where the high window threshold sits at the ring's tuning top (sign-off of
-       RUNID; listed with the transistor vwin)
+       b464b4f; listed with the transistor vwin)
    * - T4
      - clk_en changes at a phase to the ring fixed by the divider's delay, and some part at some
        temperature puts it in the gate latch's aperture at every lock, so a runt pulse reaches the
@@ -240,5 +240,5 @@ in the README's results.
      - covered: logic bench T5 (KVCO corrected after a search far from the calibration code); the
        model's ramp relocks at 105 C after calibration at -40 C in 1.74 us at tt (12.1 MHz,
        64.7 deg), 1.73 us at ss_hot (17.1 MHz, 60.8 deg) and 1.26 us at ff_cold (7.8 MHz,
-       59.2 deg) (sign-off of RUNID). Before the search kept the faster band where the slower
+       59.2 deg) (sign-off of b464b4f). Before the search kept the faster band where the slower
        cannot reach, it did not relock there.

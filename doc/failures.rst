@@ -192,7 +192,16 @@ Relock after the temperature ramp
    within 0.114 V of vdd/2, 8.6 to 18.9 MHz, at least 58.5 deg). The faster band without the
    segment change reached 22.6 MHz. The ramp then relocked in 1.75 us at tt (FTRIM 20, KVCO 0),
    1.72 to 1.79 us at ss_hot and 1.26 us at ff_cold, from the bench's ramp scenario on the
-   parameters fitted in the clean-clone sign-off of 5501837.
+   parameters fitted in the clean-clone sign-off of 5501837, and 1.74, 1.73 and 1.26 us in the
+   sign-off of b464b4f.
+
+Loop bench and model on different codes
+   After the search rule changed, the clean-clone sign-off of 85dc050 gave an agreement of
+   32.5 % at ss_hot and N = 24. The loop bench still took the band nearest the target at vdd/2
+   (FTRIM 7, KVCO 1), while the controller in its model run now kept the faster band with one
+   segment fewer (FTRIM 6, KVCO 0), so the two runs were different loops. The loop bench now
+   makes the controller's last decision from its own ring runs at the taps, and the two agree
+   within 2.8 % there (sign-off of b464b4f).
 
 Model runs stalled after 122 us
    The ramp at ss_hot and ff_cold stopped in the co-simulation ("XSPICE time is behind vtime"),

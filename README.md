@@ -54,7 +54,7 @@ three 2/3 cells divide by N = 2 (8 + m).
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` at commit 5501837 on this machine
+Every figure below is from one clean-clone run of `.ci/run` at commit b464b4f on this machine
 (empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`; its last line
 was `SIGNOFF OPEN`). Rows marked transistors are schematics, pre-layout; rows marked model come from
 the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
@@ -79,64 +79,64 @@ nanosecond at a 2 ps step:
 | range_high | ≥ 6.0 GHz | 6.252 GHz | tt, −40 °C | transistors, ring bench | met |
 | band_overlap | ≥ 25 % | 34.4 % | ss_hot, −40 °C | transistors, ring bench | met |
 | bandwidth_low | ≥ 5 MHz | 7.83 MHz | ss_hot and ff_cold | model | met |
-| bandwidth_high | ≤ 20 MHz | 14.95 MHz | tt | model | met |
+| bandwidth_high | ≤ 20 MHz | 17.11 MHz | ss_hot | model | met |
 | phase_margin | ≥ 55° | 58.8° | ff_cold | model | met |
-| relock | ≤ 4 us | 1.82 us | ss_hot, 24 → 16 | model with the controller | met |
+| relock | ≤ 4 us | 1.78 us | ss_hot, 24 → 16 | model with the controller | met |
 | jitter | ≤ 5 ps | | | model estimate | open: not built |
-| ref_spur | ≤ −35 dBc | −67.6 dBc where measured | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | open: no value at ff_cold |
+| ref_spur | ≤ −35 dBc | −69.2 dBc where measured | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | open: no value at ff_cold |
 | static_phase_error | ≤ 20 ps | 17.3 ps at 105 °C | ss_hot, 105 °C | transistors, pfdcp bench, 16 seeds | open: no value at −40 °C |
 | power | ≤ 13 mW | 1.16 mW | tt, N = 24 | transistors, transistor run | met |
-| model_agreement | ≤ 20 % | 4.26 % where measured | ss_hot, N = 24 | model and transistors | open: no value at ff_cold |
-| lock_typical | ≤ 50 ps | 1.83 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | 8.7 ps where measured | ss_hot, N = 24 | transistors, settling run | open: no value at ff_cold |
+| model_agreement | ≤ 20 % | 2.76 % where measured | ss_hot, N = 24 | model and transistors | open: no value at ff_cold |
+| lock_typical | ≤ 50 ps | 1.62 ps | tt, N = 24 | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 3.8 ps where measured | ss_hot, N = 16 | transistors, settling run | open: no value at ff_cold |
 | logic_bench | 0 | 0 failures of 236 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
-| relock_fast (stretch) | ≤ 2 us | 1.82 us | ss_hot | model with the controller | met |
-| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.51 to 18.0 MHz | tt, ss_hot | model | met |
-| fallback_phase_margin (stretch) | ≥ 55° | 54.7° | ss_hot | model | missed |
-| fallback_relock (stretch) | ≤ 4 us | 3.03 us | ss_hot | model with the controller | met |
+| relock_fast (stretch) | ≤ 2 us | 1.78 us | ss_hot | model with the controller | met |
+| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.51 to 17.9 MHz | tt, ss_hot | model | met |
+| fallback_phase_margin (stretch) | ≥ 55° | 54.8° | ss_hot | model | missed |
+| fallback_relock (stretch) | ≤ 4 us | 1.62 us | ss_hot | model with the controller | met |
 | range rows with wire load ×2 (stretch) | | 3.899 / 6.249 GHz, 26.2 % | ff_cold and ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
 | temp_hold_margin (project) | ≥ 0 mV | −1013 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
 | loop_count, loop_correction (project) | 0 | 0 | tt, ss_hot | transistors, transistor run | open: no value at ff_cold |
 | pump_charge (project) | ≤ 10 % | 9.6 % at 105 °C | tt, 105 °C | transistors, pfdcp bench | open: no value at −40 °C |
-| ramp_relock (project) | ≤ 4 us | no relock in 5 us | tt | model with the controller | open: missed; no value at ss_hot and ff_cold |
+| ramp_relock (project) | ≤ 4 us | 1.74 us | tt | model with the controller | met |
 
 The codes the loop bench chose at tt are FTRIM 25, KVCO 1 at N = 24 (Kvco/N 44.8 MHz/V, lock
 voltage 0.346 V) and FTRIM 54, KVCO 3 at N = 16 (43.1 MHz/V, 0.355 V), the same as the
-controller's cold start in the model. The model and the settling run agree within 1.9 to 2.0 %
-at tt and 3.1 to 4.3 % at ss_hot. After the pump's start-up was fixed, the settling run at tt and
-N = 24 undershoots to −18 ps after a 156 ps start error, where its linear loop gives −21 ps. The
-reference spur is an estimate from the ripple on vctrl in the settling run (sideband = Kvco A /
-2 fref), not a spectrum of the transistor ring. No jitter figure is given, because the jitter
-budget is not built.
+controller's in the model. The loop bench makes the controller's last search decision from its
+own ring runs, so at ss_hot and N = 24 it runs FTRIM 6 with KVCO 0 (63.1 MHz/V, 0.237 V), the
+faster of the two bands at the flip with one segment fewer, as the controller does. The model and
+the settling run agree within 2.0 % at tt and 2.5 to 2.8 % at ss_hot. The reference spur is an
+estimate from the ripple on vctrl in the settling run (sideband = Kvco A / 2 fref), not a
+spectrum of the transistor ring. No jitter figure is given, because the jitter budget is not
+built.
 
 In the model at tt the cold start calibrates all five ratios in 88 us and picks KVCO 3, 2, 2, 1, 1
-for N = 16 to 24. Relock takes 1.45 us at tt (1.43 us for 16 → 24, 1.26 us back), about 1.0 us of
-it the search. An equal ratio write after a 25 mV supply step searches once and relocks in 1.72 us.
+for N = 16 to 24. Relock takes 1.44 us at tt (1.44 us for 16 → 24, 1.27 us back), about 1.0 us of
+it the search. An equal ratio write after a 25 mV supply step searches once and relocks in 1.70 us.
 With calibration forced to fail high, every ratio runs with all segments on and the pump at 3/4 or
-1/2 current, at 9.5 to 18 MHz and at least 54.7°. The logic bench runs the shipped controller
-around the model through 236 checks, each named after the review finding it covers; the gain
-calibration at each code boundary is also checked on the RTL alone in pytest and through the model
-by `make logic-boundaries` (0 failures of 56 checks, 698 CPU s, run at commit bfca1eb).
+1/2 current, at 9.5 to 17.9 MHz and at least 54.8°. After calibration at −40 °C and a ramp to
+105 °C with tracking, the loop relocks at N = 24 in 1.74 us at tt, 1.73 us at ss_hot and 1.26 us
+at ff_cold. The logic bench runs the shipped controller around the model through 236 checks, each
+named after the review finding it covers; the gain calibration at each code boundary is also
+checked on the RTL alone in pytest and through the model by `make logic-boundaries` (0 failures of
+56 checks, 626 CPU s and 170 s on four workers, run on the sources of commit 85dc050).
 
 The open rows stand in `signoff/pending` with their reasons. In short:
 
-- At −40 °C the pfdcp bench stops with "timestep too small" at every corner (at ss_hot since the
-  pump's start-up fix; it gave 38 ps there before), and at ff_cold the loop bench's settling run
-  stops in every setting it tries. These stalls are the next thing to find.
-- After calibration at −40 °C and a ramp to 105 °C with tracking, the model's relock at the hot end
-  picks a band that the fitted ring cannot bring to 6.0 GHz at KVCO 0, so it does not relock. At
-  ss_hot and ff_cold the ramp run stops in the co-simulation near the end of the ramp
-  ("XSPICE time is behind vtime"): at ff_cold ngspice aborts by itself, and at ss_hot it repeated
-  the message without end, so in this run both ss_hot ramp runs were ended from outside after
-  they hung. Commit 35ed800 stops such a run after 20,000 repeats of the message, which the other
-  runs of this sign-off never reached (a ramp that finished showed 1784).
+- At −40 °C the pfdcp bench stops with "timestep too small" at every corner, and at ff_cold the
+  loop bench's settling run stops in every setting it tries. These stalls are the next thing to
+  find. The same stall ends the first settling attempt at tt, 62 ns into the run.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
-  controller follows it by FTRIM steps in lock, and during the model's ramp at tt the tile clock
-  never ran faster than 166.63 ps while clk_en was high, with 3.5 us gated in all.
+  controller follows it by FTRIM steps in lock. During the model's ramp the tile clock never ran
+  faster than 166.63 ps at tt and 166.48 ps at ss_hot while clk_en was high. At ff_cold it ran
+  at 165.63 ps, 0.6 % short, because the high window threshold sits at the ring's tuning top
+  there, so a tracking step comes only after the loop has reached the rail. This waits for the
+  transistor window comparators.
+- The whole CI run takes about 45 minutes on 8 cores, against the 30 it aims at (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -144,21 +144,23 @@ tt and N = 24 from the run above, made by `plots/lock.py`).
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run (one core a point, 8 cores). The sign-off took
-75 minutes of wall time, 58 for the benches and 17 for the logic fault, and about 25 of them went
-to the ss_hot ramp run that hung. It is well over the 30 minutes CI aims at, mostly because of the loop
-bench (six points of 20 to 30 CPU minutes), the model bench and the logic bench, which signoff runs
-twice (once more for the logic fault).
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took 45 minutes of wall
+time: 39 for the benches, 4.4 for the logic fault and under 2 for pytest, with 309 CPU minutes in
+all, so it is bound by CPU and stays well over the 30 minutes CI aims at. Most of it goes to the
+loop bench (the settling run and the transistor run of about 10 CPU minutes each at every point),
+the model bench and the logic bench, which signoff runs twice (once more for the logic fault).
+The logic bench runs its 36 model runs in 8 worker processes and the model bench its independent
+runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one thread.
 
-| bench | points | CPU a point |
-|---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 90 to 225 s |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 456 to 493 s where it finished |
-| divider | 6 (3 corners × −40 and 105 °C) | 325 to 385 s |
-| clkbuf | 3 | 2 to 3 s |
-| loop | 6 (3 corners × N = 16 and 24) | 1185 to 1453 s where it finished |
-| model | 3 | 1377 to 1778 s (ss_hot 3327 s, of which about 1900 s went to two ramp runs that hung in the co-simulation, see below) |
-| logic | 1, and once more for the logic fault | 1076 s |
+| bench | points | CPU a point | wall a point |
+|---|---|---|---|
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 101 to 223 s | same |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 436 to 450 s where it finished | same |
+| divider | 6 (3 corners × −40 and 105 °C) | 360 to 415 s | same |
+| clkbuf | 3 | 4 s | same |
+| loop | 6 (3 corners × N = 16 and 24) | 1140 to 1388 s where it finished | same |
+| model | 3 | 1359 to 1391 s | 1155 to 1217 s |
+| logic | 1, and once more for the logic fault | 1106 s | 361 s (261 s for the fault run alone) |
 
 ## Using it
 
@@ -174,7 +176,7 @@ slow and fast corners and holds each figure to the specification. Only a last li
 | `make` | the typical-corner transistor loop at N = 24 (fails when lock_typical is not met), then the plots |
 | `make test` | pytest on the measurement code, the RTL checks and the model, then `signoff run signoff/tintrim.toml` whole |
 | `make ring` (`pfdcp`, `divider`, `clkbuf`, `loop`, `model`, `logic`) | one bench at `CORNER=tt` (or `ss_hot`, `ff_cold`) |
-| `make logic-boundaries` | the gain calibration one count either side of each code boundary, through the model (about 12 CPU minutes) |
+| `make logic-boundaries` | the gain calibration one count either side of each code boundary, through the model (about 11 CPU minutes, in 8 worker processes) |
 
 It also needs OpenVAF, Verilator and Icarus Verilog, which the model and the logic bench use.
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
