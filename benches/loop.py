@@ -299,7 +299,7 @@ def rising(data, column, level):
 
 def settling_run(corner, ndiv, codes, params, folder):
     stop = STEP_AT + (agree.COMPARE_CYCLES + 2) / FREF
-    attempt, _ = ring.retry(lambda n: spice.run(
+    attempt, _ = spice.retry(lambda n: spice.run(
         settling_deck(corner, ndiv, codes, params, stop, "settle.txt", n),
         folder, "settle%d" % n), len(SETTLE_ATTEMPTS), label="settle")
     data = spice.read_wrdata(folder / "settle.txt")
@@ -325,7 +325,7 @@ def settling_run(corner, ndiv, codes, params, folder):
 def transistor_run(corner, ndiv, codes, vlock, folder, step):
     """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
     level = corner.vdd / 2
-    attempt, _ = ring.retry(lambda n: spice.run(
+    attempt, _ = spice.retry(lambda n: spice.run(
         transistor_deck(corner, ndiv, codes, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
         folder, "pre%d" % n), len(TRAN_ATTEMPTS), label="pre")
     pre = spice.read_wrdata(folder / "pre.txt")
@@ -338,7 +338,7 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     second = div[0] + ndiv * ring_period
     first_ref = second - PHASE_STEP
     stop = second + (TRAN_CYCLES + 0.5) / FREF
-    attempt, _ = ring.retry(lambda n: spice.run(
+    attempt, _ = spice.retry(lambda n: spice.run(
         transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, "tran.txt", step, n),
         folder, "tran%d" % n), len(TRAN_ATTEMPTS), first=attempt, label="tran")
     data = spice.read_wrdata(folder / "tran.txt")

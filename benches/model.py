@@ -41,6 +41,7 @@ FALLBACK_MARGIN = 1.1
 RAMP_FROM, RAMP_TO = fit.COLD, fit.HOT
 RAMP_TIME = 100e-6
 RAMP_SETTLE = 2e-6
+JOBS = 4                    # runs at once, unless TINTRIM_JOBS says otherwise
 
 
 class Model:
@@ -489,7 +490,7 @@ def run_bench(corner, folder, pool):
 def main():
     corner = spice.Corner()
     wall = time.time()
-    with fit.Pool(fit.jobs()) as pool:
+    with spice.Pool(spice.worker_count(JOBS)) as pool:
         model, result = run_bench(corner, corner.dir, pool)
 
     spice.figure("model_retries", model.retries)

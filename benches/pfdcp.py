@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tintrim import measure, pfdcp  # noqa: E402
-from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
+from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, retry, run,  # noqa: E402
                            with_mismatch)
 
 SEEDS = range(1, 17)
@@ -380,7 +380,7 @@ def run_charge(corner, text, up, down):
                 data=data.name),
                 folder, "charge_%s_%d" % (key, n))
 
-        attempts.append(retry(attempt, len(CHARGE_ATTEMPTS)))
+        attempts.append(retry(attempt, len(CHARGE_ATTEMPTS), label="charge")[0])
         time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(data, 5)
         released = measure.edge_times(time, cpen, level)
         if released.size != 1:
@@ -399,18 +399,6 @@ def run_charge(corner, text, up, down):
     gain_up = pfdcp.charge_gains(found["p100"], found["p030"], up)
     gain_down = pfdcp.charge_gains(found["m100"], found["m030"], down)
     return gain_up, gain_down, max(attempts)
-
-
-def retry(attempt, count):
-    """Runs attempt 0, 1, ... until one finishes; returns its number."""
-    for n in range(count):
-        try:
-            attempt(n)
-            return n
-        except SimulationError as error:
-            last = error
-            print("attempt %d failed: %s" % (n, str(error).splitlines()[0][-160:]), file=sys.stderr)
-    raise last
 
 
 def main():

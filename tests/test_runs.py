@@ -1,6 +1,7 @@
 """Worker processes, the retry of stalled runs and ring runs shared between fits."""
 
 import importlib
+import importlib.util
 import subprocess
 import sys
 
@@ -11,11 +12,14 @@ from tintrim import fit, ring, spice
 
 # worker count
 
-def test_jobs_default_and_override():
-    assert fit.jobs({}) == fit.JOBS == 4
-    assert fit.jobs({"TINTRIM_JOBS": "1"}) == 1
-    assert fit.jobs({"TINTRIM_JOBS": "7"}) == 7
-
+def test_model_bench_jobs_default_and_override():
+    spec = importlib.util.spec_from_file_location("model_bench", spice.ROOT / "benches" / "model.py")
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    assert model_bench.JOBS == 4
+    assert spice.worker_count(model_bench.JOBS, {}) == 4
+    assert spice.worker_count(model_bench.JOBS, {"TINTRIM_JOBS": "1"}) == 1
+    assert spice.worker_count(model_bench.JOBS, {"TINTRIM_JOBS": "7"}) == 7
 
 
 # pool
@@ -49,7 +53,7 @@ def burn(count):
 
 @pytest.mark.parametrize("jobs", [1, 3])
 def test_output_written_in_the_order_results_are_taken(jobs, capsys):
-    with fit.Pool(jobs) as pool:
+    with spice.Pool(jobs) as pool:
         first = pool.submit(noisy, "a", 1)
         second = pool.submit(noisy, "b", 5)
         print("between")
@@ -63,7 +67,7 @@ def test_output_written_in_the_order_results_are_taken(jobs, capsys):
 
 @pytest.mark.parametrize("jobs", [1, 2])
 def test_error_raised_when_taken_after_its_output(jobs, capsys):
-    with fit.Pool(jobs) as pool:
+    with spice.Pool(jobs) as pool:
         failed = pool.submit(stalled, "c")
         fine = pool.submit(noisy, "d", 3)
         with pytest.raises(spice.SimulationError, match="c: timestep too small"):
@@ -73,7 +77,7 @@ def test_error_raised_when_taken_after_its_output(jobs, capsys):
 
 
 def test_tasks_run_side_by_side(tmp_path):
-    with fit.Pool(2) as pool:
+    with spice.Pool(2) as pool:
         one = pool.submit(meet, tmp_path / "one", tmp_path / "two")
         two = pool.submit(meet, tmp_path / "two", tmp_path / "one")
         assert one.result() and two.result()
@@ -81,7 +85,7 @@ def test_tasks_run_side_by_side(tmp_path):
 
 def test_worker_cpu_counts_once_the_pool_is_closed():
     before = spice.cpu_seconds()
-    with fit.Pool(2) as pool:
+    with spice.Pool(2) as pool:
         tasks = [pool.submit(burn, 20_000_000) for _ in range(2)]
         used = [task.result() for task in tasks]
     assert min(used) > 0.05
@@ -102,7 +106,7 @@ def charged(model, name, cost, fail):
 def test_scenario_cost_and_retries_kept_when_it_fails(jobs, tmp_path):
     bench = importlib.import_module("benches.model")
     model = bench.Model(None, tmp_path, None)
-    with fit.Pool(jobs) as pool:
+    with spice.Pool(jobs) as pool:
         fine = model.submit(pool, charged, "fallback", 100.0, False)
         failed = model.submit(pool, charged, "ramp", 300.0, True)
         assert model.collect(fine) == "fallback"
@@ -124,7 +128,7 @@ def test_retry_takes_the_first_attempt_that_finishes(capsys):
             raise spice.SimulationError("run %d: timestep too small\nlog tail" % n)
         return "log %d" % n
 
-    assert ring.retry(run, 4, label="settle") == (2, "log 2")
+    assert spice.retry(run, 4, label="settle") == (2, "log 2")
     assert tried == [0, 1, 2]
     assert capsys.readouterr().err.splitlines() == [
         "settle attempt 0 failed: run 0: timestep too small",
@@ -133,7 +137,7 @@ def test_retry_takes_the_first_attempt_that_finishes(capsys):
 
 def test_retry_from_a_later_attempt():
     tried = []
-    assert ring.retry(lambda n: tried.append(n) or "ran", 3, first=1) == (1, "ran")
+    assert spice.retry(lambda n: tried.append(n) or "ran", 3, first=1) == (1, "ran")
     assert tried == [1]
 
 
@@ -142,7 +146,7 @@ def test_retry_raises_the_last_error():
         raise spice.SimulationError("stall %d" % n)
 
     with pytest.raises(spice.SimulationError, match="stall 2"):
-        ring.retry(run, 3)
+        spice.retry(run, 3)
 
 
 def test_retry_leaves_other_errors_alone():
@@ -153,13 +157,13 @@ def test_retry_leaves_other_errors_alone():
         raise ValueError("garbled data")
 
     with pytest.raises(ValueError, match="garbled"):
-        ring.retry(run, 3)
+        spice.retry(run, 3)
     assert tried == [0]
 
 
 def test_retry_without_an_attempt_fails():
     with pytest.raises(ValueError):
-        ring.retry(lambda n: n, 2, first=2)
+        spice.retry(lambda n: n, 2, first=2)
 
 
 # ring runs shared by the loop bench's code choice and its fit

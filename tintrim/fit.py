@@ -1,10 +1,7 @@
 """Block measurements at one corner and the fit of the behavioural model's parameters."""
 
-import contextlib
-import multiprocessing
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -562,7 +559,7 @@ def pump_figures(results):
 
 def measure_pump(corner, folder):
     run_folder = Path(folder) / "pump"
-    _, text = ring.retry(lambda n: spice.run(pump_deck(corner, PUMP_STEPS[n]), run_folder, "pump%d" % n),
+    _, text = spice.retry(lambda n: spice.run(pump_deck(corner, PUMP_STEPS[n]), run_folder, "pump%d" % n),
                          len(PUMP_STEPS), label="pump")
     return pump_figures(pfdcp.parse_results(text))
 
@@ -632,94 +629,6 @@ def measure_divider(corner, folder):
     return found
 
 
-# worker processes
-
-JOBS = 4
-
-
-def jobs(env=None):
-    return spice.worker_count(JOBS, env)
-
-
-class _Held:
-    """A stream that keeps what a task writes, in order with the task's other stream."""
-
-    def __init__(self, parts, name):
-        self.parts = parts
-        self.name = name
-
-    def write(self, text):
-        self.parts.append((self.name, text))
-        return len(text)
-
-    def flush(self):
-        pass
-
-
-def _task(function, args):
-    parts = []
-    with contextlib.redirect_stdout(_Held(parts, "stdout")), \
-            contextlib.redirect_stderr(_Held(parts, "stderr")):
-        try:
-            return function(*args), None, parts
-        except Exception as error:
-            return None, error, parts
-
-
-class Task:
-    """One submitted run; result() writes out what it printed, then returns or raises."""
-
-    def __init__(self, future=None, outcome=None):
-        self._future = future
-        self._outcome = outcome
-
-    def result(self):
-        if self._outcome is None:
-            self._outcome = self._future.result()
-        value, error, parts = self._outcome
-        for name, text in parts:
-            getattr(sys, name).write(text)
-        parts.clear()
-        sys.stdout.flush()
-        sys.stderr.flush()
-        if error is not None:
-            raise error
-        return value
-
-
-class Pool:
-    """Runs in worker processes, or in turn in this one for a single job.
-
-    What a run prints is held until its result is taken, so that the output reads as it
-    would with the runs in turn. A worker's CPU counts in spice.cpu_seconds() once the
-    pool is closed.
-    """
-
-    def __init__(self, jobs=1):
-        self._executor = None
-        if jobs > 1:
-            self._executor = ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork"))
-
-    def submit(self, function, *args):
-        if self._executor is None:
-            return Task(outcome=_task(function, args))
-        # flushed first, so that no forked worker writes this process's buffered output again
-        sys.stdout.flush()
-        sys.stderr.flush()
-        return Task(future=self._executor.submit(_task, function, args))
-
-    def close(self):
-        if self._executor is not None:
-            self._executor.shutdown(wait=True, cancel_futures=True)
-            self._executor = None
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *error):
-        self.close()
-
-
 # the model's parameters
 
 @dataclass
@@ -762,7 +671,7 @@ def fit_corner(corner, folder, pick_codes=None, pool=None):
     go to the pool's workers side by side.
     """
     folder = Path(folder)
-    pool = Pool() if pool is None else pool
+    pool = spice.Pool() if pool is None else pool
     blocks = dict(filter_values(corner))
     for name in ("r", "c1", "c2"):
         log("filter %s = %.4g" % (name, blocks[name]))

@@ -1,6 +1,5 @@
 """Ring oscillator sweeps: frequencies, band coverage and tuning fits."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -256,26 +255,6 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
     return "\n".join(lines)
 
 
-# stalled runs
-
-def retry(run, count, first=0, label="run"):
-    """Calls run(n) for n = first, first + 1, ... below count until one finishes.
-
-    Returns n and what run returned. Each failed attempt is logged and the last one's
-    error raised.
-    """
-    if not 0 <= first < count:
-        raise ValueError("no attempt from %d below %d" % (first, count))
-    for attempt in range(first, count):
-        try:
-            return attempt, run(attempt)
-        except spice.SimulationError as error:
-            lines = str(error).splitlines() or [""]
-            print("%s attempt %d failed: %s" % (label, attempt, lines[0][-160:]), file=sys.stderr, flush=True)
-            if attempt == count - 1:
-                raise
-
-
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
              bias_block=False):
     """Frequencies in Hz of the vco at (ftrim, kvco, vctrl) points, one session.
@@ -308,7 +287,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
                         bias_block)
         # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
         # every node instead of 10 TOhm gives each node a defined conductance.
-        _, log = retry(lambda n: spice.run(deck.replace(SHUNTS[0], SHUNTS[n]), folder, run_name + "s" * n),
+        _, log = spice.retry(lambda n: spice.run(deck.replace(SHUNTS[0], SHUNTS[n]), folder, run_name + "s" * n),
                        len(SHUNTS), label=run_name)
         if temp is not None and "TEMP = %f" % temp not in log:
             raise spice.SimulationError("%s: temperature %g not applied" % (run_name, temp))

@@ -1,9 +1,13 @@
 """Running ngspice from the benches."""
 
+import contextlib
+import multiprocessing
 import os
 import re
 import resource
 import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -191,3 +195,104 @@ def with_mismatch(netlist, seed):
             line = "%s delvtrand=%.5g" % (match.group(1), rng.normal(0.0, sigma))
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+# stalled runs
+
+def retry(run, count, first=0, label="run"):
+    """Calls run(n) for n = first, first + 1, ... below count until one finishes.
+
+    Returns n and what run returned. Each failed attempt is logged and the last one's
+    error raised.
+    """
+    if not 0 <= first < count:
+        raise ValueError("no attempt from %d below %d" % (first, count))
+    for attempt in range(first, count):
+        try:
+            return attempt, run(attempt)
+        except SimulationError as error:
+            lines = str(error).splitlines() or [""]
+            print("%s attempt %d failed: %s" % (label, attempt, lines[0][-160:]), file=sys.stderr, flush=True)
+            if attempt == count - 1:
+                raise
+
+
+# worker processes
+
+class _Held:
+    """A stream that keeps what a task writes, in order with the task's other stream."""
+
+    def __init__(self, parts, name):
+        self.parts = parts
+        self.name = name
+
+    def write(self, text):
+        self.parts.append((self.name, text))
+        return len(text)
+
+    def flush(self):
+        pass
+
+
+def _task(function, args):
+    parts = []
+    with contextlib.redirect_stdout(_Held(parts, "stdout")), \
+            contextlib.redirect_stderr(_Held(parts, "stderr")):
+        try:
+            return function(*args), None, parts
+        except Exception as error:
+            return None, error, parts
+
+
+class Task:
+    """One submitted run; result() writes out what it printed, then returns or raises."""
+
+    def __init__(self, future=None, outcome=None):
+        self._future = future
+        self._outcome = outcome
+
+    def result(self):
+        if self._outcome is None:
+            self._outcome = self._future.result()
+        value, error, parts = self._outcome
+        for name, text in parts:
+            getattr(sys, name).write(text)
+        parts.clear()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        if error is not None:
+            raise error
+        return value
+
+
+class Pool:
+    """Runs in worker processes, or in turn in this one for a single job.
+
+    What a run prints is held until its result is taken, so that the output reads as it
+    would with the runs in turn. A worker's CPU counts in spice.cpu_seconds() once the
+    pool is closed.
+    """
+
+    def __init__(self, jobs=1):
+        self._executor = None
+        if jobs > 1:
+            self._executor = ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork"))
+
+    def submit(self, function, *args):
+        if self._executor is None:
+            return Task(outcome=_task(function, args))
+        # flushed first, so that no forked worker writes this process's buffered output again
+        sys.stdout.flush()
+        sys.stderr.flush()
+        return Task(future=self._executor.submit(_task, function, args))
+
+    def close(self):
+        if self._executor is not None:
+            self._executor.shutdown(wait=True, cancel_futures=True)
+            self._executor = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
