@@ -28,17 +28,15 @@ MODEL_PRE_CYCLES = 50
 ENABLE = 30e-9            # pump enabled once bias and pump have settled from power-up
 RELEASE = 0.1e-9          # divider reset released with the ring running
 STEP_AT = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
-# The BSIM-CMG currents come out in steps of about 0.1 pA, and a node held by leakage
-# alone can then stall the simulator ("timestep too small") at some edge, in a way that
-# moves with any detail of the run. 10 GOhm from every node to ground gives each a
-# defined conductance (35 pA at mid-supply, 0.01 ps of phase error). Where a run still
-# stalls, it is repeated with the next settings in turn; the bench prints which one ran.
-# Gear comes first in the settling run: trap stalled in the detector after a few tens of ns
-# where gear ran the same deck through.
-SETTLE_ATTEMPTS = [("gear", ".option rshunt=1e10", 20e-12),
-                   ("gear", ".option rshunt=1e10", 10e-12),
-                   ("gear", ".option rshunt=1e13 abstol=1e-11", 20e-12),
-                   ("trap", ".option rshunt=1e10", 20e-12)]
+# 10 GOhm from every node to ground gives nodes held by leakage alone a defined
+# conductance (35 pA at mid-supply, 0.01 ps of phase error). Where the transistor run
+# stalls, it is repeated with the next settings in turn; the bench prints which ran.
+# The settling run keeps its steps at 2 ps from 30 ps before each divider edge (the
+# oscillator's own bound) until 150 ps after each reference or divider edge (the step
+# guard), and at most 50 ps elsewhere: a longer step that lands in the detector's or the
+# drivers' switching never converges again.
+SETTLE_STEP = (2e-12, 50e-12, 30e-12)   # fine, coarse, lead before a divider edge
+SETTLE_HOLD = 150e-12
 TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e13", ".option rshunt=1e9"]
 
 
@@ -185,7 +183,7 @@ def oscillator(params, codes, ndiv, out):
     the .control lines that load the oscillator.
     """
     lines, control = sim.osc_lines(params, "xosc", "vctrl", out, codes["ftrim"], codes["kvco"], ndiv,
-                                   SEED, codes["osdi"])
+                                   SEED, codes["osdi"], step=SETTLE_STEP)
     phase = re.search(r"\bphi0=(\S+)", "\n".join(lines))
     if not phase:
         raise spice.SimulationError("no start phase in the oscillator's model line")
@@ -230,7 +228,7 @@ def model_run(params, codes, ndiv, build, folder):
             "lock_s": float(rises[0]), "cpu_s": trace.cpu_s}
 
 
-def settling_deck(corner, ndiv, codes, params, stop, data, attempt=0):
+def settling_deck(corner, ndiv, codes, params, stop, data, folder):
     """Transistor detector, pump, bias and filter around the model's oscillator and dividers.
 
     The reference leads the divider by PHASE_STEP at the start and comes REF_STEP later
@@ -257,10 +255,12 @@ def settling_deck(corner, ndiv, codes, params, stop, data, attempt=0):
     for net in ("up", "upb", "dn", "dnb", "ibias", "vbp", "vmid", "divin", "refin"):
         lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
     lines.append("Cw_vctrl vctrl 0 {3f*wscale*cspread}")
-    method, options, tmax = SETTLE_ATTEMPTS[attempt]
-    lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), options, "",
-              ".control"] + control + ["set num_threads=1", "option method=%s" % method,
-              "option reltol=1e-4", "tran 2p %.6g 0 %.3g uic" % (stop, tmax),
+    fine, coarse, _ = SETTLE_STEP
+    guard, guard_control = spice.step_guard(folder, "refsrc", "divin", corner.vdd, fine, coarse, SETTLE_HOLD)
+    lines += ["", "* time-step guard on the reference source and the divider input"] + guard
+    lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), ".option rshunt=1e10", "",
+              ".control"] + control + [guard_control, "set num_threads=1", "option method=gear",
+              "option reltol=1e-4", "tran 2p %.6g 0 %.3g uic" % (stop, coarse),
               "wrdata %s v(refin) v(divin) v(vctrl)" % data,
               "echo tintrim-done", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -299,9 +299,7 @@ def rising(data, column, level):
 
 def settling_run(corner, ndiv, codes, params, folder):
     stop = STEP_AT + (agree.COMPARE_CYCLES + 2) / FREF
-    attempt, _ = spice.retry(lambda n: spice.run(
-        settling_deck(corner, ndiv, codes, params, stop, "settle.txt", n),
-        folder, "settle%d" % n), len(SETTLE_ATTEMPTS), label="settle")
+    spice.run(settling_deck(corner, ndiv, codes, params, stop, "settle.txt", folder), folder, "settle")
     data = spice.read_wrdata(folder / "settle.txt")
     time = data[:, 0]
     ref = rising(data, 1, corner.vdd / 2)
@@ -318,7 +316,7 @@ def settling_run(corner, ndiv, codes, params, folder):
     return {"lock_s": measure.lock_error(ref[before], div, LOCK_CYCLES),
             "vctrl": float(np.interp(STEP_AT, time, vctrl)),
             "ripple_spur_dbc": measure.ripple_spur_dbc(time[tail], vctrl[tail], codes["kvco_hz_v"], FREF),
-            "mean_error_s": float(np.mean(settled[-LOCK_CYCLES:])), "attempt": attempt,
+            "mean_error_s": float(np.mean(settled[-LOCK_CYCLES:])),
             "response": agree.Response(pairs, errors, STEP_AT, REF_STEP)}
 
 
@@ -386,7 +384,6 @@ def main():
     spice.figure("correction_ps", tran["correction_s"] * 1e12)
     spice.figure("wrong_sign", 0 if tran["correction_s"] > 0 else 1)
     spice.figure("power_mw", tran["power_w"] * 1e3)
-    spice.figure("settle_attempt", settle["attempt"])
     spice.figure("tran_attempt", tran["attempt"])
     spice.figure("prestep_ppm_tran", agree.prestep_ppm(settle["response"]))
 

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tintrim import measure, pfdcp  # noqa: E402
-from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, retry, run,  # noqa: E402
-                           with_mismatch)
+from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
+                           step_guard, with_mismatch)
 
 SEEDS = range(1, 17)
 PERIOD = 4e-9
@@ -33,8 +33,7 @@ CHARGE_LEAD = 0.5e-9  # charge sampled this long before each reference edge
 CHARGE_TOLERANCE = 2e-12  # measured edge spacing against the source offset
 # trtol=1 makes gear resolve the switches' turn-off: at the default, the charge a pulse leaves on
 # the filter came out 0.3 fC apart from one cycle to the next
-CHARGE_ATTEMPTS = [("gear", "10p", ".option rshunt=1e10 trtol=1"), ("gear", "5p", ".option rshunt=1e10 trtol=1"),
-                   ("trap", "10p", ".option rshunt=1e10")]
+CHARGE_OPTIONS = ".option rshunt=1e10 trtol=1"
 
 DECK = """\
 * pfdcp {label}
@@ -85,11 +84,14 @@ Cw_vbp vbp 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 
-* The BSIM-CMG currents come out in steps of about 0.1 pA, and a node held by leakage
-* alone can stall the simulator: 10 GOhm from every node gives each a defined conductance.
+* time-step guard on the edge sources
+{guard}
+
+* nodes held by leakage alone get a defined conductance from 10 GOhm on every node
 .option rshunt=1e10
 
 .control
+{guard_control}
 {control}
 echo tintrim-done
 .endc
@@ -231,9 +233,13 @@ Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 Cw_cpeni cpeni 0 {{0.15f*wscale*cspread}}
 Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
+
+* time-step guard on the edge sources
+{guard}
 {options}
 
 .control
+{guard_control}
 option method={method}
 tran 2p {stop:.6g} 0 {tmax} uic
 wrdata {data} v(ref) v(div) v(cpen) v(vctrl) v(xlf.c1t)
@@ -244,10 +250,12 @@ echo tintrim-done
 
 
 def deck(corner, netlist, label, control):
+    guard, guard_control = step_guard(netlist.parent, "refs", "divs", corner.vdd)
     return DECK.format(
         label=label, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
         vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
-        width=PERIOD / 2 - EDGE, period=PERIOD, control=control)
+        width=PERIOD / 2 - EDGE, period=PERIOD, control=control, guard="\n".join(guard),
+        guard_control=guard_control)
 
 
 def case(corner, key, vctrl, offset):
@@ -366,21 +374,17 @@ def run_charge(corner, text, up, down):
     c1 = (C1_FILTER + 0.15e-15 * corner.wscale) * corner.cspread
     c2 = (C2_FILTER + 3e-15 * corner.wscale) * corner.cspread
     level = corner.vdd / 2
-    found, attempts = {}, []
+    guard, guard_control = step_guard(folder, "refs", "divs", corner.vdd)
+    found = {}
     for key, error in CHARGE_ERRORS.items():
         data = folder / ("charge_%s.txt" % key)
-
-        def attempt(n):
-            method, tmax, options = CHARGE_ATTEMPTS[n]
-            run(CHARGE_DECK.format(
-                label=key, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
-                vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, delay=FIRST_EDGE + error, edge=EDGE,
-                width=PERIOD / 2 - EDGE, period=PERIOD, release=CHARGE_RELEASE,
-                release_end=CHARGE_RELEASE + EDGE, stop=stop, method=method, tmax=tmax, options=options,
-                data=data.name),
-                folder, "charge_%s_%d" % (key, n))
-
-        attempts.append(retry(attempt, len(CHARGE_ATTEMPTS), label="charge")[0])
+        run(CHARGE_DECK.format(
+            label=key, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+            vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, delay=FIRST_EDGE + error, edge=EDGE,
+            width=PERIOD / 2 - EDGE, period=PERIOD, release=CHARGE_RELEASE,
+            release_end=CHARGE_RELEASE + EDGE, stop=stop, method="gear", tmax="10p", options=CHARGE_OPTIONS,
+            guard="\n".join(guard), guard_control=guard_control, data=data.name),
+            folder, "charge_%s" % key)
         time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(data, 5)
         released = measure.edge_times(time, cpen, level)
         if released.size != 1:
@@ -398,7 +402,7 @@ def run_charge(corner, text, up, down):
         found[key] = (errors, charges)
     gain_up = pfdcp.charge_gains(found["p100"], found["p030"], up)
     gain_down = pfdcp.charge_gains(found["m100"], found["m030"], down)
-    return gain_up, gain_down, max(attempts)
+    return gain_up, gain_down
 
 
 def main():
@@ -420,10 +424,10 @@ def main():
     started = run_startup(corner, text)
     hold = run_hold(corner, text)
     held_up, held_down = run_held(corner, text)
-    gain_up, gain_down, charge_attempt = run_charge(corner, text, held_up, held_down)
+    gain_up, gain_down = run_charge(corner, text, held_up, held_down)
 
     # Each seed is run at zero offset only; the charge-to-offset slope near lock comes from the
-    # nominal run at +-20 ps, which keeps a point within about 5 CPU minutes.
+    # nominal run at +-20 ps, which keeps a point within about 15 CPU minutes.
     slope = [(nominal["v%dp" % k]["q"] - nominal["v%dm" % k]["q"]) / (2 * NEAR) for k in range(3)]
     if min(slope) <= 0:
         raise pfdcp.MeasureError("net charge does not rise with the offset")
@@ -457,7 +461,6 @@ def main():
     figure("charge_gain_up_pct", 100 * float(np.mean(gain_up)))
     figure("charge_gain_dn_pct", 100 * float(np.mean(gain_down)))
     figure("charge_dev_pct", pfdcp.gain_deviation_pct(gain_up, gain_down))
-    figure("charge_attempt", charge_attempt)
     figure("cpu_s", cpu_seconds())
 
 

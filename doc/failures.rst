@@ -140,8 +140,8 @@ Operating point of the whole loop at the cold corners
    BSIM-CMG devices come out in steps of about 0.1 pA, so nodes held only by leakage have no
    stable solution. The settling run now starts from rest with the supplies ramping up in 1 ns
    and the pump enabled between reference edges at 30 ns, with a 10 GOhm shunt on every node. The
-   transistor run keeps its operating point, reached by source stepping. The settling run still
-   stalls at ff_cold in all four settings it tries; that row is open.
+   transistor run keeps its operating point, reached by source stepping. The settling run then
+   still stalled at ff_cold in all four settings it tried (see long steps into switching edges).
 
 Trapezoidal integration in the settling run
    Trap stopped with "timestep too small" in the detector after a few tens of ns where gear ran
@@ -164,11 +164,39 @@ Supply sensitivity window at N = 16
    and the loop bench does not measure it: both of its runs hold the ring's supply at vdd, where
    that term is zero.
 
-Pump deck stalls at ff_cold and -40 C
-   The model bench's own pump deck stopped with "timestep too small" at the driver's inner node
-   with a 10 ps largest step at ff_cold and -40 C. It runs again with a 2 ps step after such a
-   stall. Since the pump's start-up fix the pfdcp bench also stops at ss_hot and -40 C, where it
-   ran before, so no corner has a value at -40 C. The cause is not found yet.
+Long steps into switching edges
+   The pfdcp bench at -40 C (every corner), the model bench's pump deck at ff_cold and the settling
+   run at ff_cold (and its first attempt at tt) stopped with "timestep too small", each naming a
+   node that a resistor or a transistor holds firmly (refi, kvco0, cpen). ngspice names the first
+   node in its own order that fails the convergence test, and the runs stopped the same way with
+   vntol at 10 V, so the whole iterate had run away. Three inverters driven by a 20 ps edge at ff
+   and -40 C, with an unloaded last stage, stopped the same way in 7 of 8 edge delays with a 20 ps
+   largest step and ran clean at 1 ps. BSIM-CMG has no voltage limiting, and ngspice begins a
+   retried time point from the iterate that failed, not from the last accepted point, so once a
+   long step lands in a switching edge every shorter retry diverges too. A shunt of 100 MOhm on
+   every node, gmin, vntol, KLU and 100 iterations a point changed nothing; trap, backward Euler,
+   a looser reltol and a faster divider edge only moved the stop.
+
+   Every run with transistor stages on ideal edge sources now keeps its steps at 2 ps from an
+   edge until 150 ps after it (``tintrim/step.va``, a Verilog-A guard that watches two source
+   nodes), and the fitted oscillator bounds its own steps from 30 ps before each divider edge.
+   The pfdcp decks and the model's pump deck run once with a 10 ps largest step, the settling
+   run once with gear and 50 ps. Neither retries any more.
+
+   The long steps had also made the pump's charge depend on the step. One mismatch seed of the
+   pfdcp bench at ss_hot and 105 C gave -0.046, 0.011 and 0.180 fC at the three vctrl points with
+   the old 10 ps largest step, against -0.130, -0.035 and 0.157 fC at 2 ps. With the guard and
+   10 ps it gives -0.130, -0.035 and 0.157 fC. At tt and N = 24 a settling run at 2 ps
+   throughout (423 000 time points) gives a lock figure of 1.96 ps. The old settings (gear,
+   10 ps, 92 000 points) were up to 1.6 ps off it in single cycles and gave 1.62 ps. The guarded
+   run (2 ps fine, 50 ps coarse, 89 000 points) is within 0.32 ps in every cycle and gives 1.98 ps.
+   With the guard the fine step matters (4 ps gave a lock figure of 0.57 ps at ff_cold where
+   2 ps gives 0.14 ps) and the coarse step does not (20 and 50 ps agree within 0.01 ps). In the
+   pfdcp decks the 10 ps largest step stays: with 20 or 50 ps between the guard's windows, or
+   with trtol at 1, one seed's charge came out up to 2 times off at -40 C. The pfdcp bench takes
+   about 1.5 times its former CPU time.
+   The reason the transistor-only decks stalled at -40 C and not at 105 C was not found; the
+   stops moved with every detail of a deck, and none has been seen with the guard.
 
 Model's codes moved after the refit
    The cold start on the global ring fit chose other codes than on the fit refined at the

@@ -164,12 +164,14 @@ def _vco_params(params, pin_hz, kvco_scale, phase):
 
 
 def osc_lines(params, instance, vctrl_node, div_node, ftrim, kvco, ndiv, seed, osdi,
-              divrstb_node=None, temp=None, vsup_node=None, pin_hz=None, kvco_scale=1.0, gnd="0"):
+              divrstb_node=None, temp=None, vsup_node=None, pin_hz=None, kvco_scale=1.0, gnd="0",
+              step=None):
     """Deck lines for the fitted ring and divider with fixed codes, and the line that loads it.
 
     Returns (lines, control) where control is the `pre_osdi` line for the deck's .control
     block (or, as `osdi PATH`, for .spiceinit). Without divrstb_node the divider runs from
-    time 0. The frequency monitor is node {instance}_fmon, in GHz.
+    time 0. The frequency monitor is node {instance}_fmon, in GHz. step = (fine, coarse, lead)
+    bounds the time step around the divider's edges for transistor stages that it drives.
     """
     if not 0 <= ftrim <= 127 or not 0 <= kvco <= 7:
         raise SimulationError("codes out of range: ftrim %s kvco %s" % (ftrim, kvco))
@@ -189,7 +191,10 @@ def osc_lines(params, instance, vctrl_node, div_node, ftrim, kvco, ndiv, seed, o
     model = "%s_vco" % instance
     lines.append("N%s %s %s %s %s_temp %s %s %s_fmon %s %s" % (
         instance, vctrl_node, " ".join(bits), divrstb_node, instance, vsup_node, div_node, instance, gnd, model))
-    lines.append(".model %s tintrim_vco %s" % (model, _vco_params(params, pin_hz, kvco_scale, _seed_phase(seed))))
+    values = _vco_params(params, pin_hz, kvco_scale, _seed_phase(seed))
+    if step is not None:
+        values += " step_fine=%.4g step_coarse=%.4g step_lead=%.4g" % step
+    lines.append(".model %s tintrim_vco %s" % (model, values))
     lines += _edge_helper(div_node, params.vdd, "%s_" % instance, gnd)
     return lines, "pre_osdi %s" % Path(osdi).resolve()
 

@@ -68,9 +68,12 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real trise = 20e-12;
     parameter real ttrack = 10e-12;
     parameter real tfall = 20e-12;
+    parameter real step_fine = 0;
+    parameter real step_coarse = 50e-12;
+    parameter real step_lead = 30e-12;
 
     real vt, temp, w1, w2, xv, period, f, ndiv, run, on, theta, frac_r, ring_r, ksharp;
-    real gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3, disc, xtop;
+    real rate, phase, ahead, since, gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3, disc, xtop;
 
     analog function real bit;
         input v, half, swing;
@@ -168,6 +171,25 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
         V(div, gnd) <+ vdd * on * 0.5 * (1 + tanh(40 * (theta - 0.75)))
                        * 0.5 * (1 + tanh(ksharp * sin(`M_TWO_PI * theta)));
         V(fmon, gnd) <+ 1e-9 * f;
+
+        // For transistor stages on div: steps of step_fine from step_lead before each edge
+        // (rising at whole theta, falling halfway) to step_lead after it, and no step into
+        // that window. A long step that lands in their switching never converges again.
+        if (step_fine > 0) begin
+            rate = max(f / ndiv, 0.5 * fref);
+            phase = theta - floor(theta);
+            if (phase < 0.5) begin
+                ahead = (0.5 - phase) / rate;
+                since = phase / rate;
+            end else begin
+                ahead = (1 - phase) / rate;
+                since = (phase - 0.5) / rate;
+            end
+            if (ahead < step_lead || since < step_lead)
+                $bound_step(step_fine);
+            else
+                $bound_step(max(step_fine, min(step_coarse, ahead - step_lead)));
+        end
     end
 endmodule
 

@@ -480,11 +480,15 @@ vhdr hdr 0 0
 {wires}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 
-* BSIM-CMG currents come in steps of about 0.1 pA: 10 GOhm on every node gives each a defined conductance
+* time-step guard on the edge sources
+{guard}
+
+* nodes held by leakage alone get a defined conductance from 10 GOhm on every node
 .option rshunt=1e10
 
 .control
 set num_threads=1
+{guard_control}
 {cases}
 echo tintrim-done
 .endc
@@ -508,16 +512,14 @@ destroy all
 PERIOD = 1 / FREF
 FIRST_EDGE = 0.3e-9
 PUMP_OFFSET = 200e-12
-# At ff_cold and -40 C a 10 ps largest step stalls at the driver inverters ("timestep too
-# small" at an inner node), where 2 ps runs through; the shorter step is taken only after a stall.
-PUMP_STEPS = ("10p", "2p")
+PUMP_TMAX = "10p"
 
 
 def _fet(name, drain, gate, source, bulk, model, fins, length="20n"):
     return ring._device(name, drain, gate, source, bulk, model, fins, length)
 
 
-def pump_deck(corner, tmax=PUMP_STEPS[0]):
+def pump_deck(corner, folder):
     drivers = []
     for name, src in (("ref", "refs"), ("div", "divs")):
         mid = name + "i"
@@ -533,12 +535,13 @@ def pump_deck(corner, tmax=PUMP_STEPS[0]):
         cases.append(PUMP_CASE.format(
             key=key, vdd=corner.vdd, delay=FIRST_EDGE + offset, edge=EDGE, width=PERIOD / 2 - EDGE,
             period=PERIOD, start=FIRST_EDGE + PERIOD - PERIOD / 4, stop=FIRST_EDGE + 2 * PERIOD - PERIOD / 4,
-            half=corner.vdd / 2, tmax=tmax))
+            half=corner.vdd / 2, tmax=PUMP_TMAX))
+    guard, guard_control = spice.step_guard(folder, "refs", "divs", corner.vdd)
     return PUMP_DECK.format(
         includes=spice.includes(corner), vdd=corner.vdd, mid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
         width=PERIOD / 2 - EDGE, period=PERIOD, drivers="\n".join(drivers),
         header=_fet("Nhdr", "hdr", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
-        wires="\n".join(wires), cases="\n".join(cases))
+        wires="\n".join(wires), cases="\n".join(cases), guard="\n".join(guard), guard_control=guard_control)
 
 
 def pump_figures(results):
@@ -559,9 +562,7 @@ def pump_figures(results):
 
 def measure_pump(corner, folder):
     run_folder = Path(folder) / "pump"
-    _, text = spice.retry(lambda n: spice.run(pump_deck(corner, PUMP_STEPS[n]), run_folder, "pump%d" % n),
-                         len(PUMP_STEPS), label="pump")
-    return pump_figures(pfdcp.parse_results(text))
+    return pump_figures(pfdcp.parse_results(spice.run(pump_deck(corner, run_folder), run_folder, "pump")))
 
 
 # divider restart

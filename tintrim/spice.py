@@ -119,6 +119,23 @@ def run(deck, folder, name="run", give_up=None):
     return text
 
 
+def step_guard(folder, a, b, vdd, fine=2e-12, coarse=50e-12, hold=150e-12):
+    """The time-step guard of step.va watching nodes a and b, compiled into folder.
+
+    Returns its netlist lines and the control line that loads it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "step.osdi"
+    proc = subprocess.run(["openvaf", str(Path(__file__).resolve().parent / "step.va"), "-o", str(osdi)],
+                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if proc.returncode != 0 or not osdi.is_file():
+        raise SimulationError("openvaf could not build the step guard\n%s" % (proc.stdout + proc.stderr)[-2000:])
+    lines = ["Nstep %s %s 0 step_guard" % (a, b),
+             ".model step_guard tintrim_step vdd=%.6g fine=%.4g coarse=%.4g hold=%.4g" % (vdd, fine, coarse, hold)]
+    return lines, "pre_osdi %s" % osdi
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file as one array (x y x y ... pairs)."""
     path = Path(path)
