@@ -210,7 +210,7 @@ Loop
 Performance
 -----------
 
-From one clean-clone run of the sign-off at commit b464b4f (every bench at tt, ss_hot and ff_cold).
+From one clean-clone run of the sign-off at commit ce71ce9 (every bench at tt, ss_hot and ff_cold).
 "Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
 detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
 is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
@@ -238,7 +238,7 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 62.3 deg (tt), 60.8 deg (ss_hot), 58.8 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.44 us (tt), 1.78 us (ss_hot), 1.46 us (ff_cold), slower direction
+     - 1.44 us (tt), 1.79 us (ss_hot), 1.46 us (ff_cold), slower direction
      - model with the controller
    * - Cold-start calibration of all five ratios
      - 88 us
@@ -247,35 +247,39 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 1.70 us (tt), 1.78 us (ss_hot), 1.13 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
-     - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.62 us (ss_hot) or less
+     - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.59 us (ss_hot) or less
      - model with the controller
    * - Lock error over 25 cycles
-     - 1.6 ps (tt, N = 24), 1.8 ps (tt, N = 16), 1.6 ps (ss_hot, N = 24), 3.8 ps (ss_hot, N = 16)
+     - 2.0 ps (tt, N = 24), 2.3 ps (tt, N = 16), 1.3 ps (ss_hot, N = 24), 3.0 ps (ss_hot, N = 16),
+       0.14 ps (ff_cold, N = 24), 0.10 ps (ff_cold, N = 16)
      - transistors, schematic; settling run
    * - Agreement of model and transistors on a 100 ps reference step
-     - 2.0 % (tt), 2.5 to 2.8 % (ss_hot)
+     - 1.4 to 1.6 % (tt), 1.6 to 1.9 % (ss_hot), 2.4 % (ff_cold, N = 24), 5.5 % (ff_cold, N = 16,
+       one FTRIM code apart)
      - model against the settling run
    * - Reference spur, N = 24
-     - -75.2 dBc (tt), -69.2 dBc (ss_hot), estimated from vctrl ripple
+     - -73.6 dBc (tt), -69.5 dBc (ss_hot), -87.9 dBc (ff_cold), estimated from vctrl ripple
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
      - 1.16 mW
      - transistors, schematic; transistor run
    * - Static phase error, abs(mean) + 3 sigma
-     - 14.8 ps (tt, 105 C), 17.3 ps (ss_hot, 105 C), 13.8 ps (ff_cold, 105 C); no value at -40 C
+     - 17.3 ps (tt, -40 C), 12.1 ps (tt, 105 C), 21.9 ps (ss_hot, -40 C, over the 20 ps limit),
+       14.3 ps (ss_hot, 105 C), 13.6 ps (ff_cold, -40 C), 10.1 ps (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench, 16 seeds
    * - Pump current at vdd/2
-     - 48.3 uA (tt, 105 C), 38.3 uA (ss_hot, 105 C), 61.7 uA (ff_cold, 105 C)
+     - 43.9 uA (tt, -40 C), 48.0 uA (tt, 105 C), 34.9 uA (ss_hot, -40 C), 38.4 uA (ss_hot, 105 C),
+       57.0 uA (ff_cold, -40 C), 62.3 uA (ff_cold, 105 C); up and down within 2.1 %
      - transistors, schematic; pfdcp bench
    * - Pump charge into the real filter against its held current
-     - 90.7 to 95.5 % per unit phase error from cpen's rise, worst deviation 9.6 % (tt, 105 C)
+     - 92.6 to 96.8 % per unit phase error from cpen's rise, worst deviation 7.8 % (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
    * - Shortest tile period while clk_en is high, tracking from -40 to 105 C
-     - 166.63 ps at 6.0 GHz (tt, 3.5 us gated in all), 166.48 ps (ss_hot, 2.4 us), 165.63 ps
+     - 166.63 ps at 6.0 GHz (tt, 3.5 us gated in all), 166.49 ps (ss_hot, 2.4 us), 165.63 ps
        (ff_cold, 6.7 us)
      - model with the controller
    * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
-     - 1.74 us (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
+     - 1.73 us (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
      - model with the controller
    * - Divider
      - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods
@@ -289,9 +293,8 @@ Not yet characterised
 ---------------------
 
 The jitter budget, the area estimate and the logic's layout are not built yet, and the window
-comparators (vwin) and the clock gate exist only as behavioural parts of the model. At -40 C the
-pfdcp bench, and at ff_cold the loop bench's settling run, stop with "timestep too small", so the
-static phase error at -40 C and the closed-loop figures at ff_cold have no value. At ff_cold the
+comparators (vwin) and the clock gate exist only as behavioural parts of the model. The static
+phase error misses its limit at ss_hot and -40 C (21.9 ps against 20 ps). At ff_cold the
 high window threshold (0.525 V) sits at the ring's tuning top, so a tracking step there comes
 after the loop has reached the rail, and the model's ramp shows a tile period 0.6 % short while
 clk_en is high. These stand in the sign-off's pending list.

@@ -71,8 +71,8 @@ in the README's results.
        only.
      - pfdcp bench prints Icp R at every corner; the crossings R 0.8 at 105 C and R 1.2 at -40 C
        are a recorded make target.
-     - covered by the pfdcp bench (Icp R 0.92 to 1.09 V over the points that ran); crossings
-       pending
+     - covered by the pfdcp bench (Icp R 0.92 to 1.10 V at every point, sign-off of ce71ce9);
+       crossings pending
    * - R6
      - Kvco goes as f^2, so holding Kvco/N leaves 3.7 % code headroom at N = 16; a corner 1.29
        times fast reaches only 0.8 of the target at code 7.
@@ -124,7 +124,8 @@ in the README's results.
      - Both paths symmetric and sized to fins x L/20 nm >= 4; input stages in the bench.
      - pfdcp at both temperature ends with skew and current terms printed apart; pytest planting a
        10 ps skew in each path in turn.
-     - covered: skew 3 sigma 2.1 to 3.4 ps; the row itself is open for the pump's current term
+     - covered: skew 3 sigma 1.6 to 3.7 ps at every corner and temperature end (sign-off of
+       ce71ce9); the row itself is open for the pump's current term at ss_hot and -40 C
    * - R12
      - About 39 bench points with full 256-band sweeps and long loop runs: 47 to 214 minutes on 8
        cores.

@@ -51,6 +51,14 @@ Pump trim amplifier railed
    trim, and a unity-gain follower holds the dummy node. A one-fifth replica gave 29 ps of static
    phase error, because its own mismatch counts directly.
 
+Static phase error at ss_hot and -40 C
+   With the step guard the pfdcp bench has values at -40 C, and at ss_hot it gives 21.9 ps
+   (sign-off of ce71ce9), of which 20.7 ps is the current term. The trim amplifier's input pair
+   (16 fins at 40 nm, 7.3 mV sigma of offset between the two) was made 48 fins at 80 nm, on the
+   guess that its offset moves the replica's balance point; with the same seeds the figure went
+   from 21.3 to 22.0 ps (runs with the guard's first, 300 ps window), so that offset is not what
+   sets the match, and the pair went back. This is the third recorded attempt at the match.
+
 Pump segment wired inverted
    One current segment had its switch gates swapped and was off at isel = 00, so Icp read 37.5 uA
    instead of 45 uA.

@@ -54,9 +54,11 @@ three 2/3 cells divide by N = 2 (8 + m).
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` at commit b464b4f on this machine
-(empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`; its last line
-was `SIGNOFF OPEN`). Rows marked transistors are schematics, pre-layout; rows marked model come from
+Every figure below is from one clean-clone run of `.ci/run` at commit ce71ce9 on this machine
+(empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`). Its last line
+was `SIGNOFF FAIL`, and only because nine entries of the pending list had nothing left to fail:
+the rows that this run measured for the first time at ff_cold and at −40 °C were met. The list
+was mended in the next commit, which changes nothing that the benches run. Rows marked transistors are schematics, pre-layout; rows marked model come from
 the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
 specification's two-run form, because the whole transistor loop needs about 12 CPU seconds a
 nanosecond at a 2 ps step:
@@ -65,7 +67,8 @@ nanosecond at a 2 ps step:
   the model's Verilog-A oscillator, fitted at that corner to the ring at the loop's codes over five
   vctrl points; it starts from the preset codes and lock voltage with the reference 100 ps early,
   lock is judged over the 25 reference cycles before 0.43 us, and then the reference steps 100 ps
-  late and the response runs on for 100 cycles;
+  late and the response runs on for 100 cycles; its time step is held at 2 ps around every
+  reference and divider edge and at most 50 ps between them;
 - the transistor run: the whole `pll` deck, started near lock with the reference early, for ten
   reference cycles, which must show exactly N ring periods in every divider period and a phase
   error that moves towards zero;
@@ -78,38 +81,41 @@ nanosecond at a 2 ps step:
 | range_low | ≤ 4.0 GHz | 3.884 GHz | ff_cold, −40 °C | transistors, ring bench | met |
 | range_high | ≥ 6.0 GHz | 6.252 GHz | tt, −40 °C | transistors, ring bench | met |
 | band_overlap | ≥ 25 % | 34.4 % | ss_hot, −40 °C | transistors, ring bench | met |
-| bandwidth_low | ≥ 5 MHz | 7.83 MHz | ss_hot and ff_cold | model | met |
+| bandwidth_low | ≥ 5 MHz | 7.81 MHz | ff_cold | model | met |
 | bandwidth_high | ≤ 20 MHz | 17.11 MHz | ss_hot | model | met |
 | phase_margin | ≥ 55° | 58.8° | ff_cold | model | met |
-| relock | ≤ 4 us | 1.78 us | ss_hot, 24 → 16 | model with the controller | met |
+| relock | ≤ 4 us | 1.79 us | ss_hot, 24 → 16 | model with the controller | met |
 | jitter | ≤ 5 ps | | | model estimate | open: not built |
-| ref_spur | ≤ −35 dBc | −69.2 dBc where measured | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | open: no value at ff_cold |
-| static_phase_error | ≤ 20 ps | 17.3 ps at 105 °C | ss_hot, 105 °C | transistors, pfdcp bench, 16 seeds | open: no value at −40 °C |
+| ref_spur | ≤ −35 dBc | −69.5 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
+| static_phase_error | ≤ 20 ps | 21.9 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | open: missed at ss_hot and −40 °C |
 | power | ≤ 13 mW | 1.16 mW | tt, N = 24 | transistors, transistor run | met |
-| model_agreement | ≤ 20 % | 2.76 % where measured | ss_hot, N = 24 | model and transistors | open: no value at ff_cold |
-| lock_typical | ≤ 50 ps | 1.62 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | 3.8 ps where measured | ss_hot, N = 16 | transistors, settling run | open: no value at ff_cold |
+| model_agreement | ≤ 20 % | 5.54 % | ff_cold, N = 16 | model and transistors | met |
+| lock_typical | ≤ 50 ps | 1.98 ps | tt, N = 24 | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 3.05 ps | ss_hot, N = 16 | transistors, settling run | met |
 | logic_bench | 0 | 0 failures of 236 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
-| relock_fast (stretch) | ≤ 2 us | 1.78 us | ss_hot | model with the controller | met |
-| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.51 to 17.9 MHz | tt, ss_hot | model | met |
+| relock_fast (stretch) | ≤ 2 us | 1.79 us | ss_hot | model with the controller | met |
+| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.52 to 17.9 MHz | tt, ss_hot | model | met |
 | fallback_phase_margin (stretch) | ≥ 55° | 54.8° | ss_hot | model | missed |
-| fallback_relock (stretch) | ≤ 4 us | 1.62 us | ss_hot | model with the controller | met |
+| fallback_relock (stretch) | ≤ 4 us | 1.59 us | ss_hot | model with the controller | met |
 | range rows with wire load ×2 (stretch) | | 3.899 / 6.249 GHz, 26.2 % | ff_cold and ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
 | temp_hold_margin (project) | ≥ 0 mV | −1013 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
-| loop_count, loop_correction (project) | 0 | 0 | tt, ss_hot | transistors, transistor run | open: no value at ff_cold |
-| pump_charge (project) | ≤ 10 % | 9.6 % at 105 °C | tt, 105 °C | transistors, pfdcp bench | open: no value at −40 °C |
-| ramp_relock (project) | ≤ 4 us | 1.74 us | tt | model with the controller | met |
+| loop_count, loop_correction (project) | 0 | 0 | every point | transistors, transistor run | met |
+| pump_charge (project) | ≤ 10 % | 7.77 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
+| ramp_relock (project) | ≤ 4 us | 1.73 us | ss_hot | model with the controller | met |
 
 The codes the loop bench chose at tt are FTRIM 25, KVCO 1 at N = 24 (Kvco/N 44.8 MHz/V, lock
 voltage 0.346 V) and FTRIM 54, KVCO 3 at N = 16 (43.1 MHz/V, 0.355 V), the same as the
 controller's in the model. The loop bench makes the controller's last search decision from its
 own ring runs, so at ss_hot and N = 24 it runs FTRIM 6 with KVCO 0 (63.1 MHz/V, 0.237 V), the
-faster of the two bands at the flip with one segment fewer, as the controller does. The model and
-the settling run agree within 2.0 % at tt and 2.5 to 2.8 % at ss_hot. The reference spur is an
+faster of the two bands at the flip with one segment fewer, as the controller does. At ff_cold it
+runs FTRIM 65, KVCO 2 at N = 24 (46.0 MHz/V, 0.376 V) and FTRIM 120, KVCO 4 at N = 16, where the
+controller in the model ends its search one code lower, at 119. The model and the settling run
+agree within 1.4 to 1.6 % at tt, 1.6 to 1.9 % at ss_hot and 2.4 % at ff_cold and N = 24, and within
+5.5 % at ff_cold and N = 16, where they run one code apart. The reference spur is an
 estimate from the ripple on vctrl in the settling run (sideband = Kvco A / 2 fref), not a
 spectrum of the transistor ring. No jitter figure is given, because the jitter budget is not
 built.
@@ -119,24 +125,31 @@ for N = 16 to 24. Relock takes 1.44 us at tt (1.44 us for 16 → 24, 1.27 us bac
 it the search. An equal ratio write after a 25 mV supply step searches once and relocks in 1.70 us.
 With calibration forced to fail high, every ratio runs with all segments on and the pump at 3/4 or
 1/2 current, at 9.5 to 17.9 MHz and at least 54.8°. After calibration at −40 °C and a ramp to
-105 °C with tracking, the loop relocks at N = 24 in 1.74 us at tt, 1.73 us at ss_hot and 1.26 us
-at ff_cold. The logic bench runs the shipped controller around the model through 236 checks, each
+105 °C with tracking, the loop relocks at N = 24 in 1.73 us at tt and at ss_hot and 1.26 us at
+ff_cold. The logic bench runs the shipped controller around the model through 236 checks, each
 named after the review finding it covers; the gain calibration at each code boundary is also
 checked on the RTL alone in pytest and through the model by `make logic-boundaries` (0 failures of
 56 checks, 626 CPU s and 170 s on four workers, run on the sources of commit 85dc050).
 
 The open rows stand in `signoff/pending` with their reasons. In short:
 
-- At −40 °C the pfdcp bench stops with "timestep too small" at every corner, and at ff_cold the
-  loop bench's settling run stops in every setting it tries. These stalls are the next thing to
-  find. The same stall ends the first settling attempt at tt, 62 ns into the run.
+- The static phase error misses at ss_hot and −40 °C (21.9 ps against 20), nearly all of it the
+  pump's up/down match under mismatch; three attempts at the match are recorded in the failure
+  notes. The detector's reset pulse is 26.2 ps at ff_cold and −40 °C, under the 30 ps of its budget,
+  and the hold settles in 54.5 ns at ss_hot, over its 40 ns.
+- Until this run the pfdcp bench stopped with "timestep too small" at −40 °C and the settling run
+  at ff_cold. The cause was long time steps landing in switching edges, which ngspice cannot
+  retry from with these device models; a Verilog-A step guard (`tintrim/step.va`) now holds the
+  step at 2 ps around every edge (failure notes: long steps into switching edges). The same long
+  steps had made the pump's charge, and with it the static phase error, depend on the step by up
+  to 3 ps.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by FTRIM steps in lock. During the model's ramp the tile clock never ran
   faster than 166.63 ps at tt and 166.48 ps at ss_hot while clk_en was high. At ff_cold it ran
   at 165.63 ps, 0.6 % short, because the high window threshold sits at the ring's tuning top
   there, so a tracking step comes only after the loop has reached the rail. This waits for the
   transistor window comparators.
-- The whole CI run takes about 45 minutes on 8 cores, against the 30 it aims at (below).
+- The whole CI run takes about 64 minutes on 8 cores, against the 30 it aims at (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -144,23 +157,25 @@ tt and N = 24 from the run above, made by `plots/lock.py`).
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took 45 minutes of wall
-time: 39 for the benches, 4.4 for the logic fault and under 2 for pytest, with 309 CPU minutes in
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took 64 minutes of wall
+time: 55 for the benches, 4.8 for the logic fault and about 2 for pytest, with 383 CPU minutes in
 all, so it is bound by CPU and stays well over the 30 minutes CI aims at. Most of it goes to the
 loop bench (the settling run and the transistor run of about 10 CPU minutes each at every point),
-the model bench and the logic bench, which signoff runs twice (once more for the logic fault).
+the model bench, the pfdcp bench and the logic bench, which signoff runs twice (once more for the
+logic fault). The run at b464b4f took 45 minutes, before the ff_cold loop points and the −40 °C
+pfdcp points ran to the end and before the pfdcp decks took the step guard.
 The logic bench runs its 36 model runs in 8 worker processes and the model bench its independent
 runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one thread.
 
 | bench | points | CPU a point | wall a point |
 |---|---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 101 to 223 s | same |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 436 to 450 s where it finished | same |
-| divider | 6 (3 corners × −40 and 105 °C) | 360 to 415 s | same |
-| clkbuf | 3 | 4 s | same |
-| loop | 6 (3 corners × N = 16 and 24) | 1140 to 1388 s where it finished | same |
-| model | 3 | 1359 to 1391 s | 1155 to 1217 s |
-| logic | 1, and once more for the logic fault | 1106 s | 361 s (261 s for the fault run alone) |
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 96 to 233 s | same |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 683 to 743 s | same |
+| divider | 6 (3 corners × −40 and 105 °C) | 310 to 363 s | same |
+| clkbuf | 3 | 2 s | same |
+| loop | 6 (3 corners × N = 16 and 24) | 1245 to 1552 s | same |
+| model | 3 | 1369 to 1431 s | 1254 to 1375 s |
+| logic | 1, and once more for the logic fault | 1194 s | 385 s (288 s for the fault run alone) |
 
 ## Using it
 
