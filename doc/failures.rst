@@ -59,6 +59,16 @@ Static phase error at ss_hot and -40 C
    from 21.3 to 22.0 ps (runs with the guard's first, 300 ps window), so that offset is not what
    sets the match, and the pair went back. This is the third recorded attempt at the match.
 
+   To find what does set it, the 16 seeds were run again at ss_hot and -40 C with each group's
+   offsets alone and the others at zero, each seed's charge taken through the nominal slope
+   (so first order only). All devices give 21.4 ps (the bench 21.9 ps); the pump's sources with
+   the replica source alone 21.7 ps, its sinks with the replica sink alone 23.3 ps, and every
+   other group 7.5 ps or less (switches 7.5, detector 7.5, switch drivers 6.8, follower 6.6, trim
+   amplifier 6.4, tails 3.1), each including the 2.8 ps that the pump gives without mismatch at
+   the top of the window. The sigma is largest at the bottom of the window (vctrl = vdd/2 -
+   0.15 V), 7.0 ps for the sources and 6.6 ps for the sinks. The mirrors' own offsets (1.5 mV
+   sigma for 120 fins at 60 nm) are what the next attempt must shrink.
+
 Pump segment wired inverted
    One current segment had its switch gates swapped and was off at isel = 00, so Icp read 37.5 uA
    instead of 45 uA.
