@@ -232,7 +232,7 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 111 MHz; Kvco at KVCO 0 0.81 GHz/V
      - transistors, schematic; ring bench
    * - Loop bandwidth over N = 16 to 24
-     - 10.4 to 14.9 MHz (tt), 10.6 to 17.1 MHz (ss_hot), 7.8 to 10.3 MHz (ff_cold)
+     - 10.4 to 15.0 MHz (tt), 10.6 to 17.1 MHz (ss_hot), 7.8 to 10.2 MHz (ff_cold)
      - model, linear loop at each ratio's calibrated code
    * - Phase margin, least over N
      - 62.3 deg (tt), 60.8 deg (ss_hot), 58.8 deg (ff_cold)
@@ -244,7 +244,7 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 88 us
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.70 us (tt), 1.78 us (ss_hot), 1.13 us (ff_cold)
+     - 1.70 us (tt), 2.12 us (ss_hot), 1.13 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
      - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.59 us (ss_hot) or less
