@@ -1,5 +1,5 @@
 * FTRIM switched-capacitor bank
-.subckt capbank node ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 vdd vss
+.subckt capbank node ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine vdd vss
 * One bottom-plate switch per bit, two fins per unit, so every branch has the
 * same RC (about 2 ps on, against a 170 ps period). A switched-off plate floats
 * in series with the switch drain and its 0.15 fF wire, which costs the small
@@ -22,7 +22,13 @@ Nsw5 x5 ftrim5 vss vss nmos_lvt l=20n nfin=64 asej={64*7.29e-16} adej={64*7.29e-
 C6 node x6 {52.1f*cspread}
 Nsw6 x6 ftrim6 vss vss nmos_lvt l=20n nfin=128 asej={128*7.29e-16} adej={128*7.29e-16} psej={258*27e-9} pdej={258*27e-9}
 
+* fine cell: the LSB's cell once more, on its own line. The vco puts fine0 on one
+* node's cell and fine1 on the other two, giving a third and two thirds of a step.
+Cf node xf {1.03f*cspread}
+Nswf xf fine vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={6*27e-9} pdej={6*27e-9}
+
 * wire loads
+Cw_xf xf vss {0.15f*wscale*cspread}
 Cw_x0 x0 vss {0.15f*wscale*cspread}
 Cw_x1 x1 vss {0.15f*wscale*cspread}
 Cw_x2 x2 vss {0.15f*wscale*cspread}

@@ -1,5 +1,5 @@
 * tintrim integer-N clock PLL, top level
-.subckt pll ref ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 m0 m1 m2
+.subckt pll ref ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 m0 m1 m2
 + hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd vss
 
 * detector and pump
@@ -11,7 +11,7 @@ xbias ibias vbp vdd vss bias
 xlf vctrl vmid hold vtap0 vtap1 vdd vss lf
 
 * oscillator
-xvco vctrl vmid ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 vbp ringclk ringdiv
+xvco vctrl vmid ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 vbp ringclk ringdiv
 + vdd vss vco
 
 * tile clock

@@ -1,5 +1,5 @@
 * three-stage ring with FTRIM and KVCO banks
-.subckt vco vctrl vfix ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 vbp out div_out vdd vss
+.subckt vco vctrl vfix ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 vbp out div_out vdd vss
 * The header mirrors the bias diode (pmos_lvt nfin=4 l=40n, 10 uA) 200 times.
 * The ring draws about 0.6 mA at tt, so the header stays near triode and vr
 * sits some 25 mV under vdd: light starving, and the bands barely follow the
@@ -11,10 +11,10 @@ Xs0 n0 n1 vr vss ring_inv
 Xs1 n1 n2 vr vss ring_inv
 Xs2 n2 n0 vr vss ring_inv
 
-* banks, one of each on every node
-Xc0 n0 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 vdd vss capbank
-Xc1 n1 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 vdd vss capbank
-Xc2 n2 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 vdd vss capbank
+* banks, one of each on every node; fine code = fine0 + 2 fine1, in thirds of an FTRIM step
+Xc0 n0 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 vdd vss capbank
+Xc1 n1 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine1 vdd vss capbank
+Xc2 n2 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine1 vdd vss capbank
 Xv0 n0 vctrl vfix kvco0 kvco1 kvco2 vdd vss varbank
 Xv1 n1 vctrl vfix kvco0 kvco1 kvco2 vdd vss varbank
 Xv2 n2 vctrl vfix kvco0 kvco1 kvco2 vdd vss varbank

@@ -46,7 +46,7 @@ def ring_deck(corner):
         "* header bias fixture",
         "Nbias vbp vbp vdd vdd pmos_lvt l=40n nfin=4 " + FET.format(n=4, p=10),
         "Ibias vbp 0 {10u/(rspread*rspread)}",
-        "Xvco vctrl vfix %s 0 0 0 vbp out div_out vdd 0 vco" % ftrim,
+        "Xvco vctrl vfix %s 0 0 0 0 0 vbp out div_out vdd 0 vco" % ftrim,
         "* clock tap into two inverters like the buffer's input",
         inverter("l1", "ol1", "out", 2),
         inverter("l2", "ol2", "out", 2),

@@ -137,7 +137,7 @@ def controls(ftrim, kvco, ndiv):
     m = ndiv // 2 - 8
     for bit in range(3):
         lines.append(static("m%d" % bit, (m >> bit) & 1))
-    for net, high in (("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
+    for net, high in (("fine0", 0), ("fine1", 0), ("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
         lines.append(static(net, high))
     return lines
 
@@ -277,7 +277,7 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     lines += enable(first_ref - 1e-9)
     lines += [ref_source("refsrc", first_ref)]
     lines += driver("dref", "refsrc", "refin")
-    lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 kvco0 kvco1 kvco2 m0 m1 m2"
+    lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 m0 m1 m2"
               " hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd 0 pll",
               "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
     # From an operating point, so that vctrl and C1 start where they are set; the ring starts

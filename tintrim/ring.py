@@ -14,6 +14,7 @@ WINDOW = 0.15  # tuning window, volts either side of vdd/2
 SHUNTS = ("rshunt=1e13", "rshunt=1e10")  # every node to ground; the second after a stall
 CODES = 128
 KVCO_CODES = 8
+FINE_CODES = 4  # fine0 + 2 fine1; the loop uses 0 to 2
 
 
 # waveform and band arithmetic
@@ -138,6 +139,14 @@ def vctrl_for(fit, target):
     return float(edge + (target - value) * (v_high - v_low) / (f_high - f_low))
 
 
+def point(values):
+    """(ftrim, kvco, vctrl, fine) from a point of three or four values; fine defaults to 0."""
+    if len(values) not in (3, 4):
+        raise ValueError("a point is (ftrim, kvco, vctrl) or (ftrim, kvco, vctrl, fine)")
+    fine = int(values[3]) if len(values) == 4 else 0
+    return int(values[0]), int(values[1]), float(values[2]), fine
+
+
 def settle_cycles(before, after):
     """Cycles to skip after stepping from point `before` to point `after`.
 
@@ -148,10 +157,11 @@ def settle_cycles(before, after):
     """
     if before is None:
         return START_CYCLES
+    before, after = point(before), point(after)
     dropped = before[0] & ~after[0]
     if dropped:
         return SETTLE_CYCLES + dropped.bit_length()
-    if before[:2] != after[:2]:
+    if before[:2] != after[:2] or before[3] != after[3]:
         return SETTLE_CYCLES + 1
     return 1  # a vctrl step settles within a cycle
 
@@ -187,13 +197,14 @@ def _pwl(name, plus, values, starts):
 
 
 def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=False):
-    """One ngspice deck that runs the vco through every (ftrim, kvco, vctrl) point.
+    """One ngspice deck that runs the vco through every (ftrim, kvco, vctrl[, fine]) point.
 
     The ring runs on through the whole transient and the codes and vctrl step
     at `starts`, because a fresh operating point for each point costs more
     and the BSIM-CMG varactors make it fragile.
     """
     vdd = corner.vdd
+    points = [point(p) for p in points]
     lines = ["* vco frequency sweep", spice.includes(corner, "vco"), ""]
 
     if bias_block:
@@ -219,7 +230,7 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
     # The code lines are static within a point, so they come from sources with
     # 20 ps edges through 1 kOhm: driver inverters would add a fifth to the run time.
     lines.append("* code lines")
-    for name, index, width in (("ftrim", 0, 7), ("kvco", 1, 3)):
+    for name, index, width in (("ftrim", 0, 7), ("fine", 3, 2), ("kvco", 1, 3)):
         for bit in range(width):
             net = "%s%d" % (name, bit)
             values = [vdd if _bits(p[index], width)[bit] else 0.0 for p in points]
@@ -228,7 +239,7 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
             lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
     lines.append("")
 
-    lines.append("Xvco vctrl vfix %s %s vbp out div_out vdd 0 vco"
+    lines.append("Xvco vctrl vfix %s fine0 fine1 %s vbp out div_out vdd 0 vco"
                  % (" ".join("ftrim%d" % b for b in range(7)), " ".join("kvco%d" % b for b in range(3))))
 
     # next stages: clock buffer on out, divider on div_out
@@ -257,16 +268,16 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
 
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
              bias_block=False):
-    """Frequencies in Hz of the vco at (ftrim, kvco, vctrl) points, one session.
+    """Frequencies in Hz of the vco at (ftrim, kvco, vctrl[, fine]) points, one session.
 
     `guesses` (Hz) set each point's time slot and the step; points that show
     too few edges are run again with longer slots, up to `attempts` times.
     `temp` overrides the corner's temperature for every point.
     """
-    points = [(int(f), int(k), float(v)) for f, k, v in points]
-    for ftrim, kvco, _ in points:
-        if not (0 <= ftrim < CODES and 0 <= kvco < KVCO_CODES):
-            raise ValueError("code out of range: ftrim %d kvco %d" % (ftrim, kvco))
+    points = [point(p) for p in points]
+    for ftrim, kvco, _, fine in points:
+        if not (0 <= ftrim < CODES and 0 <= kvco < KVCO_CODES and 0 <= fine < FINE_CODES):
+            raise ValueError("code out of range: ftrim %d kvco %d fine %d" % (ftrim, kvco, fine))
     guesses = [6e9] * len(points) if guesses is None else [float(g) for g in guesses]
     folder = Path(folder)
     result = [None] * len(points)
@@ -275,7 +286,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         if not todo:
             break
         run_name = "%s_%d" % (name, attempt)
-        todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][2]))
+        todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][3], points[i][2]))
         skips = [settle_cycles(points[a] if n else None, points[b])
                  for n, (a, b) in enumerate(zip([None] + todo[:-1], todo))]
         slots = [(skip + MEASURE_CYCLES + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
@@ -318,24 +329,35 @@ class Sweep:
         self.known = {}
         self.runs = 0
 
-    def guess(self, ftrim, kvco, vctrl):
-        """Rough frequency from a line of 1/f against code through known points."""
+    def guess(self, ftrim, kvco, vctrl, fine=0):
+        """Rough frequency from a line of 1/f against code through known points.
+
+        A fine code counts as a third of an FTRIM step.
+        """
         table = {}
-        for (f, k, v), value in self.known.items():
+        for key, value in self.known.items():
+            f, k, _, n = point(key)
             if k == kvco:
-                table.setdefault(f, []).append(1 / value)
+                table.setdefault(f + n / 3, []).append(1 / value)
+        code = ftrim + fine / 3
         if len(table) < 2:
-            return 9e9 / (1 + 0.03 * ftrim)
+            return 9e9 / (1 + 0.03 * code)
         codes = np.array(sorted(table), dtype=float)
         inverse = np.array([np.mean(table[c]) for c in sorted(table)])
-        value = np.interp(ftrim, codes, inverse, left=np.nan, right=np.nan)
+        value = np.interp(code, codes, inverse, left=np.nan, right=np.nan)
         if not np.isfinite(value):
             slope, offset = np.polyfit(codes, inverse, 1)
-            value = offset + slope * ftrim
+            value = offset + slope * code
         return float(1 / value) if value > 0 else 2e9
 
+    @staticmethod
+    def key(values):
+        """Point as kept: (ftrim, kvco, vctrl), with the fine code appended when it is not 0."""
+        ftrim, kvco, vctrl, fine = point(values)
+        return (ftrim, kvco, round(vctrl, 6)) + ((fine,) if fine else ())
+
     def __call__(self, points):
-        points = [(int(f), int(k), round(float(v), 6)) for f, k, v in points]
+        points = [self.key(p) for p in points]
         new = sorted(set(p for p in points if p not in self.known))
         guesses = {p: self.guess(*p) for p in new}
         new.sort(key=lambda p: -guesses[p])
@@ -359,8 +381,8 @@ def find_code(sweep, target, kvco=0, vctrl=None):
     reached); the nearer of the two is returned.
     """
     vctrl = sweep.corner.vdd / 2 if vctrl is None else vctrl
-    known = lambda: {f: value for (f, k, v), value in sweep.known.items()
-                     if k == kvco and v == round(vctrl, 6)}
+    known = lambda: {key[0]: value for key, value in sweep.known.items()
+                     if len(key) == 3 and key[1] == kvco and key[2] == round(vctrl, 6)}
     sweep([(0, kvco, vctrl), (CODES - 1, kvco, vctrl)])
     for _ in range(8):
         table = known()
