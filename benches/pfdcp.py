@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tintrim import measure, pfdcp  # noqa: E402
+from tintrim import measure, pfdcp, window  # noqa: E402
 from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
                            step_guard, with_mismatch)
 
@@ -19,7 +19,6 @@ EDGE = 20e-12
 NEAR = 20e-12  # offsets either side of lock for the zero crossing
 FAR = 200e-12  # offset for the pump currents
 HOLD_BAND = 1e-3  # hold settles C1 and vctrl to within 1 mV
-WINDOW = 0.15  # tuning window, vdd/2 +- 0.15 V
 R_FILTER = 22e3
 C1_FILTER = 5.2e-12
 C2_FILTER = 130e-15
@@ -127,8 +126,8 @@ echo "pfdcp {key} i=$&i(vvc) hdr=$&i(vhdr)"
 destroy all
 """
 
-# filter alone, vctrl floating: hold rises at 1 ns and pulls C1 and vctrl from one edge of the
-# tuning window to the tap step on the far side
+# filter alone, vctrl floating: hold rises at 1 ns and pulls C1 and vctrl from one outer trip point
+# of the tracking window to the tap step on the far side
 HOLD_DECK = """\
 * pfdcp hold {label}
 {includes}
@@ -267,7 +266,9 @@ def case(corner, key, vctrl, offset):
 
 
 def points(corner):
-    return [corner.vdd / 2 - WINDOW, corner.vdd / 2, corner.vdd / 2 + WINDOW]
+    """vctrl at the window's outer trip points and at vdd/2, where the loop can sit in lock."""
+    low, high = window.outer_trips(corner.vdd)
+    return [low, corner.vdd / 2, high]
 
 
 def run_seed(corner, seed, text):
@@ -310,10 +311,10 @@ def run_hold(corner, text):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
-    mid = corner.vdd / 2
+    low, _, high = points(corner)
     worst_time = 0.0
     # tap 01 is the low step, 10 the high step
-    for name, start, tap0, tap1 in (("down", mid + WINDOW, corner.vdd, 0.0), ("up", mid - WINDOW, 0.0, corner.vdd)):
+    for name, start, tap0, tap1 in (("down", high, corner.vdd, 0.0), ("up", low, 0.0, corner.vdd)):
         data = folder / ("hold_%s.txt" % name)
         run(HOLD_DECK.format(label=name, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
                              vdd=corner.vdd, edge=EDGE, tap0=tap0, tap1=tap1, start=start, data=data.name),
