@@ -42,6 +42,12 @@ KVCO_AT_ZERO = (0.45e9, 1.0e9)  # Hz/V at KVCO 0 and 6 GHz
 
 WORKERS = 8                     # model runs at once, unless TINTRIM_JOBS says otherwise
 
+# U4: the restarting write sampled on each of the last four edges before the search's final
+# decision; the review's case is 2. Each case must lock at the newest ratio's band within
+# RELOCK_S of the last write.
+U4_EDGES_BEFORE = (1, 2, 3, 4)
+RELOCK_S = 4e-6
+
 
 def edge_time(cycle, fref):
     return REF_START + cycle / fref
@@ -387,7 +393,7 @@ def case_r3(bench, base):
     counted = locked_at + 8e-6
     ops = preset_ops(codes) + start_ops(0, ENABLE | AUTO_RELOCK) + relock_ops(locked_at, writes)
     ops.append((counted - 0.1e-6, "r", SEARCHES))
-    more, equal_at, accepted_at, refused, stop = register_ops(counted + 0.1e-6)
+    more, equal_at, accepted_at, refused, pair, stop = register_ops(counted + 0.1e-6, base.fref)
     bench.plan(relock, base, Scenario(stop_s=stop, ops=ops + more, seed=301))
 
     # The in-window writes are placed from the first run's window delay, so this run waits for it.
@@ -402,6 +408,7 @@ def case_r3(bench, base):
         run = bench.run(relock)
         judge_relocks(bench, relock, run, writes, locked_at, counted)
         judge_registers(bench, relock, run, equal_at, accepted_at, refused)
+        judge_pair(bench, relock, run, pair)
         rises, delay = first_window(run, writes[0][0])
         bench.check(relock, "R3 window found", logic.present, rises, "search window after the write")
         bench.done(relock)
@@ -448,9 +455,10 @@ def read_codes(run, after):
     return {addr: run.read(addr, after) for ratio in range(5) for addr in (CALK + ratio, CALF + ratio)}
 
 
-def register_ops(t):
-    """An equal ratio write, ratios 5 to 7 and an accepted write, from time t in lock at ratio 0.
-    Returns the ops, the times of the equal and accepted writes, the refused writes and the end."""
+def register_ops(t, fref):
+    """An equal ratio write, ratios 5 to 7, an accepted write and two writes one cycle apart
+    (U5), from time t in lock at ratio 0. Returns the ops, the times of the equal and accepted
+    writes, the refused writes, the bus cycle of the first of the two and the end."""
     ops = [(t - 0.1e-6, "r", SEARCHES), (t, "w", RATIO, 0)]
     equal_at = t
     t += SEARCH_S + LOCK_LIMIT_S
@@ -462,7 +470,14 @@ def register_ops(t):
         refused.append((t, value))
         t += 0.2e-6
     ops += [(t, "w", RATIO, 0), (t + 0.05e-6, "r", STATUS)]
-    return ops, equal_at, t, refused, t + SEARCH_S + LOCK_LIMIT_S
+    accepted_at = t
+    # 4 and then 0 on the next cycle: the dispatch after the first already reads 0
+    pair = int(np.ceil((t + SEARCH_S + LOCK_LIMIT_S - REF_START) * fref))
+    ops += [(edge_time(pair, fref) - 0.1e-6, "r", SEARCHES), (edge_time(pair, fref), "w", RATIO, 4),
+            (edge_time(pair + 1, fref), "w", RATIO, 0)]
+    stop = edge_time(pair + 1, fref) + SEARCH_S + LOCK_LIMIT_S
+    ops.append((stop - 0.1e-6, "r", SEARCHES))
+    return ops, equal_at, accepted_at, refused, pair, stop
 
 
 def judge_registers(bench, case, run, equal_at, accepted_at, refused):
@@ -480,6 +495,25 @@ def judge_registers(bench, case, run, equal_at, accepted_at, refused):
     for start, release in run.searches():
         if release > equal_at:
             judge_search(bench, case, run, start, release)
+
+
+def judge_pair(bench, case, run, pair):
+    """Two ratio writes one cycle apart in lock at 0, of 4 and then 0: each starts a search of its
+    own (SEARCHES advances by two), and the loop relocks at 0 from a search after the second."""
+    fref = run.params.fref
+    first, second = edge_time(pair, fref), edge_time(pair + 1, fref)
+    # The loop opens on the edge the first write reaches the sequencer, and m never shows 4: the
+    # dispatch on the next edge already reads the second write.
+    bench.check(case, "U5 first write placed", logic.change_on_edge, run["busy"], first, 1,
+                pair + logic.WRITE_TO_SEQUENCER, fref, REF_START)
+    bench.check(case, "U5 second write on the next cycle", logic.stays_low, run["m"], first, run.end)
+    bench.check(case, "U5 two writes one cycle apart, two searches", logic.search_count,
+                run.read(SEARCHES, first - 0.2e-6, first), run.read(SEARCHES, second + 0.2e-6), 2)
+    releases = [b for a, b in run.searches() if b > second]
+    if bench.check(case, "U5 released after the second write", logic.present, releases, "release"):
+        bench.check(case, "U5 fresh search after the second", logic.fresh_search, run["ftrim"], second, releases[0])
+        bench.check(case, "U5 newest band", logic.search_code, run["ftrim"].at(releases[0]),
+                    logic.ideal_code(run.params, 0))
 
 
 def case_cold(bench, base):
@@ -719,17 +753,32 @@ def case_t5(bench, base):
     return judge
 
 
-def case_tracking(bench, base):
-    """Its judge returns the shortest tile clock period after lock and the time gated, or None."""
-    case = "T2_T3_temperature_ramp"
-    ratio = 4
+TRACKING_CASE = "T2_T3_temperature_ramp"
+TRACKING_SEED = 801
+TRACKING_RATIO = 4
+
+
+def tracking_start(base, mode=ENABLE | TRACKING):
+    """The temperature ramp's start: every ratio stored, ratio 4 and mode written, the first
+    search from the enable. The runs made from the ramp begin with exactly these ops."""
+    return preset_ops(stored(base)) + start_ops(TRACKING_RATIO, mode)
+
+
+def tracking_temps():
     locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
     # heat through two faster steps, hold past the step-back time, then cool through a slower one
-    temps = [(0, 25.0), (locked_at, 25.0), (locked_at + 8e-6, 85.0), (locked_at + 29e-6, 85.0),
-             (locked_at + 33e-6, 50.0), (locked_at + 36e-6, 50.0)]
+    return [(0, 25.0), (locked_at, 25.0), (locked_at + 8e-6, 85.0), (locked_at + 29e-6, 85.0),
+            (locked_at + 33e-6, 50.0), (locked_at + 36e-6, 50.0)]
+
+
+def case_tracking(bench, base):
+    """Its judge returns the shortest tile clock period after lock and the time gated, or None."""
+    case = TRACKING_CASE
+    ratio = TRACKING_RATIO
+    temps = tracking_temps()
     stop = temps[-1][0]
-    ops = preset_ops(stored(base)) + start_ops(ratio, ENABLE | TRACKING) + [(stop - 0.1e-6, "r", STEPS)]
-    bench.plan(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=801))
+    ops = tracking_start(base) + [(stop - 0.1e-6, "r", STEPS)]
+    bench.plan(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=TRACKING_SEED))
 
     def judge():
         run = bench.run(case)
@@ -757,7 +806,142 @@ def case_tracking(bench, base):
     return judge
 
 
-GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "boundaries"]
+# U4 and U5: writes raced against the controller's decisions. Each case is a run made from the
+# temperature ramp: the same ring, seed and ops up to its write, which is placed on an edge that
+# the ramp's trace gives, so that its trace follows the ramp's exactly until the write lands.
+
+CONTROLS = ("ftrim", "kvco", "m", "vtap", "divrstb", "busy", "clk_en", "lock", "lol")
+
+
+def judge_placement(bench, case, run, source, before):
+    """The made run follows its source run up to time before."""
+    bench.check(case, "follows the source run", lambda: logic.same_events(
+        [run[name] for name in CONTROLS], [source[name] for name in CONTROLS], before)
+        + logic.same_edges(run.trace.div_edges, source.trace.div_edges, before))
+
+
+def u4_decision(source):
+    """Edge of the final decision of the ramp's first search, from the search schedule."""
+    searches = source.searches()
+    if not searches:
+        raise LogicError("%s released no search" % TRACKING_CASE)
+    return logic.final_decision(source["divrstb"], source["vtap"], searches[0][1], source.params.fref, REF_START)
+
+
+def u4_write(base, source, before):
+    """(bus cycle, time) of a write sampled `before` edges ahead of the ramp's first final decision."""
+    cycle = u4_decision(source) - before - 1
+    return cycle, edge_time(cycle, base.fref)
+
+
+def u4_scenario(base, write, mode):
+    """The ramp's start with mode, then ratio 3 written at time write; at 25 C to the end."""
+    stop = write + RELOCK_S + 0.3e-6
+    ops = tracking_start(base, mode) + [(write - 0.1e-6, "r", SEARCHES), (write, "w", RATIO, 3),
+                                        (stop - 0.1e-6, "r", SEARCHES)]
+    temps = tracking_temps()[:2]
+    return Scenario(stop_s=stop, ops=ops, temp_pwl=temps + [(max(stop, temps[-1][0] + 1e-9), 25.0)],
+                    seed=TRACKING_SEED)
+
+
+def case_u4(bench, base):
+    """A write of 3 during the first search of 4, sampled on each of the last four edges before
+    its final decision, with auto-relock on and off."""
+    cases = []
+    for mode, relock in ((ENABLE, "off"), (ENABLE | AUTO_RELOCK, "on")):
+        for before in U4_EDGES_BEFORE:
+            case = "U4_write_%d_before_decision_relock_%s" % (before, relock)
+
+            def make(source, before=before, mode=mode):
+                return base, u4_scenario(base, u4_write(base, source, before)[1], mode)
+
+            bench.plan(case, after=TRACKING_CASE, make=make)
+            cases.append((case, before))
+
+    def judge():
+        ratio = 3
+        ideal = logic.ideal_code(base, ratio)
+        for case, before in cases:
+            run, source = bench.run(case), bench.run(TRACKING_CASE)
+            cycle, write = u4_write(base, source, before)
+            judge_placement(bench, case, run, source, edge_time(cycle + 1, base.fref))
+            bench.check(case, "U4 write sampled %d edges before the decision" % before, logic.change_on_edge,
+                        run["m"], write, ratio, cycle + logic.WRITE_TO_DISPATCH, base.fref, REF_START)
+            releases = [b for a, b in run.searches() if b > write]
+            if bench.check(case, "U4 released after the write", logic.present, releases, "release after the write"):
+                release = releases[0]
+                bench.check(case, "U4 fresh search", logic.fresh_search, run["ftrim"], write, release)
+                bench.check(case, "U4 newest ratio", logic.equals, "m at the release", run["m"].at(release), ratio)
+                bench.check(case, "U4 newest band", logic.search_code, run["ftrim"].at(release), ideal)
+            bench.check(case, "U4 lock within 4 us", logic.relocks_within, run["lock"], write, RELOCK_S, run.end)
+            bench.check(case, "U4 no loss of lock", logic.stays_low, run["lol"], write, run.end)
+            bench.check(case, "U4 one search a write", logic.search_count, run.read(SEARCHES, 0, write),
+                        run.read(SEARCHES, write), 1)
+            judge_gate(bench, case, run, ratio)
+            locked = run.lock_after(write)
+            print("%s: write sampled on edge %d, decision on edge %d; %s" % (
+                case, cycle + 1, u4_decision(source),
+                "released %.3f us after it at FTRIM %d, m %d%s" % (
+                    (releases[0] - write) * 1e6, run["ftrim"].at(releases[0]), run["m"].at(releases[0]),
+                    ", locked %.3f us after it" % ((locked - write) * 1e6) if locked else ", never locked")
+                if releases else "no release"))
+            bench.done(case)
+
+    return judge
+
+
+def u5_write(base, source):
+    """(bus cycle, time, decision edge) of an equal write sampled on the edge of the ramp's first
+    tracking decision."""
+    first = source.lock_after(0)
+    if first is None:
+        raise LogicError("%s never locked" % TRACKING_CASE)
+    decision = logic.tracking_decision(source["ftrim"], source["busy"], source["clk_en"], first,
+                                       source.params.fref, REF_START)
+    cycle = decision - 1
+    return cycle, edge_time(cycle, base.fref), decision
+
+
+def case_u5_tracking(bench, base):
+    """An equal ratio write sampled on the edge of a tracking decision: STEPS must count only the
+    steps that reach FTRIM."""
+    case = "U5_write_on_tracking_decision"
+
+    def make(source):
+        _, write, _ = u5_write(base, source)
+        stop = write + RELOCK_S + 0.3e-6
+        ops = tracking_start(base) + [(write - 0.1e-6, "r", STEPS), (write - 0.09e-6, "r", SEARCHES),
+                                      (write, "w", RATIO, TRACKING_RATIO),
+                                      (stop - 0.1e-6, "r", STEPS), (stop - 0.09e-6, "r", SEARCHES)]
+        return base, Scenario(stop_s=stop, ops=ops, temp_pwl=tracking_temps(), seed=TRACKING_SEED)
+
+    bench.plan(case, after=TRACKING_CASE, make=make)
+
+    def judge():
+        run, source = bench.run(case), bench.run(TRACKING_CASE)
+        cycle, write, decision = u5_write(base, source)
+        judge_placement(bench, case, run, source, edge_time(cycle + 1, base.fref))
+        bench.check(case, "U5 write sampled on the tracking decision", logic.change_on_edge, run["busy"],
+                    write, 1, cycle + logic.WRITE_TO_SEQUENCER, base.fref, REF_START)
+        before, after = write - 0.1e-6, run.end - 0.1e-6
+        steps = logic.tracking_steps(run["ftrim"], run["busy"], before, after)
+        bench.check(case, "U5 STEPS counts steps applied", logic.steps_counted, run.read(STEPS, before - 1e-9, write),
+                    run.read(STEPS, after - 1e-9), steps)
+        bench.check(case, "U5 one search for the write", logic.search_count, run.read(SEARCHES, before, write),
+                    run.read(SEARCHES, after), 1)
+        releases = [b for a, b in run.searches() if b > write]
+        if bench.check(case, "U5 released after the write", logic.present, releases, "release after the write"):
+            bench.check(case, "U5 fresh search", logic.fresh_search, run["ftrim"], write, releases[0])
+        bench.check(case, "U5 relock within 4 us", logic.relocks_within, run["lock"], write, RELOCK_S, run.end)
+        judge_gate(bench, case, run, TRACKING_RATIO)
+        print("%s: write on edge %d sampled on the decision's edge %d; %d tracking steps after it" % (
+            case, cycle, decision, len(steps)))
+        bench.done(case)
+
+    return judge
+
+
+GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "u4", "u5", "boundaries"]
 
 # The sweep of every count boundary takes 14 calibrations, about 10 CPU minutes, so it runs only
 # when named.
@@ -795,9 +979,15 @@ def main():
     if "fallback" in groups:
         judges += [case_fallback(bench, base), case_t5(bench, base)]
     outcome = {}
-    if "tracking" in groups:
+    # the U4 and U5 runs are made from the temperature ramp
+    if {"tracking", "u4", "u5"} & set(groups):
         tracking = case_tracking(bench, base)
-        judges.append(lambda: outcome.update(tile=tracking()))
+        if "tracking" in groups:
+            judges.append(lambda: outcome.update(tile=tracking()))
+    if "u4" in groups:
+        judges.append(case_u4(bench, base))
+    if "u5" in groups:
+        judges.append(case_u5_tracking(bench, base))
 
     # The d_cosim library is built here once, because workers building it side by side would
     # write over each other's Verilator objects.

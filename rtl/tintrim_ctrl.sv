@@ -62,7 +62,7 @@ module tintrim_ctrl (
   logic [4:0]  valid, failed;
   logic [14:0] codes;
   logic [34:0] cal_ftrims;
-  logic        search_started, cal_store, calibrating;
+  logic        search_started, step_applied, cal_store, calibrating;
   logic [2:0]  cal_ratio;
   logic [2:0]  gaincal_code;
   logic        gaincal_fail, gaincal_high;
@@ -72,7 +72,7 @@ module tintrim_ctrl (
     .clk, .rst_n(reset_n), .wr, .addr, .wdata, .rdata,
     .lock, .lol, .busy, .calibrating, .clk_en, .ftrim, .kvco,
     .search_started,
-    .step_taken  (step_faster || step_slower),
+    .step_taken  (step_applied),
     .cal_store, .cal_ratio,
     .cal_code    (gaincal_code),
     .cal_fail    (gaincal_fail),
@@ -132,7 +132,7 @@ module tintrim_ctrl (
   tintrim_sequencer #(.HOLD_SETTLE(HOLD_SETTLE)) sequencer (
     .clk, .rst_n(reset_n),
     .enable, .auto_relock, .ratio, .ratio_written, .valid, .failed, .codes, .cal_ftrims,
-    .search_started, .cal_store, .cal_ratio, .calibrating,
+    .search_started, .step_applied, .cal_store, .cal_ratio, .calibrating,
     .search_start, .gaincal_start, .clear,
     .search_done, .search_fewer, .search_code, .search_vtap, .search_run,
     .gaincal_done, .gaincal_vtap, .gaincal_run,

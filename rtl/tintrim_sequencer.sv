@@ -3,6 +3,7 @@
 // searches and releases the running ratio. A ratio write restarts the search, or waits for the
 // end of a calibration; loss of lock does the same when auto-relock is on. While the loop runs,
 // the tracking steps move FTRIM by one code on one edge of the same register.
+// Every ratio write outside a calibration starts a search of its own, and SEARCHES counts each.
 module tintrim_sequencer #(
   parameter logic [3:0] HOLD_SETTLE = 4'd10,
   parameter int         KVCO_CODES_PER_STEP = 12
@@ -20,6 +21,7 @@ module tintrim_sequencer #(
   input  logic [14:0] codes,
   input  logic [34:0] cal_ftrims,
   output logic        search_started,
+  output logic        step_applied,
   output logic        cal_store,
   output logic [2:0]  cal_ratio,
   output logic        calibrating,
@@ -68,6 +70,7 @@ module tintrim_sequencer #(
   logic       cal_all, fallback;
   logic [3:0] settle;
   logic [2:0] corrected, run_kvco;
+  logic       reopen;
 
   // KVCO after the search: Kvco goes as 1/C, so each KVCO_CODES_PER_STEP codes below the code the
   // calibration was made at take one KVCO step off, and each as many above add one
@@ -111,7 +114,14 @@ module tintrim_sequencer #(
   assign run_kvco  = fallback ? 3'd7 : corrected - 3'(search_fewer && corrected != 3'd0);
   assign cal_store = state == CAL && gaincal_done;
   assign cal_ratio = target;
-  assign clear     = state == IDLE;
+  // We also clear on every dispatch. A search that a write restarts may still decide on the
+  // dispatch's edge, and its done would then be taken for the new search's.
+  assign clear     = state == IDLE || state == DISPATCH;
+
+  // A tracking step due on the edge the loop reopens is dropped, because the search sets FTRIM
+  // anyway, and STEPS counts only the steps applied.
+  assign reopen       = ratio_written || (lol && auto_relock);
+  assign step_applied = enable && state == RUN && !reopen && (step_faster || step_slower);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -155,8 +165,12 @@ module tintrim_sequencer #(
           end
 
           // pick the next ratio to calibrate, or search the running one
+          // A write that arrives here has already set RATIO, so this dispatch serves it. We
+          // dispatch once more so that it is counted as a search of its own.
           DISPATCH: begin
             state          <= SEARCH;
+            if (ratio_written && !calibrating)
+              state <= DISPATCH;
             search_start   <= 1'b1;
             search_started <= 1'b1;
             loop_closed    <= 1'b0;
@@ -220,11 +234,13 @@ module tintrim_sequencer #(
 
           // the tile clock stops a cycle before the loop opens in DISPATCH
           RUN: begin
-            if (step_faster)
-              ftrim <= ftrim - 7'd1;
-            else if (step_slower)
-              ftrim <= ftrim + 7'd1;
-            if (ratio_written || (lol && auto_relock)) begin
+            if (step_applied) begin
+              if (step_faster)
+                ftrim <= ftrim - 7'd1;
+              else
+                ftrim <= ftrim + 7'd1;
+            end
+            if (reopen) begin
               state  <= DISPATCH;
               clk_en <= 1'b0;
               busy   <= 1'b1;

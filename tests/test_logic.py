@@ -387,3 +387,114 @@ def test_window_holds():
     assert logic.window_holds(divrstb, 100 * NS, 16, 4 * NS)
     assert logic.window_holds(divrstb, 104 * NS, 0, 4 * NS)
     assert logic.window_holds(divrstb, 96 * NS, 0, 4 * NS)
+
+
+# races of writes against decisions (U4, U5)
+
+REF = 4 * NS
+
+
+def at_edge(k, start=0.0):
+    """A controller output's change time on reference edge k, 1 ps after it."""
+    return start + k * REF + PS
+
+
+def test_edge_index():
+    assert logic.edge_index(at_edge(17), start=0.0) == 17
+    assert logic.edge_index(1 * NS + 17 * REF + 3 * PS, start=1 * NS) == 17
+    with pytest.raises(LogicError):
+        logic.edge_index(float("nan"))
+
+
+def search_trace(decision, window_fall=None, mid=None, release=None):
+    """divrstb and vtap of a search whose last window is at the high tap."""
+    window_fall = decision - 3 if window_fall is None else window_fall
+    mid = decision + 1 if mid is None else mid
+    release = decision + 11 if release is None else release
+    divrstb = events([(0, 0), (at_edge(window_fall - 32), 1), (at_edge(window_fall), 0), (at_edge(release), 1)],
+                     "divrstb")
+    vtap = events([(0, 0), (at_edge(window_fall - 45), 2), (at_edge(mid), 0)], "vtap")
+    return divrstb, vtap, at_edge(release)
+
+
+def test_final_decision_from_the_schedule():
+    divrstb, vtap, release = search_trace(300)
+    assert logic.final_decision(divrstb, vtap, release, fref=1 / REF) == 300
+
+
+@pytest.mark.parametrize("slip", [dict(window_fall=296), dict(mid=302), dict(release=310)])
+def test_final_decision_inconsistent_schedule_fails(slip):
+    divrstb, vtap, release = search_trace(300, **slip)
+    with pytest.raises(LogicError, match="final decision on edges"):
+        logic.final_decision(divrstb, vtap, release, fref=1 / REF)
+
+
+def test_final_decision_without_window_fails():
+    divrstb = events([(0, 0), (at_edge(311), 1)], "divrstb")
+    vtap = events([(0, 0), (at_edge(200), 2), (at_edge(301), 0)], "vtap")
+    with pytest.raises(LogicError, match="no count window"):
+        logic.final_decision(divrstb, vtap, at_edge(311), fref=1 / REF)
+
+
+def test_tracking_decision():
+    busy = events([(0, 1), (at_edge(300), 0)], "busy")
+    clk_en = events([(0, 0), (at_edge(700), 1), (at_edge(1001), 0), (at_edge(1100), 1)], "clk_en")
+    ftrim = events([(0, 64), (at_edge(250), 25), (at_edge(1002), 24)], "ftrim")
+    assert logic.tracking_decision(ftrim, busy, clk_en, at_edge(650), fref=1 / REF) == 1000
+    late_gate = events([(0, 0), (at_edge(700), 1), (at_edge(1002), 0)], "clk_en")
+    with pytest.raises(LogicError, match="without clk_en falling"):
+        logic.tracking_decision(ftrim, busy, late_gate, at_edge(650), fref=1 / REF)
+    with pytest.raises(LogicError, match="no tracking step"):
+        logic.tracking_decision(ftrim, busy, clk_en, at_edge(1003), fref=1 / REF)
+
+
+def test_same_events_and_edges():
+    one = [events([(0, 0), (at_edge(10), 1), (at_edge(20), 0)], "busy")]
+    same = [events([(0, 0), (at_edge(10), 1), (at_edge(20), 0), (at_edge(30), 1)], "busy")]
+    assert logic.same_events(one, same, at_edge(25)) == []
+    assert logic.same_events(one, same, at_edge(35))
+    late = [events([(0, 0), (at_edge(10) + 2 * PS, 1), (at_edge(20), 0)], "busy")]
+    assert logic.same_events(one, late, at_edge(25))
+    start = [events([(0, 1), (at_edge(10), 1), (at_edge(20), 0)], "busy")]
+    assert logic.same_events(one, start, at_edge(25))
+
+    edges = np.arange(1, 50) * REF + 2 * NS
+    assert logic.same_edges(edges, edges + 0.5 * PS, 30 * REF) == []
+    moved = edges.copy()
+    moved[20] += 3 * PS
+    assert logic.same_edges(edges, moved, 30 * REF)
+    assert logic.same_edges(edges, moved, 20 * REF) == []
+    assert logic.same_edges(edges, edges[1:], 30 * REF)
+
+
+def test_change_on_edge():
+    m = events([(0, 4), (at_edge(103), 3)], "m")
+    assert logic.change_on_edge(m, at_edge(90), 3, 103, fref=1 / REF) == []
+    assert logic.change_on_edge(m, at_edge(90), 3, 102, fref=1 / REF)
+    assert logic.change_on_edge(m, at_edge(90), 2, 103, fref=1 / REF)
+    assert logic.change_on_edge(m, at_edge(110), 3, 103, fref=1 / REF)
+
+
+def test_fresh_search():
+    codes = [64, 32, 16, 24, 28, 26, 25]
+    ftrim = events([(0, 81)] + [(at_edge(200 + 20 * i), c) for i, c in enumerate(codes)], "ftrim")
+    assert logic.fresh_search(ftrim, at_edge(190), at_edge(400)) == []
+    # released without a search: the race of U4
+    assert logic.fresh_search(ftrim, at_edge(380), at_edge(400))
+
+
+def test_steps_counted():
+    assert logic.steps_counted(7, 9, [(1.0, -1), (2.0, -1)]) == []
+    assert logic.steps_counted(255, 0, [(1.0, -1)]) == []
+    # a step counted that never reached FTRIM: the race of U5
+    assert logic.steps_counted(7, 8, [])
+
+
+def test_relocks_within():
+    lock = events([(0, 1), (at_edge(103), 0), (at_edge(700), 1)], "lock")
+    assert logic.relocks_within(lock, at_edge(100), 4 * US, 10 * US) == []
+    assert logic.relocks_within(lock, at_edge(100), 2 * US, 10 * US)
+    never = events([(0, 1)], "lock")
+    assert logic.relocks_within(never, at_edge(100), 2 * US, 10 * US)
+    with pytest.raises(LogicError):
+        logic.relocks_within(lock, at_edge(100), 4 * US, 3 * US)

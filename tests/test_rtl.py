@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 
 import pytest
 
@@ -128,3 +129,412 @@ def test_garbled_or_short_output_fails():
         case_lines("case 0 value 3\ncase 1 value 7", RESULT, names)
     with pytest.raises(RtlError, match="garbled"):
         case_lines(good.replace("finished 2", "finished two"), RESULT, names)
+
+
+# the whole controller around a stand-in ring: ratio writes against the search's last decision
+# (U4), writes one cycle apart and writes against a tracking decision (U5)
+
+CTRL_TB = """\
+`timescale 1ns/1ps
+// tintrim_ctrl around a stand-in ring: every case starts from reset with every ratio stored
+module ctrl_tb;
+
+  logic       clk = 1'b0, rst_n = 1'b0, div = 1'b0, vhi = 1'b0, vlo = 1'b0, wr = 1'b0;
+  logic [4:0] addr = 5'd0;
+  logic [7:0] wdata = 8'd0;
+  logic [7:0] rdata;
+  logic [6:0] ftrim;
+  logic [2:0] kvco, m;
+  logic [1:0] vtap, isel;
+  logic       hold, cpen, divrstb, clk_en, lock, lol, busy, cal_fail;
+
+  tintrim_ctrl dut (.*);
+
+  always #2 clk = ~clk;
+
+  // reference edges since reset; after posedge k, edge == k
+  int edge_count = 0;
+  always @(posedge clk) edge_count <= edge_count + 1;
+
+  // ring and divider stand-in
+  // Band of ratio r: the ring is fast at the middle tap up to code 20 + 15 r and at the high tap
+  // one code further, so the search ends at band(r) = 21 + 15 r. With the loop closed it runs at
+  // N fref within two codes of that band, with its divider edges half a cycle from the
+  // reference, and 25 % fast or slow beyond.
+  function automatic int band(input int r);
+    return 21 + 15 * r;
+  endfunction
+
+  real phase = 0.0, rate;
+  int  fastest;
+
+  always @* begin
+    fastest = vtap == 2'b10 ? band(int'(m)) : band(int'(m)) - 1;
+    if (cpen && int'(ftrim) >= band(int'(m)) - 2 && int'(ftrim) <= band(int'(m)) + 2)
+      rate = 1.0 / 16;
+    else if (int'(ftrim) <= fastest)
+      rate = 5.0 / 64;
+    else
+      rate = 3.0 / 64;
+  end
+
+  initial begin
+    #0.1;
+    forever begin
+      #0.25;
+      if (!divrstb) begin
+        phase = 0.5;
+        div   = 1'b0;
+      end else begin
+        phase = phase + rate;
+        if (phase >= 1.0) begin
+          phase = phase - 1.0;
+          div   = 1'b1;
+        end else if (phase >= 0.5)
+          div = 1'b0;
+      end
+    end
+  end
+
+  // trace, sampled between edges
+  int steps_seen, releases, last_release, released_ftrim, released_m, lol_rises;
+  int done_edge, decision_edge;
+  logic [6:0] ftrim_was;
+  logic       lol_was;
+
+  always @(negedge clk) begin
+    if (rst_n) begin
+      if (ftrim != ftrim_was && !busy)
+        steps_seen++;
+      if (lol && !lol_was)
+        lol_rises++;
+      if (dut.search.done)
+        done_edge = edge_count;
+      if (dut.track.pending)
+        decision_edge = edge_count;
+    end
+    ftrim_was = ftrim;
+    lol_was   = lol;
+  end
+
+  // releases: busy falls with divrstb rising
+  logic busy_was = 1'b0;
+  always @(negedge clk) begin
+    if (busy_was && !busy) begin
+      releases++;
+      last_release   = edge_count;
+      released_ftrim = ftrim;
+      released_m     = m;
+    end
+    busy_was = busy;
+  end
+
+  // bus: a write driven after one edge and sampled on the next
+  int late_writes;
+
+  task write_at(input int sampled, input logic [4:0] a, input logic [7:0] d);
+    if (edge_count > sampled - 1)
+      late_writes++;
+    while (edge_count < sampled - 1)
+      @(negedge clk);
+    wr    = 1'b1;
+    addr  = a;
+    wdata = d;
+    @(negedge clk);
+    wr    = 1'b0;
+    addr  = 5'd0;
+  endtask
+
+  task read_now(input logic [4:0] a, output int value);
+    addr = a;
+    #0.1;
+    value = rdata;
+    addr = 5'd0;
+  endtask
+
+  task wait_until(input int e);
+    while (edge_count < e)
+      @(negedge clk);
+  endtask
+
+  // reset, every ratio stored with its band, ratio r and mode
+  task start(input int r, input int mode);
+    int a;
+    rst_n = 1'b0;
+    vhi   = 1'b0;
+    vlo   = 1'b0;
+    #5;
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    edge_count = 0;
+    steps_seen = 0;
+    releases   = 0;
+    lol_rises  = 0;
+    late_writes = 0;
+    done_edge  = -1;
+    decision_edge = -1;
+    for (a = 0; a < 5; a++) begin
+      write_at(edge_count + 1, 5'h08 + 5'(a), 8'h83);
+      write_at(edge_count + 1, 5'h10 + 5'(a), 8'(band(a)));
+    end
+    write_at(edge_count + 1, 5'h00, 8'(r));
+    write_at(edge_count + 1, 5'h01, 8'(mode));
+  endtask
+
+  // the first search and lock; returns the edge lock rose at, or -1
+  task wait_lock(input int limit, output int when);
+    int deadline;
+    deadline = edge_count + limit;
+    when = -1;
+    while (edge_count < deadline && !lock)
+      @(negedge clk);
+    if (lock)
+      when = edge_count;
+  endtask
+
+  // after writes sampled up to edge last: the first release after it, and lock after that
+  int searches_before, steps_before, steps_seen_before, lol_before;
+
+  task mark();
+    read_now(5'h05, searches_before);
+    read_now(5'h06, steps_before);
+    steps_seen_before = steps_seen;
+    lol_before = lol_rises;
+  endtask
+
+  task report(input int index, input int last, input int limit);
+    int deadline, first_release, release_ftrim, release_m, locked_at, searches_now, steps_now;
+    wait_until(last + 4);
+    deadline = last + limit;
+    while (edge_count < deadline && !(releases > 0 && last_release > last))
+      @(negedge clk);
+    first_release = releases > 0 && last_release > last ? last_release - last : -1;
+    release_ftrim = released_ftrim;
+    release_m     = released_m;
+    while (edge_count < deadline && !lock)
+      @(negedge clk);
+    locked_at = lock ? edge_count - last : -1;
+    wait_until(deadline);
+    read_now(5'h05, searches_now);
+    read_now(5'h06, steps_now);
+    $display("case %0d ftrim %0d m %0d release %0d lock %0d lol %0d searches %0d steps %0d seen %0d late %0d",
+             index, release_ftrim, release_m, first_release, locked_at, lol_rises - lol_before,
+             (searches_now - searches_before + 256) % 256, (steps_now - steps_before + 256) % 256,
+             steps_seen - steps_seen_before, late_writes);
+  endtask
+
+  int decision_after_write, decision_after_lock;
+
+  // reference: a write of 4 in lock at 0; the search's final decision, from the write's edge
+  task reference_search(input int index);
+    int locked, s;
+    start(0, 8'h01);
+    wait_lock(2000, locked);
+    s = locked + 40;
+    mark();
+    write_at(s, 5'h00, 8'd4);
+    done_edge = -1;
+    report(index, s, 1200);
+    decision_after_write = done_edge - s;
+  endtask
+
+  // U4: then ratio r sampled offset edges before that decision
+  task restart(input int index, input int mode, input int r, input int offset);
+    int locked, s;
+    start(0, mode);
+    wait_lock(2000, locked);
+    s = locked + 40;
+    mark();
+    write_at(s, 5'h00, 8'd4);
+    write_at(s + decision_after_write - offset, 5'h00, 8'(r));
+    report(index, s + decision_after_write - offset, 1200);
+  endtask
+
+  // U5: ratio writes sampled at the given gaps after lock at 0
+  task writes(input int index, input int first, input int gap1, input int r1, input int gap2,
+              input int r2);
+    int locked, s;
+    start(0, 8'h01);
+    wait_lock(2000, locked);
+    s = locked + 40;
+    mark();
+    write_at(s, 5'h00, 8'(first));
+    if (gap1 > 0) write_at(s + gap1, 5'h00, 8'(r1));
+    if (gap2 > 0) write_at(s + gap1 + gap2, 5'h00, 8'(r2));
+    report(index, s + gap1 + gap2, 1200);
+  endtask
+
+  // reference: lock at 4 with tracking, vhi held from 20 edges after lock; the decision edge
+  task reference_tracking(input int index);
+    int locked;
+    start(4, 8'h05);
+    wait_lock(2000, locked);
+    mark();
+    wait_until(locked + 20);
+    vhi = 1'b1;
+    wait_until(locked + 200);
+    vhi = 1'b0;
+    decision_after_lock = decision_edge - locked;
+    report(index, locked + 200, 100);
+  endtask
+
+  // U5: an equal write sampled offset edges after that decision
+  task track_write(input int index, input int offset);
+    int locked;
+    start(4, 8'h05);
+    wait_lock(2000, locked);
+    mark();
+    wait_until(locked + 20);
+    vhi = 1'b1;
+    write_at(locked + decision_after_lock + offset, 5'h00, 8'd4);
+    wait_until(locked + decision_after_lock + 4);
+    vhi = 1'b0;
+    report(index, locked + decision_after_lock + offset, 1200);
+  endtask
+  initial begin
+CALLS
+    $display("finished COUNT");
+    $finish;
+  end
+
+endmodule
+"""
+
+CTRL_RESULT = re.compile(r"^case (\d+) ftrim (-?\d+) m (-?\d+) release (-?\d+) lock (-?\d+) lol (\d+) "
+                         r"searches (\d+) steps (\d+) seen (\d+) late (\d+)\s*$")
+
+ENABLE, AUTO_RELOCK, TRACKING = 1, 2, 4
+
+
+def band(ratio):
+    """The stand-in ring's band for a ratio, as the testbench's band()."""
+    return 21 + 15 * ratio
+
+
+@dataclass(frozen=True)
+class CtrlResult:
+    ftrim: int       # FTRIM and m at the first release after the last write
+    m: int
+    release: int     # edges from the last write's sampling edge to that release, -1 for none
+    lock: int        # edges from the last write to lock, -1 for none
+    lol: int         # lol rises after the first write
+    searches: int    # SEARCHES advanced over the case
+    steps: int       # STEPS advanced over the case
+    seen: int        # FTRIM changes while busy is low over the case
+    late: int        # writes the testbench could not place on their edge
+
+
+# (name, call, writes, ratio served last); {i} is the case index
+CTRL_REFERENCES = [
+    ("reference: write of 4 in lock at 0", "reference_search({i});", 1, 4),
+    ("reference: tracking decision at 4", "reference_tracking({i});", 0, 4),
+    ("reference: write of 3 in lock at 0", "writes({i}, 3, 0, 0, 0, 0);", 1, 3),
+    ("reference: write of 2 in lock at 0", "writes({i}, 2, 0, 0, 0, 0);", 1, 2),
+]
+# U4: the restarting write sampled this many edges before the search's final decision; the
+# review's case is 2, and the writes are checked from 6 edges before it to the decision's edge
+U4_OFFSETS = range(0, 7)
+U4_CASES = ([("U4 write of 3 sampled %d before the decision, auto-relock %s" % (k, "on" if mode & AUTO_RELOCK else "off"),
+              "restart({i}, %d, 3, %d);" % (mode, k), 2, 3)
+             for mode in (ENABLE, ENABLE | AUTO_RELOCK) for k in U4_OFFSETS]
+            + [("U4 equal write sampled %d before the decision" % k, "restart({i}, %d, 4, %d);" % (ENABLE, k), 2, 4)
+               for k in U4_OFFSETS])
+U5_WRITE_CASES = [
+    ("U5 two writes one cycle apart in lock", "writes({i}, 4, 1, 3, 0, 0);", 2, 3),
+    ("U5 three writes on successive cycles", "writes({i}, 4, 1, 3, 1, 2);", 3, 2),
+    ("U5 two writes two cycles apart", "writes({i}, 4, 2, 3, 0, 0);", 2, 3),
+    ("U5 two writes one cycle apart during a search", "writes({i}, 4, 100, 3, 1, 2);", 3, 2),
+]
+# U5: an equal write sampled this many edges after a tracking decision
+U5_TRACK_OFFSETS = range(-4, 4)
+U5_TRACK_CASES = [("U5 equal write sampled %+d from a tracking decision" % k, "track_write({i}, %d);" % k, 1, 4)
+                  for k in U5_TRACK_OFFSETS]
+CTRL_CASES = CTRL_REFERENCES + U4_CASES + U5_WRITE_CASES + U5_TRACK_CASES
+
+
+def ctrl_text(cases):
+    calls = "\n".join("    " + call.format(i=index) for index, (_, call, _, _) in enumerate(cases))
+    return CTRL_TB.replace("CALLS", calls).replace("COUNT", str(len(cases)))
+
+
+def ctrl_simulate(work, folder=RTL):
+    text = bench("ctrl_tb", ctrl_text(CTRL_CASES), "tintrim_ctrl", work, folder)
+    values = case_lines(text, CTRL_RESULT, [case[0] for case in CTRL_CASES])
+    return dict(zip((case[0] for case in CTRL_CASES), (CtrlResult(*v) for v in values)))
+
+
+def ctrl_misses(results):
+    """One line for every case whose registers or release differ from what happened."""
+    lone = {4: results[CTRL_REFERENCES[0][0]].release, 3: results[CTRL_REFERENCES[2][0]].release,
+            2: results[CTRL_REFERENCES[3][0]].release}
+    lines = []
+    for name, _, writes, ratio in CTRL_CASES:
+        r = results[name]
+        if r.late:
+            lines.append("%s: %d writes late" % (name, r.late))
+        if name.startswith("reference: tracking"):
+            if r.steps != 1 or r.seen != 1:
+                lines.append("%s: %d steps counted, %d seen, 1 expected" % (name, r.steps, r.seen))
+            continue
+        if (r.ftrim, r.m) != (band(ratio), ratio):
+            lines.append("%s: released at FTRIM %d, m %d; band %d, m %d expected" % (name, r.ftrim, r.m, band(ratio), ratio))
+        if r.release != lone[ratio]:
+            lines.append("%s: released %d edges after the last write, a lone write %d" % (name, r.release, lone[ratio]))
+        if r.lock < 0 or r.lol:
+            lines.append("%s: lock %d edges after the last write, %d lol rises" % (name, r.lock, r.lol))
+        if r.searches != writes:
+            lines.append("%s: SEARCHES advanced %d for %d writes" % (name, r.searches, writes))
+        if r.steps != r.seen:
+            lines.append("%s: STEPS advanced %d, FTRIM stepped %d times in lock" % (name, r.steps, r.seen))
+    return lines
+
+
+@pytest.fixture(scope="module")
+def ctrl_results(tmp_path_factory):
+    return ctrl_simulate(tmp_path_factory.mktemp("ctrl"))
+
+
+@pytest.mark.parametrize("name", [case[0] for case in CTRL_CASES])
+def test_ctrl_races(ctrl_results, name):
+    assert [line for line in ctrl_misses(ctrl_results) if line.startswith(name + ":")] == []
+
+
+def ctrl_with(tmp_path, old, new, source="tintrim_sequencer.sv"):
+    folder = tmp_path / "rtl"
+    shutil.copytree(RTL, folder)
+    path = folder / source
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return ctrl_simulate(tmp_path / "run", folder)
+
+
+def test_restart_race_is_caught(tmp_path):
+    # the search cleared in idle only, as before U4's fix
+    results = ctrl_with(tmp_path, "assign clear     = state == IDLE || state == DISPATCH;",
+                        "assign clear     = state == IDLE;")
+    failing = {line.split(":")[0] for line in ctrl_misses(results)}
+    assert failing == {"U4 write of 3 sampled 2 before the decision, auto-relock off",
+                       "U4 write of 3 sampled 2 before the decision, auto-relock on",
+                       "U4 equal write sampled 2 before the decision"}
+
+
+def test_register_truth_is_caught(tmp_path):
+    # no second dispatch, and every step the tracking gives counted, as before U5's fix
+    folder = tmp_path / "rtl"
+    shutil.copytree(RTL, folder)
+    path = folder / "tintrim_sequencer.sv"
+    text = path.read_text()
+    for old, new in (("            state          <= SEARCH;\n            if (ratio_written && !calibrating)\n"
+                      "              state <= DISPATCH;\n", "            state          <= SEARCH;\n"),
+                     ("  assign step_applied = enable && state == RUN && !reopen && (step_faster || step_slower);",
+                      "  assign step_applied = step_faster || step_slower;")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path.write_text(text)
+    failing = {line.split(":")[0] for line in ctrl_misses(ctrl_simulate(tmp_path / "run", folder))}
+    assert failing == {"U5 two writes one cycle apart in lock", "U5 three writes on successive cycles",
+                       "U5 two writes one cycle apart during a search",
+                       "U5 equal write sampled -1 from a tracking decision",
+                       "U5 equal write sampled +0 from a tracking decision",
+                       "U5 equal write sampled +1 from a tracking decision"}

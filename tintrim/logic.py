@@ -515,3 +515,132 @@ def window_holds(divrstb, opens, cycle, period):
     if divrstb.changes(opens + period / 2, opens + (cycle + 0.5) * period):
         return ["window from %.3f us closed before its cycle %d" % (opens * 1e6, cycle)]
     return []
+
+
+# races of writes against the controller's decisions (U4, U5)
+#
+# The controller's pipeline, in reference edges: a bus write driven after edge c is sampled by
+# the registers on edge c + 1 and seen by the sequencer on edge c + 2, which opens the loop or
+# leaves the search there; the dispatch on edge c + 3 sets m. A count window's divrstb falls
+# three edges before the search decides on its count; the final decision puts the hold back at
+# vdd/2 on the next edge and the release follows HOLD_SETTLE + 1 edges after it. A tracking
+# decision closes the gate on the next edge and moves FTRIM on the one after.
+WINDOW_TO_DECISION = 3
+DECISION_TO_MID_TAP = 1
+DECISION_TO_RELEASE = 11
+WRITE_TO_SEQUENCER = 2
+WRITE_TO_DISPATCH = 3
+TRACK_DECISION_TO_STEP = 2
+
+
+def edge_index(t, fref=FREF, start=0.0):
+    """The reference edge nearest time t; edges at start + k / fref."""
+    if not np.isfinite(t):
+        raise LogicError("edge asked at %r" % t)
+    return int(round((t - start) * fref))
+
+
+def final_decision(divrstb, vtap, release, fref=FREF, start=0.0):
+    """Edge of a search's final decision, from its schedule in the trace.
+
+    release is the time the search released the loop (divrstb rising with busy falling). The
+    last count window's divrstb fall, the hold's return to the middle tap and the release must
+    all place the decision on one edge."""
+    end = edge_index(release, fref, start)
+    falls = [t for t in divrstb.falls(-math.inf, release) if edge_index(t, fref, start) < end]
+    if not falls:
+        raise LogicError("no count window before the release at %.3f us" % (release * 1e6))
+    mids = [t for t, old, new in vtap.changes(-math.inf, release + 0.5 / fref) if new == 0 and old != 0]
+    if not mids:
+        raise LogicError("the hold never left the middle tap before the release at %.3f us" % (release * 1e6))
+    seen = {"last window": edge_index(falls[-1], fref, start) + WINDOW_TO_DECISION,
+            "middle tap": edge_index(mids[-1], fref, start) - DECISION_TO_MID_TAP,
+            "release": end - DECISION_TO_RELEASE}
+    if len(set(seen.values())) != 1:
+        raise LogicError("search schedule places its final decision on edges %s" % (
+            ", ".join("%d (%s)" % (edge, how) for how, edge in seen.items())))
+    return seen["release"]
+
+
+def tracking_decision(ftrim, busy, clk_en, after, fref=FREF, start=0.0):
+    """Edge of the first tracking decision after time after, from the step it made: FTRIM moves
+    TRACK_DECISION_TO_STEP edges after it, with the gate closed on the edge between."""
+    steps = tracking_steps(ftrim, busy, after)
+    if not steps:
+        raise LogicError("no tracking step after %.3f us" % (after * 1e6))
+    step = edge_index(steps[0][0], fref, start)
+    falls = [edge_index(t, fref, start) for t in clk_en.falls(after, steps[0][0])]
+    if step - 1 not in falls:
+        raise LogicError("tracking step at edge %d without clk_en falling on the edge before" % step)
+    return step - TRACK_DECISION_TO_STEP
+
+
+def same_events(signals, others, before):
+    """Two runs' controller outputs hold the same values and change on the same times (within
+    1 ps) before time before; signals and others are matching lists of Events."""
+    problems = []
+    for one, other in zip(signals, others):
+        a = [(float(one.times[0]), float(one.values[0]))] + [(t, new) for t, _, new in one.changes(-math.inf, before)]
+        b = [(float(other.times[0]), float(other.values[0]))] + [(t, new) for t, _, new in other.changes(-math.inf, before)]
+        differ = [i for i, (x, y) in enumerate(zip(a, b)) if abs(x[0] - y[0]) > 1e-12 or x[1] != y[1]]
+        if differ or len(a) != len(b):
+            i = differ[0] if differ else min(len(a), len(b))
+            problems.append("%s departs from the source run at its change %d, before %.3f us" % (
+                one.name, i, before * 1e6))
+    return problems
+
+
+def change_on_edge(signal, after, value, edge, fref=FREF, start=0.0):
+    """signal's first change after time after is to value, on reference edge edge."""
+    changes = signal.changes(after)
+    if not changes:
+        return ["%s never changed after %.3f us" % (signal.name, after * 1e6)]
+    t, _, new = changes[0]
+    seen = edge_index(t, fref, start)
+    if new != value or seen != edge:
+        return ["%s went to %g on edge %d, expected %g on edge %d" % (signal.name, new, seen, value, edge)]
+    return []
+
+
+def fresh_search(ftrim, write, release):
+    """A binary search from mid-scale between a write and the release that serves it."""
+    try:
+        binary_trials(ftrim, write, release)
+    except LogicError as error:
+        return ["no fresh search after the write at %.3f us: %s" % (write * 1e6, error)]
+    return []
+
+
+def steps_counted(before, after, steps):
+    """STEPS, modulo 256, advanced by the tracking steps that reached FTRIM."""
+    counted = (int(after) - int(before)) % 256
+    if counted != len(steps):
+        return ["STEPS advanced %d, FTRIM took %d tracking steps" % (counted, len(steps))]
+    return []
+
+
+def same_edges(edges, others, before, tolerance=1e-12):
+    """Two runs' divider edges agree before time before."""
+    a = edge_array(edges, "divider")
+    b = edge_array(others, "divider")
+    a, b = a[a < before], b[b < before]
+    if a.size != b.size:
+        return ["%d divider edges before %.3f us, the source run %d" % (a.size, before * 1e6, b.size)]
+    if a.size and np.max(np.abs(a - b)) > tolerance:
+        first = int(np.argmax(np.abs(a - b) > tolerance))
+        return ["divider edge %d departs from the source run by %.1f ps" % (first, (a[first] - b[first]) * 1e12)]
+    return []
+
+
+def relocks_within(lock, write, limit, end):
+    """After a write that reopens the loop, lock rises again within limit of it; lock may still
+    be high at the write, from the loop it replaces."""
+    if end < write + limit:
+        raise LogicError("record ends %.3f us after the write, %.3f us needed" % ((end - write) * 1e6, limit * 1e6))
+    rises = lock.rises(write, end)
+    if not rises:
+        return ["lock never rose after the write at %.3f us" % (write * 1e6)]
+    if rises[0] > write + limit:
+        return ["lock rose %.3f us after the write at %.3f us, limit %.3f us"
+                % ((rises[0] - write) * 1e6, write * 1e6, limit * 1e6)]
+    return []
