@@ -87,19 +87,20 @@ cleared when the restart is dispatched, so the loop is released only by the rest
 the newest ratio's band. Each accepted write outside a calibration starts a search of its own,
 also one that arrives on the cycle after another (see RATIO and SEARCHES below).
 
-A search holds vctrl at vdd/2, runs a binary search of FTRIM over windows of 16, 16, 16, 16, 16,
-32 and 32 reference cycles, each restarting the divider on a reference edge, then takes one-band
-steps at 32 cycles to the flip and decides between the two bands at the flip from counts at the
-high and low hold taps. The slower band is kept when it reaches the target at the high tap,
-and otherwise the faster one, which runs with one varactor segment fewer when it is still fast at
-the low tap, because it will lock below that tap where the ring's gain is highest. It takes 254 reference cycles (1.0 us) from the write (the last, when several
-come together) to the release when no one-band step is needed, and 38 more for each step. At release the divider restarts on a
-rising reference edge, and cpen rises and hold falls on the following falling edge. Lock is
-declared after 352 reference cycles without a slip of the divider against the reference, and the
-tile clock (clk_en) rises with it. With MODE.tracking set, vwin on C1's top plate steps FTRIM one
-code in lock, at most every 2 us, and the tile clock is gated for 96 cycles around each step.
-A step that falls due on the edge on which a ratio write or auto-relock reopens the loop is
-dropped, since the search sets FTRIM anyway; STEPS does not count it.
+A search holds vctrl at vdd/2, runs a binary search of FTRIM over windows of 16, 16, 16, 16, 16, 32
+and 32 reference cycles, each restarting the divider on a reference edge, then takes one-band steps
+at 32 cycles to the flip and decides between the two bands at the flip from counts at the high and
+low hold taps. The slower band is kept when it reaches the target at the high tap, and otherwise
+the faster one, which runs with one varactor segment fewer when it is still fast at the low tap,
+because it will lock below that tap where the ring's gain is highest. It takes 254 reference cycles
+(1.0 us) from the write (the last, when several come together) to the release when no one-band step
+is needed, and 38 more for each step. At release the divider restarts on a rising reference edge,
+and cpen rises and hold falls on the following falling edge. Lock is declared after 352 reference
+cycles without a slip of the divider against the reference, and the tile clock (clk_en) rises with
+it. With MODE.tracking set, vwin on C1's top plate steps FTRIM one code in lock, at most once in
+2 us, and the tile clock is gated for 96 cycles around each step. A step that falls due on the edge
+on which a ratio write or auto-relock reopens the loop is dropped, since the search sets FTRIM
+anyway, and STEPS does not count it.
 
 .. list-table:: Controller ports
    :header-rows: 1
@@ -145,14 +146,14 @@ dropped, since the search sets FTRIM anyway; STEPS does not count it.
      - rw
      - 0
      - [2:0] ratio 0 to 4, N = 16 + 2 ratio. Writes of 5 to 7 are refused and set STATUS.error.
-       Every accepted write starts a search of its own, also an equal one: in lock it reopens the
-       loop, and at any time before the release, the cycle of the search's last decision
-       included, it restarts the search from mid-scale with the newest ratio. A write that arrives on the
-       cycle after another finds the first one's search being started: that search already
-       reads the newest ratio, and is started once more for the second write, so only the newest
-       ratio is searched and both writes are counted. Writes made before MODE.enable is set, on
-       the cycle it takes effect, or while STATUS.calibrating is set, are served together by the
-       one search of the newest ratio that follows.
+       Every accepted write starts a search of its own, also an equal one. In lock it reopens the
+       loop, and at any time before the release, the cycle of the search's last decision included,
+       it restarts the search from mid-scale with the newest ratio. A write that arrives on the
+       cycle after another finds the first one's search being started. That search already reads
+       the newest ratio and is started once more for the second write, so only the newest ratio is
+       searched and both writes are counted. Writes made before MODE.enable is set, on the cycle it
+       takes effect, or while STATUS.calibrating is set are served together by the one search of
+       the newest ratio that follows.
    * - 0x01
      - MODE
      - rw

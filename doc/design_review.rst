@@ -243,3 +243,49 @@ in the README's results.
        64.7 deg), 1.73 us at ss_hot (17.1 MHz, 60.8 deg) and 1.26 us at ff_cold (7.8 MHz,
        59.2 deg) (sign-off of b464b4f). Before the search kept the faster band where the slower
        cannot reach, it did not relock there.
+   * - U4
+     - A ratio write sampled two reference edges before a running search's last decision. The
+       sequencer went from SEARCH through DISPATCH back to SEARCH and took the old search's done,
+       still high, for the new one's, so the loop was released at the previous ratio's band with
+       the new m. Loss of lock followed, and with auto-relock off the loop never locked. Ratio 4
+       and then ratio 3 written 279 cycles later was released 13 cycles after the second write
+       at FTRIM 16. An equal write got no fresh search either.
+     - breaks lock and relock
+     - The search and the gain calibration are cleared on every dispatch as well as in idle, so a
+       done raised on the dispatch's edge never reaches the restarted search's state, and only
+       the restarted search releases the loop.
+     - Logic bench U4_write_k_before_decision_relock_on and _off, k = 1 to 4: ratio 3 written
+       during the first search of 4 and sampled k edges before its final decision, which the
+       search schedule in the temperature ramp's trace gives. Each run must follow the ramp's
+       trace up to the write, show m change on the edge the write places it, release from a
+       fresh search at the band of 3, lock within 4 us of the write without loss of lock, and
+       count one search. In pytest (tests/test_rtl.py) the whole controller runs in Icarus around
+       a stand-in ring with new and equal writes sampled 0 to 6 edges before the decision.
+     - covered: logic bench, every write sampled on edges 307 to 310 before the decision on edge 311
+       is released 1.36 us after the write at FTRIM 28 (ideal 28) and locks 2.78 us after it. With
+       the old clear the two cases sampled on edge 309 are released 0.06 us after the write at FTRIM
+       25, lol rises 0.22 us after the write, and the loop never locks with auto-relock off (3.0 us
+       with it on, after a second search); pytest catches the old clear at exactly the three cases
+       sampled two edges before the decision
+   * - U5
+     - A second ratio write whose strobe came on the cycle after another's landed on the
+       dispatch cycle and started no search of its own, so SEARCHES counted one for two writes.
+       A write on the edge of a tracking decision made STEPS count a step that never reached
+       FTRIM, because the sequencer had already left RUN. The newest ratio was still served.
+     - degrades the register map's truth
+     - Every accepted write outside a calibration starts a search of its own. A write that
+       arrives on the dispatch cycle dispatches once more, and since that dispatch already reads
+       the newest ratio only the newest is searched, with both writes counted. STEPS counts a
+       step on the edge the sequencer moves FTRIM, and a step due on the edge the loop reopens
+       is dropped. The datasheet gives what SEARCHES and STEPS count.
+     - Logic bench: two writes one cycle apart in lock (run R3_relock_S4_registers), where
+       SEARCHES must advance by two, m must never show the first write's ratio and the loop must
+       relock from a fresh search at the second's band; U5_write_on_tracking_decision, an equal
+       write sampled on the edge of the ramp's first tracking decision, with STEPS against the
+       FTRIM steps in the trace. In pytest the same controller testbench as U4 runs writes one
+       and two cycles apart, three on successive cycles, and an equal write from 4 edges before
+       to 3 after a tracking decision.
+     - covered: logic bench, SEARCHES advances by two for the pair and STEPS by the one step
+       taken after the relock; with the old sequencer the pair counts one search and STEPS
+       advances by two for one step. pytest catches both old behaviours at exactly the writes
+       one cycle apart and the writes sampled 1 edge before to 1 edge after the decision

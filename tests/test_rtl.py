@@ -1,4 +1,5 @@
-"""Controller RTL: lint, reset test, the reset test's catch of an unreset output, and the Icarus harness."""
+"""Controller RTL: lint, reset test, the reset test's catch of an unreset output, the Icarus harness, and
+the whole controller against ratio writes raced with its decisions."""
 
 import re
 import shutil
@@ -403,7 +404,7 @@ endmodule
 CTRL_RESULT = re.compile(r"^case (\d+) ftrim (-?\d+) m (-?\d+) release (-?\d+) lock (-?\d+) lol (\d+) "
                          r"searches (\d+) steps (\d+) seen (\d+) late (\d+)\s*$")
 
-ENABLE, AUTO_RELOCK, TRACKING = 1, 2, 4
+ENABLE, AUTO_RELOCK = 1, 2
 
 
 def band(ratio):
