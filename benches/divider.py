@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tintrim import spice
+from tintrim import ring, spice
 from tintrim.edges import divides_by, restart_latency
 from tintrim.measure import edge_times, frequency
 
@@ -43,9 +43,7 @@ def ring_deck(corner):
         "Vdd vdd 0 {vdd}",
         "Vctrl vctrl 0 {vdd/2+0.15}",
         "Vfix vfix 0 {vdd/2}",
-        "* header bias fixture",
-        "Nbias vbp vbp vdd vdd pmos_lvt l=40n nfin=4 " + FET.format(n=4, p=10),
-        "Ibias vbp 0 {10u/(rspread*rspread)}",
+    ] + ring.bias_lines() + [
         "Xvco vctrl vfix %s 0 0 0 0 0 vbp out div_out vdd 0 vco" % ftrim,
         "* clock tap into two inverters like the buffer's input",
         inverter("l1", "ol1", "out", 2),
@@ -58,12 +56,14 @@ def ring_deck(corner):
         "Cw_div_out div_out 0 {1f*wscale*cspread}",
         "Cw_q q 0 {1f*wscale*cspread}",
         "Cw_qb qb 0 {1f*wscale*cspread}",
-        "* start from rest with one node set: the banks' floating nodes make the operating point singular",
+        "* The bias block needs its operating point, so the run starts from one, as in the ring sweep:",
+        "* one ring node set, no gmin stepping, and a 10 GOhm shunt on every node for the banks' floating plates.",
         ".ic v(xvco.n0)=0 v(xvco.n1)={vdd}",
+        ".option noopiter gminsteps=0 rshunt=1e10",
         ".control",
         "set num_threads=1",
         "option method=trap",
-        "tran 0.5p %.4g 0 0.5p uic" % RING_STOP,
+        "tran 0.5p %.4g 0 0.5p" % RING_STOP,
         "wrdata ring.txt v(div_out)",
         "echo tintrim-done",
         ".endc",

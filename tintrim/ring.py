@@ -187,6 +187,15 @@ def _bits(code, width):
 EDGE = 20e-12  # code and vctrl steps between points
 
 
+def bias_lines():
+    """The bias block, its ibias sunk from a diode like the pump's, and vbp for the header."""
+    return ["* bias block",
+            "Xbias ibias vbp vdd 0 bias",
+            _device("Nibias", "ibias", "ibias", "vdd", "vdd", "pmos_lvt", 24, "60n"),
+            "Cw_ibias ibias 0 {1f*wscale*cspread}",
+            "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
+
+
 def _pwl(name, plus, values, starts):
     """Source that holds each value from its start time, stepping with real edges."""
     pairs = ["0 %.6g" % values[0]]
@@ -196,30 +205,25 @@ def _pwl(name, plus, values, starts):
     return "V%s %s 0 PWL(%s)" % (name, plus, " ".join(pairs))
 
 
-def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=False):
+def _bias_block(bias_block):
+    # the stand-in current is gone: every ring runs from the bias block
+    if not bias_block:
+        raise ValueError("the vco runs only from the bias block")
+
+
+def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=True):
     """One ngspice deck that runs the vco through every (ftrim, kvco, vctrl[, fine]) point.
 
     The ring runs on through the whole transient and the codes and vctrl step
     at `starts`, because a fresh operating point for each point costs more
     and the BSIM-CMG varactors make it fragile.
     """
+    _bias_block(bias_block)
     vdd = corner.vdd
     points = [point(p) for p in points]
     lines = ["* vco frequency sweep", spice.includes(corner, "vco"), ""]
 
-    if bias_block:
-        # the bias block itself, its ibias sunk from a diode like the pump's
-        lines += ["* bias block",
-                  "Xbias ibias vbp vdd 0 bias",
-                  _device("Nibias", "ibias", "ibias", "vdd", "vdd", "pmos_lvt", 24, "60n"),
-                  "Cw_ibias ibias 0 {1f*wscale*cspread}",
-                  "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
-    else:
-        # bias stand-in: the bias block's diode fed by its nominal current
-        lines += ["* bias stand-in",
-                  _device("Nbias", "vbp", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
-                  "Ibias vbp 0 {10u/(rspread*rspread)}",
-                  "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
+    lines += bias_lines()
 
     lines += ["Vdd vdd 0 {vdd}",
               _pwl("ctrl", "vctrl", [p[2] for p in points], starts),
@@ -267,13 +271,14 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Fal
 
 
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
-             bias_block=False):
+             bias_block=True):
     """Frequencies in Hz of the vco at (ftrim, kvco, vctrl[, fine]) points, one session.
 
     `guesses` (Hz) set each point's time slot and the step; points that show
     too few edges are run again with longer slots, up to `attempts` times.
     `temp` overrides the corner's temperature for every point.
     """
+    _bias_block(bias_block)
     points = [point(p) for p in points]
     for ftrim, kvco, _, fine in points:
         if not (0 <= ftrim < CODES and 0 <= kvco < KVCO_CODES and 0 <= fine < FINE_CODES):
@@ -294,8 +299,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         stop = float(np.sum(slots))
         step = 1 / (STEPS_PER_CYCLE * max(guesses[i] for i in todo))
         path = "%s.txt" % run_name
-        deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp,
-                        bias_block)
+        deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp)
         # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
         # every node instead of 10 TOhm gives each node a defined conductance.
         _, log = spice.retry(lambda n: spice.run(deck.replace(SHUNTS[0], SHUNTS[n]), folder, run_name + "s" * n),
@@ -320,8 +324,8 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
 class Sweep:
     """Frequencies at one corner and temperature, simulated on demand and kept."""
 
-    def __init__(self, corner, folder, temp=None, name="vco", bias_block=False):
-        self.bias_block = bias_block
+    def __init__(self, corner, folder, temp=None, name="vco", bias_block=True):
+        _bias_block(bias_block)
         self.corner = corner
         self.folder = Path(folder)
         self.temp = temp
@@ -365,8 +369,7 @@ class Sweep:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group],
-                             bias_block=self.bias_block)
+                             self.temp, [guesses[p] for p in group])
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
