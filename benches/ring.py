@@ -7,13 +7,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from tintrim import ring, spice  # noqa: E402
+from tintrim import ring, spice, window  # noqa: E402
+from tintrim.fit import KVCO_TARGET_PER_N  # noqa: E402
 
 LOW = 4.0e9
 HIGH = 6.0e9
 TARGET = 6.0e9  # N = 24
 KVCO_CAL = 2    # calibrated KVCO code at N = 24
 COLD, HOT = -40.0, 105.0
+FREF = 250e6
+RATIOS = (16, 18, 20, 22, 24)
+TUNE_RATIOS = (24, 16)
+TUNE_SPAN = 0.25     # tuning curve from vdd/2 - TUNE_SPAN to vdd/2 + TUNE_SPAN
+TUNE_STEP = 0.02
 
 
 def band_range(sweep, low, high):
@@ -72,6 +78,69 @@ def hold_point(found, other):
     return 1e3 * half_band, 1e3 * (moved - vctrl)
 
 
+def fine_rows(sweep, bands):
+    """Fine steps and carries at KVCO 0 and vdd/2 over the codes in use for every ratio."""
+    middle = sweep.corner.vdd / 2
+    codes = ring.codes_in_use(bands, [n * FREF for n in RATIOS])
+    pairs = ring.fine_points(codes)
+    freqs = dict(zip(pairs, sweep([(c, 0, middle, fine) for c, fine in pairs])))
+    return ring.fine_steps(freqs, codes), freqs
+
+
+def calibrated(sweep, ndiv):
+    """Codes the search and gain calibration choose: the band nearest N fref at vdd/2 (KVCO 3),
+    then the KVCO code whose share (3 + k)/10 of the KVCO 7 chord over vdd/2 -+ vdd/14, over N,
+    is nearest the target loop gain."""
+    middle, step = sweep.corner.vdd / 2, sweep.corner.vdd / 14
+    ftrim = ring.find_code(sweep, ndiv * FREF, kvco=3)
+    high, low = sweep([(ftrim, 7, middle + step), (ftrim, 7, middle - step)])
+    scaled = [abs(high - low) / (2 * step) * (3 + k) / 10 / ndiv for k in range(ring.KVCO_CODES)]
+    return ftrim, int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+
+
+def tuning_curve(sweep, ftrim, kvco):
+    """Sampled f(vctrl) every TUNE_STEP over vdd/2 -+ TUNE_SPAN, run on to 0 V or vdd where the
+    frequency still rises at an end; returns (vctrl, f, bottom, top)."""
+    vdd = sweep.corner.vdd
+    middle = vdd / 2
+    count = int(round(TUNE_SPAN / TUNE_STEP))
+    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-count, count + 1)]
+    known = dict(zip(grid, sweep([(ftrim, kvco, v) for v in grid])))
+    while True:
+        grid = sorted(known)
+        freqs = [known[v] for v in grid]
+        bottom, top = ring.tuning_span(grid, freqs, middle)
+        more = []
+        if bottom == grid[0] and grid[0] > 0:
+            more += [round(v, 6) for v in np.arange(grid[0] - TUNE_STEP, 0, -TUNE_STEP)] + [0.0]
+        if top == grid[-1] and grid[-1] < vdd:
+            more += [round(v, 6) for v in np.arange(grid[-1] + TUNE_STEP, vdd, TUNE_STEP)] + [vdd]
+        more = sorted(set(more) - set(known))
+        if not more:
+            return np.array(grid), np.array(freqs), bottom, top
+        known.update(zip(more, sweep([(ftrim, kvco, v) for v in more])))
+
+
+def tuning_rows(sweep, ndiv):
+    """Tuning curve at the calibrated codes for N: segment rows, chord slope, span and fine step."""
+    vdd = sweep.corner.vdd
+    middle, step = vdd / 2, vdd / 14
+    ftrim, kvco = calibrated(sweep, ndiv)
+    vctrl, freqs, bottom, top = tuning_curve(sweep, ftrim, kvco)
+    high, low, slower = sweep([(ftrim, kvco, middle + step), (ftrim, kvco, middle - step),
+                               (ftrim + 1, kvco, middle)])
+    chord = (high - low) / (2 * step)
+    at_middle = sweep([(ftrim, kvco, middle), (ftrim, kvco, middle - TUNE_STEP),
+                       (ftrim, kvco, middle + TUNE_STEP)])
+    local = (at_middle[2] - at_middle[1]) / (2 * TUNE_STEP)
+    fine_mv = 1e3 * (at_middle[0] - slower) / ring.FINE_USED / local
+    segments = [(ndiv, ftrim, kvco, v0, v1, f0, f1, slope / chord)
+                for (v0, v1, f0, f1), (_, slope) in zip(zip(vctrl[:-1], vctrl[1:], freqs[:-1], freqs[1:]),
+                                                         ring.segment_slopes(vctrl, freqs))]
+    return {"ftrim": ftrim, "kvco": kvco, "chord": chord, "bottom": bottom, "top": top,
+            "fine_mv": fine_mv, "segments": segments}
+
+
 def main():
     corner = spice.Corner()
     folder = corner.dir
@@ -96,6 +165,24 @@ def main():
     fastest = sweep([(0, 0, middle + ring.WINDOW)])[0]
     slowest = sweep([(ring.CODES - 1, 0, middle - ring.WINDOW)])[0]
 
+    # fine steps and carries over the codes in use
+    steps, fine_freqs = fine_rows(sweep, bands)
+    with open(folder / "fine_steps.csv", "w") as table:
+        table.write("kvco,vctrl_v,ftrim,fine,next_ftrim,next_fine,f_hz,next_f_hz,fine_steps\n")
+        for start_code, start_fine, stop_code, stop_fine, share in steps:
+            table.write("0,%.4f,%d,%d,%d,%d,%.6e,%.6e,%.4f\n"
+                        % (middle, start_code, start_fine, stop_code, stop_fine,
+                           fine_freqs[(start_code, start_fine)], fine_freqs[(stop_code, stop_fine)], share))
+
+    # tuning curves at the calibrated codes, and the window's room at N = 24
+    tuning = {ndiv: tuning_rows(sweep, ndiv) for ndiv in TUNE_RATIOS}
+    with open(folder / "tuning.csv", "w") as table:
+        table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
+        for ndiv in TUNE_RATIOS:
+            for row in tuning[ndiv]["segments"]:
+                table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
+    trip_low, trip_high = window.outer_trips(corner.vdd)
+
     # temperature hold at the N = 24 band
     cold = ring.Sweep(corner, folder, temp=COLD, name="cold")
     hot = ring.Sweep(corner, folder, temp=HOT, name="hot")
@@ -115,6 +202,19 @@ def main():
     spice.figure("temp_hold_margin_mv", margin)
     spice.figure("temp_shift_mv", max(abs(shift_up), abs(shift_down)))
     spice.figure("temp_half_band_mv", max(half_cold, half_hot))
+    spice.figure("fine_step_min", min(row[4] for row in steps))
+    spice.figure("fine_step_max", max(row[4] for row in steps))
+    spice.figure("fine_steps", len(steps))
+    spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
+    spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
+    for ndiv in TUNE_RATIOS:
+        result = tuning[ndiv]
+        spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
+        spice.figure("tune%d_kvco" % ndiv, result["kvco"])
+        spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
+        spice.figure("tune%d_top_v" % ndiv, result["top"])
+        spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
+        spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
 

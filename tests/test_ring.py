@@ -1,6 +1,8 @@
 """Frequency, coverage and tuning arithmetic of the ring bench."""
 
+import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -158,3 +160,205 @@ def test_settle_grows_with_bit_turned_off():
     assert ring.settle_cycles((4, 0, 0.5), (5, 0, 0.2)) == ring.SETTLE_CYCLES + 1
     assert ring.settle_cycles((31, 0, 0.5), (32, 0, 0.2)) == ring.SETTLE_CYCLES + 5
     assert ring.settle_cycles((63, 0, 0.5), (64, 0, 0.2)) > ring.settle_cycles((3, 0, 0.5), (4, 0, 0.2))
+
+
+# fine steps and carries
+
+def fine_case():
+    return ring.read_fine_freqs(CASES / "ring_fine.csv")
+
+
+def shares(rows):
+    return {(a, b, c, d): share for a, b, c, d, share in rows}
+
+
+def test_equal_thirds_give_one_fine_step_each():
+    rows = shares(ring.fine_steps(fine_case(), [24]))
+    assert rows == pytest.approx({(24, 0, 24, 1): 1.0, (24, 1, 24, 2): 1.0, (24, 2, 25, 0): 1.0})
+
+
+def test_a_large_carry_and_small_fine_steps():
+    rows = shares(ring.fine_steps(fine_case(), [31]))
+    assert rows[(31, 0, 31, 1)] == pytest.approx(1 / 3)
+    assert rows[(31, 1, 31, 2)] == pytest.approx(1 / 3)
+    assert rows[(31, 2, 32, 0)] == pytest.approx(7 / 3)
+
+
+def test_a_step_the_wrong_way_is_negative():
+    rows = shares(ring.fine_steps(fine_case(), [63]))
+    assert rows[(63, 0, 63, 1)] == pytest.approx(-1.0)
+    assert rows[(63, 1, 63, 2)] == pytest.approx(3.0)
+    assert rows[(63, 2, 64, 0)] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_in_either_order(order):
+    codes = [24, 31, 63][::order]
+    freqs = dict(list(fine_case().items())[::order])
+    values = [row[4] for row in ring.fine_steps(freqs, codes)]
+    assert min(values) == pytest.approx(-1.0)
+    assert max(values) == pytest.approx(3.0)
+    assert len(values) == 9
+
+
+def test_a_missing_point_fails():
+    freqs = fine_case()
+    del freqs[(25, 0)]
+    with pytest.raises(ValueError):
+        ring.fine_steps(freqs, [24])
+
+
+def test_a_band_step_the_wrong_way_fails():
+    freqs = fine_case()
+    freqs[(25, 0)] = 6.1e9
+    with pytest.raises(ValueError):
+        ring.fine_steps(freqs, [24])
+
+
+@pytest.mark.parametrize("name", ["ring_fine_garbled.csv", "ring_fine_badcode.csv", "no_such_file.csv"])
+def test_garbled_fine_input_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        ring.read_fine_freqs(CASES / name)
+
+
+def test_fine_points_cover_each_carry():
+    assert ring.fine_points([24, 25]) == [(24, 0), (24, 1), (24, 2), (25, 0), (25, 1), (25, 2), (26, 0)]
+    with pytest.raises(ValueError):
+        ring.fine_points([ring.CODES - 1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codes_in_use_hold_each_target_with_one_either_side(order):
+    bands = bands_case()[::order]
+    # 6.0 GHz sits in bands 21 and 22 (22 ends at it), 5.75 GHz in 23 alone
+    assert ring.codes_in_use(bands, [6.0e9]) == [20, 21, 22, 23]
+    assert ring.codes_in_use(bands, [5.75e9]) == [22, 23, 24]
+    assert ring.codes_in_use(bands, [6.0e9, 5.75e9]) == [20, 21, 22, 23, 24]
+
+
+def test_codes_in_use_off_the_bands_take_the_nearest_end():
+    assert ring.codes_in_use(bands_case(), [9e9]) == [19, 20, 21]
+
+
+# tuning curve shape
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tuning_span_finds_both_turning_points(order):
+    vctrl = np.arange(0.0, 0.7001, 0.02)[::order]
+    bottom, top = ring.tuning_span(vctrl, 6e9 - 3e9 * (vctrl - 0.53) ** 2, 0.35)
+    assert (bottom, top) == pytest.approx((0.0, 0.53), abs=1e-6)
+    bottom, top = ring.tuning_span(vctrl, 6e9 + 3e9 * (vctrl - 0.11) ** 2, 0.35)
+    assert (bottom, top) == pytest.approx((0.11, 0.7), abs=1e-6)
+    bottom, top = ring.tuning_span(vctrl, 6e9 + 1e9 * vctrl, 0.35)
+    assert (bottom, top) == pytest.approx((0.0, 0.7))
+
+
+def test_tuning_span_needs_a_rising_middle():
+    vctrl = np.arange(0.1, 0.6001, 0.02)
+    with pytest.raises(ValueError):
+        ring.tuning_span(vctrl, 7e9 - 1e9 * vctrl, 0.35)
+    with pytest.raises(ValueError):
+        ring.tuning_span(vctrl, 6e9 + 1e9 * vctrl, 0.65)
+    with pytest.raises(ValueError):
+        ring.tuning_span(vctrl[:-1], 6e9 + 1e9 * vctrl, 0.35)
+    broken = 6e9 + 1e9 * vctrl
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        ring.tuning_span(vctrl, broken, 0.35)
+
+
+def test_segment_slopes_are_hz_per_volt():
+    vctrl = np.array([0.30, 0.32, 0.36])
+    slopes = ring.segment_slopes(vctrl, np.array([6.0e9, 6.02e9, 6.03e9]))
+    assert slopes[0] == pytest.approx((0.31, 1.0e9))
+    assert slopes[1] == pytest.approx((0.34, 0.25e9))
+
+
+# settling, deck and bias
+
+def test_a_fine_step_waits_like_a_code_step():
+    assert ring.settle_cycles((24, 0, 0.35), (24, 0, 0.35, 1)) == ring.SETTLE_CYCLES + 1
+    assert ring.settle_cycles((24, 0, 0.35, 2), (24, 0, 0.35, 2)) == 1
+
+
+def test_points_take_an_optional_fine_code():
+    assert ring.point((24, 1, 0.35)) == (24, 1, 0.35, 0)
+    assert ring.point((24, 1, 0.35, 2)) == (24, 1, 0.35, 2)
+    assert ring.Sweep.key((24, 1, 0.35, 0)) == (24, 1, 0.35)
+    assert ring.Sweep.key((24, 1, 0.35, 2)) == (24, 1, 0.35, 2)
+    with pytest.raises(ValueError):
+        ring.point((24, 1))
+
+
+def deck_corner(tmp_path):
+    return SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+
+
+def test_the_deck_runs_the_bias_block_and_the_fine_lines(tmp_path):
+    deck = ring.vco_deck(deck_corner(tmp_path), [(24, 0, 0.35), (24, 0, 0.35, 2)], [0.0, 1e-9], 2e-9, 1e-12,
+                         "out.txt")
+    assert "Xbias ibias vbp vdd 0 bias" in deck
+    assert "Ibias" not in deck
+    assert "Xvco vctrl vfix ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0" in deck
+    fine1 = [line for line in deck.splitlines() if line.startswith("Vfine1 ")][0]
+    assert fine1.endswith("0.7)") and "0 0 " in fine1
+    assert [line for line in deck.splitlines() if line.startswith("Vfine0 ")][0].endswith("PWL(0 0)")
+
+
+def test_the_stand_in_current_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        ring.vco_deck(deck_corner(tmp_path), [(24, 0, 0.35)], [0.0], 1e-9, 1e-12, "out.txt", bias_block=False)
+    with pytest.raises(ValueError):
+        ring.Sweep(deck_corner(tmp_path), tmp_path, bias_block=False)
+
+
+# the bench's calibrated codes and tuning curve, against a ring of known frequencies
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "ring.py"
+_spec = importlib.util.spec_from_file_location("ring_bench", BENCH)
+ring_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring_bench)
+
+
+class Tent:
+    """6.2 GHz - 20 MHz a code (a fine code is a third of one) at vdd/2, gain 0.9 GHz/V times
+    (3 + k)/3; the frequency rises up to vctrl = top and falls as fast above it."""
+
+    def __init__(self, top):
+        self.corner = SimpleNamespace(vdd=0.7)
+        self.top = top
+        self.gain = 0.9e9
+        self.known = {}
+
+    def __call__(self, points):
+        values = []
+        for values_in in points:
+            code, kvco, vctrl, fine = ring.point(values_in)
+            x = vctrl - 0.35
+            x = x if vctrl <= self.top else 2 * (self.top - 0.35) - x
+            value = 6.2e9 - 20e6 * (code + fine / 3) + self.gain * (3 + kvco) / 3 * x
+            self.known[ring.Sweep.key(values_in)] = value
+            values.append(value)
+        return values
+
+
+def test_calibrated_codes_and_tuning_span():
+    # KVCO 7 gives 3.0 GHz/V, so Kvco/24 is 37.5 MHz/V at KVCO 0 and 50 at KVCO 1
+    result = ring_bench.tuning_rows(Tent(top=0.51), 24)
+    assert (result["ftrim"], result["kvco"]) == (10, 1)
+    assert result["chord"] == pytest.approx(1.2e9)
+    assert result["top"] == pytest.approx(0.51, abs=1e-6)
+    assert result["bottom"] == pytest.approx(0.0)
+    assert result["fine_mv"] == pytest.approx(20e6 / 3 / 1.2e9 * 1e3)
+    slopes = [row[-1] for row in result["segments"]]
+    assert max(slopes) == pytest.approx(1.0) and min(slopes) == pytest.approx(-1.0)
+
+
+def test_fine_rows_over_the_codes_in_use():
+    bands = [(c, 6.2e9 - 20e6 * c - 45e6, 6.2e9 - 20e6 * c + 45e6) for c in range(0, 120)]
+    rows, freqs = ring_bench.fine_rows(Tent(top=0.7), bands)
+    assert [row[4] for row in rows] == pytest.approx([1.0] * len(rows))
+    codes = sorted(set(row[0] for row in rows))
+    # 6.0 GHz is held by codes 8 to 12, 4.0 GHz by 108 to 112
+    assert codes[0] == 7 and codes[-1] == 113
+    assert (8, 2) in freqs and (14, 0) in freqs and (15, 0) not in freqs

@@ -9,6 +9,9 @@ from tintrim import measure, spice
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
 START_CYCLES = 8
+# The header's gate (vbp) settles for a few ns after the operating point, moving the ring by up
+# to 0.2 % at ff_cold, so the first point of a run waits at least this long.
+START_TIME = 5e-9
 STEPS_PER_CYCLE = 50
 WINDOW = 0.15  # tuning window, volts either side of vdd/2
 SHUNTS = ("rshunt=1e13", "rshunt=1e10")  # every node to ground; the second after a stall
@@ -145,6 +148,135 @@ def point(values):
         raise ValueError("a point is (ftrim, kvco, vctrl) or (ftrim, kvco, vctrl, fine)")
     fine = int(values[3]) if len(values) == 4 else 0
     return int(values[0]), int(values[1]), float(values[2]), fine
+
+
+FINE_USED = 3  # fine codes 0 to 2; code 2 then FTRIM k + 1, fine 0 is the carry
+
+
+def codes_in_use(bands, targets):
+    """FTRIM codes whose band holds each target, with one code either side.
+
+    A target that no band holds takes the band whose nearer end is closest.
+    Returns the sorted codes, limited to 0 .. CODES - 1.
+    """
+    table = _bands(bands)
+    codes = set()
+    for target in targets:
+        held = table[(table[:, 1] <= target) & (table[:, 2] >= target), 0]
+        if not held.size:
+            distance = np.minimum(abs(table[:, 1] - target), abs(table[:, 2] - target))
+            held = table[[np.argmin(distance)], 0]
+        for code in range(int(held.min()) - 1, int(held.max()) + 2):
+            if 0 <= code < CODES:
+                codes.add(code)
+    return sorted(codes)
+
+
+def fine_points(codes):
+    """(ftrim, fine) pairs that fine_steps needs for every code in `codes`."""
+    pairs = set()
+    for code in codes:
+        if code + 1 >= CODES:
+            raise ValueError("FTRIM %d has no next code for its carry" % code)
+        pairs.update((code, fine) for fine in range(FINE_USED))
+        pairs.add((code + 1, 0))
+    return sorted(pairs)
+
+
+def fine_steps(freqs, codes):
+    """Every fine step and carry at `codes` as a share of the nominal fine step.
+
+    `freqs` maps (ftrim, fine) to the frequency at one KVCO code and vctrl. The
+    nominal fine step at FTRIM k is a third of f(k, 0) - f(k + 1, 0). Returns rows
+    (ftrim, fine, next ftrim, next fine, share) for (k, 0) to (k, 1), (k, 1) to
+    (k, 2) and the carry (k, 2) to (k + 1, 0); a higher code is slower, so a
+    step the wrong way has a negative share.
+    """
+    rows = []
+    for code in sorted(set(int(c) for c in codes)):
+        path = [(code, fine) for fine in range(FINE_USED)] + [(code + 1, 0)]
+        missing = [p for p in path if p not in freqs]
+        if missing:
+            raise ValueError("no frequency at %s" % missing)
+        values = np.array([freqs[p] for p in path], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError("frequencies at FTRIM %d are not positive numbers" % code)
+        nominal = (values[0] - values[-1]) / (FINE_USED)
+        if nominal <= 0:
+            raise ValueError("FTRIM %d is not slower than FTRIM %d" % (code + 1, code))
+        for (start, stop), before, after in zip(zip(path[:-1], path[1:]), values[:-1], values[1:]):
+            rows.append(start + stop + ((before - after) / nominal,))
+    return rows
+
+
+def read_fine_freqs(path):
+    """{(ftrim, fine): Hz} from a CSV of ftrim,fine,f_hz rows under a header line."""
+    table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[1] != 3 or not table.size:
+        raise ValueError("%s: rows must be ftrim,fine,f_hz" % path)
+    freqs = {}
+    for ftrim, fine, value in table:
+        if ftrim != int(ftrim) or fine != int(fine) or not 0 <= fine < FINE_CODES:
+            raise ValueError("%s: bad codes %g, %g" % (path, ftrim, fine))
+        freqs[(int(ftrim), int(fine))] = float(value)
+    return freqs
+
+
+# tuning curve shape
+
+def _vertex(vctrl, freq, index):
+    """vctrl at the turning point of the parabola through samples index - 1 .. index + 1."""
+    v, f = vctrl[index - 1:index + 2], freq[index - 1:index + 2]
+    a, b, _ = np.polyfit(v - v[1], f, 2)
+    if a == 0:
+        return float(v[1])
+    return float(np.clip(v[1] - b / (2 * a), v[0], v[2]))
+
+
+def _curve(vctrl, freq):
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 3:
+        raise ValueError("a tuning curve needs at least three (vctrl, f) points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise ValueError("tuning points hold non-finite values")
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("tuning points repeat a voltage")
+    return vctrl, freq
+
+
+def tuning_span(vctrl, freq, middle):
+    """(bottom, top) of the rising run of a sampled tuning curve that holds `middle`.
+
+    The frequency must rise across the samples either side of `middle`. Where
+    the run ends at a sampled maximum (or minimum) the turning point of the
+    parabola through it and its neighbours is taken; where it runs to the end of
+    the samples, that end is returned and the caller may sample further.
+    """
+    vctrl, freq = _curve(vctrl, freq)
+    if not vctrl[0] < middle < vctrl[-1]:
+        raise ValueError("the samples do not reach either side of %.4g V" % middle)
+    rising = np.diff(freq) > 0
+    inside = int(np.searchsorted(vctrl, middle)) - 1   # segment that holds middle
+    if not rising[inside]:
+        raise ValueError("the frequency falls at %.4g V" % middle)
+    low = inside
+    while low > 0 and rising[low - 1]:
+        low -= 1
+    high = inside
+    while high < rising.size - 1 and rising[high + 1]:
+        high += 1
+    bottom = float(vctrl[0]) if low == 0 else _vertex(vctrl, freq, low)
+    top = float(vctrl[-1]) if high == rising.size - 1 else _vertex(vctrl, freq, high + 1)
+    return bottom, top
+
+
+def segment_slopes(vctrl, freq):
+    """(mid-voltage, slope in Hz/V) of every segment of a sampled tuning curve."""
+    vctrl, freq = _curve(vctrl, freq)
+    return list(zip((vctrl[:-1] + vctrl[1:]) / 2, np.diff(freq) / np.diff(vctrl)))
 
 
 def settle_cycles(before, after):
@@ -294,6 +426,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][3], points[i][2]))
         skips = [settle_cycles(points[a] if n else None, points[b])
                  for n, (a, b) in enumerate(zip([None] + todo[:-1], todo))]
+        skips[0] = max(skips[0], int(np.ceil(START_TIME * guesses[todo[0]])))
         slots = [(skip + MEASURE_CYCLES + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
         starts = np.concatenate([[0.0], np.cumsum(slots)[:-1]])
         stop = float(np.sum(slots))
