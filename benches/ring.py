@@ -87,58 +87,81 @@ def fine_rows(sweep, bands):
     return ring.fine_steps(freqs, codes), freqs
 
 
-def calibrated(sweep, ndiv):
-    """Codes the search and gain calibration choose: the band nearest N fref at vdd/2 (KVCO 3),
-    then the KVCO code whose share (3 + k)/10 of the KVCO 7 chord over vdd/2 -+ vdd/14, over N,
-    is nearest the target loop gain."""
+def calibrated(sweep, ratios, middle_freqs):
+    """Codes the search and gain calibration choose for each N: the band nearest N fref at vdd/2
+    and KVCO 3, then the KVCO code whose share (3 + k)/10 of the KVCO 7 chord over vdd/2 -+ vdd/14,
+    over N, is nearest the target loop gain.
+
+    `middle_freqs` ({ftrim: Hz} at KVCO 0 and vdd/2) gives the three nearest codes, because at
+    vctrl = vfix the band hardly moves with KVCO; they are run again at KVCO 3. Every N shares one
+    sweep call a step.
+    """
     middle, step = sweep.corner.vdd / 2, sweep.corner.vdd / 14
-    ftrim = ring.find_code(sweep, ndiv * FREF, kvco=3)
-    high, low = sweep([(ftrim, 7, middle + step), (ftrim, 7, middle - step)])
-    scaled = [abs(high - low) / (2 * step) * (3 + k) / 10 / ndiv for k in range(ring.KVCO_CODES)]
-    return ftrim, int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+    candidates = {}
+    for ndiv in ratios:
+        nearest = min(middle_freqs, key=lambda c: abs(middle_freqs[c] - ndiv * FREF))
+        candidates[ndiv] = [c for c in (nearest - 1, nearest, nearest + 1) if 0 <= c < ring.CODES]
+    points = sorted(set((c, 3, middle) for ndiv in ratios for c in candidates[ndiv]))
+    at_kvco3 = dict(zip(points, sweep(points)))
+    ftrim = {ndiv: min(candidates[ndiv], key=lambda c: abs(at_kvco3[(c, 3, middle)] - ndiv * FREF))
+             for ndiv in ratios}
+    points = [(ftrim[ndiv], 7, middle + sign * step) for ndiv in ratios for sign in (1, -1)]
+    chords = dict(zip(points, sweep(points)))
+    codes = {}
+    for ndiv in ratios:
+        slope = abs(chords[(ftrim[ndiv], 7, middle + step)] - chords[(ftrim[ndiv], 7, middle - step)]) / (2 * step)
+        scaled = [slope * (3 + k) / 10 / ndiv for k in range(ring.KVCO_CODES)]
+        codes[ndiv] = ftrim[ndiv], int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+    return codes
 
 
-def tuning_curve(sweep, ftrim, kvco):
-    """Sampled f(vctrl) every TUNE_STEP over vdd/2 -+ TUNE_SPAN, run on to 0 V or vdd where the
-    frequency still rises at an end; returns (vctrl, f, bottom, top)."""
-    vdd = sweep.corner.vdd
-    middle = vdd / 2
-    count = int(round(TUNE_SPAN / TUNE_STEP))
-    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-count, count + 1)]
-    known = dict(zip(grid, sweep([(ftrim, kvco, v) for v in grid])))
-    while True:
-        grid = sorted(known)
-        freqs = [known[v] for v in grid]
-        bottom, top = ring.tuning_span(grid, freqs, middle)
-        more = []
-        if bottom == grid[0] and grid[0] > 0:
-            more += [round(v, 6) for v in np.arange(grid[0] - TUNE_STEP, 0, -TUNE_STEP)] + [0.0]
-        if top == grid[-1] and grid[-1] < vdd:
-            more += [round(v, 6) for v in np.arange(grid[-1] + TUNE_STEP, vdd, TUNE_STEP)] + [vdd]
-        more = sorted(set(more) - set(known))
-        if not more:
-            return np.array(grid), np.array(freqs), bottom, top
-        known.update(zip(more, sweep([(ftrim, kvco, v) for v in more])))
-
-
-def tuning_rows(sweep, ndiv):
-    """Tuning curve at the calibrated codes for N: segment rows, chord slope, span and fine step."""
+def tuning_rows(sweep, ratios, middle_freqs):
+    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP over vdd/2 -+
+    TUNE_SPAN and run on to 0 V or vdd while it still rises at an end: segment rows, chord slope,
+    tuning bottom and top, and a fine step in mV at vdd/2."""
     vdd = sweep.corner.vdd
     middle, step = vdd / 2, vdd / 14
-    ftrim, kvco = calibrated(sweep, ndiv)
-    vctrl, freqs, bottom, top = tuning_curve(sweep, ftrim, kvco)
-    high, low, slower = sweep([(ftrim, kvco, middle + step), (ftrim, kvco, middle - step),
-                               (ftrim + 1, kvco, middle)])
-    chord = (high - low) / (2 * step)
-    at_middle = sweep([(ftrim, kvco, middle), (ftrim, kvco, middle - TUNE_STEP),
-                       (ftrim, kvco, middle + TUNE_STEP)])
-    local = (at_middle[2] - at_middle[1]) / (2 * TUNE_STEP)
-    fine_mv = 1e3 * (at_middle[0] - slower) / ring.FINE_USED / local
-    segments = [(ndiv, ftrim, kvco, v0, v1, f0, f1, slope / chord)
-                for (v0, v1, f0, f1), (_, slope) in zip(zip(vctrl[:-1], vctrl[1:], freqs[:-1], freqs[1:]),
-                                                         ring.segment_slopes(vctrl, freqs))]
-    return {"ftrim": ftrim, "kvco": kvco, "chord": chord, "bottom": bottom, "top": top,
-            "fine_mv": fine_mv, "segments": segments}
+    codes = calibrated(sweep, ratios, middle_freqs)
+    count = int(round(TUNE_SPAN / TUNE_STEP))
+    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-count, count + 1)]
+    extra = [round(middle + step, 6), round(middle - step, 6)]
+    points = [codes[n] + (v,) for n in ratios for v in grid + extra]
+    points += [(codes[n][0] + 1, codes[n][1], middle) for n in ratios]
+    freqs = dict(zip([ring.Sweep.key(p) for p in points], sweep(points)))
+    curves = {n: {v: freqs[codes[n] + (v,)] for v in grid} for n in ratios}
+    while True:
+        more = []
+        for ndiv in ratios:
+            known = curves[ndiv]
+            volts = sorted(known)
+            bottom, top = ring.tuning_span(volts, [known[v] for v in volts], middle)
+            wanted = []
+            if bottom == volts[0] and volts[0] > 0:
+                wanted += [round(v, 6) for v in np.arange(volts[0] - TUNE_STEP, 0, -TUNE_STEP)] + [0.0]
+            if top == volts[-1] and volts[-1] < vdd:
+                wanted += [round(v, 6) for v in np.arange(volts[-1] + TUNE_STEP, vdd, TUNE_STEP)] + [vdd]
+            more += [codes[ndiv] + (v,) for v in sorted(set(wanted) - set(known))]
+        if not more:
+            break
+        for point, value in zip(more, sweep(more)):
+            ndiv = [n for n in ratios if codes[n] == point[:2]][0]
+            curves[ndiv][point[2]] = value
+    rows = {}
+    for ndiv in ratios:
+        ftrim, kvco = codes[ndiv]
+        volts = np.array(sorted(curves[ndiv]))
+        values = np.array([curves[ndiv][v] for v in volts])
+        bottom, top = ring.tuning_span(volts, values, middle)
+        chord = (freqs[(ftrim, kvco, extra[0])] - freqs[(ftrim, kvco, extra[1])]) / (2 * step)
+        index = int(np.argmin(abs(volts - middle)))
+        local = (values[index + 1] - values[index - 1]) / (volts[index + 1] - volts[index - 1])
+        fine_mv = 1e3 * (values[index] - freqs[(ftrim + 1, kvco, round(middle, 6))]) / ring.FINE_USED / local
+        segments = [(ndiv, ftrim, kvco, v0, v1, f0, f1, slope / chord)
+                    for v0, v1, f0, f1, (_, slope) in zip(volts[:-1], volts[1:], values[:-1], values[1:],
+                                                          ring.segment_slopes(volts, values))]
+        rows[ndiv] = {"ftrim": ftrim, "kvco": kvco, "chord": chord, "bottom": bottom, "top": top,
+                      "fine_mv": fine_mv, "segments": segments}
+    return rows
 
 
 def main():
@@ -175,7 +198,8 @@ def main():
                            fine_freqs[(start_code, start_fine)], fine_freqs[(stop_code, stop_fine)], share))
 
     # tuning curves at the calibrated codes, and the window's room at N = 24
-    tuning = {ndiv: tuning_rows(sweep, ndiv) for ndiv in TUNE_RATIOS}
+    middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
+    tuning = tuning_rows(sweep, TUNE_RATIOS, middle_freqs)
     with open(folder / "tuning.csv", "w") as table:
         table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
         for ndiv in TUNE_RATIOS:

@@ -344,7 +344,9 @@ class Tent:
 
 def test_calibrated_codes_and_tuning_span():
     # KVCO 7 gives 3.0 GHz/V, so Kvco/24 is 37.5 MHz/V at KVCO 0 and 50 at KVCO 1
-    result = ring_bench.tuning_rows(Tent(top=0.51), 24)
+    tent = Tent(top=0.51)
+    middle_freqs = {c: tent([(c, 0, 0.35)])[0] for c in range(5, 16)}
+    result = ring_bench.tuning_rows(tent, (24, 16), middle_freqs)[24]
     assert (result["ftrim"], result["kvco"]) == (10, 1)
     assert result["chord"] == pytest.approx(1.2e9)
     assert result["top"] == pytest.approx(0.51, abs=1e-6)
