@@ -188,8 +188,10 @@ def main():
     fastest = sweep([(0, 0, middle + ring.WINDOW)])[0]
     slowest = sweep([(ring.CODES - 1, 0, middle - ring.WINDOW)])[0]
 
-    # fine steps and carries over the codes in use
-    steps, fine_freqs = fine_rows(sweep, bands)
+    # fine steps and carries over the codes in use, in runs that start settled
+    settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START)
+    settled.known.update(sweep.known)
+    steps, fine_freqs = fine_rows(settled, bands)
     with open(folder / "fine_steps.csv", "w") as table:
         table.write("kvco,vctrl_v,ftrim,fine,next_ftrim,next_fine,f_hz,next_f_hz,fine_steps\n")
         for start_code, start_fine, stop_code, stop_fine, share in steps:
@@ -199,7 +201,7 @@ def main():
 
     # tuning curves at the calibrated codes, and the window's room at N = 24
     middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
-    tuning = tuning_rows(sweep, TUNE_RATIOS, middle_freqs)
+    tuning = tuning_rows(settled, TUNE_RATIOS, middle_freqs)
     with open(folder / "tuning.csv", "w") as table:
         table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
         for ndiv in TUNE_RATIOS:

@@ -10,8 +10,9 @@ SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
 START_CYCLES = 8
 # The header's gate (vbp) settles for a few ns after the operating point, moving the ring by up
-# to 0.2 % at ff_cold, so the first point of a run waits at least this long.
-START_TIME = 5e-9
+# to 0.2 % at ff_cold. Runs that compare neighbouring codes closely (fine steps) therefore wait
+# this long before their first point.
+SETTLED_START = 5e-9
 STEPS_PER_CYCLE = 50
 WINDOW = 0.15  # tuning window, volts either side of vdd/2
 SHUNTS = ("rshunt=1e13", "rshunt=1e10")  # every node to ground; the second after a stall
@@ -403,12 +404,13 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Tru
 
 
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
-             bias_block=True):
+             bias_block=True, start_time=0.0):
     """Frequencies in Hz of the vco at (ftrim, kvco, vctrl[, fine]) points, one session.
 
     `guesses` (Hz) set each point's time slot and the step; points that show
     too few edges are run again with longer slots, up to `attempts` times.
-    `temp` overrides the corner's temperature for every point.
+    `temp` overrides the corner's temperature for every point. The first point waits at
+    least `start_time` seconds.
     """
     _bias_block(bias_block)
     points = [point(p) for p in points]
@@ -426,7 +428,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][3], points[i][2]))
         skips = [settle_cycles(points[a] if n else None, points[b])
                  for n, (a, b) in enumerate(zip([None] + todo[:-1], todo))]
-        skips[0] = max(skips[0], int(np.ceil(START_TIME * guesses[todo[0]])))
+        skips[0] = max(skips[0], int(np.ceil(start_time * guesses[todo[0]])))
         slots = [(skip + MEASURE_CYCLES + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
         starts = np.concatenate([[0.0], np.cumsum(slots)[:-1]])
         stop = float(np.sum(slots))
@@ -457,8 +459,9 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
 class Sweep:
     """Frequencies at one corner and temperature, simulated on demand and kept."""
 
-    def __init__(self, corner, folder, temp=None, name="vco", bias_block=True):
+    def __init__(self, corner, folder, temp=None, name="vco", bias_block=True, start_time=0.0):
         _bias_block(bias_block)
+        self.start_time = start_time
         self.corner = corner
         self.folder = Path(folder)
         self.temp = temp
@@ -501,8 +504,10 @@ class Sweep:
         while new:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
+            # start_time only when set, so that stand-ins for simulate need not know it
+            settle = {"start_time": self.start_time} if self.start_time else {}
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group])
+                             self.temp, [guesses[p] for p in group], **settle)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
