@@ -15,7 +15,9 @@ START_CYCLES = 8
 SETTLED_START = 5e-9
 STEPS_PER_CYCLE = 50
 WINDOW = 0.15  # tuning window, volts either side of vdd/2
-SHUNTS = ("rshunt=1e13", "rshunt=1e10")  # every node to ground; the second after a stall
+# every node to ground; the second after a stall. With 10 TOhm the operating point of the vco
+# with its unit-cell bank fails at vbp every time, so the runs start at 10 GOhm.
+SHUNTS = ("rshunt=1e10", "rshunt=1e9")
 CODES = 128
 KVCO_CODES = 8
 FINE_CODES = 4  # fine0 + 2 fine1; the loop uses 0 to 2
@@ -389,7 +391,7 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Tru
             lines.append("Cw_%s %s 0 {0.15f*wscale*cspread}" % (load, load))
     # Gmin stepping can meet a singular matrix at the internal drain node of a
     # varactor (drain tied to source), so the operating point goes straight to
-    # source stepping, with a 10 TOhm shunt on every node.
+    # source stepping, with a 10 GOhm shunt on every node.
     lines += ["", "* start the ring off its metastable point",
               ".ic v(xvco.n0)=0 v(xvco.n1)=%.6g" % vdd,
               ".option noopiter gminsteps=0 %s" % SHUNTS[0], ""]
@@ -435,8 +437,8 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         step = 1 / (STEPS_PER_CYCLE * max(guesses[i] for i in todo))
         path = "%s.txt" % run_name
         deck = vco_deck(corner, [points[i] for i in todo], starts, stop, step, path, temp)
-        # The BSIM-CMG leakage steps can stall a run at some edge; a 10 GOhm shunt on
-        # every node instead of 10 TOhm gives each node a defined conductance.
+        # The BSIM-CMG leakage steps can stall a run at some edge; a 1 GOhm shunt on
+        # every node instead of 10 GOhm gives each node a firmer conductance.
         _, log = spice.retry(lambda n: spice.run(deck.replace(SHUNTS[0], SHUNTS[n]), folder, run_name + "s" * n),
                        len(SHUNTS), label=run_name)
         if temp is not None and "TEMP = %f" % temp not in log:
