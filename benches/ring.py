@@ -17,8 +17,8 @@ KVCO_CAL = 2    # calibrated KVCO code at N = 24
 COLD, HOT = -40.0, 105.0
 FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
-TUNE_RATIOS = (24, 16)
-TUNE_SPAN = 0.25     # tuning curve from vdd/2 - TUNE_SPAN to vdd/2 + TUNE_SPAN
+TUNE_RATIOS = (24,)
+TUNE_SPAN = 0.25     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
 TUNE_STEP = 0.02
 
 
@@ -116,14 +116,17 @@ def calibrated(sweep, ratios, middle_freqs):
 
 
 def tuning_rows(sweep, ratios, middle_freqs):
-    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP over vdd/2 -+
-    TUNE_SPAN and run on to 0 V or vdd while it still rises at an end: segment rows, chord slope,
+    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP from 0 V to
+    vdd/2 + TUNE_SPAN and run on to vdd while it still rises there: segment rows, chord slope,
     tuning bottom and top, and a fine step in mV at vdd/2."""
     vdd = sweep.corner.vdd
     middle, step = vdd / 2, vdd / 14
     codes = calibrated(sweep, ratios, middle_freqs)
+    # The curve has risen all the way down to 0 V at every corner, so it is sampled from there
+    # in the first run rather than in a second one.
     count = int(round(TUNE_SPAN / TUNE_STEP))
-    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-count, count + 1)]
+    below = int(np.floor(middle / TUNE_STEP))
+    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-below, count + 1)] + [0.0]
     extra = [round(middle + step, 6), round(middle - step, 6)]
     points = [codes[n] + (v,) for n in ratios for v in grid + extra]
     points += [(codes[n][0] + 1, codes[n][1], middle) for n in ratios]
