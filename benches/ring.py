@@ -18,7 +18,7 @@ COLD, HOT = -40.0, 105.0
 FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
 TUNE_RATIOS = (24,)
-TUNE_SPAN = 0.25     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
+TUNE_SPAN = 0.24     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
 TUNE_STEP = 0.02
 
 
