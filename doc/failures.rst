@@ -149,6 +149,35 @@ XSPICE delays
    The smallest delay an XSPICE device takes is 1 ps (1e-13 s makes ngspice exit 1), and d_cosim
    delays its outputs by 1 ns unless told otherwise. Every delay is set to 1 ps.
 
+Ring and banks
+--------------
+
+Unit cells with bottom-plate switches
+   The first FTRIM bank of unit cells kept the bottom-plate switches of the bank sized per bit.
+   While off, each of the 127 cells on a node put its own 0.15 fF net in series with its 0.82 fF
+   capacitor, about 19 fF on every node with the whole bank off, and the fastest band at ss_hot
+   (code 0, vdd/2) fell from 7.34 to 4.15 GHz (4.46 GHz with one-fin switches). Scaling the whole
+   ring by four (stages, varactors, header and cells) brought it back to 7.35 GHz, but the
+   varactors' load on vctrl went from 41 to 160 fF at KVCO 1 (tt), against C2 = 130 fF. The
+   switch now sits between the ring node and the cell's own net, so an off cell leaves only a
+   switch drain on the node, and the ring keeps its size.
+
+Code-line ripple in the wide bits
+   With the node-side switches driven straight from the code lines, which the ring bench feeds
+   through 1 kOhm, the steps 31 to 32 and 63 to 64 at ss_hot came out 0.92 and 0.89 of a cell and
+   their carries 0.83 and 0.75 fine steps. The ring swing couples through the switch drains into
+   the gates, and a shared line cannot hold the gates of 32 or 64 cells. With 1 Ohm lines every
+   step was 0.99 to 1.02. Each cell now drives its own switch gate from a two-inverter buffer,
+   and the steps are 0.99 to 1.02 with the 1 kOhm lines.
+
+Ring drifting after the operating point
+   At ff_cold, fine steps measured one after another in one ring run came out 0.83 to 1.10 fine
+   steps where a run for each point gave 1.00. The same code repeated eight times in one run
+   rose by 12 MHz over 4 ns, because the header's gate (vbp) settles by 2.3 mV after the operating
+   point. A pull-down on each cell's net, so that an off cell does not float, did not change it.
+   The first point of every ring run now waits at least 5 ns, and the steps in one run are 0.99
+   to 1.02.
+
 Closed loop
 -----------
 
@@ -271,6 +300,126 @@ High window threshold at the tuning top
    is still 0.6 % fast, and the ramp's shortest tile period is 165.63 ps at ff_cold against
    166.63 ps at tt. It is not fixed; it needs the threshold or the tuning window to move, and it
    is listed with the transistor vwin.
+
+High window threshold at the tuning top at ss_hot and -40 C
+   With the unit-cell bank the codes that the search and gain calibration choose for N = 24 at
+   ss_hot and -40 C (FTRIM 26, KVCO 0) tune up to 0.502 V, only 6.6 mV above the high threshold's
+   outer trip point (0.495 V with offset and hysteresis), against the 25 mV that window_top_room
+   asks. The ff_cold case of the bank sized per bit (a tuning top of 0.5247 V against a threshold
+   of 0.525 V) now has 84 mV. The table gives the ring bench's tuning at the calibrated codes,
+   sampled every 20 mV over vdd/2 -+ 0.24 V, with the local slope as a share of the chord over
+   vdd/2 -+ vdd/14 and the fine step at vdd/2 in mV. Where the row is met, the slope at the high
+   trip point is still only 0.01 to 0.38 of the chord, because the curve all but stops rising 50
+   to 100 mV below its top, so the row as written does not show the lost gain. No attempt has been
+   made. The window is to be narrowed about the calibration chord when tracking in thirds lands.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - N
+        - FTRIM, KVCO
+        - chord (MHz/V)
+        - slope / chord at low / high trip
+        - tuning top (V)
+        - top room (mV)
+        - fine step (mV)
+      * - tt, -40 C
+        - 24
+        - 41, 0
+        - 1000
+        - 2.01 / 0.01
+        - 0.559
+        - 39
+        - 31.1
+      * - tt, -40 C
+        - 16
+        - 71, 1
+        - 650
+        - 1.76 / 0.20
+        - 0.558
+        - 38
+        - 23.1
+      * - tt, 105 C
+        - 24
+        - 29, 0
+        - 1147
+        - 1.96 / 0.04
+        - 0.624
+        - 104
+        - 33.1
+      * - tt, 105 C
+        - 16
+        - 52, 1
+        - 731
+        - 1.75 / 0.16
+        - 0.654
+        - 134
+        - 27.0
+      * - ss_hot, -40 C
+        - 24
+        - 26, 0
+        - 950
+        - 1.73 / 0.00
+        - 0.502
+        - 7
+        - 41.3
+      * - ss_hot, -40 C
+        - 16
+        - 48, 1
+        - 670
+        - 2.00 / 0.02
+        - 0.516
+        - 21
+        - 30.7
+      * - ss_hot, 105 C
+        - 24
+        - 16, 0
+        - 1172
+        - 2.24 / 0.01
+        - 0.554
+        - 59
+        - 37.1
+      * - ss_hot, 105 C
+        - 16
+        - 35, 0
+        - 601
+        - 2.12 / 0.03
+        - 0.564
+        - 69
+        - 45.7
+      * - ff_cold, -40 C
+        - 24
+        - 66, 0
+        - 984
+        - 1.78 / 0.02
+        - 0.629
+        - 84
+        - 21.8
+      * - ff_cold, -40 C
+        - 16
+        - 110, 2
+        - 764
+        - 1.61 / 0.38
+        - 0.596
+        - 51
+        - 13.5
+      * - ff_cold, 105 C
+        - 24
+        - 47, 0
+        - 1114
+        - 1.77 / 0.08
+        - 0.727
+        - 182
+        - 24.5
+      * - ff_cold, 105 C
+        - 16
+        - 81, 1
+        - 682
+        - 1.64 / 0.13
+        - 0.676
+        - 131
+        - 18.8
 
 Logic
 -----
