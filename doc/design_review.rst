@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 and the plan and worked concrete cases through it. A second reading of the plan added the cases
 S1 to S5, and a review of the revision after the first loop (in-lock tracking, the clock gate,
 the release sequence, the two-sided last search decision and the KVCO correction) added T1 to T5.
+A review of the logic and model as built added the U cases, of which those fixed so far are listed.
 Each fault below was fixed in the plan or in the design, and each names the test or run that
 covers it and whether that test runs today. "Pending" means the part that will cover it is not
 built yet, and the case stands in the sign-off's pending list. Figures are from the runs named
@@ -243,3 +244,30 @@ in the README's results.
        64.7 deg), 1.73 us at ss_hot (17.1 MHz, 60.8 deg) and 1.26 us at ff_cold (7.8 MHz,
        59.2 deg) (sign-off of b464b4f). Before the search kept the faster band where the slower
        cannot reach, it did not relock there.
+   * - U3
+     - The ring and divider benches fed the ring's header a stand-in current of 10 uA/R^2 instead
+       of the bias block, which gives up to 60 % more or less at the corners, so the range rows
+       judged a circuit other than the one built.
+     - the binding range rows judge another circuit
+     - Every ring in every bench runs from the bias block, with ibias sunk by a diode like the
+       pump's. The ring sweep refuses the stand-in.
+     - ring bench and divider bench; pytest: the ring deck holds the bias block and the stand-in
+       is refused
+     - covered: ring bench at tt, ss_hot and ff_cold, divider bench at tt (runs on the design of
+       commit 0950ed3)
+   * - U11
+     - A tile warming from FTRIM 25, fine 0 at tt reaches the carry from (24, 0) to (23, 2). With
+       the bank sized per bit, the band from 23 to 24 was 1.44 LSB and that carry moved 2.33 fine
+       steps, more than the window holds after offset and hysteresis, so the loop toggled across
+       it and gated the tile for 16 to 19 % of its cycles. The carries 31 to 32 and 63 to 64 moved 3.3 and 3.8
+       fine steps.
+     - breaks the tile's timing
+     - Every FTRIM bit is 2^k identical unit cells, each with its own switch, net, pull-down and
+       gate buffer, and the two fine bits switch the same cell onto one and onto two of the three
+       ring nodes.
+     - ring bench rows fine_step_low and fine_step_high, and the same pair with doubled wire loads:
+       every fine step and carry over the codes in use for N = 16 to 24, 0.5 to 1.5 fine steps
+     - covered: every fine step and carry over the codes in use is 0.915 to 1.164 fine steps at
+       tt, ss_hot and ff_cold and both temperature ends, and 0.919 to 1.140 with doubled wire
+       loads (ring bench runs on the design of commit 0950ed3); pytest checks the step arithmetic
+       on known answers, in both orders and on garbled input

@@ -6,9 +6,12 @@ steps (N = 16, 18, 20, 22, 24) from a 250 MHz reference, on ASAP7 FinFETs at 0.7
 divide ratio on every voltage and frequency change, so the loop is built around fast, steady relock.
 
 The oscillator is a three-stage inverter ring that we tune the way a digitally controlled LC
-oscillator is tuned. A binary-weighted 7-bit switched-capacitor bank (FTRIM) on each ring node sets
-the band, and a 3-bit array of switchable MOS varactor segments (KVCO) on the tuning node sets the
-gain, so that the loop gain Kvco/N can be held near one value across ratios and corners.
+oscillator is tuned. A 7-bit switched-capacitor bank (FTRIM) on each ring node sets the band, and a
+3-bit array of switchable MOS varactor segments (KVCO) on the tuning node sets the gain, so that the
+loop gain Kvco/N can be held near one value across ratios and corners. The bank is built of
+identical unit cells (bit k is 2^k of them), and two fine bits switch one more cell onto one or two
+of the three ring nodes, for steps of a third of a band with carries of the same size. The
+controller does not drive the fine bits yet; the loop runs with them low.
 
 ```
  ref 250M ─►┌─────┐ up/dn ┌──────┐ vctrl ┌──────────────────────────┐ ring ┌─────────┐ ┌────────┐
@@ -58,7 +61,10 @@ Every figure below is from one clean-clone run of `.ci/run` at commit ce71ce9 on
 (empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`). Its last line
 was `SIGNOFF FAIL`, and only because nine entries of the pending list had nothing left to fail:
 the rows that this run measured for the first time at ff_cold and at −40 °C were met. The list
-was mended in the next commit, which changes nothing that the benches run. Rows marked transistors are schematics, pre-layout; rows marked model come from
+was mended in the next commit, which changes nothing that the benches run. The ring bench's rows
+are the exception: they come from ring bench runs on the bank of unit cells (the design of commit
+0950ed3), at tt, ss_hot and ff_cold and both temperature ends, outside CI, and the closed-loop rows
+have not been run on that bank yet. Rows marked transistors are schematics, pre-layout; rows marked model come from
 the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
 specification's two-run form, because the whole transistor loop needs about 12 CPU seconds a
 nanosecond at a 2 ps step:
@@ -78,9 +84,9 @@ nanosecond at a 2 ps step:
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 3.884 GHz | ff_cold, −40 °C | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 6.252 GHz | tt, −40 °C | transistors, ring bench | met |
-| band_overlap | ≥ 25 % | 34.4 % | ss_hot, −40 °C | transistors, ring bench | met |
+| range_low | ≤ 4.0 GHz | 3.865 GHz | ff_cold, −40 °C | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 6.340 GHz | ff_cold, −40 °C | transistors, ring bench | met |
+| band_overlap | ≥ 25 % | 124.2 % | ss_hot, 105 °C | transistors, ring bench | met |
 | bandwidth_low | ≥ 5 MHz | 7.81 MHz | ff_cold | model | met |
 | bandwidth_high | ≤ 20 MHz | 17.11 MHz | ss_hot | model | met |
 | phase_margin | ≥ 55° | 58.8° | ff_cold | model | met |
@@ -99,10 +105,14 @@ nanosecond at a 2 ps step:
 | fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.52 to 17.9 MHz | tt, ss_hot | model | met |
 | fallback_phase_margin (stretch) | ≥ 55° | 54.8° | ss_hot | model | missed |
 | fallback_relock (stretch) | ≤ 4 us | 1.59 us | ss_hot | model with the controller | met |
-| range rows with wire load ×2 (stretch) | | 3.899 / 6.249 GHz, 26.2 % | ff_cold and ss_hot, −40 °C | transistors, ring bench | met |
+| range rows with wire load ×2 (stretch) | | 3.854 / 6.354 GHz, 109.6 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
-| temp_hold_margin (project) | ≥ 0 mV | −1013 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
+| temp_hold_margin (project) | ≥ 0 mV | −1113 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
+| fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.915 to 1.164 | ff_cold, −40 °C | transistors, ring bench | met |
+| the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.919 to 1.140 | ff_cold, −40 °C | transistors, ring bench | met |
+| window_top_room (project) | ≥ 25 mV | 6.6 mV | ss_hot, −40 °C | transistors, ring bench | open: missed at ss_hot, −40 °C |
+| window_bottom_room (project) | ≥ 25 mV | 170 mV | ss_hot | transistors, ring bench | met |
 | loop_count, loop_correction (project) | 0 | 0 | every point | transistors, transistor run | met |
 | pump_charge (project) | ≤ 10 % | 7.77 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
 | ramp_relock (project) | ≤ 4 us | 1.73 us | ss_hot | model with the controller | met |
@@ -149,6 +159,12 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   at 165.63 ps, 0.6 % short, because the high window threshold sits at the ring's tuning top
   there, so a tracking step comes only after the loop has reached the rail. This waits for the
   transistor window comparators.
+- On the bank of unit cells the tuning top at the calibrated N = 24 codes moved: 0.629 V at
+  ff_cold and −40 °C, 84 mV above the high threshold's outer trip point, but 0.502 V at ss_hot and
+  −40 °C, only 6.6 mV above it (window_top_room). Everywhere the slope at that trip point is under a
+  tenth of the calibration chord. The window is to be narrowed about the chord when tracking in
+  thirds of a band lands. The same bank raised Kvco at KVCO 0 by about a third (1.08 against
+  0.80 GHz/V at tt), which the loop's bandwidth and margin rows have not yet been run against.
 - The whole CI run takes about 64 minutes on 8 cores, against the 30 it aims at (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
@@ -169,7 +185,7 @@ runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one thread
 
 | bench | points | CPU a point | wall a point |
 |---|---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 96 to 233 s | same |
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 530 to 1090 s (runs outside CI on the bank of unit cells) | same |
 | pfdcp | 6 (3 corners × −40 and 105 °C) | 683 to 743 s | same |
 | divider | 6 (3 corners × −40 and 105 °C) | 310 to 363 s | same |
 | clkbuf | 3 | 2 s | same |
