@@ -7,13 +7,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from tintrim import ring, spice  # noqa: E402
+from tintrim import ring, spice, window  # noqa: E402
+from tintrim.fit import KVCO_TARGET_PER_N  # noqa: E402
 
 LOW = 4.0e9
 HIGH = 6.0e9
 TARGET = 6.0e9  # N = 24
 KVCO_CAL = 2    # calibrated KVCO code at N = 24
 COLD, HOT = -40.0, 105.0
+FREF = 250e6
+RATIOS = (16, 18, 20, 22, 24)
+TUNE_RATIOS = (24,)
+TUNE_SPAN = 0.24     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
+TUNE_STEP = 0.02
 
 
 def band_range(sweep, low, high):
@@ -72,6 +78,95 @@ def hold_point(found, other):
     return 1e3 * half_band, 1e3 * (moved - vctrl)
 
 
+def fine_rows(sweep, bands):
+    """Fine steps and carries at KVCO 0 and vdd/2 over the codes in use for every ratio."""
+    middle = sweep.corner.vdd / 2
+    codes = ring.codes_in_use(bands, [n * FREF for n in RATIOS])
+    pairs = ring.fine_points(codes)
+    freqs = dict(zip(pairs, sweep([(c, 0, middle, fine) for c, fine in pairs])))
+    return ring.fine_steps(freqs, codes), freqs
+
+
+def calibrated(sweep, ratios, middle_freqs):
+    """Codes the search and gain calibration choose for each N: the band nearest N fref at vdd/2
+    and KVCO 3, then the KVCO code whose share (3 + k)/10 of the KVCO 7 chord over vdd/2 -+ vdd/14,
+    over N, is nearest the target loop gain.
+
+    `middle_freqs` ({ftrim: Hz} at KVCO 0 and vdd/2) gives the three nearest codes, because at
+    vctrl = vfix the band hardly moves with KVCO; they are run again at KVCO 3. Every N shares one
+    sweep call a step.
+    """
+    middle, step = sweep.corner.vdd / 2, sweep.corner.vdd / 14
+    candidates = {}
+    for ndiv in ratios:
+        nearest = min(middle_freqs, key=lambda c: abs(middle_freqs[c] - ndiv * FREF))
+        candidates[ndiv] = [c for c in (nearest - 1, nearest, nearest + 1) if 0 <= c < ring.CODES]
+    points = sorted(set((c, 3, middle) for ndiv in ratios for c in candidates[ndiv]))
+    at_kvco3 = dict(zip(points, sweep(points)))
+    ftrim = {ndiv: min(candidates[ndiv], key=lambda c: abs(at_kvco3[(c, 3, middle)] - ndiv * FREF))
+             for ndiv in ratios}
+    points = [(ftrim[ndiv], 7, middle + sign * step) for ndiv in ratios for sign in (1, -1)]
+    chords = dict(zip(points, sweep(points)))
+    codes = {}
+    for ndiv in ratios:
+        slope = abs(chords[(ftrim[ndiv], 7, middle + step)] - chords[(ftrim[ndiv], 7, middle - step)]) / (2 * step)
+        scaled = [slope * (3 + k) / 10 / ndiv for k in range(ring.KVCO_CODES)]
+        codes[ndiv] = ftrim[ndiv], int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
+    return codes
+
+
+def tuning_rows(sweep, ratios, middle_freqs):
+    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP from 0 V to
+    vdd/2 + TUNE_SPAN and run on to vdd while it still rises there: segment rows, chord slope,
+    tuning bottom and top, and a fine step in mV at vdd/2."""
+    vdd = sweep.corner.vdd
+    middle, step = vdd / 2, vdd / 14
+    codes = calibrated(sweep, ratios, middle_freqs)
+    # The curve has risen all the way down to 0 V at every corner, so it is sampled from there
+    # in the first run rather than in a second one.
+    count = int(round(TUNE_SPAN / TUNE_STEP))
+    below = int(np.floor(middle / TUNE_STEP))
+    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-below, count + 1)] + [0.0]
+    extra = [round(middle + step, 6), round(middle - step, 6)]
+    points = [codes[n] + (v,) for n in ratios for v in grid + extra]
+    points += [(codes[n][0] + 1, codes[n][1], middle) for n in ratios]
+    freqs = dict(zip([ring.Sweep.key(p) for p in points], sweep(points)))
+    curves = {n: {v: freqs[codes[n] + (v,)] for v in grid} for n in ratios}
+    while True:
+        more = []
+        for ndiv in ratios:
+            known = curves[ndiv]
+            volts = sorted(known)
+            bottom, top = ring.tuning_span(volts, [known[v] for v in volts], middle)
+            wanted = []
+            if bottom == volts[0] and volts[0] > 0:
+                wanted += [round(v, 6) for v in np.arange(volts[0] - TUNE_STEP, 0, -TUNE_STEP)] + [0.0]
+            if top == volts[-1] and volts[-1] < vdd:
+                wanted += [round(v, 6) for v in np.arange(volts[-1] + TUNE_STEP, vdd, TUNE_STEP)] + [vdd]
+            more += [codes[ndiv] + (v,) for v in sorted(set(wanted) - set(known))]
+        if not more:
+            break
+        for point, value in zip(more, sweep(more)):
+            ndiv = [n for n in ratios if codes[n] == point[:2]][0]
+            curves[ndiv][point[2]] = value
+    rows = {}
+    for ndiv in ratios:
+        ftrim, kvco = codes[ndiv]
+        volts = np.array(sorted(curves[ndiv]))
+        values = np.array([curves[ndiv][v] for v in volts])
+        bottom, top = ring.tuning_span(volts, values, middle)
+        chord = (freqs[(ftrim, kvco, extra[0])] - freqs[(ftrim, kvco, extra[1])]) / (2 * step)
+        index = int(np.argmin(abs(volts - middle)))
+        local = (values[index + 1] - values[index - 1]) / (volts[index + 1] - volts[index - 1])
+        fine_mv = 1e3 * (values[index] - freqs[(ftrim + 1, kvco, round(middle, 6))]) / ring.FINE_USED / local
+        segments = [(ndiv, ftrim, kvco, v0, v1, f0, f1, slope / chord)
+                    for v0, v1, f0, f1, (_, slope) in zip(volts[:-1], volts[1:], values[:-1], values[1:],
+                                                          ring.segment_slopes(volts, values))]
+        rows[ndiv] = {"ftrim": ftrim, "kvco": kvco, "chord": chord, "bottom": bottom, "top": top,
+                      "fine_mv": fine_mv, "segments": segments}
+    return rows
+
+
 def main():
     corner = spice.Corner()
     folder = corner.dir
@@ -96,6 +191,27 @@ def main():
     fastest = sweep([(0, 0, middle + ring.WINDOW)])[0]
     slowest = sweep([(ring.CODES - 1, 0, middle - ring.WINDOW)])[0]
 
+    # fine steps and carries over the codes in use, in runs that start settled
+    settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START)
+    settled.known.update(sweep.known)
+    steps, fine_freqs = fine_rows(settled, bands)
+    with open(folder / "fine_steps.csv", "w") as table:
+        table.write("kvco,vctrl_v,ftrim,fine,next_ftrim,next_fine,f_hz,next_f_hz,fine_steps\n")
+        for start_code, start_fine, stop_code, stop_fine, share in steps:
+            table.write("0,%.4f,%d,%d,%d,%d,%.6e,%.6e,%.4f\n"
+                        % (middle, start_code, start_fine, stop_code, stop_fine,
+                           fine_freqs[(start_code, start_fine)], fine_freqs[(stop_code, stop_fine)], share))
+
+    # tuning curves at the calibrated codes, and the window's room at N = 24
+    middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
+    tuning = tuning_rows(settled, TUNE_RATIOS, middle_freqs)
+    with open(folder / "tuning.csv", "w") as table:
+        table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
+        for ndiv in TUNE_RATIOS:
+            for row in tuning[ndiv]["segments"]:
+                table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
+    trip_low, trip_high = window.outer_trips(corner.vdd)
+
     # temperature hold at the N = 24 band
     cold = ring.Sweep(corner, folder, temp=COLD, name="cold")
     hot = ring.Sweep(corner, folder, temp=HOT, name="hot")
@@ -115,6 +231,19 @@ def main():
     spice.figure("temp_hold_margin_mv", margin)
     spice.figure("temp_shift_mv", max(abs(shift_up), abs(shift_down)))
     spice.figure("temp_half_band_mv", max(half_cold, half_hot))
+    spice.figure("fine_step_min", min(row[4] for row in steps))
+    spice.figure("fine_step_max", max(row[4] for row in steps))
+    spice.figure("fine_steps", len(steps))
+    spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
+    spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
+    for ndiv in TUNE_RATIOS:
+        result = tuning[ndiv]
+        spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
+        spice.figure("tune%d_kvco" % ndiv, result["kvco"])
+        spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
+        spice.figure("tune%d_top_v" % ndiv, result["top"])
+        spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
+        spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
 
