@@ -200,11 +200,12 @@ def scaled_ring(params, factor):
 
 
 def scaled_gain(params, factor):
-    return replace(params, osc_d=tuple(tuple(d * factor for d in row) for row in params.osc_d))
+    return replace(params, osc_d=tuple(tuple(tuple(d * factor for d in row) for row in table)
+                                       for table in params.osc_d))
 
 
 def linear_gain(params):
-    return replace(params, osc_d=tuple((row[0], 0.0, 0.0) for row in params.osc_d))
+    return replace(params, osc_d=tuple(tuple((row[0], 0.0, 0.0) for row in table) for table in params.osc_d))
 
 
 def placed(params, ratio, trial, offset):
@@ -554,7 +555,7 @@ def boundary_ring(base, ratio, count):
     code = logic.ideal_code(params, ratio)
     fixed = params.period(code, 0, params.vdd / 2)
     per_hz = logic.CAL_WINDOW / (n * params.fref) - params.div_latency_s / n
-    span = 10 * params.osc_d[0][0] * 2 * params.vdd / 14
+    span = params.osc_d[0][7][0] * 2 * params.vdd / 14
     for low in range(logic.CAL_WINDOW - count, logic.CAL_WINDOW + 1):
         high_hz, low_hz = (low + count + 0.45) / per_hz, (low + 0.45) / per_hz
         ring = (1 / high_hz + 1 / low_hz) / 2 / fixed
@@ -648,7 +649,7 @@ def case_r6(bench, base):
         case = "R6_kvco_%.2f_ghz" % (kvco_hz / 1e9)
         code = logic.ideal_code(base, ratio)
         f = base.frequency(code, 0, base.vdd / 2)
-        slope = 3 * -base.osc_d[0][0] * f * f
+        slope = -base.osc_d[0][0][0] * f * f
         params = scaled_gain(base, kvco_hz / slope)
         read_at = one_calibration(bench, case, params, ratio, seed)
         cases.append((case, ratio, params, read_at))

@@ -146,8 +146,9 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     """Params at this corner from the blocks' own decks.
 
     The loop runs at one temperature, so the ring is fitted there alone, over the global
-    points and five vctrl points at the loop's codes, which are weighted. ring_runs holds
-    the ring's runs of the code choice, and the operating points are among them.
+    points and five vctrl points at the loop's codes, which are weighted; the loop's KVCO code
+    gets a tuning cubic of its own. ring_runs holds the ring's runs of the code choice, and the
+    operating points are among them.
     """
     ftrim, kvco = codes["ftrim"], codes["kvco"]
     blocks = fit.filter_values(corner)
@@ -168,7 +169,8 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     # Both runs here hold the ring's supply at vdd, where the supply term is zero whatever
     # its slope, so the slope is not measured.
     params = Params(vdd=corner.vdd, fref=FREF, temp=corner.temp, osc_temps=(corner.temp,),
-                    osc_a0=(a0,), osc_a=(a,), osc_d=(d,), osc_vdd_sens=0.0,
+                    osc_a0=(a0,), osc_a=(a,), osc_d=(d,), osc_kvco_fitted=(fit.cubic_codes(points + operating),),
+                    osc_vdd_sens=0.0,
                     osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency[ndiv], **blocks)
     vlock = fit.lock_voltage(params, ftrim, kvco, ndiv * FREF, corner.temp)
     if abs(vlock - corner.vdd / 2) > ring.WINDOW:

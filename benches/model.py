@@ -383,6 +383,9 @@ def run_bench(corner, folder, pool):
         model.params = result.params
     params = result.params
     (folder / "params.json").write_text(params.to_json())
+    for temp, fitted in zip(params.osc_temps, params.osc_kvco_fitted):
+        print("ring at %g C: tuning cubics measured at KVCO %s, the others filled on the line in k between them"
+              % (temp, ", ".join(map(str, fitted))), flush=True)
 
     # blocks
     spice.figure("i_up_ua", params.i_up * 1e6)

@@ -158,8 +158,9 @@ def _vco_params(params, pin_hz, kvco_scale, phase):
         values["a0_%d" % index] = params.osc_a0[row]
         for bit in range(7):
             values["a%d_b%d" % (index, bit)] = params.osc_a[row][bit]
-        for order in range(3):
-            values["d%d_%d" % (index, order + 1)] = params.osc_d[row][order]
+        for kvco, cubic in enumerate(params.osc_d[row]):
+            for order in range(3):
+                values["d%d_k%d_%d" % (index, kvco, order + 1)] = cubic[order]
     return " ".join("%s=%.12g" % item for item in values.items())
 
 

@@ -1,7 +1,8 @@
 // tintrim ring oscillator and divider on phase
 //
-//   P = a0(T) + sum a_b(T) bit_b + (3 + k) s (d1 x + d2 x^2 + d3 x^3),  x = vctrl - vdd/2
-//   x is held at or below x_top, the cubic's first maximum of frequency above vdd/2
+//   P = a0(T) + sum a_b(T) bit_b + s (d1_k x + d2_k x^2 + d3_k x^3),  x = vctrl - vdd/2,
+//   one cubic for each KVCO code k (parameters dT_kK_1..3 at temperature T = t0, t1, t2)
+//   x is held at or below x_top, the code's first maximum of frequency above vdd/2
 //   f = (1 + vdd_sens (vsup - vdd)) / P,  or pin_hz when it is set
 //   ring phase  = N fref t + rph + phi0,          d rph/dt = f - N fref,   N = 2 (8 + m)
 //               (N, t, rph held at release as N_r, t_r, rph_r)
@@ -12,6 +13,9 @@
 
 `include "constants.vams"
 `include "disciplines.vams"
+
+// a coefficient at the temperature weights c0, c1, c2 of t0, t1, t2
+`define MIX(at0, at1, at2) (c0 * (at0) + c1 * (at1) + c2 * (at2))
 
 module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
                    divrstb, tnode, vsup, div, fmon, gnd);
@@ -51,15 +55,30 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real a2_b4 = 80e-12;
     parameter real a2_b5 = 160e-12;
     parameter real a2_b6 = 320e-12;
-    parameter real d0_1 = -7e-12;
-    parameter real d0_2 = 0;
-    parameter real d0_3 = 0;
-    parameter real d1_1 = -7e-12;
-    parameter real d1_2 = 0;
-    parameter real d1_3 = 0;
-    parameter real d2_1 = -7e-12;
-    parameter real d2_2 = 0;
-    parameter real d2_3 = 0;
+    parameter real d0_k0_1 = -21e-12, d0_k0_2 = 0, d0_k0_3 = 0;
+    parameter real d0_k1_1 = -28e-12, d0_k1_2 = 0, d0_k1_3 = 0;
+    parameter real d0_k2_1 = -35e-12, d0_k2_2 = 0, d0_k2_3 = 0;
+    parameter real d0_k3_1 = -42e-12, d0_k3_2 = 0, d0_k3_3 = 0;
+    parameter real d0_k4_1 = -49e-12, d0_k4_2 = 0, d0_k4_3 = 0;
+    parameter real d0_k5_1 = -56e-12, d0_k5_2 = 0, d0_k5_3 = 0;
+    parameter real d0_k6_1 = -63e-12, d0_k6_2 = 0, d0_k6_3 = 0;
+    parameter real d0_k7_1 = -70e-12, d0_k7_2 = 0, d0_k7_3 = 0;
+    parameter real d1_k0_1 = -21e-12, d1_k0_2 = 0, d1_k0_3 = 0;
+    parameter real d1_k1_1 = -28e-12, d1_k1_2 = 0, d1_k1_3 = 0;
+    parameter real d1_k2_1 = -35e-12, d1_k2_2 = 0, d1_k2_3 = 0;
+    parameter real d1_k3_1 = -42e-12, d1_k3_2 = 0, d1_k3_3 = 0;
+    parameter real d1_k4_1 = -49e-12, d1_k4_2 = 0, d1_k4_3 = 0;
+    parameter real d1_k5_1 = -56e-12, d1_k5_2 = 0, d1_k5_3 = 0;
+    parameter real d1_k6_1 = -63e-12, d1_k6_2 = 0, d1_k6_3 = 0;
+    parameter real d1_k7_1 = -70e-12, d1_k7_2 = 0, d1_k7_3 = 0;
+    parameter real d2_k0_1 = -21e-12, d2_k0_2 = 0, d2_k0_3 = 0;
+    parameter real d2_k1_1 = -28e-12, d2_k1_2 = 0, d2_k1_3 = 0;
+    parameter real d2_k2_1 = -35e-12, d2_k2_2 = 0, d2_k2_3 = 0;
+    parameter real d2_k3_1 = -42e-12, d2_k3_2 = 0, d2_k3_3 = 0;
+    parameter real d2_k4_1 = -49e-12, d2_k4_2 = 0, d2_k4_3 = 0;
+    parameter real d2_k5_1 = -56e-12, d2_k5_2 = 0, d2_k5_3 = 0;
+    parameter real d2_k6_1 = -63e-12, d2_k6_2 = 0, d2_k6_3 = 0;
+    parameter real d2_k7_1 = -70e-12, d2_k7_2 = 0, d2_k7_3 = 0;
     parameter real vdd_sens = 0;
     parameter real kvco_scale = 1.0;
     parameter real pin_hz = 0;
@@ -72,8 +91,9 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real step_coarse = 50e-12;
     parameter real step_lead = 30e-12;
 
-    real vt, temp, w1, w2, xv, period, f, ndiv, run, on, theta, frac_r, ring_r, ksharp;
+    real vt, temp, w1, w2, c0, c1, c2, xv, period, f, ndiv, run, on, theta, frac_r, ring_r, ksharp;
     real rate, phase, ahead, since, gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3, disc, xtop;
+    real s0, s1, s2, wk0, wk1, wk2, wk3, wk4, wk5, wk6, wk7;
 
     analog function real bit;
         input v, half, swing;
@@ -101,9 +121,34 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
         ab4 = a0_b4 + w1 * (a1_b4 - a0_b4) + w2 * (a2_b4 - a1_b4);
         ab5 = a0_b5 + w1 * (a1_b5 - a0_b5) + w2 * (a2_b5 - a1_b5);
         ab6 = a0_b6 + w1 * (a1_b6 - a0_b6) + w2 * (a2_b6 - a1_b6);
-        d1  = d0_1  + w1 * (d1_1  - d0_1)  + w2 * (d2_1  - d1_1);
-        d2  = d0_2  + w1 * (d1_2  - d0_2)  + w2 * (d2_2  - d1_2);
-        d3  = d0_3  + w1 * (d1_3  - d0_3)  + w2 * (d2_3  - d1_3);
+
+        // the tuning cubic of the KVCO code, blended over the bits while they switch
+        c0 = 1 - w1;
+        c1 = w1 - w2;
+        c2 = w2;
+        s0 = bit(V(k0, gnd), vdd / 2, vt);
+        s1 = bit(V(k1, gnd), vdd / 2, vt);
+        s2 = bit(V(k2, gnd), vdd / 2, vt);
+        wk0 = (1 - s2) * (1 - s1) * (1 - s0);
+        wk1 = (1 - s2) * (1 - s1) * s0;
+        wk2 = (1 - s2) * s1 * (1 - s0);
+        wk3 = (1 - s2) * s1 * s0;
+        wk4 = s2 * (1 - s1) * (1 - s0);
+        wk5 = s2 * (1 - s1) * s0;
+        wk6 = s2 * s1 * (1 - s0);
+        wk7 = s2 * s1 * s0;
+        d1 = wk0 * `MIX(d0_k0_1, d1_k0_1, d2_k0_1) + wk1 * `MIX(d0_k1_1, d1_k1_1, d2_k1_1)
+           + wk2 * `MIX(d0_k2_1, d1_k2_1, d2_k2_1) + wk3 * `MIX(d0_k3_1, d1_k3_1, d2_k3_1)
+           + wk4 * `MIX(d0_k4_1, d1_k4_1, d2_k4_1) + wk5 * `MIX(d0_k5_1, d1_k5_1, d2_k5_1)
+           + wk6 * `MIX(d0_k6_1, d1_k6_1, d2_k6_1) + wk7 * `MIX(d0_k7_1, d1_k7_1, d2_k7_1);
+        d2 = wk0 * `MIX(d0_k0_2, d1_k0_2, d2_k0_2) + wk1 * `MIX(d0_k1_2, d1_k1_2, d2_k1_2)
+           + wk2 * `MIX(d0_k2_2, d1_k2_2, d2_k2_2) + wk3 * `MIX(d0_k3_2, d1_k3_2, d2_k3_2)
+           + wk4 * `MIX(d0_k4_2, d1_k4_2, d2_k4_2) + wk5 * `MIX(d0_k5_2, d1_k5_2, d2_k5_2)
+           + wk6 * `MIX(d0_k6_2, d1_k6_2, d2_k6_2) + wk7 * `MIX(d0_k7_2, d1_k7_2, d2_k7_2);
+        d3 = wk0 * `MIX(d0_k0_3, d1_k0_3, d2_k0_3) + wk1 * `MIX(d0_k1_3, d1_k1_3, d2_k1_3)
+           + wk2 * `MIX(d0_k2_3, d1_k2_3, d2_k2_3) + wk3 * `MIX(d0_k3_3, d1_k3_3, d2_k3_3)
+           + wk4 * `MIX(d0_k4_3, d1_k4_3, d2_k4_3) + wk5 * `MIX(d0_k5_3, d1_k5_3, d2_k5_3)
+           + wk6 * `MIX(d0_k6_3, d1_k6_3, d2_k6_3) + wk7 * `MIX(d0_k7_3, d1_k7_3, d2_k7_3);
 
         // The fit covers vdd/2 +- 0.15 V, and beyond it the cubic can turn over, which makes a
         // loop at the rail latch there. Varactor capacitance only moves one way with vctrl, so the
@@ -120,9 +165,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
             + ab2 * bit(V(f2, gnd), vdd / 2, vt) + ab3 * bit(V(f3, gnd), vdd / 2, vt)
             + ab4 * bit(V(f4, gnd), vdd / 2, vt) + ab5 * bit(V(f5, gnd), vdd / 2, vt)
             + ab6 * bit(V(f6, gnd), vdd / 2, vt)
-            + (3 + bit(V(k0, gnd), vdd / 2, vt) + 2 * bit(V(k1, gnd), vdd / 2, vt)
-               + 4 * bit(V(k2, gnd), vdd / 2, vt))
-              * kvco_scale * (d1 * xv + d2 * xv * xv + d3 * xv * xv * xv);
+            + kvco_scale * (d1 * xv + d2 * xv * xv + d3 * xv * xv * xv);
 
         // Far outside the fit the cubic can reach zero, so the period is floored at a0/2.
         period = max(period, 0.5 * a0);

@@ -13,7 +13,14 @@ CASES = Path(__file__).parent / "cases"
 A0 = 40e-12
 A = tuple(5e-12 * 2 ** b * (1 + 0.03 * b) for b in range(7))
 D = (-7e-12, 2e-12, 9e-12)
-KNOWN = (A0, A, D)
+
+
+def segments(d):
+    """The cubic d for each KVCO code scaled by its segment count, 3 + k."""
+    return tuple(tuple((3 + k) * c for c in d) for k in range(8))
+
+
+KNOWN = (A0, A, segments(D))
 
 
 def point_set():
@@ -35,7 +42,9 @@ def test_known_coefficients_come_back():
     a0, a, d = fit.fit_period(points, frequencies(KNOWN, points))
     assert a0 == pytest.approx(A0, rel=1e-6)
     assert a == pytest.approx(A, rel=1e-6)
-    assert d == pytest.approx(D, rel=1e-6)
+    # KVCO 0 and 7 measured, the codes between them filled on the line in k
+    for k in range(8):
+        assert d[k] == pytest.approx(tuple((3 + k) * c for c in D), rel=1e-6)
 
 
 @pytest.mark.parametrize("which", ["a0", "a3", "a6", "d1", "d3"])
@@ -48,11 +57,11 @@ def test_doubled_coefficient_is_seen(which):
     else:
         d[int(which[1]) - 1] *= 2
     points = point_set()
-    wrong = frequencies((a0, tuple(a), tuple(d)), points)
+    wrong = frequencies((a0, tuple(a), segments(d)), points)
     fitted = fit.fit_period(points, wrong)
     assert fitted[0] == pytest.approx(a0, rel=1e-6)
     assert fitted[1] == pytest.approx(tuple(a), rel=1e-6)
-    assert fitted[2] == pytest.approx(tuple(d), rel=1e-6)
+    assert fitted[2][7] == pytest.approx(segments(d)[7], rel=1e-6)
     # the known coefficients miss these points by far more than a fit error
     assert np.max(np.abs(fit.errors_pct(KNOWN, points, wrong))) > 0.1
 
@@ -117,8 +126,9 @@ def test_code_out_of_range_fails():
 # gain, lock voltage and codes from a fit
 
 def typical_with_tuning(d):
+    """Params.typical() with the cubic d for one segment, (3 + k) d at KVCO k."""
     base = Params.typical()
-    base.osc_d = tuple(tuple(d) for _ in base.osc_temps)
+    base.osc_d = tuple(segments(d) for _ in base.osc_temps)
     base.check()
     return base
 
@@ -354,14 +364,130 @@ def test_refit_measures_only_new_codes():
               "r": 22e3, "c1": 5.2e-12, "c2": 133e-15, "hold_r": 1e3, "div_latency_s": 300e-12}
     result = fit.Fit(codes=codes, c_var={2: 50e-15, 7: 100e-15})
     result.state = {"corner": FakeCorner(), "ring": ring_runs, "sets": {25.0: global_set},
-                    "operating": {25.0: fit.operating_points(codes)}, "errors": {25.0: 0.0},
+                    "operating": {25.0: fit.tuning_points(codes.values(), 0.7)}, "errors": {25.0: 0.0},
                     "coeffs": {25.0: KNOWN}, "temps": [25.0], "blocks": blocks, "sensitivity": 1.0}
     assert not fit.refit_codes(result, codes)
     assert ring_runs.asked == []
     moved = dict(codes)
     moved[1] = (48, 3)
     assert fit.refit_codes(result, moved)
-    assert (48, 3, 0.0) in ring_runs.asked
+    # seven points from the low threshold's outer trip point (0.18 V) to the high one's (0.52 V)
+    assert sorted(p for p in ring_runs.asked if p[:2] == (48, 3)) == [
+        (48, 3, x) for x in (-0.17, -0.113333, -0.056667, 0.0, 0.056667, 0.113333, 0.17)]
     assert result.codes[1] == (48, 3)
     assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
+    assert result.params.osc_kvco_fitted == ((0, 2, 3, 7),)
+    assert result.params.osc_d[0][3] == pytest.approx(segments(D)[3], rel=1e-6)
     assert result.params.c_var == 50e-15
+
+
+# tuning law of each KVCO code
+
+# unequal cubics, not in proportion to 3 + k: KVCO 1 bends twice as much as KVCO 7 per segment
+OWN = {0: (-21e-12, 6e-12, 27e-12), 1: (-30e-12, 40e-12, 60e-12), 3: (-40e-12, 30e-12, 20e-12),
+       7: (-70e-12, 20e-12, 90e-12)}
+
+
+def own_law():
+    return (A0, A, fit.fill_codes(OWN))
+
+
+def test_law_that_differs_per_code_is_recovered():
+    points = point_set() + fit.tuning_points([(25, 1), (30, 3)], 0.7)
+    a0, a, d = fit.fit_period(points, frequencies(own_law(), points))
+    assert a0 == pytest.approx(A0, rel=1e-6)
+    for k, cubic in OWN.items():
+        assert d[k] == pytest.approx(cubic, rel=1e-6)
+    # KVCO 2 halfway between 1 and 3, KVCO 5 halfway between 3 and 7
+    assert d[2] == pytest.approx((-35e-12, 35e-12, 40e-12), rel=1e-6)
+    assert d[5] == pytest.approx((-55e-12, 25e-12, 55e-12), rel=1e-6)
+    # the (3 + k) law from KVCO 7 would put KVCO 1's top-of-window slope far off
+    scaled = tuple(0.4 * c for c in OWN[7])
+    x = 0.17
+    assert abs((OWN[1][0] + 2 * OWN[1][1] * x + 3 * OWN[1][2] * x * x)
+               / (scaled[0] + 2 * scaled[1] * x + 3 * scaled[2] * x * x) - 1) > 0.3
+
+
+def test_fill_codes_between_and_outside_the_measured():
+    low, high = (-10e-12, 2e-12, 4e-12), (-24e-12, 8e-12, 0.0)
+    rows = fit.fill_codes({2: low, 5: high})
+    assert rows[2] == low and rows[5] == high
+    assert rows[3] == pytest.approx((-14.6667e-12, 4e-12, 2.6667e-12), rel=1e-4)
+    # outside: the nearest measured code times the segment counts' ratio
+    assert rows[0] == pytest.approx(tuple(3 / 5 * c for c in low), rel=1e-12)
+    assert rows[7] == pytest.approx(tuple(10 / 8 * c for c in high), rel=1e-12)
+    assert fit.fill_codes({4: low})[1] == pytest.approx(tuple(4 / 7 * c for c in low), rel=1e-12)
+
+
+def test_fill_codes_garbled_fails():
+    with pytest.raises(fit.FitError):
+        fit.fill_codes({})
+    with pytest.raises(fit.FitError):
+        fit.fill_codes({8: (1e-12, 0.0, 0.0)})
+
+
+def test_code_off_mid_without_a_cubic_fails():
+    with pytest.raises(fit.FitError):
+        fit.design_row(25, 3, 0.1, (0, 7))
+    # at vdd/2 no cubic is needed
+    assert fit.design_row(25, 3, 0.0, (0, 7))[1:8].tolist() == [1, 0, 0, 1, 1, 0, 0]
+
+
+def test_code_at_two_voltages_cannot_set_its_cubic():
+    points = point_set() + [(30, 3, x) for x in (-0.17, 0.0, 0.17)]
+    with pytest.raises(fit.FitError):
+        fit.fit_period(points, frequencies(own_law(), points))
+
+
+@pytest.mark.parametrize("vdd, edge", [(0.7, 0.17), (0.735, 0.1775), (0.665, 0.1625)])
+def test_tuning_offsets_reach_the_outer_trip_points(vdd, edge):
+    offsets = fit.tuning_offsets(vdd)
+    assert len(offsets) == 7
+    assert offsets[0] == pytest.approx(-edge, abs=1e-6)
+    assert offsets[-1] == pytest.approx(edge, abs=1e-6)
+    assert offsets[3] == 0.0
+
+
+@pytest.mark.parametrize("ftrim, calibrated, code, expected", [
+    (30, 30, 3, 3), (35, 30, 3, 3), (36, 30, 3, 4), (47, 30, 3, 4), (48, 30, 3, 5),
+    (24, 30, 3, 2), (13, 30, 3, 2), (12, 30, 3, 1), (90, 30, 3, 7), (0, 60, 3, 0)])
+def test_corrected_kvco_as_the_controller(ftrim, calibrated, code, expected):
+    assert fit.corrected_kvco(code, ftrim, calibrated) == expected
+
+
+def test_codes_in_use_of_typical_ring():
+    params = Params.typical()
+    found = fit.codes_in_use(params, (-40.0, 25.0, 105.0))
+    # every ratio's own codes, KVCO 7 at ratio 4's band
+    assert found[25.0] == [(25, 1), (25, 7), (28, 2), (32, 2), (36, 3), (42, 3)]
+    # calibrated at 105 C (FTRIM 37, KVCO 3), ratio 0 runs at -40 C at FTRIM 46, nine codes
+    # up, one KVCO step more; ratio 4 at 105 C after -40 C six codes down, one step less
+    assert (46, 4) in found[-40.0]
+    assert (22, 0) in found[105.0]
+    assert (22, 7) in found[105.0]
+
+
+# the loop at a window trip point
+
+def test_trip_point_loop_takes_the_local_slope():
+    params = typical_with_tuning((-7e-12, 10e-12, 0.0))
+    mid = params.vdd / 2
+    target = 24 * params.fref
+    loop, v, kvco_n = fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.17)
+    assert v == mid + 0.17
+    # dP/dv = 4 (d1 + 2 d2 x) at N fref
+    assert kvco_n == pytest.approx(-4 * (-7e-12 + 2 * 10e-12 * 0.17) * target ** 2 / 24, rel=1e-9)
+    low = fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid - 0.17)[2]
+    assert low == pytest.approx(-4 * (-7e-12 - 2 * 10e-12 * 0.17) * target ** 2 / 24, rel=1e-9)
+    assert low > kvco_n
+    # at half the isel the pump current halves
+    assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, isel=2, vctrl=mid)[0].icp == pytest.approx(
+        0.25 * (params.i_up + params.i_dn), rel=1e-12)
+
+
+def test_trip_point_above_the_tuning_top_has_no_loop():
+    # the period stops falling 0.14 V above vdd/2
+    params = typical_with_tuning((-7e-12, 2.5e-11, 0.0))
+    mid = params.vdd / 2
+    assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.17) is None
+    assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.13) is not None

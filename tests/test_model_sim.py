@@ -48,9 +48,12 @@ def test_params_round_trip():
     assert Params.from_json(params.to_json()) == params
 
 
-@pytest.mark.parametrize("case", ["model_params_garbled.json", "model_params_truncated.json"])
-def test_garbled_params_fail(case):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("case, reason", [
+    ("model_params_garbled.json", "missing"), ("model_params_truncated.json", "not JSON"),
+    ("model_params_one_cubic.json", "nested"), ("model_params_seven_codes.json", "8 rows"),
+    ("model_params_bad_code.json", "KVCO codes")])
+def test_garbled_params_fail(case, reason):
+    with pytest.raises(ValueError, match=reason):
         Params.from_json((CASES / case).read_text())
 
 

@@ -1,4 +1,4 @@
-"""The fitted ring above its tuning window: held flat past the cubic's turning point."""
+"""The fitted ring above its tuning window: held flat past each code's turning point."""
 
 import shutil
 import subprocess
@@ -17,13 +17,39 @@ TOOLS = all(shutil.which(tool) for tool in ("ngspice", "openvaf"))
 TT_COLD = (-6.647e-12, 2.082e-11, -1.9387e-11)
 
 
+def per_code(cubics):
+    """Params.typical() with its own cubic at each KVCO code, {code: cubic}, others as typical."""
+    params = Params.typical()
+    table = [list(row) for row in params.osc_d[0]]
+    for code, cubic in cubics.items():
+        table[code] = cubic
+    params.osc_d = tuple(tuple(tuple(row) for row in table) for _ in params.osc_temps)
+    params.check()
+    return params
+
+
 def test_top_known_answers():
     # no cubic term: the parabola's vertex, -d1 / 2 d2
-    assert typical_with_tuning((-7e-12, 2e-11, 0.0)).tuning_top() == pytest.approx(0.175, rel=1e-9)
-    assert typical_with_tuning(TT_COLD).tuning_top() == pytest.approx(0.2402, abs=1e-4)
+    assert typical_with_tuning((-7e-12, 2e-11, 0.0)).tuning_top(1) == pytest.approx(0.175, rel=1e-9)
+    assert typical_with_tuning(TT_COLD).tuning_top(4) == pytest.approx(0.2402, abs=1e-4)
     # a slope that never reaches zero, and a turning point beyond the rail
-    assert typical_with_tuning((-7e-12, 1e-12, -1e-10)).tuning_top() == 0.35
-    assert Params.typical().tuning_top() == 0.35
+    assert typical_with_tuning((-7e-12, 1e-12, -1e-10)).tuning_top(1) == 0.35
+    assert Params.typical().tuning_top(7) == 0.35
+
+
+def test_top_of_each_code():
+    # KVCO 2 turns at 0.1 V, KVCO 6 at 0.2 V; the others never do
+    params = per_code({2: (-20e-12, 100e-12, 0.0), 6: (-40e-12, 100e-12, 0.0)})
+    assert params.tuning_top(2) == pytest.approx(0.1, rel=1e-9)
+    assert params.tuning_top(6) == pytest.approx(0.2, rel=1e-9)
+    assert params.tuning_top(3) == 0.35
+    mid = params.vdd / 2
+    assert params.frequency(25, 2, mid + 0.15) == params.frequency(25, 2, mid + 0.1)
+    assert params.frequency(25, 6, mid + 0.15) > params.frequency(25, 6, mid + 0.1)
+    assert params.slope(2, mid + 0.15) == 0.0
+    assert params.slope(6, mid + 0.15) == pytest.approx(-40e-12 + 2 * 100e-12 * 0.15, rel=1e-9)
+    with pytest.raises(ValueError):
+        params.tuning_top(8)
 
 
 def test_flat_above_top_and_unchanged_below():
@@ -41,16 +67,37 @@ def test_flat_above_top_and_unchanged_below():
     assert params.frequency(25, 1, mid + 0.3) > params.frequency(25, 1, mid + 0.05) * 1.005
 
 
-@pytest.mark.parametrize("vctrl", [0.45, 0.6, 0.69])
-def test_compiled_ring_matches(tmp_path, vctrl):
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
     if not TOOLS:
         pytest.fail("ngspice and openvaf are needed")
-    osdi = tmp_path / "vco.osdi"
-    subprocess.run(["openvaf", str(sim.MODEL / "vco.va"), "-o", str(osdi)], check=True, capture_output=True)
-    params = typical_with_tuning((-7e-12, 2e-11, 0.0))
-    lines, control = sim.osc_lines(params, "fit", "vctrl", "dfit", 25, 1, 24, seed=3, osdi=osdi, temp=25)
-    deck = "\n".join(["* ring above the top", "Vc vctrl 0 %g" % vctrl] + lines
+    path = tmp_path_factory.mktemp("vco") / "vco.osdi"
+    subprocess.run(["openvaf", str(sim.MODEL / "vco.va"), "-o", str(path)], check=True, capture_output=True)
+    return path
+
+
+def compiled_frequency(params, kvco, vctrl, osdi, folder, temp=25):
+    lines, control = sim.osc_lines(params, "fit", "vctrl", "dfit", 25, kvco, 24, seed=3, osdi=osdi, temp=temp)
+    deck = "\n".join(["* ring at fixed codes", "Vc vctrl 0 %g" % vctrl] + lines
                      + [".tran 5p 2n 0 50p uic", ".control", control, "run",
                         "meas tran fmon find v(fit_fmon) at=1n", "echo tintrim-done", ".endc", ".end"])
-    found = measures(run(deck, tmp_path, "top"))
-    assert found["fmon"] * 1e9 == pytest.approx(params.frequency(25, 1, vctrl), rel=1e-6)
+    return measures(run(deck, folder, "ring"))["fmon"] * 1e9
+
+
+@pytest.mark.parametrize("vctrl", [0.45, 0.6, 0.69])
+def test_compiled_ring_matches(osdi, tmp_path, vctrl):
+    params = typical_with_tuning((-7e-12, 2e-11, 0.0))
+    found = compiled_frequency(params, 1, vctrl, osdi, tmp_path)
+    assert found == pytest.approx(params.frequency(25, 1, vctrl), rel=1e-6)
+
+
+@pytest.mark.parametrize("kvco, vctrl", [(1, 0.45), (5, 0.45), (6, 0.6), (2, 0.2)])
+def test_compiled_ring_takes_each_code_its_own_cubic(osdi, tmp_path, kvco, vctrl):
+    # unequal cubics at every code, and a turning point at KVCO 6 below 0.6 V
+    cubics = {k: (-(4 + 3 * k) * 1e-12, (k % 3) * 4e-12, (7 - k) * 1e-12) for k in range(8)}
+    cubics[6] = (-40e-12, 100e-12, 0.0)
+    params = per_code(cubics)
+    found = compiled_frequency(params, kvco, vctrl, osdi, tmp_path, temp=65)
+    assert found == pytest.approx(params.frequency(25, kvco, vctrl, temp=65), rel=1e-6)
+    # the period at the code's own cubic differs from the neighbouring code's by more than the tolerance
+    assert abs(params.frequency(25, kvco, vctrl) / params.frequency(25, kvco - 1, vctrl) - 1) > 1e-3

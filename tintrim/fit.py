@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from tintrim import edges, measure, pfdcp, ring, spice
+from tintrim import edges, measure, pfdcp, ring, spice, window
 
 FREF = 250e6
 RATIOS = range(5)
@@ -16,7 +16,7 @@ COLD, HOT = -40.0, 105.0
 WINDOW = ring.WINDOW
 KVCO_TARGET_PER_N = 44e6   # calibrated Kvco/N, Hz/V
 BITS = 7
-UNKNOWNS = 1 + BITS + 3
+KVCO_CODES = 8
 
 # global ring points: every bit alone and a few combinations at mid-window, then the bands near
 # 6 and 4 GHz over the window at KVCO 0 and 7
@@ -25,7 +25,9 @@ GLOBAL_OFFSETS = [-0.15, -0.075, 0.075, 0.15]
 SPAN_TARGETS = [6.0e9, 4.0e9]
 OPERATING_OFFSETS = [-0.15, -0.075, 0.0, 0.075, 0.15]
 OPERATING_WEIGHT = 5.0
-END_RATIOS = (0, 2, 4)      # ratios refitted at a temperature end other than the corner's own
+TUNING_POINTS = 7           # vctrl points of a code in use, from one outer trip point to the other
+CAL_KVCO = 7                # the gain count's code, and the fallback's
+KVCO_CODES_PER_STEP = 12    # the controller's KVCO correction after a search away from calibration
 SUPPLY_STEP = 0.025
 SUPPLY_CYCLES = 6
 
@@ -47,27 +49,71 @@ def log(text):
 
 # period form
 
-def design_row(code, kvco, x):
-    """Row of the linear period form: a0, a[7], then (3 + k) x, x^2, x^3."""
+def cubic_codes(points):
+    """KVCO codes with a cubic of their own: those with points away from vdd/2."""
+    return tuple(sorted(set(int(k) for _, k, x in points if x != 0.0)))
+
+
+def design_row(code, kvco, x, codes=tuple(range(KVCO_CODES))):
+    """Row of the linear period form: a0, a[7], then x, x^2, x^3 in the columns of the point's
+    KVCO code among codes (each code in codes has three columns of its own)."""
     code, kvco = int(code), int(kvco)
-    if not (0 <= code < 2 ** BITS and 0 <= kvco < 8):
+    if not (0 <= code < 2 ** BITS and 0 <= kvco < KVCO_CODES):
         raise FitError("code out of range: ftrim %d kvco %d" % (code, kvco))
-    units = 3 + kvco
-    return np.array([1.0] + [(code >> b) & 1 for b in range(BITS)]
-                    + [units * x, units * x ** 2, units * x ** 3], dtype=float)
+    row = np.zeros(1 + BITS + 3 * len(codes))
+    row[0] = 1.0
+    row[1:1 + BITS] = [(code >> b) & 1 for b in range(BITS)]
+    if x != 0.0:
+        if kvco not in codes:
+            raise FitError("KVCO %d has points away from vdd/2 but no cubic of its own" % kvco)
+        column = 1 + BITS + 3 * codes.index(kvco)
+        row[column:column + 3] = (x, x ** 2, x ** 3)
+    return row
 
 
 def period(coeffs, code, kvco, x):
-    """Ring period in seconds from (a0, a[7], d[3]) at vctrl - vdd/2 = x."""
+    """Ring period in seconds from (a0, a[7], d[8][3]) at vctrl - vdd/2 = x."""
     a0, a, d = coeffs
-    return float(design_row(code, kvco, x) @ np.concatenate([[a0], a, d]))
+    code, kvco = int(code), int(kvco)
+    if not (0 <= code < 2 ** BITS and 0 <= kvco < KVCO_CODES):
+        raise FitError("code out of range: ftrim %d kvco %d" % (code, kvco))
+    d1, d2, d3 = d[kvco]
+    return float(a0 + sum(a[b] for b in range(BITS) if (code >> b) & 1) + d1 * x + d2 * x ** 2 + d3 * x ** 3)
+
+
+def fill_codes(cubics):
+    """Eight cubics, one a KVCO code, from those measured ({code: (d1, d2, d3)}).
+
+    A code between two measured ones takes the line between their coefficients in k. A code
+    outside them takes the nearest measured cubic times (3 + k) / (3 + k_nearest), the segment
+    count of the bank. The bench measures KVCO 0 and 7 on every fit, so that rule is for fits of
+    fewer codes.
+    """
+    if not cubics:
+        raise FitError("no KVCO code measured")
+    measured = sorted(int(k) for k in cubics)
+    if any(not 0 <= k < KVCO_CODES for k in measured):
+        raise FitError("KVCO codes out of range: %s" % measured)
+    rows = []
+    for k in range(KVCO_CODES):
+        below = [m for m in measured if m <= k]
+        above = [m for m in measured if m >= k]
+        if below and above:
+            low, high = below[-1], above[0]
+            weight = 0.0 if high == low else (k - low) / (high - low)
+            rows.append(tuple((1 - weight) * a + weight * b for a, b in zip(cubics[low], cubics[high])))
+        else:
+            nearest = below[-1] if below else above[0]
+            rows.append(tuple((3 + k) / (3 + nearest) * c for c in cubics[nearest]))
+    return tuple(rows)
 
 
 def fit_period(points, freqs, weights=None):
-    """Least-squares (a0, a[7], d[3]) from (ftrim, kvco, x) points and their frequencies.
+    """Least-squares (a0, a[7], d[8][3]) from (ftrim, kvco, x) points and their frequencies.
 
-    Residuals are relative, so a point weighs by its share of error rather than
-    by its period. Fails when the points cannot set every coefficient.
+    Every KVCO code with points away from vdd/2 gets a cubic of its own; fill_codes gives the
+    others. Residuals are relative, so a point weighs by its share of error rather than by its
+    period. Fails when the points cannot set every coefficient.
     """
     points = list(points)
     freqs = np.asarray(freqs, dtype=float)
@@ -78,21 +124,26 @@ def fit_period(points, freqs, weights=None):
     weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
     if weights.shape != freqs.shape or not np.all(weights > 0):
         raise FitError("weights must be positive, one a point")
-    rows = np.array([design_row(c, k, x) for c, k, x in points])
+    codes = cubic_codes(points)
+    if not codes:
+        raise FitError("no point away from vdd/2")
+    rows = np.array([design_row(c, k, x, codes) for c, k, x in points])
     if not np.all(np.isfinite(rows)):
         raise FitError("points must be finite")
+    unknowns = rows.shape[1]
     periods = 1.0 / freqs
     scale = weights / periods
     matrix = rows * scale[:, None]
-    # columns scaled to one so the rank test sees the x^3 column
+    # columns scaled to one so the rank test sees the x^3 columns
     norm = np.linalg.norm(matrix, axis=0)
     if np.any(norm == 0):
         raise FitError("points leave a coefficient unset")
     solution, _, rank, _ = np.linalg.lstsq(matrix / norm, periods * scale, rcond=None)
-    if rank < UNKNOWNS:
-        raise FitError("points set only %d of %d coefficients" % (rank, UNKNOWNS))
+    if rank < unknowns:
+        raise FitError("points set only %d of %d coefficients" % (rank, unknowns))
     solution = solution / norm
-    return float(solution[0]), tuple(solution[1:1 + BITS]), tuple(solution[1 + BITS:])
+    cubics = {k: tuple(solution[1 + BITS + 3 * i:4 + BITS + 3 * i]) for i, k in enumerate(codes)}
+    return float(solution[0]), tuple(solution[1:1 + BITS]), fill_codes(cubics)
 
 
 def errors_pct(coeffs, points, freqs):
@@ -102,12 +153,12 @@ def errors_pct(coeffs, points, freqs):
     return 100.0 * (fitted / freqs - 1.0)
 
 
-def gain(params, code, kvco, vctrl, temp):
-    """Kvco in Hz/V at vctrl: -P'/P^2."""
-    a0, a, d = params.coefficients(temp)
-    x = vctrl - params.vdd / 2
-    slope = (3 + kvco) * (d[0] + 2 * d[1] * x + 3 * d[2] * x ** 2)
-    return -slope / period((a0, a, d), code, kvco, x) ** 2
+def gain(params, code, kvco, vctrl, temp, frequency=None):
+    """Kvco in Hz/V at vctrl: -P'/P^2, zero above the code's tuning top. With frequency, the ring
+    runs there (a loop locked at that vctrl after a drift) instead of at the fitted band."""
+    if frequency is None:
+        frequency = params.frequency(code, kvco, vctrl, temp)
+    return -params.slope(kvco, vctrl, temp) * frequency ** 2
 
 
 def lock_voltage(params, code, kvco, target, temp):
@@ -157,12 +208,12 @@ def codes_for_span(coeffs, targets):
 
 def fit_mid(points, freqs):
     """a0 and a[7] alone, from mid-window points (the d terms vanish there)."""
-    rows = np.array([design_row(c, k, x)[:1 + BITS] for c, k, x in points])
+    rows = np.array([design_row(c, k, 0.0)[:1 + BITS] for c, k, x in points])
     periods = 1.0 / np.asarray(freqs, dtype=float)
     solution, _, rank, _ = np.linalg.lstsq(rows / periods[:, None], np.ones(len(points)), rcond=None)
     if rank < 1 + BITS:
         raise FitError("mid-window points set only %d of %d band coefficients" % (rank, 1 + BITS))
-    return float(solution[0]), tuple(solution[1:]), (0.0, 0.0, 0.0)
+    return float(solution[0]), tuple(solution[1:]), ((0.0, 0.0, 0.0),) * KVCO_CODES
 
 
 # values read from the netlist
@@ -254,6 +305,51 @@ def _ring_task(ring_runs, temp, points):
 
 def operating_points(codes):
     return sorted(set((f, k, x) for f, k in codes.values() for x in OPERATING_OFFSETS))
+
+
+def tuning_offsets(vdd):
+    """vctrl - vdd/2 of a code's points, from the low threshold's outer trip point to the high one's."""
+    low, high = window.outer_trips(vdd)
+    return [round(float(x), 6) + 0.0 for x in np.linspace(low - vdd / 2, high - vdd / 2, TUNING_POINTS)]
+
+
+def tuning_points(pairs, vdd):
+    """Points of each (ftrim, kvco) pair across the window."""
+    offsets = tuning_offsets(vdd)
+    return sorted(set((int(f), int(k), x) for f, k in pairs for x in offsets))
+
+
+def corrected_kvco(code, ftrim, calibrated_ftrim, per_step=KVCO_CODES_PER_STEP):
+    """KVCO the controller runs at after a search that ended at ftrim, for a code calibrated at
+    calibrated_ftrim: one step per per_step codes of offset, rounded, clamped to 0..7."""
+    offset = abs(int(ftrim) - int(calibrated_ftrim))
+    steps = max([i for i in range(1, KVCO_CODES) if offset >= per_step * i - per_step // 2], default=0)
+    if ftrim >= calibrated_ftrim:
+        return min(int(code) + steps, KVCO_CODES - 1)
+    return max(int(code) - steps, 0)
+
+
+def codes_in_use(params, temps):
+    """(ftrim, kvco) pairs to measure at each temperature.
+
+    Every ratio at the codes the search and calibration would pick there, KVCO 7 (the gain count's
+    and the fallback's) at ratio 4's band, and the code the controller's correction gives each ratio
+    there after a calibration at each other temperature, at that ratio's band unless the code is
+    measured there already.
+    """
+    picked = {temp: predicted_codes(params, temp) for temp in temps}
+    found = {}
+    for temp in temps:
+        pairs = set(picked[temp].values())
+        pairs.add((picked[temp][RATIOS[-1]][0], CAL_KVCO))
+        for other in temps:
+            for ratio, (ftrim, _) in sorted(picked[temp].items()):
+                stored_ftrim, stored_kvco = picked[other][ratio]
+                code = corrected_kvco(stored_kvco, ftrim, stored_ftrim)
+                if all(k != code for _, k in pairs):
+                    pairs.add((ftrim, code))
+        found[temp] = sorted(pairs)
+    return found
 
 
 def supply_sensitivity(corner, folder, ftrim, kvco, temp):
@@ -651,11 +747,12 @@ def make_params(**values):
     return Params(**values)
 
 
-def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct):
+def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct, fitted):
     return make_params(
         vdd=corner.vdd, fref=FREF, temp=corner.temp,
         osc_temps=tuple(temps), osc_a0=tuple(coeffs[t][0] for t in temps),
         osc_a=tuple(tuple(coeffs[t][1]) for t in temps), osc_d=tuple(tuple(coeffs[t][2]) for t in temps),
+        osc_kvco_fitted=tuple(tuple(fitted[t]) for t in temps),
         osc_vdd_sens=sensitivity, osc_fit_err_pct=error_pct,
         i_up=blocks["i_up"], i_dn=blocks["i_dn"], reset_s=blocks["reset_s"],
         delay_ref_s=blocks["delay_ref_s"], delay_div_s=blocks["delay_div_s"],
@@ -666,10 +763,11 @@ def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct):
 def fit_corner(corner, folder, pick_codes=None, pool=None):
     """Measure the blocks at the corner and fit the model.
 
-    pick_codes(params) returns {ratio: (ftrim, kvco)} at the corner's temperature from a
-    provisional Params; the bench passes the model's own cold start. Without it the codes
-    are predicted from the global fit (predicted_codes). Runs that need no other's result
-    go to the pool's workers side by side.
+    The ring is measured over the global points at each temperature, then over the window at the
+    codes in use there (codes_in_use, from the global fit) and refitted. pick_codes(params)
+    returns {ratio: (ftrim, kvco)} at the corner's temperature from a provisional Params, and
+    those codes are measured too; without it the codes are the predicted ones. Runs that need no
+    other's result go to the pool's workers side by side.
     """
     folder = Path(folder)
     pool = spice.Pool() if pool is None else pool
@@ -698,34 +796,36 @@ def fit_corner(corner, folder, pick_codes=None, pool=None):
     log("hold time constant %.4g s, resistance %.4g ohm" % (tau, blocks["hold_r"]))
 
     # global ring fit at each temperature
-    sets, coeffs, global_error = {}, {}, 0.0
+    sets, coeffs, fitted, global_error = {}, {}, {}, 0.0
     for temp in temps:
         points, freqs, ring_runs.sweeps[temp] = global_runs[temp].result()
         sets[temp] = (points, freqs)
         coeffs[temp] = fit_period(points, freqs)
+        fitted[temp] = cubic_codes(points)
         worst = float(np.max(np.abs(errors_pct(coeffs[temp], points, freqs))))
         global_error = max(global_error, worst)
         log("ring %g C: global fit of %d points, largest error %.3g %%" % (temp, len(points), worst))
 
-    # provisional parameters; the varactor load at the predicted codes
-    provisional = _params(corner, coeffs, temps, blocks, 0.0, 0.0, global_error)
-    guess = predicted_codes(provisional, corner.temp)
-    loads = pool.submit(varactor_load, corner, folder, guess[4][0], [k for _, k in guess.values()] + [7],
+    # the codes in use at each temperature from the global fit, measured side by side with the
+    # varactor load at the corner's own codes
+    provisional = _params(corner, coeffs, temps, blocks, 0.0, 0.0, global_error, fitted)
+    codes = predicted_codes(provisional, corner.temp)
+    loads = pool.submit(varactor_load, corner, folder, codes[4][0], [k for _, k in codes.values()] + [CAL_KVCO],
                         corner.temp)
-    # the other temperatures' operating points hang on the global fit alone, so they run
-    # beside the codes' own run
-    operating = {temp: operating_points(predicted_codes(provisional, temp, END_RATIOS))
-                 for temp in temps if temp != corner.temp}
-    ends = {temp: pool.submit(_ring_task, ring_runs, temp, points) for temp, points in operating.items()}
+    pairs = codes_in_use(provisional, temps)
+    operating = {temp: tuning_points(pairs[temp], corner.vdd) for temp in temps}
+    runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp])
+            for temp in temps if temp != corner.temp or not pick_codes}
     c_var = loads.result()
-    provisional = _params(corner, coeffs, temps, blocks, c_var_at(c_var, guess[4][1]), 0.0, global_error)
-
-    codes = pick_codes(provisional) if pick_codes else guess
-    codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
-    if sorted(codes) != list(RATIOS):
-        raise FitError("codes for ratios %s, all of %s needed" % (sorted(codes), list(RATIOS)))
-    operating[corner.temp] = operating_points(codes)
-    here = pool.submit(_ring_task, ring_runs, corner.temp, operating[corner.temp])
+    if pick_codes:
+        provisional = _params(corner, coeffs, temps, blocks, c_var_at(c_var, codes[4][1]), 0.0, global_error,
+                              fitted)
+        codes = pick_codes(provisional)
+        codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
+        if sorted(codes) != list(RATIOS):
+            raise FitError("codes for ratios %s, all of %s needed" % (sorted(codes), list(RATIOS)))
+        operating[corner.temp] = sorted(set(operating[corner.temp]) | set(tuning_points(codes.values(), corner.vdd)))
+        runs[corner.temp] = pool.submit(_ring_task, ring_runs, corner.temp, operating[corner.temp])
     supply = pool.submit(supply_sensitivity, corner, folder, codes[4][0], codes[4][1], corner.temp)
     missing = sorted(set(k for _, k in codes.values()) - set(c_var))
     if missing:
@@ -734,7 +834,7 @@ def fit_corner(corner, folder, pick_codes=None, pool=None):
     # operating points and the weighted refit
     errors = {}
     for temp in temps:
-        freqs, ring_runs.sweeps[temp] = (here if temp == corner.temp else ends[temp]).result()
+        freqs, ring_runs.sweeps[temp] = runs[temp].result()
         coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs)
 
     sensitivity, supply_freqs = supply.result()
@@ -758,7 +858,10 @@ def _refit_with(temp, global_set, points, freqs):
     weights = [1.0] * len(global_set[0]) + [OPERATING_WEIGHT] * len(points)
     coeffs = fit_period(global_set[0] + points, list(global_set[1]) + list(freqs), weights)
     worst = float(np.max(np.abs(errors_pct(coeffs, points, freqs))))
-    log("ring %g C: %d operating points, largest error after refit %.3g %%" % (temp, len(points), worst))
+    codes = cubic_codes(global_set[0] + points)
+    log("ring %g C: %d operating points, largest error after refit %.3g %%; cubics of KVCO %s measured, "
+        "of %s filled" % (temp, len(points), worst, ", ".join(map(str, codes)),
+                          ", ".join(str(k) for k in range(KVCO_CODES) if k not in codes) or "none"))
     return coeffs, worst
 
 
@@ -766,9 +869,10 @@ def _finish(result):
     state = result.state
     result.operating_error_pct = max(state["errors"].values())
     result.points = state["ring"].points()
+    fitted = {temp: cubic_codes(state["sets"][temp][0] + state["operating"][temp]) for temp in state["temps"]}
     result.params = _params(state["corner"], state["coeffs"], state["temps"], state["blocks"],
                             c_var_at(result.c_var, result.codes[4][1]), state["sensitivity"],
-                            result.operating_error_pct)
+                            result.operating_error_pct, fitted)
 
 
 def refit_codes(result, codes):
@@ -777,8 +881,9 @@ def refit_codes(result, codes):
     Returns True when it did; result.params is then rebuilt.
     """
     state = result.state
-    temp = state["corner"].temp
-    points = operating_points(codes)
+    corner = state["corner"]
+    temp = corner.temp
+    points = tuning_points(codes.values(), corner.vdd)
     if set(points) <= set(state["operating"][temp]):
         return False
     state["operating"][temp] = sorted(set(state["operating"][temp]) | set(points))
@@ -797,23 +902,28 @@ HOLD_CYCLES = 25
 ISEL_SCALE = {0: 1.0, 1: 0.75, 2: 0.5, 3: 1.0 / 3.0}
 
 
-def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
     """Linear loop of the fitted figures at one ratio and code, locked at N fref.
 
-    Returns the loop, the lock voltage and Kvco/N there, or None when the ring cannot
-    reach N fref at that code.
+    Without vctrl the loop sits at the lock voltage of the fitted band. With vctrl it sits there,
+    as after a drift that tracking has not yet answered, with Kvco from the code's slope there at
+    N fref. Returns the loop, the voltage and Kvco/N there, or None when the ring cannot reach
+    N fref at that code or has no gain at vctrl.
     """
     sys.path.insert(0, str(spice.ROOT))
     from model import linear
     target = ndiv(ratio) * params.fref
-    vlock = lock_voltage(params, ftrim, kvco, target, temp)
-    if vlock is None:
+    if vctrl is None:
+        vctrl = lock_voltage(params, ftrim, kvco, target, temp)
+        if vctrl is None:
+            return None
+    kvco_n = gain(params, ftrim, kvco, vctrl, temp, frequency=target) / ndiv(ratio)
+    if not kvco_n > 0:
         return None
-    kvco_n = gain(params, ftrim, kvco, vlock, temp) / ndiv(ratio)
     icp = 0.5 * (params.i_up + params.i_dn) * ISEL_SCALE[int(isel)]
     loop = linear.Loop(icp=icp, r=params.r, c1=params.c1, c2=params.c2 + c_var, kvco_n=kvco_n,
                        f_ref=params.fref, delay=True)
-    return loop, vlock, kvco_n
+    return loop, vctrl, kvco_n
 
 
 def relock_time(ref_edges, div_edges, start, phase_limit=PHASE_LIMIT, ppm_limit=PPM_LIMIT,
