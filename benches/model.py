@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear, sim  # noqa: E402
-from tintrim import fit, logic, measure, spice  # noqa: E402
+from tintrim import fit, logic, measure, spice, window  # noqa: E402
 
 # registers
 RATIO, MODE, STATUS, SEARCHES, STEPS = 0x00, 0x01, 0x02, 0x05, 0x06
@@ -174,14 +174,26 @@ def calibrate(model, name):
 
 # figures of the linear loop
 
-def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
-    """Bandwidth and margin at the lock voltage, or None when the ring cannot reach N fref there."""
-    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel)
+POINTS = ("low", "lock", "high")    # C1 at the low threshold's outer trip point, the lock voltage, the high one's
+
+
+def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
+    """Bandwidth and margin at the lock voltage, or at vctrl; None when the ring cannot reach N fref
+    at that code or has no gain at vctrl."""
+    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel, vctrl)
     if found is None:
         return None
-    loop, vlock, kvco_n = found
-    return {"bw_hz": linear.bandwidth(loop), "pm_deg": linear.phase_margin(loop), "vlock": vlock,
-            "kvco_n": kvco_n, "inside": int(abs(vlock - params.vdd / 2) <= fit.WINDOW)}
+    loop, v, kvco_n = found
+    return {"bw_hz": linear.bandwidth(loop), "pm_deg": linear.phase_margin(loop), "vlock": v,
+            "kvco_n": kvco_n, "inside": int(abs(v - params.vdd / 2) <= fit.WINDOW)}
+
+
+def operating_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+    """Loop figures at the lock voltage and with C1's top plate at each threshold's outer trip
+    point, where tracking lets the loop sit for as long as the temperature drifts."""
+    low, high = window.outer_trips(params.vdd)
+    at = {"low": low, "lock": None, "high": high}
+    return {point: loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel, at[point]) for point in POINTS}
 
 
 def print_loop(prefix, figures):
@@ -198,6 +210,46 @@ def print_loop(prefix, figures):
     spice.figure(prefix + "_bw_mhz", figures["bw_hz"] / 1e6)
     spice.figure(prefix + "_pm_deg", figures["pm_deg"])
     return figures["bw_hz"], figures["pm_deg"]
+
+
+def print_point(prefix, figures):
+    """Figures of one operating point: Kvco/N against its target, bandwidth and margin, or a reach
+    flag of 0 where the loop has no gain there."""
+    spice.figure(prefix + "_reach", 0 if figures is None else 1)
+    if figures is None:
+        print("%s: the loop cannot hold N fref here" % prefix, flush=True)
+        return 0.0, 0.0
+    spice.figure(prefix + "_kvco_n_ratio", figures["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure(prefix + "_bw_mhz", figures["bw_hz"] / 1e6)
+    spice.figure(prefix + "_pm_deg", figures["pm_deg"])
+    return figures["bw_hz"], figures["pm_deg"]
+
+
+def point_name(ratio, temp, point):
+    return "r%d_%s_%s" % (ratio, fit._temp_name(temp), point)
+
+
+def worst_place(name):
+    """Words for a point_name: ratio, N, temperature and point."""
+    ratio, temp, point = name.split("_")
+    where = {"low": "low threshold's outer trip point", "high": "high threshold's outer trip point",
+             "lock": "lock voltage"}[point]
+    degrees = -int(temp[1:]) if temp[0] == "m" else int(temp[1:])
+    return "ratio %s (N = %d), %d C, %s" % (ratio[1:], fit.ndiv(int(ratio[1:])), degrees, where)
+
+
+def print_worst(table, prefix=""):
+    """Least and greatest bandwidth and least margin over {point_name: (bw_hz, pm_deg)}, and where."""
+    names = sorted(table)
+    least = min(names, key=lambda n: table[n][0])
+    most = max(names, key=lambda n: table[n][0])
+    margin = min(names, key=lambda n: table[n][1])
+    spice.figure(prefix + "bw_min_mhz", table[least][0] / 1e6)
+    spice.figure(prefix + "bw_max_mhz", table[most][0] / 1e6)
+    spice.figure(prefix + "pm_min_deg", table[margin][1])
+    for figure, name in (("bw_min_mhz", least), ("bw_max_mhz", most), ("pm_min_deg", margin)):
+        print("%s%s lies at %s (%s%s)" % (prefix, figure, worst_place(name), prefix, name), flush=True)
+    return least, most, margin
 
 
 # relock
@@ -429,46 +481,67 @@ def run_bench(corner, folder, pool):
     ramp_run = model.submit(pool, temperature_ramp, codes, result.c_var)
 
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
-    bandwidths, margins = [], []
+    low, high = window.outer_trips(params.vdd)
+    spice.figure("trip_low_v", low)
+    spice.figure("trip_high_v", high)
+
+    # each ratio where it runs at the corner's temperature (the FTRIM of its own search, the stored
+    # KVCO), and at each other temperature of the fit at the codes the search and calibration
+    # would pick there
+    operating = {params.temp: {r: (f, k) for r, (f, k, _) in runs["running"].items()}}
+    for temp in params.osc_temps:
+        if temp != params.temp:
+            operating[temp] = fit.predicted_codes(params, temp)
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = runs["running"][ratio]
         spice.figure("ftrim_r%d" % ratio, ftrim)
         spice.figure("kvco_r%d" % ratio, kvco)
         spice.figure("locked_r%d" % ratio, locked)
-        here = loop_figures(params, ratio, ftrim, kvco, params.temp, result.c_var)
-        if here is not None:
-            spice.figure("kvco_n_ratio_r%d" % ratio, here["kvco_n"] / fit.KVCO_TARGET_PER_N)
-        bandwidth, margin = print_loop("r%d" % ratio, here)
-        bandwidths.append(bandwidth)
-        margins.append(margin)
         for side, other in (("below", kvco - 1), ("above", kvco + 1)):
             if 0 <= other <= 7:
                 print_loop("r%d_%s" % (ratio, side), loop_figures(params, ratio, ftrim, other, params.temp,
                                                                    result.c_var))
-    spice.figure("bw_min_mhz", min(bandwidths) / 1e6)
-    spice.figure("bw_max_mhz", max(bandwidths) / 1e6)
-    spice.figure("pm_min_deg", min(margins))
+    table = {}
+    for temp in sorted(operating):
+        for ratio in fit.RATIOS:
+            ftrim, kvco = operating[temp][ratio]
+            if temp != params.temp:
+                spice.figure("ftrim_r%d_%s" % (ratio, fit._temp_name(temp)), ftrim)
+                spice.figure("kvco_r%d_%s" % (ratio, fit._temp_name(temp)), kvco)
+            found = operating_figures(params, ratio, ftrim, kvco, temp, result.c_var)
+            if found["lock"] is not None:
+                spice.figure("r%d_%s_vlock_v" % (ratio, fit._temp_name(temp)), found["lock"]["vlock"])
+                spice.figure("r%d_%s_inside" % (ratio, fit._temp_name(temp)), found["lock"]["inside"])
+            for point in POINTS:
+                name = point_name(ratio, temp, point)
+                table[name] = print_point(name, found[point])
+    print_worst(table)
 
-    # fallback
+    # fallback: every segment on, the pump at the logic's isel of each ratio
     back = model.collect(fallback_run)
     spice.figure("fallback_kvco_scale", back["scale"])
     spice.figure("fallback_cal_fail", back["cal_fail"])
     spice.figure("fallback_r0_failed", int(back["failed"]))
     spice.figure("fallback_cal_high", back["high"])
-    fallback_bw, fallback_pm = [], []
+    fallback_codes = {params.temp: {r: f for r, (f, _, _) in back["running"].items()}}
+    for temp in operating:
+        if temp != params.temp:
+            fallback_codes[temp] = {r: f for r, (f, _) in operating[temp].items()}
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = back["running"][ratio]
         spice.figure("fallback_isel_r%d" % ratio, back["isel"][ratio])
         spice.figure("fallback_ftrim_r%d" % ratio, ftrim)
         spice.figure("fallback_kvco_r%d" % ratio, kvco)
         spice.figure("fallback_locked_r%d" % ratio, locked)
-        bandwidth, margin = print_loop("fallback_r%d" % ratio, loop_figures(
-            params, ratio, ftrim, 7, params.temp, result.c_var, back["isel"][ratio]))
-        fallback_bw.append(bandwidth)
-        fallback_pm.append(margin)
-    spice.figure("fallback_bw_min_mhz", min(fallback_bw) / 1e6)
-    spice.figure("fallback_bw_max_mhz", max(fallback_bw) / 1e6)
-    spice.figure("fallback_pm_min_deg", min(fallback_pm))
+    table = {}
+    for temp in sorted(fallback_codes):
+        for ratio in fit.RATIOS:
+            found = operating_figures(params, ratio, fallback_codes[temp][ratio], fit.CAL_KVCO, temp,
+                                      result.c_var, back["isel"][ratio])
+            for point in POINTS:
+                name = point_name(ratio, temp, point)
+                table[name] = print_point("fallback_" + name, found[point])
+    print_worst(table, "fallback_")
     print_relock("fallback_relock_16_24", back["up"])
     print_relock("fallback_relock_24_16", back["down"])
     spice.figure("fallback_relock_us",

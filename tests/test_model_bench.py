@@ -1,0 +1,74 @@
+"""The model bench's loop figures at the lock voltage and the window's outer trip points."""
+
+import importlib.util
+import itertools
+from pathlib import Path
+
+import pytest
+
+from test_fit import typical_with_tuning
+from tintrim import window
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+C_VAR = {1: 40e-15, 7: 100e-15}
+
+
+def test_points_of_a_straight_curve_are_alike():
+    # period linear in vctrl: at N fref every point has the same Kvco/N
+    params = typical_with_tuning((-7e-12, 0.0, 0.0))
+    found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
+    assert found["lock"]["kvco_n"] == pytest.approx(found["low"]["kvco_n"], rel=1e-9)
+    assert found["high"]["bw_hz"] == pytest.approx(found["low"]["bw_hz"], rel=1e-6)
+    low, high = window.outer_trips(0.7)
+    assert (found["low"]["vlock"], found["high"]["vlock"]) == (low, high)
+
+
+def test_bowed_curve_loses_gain_at_the_top():
+    # dP/dv = 4 (-7 + 30 x) ps/V: 1.9 times the lock's gain at the bottom, a quarter at the top
+    params = typical_with_tuning((-7e-12, 15e-12, 0.0))
+    found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
+    lock = found["lock"]
+    x = lock["vlock"] - 0.35
+    assert found["high"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 + 30 * 0.17) / (-7 + 30 * x), rel=1e-6)
+    assert found["low"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 - 30 * 0.17) / (-7 + 30 * x), rel=1e-6)
+    assert found["high"]["bw_hz"] < lock["bw_hz"] < found["low"]["bw_hz"]
+
+
+def test_point_past_the_tuning_top_counts_as_zero(capsys):
+    # the period stops falling at 0.14 V above vdd/2, inside the high trip point
+    params = typical_with_tuning((-7e-12, 25e-12, 0.0))
+    found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
+    assert found["high"] is None
+    assert model_bench.print_point("r4_t25_high", found["high"]) == (0.0, 0.0)
+    assert "r4_t25_high_reach = 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_worst_found_in_any_order(capsys, order):
+    figures = [("r0_m40_high", (3.3e6, 54.1)), ("r4_t25_lock", (10.4e6, 65.6)), ("r2_t105_low", (21.6e6, 60.0))]
+    table = dict(figures[i] for i in order)
+    least, most, margin = model_bench.print_worst(table, "fallback_")
+    assert (least, most, margin) == ("r0_m40_high", "r2_t105_low", "r0_m40_high")
+    out = capsys.readouterr().out
+    assert "fallback_bw_min_mhz = 3.3\n" in out
+    assert "fallback_bw_max_mhz = 21.6\n" in out
+    assert "fallback_pm_min_deg = 54.1\n" in out
+    assert "fallback_bw_min_mhz lies at ratio 0 (N = 16), -40 C, high threshold's outer trip point" in out
+    assert "fallback_bw_max_mhz lies at ratio 2 (N = 20), 105 C, low threshold's outer trip point" in out
+
+
+def test_unreachable_point_is_the_least(capsys):
+    table = {"r1_t25_lock": (9e6, 60.0), "r3_t25_high": (0.0, 0.0)}
+    assert model_bench.print_worst(table)[0] == "r3_t25_high"
+    assert "bw_min_mhz = 0\n" in capsys.readouterr().out
+
+
+def test_garbled_point_name_fails():
+    with pytest.raises((ValueError, KeyError)):
+        model_bench.worst_place("r4_t25_middle")
+    with pytest.raises(ValueError):
+        model_bench.worst_place("r4_lock")
