@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.params import Params
+from tintrim import window
 from tintrim.spice import SimulationError, cpu_seconds, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -306,9 +307,10 @@ def deck(params, scenario, build):
     # pump, hold, vwin and clock gate
     lines += ["", "* pump, hold, vwin, clock gate and filter",
               "Nloop upa dna cpen isel0 isel1 hold vtap0 vtap1 clk_en fmon vctrl c1top vhia vloa gate 0 loop",
-              ".model loop tintrim_loop vdd=%.6g i_up=%.6g i_dn=%.6g hold_r=%.6g vwin_offset=%.6g"
-              " vwin_hyst=%.6g gate_cycles=%.6g"
-              % (vdd, p.i_up, p.i_dn, p.hold_r, p.vwin_offset_v, p.vwin_hyst_v, p.gate_delay_cycles),
+              ".model loop tintrim_loop vdd=%.6g i_up=%.6g i_dn=%.6g hold_r=%.6g vwin_low=%.9g vwin_high=%.9g"
+              " vwin_offset=%.6g vwin_hyst=%.6g gate_cycles=%.6g"
+              % ((vdd, p.i_up, p.i_dn, p.hold_r) + window.thresholds(vdd)
+                 + (p.vwin_offset_v, p.vwin_hyst_v, p.gate_delay_cycles)),
               "Rfilt vctrl c1top %.6g" % p.r,
               "C1 c1top 0 %.6g" % p.c1,
               "C2 vctrl 0 %.6g" % (p.c2 + p.c_var),

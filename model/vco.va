@@ -241,7 +241,7 @@ endmodule
 // because B-sources cost several times as much per iteration.
 //   pump   I into vctrl = cpen s(isel) (i_up up - i_dn dn) / vdd,  s = 1, 3/4, 1/2, 1/3
 //   hold   vctrl and C1's top plate pulled to the tap (vdd/2, -vdd/14 at 01, +vdd/14 at 10)
-//   vwin   vhi above vdd/2 + 3 vdd/14, vlo below vdd/2 - 3 vdd/14, with offset and hysteresis
+//   vwin   vhi above vwin_high, vlo below vwin_low, with offset and hysteresis
 //   gate   gy counts ring cycles up to gate_cycles while clk_en is high and back to 0 while
 //          it is low; the gate opens at the top and closes at the bottom
 module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon,
@@ -257,6 +257,8 @@ module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon
     parameter real i_up = 45e-6;
     parameter real i_dn = 45e-6;
     parameter real hold_r = 2e3;
+    parameter real vwin_low = 0.2;
+    parameter real vwin_high = 0.5;
     parameter real vwin_offset = 0;
     parameter real vwin_hyst = 5e-3;
     parameter real gate_cycles = 2;
@@ -279,8 +281,8 @@ module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon
         I(c1top, gnd) <+ h * (V(c1top, gnd) - tap) / hold_r;
 
         // comparators latch through their own 10 ps RC
-        high = vdd / 2 + 3 * vdd / 14;
-        low = vdd / 2 - 3 * vdd / 14;
+        high = vwin_high;
+        low = vwin_low;
         I(hiq, gnd) <+ 10f * ddt(V(hiq, gnd)) + (V(hiq, gnd) - vdd * 0.5 * (1 + tanh(
             (V(c1top, gnd) + vwin_offset - high + vwin_hyst * V(hiq, gnd) / vdd) / 1m))) / 1k;
         I(loq, gnd) <+ 10f * ddt(V(loq, gnd)) + (V(loq, gnd) - vdd * 0.5 * (1 + tanh(

@@ -8,6 +8,7 @@ import pytest
 
 from model import sim
 from model.params import Params
+from tintrim import window
 from tintrim.spice import SimulationError, measures, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
@@ -115,3 +116,44 @@ def test_pinned_loop_period(tmp_path):
     assert np.diff(edges) == pytest.approx(4e-9, abs=0.1e-12)
     assert trace.reads == [(1.9e-6, 0, 4)]
     assert np.all(np.abs(trace.f_ring - 6e9) < 1)
+
+
+class FakeBuild:
+    osdi = Path("vco.osdi")
+    library = Path("ctrl_cosim.so")
+    outputs = ["dout%d" % b for b in range(24, -1, -1)] + ["rdata%d" % b for b in range(7, -1, -1)]
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.735])
+def test_deck_takes_the_window_thresholds(vdd):
+    text, _ = sim.deck(Params.typical(vdd=vdd), sim.Scenario(stop_s=1e-6), FakeBuild())
+    line = [row for row in text.splitlines() if row.startswith(".model loop tintrim_loop")]
+    assert len(line) == 1
+    assert "vwin_low=%.9g vwin_high=%.9g" % window.thresholds(vdd) in line[0]
+    assert "vwin_offset=0 vwin_hyst=0.005" in line[0]
+
+
+@pytest.mark.parametrize("low, high", [window.thresholds(0.7), (0.23, 0.48)])
+def test_compiled_comparators_trip_at_the_thresholds(osdi, tmp_path, low, high):
+    """C1 ramped across both thresholds: each comparator trips at its threshold less the offset
+    and lets go one hysteresis further back. The latch's own feedback snaps it over about
+    1.5 mV early."""
+    offset, hysteresis = 3e-3, 5e-3
+    deck = "\n".join([
+        "* window comparators", "Vc1 c1top 0 PWL(0 0.1 100n 0.6 200n 0.1)", "Vvc vctrl 0 0.35",
+        "Vz z 0 0",
+        "Nloop z z z z z z z z z z vctrl c1top vhi vlo gate 0 loop",
+        ".model loop tintrim_loop vdd=0.7 vwin_low=%.9g vwin_high=%.9g vwin_offset=%g vwin_hyst=%g"
+        % (low, high, offset, hysteresis),
+        ".tran 0.1n 200n 0 0.1n", ".control", "pre_osdi %s" % osdi, "run",
+        "meas tran hi_on find v(c1top) when v(vhi)=0.35 rise=1",
+        "meas tran hi_off find v(c1top) when v(vhi)=0.35 fall=1",
+        "meas tran lo_off find v(c1top) when v(vlo)=0.35 fall=1",
+        "meas tran lo_on find v(c1top) when v(vlo)=0.35 rise=1",
+        "echo tintrim-done", ".endc", ".end"])
+    found = measures(run(deck, tmp_path, "vwin"))
+    assert found["hi_on"] == pytest.approx(high - offset - 1.5e-3, abs=0.5e-3)
+    assert found["hi_off"] == pytest.approx(high - offset - hysteresis + 1.5e-3, abs=0.5e-3)
+    # the offset moves both comparators the same way: vlo lets go at low - offset + hysteresis
+    assert found["lo_off"] == pytest.approx(low - offset + hysteresis - 1.5e-3, abs=0.5e-3)
+    assert found["lo_on"] == pytest.approx(low - offset + 1.5e-3, abs=0.5e-3)
