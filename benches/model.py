@@ -37,8 +37,9 @@ COUNT_WINDOW = 2048
 COUNT_HIGH = 140
 FALLBACK_MARGIN = 1.1
 
-# temperature ramp: 145 C in 100 us (1.45 C/us), a tile heating faster than it will in use
-RAMP_FROM, RAMP_TO = fit.COLD, fit.HOT
+# temperature ramps: 145 C in 100 us (1.45 C/us) each way, a tile heating or cooling faster than
+# it will in use
+RAMPS = {"heat": (fit.COLD, fit.HOT), "cool": (fit.HOT, fit.COLD)}
 RAMP_TIME = 100e-6
 RAMP_SETTLE = 2e-6
 JOBS = 4                    # runs at once, unless TINTRIM_JOBS says otherwise
@@ -346,9 +347,12 @@ def fallback(model, codes):
             "up": relock(trace, up_edge, down_edge), "down": relock(trace, down_edge, visits[0])}
 
 
-def temperature_ramp(model, codes, c_var):
-    """Calibrate ratio 4 at the cold end, heat with tracking on, then rewrite the ratio there."""
+def temperature_ramp(model, codes, c_var, direction):
+    """Calibrate ratio 4 at the ramp's first temperature, ramp with tracking on, then rewrite the
+    ratio at the other end."""
     params = model.params
+    start_temp, end_temp = RAMPS[direction]
+    name = "ramp_" + direction
     first = BUS_START + 12 * 4e-9
     ramp_start = first + 20e-6 + RAMP_SETTLE
     ramp_end = ramp_start + RAMP_TIME
@@ -358,15 +362,16 @@ def temperature_ramp(model, codes, c_var):
                                           (ramp_start - 0.5e-6, "r", CALK + 4), (ramp_start - 0.5e-6 + 4e-9, "r", CALF + 4),
                                           (write - 0.2e-6, "r", STEPS), (write, "w", RATIO, 4)]
     scenario = sim.Scenario(stop_s=stop, ops=ops,
-                            temp_pwl=[(0.0, RAMP_FROM), (ramp_start, RAMP_FROM), (ramp_end, RAMP_TO), (stop, RAMP_TO)],
+                            temp_pwl=[(0.0, start_temp), (ramp_start, start_temp), (ramp_end, end_temp),
+                                      (stop, end_temp)],
                             preset={"vctrl": params.vdd / 2, "c1": params.vdd / 2})
-    trace = model.run("ramp", scenario)
+    trace = model.run(name, scenario)
 
     calk = last_read(trace, CALK + 4)
     if not calk & VALID:
-        raise spice.SimulationError("ramp: ratio 4 not calibrated before the ramp")
+        raise spice.SimulationError("%s: ratio 4 not calibrated before the ramp" % name)
     if trace.value_at("lock", ramp_start) != 1:
-        print("ramp: not locked when the ramp starts", flush=True)
+        print("%s: not locked when the ramp starts" % name, flush=True)
     lock = events(trace, "lock")
     lost = int(lock.at(ramp_start) != 0 and any(lock.changes(ramp_start, write)) and lock.at(write - 1e-9) == 0
                or bool(events(trace, "lol").rises(ramp_start, write)))
@@ -379,35 +384,63 @@ def temperature_ramp(model, codes, c_var):
     edge = write_edge(params, write)
     ftrim = trace.value_at("ftrim", stop - 1e-9)
     kvco = trace.value_at("kvco", stop - 1e-9)
-    figures = loop_figures(params, 4, ftrim, kvco, RAMP_TO, c_var)
-    return {"cold_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
+    figures = loop_figures(params, 4, ftrim, kvco, end_temp, c_var)
+    return {"start_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
             "steps": last_read(trace, STEPS), "min_period_s": float(periods.min()) if periods.size else None,
             "gated_s": logic.gated_time(clk_en, ramp_start, write), "relock": relock(trace, edge, stop),
-            "lost": lost,
-            "figures": figures}
+            "lost": lost, "figures": figures}
 
 
-def print_ramp(ramp):
-    """Figures of the temperature ramp case."""
-    spice.figure("ramp_c_per_us", (RAMP_TO - RAMP_FROM) / (RAMP_TIME * 1e6))
-    spice.figure("ramp_cold_ftrim", ramp["cold_codes"][0])
-    spice.figure("ramp_cold_kvco", ramp["cold_codes"][1])
-    spice.figure("ramp_steps", ramp["steps"])
-    spice.figure("ramp_lost_lock", ramp["lost"])
+def print_ramp(direction, ramp):
+    """Figures of one temperature ramp."""
+    start_temp, end_temp = RAMPS[direction]
+    prefix = "ramp_%s_" % direction
+    spice.figure(prefix + "c_per_us", (end_temp - start_temp) / (RAMP_TIME * 1e6))
+    spice.figure(prefix + "start_ftrim", ramp["start_codes"][0])
+    spice.figure(prefix + "start_kvco", ramp["start_codes"][1])
+    spice.figure(prefix + "steps", ramp["steps"])
+    spice.figure(prefix + "lost_lock", ramp["lost"])
     if ramp["lost"]:
-        print("ramp: the loop lost lock while the tile heated", flush=True)
-    spice.figure("ramp_ftrim", ramp["ftrim"])
-    spice.figure("ramp_kvco", ramp["kvco"])
-    print_loop("ramp", ramp["figures"])
+        print("%s: the loop lost lock during the ramp" % prefix[:-1], flush=True)
+    spice.figure(prefix + "ftrim", ramp["ftrim"])
+    spice.figure(prefix + "kvco", ramp["kvco"])
+    print_loop(prefix[:-1], ramp["figures"])
     if ramp["figures"] is not None:
-        spice.figure("ramp_kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
-    spice.figure("ramp_clock_ran", 0 if ramp["min_period_s"] is None else 1)
+        spice.figure(prefix + "kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure(prefix + "clock_ran", 0 if ramp["min_period_s"] is None else 1)
     if ramp["min_period_s"] is None:
-        print("ramp: the tile clock never ran during the ramp", flush=True)
+        print("%s: the tile clock never ran during the ramp" % prefix[:-1], flush=True)
     else:
-        spice.figure("ramp_min_period_ps", ramp["min_period_s"] * 1e12)
-    spice.figure("ramp_gated_us", ramp["gated_s"] * 1e6)
-    print_relock("ramp_relock", ramp["relock"])
+        spice.figure(prefix + "min_period_ps", round(ramp["min_period_s"] * 1e12, 3))
+    spice.figure(prefix + "gated_us", ramp["gated_s"] * 1e6)
+    print_relock(prefix + "relock", ramp["relock"])
+
+
+def print_ramps(ramps):
+    """Each ramp that ran, then the worse of the two for the rows: the shortest tile period while
+    clk_en is high and the longer relock. A ramp that did not run leaves those two unprinted."""
+    for direction in RAMPS:
+        spice.figure("ramp_%s_ran" % direction, 0 if ramps.get(direction) is None else 1)
+        if ramps.get(direction) is not None:
+            print_ramp(direction, ramps[direction])
+    if any(ramps.get(direction) is None for direction in RAMPS):
+        print("ramp: a ramp did not run, so neither ramp_min_period_ps nor ramp_relock_us is printed", flush=True)
+        return
+    periods = {d: r["min_period_s"] for d, r in ramps.items()}
+    if all(value is not None for value in periods.values()):
+        shortest = min(periods, key=periods.get)
+        spice.figure("ramp_min_period_ps", round(periods[shortest] * 1e12, 3))
+        print("ramp_min_period_ps lies on the %s ramp" % shortest, flush=True)
+    relocks = {d: r["relock"] for d, r in ramps.items()}
+    if any(value is None for value in relocks.values()):
+        spice.figure("ramp_relock_us", RELOCK_WINDOW * 1e6)
+        spice.figure("ramp_relock_settled", 0)
+        print("ramp_relock: a ramp's relock did not settle within the %.0f us window" % (RELOCK_WINDOW * 1e6),
+              flush=True)
+    else:
+        slowest = max(relocks, key=relocks.get)
+        print_relock("ramp_relock", relocks[slowest])
+        print("ramp_relock_us lies on the %s ramp" % slowest, flush=True)
 
 
 def run_bench(corner, folder, pool):
@@ -476,9 +509,10 @@ def run_bench(corner, folder, pool):
         print("the ratios run at codes away from those of the calibration: %s" % running, flush=True)
         model.params = params = result.params
 
-    # the fallback and the ramp run side by side on the model as refitted here
+    # the fallback and the two ramps run side by side on the model as refitted here
     fallback_run = model.submit(pool, fallback, codes)
-    ramp_run = model.submit(pool, temperature_ramp, codes, result.c_var)
+    ramp_runs = {direction: model.submit(pool, temperature_ramp, codes, result.c_var, direction)
+                 for direction in RAMPS}
 
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
     low, high = window.outer_trips(params.vdd)
@@ -547,19 +581,19 @@ def run_bench(corner, folder, pool):
     spice.figure("fallback_relock_us",
                  (RELOCK_WINDOW if back["up"] is None or back["down"] is None else max(back["up"], back["down"])) * 1e6)
 
-    # temperature ramp with tracking
-    # The ramp feeds no specification row. Where its run aborts twice in the co-simulation, the
-    # bench says so and prints none of its figures, so the project row on its relock reads no
-    # value and fails, and the figures above still stand.
-    try:
-        ramp = model.collect(ramp_run)
-    except spice.SimulationError as error:
-        print("ramp: the model run failed twice, no ramp figures: %s" % str(error).splitlines()[0][-200:],
-              flush=True)
-        ramp = None
-    spice.figure("ramp_ran", 0 if ramp is None else 1)
-    if ramp is not None:
-        print_ramp(ramp)
+    # temperature ramps with tracking
+    # Where a ramp's run aborts twice in the co-simulation, the bench says so and prints none of
+    # its figures, so the project rows on the ramps read no value and fail, and the figures above
+    # still stand.
+    ramps = {}
+    for direction, task in ramp_runs.items():
+        try:
+            ramps[direction] = model.collect(task)
+        except spice.SimulationError as error:
+            print("ramp_%s: the model run failed twice, no figures: %s"
+                  % (direction, str(error).splitlines()[0][-200:]), flush=True)
+            ramps[direction] = None
+    print_ramps(ramps)
     return model, result
 
 

@@ -72,3 +72,51 @@ def test_garbled_point_name_fails():
         model_bench.worst_place("r4_t25_middle")
     with pytest.raises(ValueError):
         model_bench.worst_place("r4_lock")
+
+
+# temperature ramps both ways
+
+def ramp(period_ps, relock_us, gated_us=1.0):
+    return {"start_codes": (31, 1), "ftrim": 20, "kvco": 0, "steps": 9, "lost": 0, "figures": None,
+            "min_period_s": None if period_ps is None else period_ps * 1e-12, "gated_s": gated_us * 1e-6,
+            "relock": None if relock_us is None else relock_us * 1e-6}
+
+
+def figures_of(text):
+    return dict((name, float(value)) for name, value in
+                (line.split(" = ") for line in text.splitlines() if " = " in line))
+
+
+@pytest.mark.parametrize("heat, cool, shortest, slowest", [
+    ((166.6312, 1.73), (166.4049, 1.52), 166.405, 1.73),
+    ((166.4049, 1.52), (166.6312, 1.73), 166.405, 1.73)])
+def test_ramps_take_the_worse_direction(capsys, heat, cool, shortest, slowest):
+    model_bench.print_ramps({"heat": ramp(*heat, gated_us=3.5), "cool": ramp(*cool, gated_us=2.25)})
+    out = capsys.readouterr().out
+    found = figures_of(out)
+    assert found["ramp_min_period_ps"] == shortest
+    assert found["ramp_relock_us"] == pytest.approx(slowest)
+    assert found["ramp_heat_gated_us"] == 3.5 and found["ramp_cool_gated_us"] == 2.25
+    assert found["ramp_heat_c_per_us"] == 1.45 and found["ramp_cool_c_per_us"] == -1.45
+    # three decimals of a picosecond
+    assert found["ramp_heat_min_period_ps"] == round(heat[0], 3)
+
+
+def test_unsettled_relock_is_the_window(capsys):
+    model_bench.print_ramps({"heat": ramp(166.7, 1.7), "cool": ramp(166.7, None)})
+    found = figures_of(capsys.readouterr().out)
+    assert found["ramp_relock_us"] == 5.0 and found["ramp_relock_settled"] == 0
+
+
+def test_failed_ramp_leaves_the_rows_without_a_value(capsys):
+    model_bench.print_ramps({"heat": ramp(166.7, 1.7), "cool": None})
+    found = figures_of(capsys.readouterr().out)
+    assert found["ramp_cool_ran"] == 0 and found["ramp_heat_ran"] == 1
+    assert "ramp_min_period_ps" not in found and "ramp_relock_us" not in found
+
+
+def test_clock_that_never_ran_prints_no_period(capsys):
+    model_bench.print_ramps({"heat": ramp(None, 1.7), "cool": ramp(166.7, 1.7)})
+    found = figures_of(capsys.readouterr().out)
+    assert found["ramp_heat_clock_ran"] == 0
+    assert "ramp_min_period_ps" not in found
