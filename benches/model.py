@@ -446,24 +446,18 @@ def print_ramps(ramps):
 def run_bench(corner, folder, pool):
     """Everything the bench prints but its CPU; returns the model and the fit."""
     build = pool.submit(sim.Build, folder / "model" / "build")
-    holder = {}
 
-    # The cold start on the global fit sets where the ring is refitted. The search can end a band
-    # away on the refitted model, so the cold start runs again on it, and when that brings new
-    # codes the ring is measured there too and refitted once more.
-    def pick_codes(provisional):
-        model = holder["model"] = Model(provisional, folder / "model", build.result())
-        return model.collect(model.submit(pool, calibrate, "cold_global"))["codes"]
-
-    result = fit.fit_corner(corner, folder / "fit", pick_codes, pool)
-    model = holder["model"]
-    model.params = result.params
+    # The ring is refitted at the codes the search and calibration would pick from the global fit.
+    # The logic's own search can end a band away, so where the cold start on the refitted model
+    # brings new codes the ring is measured there too and refitted once more.
+    result = fit.fit_corner(corner, folder / "fit", pool=pool)
+    model = Model(result.params, folder / "model", build.result())
     cold = model.collect(model.submit(pool, calibrate, "cold"))
     codes = cold["codes"]
     spice.figure("codes_moved", int(codes != result.codes))
     if codes != result.codes:
-        print("the cold start on the refitted model chose %s, on the global fit %s" % (codes, result.codes),
-              flush=True)
+        print("the cold start on the refitted model chose %s, the prediction from the global fit %s"
+              % (codes, result.codes), flush=True)
     if fit.refit_codes(result, codes):
         model.params = result.params
     params = result.params

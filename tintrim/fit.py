@@ -760,14 +760,12 @@ def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct, fitted
         div_latency_s=blocks["div_latency_s"])
 
 
-def fit_corner(corner, folder, pick_codes=None, pool=None):
+def fit_corner(corner, folder, pool=None):
     """Measure the blocks at the corner and fit the model.
 
     The ring is measured over the global points at each temperature, then over the window at the
-    codes in use there (codes_in_use, from the global fit) and refitted. pick_codes(params)
-    returns {ratio: (ftrim, kvco)} at the corner's temperature from a provisional Params, and
-    those codes are measured too; without it the codes are the predicted ones. Runs that need no
-    other's result go to the pool's workers side by side.
+    codes in use there (codes_in_use, from the global fit) and refitted. Runs that need no other's
+    result go to the pool's workers side by side.
     """
     folder = Path(folder)
     pool = spice.Pool() if pool is None else pool
@@ -814,22 +812,9 @@ def fit_corner(corner, folder, pick_codes=None, pool=None):
                         corner.temp)
     pairs = codes_in_use(provisional, temps)
     operating = {temp: tuning_points(pairs[temp], corner.vdd) for temp in temps}
-    runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp])
-            for temp in temps if temp != corner.temp or not pick_codes}
-    c_var = loads.result()
-    if pick_codes:
-        provisional = _params(corner, coeffs, temps, blocks, c_var_at(c_var, codes[4][1]), 0.0, global_error,
-                              fitted)
-        codes = pick_codes(provisional)
-        codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
-        if sorted(codes) != list(RATIOS):
-            raise FitError("codes for ratios %s, all of %s needed" % (sorted(codes), list(RATIOS)))
-        operating[corner.temp] = sorted(set(operating[corner.temp]) | set(tuning_points(codes.values(), corner.vdd)))
-        runs[corner.temp] = pool.submit(_ring_task, ring_runs, corner.temp, operating[corner.temp])
+    runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp]) for temp in temps}
     supply = pool.submit(supply_sensitivity, corner, folder, codes[4][0], codes[4][1], corner.temp)
-    missing = sorted(set(k for _, k in codes.values()) - set(c_var))
-    if missing:
-        c_var.update(pool.submit(varactor_load, corner, folder, codes[4][0], missing, corner.temp).result())
+    c_var = loads.result()
 
     # operating points and the weighted refit
     errors = {}
