@@ -5,6 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 and the plan and worked concrete cases through it. A second reading of the plan added the cases
 S1 to S5, and a review of the revision after the first loop (in-lock tracking, the clock gate,
 the release sequence, the two-sided last search decision and the KVCO correction) added T1 to T5.
+A review of the logic and model as built added the U cases, of which the model's part of U1, U8
+and U9 stands here.
 Each fault below was fixed in the plan or in the design, and each names the test or run that
 covers it and whether that test runs today. "Pending" means the part that will cover it is not
 built yet, and the case stands in the sign-off's pending list. Figures are from the runs named
@@ -243,3 +245,43 @@ in the README's results.
        64.7 deg), 1.73 us at ss_hot (17.1 MHz, 60.8 deg) and 1.26 us at ff_cold (7.8 MHz,
        59.2 deg) (sign-off of b464b4f). Before the search kept the faster band where the slower
        cannot reach, it did not relock there.
+   * - U1
+     - tt, N = 24, FTRIM 25, KVCO 1: the ring's slope falls from 1.82 GHz/V at vctrl 0.20 to 0.25 V
+       to 0.30 GHz/V at 0.45 to 0.50 V, against the calibration's chord of 1.05 GHz/V, and tracking
+       lets vctrl sit anywhere in the window. The rows were judged only at the lock voltage, and the
+       model's (3 + k) law put KVCO 7 at 2.5 times KVCO 1 at the window's top, where the ring shows
+       4.9.
+     - breaks bandwidth and margin rows in ordinary operation
+     - The model's tuning law is fitted per KVCO code over seven points between the window's outer
+       trip points, at every code the search, calibration and KVCO correction pick; bandwidth,
+       margin and the fallback figures are judged at the lock voltage and at each threshold's outer
+       trip point, for every ratio at the corner's temperature and both ends. The design fix
+       (tracking in thirds of a band and a narrower window) is not built.
+     - model bench, three operating points per ratio and temperature; the rows take the worst
+     - model part covered: at tt the per-code fit gives 1.82 and 0.33 GHz/V over those two spans and
+       the rows miss at the trip points (1.08 MHz and 25.3 deg at N = 20, 105 C, high trip point;
+       31.3 MHz at N = 16, -40 C, low trip point) while every lock voltage meets them (8.2 to
+       15.9 MHz, 62.3 deg); pending
+   * - U8
+     - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
+       tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only
+       from cold to hot and never saw a slower step.
+     - breaks the tile's timing (unseen)
+     - The controller gates both directions (as built); the model's ramp runs both ways, each
+       calibrating at its first temperature.
+     - model bench ramps from -40 to 105 C and from 105 to -40 C: shortest tile period while clk_en
+       is high (project row ramp_period, at least 166.667 ps), time gated, relock at the far end
+     - covered: at tt 166.635 ps heating (3.92 us gated, 10 steps) and 166.625 ps cooling (3.53 us
+       gated, 9 steps), both short of 166.667 ps, so ramp_period is pending; relock 1.71 and
+       1.26 us
+   * - U9
+     - CI took 63 to 64 minutes, bound by the longest serial bench (model, loop), and the per-code
+       ring fit and the second ramp add to the model bench.
+     - breaks the 60-minute cap and slows every session
+     - The ring is fitted only at the codes in use; the cold start on the global fit is gone,
+       because the fit now measures the predicted codes before the one cold start, and its CPU
+       pays for the second ramp. The bench prints CPU per part.
+     - model bench at tt: CPU per part and wall time, before and after
+     - model part covered: at tt 1258 CPU s and 693 s of wall time with three workers, against
+       1296 CPU s and 1030 s before the per-code fit and the second ramp; the whole CI run is not
+       measured again

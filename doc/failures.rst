@@ -272,6 +272,35 @@ High window threshold at the tuning top
    166.63 ps at tt. It is not fixed; it needs the threshold or the tuning window to move, and it
    is listed with the transistor vwin.
 
+Loop gain over the tracking window
+   In lock the tracking lets C1's top plate, and with it vctrl, sit anywhere between the window's
+   thresholds for as long as the temperature drifts, and the ring's slope falls about six-fold
+   across that window. The per-code fit at tt, FTRIM 25 and KVCO 1 gives 1.82, 1.20, 0.60 and
+   0.33 GHz/V over 0.20 to 0.25, 0.30 to 0.35, 0.40 to 0.45 and 0.45 to 0.50 V (the ring bench
+   gives 1.82, 1.23, 0.51 and 0.30), against the calibration's chord of 1.05 GHz/V. The model
+   judged the loop only at the lock voltage, where every ratio met the rows, and with one cubic
+   scaled by 3 + k it put KVCO 7 at 2.5 times KVCO 1 at the window's top, where the fit now
+   gives 4.6. With the rows judged at the lock voltage and at each threshold's outer trip point
+   (vdd/2 -+ 3 vdd/14 with 15 mV of 3-sigma offset and 5 mV of hysteresis, 0.18 and 0.52 V at
+   tt), for every ratio at the corner's temperature and both ends, the model bench at tt gives:
+
+   ========== ================= ================= =================
+   point      bandwidth (MHz)   least margin      worst place
+   ========== ================= ================= =================
+   lock       8.2 to 15.9       62.3 deg          N = 18, 25 C
+   low trip   22.9 to 31.3      48.7 deg          N = 16, -40 C
+   high trip  1.08 to 4.2       25.3 deg          N = 20, 105 C
+   ========== ================= ================= =================
+
+   At the high trip point at 105 C the code's cubic is near its tuning top (0.53 V for KVCO 1),
+   so Kvco/N is 0.05 of its target. The fallback (KVCO 7) gives 3.7 to 34.5 MHz and 41.6 deg.
+   The rows bandwidth_low, bandwidth_high and phase_margin and the fallback stretch rows miss.
+   At 25 C, N = 24, FTRIM 25 and KVCO 1 the rows hold only for vctrl from 0.245 to 0.44 V, too
+   little for a window that must hold a whole band step. The planned fix is tracking in thirds
+   of a band from a two-bit fine bank, so that the window can narrow to about 100 mV about the
+   calibration chord, with the rows judged at its new trip points. Nothing has been changed in
+   the design for it yet.
+
 Logic
 -----
 
