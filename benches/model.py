@@ -514,12 +514,12 @@ def run_bench(corner, folder, pool):
     spice.figure("trip_high_v", high)
 
     # each ratio where it runs at the corner's temperature (the FTRIM of its own search, the stored
-    # KVCO), and at each other temperature of the fit at the codes the search and calibration
+    # KVCO), and at each other temperature of the fit at the codes the calibration and search
     # would pick there
     operating = {params.temp: {r: (f, k) for r, (f, k, _) in runs["running"].items()}}
     for temp in params.osc_temps:
         if temp != params.temp:
-            operating[temp] = fit.predicted_codes(params, temp)
+            operating[temp] = fit.searched_codes(params, temp)
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = runs["running"][ratio]
         spice.figure("ftrim_r%d" % ratio, ftrim)
@@ -551,10 +551,12 @@ def run_bench(corner, folder, pool):
     spice.figure("fallback_cal_fail", back["cal_fail"])
     spice.figure("fallback_r0_failed", int(back["failed"]))
     spice.figure("fallback_cal_high", back["high"])
+    # at the other temperatures the fallback's search decides at KVCO 7 and keeps every segment
     fallback_codes = {params.temp: {r: f for r, (f, _, _) in back["running"].items()}}
     for temp in operating:
         if temp != params.temp:
-            fallback_codes[temp] = {r: f for r, (f, _) in operating[temp].items()}
+            fallback_codes[temp] = {r: fit.last_decision(params, r, f, fit.CAL_KVCO, temp)[0]
+                                    for r, (f, _) in fit.predicted_codes(params, temp).items()}
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = back["running"][ratio]
         spice.figure("fallback_isel_r%d" % ratio, back["isel"][ratio])

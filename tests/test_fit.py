@@ -491,3 +491,43 @@ def test_trip_point_above_the_tuning_top_has_no_loop():
     mid = params.vdd / 2
     assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.17) is None
     assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.13) is not None
+
+
+# the search's last decision on a fitted ring
+
+def shifted(d, period_at_25):
+    """typical_with_tuning(d) with FTRIM 25 at period_at_25 at vdd/2 and 25 C (codes 5 ps apart)."""
+    params = typical_with_tuning(d)
+    params.osc_a0 = tuple(a + period_at_25 - params.period(25, 0, params.vdd / 2, 25.0) for a in params.osc_a0)
+    return params
+
+
+def test_slower_band_kept_when_it_reaches_at_the_high_tap():
+    # FTRIM 25 at 6.002 GHz; 200 ps/V a segment puts FTRIM 26 at the high tap 40 ps faster, far above 6 GHz
+    params = shifted((-200e-12, 0.0, 0.0), 166.6e-12)
+    assert fit.last_decision(params, 4, 25, 1, 25.0) == (26, 1)
+    assert fit.last_decision(params, 4, 26, 1, 25.0) == (26, 1)
+
+
+def test_faster_band_when_the_slower_cannot_reach():
+    # 7 ps/V a segment: FTRIM 26 reaches only 5.87 GHz at the high tap
+    params = shifted((-7e-12, 0.0, 0.0), 166.6e-12)
+    assert fit.last_decision(params, 4, 25, 1, 25.0) == (25, 1)
+    assert fit.last_decision(params, 4, 26, 1, 25.0) == (25, 1)
+
+
+def test_one_segment_fewer_when_the_faster_is_still_fast_at_the_low_tap():
+    # FTRIM 25 at 6.1 GHz: still 6.05 GHz at the low tap with KVCO 1
+    params = shifted((-7e-12, 0.0, 0.0), 1 / 6.1e9)
+    assert fit.last_decision(params, 4, 25, 1, 25.0) == (25, 0)
+    assert fit.last_decision(params, 4, 25, 0, 25.0) == (25, 0)
+    # at 6.01 GHz the low tap takes it below 6 GHz: no change
+    assert fit.last_decision(shifted((-7e-12, 0.0, 0.0), 1 / 6.01e9), 4, 25, 2, 25.0) == (25, 2)
+
+
+def test_searched_codes_follow_the_decision():
+    params = shifted((-7e-12, 0.0, 0.0), 1 / 6.1e9)
+    picked = fit.predicted_codes(params, 25.0)
+    searched = fit.searched_codes(params, 25.0)
+    assert searched[4] == fit.last_decision(params, 4, *picked[4], 25.0)
+    assert sorted(searched) == list(fit.RATIOS)

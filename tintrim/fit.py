@@ -200,6 +200,28 @@ def predicted_codes(params, temp, ratios=RATIOS):
     return codes
 
 
+def last_decision(params, ratio, ftrim, kvco, temp):
+    """The search's choice between the two bands at the flip: the slower if it reaches the target
+    at the high tap, else the faster, with one varactor segment fewer if that is still fast at the
+    low tap. Returns (ftrim, kvco)."""
+    target = ndiv(ratio) * params.fref
+    mid, step = params.vdd / 2, params.vdd / 14
+    slower = ftrim + 1 if params.frequency(ftrim, kvco, mid, temp) >= target else ftrim
+    if slower == 0 or slower > 2 ** BITS - 1:
+        return ftrim, kvco
+    if params.frequency(slower, kvco, mid + step, temp) >= target:
+        return slower, kvco
+    if kvco > 0 and params.frequency(slower - 1, kvco, mid - step, temp) >= target:
+        return slower - 1, kvco - 1
+    return slower - 1, kvco
+
+
+def searched_codes(params, temp, ratios=RATIOS):
+    """Codes each ratio runs at, calibrated at temp, after its own search there."""
+    return {ratio: last_decision(params, ratio, ftrim, kvco, temp)
+            for ratio, (ftrim, kvco) in predicted_codes(params, temp, ratios).items()}
+
+
 def codes_for_span(coeffs, targets):
     """FTRIM codes whose mid-window frequency at KVCO 0 is nearest each target."""
     table = np.array([1.0 / period(coeffs, c, 0, 0.0) for c in range(2 ** BITS)])
@@ -332,15 +354,15 @@ def corrected_kvco(code, ftrim, calibrated_ftrim, per_step=KVCO_CODES_PER_STEP):
 def codes_in_use(params, temps):
     """(ftrim, kvco) pairs to measure at each temperature.
 
-    Every ratio at the codes the search and calibration would pick there, KVCO 7 (the gain count's
-    and the fallback's) at ratio 4's band, and the code the controller's correction gives each ratio
-    there after a calibration at each other temperature, at that ratio's band unless the code is
-    measured there already.
+    Every ratio at the codes the calibration would store there and those it runs at after its own
+    search, KVCO 7 (the gain count's and the fallback's) at ratio 4's band, and the code the
+    controller's correction gives each ratio there after a calibration at each other temperature,
+    at that ratio's band unless the code is measured there already.
     """
     picked = {temp: predicted_codes(params, temp) for temp in temps}
     found = {}
     for temp in temps:
-        pairs = set(picked[temp].values())
+        pairs = set(picked[temp].values()) | set(searched_codes(params, temp).values())
         pairs.add((picked[temp][RATIOS[-1]][0], CAL_KVCO))
         for other in temps:
             for ratio, (ftrim, _) in sorted(picked[temp].items()):
