@@ -260,7 +260,7 @@ in the README's results.
      - model bench, three operating points per ratio and temperature; the rows take the worst
      - model part covered: at tt the per-code fit gives 1.82 and 0.33 GHz/V over those two spans and
        the rows miss at the trip points (1.08 MHz and 25.3 deg at N = 20, 105 C, high trip point;
-       31.3 MHz at N = 16, -40 C, low trip point) while every lock voltage meets them (8.2 to
+       31.4 MHz at N = 16, -40 C, low trip point) while every lock voltage meets them (8.2 to
        15.9 MHz, 62.3 deg); pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
@@ -271,9 +271,9 @@ in the README's results.
        calibrating at its first temperature.
      - model bench ramps from -40 to 105 C and from 105 to -40 C: shortest tile period while clk_en
        is high (project row ramp_period, at least 166.667 ps), time gated, relock at the far end
-     - covered: at tt 166.635 ps heating (3.92 us gated, 10 steps) and 166.625 ps cooling (3.53 us
+     - covered: at tt 166.634 ps heating (3.92 us gated, 10 steps) and 166.625 ps cooling (3.53 us
        gated, 9 steps), both short of 166.667 ps, so ramp_period is pending; relock 1.71 and
-       1.26 us
+       1.23 us
    * - U9
      - CI took 63 to 64 minutes, bound by the longest serial bench (model, loop), and the per-code
        ring fit and the second ramp add to the model bench.
@@ -282,6 +282,7 @@ in the README's results.
        because the fit now measures the predicted codes before the one cold start, and its CPU
        pays for the second ramp. The bench prints CPU per part.
      - model bench at tt: CPU per part and wall time, before and after
-     - model part covered: at tt 1258 CPU s and 693 s of wall time with three workers, against
-       1296 CPU s and 1030 s before the per-code fit and the second ramp; the whole CI run is not
-       measured again
+     - model part covered: at tt 1258 CPU s and 693 s of wall time with three workers, and
+       1108 CPU s and 753 s with two, against 1296 CPU s and 1030 s with three before the per-code
+       fit and the second ramp (the same runs vary by up to a third in CPU on the shared
+       machine); the whole CI run is not measured again

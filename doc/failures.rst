@@ -288,8 +288,8 @@ Loop gain over the tracking window
    point      bandwidth (MHz)   least margin      worst place
    ========== ================= ================= =================
    lock       8.2 to 15.9       62.3 deg          N = 18, 25 C
-   low trip   22.9 to 31.3      48.7 deg          N = 16, -40 C
-   high trip  1.08 to 4.2       25.3 deg          N = 20, 105 C
+   low trip   22.9 to 31.4      48.6 deg          N = 16, -40 C
+   high trip  1.08 to 4.1       25.3 deg          N = 20, 105 C
    ========== ================= ================= =================
 
    At the high trip point at 105 C the code's cubic is near its tuning top (0.53 V for KVCO 1),
