@@ -293,7 +293,9 @@ Loop gain over the tracking window
    ========== ================= ================= =================
 
    At the high trip point at 105 C the code's cubic is near its tuning top (0.53 V for KVCO 1),
-   so Kvco/N is 0.05 of its target. The fallback (KVCO 7) gives 3.7 to 34.5 MHz and 41.6 deg.
+   so Kvco/N is 0.05 of its target. At ss_hot the codes that N = 22 and 24 run at (KVCO 0 and
+   1) stop tuning at 0.466 to 0.487 V, below the high trip point (0.495 V), so the loop has no
+   gain there at all, and the low trip point gives up to 27.8 MHz. The fallback (KVCO 7) gives 3.7 to 34.5 MHz and 41.6 deg.
    The rows bandwidth_low, bandwidth_high and phase_margin and the fallback stretch rows miss.
    At 25 C, N = 24, FTRIM 25 and KVCO 1 the rows hold only for vctrl from 0.245 to 0.44 V, too
    little for a window that must hold a whole band step. The planned fix is tracking in thirds
