@@ -262,7 +262,8 @@ in the README's results.
        the rows miss at the trip points (1.08 MHz and 25.3 deg at N = 20, 105 C, high trip point;
        31.4 MHz at N = 16, -40 C, low trip point) while every lock voltage meets them (8.2 to
        15.9 MHz, 62.3 deg); at ss_hot N = 22 and 24 have no gain at the high trip point and the
-       low one gives 27.8 MHz; ff_cold not run; pending
+       low one gives 27.8 MHz; at ff_cold N = 22 and 24 have none at 105 C and the low trip point
+       gives 31.8 MHz; pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
        tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only
@@ -274,7 +275,8 @@ in the README's results.
        is high (project row ramp_period, at least 166.667 ps), time gated, relock at the far end
      - covered: at tt 166.634 ps heating (3.92 us gated, 10 steps) and 166.625 ps cooling (3.53 us
        gated, 9 steps), both short of 166.667 ps, so ramp_period is pending; relock 1.71 and
-       1.23 us; at ss_hot 166.400 ps heating and 166.515 ps cooling
+       1.23 us; at ss_hot 166.400 ps heating and 166.515 ps cooling, at ff_cold 166.626 and
+       166.649 ps
    * - U9
      - CI took 63 to 64 minutes, bound by the longest serial bench (model, loop), and the per-code
        ring fit and the second ramp add to the model bench.
