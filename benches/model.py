@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear, sim  # noqa: E402
-from tintrim import fit, logic, measure, spice  # noqa: E402
+from tintrim import fit, logic, measure, spice, window  # noqa: E402
 
 # registers
 RATIO, MODE, STATUS, SEARCHES, STEPS = 0x00, 0x01, 0x02, 0x05, 0x06
@@ -37,8 +37,9 @@ COUNT_WINDOW = 2048
 COUNT_HIGH = 140
 FALLBACK_MARGIN = 1.1
 
-# temperature ramp: 145 C in 100 us (1.45 C/us), a tile heating faster than it will in use
-RAMP_FROM, RAMP_TO = fit.COLD, fit.HOT
+# temperature ramps: 145 C in 100 us (1.45 C/us) each way, a tile heating or cooling faster than
+# it will in use
+RAMPS = {"heat": (fit.COLD, fit.HOT), "cool": (fit.HOT, fit.COLD)}
 RAMP_TIME = 100e-6
 RAMP_SETTLE = 2e-6
 JOBS = 4                    # runs at once, unless TINTRIM_JOBS says otherwise
@@ -174,14 +175,26 @@ def calibrate(model, name):
 
 # figures of the linear loop
 
-def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
-    """Bandwidth and margin at the lock voltage, or None when the ring cannot reach N fref there."""
-    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel)
+POINTS = ("low", "lock", "high")    # C1 at the low threshold's outer trip point, the lock voltage, the high one's
+
+
+def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
+    """Bandwidth and margin at the lock voltage, or at vctrl; None when the ring cannot reach N fref
+    at that code or has no gain at vctrl."""
+    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel, vctrl)
     if found is None:
         return None
-    loop, vlock, kvco_n = found
-    return {"bw_hz": linear.bandwidth(loop), "pm_deg": linear.phase_margin(loop), "vlock": vlock,
-            "kvco_n": kvco_n, "inside": int(abs(vlock - params.vdd / 2) <= fit.WINDOW)}
+    loop, v, kvco_n = found
+    return {"bw_hz": linear.bandwidth(loop), "pm_deg": linear.phase_margin(loop), "vlock": v,
+            "kvco_n": kvco_n, "inside": int(abs(v - params.vdd / 2) <= fit.WINDOW)}
+
+
+def operating_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+    """Loop figures at the lock voltage and with C1's top plate at each threshold's outer trip
+    point, where tracking lets the loop sit for as long as the temperature drifts."""
+    low, high = window.outer_trips(params.vdd)
+    at = {"low": low, "lock": None, "high": high}
+    return {point: loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel, at[point]) for point in POINTS}
 
 
 def print_loop(prefix, figures):
@@ -198,6 +211,46 @@ def print_loop(prefix, figures):
     spice.figure(prefix + "_bw_mhz", figures["bw_hz"] / 1e6)
     spice.figure(prefix + "_pm_deg", figures["pm_deg"])
     return figures["bw_hz"], figures["pm_deg"]
+
+
+def print_point(prefix, figures):
+    """Figures of one operating point: Kvco/N against its target, bandwidth and margin, or a reach
+    flag of 0 where the loop has no gain there."""
+    spice.figure(prefix + "_reach", 0 if figures is None else 1)
+    if figures is None:
+        print("%s: the loop cannot hold N fref here" % prefix, flush=True)
+        return 0.0, 0.0
+    spice.figure(prefix + "_kvco_n_ratio", figures["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure(prefix + "_bw_mhz", figures["bw_hz"] / 1e6)
+    spice.figure(prefix + "_pm_deg", figures["pm_deg"])
+    return figures["bw_hz"], figures["pm_deg"]
+
+
+def point_name(ratio, temp, point):
+    return "r%d_%s_%s" % (ratio, fit._temp_name(temp), point)
+
+
+def worst_place(name):
+    """Words for a point_name: ratio, N, temperature and point."""
+    ratio, temp, point = name.split("_")
+    where = {"low": "low threshold's outer trip point", "high": "high threshold's outer trip point",
+             "lock": "lock voltage"}[point]
+    degrees = -int(temp[1:]) if temp[0] == "m" else int(temp[1:])
+    return "ratio %s (N = %d), %d C, %s" % (ratio[1:], fit.ndiv(int(ratio[1:])), degrees, where)
+
+
+def print_worst(table, prefix=""):
+    """Least and greatest bandwidth and least margin over {point_name: (bw_hz, pm_deg)}, and where."""
+    names = sorted(table)
+    least = min(names, key=lambda n: table[n][0])
+    most = max(names, key=lambda n: table[n][0])
+    margin = min(names, key=lambda n: table[n][1])
+    spice.figure(prefix + "bw_min_mhz", table[least][0] / 1e6)
+    spice.figure(prefix + "bw_max_mhz", table[most][0] / 1e6)
+    spice.figure(prefix + "pm_min_deg", table[margin][1])
+    for figure, name in (("bw_min_mhz", least), ("bw_max_mhz", most), ("pm_min_deg", margin)):
+        print("%s%s lies at %s (%s%s)" % (prefix, figure, worst_place(name), prefix, name), flush=True)
+    return least, most, margin
 
 
 # relock
@@ -294,9 +347,12 @@ def fallback(model, codes):
             "up": relock(trace, up_edge, down_edge), "down": relock(trace, down_edge, visits[0])}
 
 
-def temperature_ramp(model, codes, c_var):
-    """Calibrate ratio 4 at the cold end, heat with tracking on, then rewrite the ratio there."""
+def temperature_ramp(model, codes, c_var, direction):
+    """Calibrate ratio 4 at the ramp's first temperature, ramp with tracking on, then rewrite the
+    ratio at the other end."""
     params = model.params
+    start_temp, end_temp = RAMPS[direction]
+    name = "ramp_" + direction
     first = BUS_START + 12 * 4e-9
     ramp_start = first + 20e-6 + RAMP_SETTLE
     ramp_end = ramp_start + RAMP_TIME
@@ -306,15 +362,16 @@ def temperature_ramp(model, codes, c_var):
                                           (ramp_start - 0.5e-6, "r", CALK + 4), (ramp_start - 0.5e-6 + 4e-9, "r", CALF + 4),
                                           (write - 0.2e-6, "r", STEPS), (write, "w", RATIO, 4)]
     scenario = sim.Scenario(stop_s=stop, ops=ops,
-                            temp_pwl=[(0.0, RAMP_FROM), (ramp_start, RAMP_FROM), (ramp_end, RAMP_TO), (stop, RAMP_TO)],
+                            temp_pwl=[(0.0, start_temp), (ramp_start, start_temp), (ramp_end, end_temp),
+                                      (stop, end_temp)],
                             preset={"vctrl": params.vdd / 2, "c1": params.vdd / 2})
-    trace = model.run("ramp", scenario)
+    trace = model.run(name, scenario)
 
     calk = last_read(trace, CALK + 4)
     if not calk & VALID:
-        raise spice.SimulationError("ramp: ratio 4 not calibrated before the ramp")
+        raise spice.SimulationError("%s: ratio 4 not calibrated before the ramp" % name)
     if trace.value_at("lock", ramp_start) != 1:
-        print("ramp: not locked when the ramp starts", flush=True)
+        print("%s: not locked when the ramp starts" % name, flush=True)
     lock = events(trace, "lock")
     lost = int(lock.at(ramp_start) != 0 and any(lock.changes(ramp_start, write)) and lock.at(write - 1e-9) == 0
                or bool(events(trace, "lol").rises(ramp_start, write)))
@@ -327,62 +384,87 @@ def temperature_ramp(model, codes, c_var):
     edge = write_edge(params, write)
     ftrim = trace.value_at("ftrim", stop - 1e-9)
     kvco = trace.value_at("kvco", stop - 1e-9)
-    figures = loop_figures(params, 4, ftrim, kvco, RAMP_TO, c_var)
-    return {"cold_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
+    figures = loop_figures(params, 4, ftrim, kvco, end_temp, c_var)
+    return {"start_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
             "steps": last_read(trace, STEPS), "min_period_s": float(periods.min()) if periods.size else None,
             "gated_s": logic.gated_time(clk_en, ramp_start, write), "relock": relock(trace, edge, stop),
-            "lost": lost,
-            "figures": figures}
+            "lost": lost, "figures": figures}
 
 
-def print_ramp(ramp):
-    """Figures of the temperature ramp case."""
-    spice.figure("ramp_c_per_us", (RAMP_TO - RAMP_FROM) / (RAMP_TIME * 1e6))
-    spice.figure("ramp_cold_ftrim", ramp["cold_codes"][0])
-    spice.figure("ramp_cold_kvco", ramp["cold_codes"][1])
-    spice.figure("ramp_steps", ramp["steps"])
-    spice.figure("ramp_lost_lock", ramp["lost"])
+def print_ramp(direction, ramp):
+    """Figures of one temperature ramp."""
+    start_temp, end_temp = RAMPS[direction]
+    prefix = "ramp_%s_" % direction
+    spice.figure(prefix + "c_per_us", (end_temp - start_temp) / (RAMP_TIME * 1e6))
+    spice.figure(prefix + "start_ftrim", ramp["start_codes"][0])
+    spice.figure(prefix + "start_kvco", ramp["start_codes"][1])
+    spice.figure(prefix + "steps", ramp["steps"])
+    spice.figure(prefix + "lost_lock", ramp["lost"])
     if ramp["lost"]:
-        print("ramp: the loop lost lock while the tile heated", flush=True)
-    spice.figure("ramp_ftrim", ramp["ftrim"])
-    spice.figure("ramp_kvco", ramp["kvco"])
-    print_loop("ramp", ramp["figures"])
+        print("%s: the loop lost lock during the ramp" % prefix[:-1], flush=True)
+    spice.figure(prefix + "ftrim", ramp["ftrim"])
+    spice.figure(prefix + "kvco", ramp["kvco"])
+    print_loop(prefix[:-1], ramp["figures"])
     if ramp["figures"] is not None:
-        spice.figure("ramp_kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
-    spice.figure("ramp_clock_ran", 0 if ramp["min_period_s"] is None else 1)
+        spice.figure(prefix + "kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
+    spice.figure(prefix + "clock_ran", 0 if ramp["min_period_s"] is None else 1)
     if ramp["min_period_s"] is None:
-        print("ramp: the tile clock never ran during the ramp", flush=True)
+        print("%s: the tile clock never ran during the ramp" % prefix[:-1], flush=True)
     else:
-        spice.figure("ramp_min_period_ps", ramp["min_period_s"] * 1e12)
-    spice.figure("ramp_gated_us", ramp["gated_s"] * 1e6)
-    print_relock("ramp_relock", ramp["relock"])
+        spice.figure(prefix + "min_period_ps", round(ramp["min_period_s"] * 1e12, 3))
+    spice.figure(prefix + "gated_us", ramp["gated_s"] * 1e6)
+    print_relock(prefix + "relock", ramp["relock"])
+
+
+def print_ramps(ramps):
+    """Each ramp that ran, then the worse of the two for the rows: the shortest tile period while
+    clk_en is high and the longer relock. A ramp that did not run leaves those two unprinted."""
+    for direction in RAMPS:
+        spice.figure("ramp_%s_ran" % direction, 0 if ramps.get(direction) is None else 1)
+        if ramps.get(direction) is not None:
+            print_ramp(direction, ramps[direction])
+    if any(ramps.get(direction) is None for direction in RAMPS):
+        print("ramp: a ramp did not run, so neither ramp_min_period_ps nor ramp_relock_us is printed", flush=True)
+        return
+    periods = {d: r["min_period_s"] for d, r in ramps.items()}
+    if all(value is not None for value in periods.values()):
+        shortest = min(periods, key=periods.get)
+        spice.figure("ramp_min_period_ps", round(periods[shortest] * 1e12, 3))
+        print("ramp_min_period_ps lies on the %s ramp" % shortest, flush=True)
+    relocks = {d: r["relock"] for d, r in ramps.items()}
+    if any(value is None for value in relocks.values()):
+        spice.figure("ramp_relock_us", RELOCK_WINDOW * 1e6)
+        spice.figure("ramp_relock_settled", 0)
+        print("ramp_relock: a ramp's relock did not settle within the %.0f us window" % (RELOCK_WINDOW * 1e6),
+              flush=True)
+    else:
+        slowest = max(relocks, key=relocks.get)
+        print_relock("ramp_relock", relocks[slowest])
+        print("ramp_relock_us lies on the %s ramp" % slowest, flush=True)
 
 
 def run_bench(corner, folder, pool):
     """Everything the bench prints but its CPU; returns the model and the fit."""
     build = pool.submit(sim.Build, folder / "model" / "build")
-    holder = {}
 
-    # The cold start on the global fit sets where the ring is refitted. The search can end a band
-    # away on the refitted model, so the cold start runs again on it, and when that brings new
-    # codes the ring is measured there too and refitted once more.
-    def pick_codes(provisional):
-        model = holder["model"] = Model(provisional, folder / "model", build.result())
-        return model.collect(model.submit(pool, calibrate, "cold_global"))["codes"]
-
-    result = fit.fit_corner(corner, folder / "fit", pick_codes, pool)
-    model = holder["model"]
-    model.params = result.params
+    # The ring is refitted at the codes the search and calibration would pick from the global fit.
+    # The logic's own search can end a band away, so where the cold start on the refitted model
+    # brings new codes the ring is measured there too and refitted once more.
+    result = fit.fit_corner(corner, folder / "fit", pool=pool)
+    model = Model(result.params, folder / "model", build.result())
     cold = model.collect(model.submit(pool, calibrate, "cold"))
     codes = cold["codes"]
     spice.figure("codes_moved", int(codes != result.codes))
     if codes != result.codes:
-        print("the cold start on the refitted model chose %s, on the global fit %s" % (codes, result.codes),
-              flush=True)
+        print("the cold start on the refitted model chose %s, the prediction from the global fit %s"
+              % (codes, result.codes), flush=True)
     if fit.refit_codes(result, codes):
         model.params = result.params
     params = result.params
     (folder / "params.json").write_text(params.to_json())
+    for temp, fitted in zip(params.osc_temps, params.osc_kvco_fitted):
+        print("ring at %g C: tuning cubics measured at KVCO %s, the others filled on the line in k between them"
+              % (temp, ", ".join(map(str, fitted))), flush=True)
 
     # blocks
     spice.figure("i_up_ua", params.i_up * 1e6)
@@ -421,69 +503,93 @@ def run_bench(corner, folder, pool):
         print("the ratios run at codes away from those of the calibration: %s" % running, flush=True)
         model.params = params = result.params
 
-    # the fallback and the ramp run side by side on the model as refitted here
+    # the fallback and the two ramps run side by side on the model as refitted here
     fallback_run = model.submit(pool, fallback, codes)
-    ramp_run = model.submit(pool, temperature_ramp, codes, result.c_var)
+    ramp_runs = {direction: model.submit(pool, temperature_ramp, codes, result.c_var, direction)
+                 for direction in RAMPS}
 
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
-    bandwidths, margins = [], []
+    low, high = window.outer_trips(params.vdd)
+    spice.figure("trip_low_v", low)
+    spice.figure("trip_high_v", high)
+
+    # each ratio where it runs at the corner's temperature (the FTRIM of its own search, the stored
+    # KVCO), and at each other temperature of the fit at the codes the calibration and search
+    # would pick there
+    operating = {params.temp: {r: (f, k) for r, (f, k, _) in runs["running"].items()}}
+    for temp in params.osc_temps:
+        if temp != params.temp:
+            operating[temp] = fit.searched_codes(params, temp)
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = runs["running"][ratio]
         spice.figure("ftrim_r%d" % ratio, ftrim)
         spice.figure("kvco_r%d" % ratio, kvco)
         spice.figure("locked_r%d" % ratio, locked)
-        here = loop_figures(params, ratio, ftrim, kvco, params.temp, result.c_var)
-        if here is not None:
-            spice.figure("kvco_n_ratio_r%d" % ratio, here["kvco_n"] / fit.KVCO_TARGET_PER_N)
-        bandwidth, margin = print_loop("r%d" % ratio, here)
-        bandwidths.append(bandwidth)
-        margins.append(margin)
         for side, other in (("below", kvco - 1), ("above", kvco + 1)):
             if 0 <= other <= 7:
                 print_loop("r%d_%s" % (ratio, side), loop_figures(params, ratio, ftrim, other, params.temp,
                                                                    result.c_var))
-    spice.figure("bw_min_mhz", min(bandwidths) / 1e6)
-    spice.figure("bw_max_mhz", max(bandwidths) / 1e6)
-    spice.figure("pm_min_deg", min(margins))
+    table = {}
+    for temp in sorted(operating):
+        for ratio in fit.RATIOS:
+            ftrim, kvco = operating[temp][ratio]
+            if temp != params.temp:
+                spice.figure("ftrim_r%d_%s" % (ratio, fit._temp_name(temp)), ftrim)
+                spice.figure("kvco_r%d_%s" % (ratio, fit._temp_name(temp)), kvco)
+            found = operating_figures(params, ratio, ftrim, kvco, temp, result.c_var)
+            if found["lock"] is not None:
+                spice.figure("r%d_%s_vlock_v" % (ratio, fit._temp_name(temp)), found["lock"]["vlock"])
+                spice.figure("r%d_%s_inside" % (ratio, fit._temp_name(temp)), found["lock"]["inside"])
+            for point in POINTS:
+                name = point_name(ratio, temp, point)
+                table[name] = print_point(name, found[point])
+    print_worst(table)
 
-    # fallback
+    # fallback: every segment on, the pump at the logic's isel of each ratio
     back = model.collect(fallback_run)
     spice.figure("fallback_kvco_scale", back["scale"])
     spice.figure("fallback_cal_fail", back["cal_fail"])
     spice.figure("fallback_r0_failed", int(back["failed"]))
     spice.figure("fallback_cal_high", back["high"])
-    fallback_bw, fallback_pm = [], []
+    # at the other temperatures the fallback's search decides at KVCO 7 and keeps every segment
+    fallback_codes = {params.temp: {r: f for r, (f, _, _) in back["running"].items()}}
+    for temp in operating:
+        if temp != params.temp:
+            fallback_codes[temp] = {r: fit.last_decision(params, r, f, fit.CAL_KVCO, temp)[0]
+                                    for r, (f, _) in fit.predicted_codes(params, temp).items()}
     for ratio in fit.RATIOS:
         ftrim, kvco, locked = back["running"][ratio]
         spice.figure("fallback_isel_r%d" % ratio, back["isel"][ratio])
         spice.figure("fallback_ftrim_r%d" % ratio, ftrim)
         spice.figure("fallback_kvco_r%d" % ratio, kvco)
         spice.figure("fallback_locked_r%d" % ratio, locked)
-        bandwidth, margin = print_loop("fallback_r%d" % ratio, loop_figures(
-            params, ratio, ftrim, 7, params.temp, result.c_var, back["isel"][ratio]))
-        fallback_bw.append(bandwidth)
-        fallback_pm.append(margin)
-    spice.figure("fallback_bw_min_mhz", min(fallback_bw) / 1e6)
-    spice.figure("fallback_bw_max_mhz", max(fallback_bw) / 1e6)
-    spice.figure("fallback_pm_min_deg", min(fallback_pm))
+    table = {}
+    for temp in sorted(fallback_codes):
+        for ratio in fit.RATIOS:
+            found = operating_figures(params, ratio, fallback_codes[temp][ratio], fit.CAL_KVCO, temp,
+                                      result.c_var, back["isel"][ratio])
+            for point in POINTS:
+                name = point_name(ratio, temp, point)
+                table[name] = print_point("fallback_" + name, found[point])
+    print_worst(table, "fallback_")
     print_relock("fallback_relock_16_24", back["up"])
     print_relock("fallback_relock_24_16", back["down"])
     spice.figure("fallback_relock_us",
                  (RELOCK_WINDOW if back["up"] is None or back["down"] is None else max(back["up"], back["down"])) * 1e6)
 
-    # temperature ramp with tracking
-    # The ramp feeds no specification row. Where its run aborts twice in the co-simulation, the
-    # bench says so and prints none of its figures, so the project row on its relock reads no
-    # value and fails, and the figures above still stand.
-    try:
-        ramp = model.collect(ramp_run)
-    except spice.SimulationError as error:
-        print("ramp: the model run failed twice, no ramp figures: %s" % str(error).splitlines()[0][-200:],
-              flush=True)
-        ramp = None
-    spice.figure("ramp_ran", 0 if ramp is None else 1)
-    if ramp is not None:
-        print_ramp(ramp)
+    # temperature ramps with tracking
+    # Where a ramp's run aborts twice in the co-simulation, the bench says so and prints none of
+    # its figures, so the project rows on the ramps read no value and fail, and the figures above
+    # still stand.
+    ramps = {}
+    for direction, task in ramp_runs.items():
+        try:
+            ramps[direction] = model.collect(task)
+        except spice.SimulationError as error:
+            print("ramp_%s: the model run failed twice, no figures: %s"
+                  % (direction, str(error).splitlines()[0][-200:]), flush=True)
+            ramps[direction] = None
+    print_ramps(ramps)
     return model, result
 
 
