@@ -7,6 +7,8 @@ C2 vctrl vss {130f*cspread}
 
 * ladder, 14 x 100 ohm: t7 = vdd/2, t6 and t8 one step below and above
 * Low resistance because C1 charges from it through the mux and two switches in 40 ns.
+* The step below vdd/2 is split in four, so q1 to q3 lie vdd/56 apart: the hold sits at q1, the
+* window's frequency centre, because the ring tunes faster below vdd/2 than above it.
 Rl1 vdd t13 {100*rspread}
 Rl2 t13 t12 {100*rspread}
 Rl3 t12 t11 {100*rspread}
@@ -14,7 +16,10 @@ Rl4 t11 t10 {100*rspread}
 Rl5 t10 t9 {100*rspread}
 Rl6 t9 t8 {100*rspread}
 Rl7 t8 vmid {100*rspread}
-Rl8 vmid t6 {100*rspread}
+Rl8a vmid q1 {25*rspread}
+Rl8b q1 q2 {25*rspread}
+Rl8c q2 q3 {25*rspread}
+Rl8d q3 t6 {25*rspread}
 Rl9 t6 t5 {100*rspread}
 Rl10 t5 t4 {100*rspread}
 Rl11 t4 t3 {100*rspread}
@@ -22,7 +27,7 @@ Rl12 t3 t2 {100*rspread}
 Rl13 t2 t1 {100*rspread}
 Rl14 t1 vss {100*rspread}
 
-* tap select: 01 low step, 10 high step, 00 and 11 mid
+* tap select: 00 hold (q1), 01 low step (t6), 10 high step (t8), 11 mid (vdd/2)
 Nv0p v0b vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nv0n v0b vtap0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nv1p v1b vtap1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
@@ -35,16 +40,22 @@ Ns8p1 m2 vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16}
 Ns8p2 s8 v1b m2 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8n1 s8 vtap0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8n2 s8 v1b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7p1 m3 s6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7p2 s7 s8 m3 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7n1 s7 s6 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
-Ns7n2 s7 s8 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7p1 m3 v0b vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7p2 s7 v1b m3 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7n1 s7 v0b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Ns7n2 s7 v1b vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqp1 m4 vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqp2 sq vtap1 m4 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqn1 sq vtap0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqn2 sq vtap1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6ip s6b s6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns6in s6b s6 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7ip s7b s7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns7in s7b s7 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8ip s8b s8 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Ns8in s8b s8 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqip sqb sq vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
+Nsqin sqb sq vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nhip holdb hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nhin holdb hold vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 Nhgp holdg holdb vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
@@ -57,6 +68,8 @@ Nm7n vmid s7 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16}
 Nm7p vmid s7b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nm8n t8 s8 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nm8p t8 s8b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nmqn q1 sq vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nmqp q1 sqb vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 
 * hold: vm to vh through an isolating gate, then nmos switches onto vctrl and C1's top plate
 * While hold is low, vh is pulled to vdd, so no off switch idles at zero drain-source voltage.
@@ -76,17 +89,23 @@ Cw_holdg holdg vss {0.15f*wscale*cspread}
 Cw_m1 m1 vss {0.15f*wscale*cspread}
 Cw_m2 m2 vss {0.15f*wscale*cspread}
 Cw_m3 m3 vss {0.15f*wscale*cspread}
+Cw_m4 m4 vss {0.15f*wscale*cspread}
 Cw_s6 s6 vss {0.15f*wscale*cspread}
 Cw_s7 s7 vss {0.15f*wscale*cspread}
 Cw_s8 s8 vss {0.15f*wscale*cspread}
+Cw_sq sq vss {0.15f*wscale*cspread}
 Cw_s6b s6b vss {0.15f*wscale*cspread}
 Cw_s7b s7b vss {0.15f*wscale*cspread}
 Cw_s8b s8b vss {0.15f*wscale*cspread}
+Cw_sqb sqb vss {0.15f*wscale*cspread}
 Cw_t1 t1 vss {0.15f*wscale*cspread}
 Cw_t2 t2 vss {0.15f*wscale*cspread}
 Cw_t3 t3 vss {0.15f*wscale*cspread}
 Cw_t4 t4 vss {0.15f*wscale*cspread}
 Cw_t5 t5 vss {0.15f*wscale*cspread}
+Cw_q1 q1 vss {0.15f*wscale*cspread}
+Cw_q2 q2 vss {0.15f*wscale*cspread}
+Cw_q3 q3 vss {0.15f*wscale*cspread}
 Cw_t6 t6 vss {0.15f*wscale*cspread}
 Cw_t8 t8 vss {0.15f*wscale*cspread}
 Cw_t9 t9 vss {0.15f*wscale*cspread}
