@@ -10,6 +10,7 @@ module reset_tb;
 
   logic [7:0] rdata;
   logic [6:0] ftrim;
+  logic [1:0] fine;
   logic [2:0] kvco, m;
   logic [1:0] vtap, isel;
   logic       hold, cpen, divrstb, clk_en, lock, lol, busy, cal_fail;
@@ -25,9 +26,9 @@ module reset_tb;
   always #5.3  if (toggling) vhi = !vhi;
   always #7.9  if (toggling) vlo = !vlo;
 
-  function automatic int unknown_bits(input logic [24:0] bits);
+  function automatic int unknown_bits(input logic [26:0] bits);
     int count = 0;
-    for (int i = 0; i < 25; i++)
+    for (int i = 0; i < 27; i++)
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
         count++;
     return count;
@@ -38,10 +39,10 @@ module reset_tb;
     for (int a = 0; a < 32; a++) begin
       addr = 5'(a);
       #0.1;
-      unknown += unknown_bits({17'd0, rdata});
+      unknown += unknown_bits({19'd0, rdata});
     end
     addr = 5'd0;
-    unknown += unknown_bits({ftrim, kvco, m, hold, vtap, cpen, isel, divrstb, clk_en,
+    unknown += unknown_bits({ftrim, fine, kvco, m, hold, vtap, cpen, isel, divrstb, clk_en,
                              lock, lol, busy, cal_fail});
     if (unknown != earlier)
       $display("%s: %0d unknown bits", label, unknown - earlier);

@@ -1,6 +1,6 @@
 // tintrim controller: band search, gain calibration, lock, tracking and registers.
 // Everything runs on the 250 MHz reference except the first stage of the divider edge counter.
-// The sequencer holds the loop at vdd/2 with the pump off while it searches and calibrates, and
+// The sequencer holds the loop at the hold tap with the pump off while it searches and calibrates, and
 // releases the divider, pump and hold in a fixed order on reference edges.
 module tintrim_ctrl (
   input  logic       clk,
@@ -13,6 +13,7 @@ module tintrim_ctrl (
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
   output logic [6:0] ftrim,
+  output logic [1:0] fine,
   output logic [2:0] kvco,
   output logic [2:0] m,
   output logic       hold,
@@ -70,7 +71,7 @@ module tintrim_ctrl (
 
   tintrim_regs regs (
     .clk, .rst_n(reset_n), .wr, .addr, .wdata, .rdata,
-    .lock, .lol, .busy, .calibrating, .clk_en, .ftrim, .kvco,
+    .lock, .lol, .busy, .calibrating, .clk_en, .ftrim, .fine, .kvco,
     .search_started,
     .step_taken  (step_applied),
     .cal_store, .cal_ratio,
@@ -85,21 +86,24 @@ module tintrim_ctrl (
 
   // band search and gain calibration
   logic       search_start, gaincal_start, clear;
-  logic       search_done, search_run, search_fewer;
-  logic [6:0] search_code;
-  logic [1:0] search_vtap;
+  logic       search_done, search_run, search_calibrate, search_quick;
+  logic [6:0] search_code, search_from;
+  logic [1:0] search_fine, search_vtap;
   logic       gaincal_done, gaincal_run;
   logic [1:0] gaincal_vtap;
 
   tintrim_search #(.FTRIM_SETTLE(FTRIM_SETTLE), .HOLD_SETTLE(HOLD_SETTLE)) search (
     .clk, .rst_n(reset_n), .clear,
-    .start (search_start),
+    .start     (search_start),
+    .calibrate (search_calibrate),
+    .quick     (search_quick),
+    .from      (search_from),
     .total,
-    .code  (search_code),
-    .vtap  (search_vtap),
-    .run   (search_run),
-    .done  (search_done),
-    .fewer (search_fewer)
+    .code      (search_code),
+    .fine      (search_fine),
+    .vtap      (search_vtap),
+    .run       (search_run),
+    .done      (search_done)
   );
 
   tintrim_gaincal #(.HOLD_SETTLE(HOLD_SETTLE)) gaincal (
@@ -125,7 +129,7 @@ module tintrim_ctrl (
     .lock, .tracking,
     .vhi    (vhi_sync),
     .vlo    (vlo_sync),
-    .ftrim, .step_faster, .step_slower, .gate, .ready
+    .ftrim, .fine, .step_faster, .step_slower, .gate, .ready
   );
 
   // sequencer
@@ -133,11 +137,11 @@ module tintrim_ctrl (
     .clk, .rst_n(reset_n),
     .enable, .auto_relock, .ratio, .ratio_written, .valid, .failed, .codes, .cal_ftrims,
     .search_started, .step_applied, .cal_store, .cal_ratio, .calibrating,
-    .search_start, .gaincal_start, .clear,
-    .search_done, .search_fewer, .search_code, .search_vtap, .search_run,
+    .search_start, .gaincal_start, .clear, .search_calibrate, .search_quick, .search_from,
+    .search_done, .search_code, .search_fine, .search_vtap, .search_run,
     .gaincal_done, .gaincal_vtap, .gaincal_run,
     .lock, .lol, .step_faster, .step_slower, .gate, .ready, .loop_closed,
-    .ftrim, .kvco, .m, .hold, .vtap, .cpen, .isel, .divrstb, .clk_en, .busy
+    .ftrim, .fine, .kvco, .m, .hold, .vtap, .cpen, .isel, .divrstb, .clk_en, .busy
   );
 
 endmodule

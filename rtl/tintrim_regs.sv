@@ -14,6 +14,7 @@ module tintrim_regs (
   input  logic        calibrating,
   input  logic        clk_en,
   input  logic [6:0]  ftrim,
+  input  logic [1:0]  fine,
   input  logic [2:0]  kvco,
   input  logic        search_started,
   input  logic        step_taken,
@@ -45,6 +46,7 @@ module tintrim_regs (
   localparam logic [4:0] ADDR_KVCO     = 5'h04;
   localparam logic [4:0] ADDR_SEARCHES = 5'h05;
   localparam logic [4:0] ADDR_STEPS    = 5'h06;
+  localparam logic [4:0] ADDR_FINE     = 5'h07;
 
   logic       error;
   logic [7:0] searches, steps;
@@ -135,6 +137,7 @@ module tintrim_regs (
       ADDR_KVCO:     rdata = {5'd0, kvco};
       ADDR_SEARCHES: rdata = searches;
       ADDR_STEPS:    rdata = steps;
+      ADDR_FINE:     rdata = {6'd0, fine};
       default:
         if (bank == 2'b01 && index <= 3'd4)
           rdata = {valid[index], failed[index], failed_high[index], 2'd0, codes[index * 3 +: 3]};

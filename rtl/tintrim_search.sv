@@ -1,10 +1,12 @@
-// Band search of FTRIM, with the hold on and the pump off.
+// Band search of FTRIM and the fine bank, with the hold on and the pump off.
 // A binary search sets the seven bits from the MSB down; each trial releases the divider on a
 // reference edge and calls the ring fast when it gives at least W div edges in W cycles. One-band
-// steps at W = 32 then walk to the code where that decision flips. Of the two bands there we keep
-// the slower if it reaches the target at the high tap, else the faster. When the faster is still
-// fast at the low tap too, it will lock below that tap, where the ring's gain is highest, so we
-// ask for one varactor segment fewer (fewer).
+// steps at W = 32 then walk to the flip, band k fast and k + 1 slow at the hold (tap 00). With a
+// start code (quick) the binary search is skipped and the steps walk from there, falling back to
+// the binary search when four steps find no flip. Two decisions of 64 cycles at the fine tap (11),
+// half a fine step above the hold, then keep the slowest of the positions 3k to 3k + 3 that still
+// reads fast there, which is the one nearest the target at the hold. A calibration search stops
+// at band k.
 module tintrim_search #(
   parameter logic [3:0] FTRIM_SETTLE = 4'd2,
   parameter logic [3:0] HOLD_SETTLE  = 4'd10
@@ -13,18 +15,22 @@ module tintrim_search #(
   input  logic        rst_n,
   input  logic        clear,
   input  logic        start,
+  input  logic        calibrate,
+  input  logic        quick,
+  input  logic [6:0]  from,
   input  logic [12:0] total,
   output logic [6:0]  code,
+  output logic [1:0]  fine,
   output logic [1:0]  vtap,
   output logic        run,
-  output logic        done,
-  output logic        fewer
+  output logic        done
 );
 
-  localparam logic [1:0]  TAP_MID     = 2'b00;
-  localparam logic [1:0]  TAP_LOW     = 2'b01;
-  localparam logic [1:0]  TAP_HIGH    = 2'b10;
+  localparam logic [1:0]  TAP_HOLD    = 2'b00;
+  localparam logic [1:0]  TAP_FINE    = 2'b11;
   localparam logic [11:0] STEP_WINDOW = 12'd32;
+  localparam logic [11:0] FINE_WINDOW = 12'd64;
+  localparam logic [2:0]  QUICK_STEPS = 3'd4;
 
   // binary search windows, reference cycles, MSB first
   function automatic logic [11:0] search_window(input logic [2:0] bit_index);
@@ -39,12 +45,15 @@ module tintrim_search #(
     endcase
   endfunction
 
-  typedef enum logic [2:0] {IDLE, BINARY, STEP_UP, STEP_DOWN, CHECK_HIGH, CHECK_LOW} state_t;
+  typedef enum logic [2:0] {IDLE, BINARY, QUICK, STEP_UP, STEP_DOWN, FINE_FIRST, FINE_SECOND} state_t;
   state_t state;
 
   logic [6:0]  base;
   logic [2:0]  bit_index;
   logic        neighbour_fast;
+  logic        walking;
+  logic [2:0]  steps;
+  logic        searching_fine;
   logic        window_start;
   logic [3:0]  window_settle;
   logic [11:0] window_length;
@@ -71,34 +80,41 @@ module tintrim_search #(
     if (!rst_n) begin
       state          <= IDLE;
       code           <= 7'd64;
+      fine           <= 2'd0;
       base           <= '0;
       bit_index      <= '0;
       neighbour_fast <= 1'b0;
-      vtap           <= TAP_MID;
+      walking        <= 1'b0;
+      steps          <= '0;
+      searching_fine <= 1'b0;
+      vtap           <= TAP_HOLD;
       window_start   <= 1'b0;
       window_settle  <= HOLD_SETTLE;
       window_length  <= STEP_WINDOW;
       done           <= 1'b0;
-      fewer          <= 1'b0;
     end else begin
       window_start <= 1'b0;
       done         <= 1'b0;
 
       if (clear) begin
         state <= IDLE;
-        vtap  <= TAP_MID;
-        fewer <= 1'b0;
+        vtap  <= TAP_HOLD;
       end else if (start) begin
-        // first trial at mid-scale, after the hold has settled
-        state         <= BINARY;
-        code          <= 7'd64;
-        base          <= '0;
-        bit_index     <= 3'd6;
-        vtap          <= TAP_MID;
-        fewer         <= 1'b0;
-        window_start  <= 1'b1;
-        window_settle <= HOLD_SETTLE;
-        window_length <= search_window(3'd6);
+        // first trial after the hold has settled: the start code, or mid-scale
+        state          <= BINARY;
+        if (quick)
+          state <= QUICK;
+        code           <= quick ? from : 7'd64;
+        fine           <= 2'd0;
+        base           <= '0;
+        bit_index      <= 3'd6;
+        walking        <= quick;
+        steps          <= '0;
+        searching_fine <= !calibrate;
+        vtap           <= TAP_HOLD;
+        window_start   <= 1'b1;
+        window_settle  <= HOLD_SETTLE;
+        window_length  <= quick ? STEP_WINDOW : search_window(3'd6);
       end else if (window_done) begin
         window_start  <= 1'b1;
         window_settle <= FTRIM_SETTLE;
@@ -116,23 +132,18 @@ module tintrim_search #(
               if (bit_index == 3'd1)
                 neighbour_fast <= window_fast;
             end else if (window_fast) begin
-              if (!neighbour_fast) begin
-                state         <= CHECK_HIGH;
-                code          <= code + 7'd1;
-                vtap          <= TAP_HIGH;
-                window_settle <= HOLD_SETTLE;
-              end else if (code == 7'd127)
-                finish();
+              if (!neighbour_fast)
+                flip(code);
+              else if (code == 7'd127)
+                slowest();
               else begin
                 state <= STEP_UP;
                 code  <= code + 7'd1;
               end
             end else begin
-              if (neighbour_fast) begin
-                state         <= CHECK_HIGH;
-                vtap          <= TAP_HIGH;
-                window_settle <= HOLD_SETTLE;
-              end else if (code == 7'd0)
+              if (neighbour_fast)
+                flip(code - 7'd1);
+              else if (code == 7'd0)
                 finish();
               else begin
                 state <= STEP_DOWN;
@@ -140,51 +151,109 @@ module tintrim_search #(
               end
             end
 
-          STEP_UP:
-            if (!window_fast) begin
-              state         <= CHECK_HIGH;
-              vtap          <= TAP_HIGH;
-              window_settle <= HOLD_SETTLE;
-            end else if (code == 7'd127)
-              finish();
-            else
-              code <= code + 7'd1;
-
-          STEP_DOWN:
+          QUICK:
             if (window_fast) begin
-              state         <= CHECK_HIGH;
-              code          <= code + 7'd1;
-              vtap          <= TAP_HIGH;
-              window_settle <= HOLD_SETTLE;
+              if (code == 7'd127)
+                slowest();
+              else begin
+                state <= STEP_UP;
+                code  <= code + 7'd1;
+                steps <= 3'd1;
+              end
             end else if (code == 7'd0)
               finish();
-            else
-              code <= code - 7'd1;
-
-          // slower band at the high tap
-          CHECK_HIGH:
-            if (window_fast)
-              finish();
             else begin
-              state         <= CHECK_LOW;
-              code          <= code - 7'd1;
-              vtap          <= TAP_LOW;
-              window_settle <= HOLD_SETTLE;
+              state <= STEP_DOWN;
+              code  <= code - 7'd1;
+              steps <= 3'd1;
             end
 
-          // The faster band is kept either way. Above the high tap the ring barely tunes, and at
-          // KVCO 0 the slower band may never reach the target at all.
-          default: begin
-            fewer <= window_fast;
+          STEP_UP:
+            if (!window_fast)
+              flip(code - 7'd1);
+            else if (code == 7'd127)
+              slowest();
+            else if (walking && steps == QUICK_STEPS)
+              binary();
+            else begin
+              code  <= code + 7'd1;
+              steps <= steps + 3'd1;
+            end
+
+          STEP_DOWN:
+            if (window_fast)
+              flip(code);
+            else if (code == 7'd0)
+              finish();
+            else if (walking && steps == QUICK_STEPS)
+              binary();
+            else begin
+              code  <= code - 7'd1;
+              steps <= steps + 3'd1;
+            end
+
+          // (k, 2) read; (k + 1, 0) next when it was fast, else (k, 1)
+          FINE_FIRST: begin
+            state         <= FINE_SECOND;
+            window_length <= FINE_WINDOW;
+            if (window_fast) begin
+              code <= code + 7'd1;
+              fine <= 2'd0;
+            end else
+              fine <= 2'd1;
+          end
+
+          // keep the position read if it was fast, else the one below it
+          FINE_SECOND: begin
+            if (!window_fast) begin
+              if (fine == 2'd0) begin
+                code <= code - 7'd1;
+                fine <= 2'd2;
+              end else
+                fine <= 2'd0;
+            end
             finish();
           end
+
+          default:
+            window_start <= 1'b0;
         endcase
       end
     end
 
+  // band k is fast at the hold and k + 1 slow
+  task automatic flip(input logic [6:0] fast_code);
+    code <= fast_code;
+    if (searching_fine) begin
+      state         <= FINE_FIRST;
+      fine          <= 2'd2;
+      vtap          <= TAP_FINE;
+      window_settle <= HOLD_SETTLE;
+      window_length <= FINE_WINDOW;
+    end else
+      finish();
+  endtask
+
+  // even the slowest band is fast
+  task automatic slowest();
+    if (searching_fine)
+      fine <= 2'd2;
+    finish();
+  endtask
+
+  // four steps from the start code found no flip
+  task automatic binary();
+    state         <= BINARY;
+    code          <= 7'd64;
+    base          <= '0;
+    bit_index     <= 3'd6;
+    walking       <= 1'b0;
+    window_length <= search_window(3'd6);
+  endtask
+
   task automatic finish();
     state        <= IDLE;
-    vtap         <= TAP_MID;
+    vtap         <= TAP_HOLD;
     window_start <= 1'b0;
     done         <= 1'b1;
   endtask

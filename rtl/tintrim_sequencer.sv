@@ -2,7 +2,9 @@
 // After MODE.enable it calibrates each ratio without a valid stored code (0 to 4 in order), then
 // searches and releases the running ratio. A ratio write restarts the search, or waits for the
 // end of a calibration; loss of lock does the same when auto-relock is on. While the loop runs,
-// the tracking steps move FTRIM by one code on one edge of the same register.
+// the tracking steps move the position 3 FTRIM + fine by one third of a band, all nine bits on one
+// edge. Once a loop has run, a search for a ratio with a stored code starts from that code moved
+// by as many bands as the running loop had moved from its own calibration.
 // Every ratio write outside a calibration starts a search of its own, and SEARCHES counts each.
 module tintrim_sequencer #(
   parameter logic [3:0] HOLD_SETTLE = 4'd10,
@@ -30,9 +32,12 @@ module tintrim_sequencer #(
   output logic        search_start,
   output logic        gaincal_start,
   output logic        clear,
+  output logic        search_calibrate,
+  output logic        search_quick,
+  output logic [6:0]  search_from,
   input  logic        search_done,
-  input  logic        search_fewer,
   input  logic [6:0]  search_code,
+  input  logic [1:0]  search_fine,
   input  logic [1:0]  search_vtap,
   input  logic        search_run,
   input  logic        gaincal_done,
@@ -50,6 +55,7 @@ module tintrim_sequencer #(
 
   // PLL controls
   output logic [6:0]  ftrim,
+  output logic [1:0]  fine,
   output logic [2:0]  kvco,
   output logic [2:0]  m,
   output logic        hold,
@@ -61,7 +67,7 @@ module tintrim_sequencer #(
   output logic        busy
 );
 
-  localparam logic [1:0] TAP_MID = 2'b00;
+  localparam logic [1:0] TAP_HOLD = 2'b00;
 
   typedef enum logic [2:0] {IDLE, DISPATCH, SEARCH, CAL, PREPARE, RUN} state_t;
   state_t state;
@@ -71,6 +77,8 @@ module tintrim_sequencer #(
   logic [3:0] settle;
   logic [2:0] corrected, run_kvco;
   logic       reopen;
+  logic       moved;
+  logic signed [8:0] drift, rounded, start_code;
 
   // KVCO after the search: Kvco goes as 1/C, so each KVCO_CODES_PER_STEP codes below the code the
   // calibration was made at take one KVCO step off, and each as many above add one
@@ -108,10 +116,13 @@ module tintrim_sequencer #(
         first_invalid = 3'(r);
   end
 
-  // The fallback keeps every segment on, also when the search asks for one fewer.
   assign fallback  = failed[target];
   assign corrected = corrected_kvco(codes[target * 3 +: 3], search_code, cal_ftrims[target * 7 +: 7]);
-  assign run_kvco  = fallback ? 3'd7 : corrected - 3'(search_fewer && corrected != 3'd0);
+  assign run_kvco  = fallback ? 3'd7 : corrected;
+
+  // fast start: the running position rounded to whole bands, less its own calibration's band
+  assign rounded    = 9'(ftrim) + 9'(fine >= 2'd2);
+  assign start_code = 9'(cal_ftrims[ratio * 7 +: 7]) + drift;
   assign cal_store = state == CAL && gaincal_done;
   assign cal_ratio = target;
   // We also clear on every dispatch. A search that a write restarts may still decide on the
@@ -133,11 +144,17 @@ module tintrim_sequencer #(
       search_start   <= 1'b0;
       search_started <= 1'b0;
       gaincal_start  <= 1'b0;
+      search_calibrate <= 1'b0;
+      search_quick   <= 1'b0;
+      search_from    <= 7'd64;
+      moved          <= 1'b0;
+      drift          <= '0;
       loop_closed    <= 1'b0;
       ftrim          <= 7'd64;
+      fine           <= 2'd0;
       kvco           <= 3'd3;
       m              <= 3'd0;
-      vtap           <= TAP_MID;
+      vtap           <= TAP_HOLD;
       isel           <= 2'b00;
       divrstb        <= 1'b0;
       clk_en         <= 1'b0;
@@ -151,8 +168,9 @@ module tintrim_sequencer #(
         state       <= IDLE;
         cal_all     <= 1'b0;
         calibrating <= 1'b0;
+        moved       <= 1'b0;
         loop_closed <= 1'b0;
-        vtap        <= TAP_MID;
+        vtap        <= TAP_HOLD;
         divrstb     <= 1'b0;
         clk_en      <= 1'b0;
         busy        <= 1'b0;
@@ -175,17 +193,22 @@ module tintrim_sequencer #(
             search_started <= 1'b1;
             loop_closed    <= 1'b0;
             divrstb        <= 1'b0;
-            vtap           <= TAP_MID;
+            vtap           <= TAP_HOLD;
             clk_en         <= 1'b0;
             busy           <= 1'b1;
+            search_quick   <= 1'b0;
             if (cal_all && !(&valid)) begin
               target      <= first_invalid;
               m           <= first_invalid;
               calibrating <= 1'b1;
+              search_calibrate <= 1'b1;
             end else begin
               target      <= ratio;
               m           <= ratio;
               calibrating <= !valid[ratio];
+              search_calibrate <= !valid[ratio];
+              search_quick <= moved && valid[ratio];
+              search_from  <= start_code < 0 ? 7'd0 : start_code > 127 ? 7'd127 : start_code[6:0];
               cal_all     <= 1'b0;
               isel        <= failed[ratio] ? fallback_isel(ratio) : 2'b00;
             end
@@ -193,6 +216,7 @@ module tintrim_sequencer #(
 
           SEARCH: begin
             ftrim   <= search_code;
+            fine    <= search_fine;
             vtap    <= search_vtap;
             divrstb <= search_run;
             kvco    <= calibrating ? 3'd7 : run_kvco;
@@ -216,10 +240,10 @@ module tintrim_sequencer #(
               state <= DISPATCH;
           end
 
-          // hold back at vdd/2, then release on this clock edge; cpen and hold follow on the
+          // hold back at the hold tap, then release on this clock edge; cpen and hold follow on the
           // falling edge
           PREPARE: begin
-            vtap <= TAP_MID;
+            vtap <= TAP_HOLD;
             if (ratio_written)
               state <= DISPATCH;
             else if (settle != '0)
@@ -232,16 +256,26 @@ module tintrim_sequencer #(
             end
           end
 
-          // the tile clock stops a cycle before the loop opens in DISPATCH
+          // A tracking step moves a third faster or slower, carrying into FTRIM at the fine
+          // code's ends. The tile clock stops a cycle before the loop opens in DISPATCH.
           RUN: begin
             if (step_applied) begin
-              if (step_faster)
-                ftrim <= ftrim - 7'd1;
-              else
+              if (step_faster) begin
+                if (fine == 2'd0) begin
+                  ftrim <= ftrim - 7'd1;
+                  fine  <= 2'd2;
+                end else
+                  fine <= fine - 2'd1;
+              end else if (fine >= 2'd2) begin
                 ftrim <= ftrim + 7'd1;
+                fine  <= 2'd0;
+              end else
+                fine <= fine + 2'd1;
             end
             if (reopen) begin
               state  <= DISPATCH;
+              moved  <= 1'b1;
+              drift  <= rounded - 9'(cal_ftrims[target * 7 +: 7]);
               clk_en <= 1'b0;
               busy   <= 1'b1;
             end else

@@ -1,5 +1,5 @@
-// FTRIM tracking in lock, driven by vwin on C1's top plate.
-// vhi (vlo) held for 64 cycles asks for one band faster (slower), at most one step every 500
+// Tracking in lock, driven by vwin on C1's top plate.
+// vhi (vlo) held for 64 cycles asks for one third of a band faster (slower), at most one step every 500
 // cycles (2 us). The gate closes one cycle before either step and opens again GATE_CYCLES after
 // it: a faster step overclocks the tile while the loop pulls in, and after a slower one the loop
 // runs fast for a while to win back the phase it lost. The first check is made when lock is
@@ -18,6 +18,7 @@ module tintrim_tracking #(
   input  logic       vhi,
   input  logic       vlo,
   input  logic [6:0] ftrim,
+  input  logic [1:0] fine,
   output logic       step_faster,
   output logic       step_slower,
   output logic       gate,
@@ -28,8 +29,9 @@ module tintrim_tracking #(
   logic [8:0] spacing;
   logic       pending, pending_faster, want_faster, want_slower, allowed;
 
-  assign want_faster = high_cycles == HOLD_CYCLES && ftrim != 7'd0;
-  assign want_slower = low_cycles == HOLD_CYCLES && ftrim != 7'd127;
+  // the ends are (0, 0) and (127, 2)
+  assign want_faster = high_cycles == HOLD_CYCLES && (ftrim != 7'd0 || fine != 2'd0);
+  assign want_slower = low_cycles == HOLD_CYCLES && !(ftrim == 7'd127 && fine >= 2'd2);
   assign allowed     = lock && !gate && (!ready || (tracking && spacing == SPACING_CYCLES));
 
   always_ff @(posedge clk or negedge rst_n)

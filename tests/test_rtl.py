@@ -17,10 +17,10 @@ It must never be applied to the design itself.
 
 --- a/tintrim_sequencer.sv
 +++ b/tintrim_sequencer.sv
-@@ -126,7 +126,6 @@
+@@ -155,7 +155,6 @@
        kvco           <= 3'd3;
        m              <= 3'd0;
-       vtap           <= TAP_MID;
+       vtap           <= TAP_HOLD;
 -      isel           <= 2'b00;
        divrstb        <= 1'b0;
        clk_en         <= 1'b0;
@@ -145,6 +145,7 @@ module ctrl_tb;
   logic [7:0] wdata = 8'd0;
   logic [7:0] rdata;
   logic [6:0] ftrim;
+  logic [1:0] fine;
   logic [2:0] kvco, m;
   logic [1:0] vtap, isel;
   logic       hold, cpen, divrstb, clk_en, lock, lol, busy, cal_fail;
@@ -158,10 +159,10 @@ module ctrl_tb;
   always @(posedge clk) edge_count <= edge_count + 1;
 
   // ring and divider stand-in
-  // Band of ratio r: the ring is fast at the middle tap up to code 20 + 15 r and at the high tap
-  // one code further, so the search ends at band(r) = 21 + 15 r. With the loop closed it runs at
-  // N fref within two codes of that band, with its divider edges half a cycle from the
-  // reference, and 25 % fast or slow beyond.
+  // Band of ratio r: the ring is fast at the hold tap up to position 3 band(r) - 2, band(r) =
+  // 21 + 15 r, and at the fine tap up to 3 band(r), so the search ends at (band(r), 0). With the
+  // loop closed it runs at N fref within two codes of that band, with its divider edges half a
+  // cycle from the reference, and 25 % fast or slow beyond.
   function automatic int band(input int r);
     return 21 + 15 * r;
   endfunction
@@ -170,10 +171,10 @@ module ctrl_tb;
   int  fastest;
 
   always @* begin
-    fastest = vtap == 2'b10 ? band(int'(m)) : band(int'(m)) - 1;
+    fastest = vtap == 2'b11 ? 3 * band(int'(m)) : 3 * band(int'(m)) - 2;
     if (cpen && int'(ftrim) >= band(int'(m)) - 2 && int'(ftrim) <= band(int'(m)) + 2)
       rate = 1.0 / 16;
-    else if (int'(ftrim) <= fastest)
+    else if (3 * int'(ftrim) + int'(fine) <= fastest)
       rate = 5.0 / 64;
     else
       rate = 3.0 / 64;
@@ -198,14 +199,14 @@ module ctrl_tb;
   end
 
   // trace, sampled between edges
-  int steps_seen, releases, last_release, released_ftrim, released_m, lol_rises;
+  int steps_seen, releases, last_release, released_ftrim, released_fine, released_m, lol_rises;
   int done_edge, decision_edge;
-  logic [6:0] ftrim_was;
+  logic [8:0] position_was;
   logic       lol_was;
 
   always @(negedge clk) begin
     if (rst_n) begin
-      if (ftrim != ftrim_was && !busy)
+      if (3 * ftrim + fine != position_was && !busy)
         steps_seen++;
       if (lol && !lol_was)
         lol_rises++;
@@ -214,8 +215,8 @@ module ctrl_tb;
       if (dut.track.pending)
         decision_edge = edge_count;
     end
-    ftrim_was = ftrim;
-    lol_was   = lol;
+    position_was = 3 * ftrim + fine;
+    lol_was      = lol;
   end
 
   // releases: busy falls with divrstb rising
@@ -225,6 +226,7 @@ module ctrl_tb;
       releases++;
       last_release   = edge_count;
       released_ftrim = ftrim;
+      released_fine  = fine;
       released_m     = m;
     end
     busy_was = busy;
@@ -304,13 +306,14 @@ module ctrl_tb;
   endtask
 
   task report(input int index, input int last, input int limit);
-    int deadline, first_release, release_ftrim, release_m, locked_at, searches_now, steps_now;
+    int deadline, first_release, release_ftrim, release_fine, release_m, locked_at, searches_now, steps_now;
     wait_until(last + 4);
     deadline = last + limit;
     while (edge_count < deadline && !(releases > 0 && last_release > last))
       @(negedge clk);
     first_release = releases > 0 && last_release > last ? last_release - last : -1;
     release_ftrim = released_ftrim;
+    release_fine  = released_fine;
     release_m     = released_m;
     while (edge_count < deadline && !lock)
       @(negedge clk);
@@ -318,8 +321,8 @@ module ctrl_tb;
     wait_until(deadline);
     read_now(5'h05, searches_now);
     read_now(5'h06, steps_now);
-    $display("case %0d ftrim %0d m %0d release %0d lock %0d lol %0d searches %0d steps %0d seen %0d late %0d",
-             index, release_ftrim, release_m, first_release, locked_at, lol_rises - lol_before,
+    $display("case %0d ftrim %0d fine %0d m %0d release %0d lock %0d lol %0d searches %0d steps %0d seen %0d late %0d",
+             index, release_ftrim, release_fine, release_m, first_release, locked_at, lol_rises - lol_before,
              (searches_now - searches_before + 256) % 256, (steps_now - steps_before + 256) % 256,
              steps_seen - steps_seen_before, late_writes);
   endtask
@@ -401,7 +404,7 @@ CALLS
 endmodule
 """
 
-CTRL_RESULT = re.compile(r"^case (\d+) ftrim (-?\d+) m (-?\d+) release (-?\d+) lock (-?\d+) lol (\d+) "
+CTRL_RESULT = re.compile(r"^case (\d+) ftrim (-?\d+) fine (-?\d+) m (-?\d+) release (-?\d+) lock (-?\d+) lol (\d+) "
                          r"searches (\d+) steps (\d+) seen (\d+) late (\d+)\s*$")
 
 ENABLE, AUTO_RELOCK = 1, 2
@@ -414,14 +417,15 @@ def band(ratio):
 
 @dataclass(frozen=True)
 class CtrlResult:
-    ftrim: int       # FTRIM and m at the first release after the last write
+    ftrim: int       # FTRIM, fine and m at the first release after the last write
+    fine: int
     m: int
     release: int     # edges from the last write's sampling edge to that release, -1 for none
     lock: int        # edges from the last write to lock, -1 for none
     lol: int         # lol rises after the first write
     searches: int    # SEARCHES advanced over the case
     steps: int       # STEPS advanced over the case
-    seen: int        # FTRIM changes while busy is low over the case
+    seen: int        # position changes while busy is low over the case
     late: int        # writes the testbench could not place on their edge
 
 
@@ -477,8 +481,9 @@ def ctrl_misses(results):
             if r.steps != 1 or r.seen != 1:
                 lines.append("%s: %d steps counted, %d seen, 1 expected" % (name, r.steps, r.seen))
             continue
-        if (r.ftrim, r.m) != (band(ratio), ratio):
-            lines.append("%s: released at FTRIM %d, m %d; band %d, m %d expected" % (name, r.ftrim, r.m, band(ratio), ratio))
+        if (r.ftrim, r.fine, r.m) != (band(ratio), 0, ratio):
+            lines.append("%s: released at FTRIM %d, fine %d, m %d; band %d, fine 0, m %d expected"
+                         % (name, r.ftrim, r.fine, r.m, band(ratio), ratio))
         if r.release != lone[ratio]:
             lines.append("%s: released %d edges after the last write, a lone write %d" % (name, r.release, lone[ratio]))
         if r.lock < 0 or r.lol:

@@ -1,4 +1,4 @@
-"""Band search of tintrim_search alone, in Icarus: the band and the segment it keeps at the flip."""
+"""Band search of tintrim_search alone, in Icarus: the flip, the fine decisions and the fast start."""
 
 import re
 import shutil
@@ -13,110 +13,131 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES_DIR = ROOT / "tests" / "cases"
 
-# cycles the bench waits for done: seven binary windows, up to four steps, two tap checks
-DONE_LIMIT = 2000
+# cycles the bench waits for done: five quick steps, seven binary windows, four steps, two fine
+DONE_LIMIT = 3000
+TRIALS = 8
 
-RESULT = re.compile(r"^case (\d+) code (\d+) fewer (\d) dones (\d+) vtap (\d) run (\d) "
-                    r"high_checks (\d+) low_checks (\d+)\s*$")
+RESULT = re.compile(r"^case (\d+) code (\d+) fine (\d+) dones (\d+) vtap (\d) run (\d) "
+                    r"hold_windows (\d+) fine_windows (\d+) trials" + r" (-?\d+)" * TRIALS + r"\s*$")
 
 
 @dataclass(frozen=True)
 class Case:
-    """A ring fast at the middle tap up to code flip and slow above it.
-
-    At the high tap the slower band (flip + 1) reaches the target when slower_reaches; at the
-    low tap the faster band (flip) reaches it, that is reads slow, when faster_reaches.
-    """
+    """A ring fast at the hold tap up to position hold and at the fine tap up to position fine,
+    a position being 3 FTRIM + fine code; start is the quick start's code, or None for none."""
     name: str
-    flip: int
-    slower_reaches: bool
-    faster_reaches: bool
+    hold: int
+    fine: int
+    start: int = None
+    calibrate: bool = False
 
 
 @dataclass(frozen=True)
 class Result:
     code: int
-    fewer: int
+    fine: int
     dones: int
     vtap: int
     run: int
-    high_checks: int
-    low_checks: int
+    hold_windows: int
+    fine_windows: int
+    trials: tuple
+
+
+def flip(case):
+    """Band k fast at the hold and k + 1 slow; -1 when every band is slow, 127 when every one is fast."""
+    return max(-1, min(case.hold // 3, 127)) if case.hold >= 0 else -1
 
 
 def expected(case):
-    """(code, fewer): the slower band if it reaches at the high tap, else the faster, with one
-    segment fewer when it is still fast at the low tap."""
-    if case.flip < 0:
+    """(FTRIM, fine): the slowest of 3k .. 3k + 3 fast at the fine tap; band k alone in a calibration."""
+    k = flip(case)
+    if k < 0:
         return 0, 0
-    if case.flip >= 127:
-        return 127, 0
-    if case.slower_reaches:
-        return case.flip + 1, 0
-    return case.flip, int(not case.faster_reaches)
+    if k == 127:
+        return 127, 0 if case.calibrate else 2
+    if case.calibrate:
+        return k, 0
+    position = min(max(case.fine, 3 * k), 3 * k + 3)
+    return position // 3, position % 3
 
 
-def fastest_codes(case):
-    """Highest code that reads fast at the middle, high and low taps (-1: none does)."""
-    high = case.flip + 1 if case.slower_reaches else case.flip
-    low = case.flip - 1 if case.faster_reaches else case.flip
-    return case.flip, high, low
+def expected_start(case):
+    """Hold-tap trial codes up to the binary search's first, and whether the binary search runs."""
+    k = flip(case)
+    if case.start is None:
+        return [64], True
+    codes = [case.start]
+    for _ in range(4):
+        code = codes[-1]
+        fast = code <= k
+        if (fast and code == 127) or (not fast and code == 0):
+            return codes, False
+        codes.append(code + 1 if fast else code - 1)
+        if (codes[-1] <= k) != fast:
+            return codes, False
+    return codes + [64], True
 
 
 CASES = [
-    Case("slower reaches at the high tap", 25, True, False),
-    Case("slower reaches, faster too", 25, True, True),
-    Case("faster reaches at the low tap", 25, False, True),
-    Case("neither reaches", 25, False, False),
-    Case("neither reaches, odd flip", 54, False, False),
-    Case("faster reaches, flip after steps up", 63, False, True),
-    Case("neither reaches, flip after steps down", 64, False, False),
-    Case("slower reaches, flip at 1", 1, True, False),
-    Case("neither reaches, flip at 0", 0, False, False),
-    Case("every code slow", -1, False, False),
-    Case("every code fast", 127, False, False),
+    Case("fine 1", 76, 76),
+    Case("fine 0", 75, 75),
+    Case("fine 2", 75, 77),
+    Case("next band, fine 0", 77, 80),
+    Case("odd flip, next band", 164, 165),
+    Case("flip after steps up", 190, 191),
+    Case("flip after steps down", 192, 193),
+    Case("flip at 0", 1, 1),
+    Case("every code slow", -1, -1),
+    Case("every code fast", 383, 400),
+    Case("calibration stops at the band", 76, 80, calibrate=True),
+    Case("quick start below the flip", 76, 77, start=23),
+    Case("quick start above the flip", 76, 76, start=29),
+    Case("quick start at the flip", 78, 79, start=26),
+    Case("quick start five above, binary", 76, 76, start=31),
+    Case("quick start five below, binary", 76, 78, start=20),
+    Case("quick start at the top, every code fast", 383, 400, start=127),
 ]
 
 
 def bench_text(cases):
-    calls = "\n".join("    run_case(%d, %d, %d, %d);" % ((index,) + fastest_codes(case))
-                      for index, case in enumerate(cases))
+    calls = "\n".join("    run_case(%d, %d, %d, %d, %d, %d);" % (
+        index, case.hold, case.fine, case.start is not None, case.start or 0, case.calibrate)
+        for index, case in enumerate(cases))
     return f"""\
 `timescale 1ns/1ps
 module search_tb;
 
-  logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0, quick = 1'b0, calibrate = 1'b0;
+  logic [6:0]  from = 7'd0;
   logic [12:0] total;
   logic [6:0]  code;
-  logic [1:0]  vtap;
-  logic        run, done, fewer;
+  logic [1:0]  fine, vtap;
+  logic        run, done;
 
-  tintrim_search dut (.clk, .rst_n, .clear(1'b0), .start, .total, .code, .vtap, .run, .done, .fewer);
+  tintrim_search dut (.clk, .rst_n, .clear(1'b0), .start, .calibrate, .quick, .from, .total, .code,
+                      .fine, .vtap, .run, .done);
 
   always #2 clk = ~clk;
 
   // ring and divider stand-in
-  // The sequencer registers code, vtap and run on their way to the pins. A fast ring gives five
-  // divider edges every four cycles and a slow one three, from a fresh phase at every release, so
-  // no window is in doubt. total follows the edges through two registers, as in tintrim_divcount.
+  // The sequencer registers code, fine, vtap and run on their way to the pins. A fast ring gives
+  // five divider edges every four cycles and a slow one three, from a fresh phase at every
+  // release, so no window is in doubt. total follows the edges through two registers, as in
+  // tintrim_divcount. Taps 01 and 10 read as the hold tap.
   logic [6:0]  code_pin;
-  logic [1:0]  vtap_pin;
+  logic [1:0]  fine_pin, vtap_pin;
   logic        divrstb, fast;
   logic [12:0] div_edges, edges_sync;
-  int          phase, fastest_mid, fastest_high, fastest_low, fastest, high_checks, low_checks;
+  int          phase, fastest_hold, fastest_fine, hold_windows, fine_windows;
+  int          trials[{TRIALS}];
 
-  always_comb begin
-    case (vtap_pin)
-      2'b10:   fastest = fastest_high;
-      2'b01:   fastest = fastest_low;
-      default: fastest = fastest_mid;
-    endcase
-    fast = int'(code_pin) <= fastest;
-  end
+  assign fast = 3 * int'(code_pin) + int'(fine_pin) <= (vtap_pin == 2'b11 ? fastest_fine : fastest_hold);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code_pin   <= 7'd64;
+      fine_pin   <= 2'd0;
       vtap_pin   <= 2'b00;
       divrstb    <= 1'b0;
       phase      <= 0;
@@ -125,6 +146,7 @@ module search_tb;
       total      <= '0;
     end else begin
       code_pin <= code;
+      fine_pin <= fine;
       vtap_pin <= vtap;
       divrstb  <= run;
       if (divrstb) begin
@@ -136,37 +158,49 @@ module search_tb;
       total      <= edges_sync;
     end
 
-  // tap checks, counted on the release of each window
+  // windows by tap, and the first hold-tap trial codes, on the release of each window
   always @(posedge clk)
     if (rst_n && run && !divrstb) begin
-      if (vtap == 2'b10) high_checks++;
-      if (vtap == 2'b01) low_checks++;
+      if (vtap == 2'b11)
+        fine_windows++;
+      else begin
+        if (hold_windows < {TRIALS})
+          trials[hold_windows] = int'(code);
+        hold_windows++;
+      end
     end
 
   `include "start_and_wait.svh"
 
-  task automatic run_case(input int index, input int mid, input int high, input int low);
+  task automatic run_case(input int index, input int hold, input int fine_fast, input bit quick_start,
+                          input int start_code, input bit calibration);
     bit finished;
     int dones;
-    fastest_mid  = mid;
-    fastest_high = high;
-    fastest_low  = low;
-    high_checks  = 0;
-    low_checks   = 0;
+    fastest_hold = hold;
+    fastest_fine = fine_fast;
+    quick        = quick_start;
+    from         = 7'(start_code);
+    calibrate    = calibration;
+    hold_windows = 0;
+    fine_windows = 0;
+    for (int i = 0; i < {TRIALS}; i++)
+      trials[i] = -1;
 
     start_and_wait({DONE_LIMIT}, finished, dones);
     if (!finished) begin
       $display("timeout %0d", index);
       return;
     end
-    $display("case %0d code %0d fewer %0d dones %0d vtap %0d run %0d high_checks %0d low_checks %0d",
-             index, code, fewer, dones, vtap, run, high_checks, low_checks);
+    $write("case %0d code %0d fine %0d dones %0d vtap %0d run %0d hold_windows %0d fine_windows %0d trials",
+           index, code, fine, dones, vtap, run, hold_windows, fine_windows);
+    for (int i = 0; i < {TRIALS}; i++)
+      $write(" %0d", trials[i]);
+    $write("\\n");
   endtask
 
   initial begin
-    fastest_mid  = 0;
-    fastest_high = 0;
-    fastest_low  = 0;
+    fastest_hold = 0;
+    fastest_fine = 0;
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
@@ -184,7 +218,8 @@ endmodule
 
 def parse(text, cases):
     """Results by case index; every case must give exactly one line."""
-    return [Result(*values) for values in rtl.case_lines(text, RESULT, [case.name for case in cases])]
+    lines = rtl.case_lines(text, RESULT, [case.name for case in cases])
+    return [Result(*values[:7], tuple(values[7:])) for values in lines]
 
 
 def simulate(cases, work, folder=RTL, env=None):
@@ -197,14 +232,19 @@ def misses(cases, results):
     lines = []
     for case, result in zip(cases, results):
         want = expected(case)
-        if (result.code, result.fewer) != want:
-            lines.append("%s: code %d fewer %d, expected code %d fewer %d"
-                         % ((case.name, result.code, result.fewer) + want))
-        edge = case.flip < 0 or case.flip >= 127
-        checks = (0, 0) if edge else (1, int(not case.slower_reaches))
-        if (result.high_checks, result.low_checks) != checks:
-            lines.append("%s: %d checks at the high tap and %d at the low, expected %d and %d"
-                         % ((case.name, result.high_checks, result.low_checks) + checks))
+        if (result.code, result.fine) != want:
+            lines.append("%s: FTRIM %d fine %d, expected FTRIM %d fine %d"
+                         % ((case.name, result.code, result.fine) + want))
+        k = flip(case)
+        fine_windows = 0 if case.calibrate or k < 0 or k == 127 else 2
+        if result.fine_windows != fine_windows:
+            lines.append("%s: %d windows at the fine tap, expected %d" % (case.name, result.fine_windows, fine_windows))
+        codes, binary = expected_start(case)
+        seen = list(result.trials[:len(codes)])
+        if seen != codes:
+            lines.append("%s: trials from %s, expected %s" % (case.name, seen, codes))
+        if not binary and result.hold_windows != len(codes):
+            lines.append("%s: %d windows at the hold tap, expected %d" % (case.name, result.hold_windows, len(codes)))
         if result.dones != 1 or result.vtap != 0 or result.run != 0:
             lines.append("%s: %d done pulses, vtap %d and run %d after done"
                          % (case.name, result.dones, result.vtap, result.run))
@@ -219,18 +259,23 @@ def results(tmp_path_factory):
 # rule, known answers
 
 def test_rule_known_answers():
-    assert expected(Case("", 25, True, False)) == (26, 0)
-    assert expected(Case("", 25, False, True)) == (25, 0)
-    assert expected(Case("", 25, False, False)) == (25, 1)
-    assert expected(Case("", -1, False, False)) == (0, 0)
-    assert fastest_codes(Case("", 25, True, False)) == (25, 26, 25)
-    assert fastest_codes(Case("", 25, False, True)) == (25, 25, 24)
+    assert expected(Case("", 76, 76)) == (25, 1)
+    assert expected(Case("", 75, 77)) == (25, 2)
+    assert expected(Case("", 77, 80)) == (26, 0)
+    assert expected(Case("", 75, 74)) == (25, 0)
+    assert expected(Case("", 76, 80, calibrate=True)) == (25, 0)
+    assert expected(Case("", -1, -1)) == (0, 0)
+    assert expected(Case("", 383, 400)) == (127, 2)
+    assert expected_start(Case("", 76, 76, start=23)) == ([23, 24, 25, 26], False)
+    assert expected_start(Case("", 76, 76, start=29)) == ([29, 28, 27, 26, 25], False)
+    assert expected_start(Case("", 76, 76, start=31)) == ([31, 30, 29, 28, 27, 64], True)
+    assert expected_start(Case("", 76, 76, start=20)) == ([20, 21, 22, 23, 24, 64], True)
 
 
 # RTL
 
 @pytest.mark.parametrize("index", range(len(CASES)), ids=[c.name for c in CASES])
-def test_band_and_segment(results, index):
+def test_search(results, index):
     assert misses([CASES[index]], [results[index]]) == []
 
 
@@ -242,14 +287,28 @@ def rtl_copy(tmp_path):
     return folder
 
 
-def test_slower_default_is_caught(tmp_path):
-    # the rule before this one kept the slower band when neither reached
+def test_swapped_fine_order_is_caught(tmp_path):
+    # the second decision taken the wrong way round after the first
     folder = rtl_copy(tmp_path)
     source = folder / "tintrim_search.sv"
     text = source.read_text()
-    old = "            fewer <= window_fast;\n"
-    assert old in text
-    source.write_text(text.replace(old, "            if (window_fast)\n              code <= code + 7'd1;\n"))
-    cases = [CASES[3], CASES[0]]
+    old = "            if (window_fast) begin\n              code <= code + 7'd1;\n"
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, "            if (!window_fast) begin\n              code <= code + 7'd1;\n"))
+    cases = [CASES[0], CASES[3]]
     lines = misses(cases, simulate(cases, tmp_path / "run", folder))
-    assert lines == ["neither reaches: code 26 fewer 0, expected code 25 fewer 1"]
+    assert lines == ["fine 1: FTRIM 25 fine 2, expected FTRIM 25 fine 1",
+                     "next band, fine 0: FTRIM 25 fine 1, expected FTRIM 26 fine 0"]
+
+
+def test_endless_quick_walk_is_caught(tmp_path):
+    # no fallback to the binary search after four steps
+    folder = rtl_copy(tmp_path)
+    source = folder / "tintrim_search.sv"
+    text = source.read_text()
+    old = "localparam logic [2:0]  QUICK_STEPS = 3'd4;"
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, "localparam logic [2:0]  QUICK_STEPS = 3'd7;"))
+    cases = [CASES[14]]
+    lines = misses(cases, simulate(cases, tmp_path / "run", folder))
+    assert lines == ["quick start five above, binary: trials from [31, 30, 29, 28, 27, 26], expected [31, 30, 29, 28, 27, 64]"]
