@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import sim  # noqa: E402
 from model.params import Params  # noqa: E402
-from tintrim import agree, fit, measure, ring, spice  # noqa: E402
+from tintrim import agree, fit, measure, ring, spice, window  # noqa: E402
 
 FREF = 250e6
 PHASE_STEP = 100e-12      # reference starts this much early
@@ -95,22 +95,34 @@ def static(net, high):
 
 
 def last_decision(corner, sweep, target, code, kvco):
-    """The controller's choice between the two bands at the flip: the slower if it reaches target
-    at the high tap, else the faster, with one segment fewer if that is still fast at the low tap."""
-    middle, step = corner.vdd / 2, corner.vdd / 14
-    (at_middle,) = sweep([(code, kvco, middle)])
-    slower = code + 1 if at_middle >= target else code
-    if slower == 0 or slower > ring.CODES - 1:
-        return code, kvco
-    (high,) = sweep([(slower, kvco, middle + step)])
-    if high >= target:
-        return slower, kvco
-    (low,) = sweep([(slower - 1, kvco, middle - step)])
-    return slower - 1, kvco - 1 if low >= target and kvco > 0 else kvco
+    """The controller's last search decisions from the band nearest target at the hold tap: the
+    flip there (band k fast, k + 1 slow), then the slowest of the positions 3k to 3k + 3 that is
+    still fast at the fine tap. Returns (FTRIM, fine)."""
+    taps = window.taps(corner.vdd)
+    hold, fine_tap = taps[0], taps[3]
+    (at_hold,) = sweep([(code, kvco, hold)])
+    k = code if at_hold >= target else code - 1
+    if k < 0:
+        return 0, 0
+    if k >= ring.CODES - 1:
+        return ring.CODES - 1, 2
+    (first,) = sweep([(k, kvco, fine_tap, 2)])
+    if first >= target:
+        (second,) = sweep([(k + 1, kvco, fine_tap, 0)])
+        return (k + 1, 0) if second >= target else (k, 2)
+    (second,) = sweep([(k, kvco, fine_tap, 1)])
+    return (k, 1) if second >= target else (k, 0)
+
+
+def tuning_fit(sweep, ftrim, kvco, fine, points=5):
+    """Fit of f(vctrl) over the tuning window at one code and fine code."""
+    middle = sweep.corner.vdd / 2
+    vctrl = np.linspace(middle - ring.WINDOW, middle + ring.WINDOW, points)
+    return ring.fit_tuning(vctrl, sweep([(ftrim, kvco, v, fine) for v in vctrl]))
 
 
 def choose_codes(corner, ndiv, sweep):
-    """Band search at vdd/2 and the taps, gain calibration at KVCO 7, lock voltage."""
+    """Band search, gain calibration at KVCO 7, the search's fine decisions, lock voltage."""
     target = ndiv * FREF
 
     # search with the reset KVCO code, calibrate, search again with the chosen code
@@ -120,24 +132,27 @@ def choose_codes(corner, ndiv, sweep):
     kvco7 = (high - low) / (2 * step)
     scaled = [abs(kvco7) * (3 + k) / 10 / ndiv for k in range(8)]
     kvco = int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
-    ftrim, kvco = last_decision(corner, sweep, target, ring.find_code(sweep, target, kvco=kvco), kvco)
-    fit = ring.tuning_fit(sweep, ftrim, kvco)
+    hold = window.taps(corner.vdd)[0]
+    ftrim, fine = last_decision(corner, sweep, target, ring.find_code(sweep, target, kvco=kvco, vctrl=hold), kvco)
+    fit = tuning_fit(sweep, ftrim, kvco, fine)
     vlock = ring.vctrl_for(fit, target)
-    return {"ftrim": ftrim, "kvco": kvco, "vlock": vlock, "fit": fit,
+    return {"ftrim": ftrim, "fine": fine, "kvco": kvco, "vlock": vlock, "fit": fit,
             "kvco_hz_v": ring.gain(fit, vlock), "kvco7_hz_v": kvco7}
 
 
-def controls(ftrim, kvco, ndiv):
+def controls(ftrim, kvco, ndiv, fine=0):
     """Static controls of the loop in normal operation; cpen comes from enable()."""
     lines = []
     for bit in range(7):
         lines.append(static("ftrim%d" % bit, (ftrim >> bit) & 1))
+    for bit in range(2):
+        lines.append(static("fine%d" % bit, (fine >> bit) & 1))
     for bit in range(3):
         lines.append(static("kvco%d" % bit, (kvco >> bit) & 1))
     m = ndiv // 2 - 8
     for bit in range(3):
         lines.append(static("m%d" % bit, (m >> bit) & 1))
-    for net, high in (("fine0", 0), ("fine1", 0), ("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
+    for net, high in (("hold", 0), ("vtap0", 0), ("vtap1", 0), ("isel0", 0), ("isel1", 0)):
         lines.append(static(net, high))
     return lines
 
@@ -150,7 +165,7 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     gets a tuning cubic of its own. ring_runs holds the ring's runs of the code choice, and the
     operating points are among them.
     """
-    ftrim, kvco = codes["ftrim"], codes["kvco"]
+    ftrim, kvco, fine = codes["ftrim"], codes["kvco"], codes["fine"]
     blocks = fit.filter_values(corner)
     blocks.update(fit.measure_pump(corner, folder))
     latency = fit.measure_divider(corner, folder)
@@ -165,14 +180,16 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     weights = [1.0] * len(points) + [fit.OPERATING_WEIGHT] * len(operating)
     a0, a, d = fit.fit_period(points + operating, list(freqs) + list(operating_freqs), weights)
     error = float(np.max(np.abs(fit.errors_pct((a0, a, d), operating, operating_freqs))))
+    fine_points = fit.fine_points({(ftrim, kvco)})
+    unit = fit.fine_unit(fine_points, ring_runs(corner.temp, fine_points))
 
     # Both runs here hold the ring's supply at vdd, where the supply term is zero whatever
     # its slope, so the slope is not measured.
     params = Params(vdd=corner.vdd, fref=FREF, temp=corner.temp, osc_temps=(corner.temp,),
                     osc_a0=(a0,), osc_a=(a,), osc_d=(d,), osc_kvco_fitted=(fit.cubic_codes(points + operating),),
                     osc_vdd_sens=0.0,
-                    osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency[ndiv], **blocks)
-    vlock = fit.lock_voltage(params, ftrim, kvco, ndiv * FREF, corner.temp)
+                    osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency[ndiv], osc_fine=(unit,), **blocks)
+    vlock = fit.lock_voltage(params, ftrim, kvco, ndiv * FREF, corner.temp, fine)
     if abs(vlock - corner.vdd / 2) > ring.WINDOW:
         raise fit.FitError("the fitted ring locks at %.4g V, outside the tuning window" % vlock)
     return params, vlock
@@ -185,12 +202,12 @@ def oscillator(params, codes, ndiv, out):
     the .control lines that load the oscillator.
     """
     lines, control = sim.osc_lines(params, "xosc", "vctrl", out, codes["ftrim"], codes["kvco"], ndiv,
-                                   SEED, codes["osdi"], step=SETTLE_STEP)
+                                   SEED, codes["osdi"], step=SETTLE_STEP, fine=codes["fine"])
     phase = re.search(r"\bphi0=(\S+)", "\n".join(lines))
     if not phase:
         raise spice.SimulationError("no start phase in the oscillator's model line")
     # theta = fref t + (phi0 - f latency) / N, and the divider rises where theta crosses 1
-    f = params.frequency(codes["ftrim"], codes["kvco"], codes["vstart"])
+    f = params.frequency(codes["ftrim"], codes["kvco"], codes["vstart"], fine=codes["fine"])
     first = (1 - (float(phase.group(1)) - f * params.div_latency_s) / ndiv) / FREF
     return first, lines, [control]
 
@@ -226,7 +243,8 @@ def model_run(params, codes, ndiv, build, folder):
     np.savetxt(folder / "model_phase.csv", np.column_stack([pairs, errors]),
                header="ref_edge_s div_minus_ref_s", delimiter=",")
     return {"response": agree.Response(pairs, errors, step_time, REF_STEP),
-            "ftrim": trace.value_at("ftrim", step_time), "kvco": trace.value_at("kvco", step_time),
+            "ftrim": trace.value_at("ftrim", step_time), "fine": trace.value_at("fine", step_time),
+            "kvco": trace.value_at("kvco", step_time),
             "lock_s": float(rises[0]), "cpu_s": trace.cpu_s}
 
 
@@ -239,7 +257,7 @@ def settling_deck(corner, ndiv, codes, params, stop, data, folder):
     vlock = codes["vstart"]
     first_div, osc, control = oscillator(params, codes, ndiv, "divsrc")
     lines = ["* settling run: fitted oscillator and dividers", spice.includes(corner), "", power_up()]
-    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv, codes["fine"])
     lines += enable(ENABLE)
     lines += ["", "* detector, pump, bias, filter",
               "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
@@ -272,7 +290,7 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     """The whole transistor loop, started near lock with the reference PHASE_STEP early."""
     lines = ["* transistor loop", spice.includes(corner, "vco", "divm", "pll"), "",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", ""]
-    lines += controls(codes["ftrim"], codes["kvco"], ndiv)
+    lines += controls(codes["ftrim"], codes["kvco"], ndiv, codes["fine"])
     # divider released with the ring running; pump enabled between edges, before the first compare
     lines += ["Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (RELEASE, RELEASE + 20e-12),
               "Rrst rstsrc divrstb 1k"]
@@ -376,6 +394,7 @@ def main():
     tran = transistor_run(corner, ndiv, codes, settle["vctrl"], folder, step=2e-12)
 
     spice.figure("ftrim", codes["ftrim"])
+    spice.figure("fine", codes["fine"])
     spice.figure("kvco_code", codes["kvco"])
     spice.figure("kvco_per_n_mhz_v", codes["kvco_hz_v"] / ndiv / 1e6)
     spice.figure("vlock_v", codes["vlock"])
@@ -394,6 +413,7 @@ def main():
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
     spice.figure("vstart_v", codes["vstart"])
     spice.figure("model_ftrim", model["ftrim"])
+    spice.figure("model_fine", model["fine"])
     spice.figure("model_kvco_code", model["kvco"])
     spice.figure("model_lock_us", model["lock_s"] * 1e6)
     spice.figure("prestep_ppm_model", agree.prestep_ppm(model["response"]))

@@ -4,7 +4,7 @@
 // order. The d_cosim shim shifts a plain int, so no vector may exceed 32 bits.
 module ctrl_cosim (
     input  wire [3:0]  din,
-    output wire [24:0] dout,
+    output wire [26:0] dout,
     output wire [7:0]  rdata
 );
     wire clk = din[3];
@@ -44,6 +44,7 @@ module ctrl_cosim (
     end
 
     wire [6:0] ftrim;
+    wire [1:0] fine;
     wire [2:0] kvco, m;
     wire [1:0] vtap, isel;
     wire hold, cpen, divrstb, clk_en, lock, lol, busy, cal_fail;
@@ -51,9 +52,9 @@ module ctrl_cosim (
     tintrim_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .div(div), .vhi(vhi), .vlo(vlo),
         .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
-        .ftrim(ftrim), .kvco(kvco), .m(m), .hold(hold), .vtap(vtap), .cpen(cpen), .isel(isel),
+        .ftrim(ftrim), .fine(fine), .kvco(kvco), .m(m), .hold(hold), .vtap(vtap), .cpen(cpen), .isel(isel),
         .divrstb(divrstb), .clk_en(clk_en), .lock(lock), .lol(lol), .busy(busy), .cal_fail(cal_fail)
     );
 
-    assign dout = {ftrim, kvco, m, hold, vtap, cpen, isel, divrstb, clk_en, lock, lol, busy, cal_fail};
+    assign dout = {ftrim, fine, kvco, m, hold, vtap, cpen, isel, divrstb, clk_en, lock, lol, busy, cal_fail};
 endmodule

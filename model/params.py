@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass, fields
 
 FTRIM_BITS = 7
 KVCO_CODES = 8
+FINE_CODES = 4    # fine0 + 2 fine1; the controller uses 0 to 2
 
 
 @dataclass
@@ -46,6 +47,9 @@ class Params:
     vwin_delay_s: float = 50e-9
     gate_delay_cycles: float = 2.0
 
+    # period added by one fine unit cell at each of osc_temps; None gives a third of the FTRIM LSB
+    osc_fine: tuple = None
+
     def __post_init__(self):
         try:
             self.osc_temps = tuple(float(t) for t in self.osc_temps)
@@ -53,6 +57,9 @@ class Params:
             self.osc_a = tuple(tuple(float(a) for a in row) for row in self.osc_a)
             self.osc_d = tuple(tuple(tuple(float(d) for d in row) for row in table) for table in self.osc_d)
             self.osc_kvco_fitted = tuple(tuple(int(k) for k in codes) for codes in self.osc_kvco_fitted)
+            if self.osc_fine is None:
+                self.osc_fine = tuple(row[0] / 3 for row in self.osc_a)
+            self.osc_fine = tuple(float(unit) for unit in self.osc_fine)
         except (TypeError, ValueError) as error:
             raise ValueError("oscillator coefficients are not nested as osc_temps needs: %s" % error) from None
         self.check()
@@ -70,7 +77,7 @@ class Params:
         if any(b <= a for a, b in zip(self.osc_temps, self.osc_temps[1:])):
             raise ValueError("osc_temps not ascending: %s" % (self.osc_temps,))
         if (len(self.osc_a0) != count or len(self.osc_a) != count or len(self.osc_d) != count
-                or len(self.osc_kvco_fitted) != count):
+                or len(self.osc_kvco_fitted) != count or len(self.osc_fine) != count):
             raise ValueError("oscillator coefficients do not match osc_temps")
         if any(len(row) != FTRIM_BITS for row in self.osc_a):
             raise ValueError("osc_a rows need 7 values")
@@ -79,7 +86,7 @@ class Params:
         for codes in self.osc_kvco_fitted:
             if not codes or any(not 0 <= k < KVCO_CODES for k in codes) or list(codes) != sorted(set(codes)):
                 raise ValueError("osc_kvco_fitted must list ascending KVCO codes: %s" % (codes,))
-        values = list(self.osc_temps) + list(self.osc_a0)
+        values = list(self.osc_temps) + list(self.osc_a0) + list(self.osc_fine)
         values += [a for row in self.osc_a for a in row]
         values += [d for table in self.osc_d for row in table for d in row]
         if not all(math.isfinite(v) for v in values):
@@ -90,6 +97,8 @@ class Params:
                 raise ValueError("parameter %s must be positive" % name)
         if min(self.osc_a0) <= 0:
             raise ValueError("osc_a0 must be positive")
+        if min(self.osc_fine) <= 0:
+            raise ValueError("osc_fine must be positive: a higher fine code is slower")
 
     # coefficients at one temperature, held flat outside osc_temps
     def coefficients(self, temp):
@@ -116,6 +125,18 @@ class Params:
 
         return blend(self.osc_a0), blend(self.osc_a), blend(self.osc_d)
 
+    def fine_unit(self, temp=None):
+        """Period of one fine unit cell at temp, blended as the other coefficients."""
+        temp = self.temp if temp is None else temp
+        temps = self.osc_temps
+        if temp <= temps[0] or len(temps) == 1:
+            return self.osc_fine[0]
+        if temp >= temps[-1]:
+            return self.osc_fine[-1]
+        index = max(i for i in range(len(temps) - 1) if temps[i] <= temp)
+        weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
+        return (1 - weight) * self.osc_fine[index] + weight * self.osc_fine[index + 1]
+
     def tuning_top(self, kvco, temp=None):
         """x = vctrl - vdd/2 where the code's fitted cubic first stops raising the frequency
         (vdd/2 if never)."""
@@ -131,20 +152,26 @@ class Params:
             return 0.0
         return d1 + 2 * d2 * x + 3 * d3 * x * x
 
-    def period(self, code, kvco, vctrl, temp=None, vdd=None):
+    def period(self, code, kvco, vctrl, temp=None, vdd=None, fine=0):
         """Ring period in seconds, held flat above tuning_top as vco.va holds it; vdd is the
-        supply the ring sees."""
+        supply the ring sees, fine the fine code fine0 + 2 fine1."""
+        if int(fine) != fine or not 0 <= fine < FINE_CODES:
+            raise ValueError("fine code %r is not 0 to 3" % (fine,))
         a0, a, d = self.coefficients(self.temp if temp is None else temp)
         d1, d2, d3 = d[_code(kvco)]
         x = min(max(vctrl - self.vdd / 2, -self.vdd / 2), top_of((d1, d2, d3), self.vdd))
         period = a0 + sum(a[b] for b in range(FTRIM_BITS) if (int(code) >> b) & 1)
-        period += d1 * x + d2 * x**2 + d3 * x**3
+        period += d1 * x + d2 * x**2 + d3 * x**3 + int(fine) * self.fine_unit(temp)
         if vdd is not None:
             period /= 1 + self.osc_vdd_sens * (vdd - self.vdd)
         return period
 
-    def frequency(self, code, kvco, vctrl, temp=None, vdd=None):
-        return 1.0 / self.period(code, kvco, vctrl, temp, vdd)
+    def frequency(self, code, kvco, vctrl, temp=None, vdd=None, fine=0):
+        return 1.0 / self.period(code, kvco, vctrl, temp, vdd, fine)
+
+    def position_period(self, position, kvco, vctrl, temp=None, vdd=None):
+        """Period at position 3 FTRIM + fine, fine 0 to 2."""
+        return self.period(int(position) // 3, kvco, vctrl, temp, vdd, int(position) % 3)
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1)
@@ -161,7 +188,8 @@ class Params:
         unknown = set(data) - names
         if unknown:
             raise ValueError("unknown parameters: %s" % ", ".join(sorted(unknown)))
-        missing = names - set(data)
+        # parameter files from before the fine bank give the fine unit as a third of the LSB
+        missing = names - set(data) - {"osc_fine"}
         if missing:
             raise ValueError("missing parameters: %s" % ", ".join(sorted(missing)))
         try:

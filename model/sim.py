@@ -34,9 +34,10 @@ COSIM_BEHIND = "XSPICE time is behind vtime"
 COSIM_BEHIND_LIMIT = 20000
 
 # dout of ctrl_cosim, most significant first
-CONTROLS = [("ftrim", 7), ("kvco", 3), ("m", 3), ("hold", 1), ("vtap", 2), ("cpen", 1), ("isel", 2),
+CONTROLS = [("ftrim", 7), ("fine", 2), ("kvco", 3), ("m", 3), ("hold", 1), ("vtap", 2), ("cpen", 1), ("isel", 2),
             ("divrstb", 1), ("clk_en", 1), ("lock", 1), ("lol", 1), ("busy", 1), ("cal_fail", 1)]
-ANALOG_CONTROLS = ("ftrim", "kvco", "m", "hold", "vtap", "cpen", "isel", "divrstb", "clk_en")
+ANALOG_CONTROLS = ("ftrim", "fine", "kvco", "m", "hold", "vtap", "cpen", "isel", "divrstb", "clk_en")
+DOUT_BITS = sum(width for _, width in CONTROLS)
 
 
 @dataclass
@@ -120,14 +121,14 @@ class Build:
         for match in re.finditer(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", header.read_text()):
             vector, msb, lsb = match.group(1), int(match.group(2)), int(match.group(3))
             names += ["%s%d" % (vector, bit) for bit in range(msb, lsb - 1, -1)]
-        if sorted(names) != sorted(["dout%d" % b for b in range(25)] + ["rdata%d" % b for b in range(8)]):
+        if sorted(names) != sorted(["dout%d" % b for b in range(DOUT_BITS)] + ["rdata%d" % b for b in range(8)]):
             raise SimulationError("unexpected cosim outputs in %s: %s" % (header, names))
         return names
 
 
 def _dout_names():
-    """dout bit number of each control bit name, e.g. ftrim6 -> 24."""
-    names, bit = {}, 25
+    """dout bit number of each control bit name, e.g. ftrim6 -> 26."""
+    names, bit = {}, DOUT_BITS
     for name, width in CONTROLS:
         for index in range(width - 1, -1, -1):
             bit -= 1
@@ -159,6 +160,7 @@ def _vco_params(params, pin_hz, kvco_scale, phase):
         values["a0_%d" % index] = params.osc_a0[row]
         for bit in range(7):
             values["a%d_b%d" % (index, bit)] = params.osc_a[row][bit]
+        values["fine_%d" % index] = params.osc_fine[row]
         for kvco, cubic in enumerate(params.osc_d[row]):
             for order in range(3):
                 values["d%d_k%d_%d" % (index, kvco, order + 1)] = cubic[order]
@@ -167,7 +169,7 @@ def _vco_params(params, pin_hz, kvco_scale, phase):
 
 def osc_lines(params, instance, vctrl_node, div_node, ftrim, kvco, ndiv, seed, osdi,
               divrstb_node=None, temp=None, vsup_node=None, pin_hz=None, kvco_scale=1.0, gnd="0",
-              step=None):
+              step=None, fine=0):
     """Deck lines for the fitted ring and divider with fixed codes, and the line that loads it.
 
     Returns (lines, control) where control is the `pre_osdi` line for the deck's .control
@@ -175,13 +177,14 @@ def osc_lines(params, instance, vctrl_node, div_node, ftrim, kvco, ndiv, seed, o
     time 0. The frequency monitor is node {instance}_fmon, in GHz. step = (fine, coarse, lead)
     bounds the time step around the divider's edges for transistor stages that it drives.
     """
-    if not 0 <= ftrim <= 127 or not 0 <= kvco <= 7:
-        raise SimulationError("codes out of range: ftrim %s kvco %s" % (ftrim, kvco))
+    if not 0 <= ftrim <= 127 or not 0 <= kvco <= 7 or not 0 <= fine <= 3:
+        raise SimulationError("codes out of range: ftrim %s kvco %s fine %s" % (ftrim, kvco, fine))
     if ndiv not in (16, 18, 20, 22, 24):
         raise SimulationError("ndiv %s is not 16 to 24 in steps of 2" % ndiv)
     m = ndiv // 2 - 8
     high, low = "%s_hi" % instance, gnd
     bits = [high if (ftrim >> b) & 1 else low for b in range(7)]
+    bits += [high if (fine >> b) & 1 else low for b in range(2)]
     bits += [high if (kvco >> b) & 1 else low for b in range(3)]
     bits += [high if (m >> b) & 1 else low for b in range(3)]
     lines = ["V%s_hi %s %s %.6g" % (instance, high, gnd, params.vdd),
@@ -288,7 +291,8 @@ def deck(params, scenario, build):
 
     # ring and divider
     lines += ["", "* ring and divider"]
-    ports = ["ftrim%d" % b for b in range(7)] + ["kvco%d" % b for b in range(3)] + ["m%d" % b for b in range(3)]
+    ports = ["ftrim%d" % b for b in range(7)] + ["fine%d" % b for b in range(2)]
+    ports += ["kvco%d" % b for b in range(3)] + ["m%d" % b for b in range(3)]
     lines.append("Nvco vctrl %s divrstb tnode vsup div fmon 0 vco" % " ".join(ports))
     lines.append(".model vco tintrim_vco %s" % _vco_params(p, s.pin_hz, s.kvco_scale, _seed_phase(s.seed)))
     lines += _edge_helper("div", vdd, "div")
@@ -307,10 +311,11 @@ def deck(params, scenario, build):
     # pump, hold, vwin and clock gate
     lines += ["", "* pump, hold, vwin, clock gate and filter",
               "Nloop upa dna cpen isel0 isel1 hold vtap0 vtap1 clk_en fmon vctrl c1top vhia vloa gate 0 loop",
-              ".model loop tintrim_loop vdd=%.6g i_up=%.6g i_dn=%.6g hold_r=%.6g vwin_low=%.9g vwin_high=%.9g"
+              ".model loop tintrim_loop vdd=%.6g i_up=%.6g i_dn=%.6g hold_r=%.6g"
+              " tap_hold=%.9g tap_low=%.9g tap_high=%.9g tap_fine=%.9g vwin_low=%.9g vwin_high=%.9g"
               " vwin_offset=%.6g vwin_hyst=%.6g gate_cycles=%.6g"
-              % ((vdd, p.i_up, p.i_dn, p.hold_r) + window.thresholds(vdd)
-                 + (p.vwin_offset_v, p.vwin_hyst_v, p.gate_delay_cycles)),
+              % ((vdd, p.i_up, p.i_dn, p.hold_r) + tuple(window.taps(vdd)[code] for code in range(4))
+                 + window.thresholds(vdd) + (p.vwin_offset_v, p.vwin_hyst_v, p.gate_delay_cycles)),
               "Rfilt vctrl c1top %.6g" % p.r,
               "C1 c1top 0 %.6g" % p.c1,
               "C2 vctrl 0 %.6g" % (p.c2 + p.c_var),
@@ -343,7 +348,8 @@ def deck(params, scenario, build):
     unknown = set(preset) - {"vctrl", "c1"}
     if unknown:
         raise SimulationError("unknown preset %s" % ", ".join(sorted(unknown)))
-    lines += ["", ".ic v(vctrl)=%.9g v(c1top)=%.9g" % (preset.get("vctrl", vdd / 2), preset.get("c1", vdd / 2)),
+    hold = window.taps(vdd)[0]
+    lines += ["", ".ic v(vctrl)=%.9g v(c1top)=%.9g" % (preset.get("vctrl", hold), preset.get("c1", hold)),
               ".option reltol=%g method=trap" % RELTOL,
               ".tran %g %.12g 0 %g uic" % (MAX_STEP / 4, s.stop_s, MAX_STEP),
               ".save v(div) v(vctrl) v(c1top) v(fmon) v(gate)",

@@ -1,6 +1,7 @@
 // tintrim ring oscillator and divider on phase
 //
-//   P = a0(T) + sum a_b(T) bit_b + s (d1_k x + d2_k x^2 + d3_k x^3),  x = vctrl - vdd/2,
+//   P = a0(T) + sum a_b(T) bit_b + u(T) (fine0 + 2 fine1) + s (d1_k x + d2_k x^2 + d3_k x^3),
+//   x = vctrl - vdd/2, u the period of one fine unit cell,
 //   one cubic for each KVCO code k (parameters dT_kK_1..3 at temperature T = t0, t1, t2)
 //   x is held at or below x_top, the code's first maximum of frequency above vdd/2
 //   f = (1 + vdd_sens (vsup - vdd)) / P,  or pin_hz when it is set
@@ -17,12 +18,12 @@
 // a coefficient at the temperature weights c0, c1, c2 of t0, t1, t2
 `define MIX(at0, at1, at2) (c0 * (at0) + c1 * (at1) + c2 * (at2))
 
-module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
+module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, m0, m1, m2,
                    divrstb, tnode, vsup, div, fmon, gnd);
-    input vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2, divrstb, tnode, vsup;
+    input vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, m0, m1, m2, divrstb, tnode, vsup;
     output div, fmon;
     inout gnd;
-    electrical vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2;
+    electrical vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, m0, m1, m2;
     electrical divrstb, tnode, vsup, div, fmon, gnd;
     electrical rph, trel, rrel, nrel, dex;
 
@@ -55,6 +56,9 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real a2_b4 = 80e-12;
     parameter real a2_b5 = 160e-12;
     parameter real a2_b6 = 320e-12;
+    parameter real fine_0 = 1.667e-12;
+    parameter real fine_1 = 1.667e-12;
+    parameter real fine_2 = 1.667e-12;
     parameter real d0_k0_1 = -21e-12, d0_k0_2 = 0, d0_k0_3 = 0;
     parameter real d0_k1_1 = -28e-12, d0_k1_2 = 0, d0_k1_3 = 0;
     parameter real d0_k2_1 = -35e-12, d0_k2_2 = 0, d0_k2_3 = 0;
@@ -92,7 +96,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
     parameter real step_lead = 30e-12;
 
     real vt, temp, w1, w2, c0, c1, c2, xv, period, f, ndiv, run, on, theta, frac_r, ring_r, ksharp;
-    real rate, phase, ahead, since, gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, d1, d2, d3, disc, xtop;
+    real rate, phase, ahead, since, gtrack, a0, ab0, ab1, ab2, ab3, ab4, ab5, ab6, unit, d1, d2, d3, disc, xtop;
     real s0, s1, s2, wk0, wk1, wk2, wk3, wk4, wk5, wk6, wk7;
 
     analog function real bit;
@@ -121,6 +125,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
         ab4 = a0_b4 + w1 * (a1_b4 - a0_b4) + w2 * (a2_b4 - a1_b4);
         ab5 = a0_b5 + w1 * (a1_b5 - a0_b5) + w2 * (a2_b5 - a1_b5);
         ab6 = a0_b6 + w1 * (a1_b6 - a0_b6) + w2 * (a2_b6 - a1_b6);
+        unit = fine_0 + w1 * (fine_1 - fine_0) + w2 * (fine_2 - fine_1);
 
         // the tuning cubic of the KVCO code, blended over the bits while they switch
         c0 = 1 - w1;
@@ -165,6 +170,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, k0, k1, k2, m0, m1, m2,
             + ab2 * bit(V(f2, gnd), vdd / 2, vt) + ab3 * bit(V(f3, gnd), vdd / 2, vt)
             + ab4 * bit(V(f4, gnd), vdd / 2, vt) + ab5 * bit(V(f5, gnd), vdd / 2, vt)
             + ab6 * bit(V(f6, gnd), vdd / 2, vt)
+            + unit * (bit(V(fine0, gnd), vdd / 2, vt) + 2 * bit(V(fine1, gnd), vdd / 2, vt))
             + kvco_scale * (d1 * xv + d2 * xv * xv + d3 * xv * xv * xv);
 
         // Far outside the fit the cubic can reach zero, so the period is floored at a0/2.
@@ -240,7 +246,8 @@ endmodule
 // Pump, hold, vwin and clock gate of the behavioural loop, in one compiled module
 // because B-sources cost several times as much per iteration.
 //   pump   I into vctrl = cpen s(isel) (i_up up - i_dn dn) / vdd,  s = 1, 3/4, 1/2, 1/3
-//   hold   vctrl and C1's top plate pulled to the tap (vdd/2, -vdd/14 at 01, +vdd/14 at 10)
+//   hold   vctrl and C1's top plate pulled to the tap of vtap: 00 tap_hold, 01 tap_low, 10 tap_high,
+//          11 tap_fine
 //   vwin   vhi above vwin_high, vlo below vwin_low, with offset and hysteresis
 //   gate   gy counts ring cycles up to gate_cycles while clk_en is high and back to 0 while
 //          it is low; the gate opens at the top and closes at the bottom
@@ -257,13 +264,17 @@ module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon
     parameter real i_up = 45e-6;
     parameter real i_dn = 45e-6;
     parameter real hold_r = 2e3;
+    parameter real tap_hold = 0.35;
+    parameter real tap_low = 0.3;
+    parameter real tap_high = 0.4;
+    parameter real tap_fine = 0.35;
     parameter real vwin_low = 0.2;
     parameter real vwin_high = 0.5;
     parameter real vwin_offset = 0;
     parameter real vwin_hyst = 5e-3;
     parameter real gate_cycles = 2;
 
-    real s0, s1, scale, room_up, room_dn, tap, h, high, low, en;
+    real s0, s1, scale, room_up, room_dn, tap0, tap1, tap, h, high, low, en;
 
     analog begin
         s0 = V(isel0, gnd) / vdd;
@@ -275,7 +286,9 @@ module tintrim_loop(up, dn, cpen, isel0, isel1, hold, vtap0, vtap1, clk_en, fmon
         I(vctrl, gnd) <+ -V(cpen, gnd) / vdd * scale
             * (i_up * room_up * V(up, gnd) - i_dn * room_dn * V(dn, gnd)) / vdd;
 
-        tap = vdd / 2 + vdd / 14 * (V(vtap1, gnd) - V(vtap0, gnd)) / vdd;
+        tap0 = V(vtap0, gnd) / vdd;
+        tap1 = V(vtap1, gnd) / vdd;
+        tap = (1 - tap1) * ((1 - tap0) * tap_hold + tap0 * tap_low) + tap1 * ((1 - tap0) * tap_high + tap0 * tap_fine);
         h = V(hold, gnd) / vdd;
         I(vctrl, gnd) <+ h * (V(vctrl, gnd) - tap) / hold_r;
         I(c1top, gnd) <+ h * (V(c1top, gnd) - tap) / hold_r;

@@ -371,9 +371,9 @@ def test_refit_measures_only_new_codes():
     moved = dict(codes)
     moved[1] = (48, 3)
     assert fit.refit_codes(result, moved)
-    # seven points from the low threshold's outer trip point (0.18 V) to the high one's (0.52 V)
+    # seven points from the low threshold's outer trip point (0.287 V) to the high one's (0.413 V)
     assert sorted(p for p in ring_runs.asked if p[:2] == (48, 3)) == [
-        (48, 3, x) for x in (-0.17, -0.113333, -0.056667, 0.0, 0.056667, 0.113333, 0.17)]
+        (48, 3, x) for x in (-0.063, -0.042, -0.021, 0.0, 0.021, 0.042, 0.063)]
     assert result.codes[1] == (48, 3)
     assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
     assert result.params.osc_kvco_fitted == ((0, 2, 3, 7),)
@@ -439,7 +439,7 @@ def test_code_at_two_voltages_cannot_set_its_cubic():
         fit.fit_period(points, frequencies(own_law(), points))
 
 
-@pytest.mark.parametrize("vdd, edge", [(0.7, 0.17), (0.735, 0.1775), (0.665, 0.1625)])
+@pytest.mark.parametrize("vdd, edge", [(0.7, 0.063), (0.735, 0.0655), (0.665, 0.0605)])
 def test_tuning_offsets_reach_the_outer_trip_points(vdd, edge):
     offsets = fit.tuning_offsets(vdd)
     assert len(offsets) == 7
@@ -491,3 +491,22 @@ def test_trip_point_above_the_tuning_top_has_no_loop():
     mid = params.vdd / 2
     assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.17) is None
     assert fit.linear_loop(params, 4, 25, 1, 25.0, 20e-15, vctrl=mid + 0.13) is not None
+
+
+# fine bank
+
+def test_fine_unit_known_answer():
+    # two codes, each 1.6 ps slower a fine unit; fine 2 adds 3.2 ps
+    points = [(25, 1, 0.0, 0), (25, 1, 0.0, 1), (25, 1, 0.0, 2), (54, 3, 0.0, 0), (54, 3, 0.0, 2)]
+    periods = [166.7e-12, 168.3e-12, 169.9e-12, 250e-12, 253.2e-12]
+    assert fit.fine_unit(points, [1 / p for p in periods]) == pytest.approx(1.6e-12, rel=1e-6)
+    assert fit.fine_points({(25, 1)}) == [(25, 1, 0.0, 0), (25, 1, 0.0, 1), (25, 1, 0.0, 2)]
+
+
+def test_fine_unit_needs_a_base_and_a_slower_ring():
+    with pytest.raises(fit.FitError, match="no code measured"):
+        fit.fine_unit([(25, 1, 0.0, 1)], [6e9])
+    with pytest.raises(fit.FitError, match="does not slow"):
+        fit.fine_unit([(25, 1, 0.0, 0), (25, 1, 0.0, 1)], [6e9, 6.01e9])
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.fine_unit([(25, 1, 0.0, 0), (25, 1, 0.0, 1)], [6e9, float("nan")])

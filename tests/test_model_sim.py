@@ -83,7 +83,7 @@ def test_vco_matches_python_and_restarts(osdi, tmp_path):
                                     divrstb_node="rstb", pin_hz=6e9)
     deck = "\n".join(["* vco check", "Vc vctrl 0 0.45", "Vr rstb 0 PWL(0 0 10n 0 10.001n 0.7)"]
                      + lines + pinned
-                     + [".option trtol=1", ".tran 5p 60n 0 50p uic", ".control", control, "run",
+                     + [".option trtol=1", ".tran 5p 60n 0 20p uic", ".control", control, "run",
                         "meas tran fmon find v(fit_fmon) at=5n", "wrdata pin.dat v(dpin)",
                         "echo tintrim-done", ".endc", ".end"])
     found = measures(run(deck, tmp_path, "vco"))
@@ -121,7 +121,7 @@ def test_pinned_loop_period(tmp_path):
 class FakeBuild:
     osdi = Path("vco.osdi")
     library = Path("ctrl_cosim.so")
-    outputs = ["dout%d" % b for b in range(24, -1, -1)] + ["rdata%d" % b for b in range(7, -1, -1)]
+    outputs = ["dout%d" % b for b in range(sim.DOUT_BITS - 1, -1, -1)] + ["rdata%d" % b for b in range(7, -1, -1)]
 
 
 @pytest.mark.parametrize("vdd", [0.665, 0.735])
@@ -131,6 +131,20 @@ def test_deck_takes_the_window_thresholds(vdd):
     assert len(line) == 1
     assert "vwin_low=%.9g vwin_high=%.9g" % window.thresholds(vdd) in line[0]
     assert "vwin_offset=0 vwin_hyst=0.005" in line[0]
+
+
+def test_deck_takes_the_taps_and_wires_fine():
+    text, _ = sim.deck(Params.typical(), sim.Scenario(stop_s=1e-6), FakeBuild())
+    line = [row for row in text.splitlines() if row.startswith(".model loop tintrim_loop")][0]
+    # 00 the hold, 01 and 10 the gain calibration's, 11 the fine decisions'
+    assert "tap_hold=0.3375 tap_low=0.3 tap_high=0.4 tap_fine=0.35" in line
+    ring = [row for row in text.splitlines() if row.startswith("Nvco ")][0].split()
+    assert ring[9:11] == ["fine0", "fine1"]
+    # dout: ftrim in bits 26 to 20, fine in 19 and 18
+    assert "adac_fine0 [dq_dout18] [fine0] dac" in text
+    assert "adac_fine1 [dq_dout19] [fine1] dac" in text
+    # a third of the LSB's 5 ps at -40 C, where the typical bank is 7.6 % faster than at 25 C
+    assert "fine_0=1.53991666667e-12" in text
 
 
 @pytest.mark.parametrize("low, high", [window.thresholds(0.7), (0.23, 0.48)])
@@ -157,3 +171,23 @@ def test_compiled_comparators_trip_at_the_thresholds(osdi, tmp_path, low, high):
     # the offset moves both comparators the same way: vlo lets go at low - offset + hysteresis
     assert found["lo_off"] == pytest.approx(low - offset + hysteresis - 1.5e-3, abs=0.5e-3)
     assert found["lo_on"] == pytest.approx(low - offset + 1.5e-3, abs=0.5e-3)
+
+
+def test_fine_code_adds_its_units():
+    params = Params.typical()
+    unit = 5e-12 / 3
+    assert params.period(25, 1, 0.35, fine=2) - params.period(25, 1, 0.35) == pytest.approx(2 * unit, rel=1e-6)
+    assert params.position_period(3 * 25 + 1, 1, 0.35) == pytest.approx(params.period(25, 1, 0.35) + unit, rel=1e-9)
+    with pytest.raises(ValueError):
+        params.period(25, 1, 0.35, fine=4)
+
+
+def test_compiled_fine_bank(osdi, tmp_path):
+    """The compiled ring at fine 2 against Python."""
+    params = Params.typical()
+    lines, control = sim.osc_lines(params, "fit", "vctrl", "dfit", 25, 1, 24, seed=7, osdi=osdi, temp=65, fine=2)
+    deck = "\n".join(["* fine check", "Vc vctrl 0 0.36"] + lines
+                     + [".tran 5p 6n 0 50p uic", ".control", control, "run",
+                        "meas tran fmon find v(fit_fmon) at=5n", "echo tintrim-done", ".endc", ".end"])
+    found = measures(run(deck, tmp_path, "vco"))
+    assert found["fmon"] * 1e9 == pytest.approx(params.frequency(25, 1, 0.36, temp=65, fine=2), rel=1e-6)

@@ -28,6 +28,7 @@ OPERATING_WEIGHT = 5.0
 TUNING_POINTS = 7           # vctrl points of a code in use, from one outer trip point to the other
 CAL_KVCO = 7                # the gain count's code, and the fallback's
 KVCO_CODES_PER_STEP = 12    # the controller's KVCO correction after a search away from calibration
+FINE_FIT = (1, 2)          # fine codes measured at each code in use, beside fine 0
 SUPPLY_STEP = 0.025
 SUPPLY_CYCLES = 6
 
@@ -161,20 +162,20 @@ def gain(params, code, kvco, vctrl, temp, frequency=None):
     return -params.slope(kvco, vctrl, temp) * frequency ** 2
 
 
-def lock_voltage(params, code, kvco, target, temp):
-    """vctrl at which the fitted ring reaches target, the crossing nearest vdd/2.
+def lock_voltage(params, code, kvco, target, temp, fine=0):
+    """vctrl at which the fitted ring reaches target at fine code fine, the crossing nearest vdd/2.
 
     The search spans the rails, as the model's oscillator does; the caller says whether the
     voltage lies inside the tuning window. None when the ring cannot reach target at all.
     """
     mid = params.vdd / 2
     grid = np.linspace(0.0, params.vdd, 701)
-    error = np.array([params.frequency(code, kvco, v, temp) for v in grid]) - target
+    error = np.array([params.frequency(code, kvco, v, temp, fine=fine) for v in grid]) - target
     crossing = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
     if crossing.size == 0:
         return None
     index = crossing[np.argmin(np.abs(grid[crossing] - mid))]
-    return float(brentq(lambda v: params.frequency(code, kvco, v, temp) - target,
+    return float(brentq(lambda v: params.frequency(code, kvco, v, temp, fine=fine) - target,
                         grid[index], grid[index + 1], xtol=1e-9))
 
 
@@ -275,9 +276,9 @@ class Ring:
         return self.sweeps[temp]
 
     def __call__(self, temp, points):
-        """Frequencies at (ftrim, kvco, x) points, x = vctrl - vdd/2."""
+        """Frequencies at (ftrim, kvco, x[, fine]) points, x = vctrl - vdd/2."""
         mid = self.corner.vdd / 2
-        return self.sweep(temp)([(c, k, mid + x) for c, k, x in points])
+        return self.sweep(temp)([(c, k, mid + x) + tuple(fine) for c, k, x, *fine in points])
 
     def points(self):
         return sum(len(s.known) for s in self.sweeps.values())
@@ -317,6 +318,28 @@ def tuning_points(pairs, vdd):
     """Points of each (ftrim, kvco) pair across the window."""
     offsets = tuning_offsets(vdd)
     return sorted(set((int(f), int(k), x) for f, k in pairs for x in offsets))
+
+
+def fine_points(pairs):
+    """Points at vdd/2 of each (ftrim, kvco) pair at fine 0 and at FINE_FIT."""
+    return sorted(set((int(f), int(k), 0.0, n) for f, k in pairs for n in (0,) + FINE_FIT))
+
+
+def fine_unit(points, freqs):
+    """Period of one fine unit cell, the mean of (P(fine n) - P(fine 0)) / n over every code
+    measured at fine 0 and at fine n."""
+    freqs = np.asarray(freqs, dtype=float)
+    if len(points) != freqs.size or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise FitError("fine points and frequencies garbled")
+    base = {(int(f), int(k), float(x)): 1 / v for (f, k, x, n), v in zip(points, freqs) if n == 0}
+    shares = [(1 / v - base[(int(f), int(k), float(x))]) / n for (f, k, x, n), v in zip(points, freqs)
+              if n != 0 and (int(f), int(k), float(x)) in base]
+    if not shares:
+        raise FitError("no code measured at fine 0 and at another fine code")
+    unit = float(np.mean(shares))
+    if not unit > 0:
+        raise FitError("a fine unit of %.3g s: the fine bank does not slow the ring" % unit)
+    return unit
 
 
 def corrected_kvco(code, ftrim, calibrated_ftrim, per_step=KVCO_CODES_PER_STEP):
@@ -747,8 +770,9 @@ def make_params(**values):
     return Params(**values)
 
 
-def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct, fitted):
+def _params(corner, coeffs, temps, blocks, c_var, sensitivity, error_pct, fitted, fine=None):
     return make_params(
+        osc_fine=None if fine is None else tuple(fine[t] for t in temps),
         vdd=corner.vdd, fref=FREF, temp=corner.temp,
         osc_temps=tuple(temps), osc_a0=tuple(coeffs[t][0] for t in temps),
         osc_a=tuple(tuple(coeffs[t][1]) for t in temps), osc_d=tuple(tuple(coeffs[t][2]) for t in temps),
@@ -812,15 +836,19 @@ def fit_corner(corner, folder, pool=None):
                         corner.temp)
     pairs = codes_in_use(provisional, temps)
     operating = {temp: tuning_points(pairs[temp], corner.vdd) for temp in temps}
-    runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp]) for temp in temps}
+    fines = {temp: fine_points(pairs[temp]) for temp in temps}
+    runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp] + fines[temp]) for temp in temps}
     supply = pool.submit(supply_sensitivity, corner, folder, codes[4][0], codes[4][1], corner.temp)
     c_var = loads.result()
 
     # operating points and the weighted refit
-    errors = {}
+    errors, fine = {}, {}
     for temp in temps:
         freqs, ring_runs.sweeps[temp] = runs[temp].result()
-        coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs)
+        count = len(operating[temp])
+        coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs[:count])
+        fine[temp] = fine_unit(fines[temp], freqs[count:])
+        log("ring %g C: fine unit %.4g s, %.3f of the LSB" % (temp, fine[temp], fine[temp] / coeffs[temp][1][0]))
 
     sensitivity, supply_freqs = supply.result()
     log("supply sensitivity %.4g /V (%.5g and %.5g Hz)" % (sensitivity, *supply_freqs))
@@ -830,7 +858,7 @@ def fit_corner(corner, folder, pool=None):
                  figures={"div_latency": latency, "hold_tau_s": tau})
     result.state = {"corner": corner, "ring": ring_runs, "sets": sets, "operating": operating,
                     "errors": errors, "coeffs": coeffs, "temps": temps, "blocks": blocks,
-                    "sensitivity": sensitivity}
+                    "sensitivity": sensitivity, "fine": fine}
     _finish(result)
     return result
 
@@ -857,7 +885,7 @@ def _finish(result):
     fitted = {temp: cubic_codes(state["sets"][temp][0] + state["operating"][temp]) for temp in state["temps"]}
     result.params = _params(state["corner"], state["coeffs"], state["temps"], state["blocks"],
                             c_var_at(result.c_var, result.codes[4][1]), state["sensitivity"],
-                            result.operating_error_pct, fitted)
+                            result.operating_error_pct, fitted, state.get("fine"))
 
 
 def refit_codes(result, codes):
@@ -887,7 +915,7 @@ HOLD_CYCLES = 25
 ISEL_SCALE = {0: 1.0, 1: 0.75, 2: 0.5, 3: 1.0 / 3.0}
 
 
-def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
+def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None, fine=0):
     """Linear loop of the fitted figures at one ratio and code, locked at N fref.
 
     Without vctrl the loop sits at the lock voltage of the fitted band. With vctrl it sits there,
@@ -899,7 +927,7 @@ def linear_loop(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
     from model import linear
     target = ndiv(ratio) * params.fref
     if vctrl is None:
-        vctrl = lock_voltage(params, ftrim, kvco, target, temp)
+        vctrl = lock_voltage(params, ftrim, kvco, target, temp, fine)
         if vctrl is None:
             return None
     kvco_n = gain(params, ftrim, kvco, vctrl, temp, frequency=target) / ndiv(ratio)

@@ -1,17 +1,30 @@
-"""The tracking window on C1's top plate: thresholds, comparator offset and hysteresis."""
+"""The tracking window on C1's top plate and the hold taps: thresholds, taps, offset and hysteresis."""
 
-# thresholds as fractions of vdd, taps of the filter's ladder (vdd/2 -+ 3 vdd/14)
-LOW = 0.5 - 3 / 14
-HIGH = 0.5 + 3 / 14
+# fractions of vdd, taps of the filter's ladder
+# thresholds about the calibration chord, where the ring's slope stays within about 2:1
+LOW = 0.5 - 1 / 14
+HIGH = 0.5 + 1 / 14
+# the window's frequency centre lies below its middle, because the ring tunes faster low down
+HOLD = 0.5 - 1 / 56
+# about half a fine step of vctrl above the hold, so the fine decisions pick the nearest position
+FINE = 0.5
+# the gain calibration's two taps, as before
+CAL_LOW = 0.5 - 1 / 14
+CAL_HIGH = 0.5 + 1 / 14
 
-# vwin is not on transistors yet: its 3-sigma offset is the architecture's budget for this window
-OFFSET_3SIGMA = 15e-3
+# vwin is not on transistors yet: its 3-sigma offset is the budget of a window this narrow
+OFFSET_3SIGMA = 8e-3
 HYSTERESIS = 5e-3
 
 
 def thresholds(vdd):
     """(low, high) threshold voltages at supply vdd."""
     return LOW * vdd, HIGH * vdd
+
+
+def taps(vdd):
+    """Hold voltages by vtap code: 00 hold, 01 and 10 the gain calibration's, 11 fine."""
+    return {0: HOLD * vdd, 1: CAL_LOW * vdd, 2: CAL_HIGH * vdd, 3: FINE * vdd}
 
 
 def outer_trips(vdd):
