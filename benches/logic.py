@@ -16,12 +16,12 @@ sys.path.insert(0, str(ROOT))
 
 from model.params import Params  # noqa: E402
 from model.sim import REF_START, Build, Scenario, simulate  # noqa: E402
-from tintrim import logic, rtl, spice  # noqa: E402
+from tintrim import logic, rtl, spice, window  # noqa: E402
 from tintrim.logic import Events, LogicError  # noqa: E402
 from tintrim.spice import SimulationError, cpu_seconds  # noqa: E402
 
 # registers
-RATIO, MODE, STATUS, FTRIM, KVCO, SEARCHES, STEPS = range(7)
+RATIO, MODE, STATUS, FTRIM, KVCO, SEARCHES, STEPS, FINE = range(8)
 CALK, CALF = 0x08, 0x10
 ENABLE, AUTO_RELOCK, TRACKING = 1, 2, 4
 
@@ -67,6 +67,7 @@ class Run:
             if np.any(signal.values < 0):
                 raise LogicError("%s is unknown at %.3f us" % (
                     name, signal.times[np.argmax(signal.values < 0)] * 1e6))
+        self.signal["position"] = logic.position_events(self.signal["ftrim"], self.signal["fine"])
 
     def __getitem__(self, name):
         return self.signal[name]
@@ -199,10 +200,22 @@ class Bench:
 
 # model variants
 
+def measured_bands(params, factor=0.6):
+    """The typical model with band steps of 1.8 % at 6 GHz, as the ring bench measures them (3 %
+    in the typical model), code 25 kept at 6 GHz. With its 3 % bands a fine step is 60 mV of
+    vctrl at KVCO 1, more than the tracking window holds."""
+    def fixed(a0, row):
+        return a0 + (1 - factor) * sum(row[b] for b in range(7) if (25 >> b) & 1)
+    return replace(params, osc_a0=tuple(fixed(a0, row) for a0, row in zip(params.osc_a0, params.osc_a)),
+                   osc_a=tuple(tuple(a * factor for a in row) for row in params.osc_a),
+                   osc_fine=tuple(unit * factor for unit in params.osc_fine))
+
+
 def scaled_ring(params, factor):
     """The ring's bands moved together: every fixed period term times factor."""
     return replace(params, osc_a0=tuple(a * factor for a in params.osc_a0),
-                   osc_a=tuple(tuple(a * factor for a in row) for row in params.osc_a))
+                   osc_a=tuple(tuple(a * factor for a in row) for row in params.osc_a),
+                   osc_fine=tuple(unit * factor for unit in params.osc_fine))
 
 
 def scaled_gain(params, factor):
@@ -221,7 +234,8 @@ def placed(params, ratio, trial, offset):
 
 
 def taps(params):
-    return params.vdd / 2 + params.vdd / 14, params.vdd / 2 - params.vdd / 14
+    """The gain calibration's taps, (high, low)."""
+    return window.CAL_HIGH * params.vdd, window.CAL_LOW * params.vdd
 
 
 def calibration_codes(params, ratio, code):
@@ -231,10 +245,10 @@ def calibration_codes(params, ratio, code):
 
 
 def stored(params):
-    """What a calibration would store: {ratio: (KVCO, FTRIM)} at the ideal band."""
+    """What a calibration would store: {ratio: (KVCO, FTRIM)} at the band its search stops at."""
     codes = {}
     for ratio in range(5):
-        code = logic.ideal_code(params, ratio)
+        code = logic.calibration_band(params, ratio)
         codes[ratio] = (min(calibration_codes(params, ratio, code)), code)
     return codes
 
@@ -252,13 +266,18 @@ def start_ops(ratio, mode, at=SETUP_S):
 
 # shared checks
 
-def judge_search(bench, case, run, start, release, ideal=None):
-    """Code, release, residual and lock of one search; returns the divider's lead at release."""
+def judge_search(bench, case, run, start, release, ratio=None):
+    """Position, release, residual and lock of one search; with ratio, the position against the
+    rule and the binary part against the nearest band. Returns the divider's lead at release."""
     p = run.params
-    if ideal is not None:
-        bench.check(case, "R1 final code", logic.search_code, run["ftrim"].at(release), ideal)
+    if ratio is not None:
+        kvco = int(run["kvco"].at(release))
+        bench.check(case, "R1 final position", logic.search_position, run["position"].at(release),
+                    logic.rule_position(p, ratio, kvco))
+        bench.check(case, "R1 nearest position", logic.search_position, run["position"].at(release),
+                    logic.ideal_position(p, ratio, kvco))
         bench.check(case, "R1 binary part", lambda: logic.search_code(
-            logic.binary_trials(run["ftrim"], start, release)[-1], ideal))
+            logic.binary_trials(run["ftrim"], start, release)[-1], logic.ideal_code(p, ratio, kvco=kvco)))
 
     lead = []
 
@@ -273,9 +292,9 @@ def judge_search(bench, case, run, start, release, ideal=None):
     bench.check(case, "R3 lock in 2 us", logic.rises_within, run["lock"], release, LOCK_LIMIT_S, run.end)
     locked = run.lock_after(release)
     if locked is not None:
-        residual = logic.search_residual(run.trace.time, run.trace.c1, p.vdd, locked)
-        bench.notes.setdefault("residual", []).append(residual)
-        bench.check(case, "S5 residual", logic.residual_inside, residual, p.vdd, p.vwin_hyst_v)
+        volts = logic.lock_voltage(run.trace.time, run.trace.c1, locked)
+        bench.notes.setdefault("residual", []).append(logic.search_residual(volts, p.vdd))
+        bench.check(case, "S5 residual", logic.residual_inside, volts, p.vdd, p.vwin_hyst_v)
     return lead[0] if lead else None
 
 
@@ -285,7 +304,7 @@ def gate_lead(params, ratio):
 
 
 def judge_gate(bench, case, run, ratio):
-    bench.check(case, "S3 clock gate", logic.clock_gate, run["ftrim"], run["clk_en"], run["lock"], run["busy"],
+    bench.check(case, "S3 clock gate", logic.clock_gate, run["position"], run["clk_en"], run["lock"], run["busy"],
                 gate_lead(run.params, ratio))
 
 
@@ -311,10 +330,9 @@ def case_r1(bench, base):
         leads = []
         for case, ratio in cases:
             run = bench.run(case)
-            ideal = logic.ideal_code(run.params, ratio)
             searches = run.searches()
             if bench.check(case, "R1 one search", logic.equals, "searches released", len(searches), 1):
-                lead = judge_search(bench, case, run, *searches[0], ideal=ideal)
+                lead = judge_search(bench, case, run, *searches[0], ratio=ratio)
                 if lead is not None:
                     leads.append(lead)
             judge_gate(bench, case, run, ratio)
@@ -512,9 +530,20 @@ def judge_pair(bench, case, run, pair):
                 run.read(SEARCHES, first - 0.2e-6, first), run.read(SEARCHES, second + 0.2e-6), 2)
     releases = [b for a, b in run.searches() if b > second]
     if bench.check(case, "U5 released after the second write", logic.present, releases, "release"):
-        bench.check(case, "U5 fresh search after the second", logic.fresh_search, run["ftrim"], second, releases[0])
-        bench.check(case, "U5 newest band", logic.search_code, run["ftrim"].at(releases[0]),
-                    logic.ideal_code(run.params, 0))
+        bench.check(case, "U5 fresh search after the second", lambda: logic.fresh_search(
+            run["ftrim"], second, releases[0], run["divrstb"], expected_start(run, stored(run.params), 0, first)))
+        bench.check(case, "U5 newest band", logic.search_position, run["position"].at(releases[0]),
+                    logic.rule_position(run.params, 0, int(run["kvco"].at(releases[0]))))
+
+
+def expected_start(run, codes, ratio, write):
+    """Fast start code of the search for ratio that a write at time write starts in lock: the
+    stored code moved by the running loop's offset from its own, both as the loop opened."""
+    opens = run["busy"].rises(write)
+    if not opens:
+        raise LogicError("the loop never opened after the write at %.3f us" % (write * 1e6))
+    running = int(run["m"].before(opens[0]))
+    return logic.fast_start_code(codes[ratio][1], codes[running][1], run["position"].before(opens[0]))
 
 
 def case_cold(bench, base):
@@ -582,8 +611,8 @@ def one_calibration(bench, case, params, ratio, seed, scale=1.0, released=False)
 
 def boundary_ring(base, ratio, count):
     """A ring with a linear gain whose counts at KVCO 7 differ by exactly count, each count a
-    little under half-way between integers so that the ring's phase cannot change it, placed so
-    that the search ends where we computed it. Returns (params, code), or (None, None)."""
+    little under half-way between integers so that the ring's phase cannot change it, at the band
+    the calibration's search stops at. Returns (params, code), or (None, None)."""
     params = linear_gain(base)
     n = logic.ndiv(ratio)
     code = logic.ideal_code(params, ratio)
@@ -595,16 +624,18 @@ def boundary_ring(base, ratio, count):
         ring = (1 / high_hz + 1 / low_hz) / 2 / fixed
         gain = (1 / high_hz - 1 / low_hz) / span
         trial = scaled_gain(scaled_ring(params, ring), gain)
-        if predicted_search(trial, ratio) == code and calibration_codes(trial, ratio, code) == {
+        searched = predicted_search(trial, ratio)
+        if searched is not None and calibration_codes(trial, ratio, searched) == {
                 logic.kvco_code_for_count(count, fref=params.fref, vdd=params.vdd)}:
-            return trial, code
+            return trial, searched
     return None, None
 
 
 def predicted_search(params, ratio, kvco=7):
-    """The band the search ends at, from the ring's exact counts; None when a decision is in doubt."""
+    """The band a calibration's search stops at, from the ring's exact counts at the hold tap;
+    None when a decision is in doubt."""
     n = logic.ndiv(ratio)
-    mid, (high, low) = params.vdd / 2, taps(params)
+    mid = window.taps(params.vdd)[0]
 
     def fast(code, volts, window):
         f = params.frequency(code, kvco, volts)
@@ -625,27 +656,12 @@ def predicted_search(params, ratio, kvco=7):
         if decision:
             while code < 127 and fast(code + 1, mid, 32):
                 code += 1
-            if code == 127:
-                return code
-            slower = code + 1
-        else:
-            while code > 0 and not fast(code - 1, mid, 32):
-                code -= 1
-            if code == 0:
-                return code
-            slower = code
-        return slower if fast(slower, high, 32) else slower - 1
+            return code
+        while code > 0 and not fast(code - 1, mid, 32):
+            code -= 1
+        return max(code - 1, 0)
     except LogicError:
         return None
-
-
-def may_drop(params, ratio, code, kvco):
-    """None where the search may have taken one segment off (the band kept is fast at the low tap
-    with one segment more, or nearly so), else False."""
-    target = logic.ndiv(ratio) * params.fref
-    low = taps(params)[1]
-    fast = params.frequency(int(code), min(int(kvco) + 1, 7), low) >= target * (1 - 0.003)
-    return None if fast else False
 
 
 def case_boundaries(bench, base):
@@ -748,7 +764,7 @@ def case_t5(bench, base):
                 kvco, code = presets[ratio]
                 final, seen = run["ftrim"].at(release), run["kvco"].at(release)
                 bench.check(case, "T5 KVCO at N %d" % logic.ndiv(ratio), logic.kvco_correction, kvco, code,
-                            final, seen, fewer=may_drop(base, ratio, final, seen))
+                            final, seen)
         bench.done(case)
 
     return judge
@@ -767,9 +783,10 @@ def tracking_start(base, mode=ENABLE | TRACKING):
 
 def tracking_temps():
     locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
-    # heat through two faster steps, hold past the step-back time, then cool through a slower one
-    return [(0, 25.0), (locked_at, 25.0), (locked_at + 8e-6, 85.0), (locked_at + 29e-6, 85.0),
-            (locked_at + 33e-6, 50.0), (locked_at + 36e-6, 50.0)]
+    # Heat through four faster steps, hold past the step-back time, then cool through five slower
+    # ones. Three steps one way always carry into FTRIM once.
+    return [(0, 25.0), (locked_at, 25.0), (locked_at + 6e-6, 55.0), (locked_at + 32e-6, 55.0),
+            (locked_at + 36e-6, 20.0), (locked_at + 44e-6, 20.0)]
 
 
 def case_tracking(bench, base):
@@ -778,18 +795,23 @@ def case_tracking(bench, base):
     ratio = TRACKING_RATIO
     temps = tracking_temps()
     stop = temps[-1][0]
-    ops = tracking_start(base) + [(stop - 0.1e-6, "r", STEPS)]
+    ops = tracking_start(base) + [(stop - 0.1e-6, "r", STEPS), (stop - 0.09e-6, "r", FTRIM),
+                                  (stop - 0.08e-6, "r", FINE)]
     bench.plan(case, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=TRACKING_SEED))
 
     def judge():
         run = bench.run(case)
         first = run.lock_after(0)
-        steps = logic.tracking_steps(run["ftrim"], run["busy"], first or 0)
+        steps = logic.tracking_steps(run["position"], run["busy"], first or 0)
         bench.check(case, "T2 no step back", logic.no_step_back, steps)
-        bench.check(case, "T1 one-code steps", logic.one_code_steps, run["ftrim"], run["busy"], first or 0)
+        bench.check(case, "T1 one-third steps", logic.one_code_steps, run["position"], run["busy"], first or 0)
+        bench.check(case, "T1 carries both ways", logic.carried_both_ways, run["position"], run["busy"], first or 0)
         bench.check(case, "T3 clock back under 50 ps", logic.regate, run["clk_en"], steps, run.trace.ref_edges,
                     run.trace.div_edges)
         bench.check(case, "STEPS register", logic.equals, "STEPS", run.read(STEPS, stop - 0.2e-6), len(steps) % 256)
+        position = int(run["position"].at(stop - 0.1e-6))
+        bench.check(case, "FTRIM and FINE registers", logic.equals, "FTRIM and FINE",
+                    (run.read(FTRIM, stop - 0.2e-6), run.read(FINE, stop - 0.2e-6)), (position // 3, position % 3))
         judge_gate(bench, case, run, ratio)
 
         if first is None:
@@ -799,10 +821,86 @@ def case_tracking(bench, base):
         _, periods = logic.tile_periods(run.trace.time, run.trace.f_ring, run["clk_en"],
                                         run.params.gate_delay_cycles, first, run.end)
         gated = logic.gated_time(run["clk_en"], first, run.end)
-        print("%s: %d tracking steps (%s)" % (case, len(steps), " ".join("%+d@%.1fus" % (d, t * 1e6)
-                                                                          for t, d in steps)))
+        print("%s: %d tracking steps (%s), %d and %d carries" % (
+            (case, len(steps), " ".join("%+d@%.1fus" % (d, t * 1e6) for t, d in steps))
+            + logic.carries(run["position"], run["busy"], first or 0)))
         bench.done(case)
         return periods.min() if periods.size else None, gated
+
+    return judge
+
+
+# Fast start: a search for a ratio with a stored code starts from it, moved as far as the running
+# loop had moved from its own calibration, and walks one-band steps to the flip.
+
+FAST_SEED = 901
+FAST_WARMED = 15e-6     # from lock at N = 16, through about five tracking steps of the warming
+FAR_OFF = 12            # codes the stored FTRIM of ratio 4 is moved by for the fallback
+
+
+def judge_fast_start(bench, case, run, codes, ratio, write, binary):
+    """One fast start after a write in lock; returns the time from the write to lock, or None."""
+    releases = [b for a, b in run.searches() if b > write]
+    if not bench.check(case, "fast start released", logic.present, releases, "release after the write"):
+        return None
+    release = releases[0]
+    start = expected_start(run, codes, ratio, write)
+    bench.check(case, "fast start from code %d at N %d" % (start, logic.ndiv(ratio)), logic.fast_start,
+                run["ftrim"], run["divrstb"], write, release, start, binary)
+    temp = float(np.interp(release, *zip(*run.scenario.temp_pwl))) if run.scenario.temp_pwl else run.params.temp
+    bench.check(case, "fast start position at N %d" % logic.ndiv(ratio), logic.search_position,
+                run["position"].at(release), logic.rule_position(run.params, ratio, int(run["kvco"].at(release)), temp))
+    bench.check(case, "R3 lock in 2 us", logic.rises_within, run["lock"], release, LOCK_LIMIT_S, run.end)
+    locked = run.lock_after(release)
+    print("%s: write at %.3f us, start code %d (stored %d), released %.3f us after it at (%d, %d)%s" % (
+        case, write * 1e6, start, codes[ratio][1], (release - write) * 1e6, run["ftrim"].at(release),
+        run["fine"].at(release), ", locked %.3f us after it" % ((locked - write) * 1e6) if locked else ", never locked"))
+    return None if locked is None else locked - write
+
+
+def case_fast_start(bench, base):
+    codes = stored(base)
+    locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
+
+    # N = 16 warmed by tracking, then 24 and back to 16
+    moved = "fast_start_16_24_16"
+    first = locked_at + FAST_WARMED
+    second = first + RELOCK_S
+    stop = second + RELOCK_S
+    ops = preset_ops(codes) + start_ops(0, ENABLE | TRACKING) + [(first - 0.2e-6, "r", SEARCHES),
+                                                                (first, "w", RATIO, 4), (second, "w", RATIO, 0),
+                                                                (stop - 0.1e-6, "r", SEARCHES)]
+    temps = [(0, 25.0), (locked_at, 25.0), (locked_at + 6e-6, 50.0), (stop, 50.0)]
+    bench.plan(moved, base, Scenario(stop_s=stop, ops=ops, temp_pwl=temps, seed=FAST_SEED))
+
+    # the stored code of N = 24 far off: four steps find no flip and the binary search runs
+    far = "fast_start_far_off"
+    far_at = locked_at + 0.5e-6
+    wrong = dict(codes)
+    wrong[4] = (codes[4][0], min(codes[4][1] + FAR_OFF, 127))
+    ops = preset_ops(codes) + start_ops(0, ENABLE) + [(far_at - 0.1e-6, "w", CALF + 4, wrong[4][1]),
+                                                      (far_at, "w", RATIO, 4)]
+    bench.plan(far, base, Scenario(stop_s=far_at + RELOCK_S, ops=ops, seed=FAST_SEED + 1))
+
+    def judge():
+        run = bench.run(moved)
+        steps = logic.tracking_steps(run["position"], run["busy"], run.lock_after(0) or 0, first)
+        bench.check(moved, "tracking before the first write", logic.present, steps, "tracking step")
+        bench.check(moved, "start code moved by tracking", lambda: [] if expected_start(run, codes, 4, first)
+                    != codes[4][1] else ["fast start at the stored code %d" % codes[4][1]])
+        for write, ratio in ((first, 4), (second, 0)):
+            relock = judge_fast_start(bench, moved, run, codes, ratio, write, binary=False)
+            if relock is not None:
+                bench.notes.setdefault("fast_relock", []).append(relock)
+        bench.check(moved, "one search a write", logic.search_count, run.read(SEARCHES, 0, first),
+                    run.read(SEARCHES, stop - 0.2e-6), 2)
+        judge_gate(bench, moved, run, 0)
+        bench.done(moved)
+
+        run = bench.run(far)
+        judge_fast_start(bench, far, run, wrong, 4, far_at, binary=True)
+        judge_gate(bench, far, run, 4)
+        bench.done(far)
 
     return judge
 
@@ -811,7 +909,7 @@ def case_tracking(bench, base):
 # temperature ramp: the same ring, seed and ops up to its write, which is placed on an edge that
 # the ramp's trace gives, so that its trace follows the ramp's exactly until the write lands.
 
-CONTROLS = ("ftrim", "kvco", "m", "vtap", "divrstb", "busy", "clk_en", "lock", "lol")
+CONTROLS = ("ftrim", "fine", "kvco", "m", "vtap", "divrstb", "busy", "clk_en", "lock", "lol")
 
 
 def judge_placement(bench, case, run, source, before):
@@ -861,7 +959,6 @@ def case_u4(bench, base):
 
     def judge():
         ratio = 3
-        ideal = logic.ideal_code(base, ratio)
         for case, before in cases:
             run, source = bench.run(case), bench.run(TRACKING_CASE)
             cycle, write = u4_write(base, source, before)
@@ -872,8 +969,9 @@ def case_u4(bench, base):
             if bench.check(case, "U4 released after the write", logic.present, releases, "release after the write"):
                 release = releases[0]
                 bench.check(case, "U4 fresh search", logic.fresh_search, run["ftrim"], write, release)
+                rule = logic.rule_position(base, ratio, int(run["kvco"].at(release)))
                 bench.check(case, "U4 newest ratio", logic.equals, "m at the release", run["m"].at(release), ratio)
-                bench.check(case, "U4 newest band", logic.search_code, run["ftrim"].at(release), ideal)
+                bench.check(case, "U4 newest band", logic.search_position, run["position"].at(release), rule)
             bench.check(case, "U4 lock within 4 us", logic.relocks_within, run["lock"], write, RELOCK_S, run.end)
             bench.check(case, "U4 no loss of lock", logic.stays_low, run["lol"], write, run.end)
             bench.check(case, "U4 one search a write", logic.search_count, run.read(SEARCHES, 0, write),
@@ -897,7 +995,7 @@ def u5_write(base, source):
     first = source.lock_after(0)
     if first is None:
         raise LogicError("%s never locked" % TRACKING_CASE)
-    decision = logic.tracking_decision(source["ftrim"], source["busy"], source["clk_en"], first,
+    decision = logic.tracking_decision(source["position"], source["busy"], source["clk_en"], first,
                                        source.params.fref, REF_START)
     cycle = decision - 1
     return cycle, edge_time(cycle, base.fref), decision
@@ -925,14 +1023,15 @@ def case_u5_tracking(bench, base):
         bench.check(case, "U5 write sampled on the tracking decision", logic.change_on_edge, run["busy"],
                     write, 1, cycle + logic.WRITE_TO_SEQUENCER, base.fref, REF_START)
         before, after = write - 0.1e-6, run.end - 0.1e-6
-        steps = logic.tracking_steps(run["ftrim"], run["busy"], before, after)
+        steps = logic.tracking_steps(run["position"], run["busy"], before, after)
         bench.check(case, "U5 STEPS counts steps applied", logic.steps_counted, run.read(STEPS, before - 1e-9, write),
                     run.read(STEPS, after - 1e-9), steps)
         bench.check(case, "U5 one search for the write", logic.search_count, run.read(SEARCHES, before, write),
                     run.read(SEARCHES, after), 1)
         releases = [b for a, b in run.searches() if b > write]
         if bench.check(case, "U5 released after the write", logic.present, releases, "release after the write"):
-            bench.check(case, "U5 fresh search", logic.fresh_search, run["ftrim"], write, releases[0])
+            bench.check(case, "U5 fresh search", lambda: logic.fresh_search(
+                run["ftrim"], write, releases[0], run["divrstb"], expected_start(run, stored(base), TRACKING_RATIO, write)))
         bench.check(case, "U5 relock within 4 us", logic.relocks_within, run["lock"], write, RELOCK_S, run.end)
         judge_gate(bench, case, run, TRACKING_RATIO)
         print("%s: write on edge %d sampled on the decision's edge %d; %d tracking steps after it" % (
@@ -942,7 +1041,7 @@ def case_u5_tracking(bench, base):
     return judge
 
 
-GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "u4", "u5", "boundaries"]
+GROUPS = ["cold", "r1", "r2", "r3", "r6", "fallback", "tracking", "u4", "u5", "fast", "boundaries"]
 
 # The sweep of every count boundary takes 14 calibrations, about 10 CPU minutes, so it runs only
 # when named.
@@ -954,7 +1053,7 @@ def main():
         raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "logic"
     folder.mkdir(parents=True, exist_ok=True)
-    base = Params.typical()
+    base = measured_bands(Params.typical())
 
     groups = sys.argv[1:] or [name for name in GROUPS if name not in LONG]
     wrong = [name for name in groups if name not in GROUPS]
@@ -974,7 +1073,7 @@ def main():
         cold, r9 = case_cold(bench, base), case_r9(bench, base)
         judges.append(lambda: r9(cold()))
     for name, case in (("r1", case_r1), ("r2", case_r2), ("r3", case_r3), ("r6", case_r6),
-                       ("boundaries", case_boundaries)):
+                       ("fast", case_fast_start), ("boundaries", case_boundaries)):
         if name in groups:
             judges.append(case(bench, base))
     if "fallback" in groups:
@@ -1005,6 +1104,9 @@ def main():
     relock = bench.notes.get("relock")
     if relock:
         spice.figure("relock_lock_us", max(relock) * 1e6)
+    fast = bench.notes.get("fast_relock")
+    if fast:
+        spice.figure("fast_start_relock_us", max(fast) * 1e6)
     tile = outcome.get("tile")
     if tile and tile[0] is not None:
         spice.figure("min_tile_period_ps", tile[0] * 1e12)

@@ -1,6 +1,7 @@
 """Checks of the logic bench on hand-made traces."""
 
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -75,15 +76,47 @@ def test_search_code_neighbour_only():
 def test_residual_inside_window():
     t = np.array([0, 1 * US, 2 * US])
     c1 = np.array([0.35, 0.45, 0.21])
-    assert logic.search_residual(t, c1, 0.7, 1 * US) == pytest.approx(0.10)
-    assert logic.search_residual(t, c1, 0.7, 2 * US) == pytest.approx(0.14)
-    assert logic.residual_inside(0.10, 0.7) == []
-    assert logic.residual_inside(0.16, 0.7)
-    assert logic.residual_inside(0.149, 0.7, hysteresis=5e-3)
+    assert logic.lock_voltage(t, c1, 0.5 * US) == pytest.approx(0.40)
+    # the hold tap is vdd/2 - vdd/56, 337.5 mV at 0.7 V
+    assert logic.search_residual(0.40, 0.7) == pytest.approx(0.0625)
+    assert logic.search_residual(0.30, 0.7) == pytest.approx(0.0375)
+    # window 300 to 400 mV at 0.7 V, less the hysteresis
+    assert logic.residual_inside(0.36, 0.7) == []
+    assert logic.residual_inside(0.31, 0.7, hysteresis=5e-3) == []
+    assert logic.residual_inside(0.41, 0.7)
+    assert logic.residual_inside(0.29, 0.7)
+    assert logic.residual_inside(0.397, 0.7, hysteresis=5e-3)
+    assert logic.residual_inside(0.303, 0.7, hysteresis=5e-3)
     with pytest.raises(LogicError):
-        logic.search_residual(t, c1, 0.7, 3 * US)
+        logic.lock_voltage(t, c1, 3 * US)
     with pytest.raises(LogicError):
-        logic.search_residual(t, c1[:2], 0.7, 1 * US)
+        logic.lock_voltage(t, c1[:2], 1 * US)
+
+
+def test_rule_and_nearest_position():
+    params = Params.typical()
+    # At 45 C and the hold tap (337.5 mV) band 24 is fast for 6 GHz (166.67 ps) and 25 slow. At
+    # the fine tap (350 mV) (24, 0) is 165.45 ps, (24, 1) 167.16 and (24, 2) 168.86, so the rule
+    # keeps (24, 0). At the hold (24, 0) is 165.80 ps and (24, 1) 167.50, so (24, 1) is nearest:
+    # the typical ring's fine step (60 mV) is far more than twice the fine tap's 12.5 mV.
+    assert logic.calibration_band(params, 4, temp=45) == 24
+    assert logic.rule_position(params, 4, 1, temp=45) == 72
+    assert logic.ideal_position(params, 4, 1, temp=45) == 73
+    # every band slow, and every band fast
+    assert logic.rule_position(replace(params, fref=1e9), 4, 1) == 0
+    assert logic.rule_position(replace(params, fref=50e6), 4, 1) == 3 * 127 + 2
+    assert logic.search_position(76, 75) == [] and logic.search_position(74, 75) == []
+    assert logic.search_position(77, 75) and logic.search_position(73, 75)
+
+
+def test_fast_start_code():
+    # fine 2 rounds up
+    assert [logic.rounded_code(p) for p in (72, 73, 74, 75)] == [24, 24, 25, 25]
+    # ratio 0 stored at 52 runs at (51, 1): ratio 4 stored at 24 starts one code faster
+    assert logic.fast_start_code(24, 52, 154) == 23
+    assert logic.fast_start_code(24, 52, 158) == 25
+    assert logic.fast_start_code(120, 10, 3 * 30) == 127
+    assert logic.fast_start_code(3, 40, 3 * 30) == 0
 
 
 # lock detector
@@ -181,15 +214,11 @@ def test_kvco_correction_direction_and_size():
     assert logic.kvco_correction(3, 64, 66, 3) == []
 
 
-def test_kvco_correction_one_segment_fewer():
-    # searched to the calibration code itself: 3 alone, or 2 with the segment off
-    assert logic.kvco_correction(3, 64, 64, 2, fewer=True) == []
-    assert logic.kvco_correction(3, 64, 64, 3, fewer=True)
+def test_kvco_correction_at_the_calibration_code():
+    # searched to the calibration code itself: the stored code alone
+    assert logic.kvco_correction(3, 64, 64, 3) == []
     assert logic.kvco_correction(3, 64, 64, 2)
-    assert logic.kvco_correction(3, 64, 64, 2, fewer=None) == []
-    assert logic.kvco_correction(3, 64, 64, 3, fewer=None) == []
-    assert logic.kvco_correction(3, 64, 64, 1, fewer=None)
-    assert logic.kvco_correction(0, 64, 64, 0, fewer=True) == []
+    assert logic.kvco_correction(3, 64, 64, 4)
 
 
 # release sequence
@@ -481,6 +510,51 @@ def test_fresh_search():
     assert logic.fresh_search(ftrim, at_edge(190), at_edge(400)) == []
     # released without a search: the race of U4
     assert logic.fresh_search(ftrim, at_edge(380), at_edge(400))
+
+
+def walk(codes, first=200, spacing=20):
+    """FTRIM set one edge before each count window opens, as the controller does."""
+    ftrim = events([(0, 81)] + [(at_edge(first + spacing * i), c) for i, c in enumerate(codes)], "ftrim")
+    divrstb = events([(0, 0)] + [(at_edge(first + spacing * i + k), v) for i in range(len(codes))
+                                 for k, v in ((2, 1), (12, 0))], "divrstb")
+    return ftrim, divrstb
+
+
+def test_fast_start_trials():
+    ftrim, divrstb = walk([23, 24, 23, 24])
+    assert logic.trials(ftrim, divrstb, at_edge(190), at_edge(400)) == [23, 24, 23, 24]
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(400), 23, binary=False) == []
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(400), 24, binary=False)
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(400), 23, binary=True)
+    assert logic.fresh_search(ftrim, at_edge(190), at_edge(400), divrstb, 23) == []
+    assert logic.fresh_search(ftrim, at_edge(190), at_edge(400), divrstb, 22)
+    with pytest.raises(LogicError):
+        logic.fresh_search(ftrim, at_edge(190), at_edge(400), None, 23)
+
+
+def test_fast_start_fallback():
+    codes = [36, 35, 34, 33, 32, 64, 32, 16, 24, 28, 26, 25, 24, 24]
+    ftrim, divrstb = walk(codes)
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(500), 36, binary=True) == []
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(500), 36, binary=False)
+    assert logic.fast_start(ftrim, divrstb, at_edge(190), at_edge(100 + 500), 35, binary=True)
+    # no window at all
+    assert logic.fast_start(ftrim, divrstb, at_edge(600), at_edge(700), 36, binary=True)
+
+
+def test_position_steps_and_carries():
+    ftrim = events([(0, 64), (0.5 * US, 25), (4 * US, 24), (9 * US, 25)], "ftrim")
+    fine = events([(0, 0), (2 * US, 1), (3 * US, 0), (4 * US, 2), (9 * US, 0)], "fine")
+    busy = events([(0, 1), (0.6 * US, 0)], "busy")
+    position = logic.position_events(ftrim, fine)
+    assert [new for _, _, new in position.changes()] == [75, 76, 75, 74, 75]
+    assert logic.one_code_steps(position, busy) == []
+    assert logic.carries(position, busy) == (1, 1)
+    assert logic.carried_both_ways(position, busy) == []
+    assert logic.carried_both_ways(position, busy, 0, 5 * US) == ["no slower step carried into FTRIM"]
+    # FTRIM and fine a picosecond apart pass through a third position
+    late = events([(0, 0), (2 * US, 1), (3 * US, 0), (4 * US + 1e-12, 2), (9 * US, 0)], "fine")
+    assert logic.one_code_steps(logic.position_events(ftrim, late), busy)
 
 
 def test_steps_counted():

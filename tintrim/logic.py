@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from tintrim import window
+
 FREF = 250e6
 VDD = 0.7
 CAL_WINDOW = 2048            # reference cycles of each gain count
@@ -12,6 +14,8 @@ KVCO_CODES = 8
 TRACK_HOLD_S = 20e-6         # no step back within this after a tracking step
 REGATE_PHASE_S = 50e-12      # clk_en may rise after a faster step once the phase error is under this
 CODES_PER_KVCO_STEP = (10, 15)
+POSITIONS = 3 * 128          # 3 FTRIM + fine, fine 0 to 2
+QUICK_STEPS = 4              # one-band steps of a fast start before the binary search
 
 
 # Every check returns its problems, each a short sentence of what was seen, and an empty list for a
@@ -115,11 +119,74 @@ def status_bits(value):
 
 # band search
 
-def ideal_code(params, ratio, temp=None):
-    """FTRIM code whose band at vdd/2 lies nearest the target."""
+def position_events(ftrim, fine):
+    """The position 3 FTRIM + fine as change events, at every change of either."""
+    times = np.union1d(ftrim.times, fine.times)
+    values = [3 * ftrim.at(t) + fine.at(t) for t in times]
+    return Events(times, values, "position")
+
+
+def hold_voltage(vdd):
+    return window.taps(vdd)[0]
+
+
+def ideal_code(params, ratio, temp=None, kvco=0):
+    """FTRIM code whose band at the hold tap lies nearest the target."""
     target = ndiv(ratio) * params.fref
-    errors = [abs(params.frequency(code, 0, params.vdd / 2, temp) - target) for code in range(128)]
+    hold = hold_voltage(params.vdd)
+    errors = [abs(params.frequency(code, kvco, hold, temp) - target) for code in range(128)]
     return int(np.argmin(errors))
+
+
+def ideal_position(params, ratio, kvco, temp=None):
+    """Position whose frequency at the hold tap lies nearest the target."""
+    target = ndiv(ratio) * params.fref
+    hold = hold_voltage(params.vdd)
+    errors = [abs(1 / params.position_period(p, kvco, hold, temp) - target) for p in range(POSITIONS)]
+    return int(np.argmin(errors))
+
+
+def rule_position(params, ratio, kvco, temp=None):
+    """Position the search's rule gives from the ring's exact frequencies: the flip at the hold
+    tap (band k fast, k + 1 slow), then the slowest of 3k to 3k + 3 still fast at the fine tap."""
+    target = ndiv(ratio) * params.fref
+    taps = window.taps(params.vdd)
+    fast = [params.frequency(code, kvco, taps[0], temp) >= target for code in range(128)]
+    if not fast[0]:
+        return 0
+    k = max(code for code in range(128) if fast[code])
+    if k == 127:
+        return 3 * 127 + 2
+    candidates = [p for p in range(3 * k, 3 * k + 4) if 1 / params.position_period(p, kvco, taps[3], temp) >= target]
+    return max(candidates) if candidates else 3 * k
+
+
+def calibration_band(params, ratio, temp=None):
+    """Band a calibration's search stops at: the slowest fast at the hold tap with every
+    segment on (0 when none is)."""
+    target = ndiv(ratio) * params.fref
+    hold = hold_voltage(params.vdd)
+    fast = [code for code in range(128) if params.frequency(code, 7, hold, temp) >= target]
+    return max(fast) if fast else 0
+
+
+def search_position(final, expected):
+    """The search ends within one third of a band of the rule's position."""
+    if abs(int(final) - int(expected)) > 1:
+        return ["search ended at position %d (%d, %d), expected %d (%d, %d)"
+                % (final, final // 3, final % 3, expected, expected // 3, expected % 3)]
+    return []
+
+
+def rounded_code(position):
+    """FTRIM of a position rounded to whole bands: fine 2 rounds up."""
+    return int(position) // 3 + (1 if int(position) % 3 == 2 else 0)
+
+
+def fast_start_code(stored_target, stored_running, position):
+    """Start code of a fast start: the target ratio's stored FTRIM moved as far as the running
+    loop had moved from its own calibration."""
+    return min(max(int(stored_target) + rounded_code(position) - int(stored_running), 0), 127)
 
 
 def binary_trials(ftrim, start, end):
@@ -144,22 +211,28 @@ def search_code(final, ideal):
     return []
 
 
-def search_residual(c1_time, c1, vdd, when):
-    """|C1 top plate - vdd/2| at time when, in volts."""
+def lock_voltage(c1_time, c1, when):
+    """C1's top plate at time when, in volts."""
     c1_time = np.asarray(c1_time, dtype=float)
     c1 = np.asarray(c1, dtype=float)
     if c1_time.size < 2 or c1_time.size != c1.size or not np.all(np.isfinite(c1)):
         raise LogicError("C1 record missing or garbled")
     if not c1_time[0] <= when <= c1_time[-1]:
-        raise LogicError("residual asked at %.4g s, outside the record" % when)
-    return abs(float(np.interp(when, c1_time, c1)) - vdd / 2)
+        raise LogicError("lock voltage asked at %.4g s, outside the record" % when)
+    return float(np.interp(when, c1_time, c1))
 
 
-def residual_inside(residual, vdd, hysteresis=0.0):
+def search_residual(volts, vdd):
+    """Distance of a lock voltage from the hold tap, the window's frequency centre."""
+    return abs(float(volts) - hold_voltage(vdd))
+
+
+def residual_inside(volts, vdd, hysteresis=0.0):
     """The lock voltage after a search must sit inside vwin's window, so no step is needed."""
-    limit = 3 * vdd / 14 - hysteresis
-    if not residual < limit:
-        return ["lock voltage %.1f mV from vdd/2, window %.1f mV" % (residual * 1e3, limit * 1e3)]
+    low, high = window.thresholds(vdd)
+    if not low + hysteresis < volts < high - hysteresis:
+        return ["lock voltage %.1f mV, window %.1f to %.1f mV"
+                % (volts * 1e3, (low + hysteresis) * 1e3, (high - hysteresis) * 1e3)]
     return []
 
 
@@ -293,23 +366,16 @@ def stored_codes(seen, expected):
             for addr in sorted(expected) if seen[addr] != expected[addr]]
 
 
-def kvco_correction(stored, stored_code, final_code, kvco, per_step=CODES_PER_KVCO_STEP, fewer=False):
+def kvco_correction(stored, stored_code, final_code, kvco, per_step=CODES_PER_KVCO_STEP):
     """KVCO after a search that ended away from the code its calibration was found at.
 
     At a fixed output frequency Kvco goes as 1/C, so a lower code (less capacitance) needs fewer
-    segments: one step per 10 to 15 codes of offset, clamped to 0..7. fewer is True where the
-    search kept the faster band while it was still fast at the low tap, which takes one segment
-    more off, and None where that decision is in doubt.
+    segments: one step per 10 to 15 codes of offset, clamped to 0..7.
     """
     offset = int(stored_code) - int(final_code)
     fewest, most = abs(offset) // per_step[1], -(-abs(offset) // per_step[0])
     sign = -1 if offset > 0 else 1
     allowed = {min(max(int(stored) + sign * n, 0), 7) for n in range(fewest, most + 1)}
-    dropped = {max(code - 1, 0) for code in allowed}
-    if fewer is None:
-        allowed |= dropped
-    elif fewer:
-        allowed = dropped
     if int(kvco) not in allowed:
         return ["KVCO %d after a search at code %d (calibrated %d at code %d), expected one of %s"
                 % (kvco, final_code, stored, stored_code, sorted(allowed))]
@@ -367,31 +433,54 @@ def release_problems(ref_edges, div_edges, release, cpen, hold, ring_hz, ratio, 
 # clock gate and tracking
 
 def clock_gate(ftrim, clk_en, lock, busy, lead, start=0.0, end=math.inf):
-    """clk_en must be low lead seconds before FTRIM moves in a search or one code faster, and may
-    rise only while lock is high."""
+    """clk_en must be low lead seconds before the position (or FTRIM) moves in a search or one
+    step faster, and may rise only while lock is high."""
     problems = []
     for t, old, new in ftrim.changes(start, end):
         guarded = busy.at(t) != 0 or new < old
         if not guarded:
             continue
         if clk_en.at(t - lead) != 0 or clk_en.rises(t - lead, t) or clk_en.at(t) != 0:
-            problems.append("FTRIM %d -> %d at %.3f us with clk_en high within %.0f ps"
-                            % (old, new, t * 1e6, lead * 1e12))
+            problems.append("%s %d -> %d at %.3f us with clk_en high within %.0f ps"
+                            % (ftrim.name, old, new, t * 1e6, lead * 1e12))
     for t in clk_en.rises(start, end):
         if lock.at(t) == 0:
             problems.append("clk_en rose at %.3f us without lock" % (t * 1e6))
     return problems
 
 
-def tracking_steps(ftrim, busy, start=0.0, end=math.inf):
-    """(time, direction) of FTRIM steps taken while not busy; +1 is a slower step."""
-    return [(t, 1 if new > old else -1) for t, old, new in ftrim.changes(start, end) if busy.at(t) == 0]
+def tracking_steps(position, busy, start=0.0, end=math.inf):
+    """(time, direction) of position steps taken while not busy; +1 is a slower step."""
+    return [(t, 1 if new > old else -1) for t, old, new in position.changes(start, end) if busy.at(t) == 0]
 
 
-def one_code_steps(ftrim, busy, start=0.0, end=math.inf):
-    """Tracking steps move FTRIM by exactly one code on one edge, never through other codes."""
-    return ["FTRIM %d -> %d at %.3f us while tracking" % (old, new, t * 1e6)
-            for t, old, new in ftrim.changes(start, end) if busy.at(t) == 0 and abs(new - old) != 1]
+def one_code_steps(position, busy, start=0.0, end=math.inf):
+    """Tracking steps move the position by exactly one third on one edge, never through others."""
+    return ["%s %d -> %d at %.3f us while tracking" % (position.name, old, new, t * 1e6)
+            for t, old, new in position.changes(start, end) if busy.at(t) == 0 and abs(new - old) != 1]
+
+
+def carries(position, busy, start=0.0, end=math.inf):
+    """(faster, slower) counts of tracking steps that carried into FTRIM."""
+    faster = slower = 0
+    for t, old, new in position.changes(start, end):
+        if busy.at(t) != 0 or int(old) // 3 == int(new) // 3:
+            continue
+        if new < old:
+            faster += 1
+        else:
+            slower += 1
+    return faster, slower
+
+
+def carried_both_ways(position, busy, start=0.0, end=math.inf):
+    faster, slower = carries(position, busy, start, end)
+    problems = []
+    if not faster:
+        problems.append("no faster step carried into FTRIM")
+    if not slower:
+        problems.append("no slower step carried into FTRIM")
+    return problems
 
 
 def no_step_back(steps, hold=TRACK_HOLD_S):
@@ -602,13 +691,42 @@ def change_on_edge(signal, after, value, edge, fref=FREF, start=0.0):
     return []
 
 
-def fresh_search(ftrim, write, release):
-    """A binary search from mid-scale between a write and the release that serves it."""
+def trials(ftrim, divrstb, start, end):
+    """FTRIM at the opening of every count window (divrstb rising) in start <= t < end."""
+    return [int(ftrim.at(t)) for t in divrstb.rises(start, end)]
+
+
+def fresh_search(ftrim, write, release, divrstb=None, start_code=None):
+    """A new search between a write and the release that serves it: a binary search from
+    mid-scale, or a fast start whose first trial is start_code."""
+    if start_code is not None:
+        if divrstb is None:
+            raise LogicError("a fast start is judged from divrstb")
+        first = trials(ftrim, divrstb, write, release)
+        if first and first[0] == int(start_code):
+            return []
     try:
         binary_trials(ftrim, write, release)
     except LogicError as error:
         return ["no fresh search after the write at %.3f us: %s" % (write * 1e6, error)]
     return []
+
+
+def fast_start(ftrim, divrstb, write, release, start_code, binary):
+    """A search after a write that starts at start_code, and goes on into the binary search from
+    mid-scale after QUICK_STEPS one-band steps (binary True) or finds the flip before."""
+    seen = trials(ftrim, divrstb, write, release)
+    if not seen:
+        return ["no count window between the write at %.3f us and the release" % (write * 1e6)]
+    problems = []
+    if seen[0] != int(start_code):
+        problems.append("first trial at code %d, fast start code %d" % (seen[0], start_code))
+    went_binary = len(seen) > QUICK_STEPS + 1 and seen[QUICK_STEPS + 1] == 64
+    if binary and not went_binary:
+        problems.append("no binary search after %d steps from code %d: trials %s" % (QUICK_STEPS, start_code, seen[:8]))
+    if not binary and (went_binary or len(seen) > QUICK_STEPS + 3):
+        problems.append("the fast start from code %d fell back: trials %s" % (start_code, seen[:8]))
+    return problems
 
 
 def steps_counted(before, after, steps):
