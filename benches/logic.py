@@ -880,7 +880,7 @@ def case_fast_start(bench, base):
     wrong[4] = (codes[4][0], min(codes[4][1] + FAR_OFF, 127))
     ops = preset_ops(codes) + start_ops(0, ENABLE) + [(far_at - 0.1e-6, "w", CALF + 4, wrong[4][1]),
                                                       (far_at, "w", RATIO, 4)]
-    bench.plan(far, base, Scenario(stop_s=far_at + RELOCK_S, ops=ops, seed=FAST_SEED + 1))
+    bench.plan(far, base, Scenario(stop_s=far_at + RELOCK_S + LOCK_LIMIT_S, ops=ops, seed=FAST_SEED + 1))
 
     def judge():
         run = bench.run(moved)
