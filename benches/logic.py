@@ -27,7 +27,8 @@ ENABLE, AUTO_RELOCK, TRACKING = 1, 2, 4
 
 SETUP_S = 40e-9
 LOCK_LIMIT_S = 2e-6         # lock flag after release
-SEARCH_S = 1.5e-6           # longest search we wait for before the next step
+SEARCH_S = 1.8e-6           # a binary search and the fine decisions, before the next step
+FALLBACK_SEARCH_S = 2.8e-6  # a fast start's four steps, then the binary search and the fine decisions
 CAL_S = 17.9e-6             # search and gain calibration of one ratio
 READ_S = 0.4e-6             # from the end of a calibration to reading its codes
 
@@ -754,7 +755,7 @@ def case_t5(bench, base):
     presets[4] = (codes[4][0], max(codes[4][1] - 25, 0))
     second = SETUP_S + SEARCH_S + 0.5e-6
     ops = preset_ops(presets) + start_ops(0, ENABLE) + [(second, "w", RATIO, 4)]
-    bench.plan(case, base, Scenario(stop_s=second + SEARCH_S + 0.3e-6, ops=ops, seed=701))
+    bench.plan(case, base, Scenario(stop_s=second + FALLBACK_SEARCH_S + 0.3e-6, ops=ops, seed=701))
 
     def judge():
         run = bench.run(case)
@@ -880,7 +881,7 @@ def case_fast_start(bench, base):
     wrong[4] = (codes[4][0], min(codes[4][1] + FAR_OFF, 127))
     ops = preset_ops(codes) + start_ops(0, ENABLE) + [(far_at - 0.1e-6, "w", CALF + 4, wrong[4][1]),
                                                       (far_at, "w", RATIO, 4)]
-    bench.plan(far, base, Scenario(stop_s=far_at + RELOCK_S + LOCK_LIMIT_S, ops=ops, seed=FAST_SEED + 1))
+    bench.plan(far, base, Scenario(stop_s=far_at + FALLBACK_SEARCH_S + LOCK_LIMIT_S, ops=ops, seed=FAST_SEED + 1))
 
     def judge():
         run = bench.run(moved)
