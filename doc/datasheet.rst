@@ -41,6 +41,10 @@ Pins
    * - ftrim0..6
      - in
      - band code; a high bit connects its capacitor, so a higher code is slower
+   * - fine0, fine1
+     - in
+     - fine code fine0 + 2 fine1 (0 to 2 in use): one FTRIM unit cell on one ring node for fine0
+       and on the other two for fine1, so each unit adds a third of the FTRIM LSB
    * - kvco0..2
      - in
      - varactor segments on the tuning node; gain grows as 3 + KVCO
@@ -52,7 +56,8 @@ Pins
      - forces vctrl and C1 to the hold voltage (band search and gain calibration)
    * - vtap0, vtap1
      - in
-     - hold voltage: 00 vdd/2, 01 vdd/2 - vdd/14, 10 vdd/2 + vdd/14
+     - hold voltage: 00 the hold tap (the window's frequency centre), 01 vdd/2 - vdd/14,
+       10 vdd/2 + vdd/14, 11 the fine tap, about half a fine step of vctrl above the hold tap
    * - cpen
      - in
      - enables the detector and pump; low steers both pump currents to the dummy node
@@ -81,26 +86,45 @@ tile clock gated. Setting MODE.enable starts the cold start: every ratio without
 code is searched and calibrated in turn (about 18 us each, 88 us for all five), and then the
 current ratio is searched and the loop released. A write to RATIO starts a search of the new
 ratio with its stored KVCO code, corrected by one step per 12 codes that the search ends away
-from the code the calibration was found at. A write during a search restarts it from mid-scale
-with the newest ratio, however close to the search's last decision it comes: the search is
-cleared when the restart is dispatched, so the loop is released only by the restarted search, at
-the newest ratio's band. Each accepted write outside a calibration starts a search of its own,
-also one that arrives on the cycle after another (see RATIO and SEARCHES below).
+from the code the calibration was found at. A write during a search restarts it with the newest
+ratio, however close to the search's last decision it comes: the search is cleared when the
+restart is dispatched, so the loop is released only by the restarted search, at the newest
+ratio's band. Each accepted write outside a calibration starts a search of its own, also one that
+arrives on the cycle after another (see RATIO and SEARCHES below).
 
-A search holds vctrl at vdd/2, runs a binary search of FTRIM over windows of 16, 16, 16, 16, 16, 32
-and 32 reference cycles, each restarting the divider on a reference edge, then takes one-band steps
-at 32 cycles to the flip and decides between the two bands at the flip from counts at the high and
-low hold taps. The slower band is kept when it reaches the target at the high tap, and otherwise
-the faster one, which runs with one varactor segment fewer when it is still fast at the low tap,
-because it will lock below that tap where the ring's gain is highest. It takes 254 reference cycles
-(1.0 us) from the write (the last, when several come together) to the release when no one-band step
-is needed, and 38 more for each step. At release the divider restarts on a rising reference edge,
-and cpen rises and hold falls on the following falling edge. Lock is declared after 352 reference
-cycles without a slip of the divider against the reference, and the tile clock (clk_en) rises with
-it. With MODE.tracking set, vwin on C1's top plate steps FTRIM one code in lock, at most once in
-2 us, and the tile clock is gated for 96 cycles around each step. A step that falls due on the edge
-on which a ratio write or auto-relock reopens the loop is dropped, since the search sets FTRIM
-anyway, and STEPS does not count it.
+The loop runs at a position of 3 FTRIM + fine, where each step of the fine code is a third of a
+band and a higher position is slower. The controller drives ftrim and fine from one register, so
+all nine bits change on one clock edge.
+
+A search holds vctrl at the hold tap (vtap 00) with the pump off and first finds the flip, band k
+fast and band k + 1 slow there. Every decision restarts the divider on a reference edge and calls
+the ring fast when it gives at least W divider edges in W reference cycles. The first search after
+MODE.enable, and every search of a ratio without a valid stored code, runs a binary search of FTRIM
+over windows of 16, 16, 16, 16, 16, 32 and 32 cycles and then takes one-band steps at 32 cycles to
+the flip. Every later search starts instead from the ratio's stored FTRIM code moved by as many
+codes as the running loop had moved from its own calibration (its position rounded to whole
+codes, less its own ratio's stored FTRIM), and takes one-band steps at 32 cycles from there. When
+four steps find no flip, the binary search runs after all. Two decisions of 64 cycles at the fine
+tap (vtap 11) then place the position: the first at (k, 2), and the second at (k + 1, 0) when that
+was fast, else at (k, 1). The search keeps the slowest of the positions 3k to 3k + 3 that reads
+fast there, and because the fine tap lies half a fine step above the hold tap this is the position
+nearest the target at the hold tap, so the loop locks within about half a fine step of the
+window's frequency centre. A search for the gain calibration stops at band k without the fine
+decisions. For example, a ratio stored at FTRIM 24 whose loop ran at ratio 0 at (51, 1) after
+calibrating at FTRIM 52 starts at code 23.
+
+A fast start that finds the flip at its first step takes 247 reference cycles (0.99 us) from the
+write to the release, 38 more for each further step, and a search that falls back to the binary
+search about 2.3 us. At release the divider restarts on a rising reference edge, and cpen rises and
+hold falls on the following falling edge. Lock is declared after 352 reference cycles without a
+slip of the divider against the reference, and the tile clock (clk_en) rises with it.
+
+With MODE.tracking set, vwin on C1's top plate moves the position one third of a band in lock, at
+most once in 2 us: vhi held for 64 cycles steps it faster (position - 1), vlo slower (position + 1).
+A step from fine 0 faster goes to (FTRIM - 1, 2), and one from fine 2 slower to (FTRIM + 1, 0); the
+ends are (0, 0) and (127, 2). The tile clock is gated for 96 cycles around each step. A step that
+falls due on the edge on which a ratio write or auto-relock reopens the loop is dropped, since the
+search sets the position anyway, and STEPS does not count it.
 
 .. list-table:: Controller ports
    :header-rows: 1
@@ -119,14 +143,14 @@ anyway, and STEPS does not count it.
      - divider output, counted in its own clock domain
    * - vhi, vlo
      - in
-     - vwin: C1's top plate above or below vdd/2 +- 3 vdd/14 (synchronised inside)
+     - vwin: C1's top plate above or below vdd/2 +- vdd/14 (synchronised inside)
    * - wr, addr[4:0], wdata[7:0]
      - in
      - register write, one cycle
    * - rdata[7:0]
      - out
      - register at addr
-   * - ftrim[6:0], kvco[2:0], m[2:0], hold, vtap[1:0], cpen, isel[1:0], divrstb, clk_en
+   * - ftrim[6:0], fine[1:0], kvco[2:0], m[2:0], hold, vtap[1:0], cpen, isel[1:0], divrstb, clk_en
      - out
      - to the pins of the same names on ``pll`` and the clock gate
    * - lock, lol, busy, cal_fail
@@ -148,7 +172,7 @@ anyway, and STEPS does not count it.
      - [2:0] ratio 0 to 4, N = 16 + 2 ratio. Writes of 5 to 7 are refused and set STATUS.error.
        Every accepted write starts a search of its own, also an equal one. In lock it reopens the
        loop, and at any time before the release, the cycle of the search's last decision included,
-       it restarts the search from mid-scale with the newest ratio. A write that arrives on the
+       it restarts the search with the newest ratio. A write that arrives on the
        cycle after another finds the first one's search being started. That search already reads
        the newest ratio and is started once more for the second write, so only the newest ratio is
        searched and both writes are counted. Writes made before MODE.enable is set, on the cycle it
@@ -186,8 +210,13 @@ anyway, and STEPS does not count it.
      - STEPS
      - ro
      - 0
-     - tracking steps applied to FTRIM, modulo 256 (a step dropped because a write or
-       auto-relock reopened the loop on its edge is not counted)
+     - tracking steps applied, each a third of a band, modulo 256 (a step dropped because a
+       write or auto-relock reopened the loop on its edge is not counted)
+   * - 0x07
+     - FINE
+     - ro
+     - 0
+     - [1:0] fine code in use; the position is 3 FTRIM + FINE
    * - 0x08 + r
      - CALK r
      - rw
@@ -218,8 +247,11 @@ Loop
      - 45 uA = 5 x ibias, ibias = (vdd/14)/Rb
    * - Filter
      - R = 22 kOhm, C1 = 5.2 pF, C2 = 130 fF
-   * - Tuning window
-     - vdd/2 +- 0.15 V
+   * - Tracking window
+     - vdd/2 +- vdd/14 on C1's top plate (300 to 400 mV at 0.7 V)
+   * - Hold taps
+     - 00 vdd/2 - vdd/56, 01 vdd/2 - vdd/14, 10 vdd/2 + vdd/14, 11 vdd/2 (values until the
+       ladder is redrawn)
    * - Calibrated Kvco/N
      - 44 MHz/V per N
 
