@@ -302,3 +302,27 @@ Count reset in Icarus
    no falling edge, so Icarus left the count unknown and the whole controller stalled. They now
    take the synchronised reset, and divrstb holds the divider for many cycles after it, so no div
    edge comes near its release.
+
+Fine positions out of order in scaled rings
+   The logic bench moves its ring's bands by scaling every fixed period term, and the fine unit,
+   new in the model, was left out. In a ring scaled to put 6 GHz at code 64 the fine unit stayed
+   at a third of the unscaled LSB, 0.73 of the scaled one, so (k, 2) was slower than (k + 1, 0) and
+   the predicted position came out two thirds from the nearest. The scaling now takes the fine
+   unit along.
+
+Fine tap too close for the typical ring
+   The typical model's bands are 3 % apart at 6 GHz, so a fine step is 60 mV of vctrl at KVCO 1,
+   while the fine tap sits 12.5 mV above the hold tap. The search then keeps the slowest position
+   fast at the fine tap, which locks up to 47.5 mV below the hold tap: at N = 24 and 25 C it kept
+   (24, 2) at 0.290 V, below the 0.300 V threshold. The ring bench measures bands 1.8 % apart
+   (111 MHz at 6 GHz), where a fine step is 24 to 36 mV, and the logic bench now runs a ring with
+   that band step, on which every search of the R1 sweep and every ratio from -40 to 105 C locks
+   inside the window. The fine tap must stay about half a fine step of the ring in use above
+   the hold tap.
+
+Searches outgrew the logic bench's waits
+   The two fine decisions add about 160 reference cycles to every search, so the first search
+   after enable took 1.6 us and a fast start that falls back about 2.3 us. Eleven R1 runs ended
+   before lock could be judged 2 us after the release, and T5's second search was not released
+   before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
+   2.8 us for one that may fall back.

@@ -6,8 +6,8 @@
 //   x is held at or below x_top, the code's first maximum of frequency above vdd/2
 //   f = (1 + vdd_sens (vsup - vdd)) / P,  or pin_hz when it is set
 //   ring phase  = N fref t + rph + phi0,          d rph/dt = f - N fref,   N = 2 (8 + m)
-//               (N, t, rph held at release as N_r, t_r, rph_r)
-//   divider     theta = fref (t - t_r) + e + (frac(ring phase at t_r) - f latency) / N,
+//               (N, t, rph, f held at release as N_r, t_r, rph_r, f_r)
+//   divider     theta = fref (t - t_r) + e + (frac(ring phase at t_r) - f_r latency) / N,
 //               d e/dt = f/N - fref, e = 0 while divrstb is low, t_r = time of release
 //   div rises where theta crosses 1, 2, 3, ...
 // Coefficients a0, a, d are piecewise linear in T between t0 <= t1 <= t2, flat outside.
@@ -25,7 +25,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, 
     inout gnd;
     electrical vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, m0, m1, m2;
     electrical divrstb, tnode, vsup, div, fmon, gnd;
-    electrical rph, trel, rrel, nrel, dex;
+    electrical rph, trel, rrel, nrel, lrel, dex;
 
     parameter real vdd = 0.7;
     parameter real fref = 250e6;
@@ -202,6 +202,13 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, 
         I(nrel, gnd) <+ 1e-12 * ddt(V(nrel, gnd)) + gtrack * (1 - run) * (V(nrel, gnd) - ndiv)
                         + 1e-15 * V(nrel, gnd);
 
+        // The restart latency in ring cycles is held at release too. Taken at the running
+        // frequency, a code step moved theta back by f latency / N, and a step landing on a
+        // divider edge (tracking steps come on reference edges, where a locked divider's edges
+        // sit) gave a second edge 2 ps after the first.
+        I(lrel, gnd) <+ 1e-12 * ddt(V(lrel, gnd)) + gtrack * (1 - run) * (V(lrel, gnd) - f * latency)
+                        + 1e-15 * V(lrel, gnd);
+
         // divider phase beyond fref (t - t_r), zero while held
         I(dex, gnd) <+ 1e-12 * ddt(V(dex, gnd)) - 1e-12 * run * (f / ndiv - fref)
                        + gtrack * (1 - run) * V(dex, gnd) + 1e-15 * V(dex, gnd);
@@ -210,7 +217,7 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, 
         // runs cannot wrap it.
         ring_r = V(nrel, gnd) * fref * (1e-9 * V(trel, gnd) + ttrack) + V(rrel, gnd) + phi0;
         frac_r = ring_r - floor(ring_r);
-        theta = fref * ($abstime - 1e-9 * V(trel, gnd) - ttrack) + V(dex, gnd) + (frac_r - f * latency) / ndiv;
+        theta = fref * ($abstime - 1e-9 * V(trel, gnd) - ttrack) + V(dex, gnd) + (frac_r - V(lrel, gnd)) / ndiv;
 
         // The first cycle after release is blanked: theta starts near 0, where the square is high.
         // Rising and falling edges have their own 10-90 % times.
