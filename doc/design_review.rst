@@ -289,3 +289,45 @@ in the README's results.
        taken after the relock; with the old sequencer the pair counts one search and STEPS
        advances by two for one step. pytest catches both old behaviours at exactly the writes
        one cycle apart and the writes sampled 1 edge before to 1 edge after the decision
+   * - U7
+     - With the window moved below vdd/2 + vdd/14 to meet U6, every search that kept the slower
+       band left the lock voltage above the window, so a tracking step had to come before clk_en
+       (64 + 96 cycles, 0.64 us) and relock took about 2.1 us, over the 2 us stretch. The search
+       already kept the faster band when neither tap reached.
+     - breaks relock_fast
+     - The hold for the search, the one-band steps and the release (vtap 00) sits at the window's
+       frequency centre, and the search ends at the position nearest the target there (U12). The
+       gain calibration keeps its taps at vdd/2 -+ vdd/14 (01, 10). Until the ladder is redrawn
+       the model takes the hold tap at vdd/2 - vdd/56 and the window's thresholds at
+       vdd/2 -+ vdd/14.
+     - Logic bench S5 residual: at lock after every released search (the R1 sweep, the cold
+       start, the register run, the fast starts) C1's top plate must lie inside the window less
+       its hysteresis; model bench relock rows.
+     - covered at tt: logic bench, every lock voltage inside the window, at most 15.8 mV from the
+       hold tap; model bench relock 1.25 us (16 -> 24 1.18 us, 24 -> 16 1.25 us), 1.48 us after
+       a supply step. Not yet run at ss_hot or ff_cold.
+   * - U12
+     - The search ended on FTRIM alone, with its taps at the window's thresholds, and its "else
+       the faster" outcome left the lock voltage below the window. At ss_hot the window holds
+       92 MHz of a 179 MHz band, so 49 % of relocks needed a tracking step before clk_en and 15 %
+       two, the second 2 us later: about 4.5 us.
+     - breaks relock
+     - The search finishes in thirds of a band. After the flip (band k fast, k + 1 slow at the
+       hold tap) two decisions of 64 cycles at the fine tap (vtap 11, about half a fine step
+       above the hold tap) keep the slowest of the positions 3k to 3k + 3 that reads fast there:
+       first (k, 2), then (k + 1, 0) if that was fast, else (k, 1). The two-sided tap rule and the
+       segment fewer are gone. The decisions add about 160 cycles, which the fast start wins
+       back: once a loop has run, a search starts at the ratio's stored FTRIM moved by the running
+       loop's offset from its own calibration and walks one-band steps to the flip, and only when
+       four steps find none does the binary search run.
+     - pytest (tests/test_search.py): the search alone in Icarus with known answers for each
+       fine outcome, the ends, a calibration search, and fast starts below, above, at the flip
+       and five codes off, and the swapped fine order and an endless walk caught. Logic bench:
+       R1 final position against the rule and against the nearest position at the hold tap;
+       fast_start_16_24_16 (ratio 4 and back to 0 after tracking moved the loop at ratio 0) and
+       fast_start_far_off (the stored code 12 off, binary fallback); the ramp's carries both
+       ways. Model bench relock rows.
+     - covered at tt: logic bench, each search within one third of the rule and of the nearest
+       position; the fast starts released 0.99 us after their writes at the rule's position,
+       from code 23 (stored 24) and 51 (stored 52), the far-off one 2.34 us after its write after
+       the binary search. Not yet run at ss_hot or ff_cold.

@@ -272,6 +272,15 @@ High window threshold at the tuning top
    166.63 ps at tt. It is not fixed; it needs the threshold or the tuning window to move, and it
    is listed with the transistor vwin.
 
+Double divider edge on a tracking step
+   The model's divider took its restart latency at the running frequency, so every code step
+   moved its phase back by f latency / N, 0.0004 of a reference cycle for a third of a band at
+   6 GHz. Tracking steps come on reference edges, where a locked divider's edges sit, and in the
+   model's heat ramp at tt a step from (24, 2) to (24, 1) landed 1 ps after a divider edge: the
+   divider rose twice 2 ps apart, the lock detector counted a slip on top of an earlier one, lol
+   rose at 73.65 us and the loop ran to the rail. The latency is now held at release with the
+   other restart values.
+
 Logic
 -----
 

@@ -1,6 +1,7 @@
 import math
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -191,3 +192,28 @@ def test_compiled_fine_bank(osdi, tmp_path):
                         "meas tran fmon find v(fit_fmon) at=5n", "echo tintrim-done", ".endc", ".end"])
     found = measures(run(deck, tmp_path, "vco"))
     assert found["fmon"] * 1e9 == pytest.approx(params.frequency(25, 1, 0.36, temp=65, fine=2), rel=1e-6)
+
+
+def test_code_step_on_a_divider_edge_gives_one_edge(osdi, tmp_path):
+    """Fine code 3 to 0 (3 % faster) 3 ps after a divider edge: the divider must not rise a second
+    time. With the latency taken at the running frequency the step moved the phase back by 9 ps."""
+    params = replace(Params.typical(), div_latency_s=300e-12)
+
+    def edges(name, fine_source):
+        lines, control = sim.osc_lines(params, "osc", "vctrl", "dout", 25, 1, 24, seed=3, osdi=osdi)
+        ring = [i for i, line in enumerate(lines) if line.startswith("Nosc ")][0]
+        nodes = lines[ring].split()
+        nodes[9:11] = ["fine", "fine"]   # the instance, vctrl, ftrim0..6, then fine0 and fine1
+        lines[ring] = " ".join(nodes)
+        deck = "\n".join(["* code step", "Vc vctrl 0 0.35", fine_source] + lines
+                         + [".tran 1p 30n 0 5p uic", ".control", control, "run", "wrdata %s.dat v(dout)" % name,
+                            "echo tintrim-done", ".endc", ".end"])
+        run(deck, tmp_path, name)
+        data = read_wrdata(tmp_path / ("%s.dat" % name))
+        return sim.rising_edges(data[:, 0], data[:, 1], 0.35)
+
+    steady = edges("steady", "Vf fine 0 0.7")
+    at = steady[steady > 10e-9][0] + 3e-12
+    stepped = edges("stepped", "Vf fine 0 PWL(0 0.7 %.15g 0.7 %.15g 0)" % (at - 2e-12, at + 2e-12))
+    assert np.all(np.diff(stepped) > 3e-9)
+    assert stepped.size == steady.size
