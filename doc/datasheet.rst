@@ -286,13 +286,15 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - 62.3 deg (tt), 60.8 deg (ss_hot), 58.8 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.44 us (tt), 1.79 us (ss_hot), 1.46 us (ff_cold), slower direction
-     - model with the controller
+     - 1.25 us (tt, 24 to 16; 1.18 us 16 to 24) with the fast start and the fine decisions;
+       before them 1.44 us (tt), 1.79 us (ss_hot), 1.46 us (ff_cold)
+     - model with the controller (tt: model bench on the search in thirds; the others: sign-off
+       of ce71ce9)
    * - Cold-start calibration of all five ratios
-     - 88 us
+     - 87 us (tt)
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.70 us (tt), 2.12 us (ss_hot), 1.13 us (ff_cold)
+     - 1.46 us (tt); before the search in thirds 1.70 us (tt), 2.12 us (ss_hot), 1.13 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
      - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.59 us (ss_hot) or less
@@ -327,7 +329,8 @@ each corner to the blocks' own benches, with the controller's RTL in it.
        (ff_cold, 6.7 us)
      - model with the controller
    * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
-     - 1.73 us (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
+     - 1.32 us (tt, 29 tracking steps of a third on the way); before the search in thirds 1.73 us
+       (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
      - model with the controller
    * - Divider
      - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods

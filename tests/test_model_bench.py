@@ -28,19 +28,21 @@ def test_points_of_a_straight_curve_are_alike():
 
 
 def test_bowed_curve_loses_gain_at_the_top():
-    # dP/dv = 4 (-7 + 30 x) ps/V: 1.9 times the lock's gain at the bottom, a quarter at the top
+    # dP/dv = 4 (-7 + 30 x) ps/V, less gain towards the top; the trip points lie 63 mV either side
     params = typical_with_tuning((-7e-12, 15e-12, 0.0))
     found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
     lock = found["lock"]
     x = lock["vlock"] - 0.35
-    assert found["high"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 + 30 * 0.17) / (-7 + 30 * x), rel=1e-6)
-    assert found["low"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 - 30 * 0.17) / (-7 + 30 * x), rel=1e-6)
+    edge = window.outer_trips(0.7)[1] - 0.35
+    assert edge == pytest.approx(0.063)
+    assert found["high"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 + 30 * edge) / (-7 + 30 * x), rel=1e-6)
+    assert found["low"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 - 30 * edge) / (-7 + 30 * x), rel=1e-6)
     assert found["high"]["bw_hz"] < lock["bw_hz"] < found["low"]["bw_hz"]
 
 
 def test_point_past_the_tuning_top_counts_as_zero(capsys):
-    # the period stops falling at 0.14 V above vdd/2, inside the high trip point
-    params = typical_with_tuning((-7e-12, 25e-12, 0.0))
+    # the period stops falling at 0.05 V above vdd/2, inside the high trip point
+    params = typical_with_tuning((-7e-12, 70e-12, 0.0))
     found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
     assert found["high"] is None
     assert model_bench.print_point("r4_t25_high", found["high"]) == (0.0, 0.0)
