@@ -329,7 +329,7 @@ each corner to the blocks' own benches, with the controller's RTL in it.
        (ff_cold, 6.7 us)
      - model with the controller
    * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
-     - 1.32 us (tt, 29 tracking steps of a third on the way); before the search in thirds 1.73 us
+     - 1.33 us (tt, 29 tracking steps of a third on the way); before the search in thirds 1.73 us
        (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
      - model with the controller
    * - Divider
