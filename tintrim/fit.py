@@ -570,7 +570,7 @@ def decay_constant(time, values, final, start, band=HOLD_BAND):
 
 
 def hold_resistance(corner, folder, c1, c2):
-    """Effective source resistance of the hold path, from C1 settling to vdd/2."""
+    """Effective source resistance of the hold path, from C1 settling to the hold tap (vtap 00)."""
     run_folder = Path(folder) / "hold"
     start = corner.vdd / 2 + WINDOW
     deck = HOLD_DECK.format(includes=spice.includes(corner), vdd=corner.vdd, edge=EDGE,
@@ -581,7 +581,7 @@ def hold_resistance(corner, folder, c1, c2):
     rise = measure.edge_times(time, hold, corner.vdd / 2)
     if rise.size != 1:
         raise FitError("hold rose %d times" % rise.size)
-    tau = decay_constant(time, c1t, corner.vdd / 2, rise[0])
+    tau = decay_constant(time, c1t, window.HOLD * corner.vdd, rise[0])
     return tau / (c1 + c2), tau
 
 
