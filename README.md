@@ -35,25 +35,39 @@ transistors.
 
 ## How the loop works
 
-The band search holds vctrl at vdd/2 with the pump off and runs a binary search of FTRIM, counting
-divider edges against the reference, as in the automatic band switching of Yasunaga et al. ("A Fully
-Integrated PLL Frequency Synthesizer LSI for Mobile Communication System", section III.A). The gain
-calibration then measures the frequency step for a known vctrl step at KVCO 7 and stores, per ratio,
-the KVCO code whose Kvco/N is nearest 44 MHz/V. On a ratio change the stored code is loaded and the
-search runs, so the loop gain, and with it relock, stays nearly the same at every ratio and corner.
+The band search holds vctrl at the hold tap with the pump off and runs a binary search of FTRIM,
+counting divider edges against the reference, as in the automatic band switching of Yasunaga et al.
+("A Fully Integrated PLL Frequency Synthesizer LSI for Mobile Communication System", section
+III.A). The gain calibration then measures the frequency step for a known vctrl step at KVCO 7 and
+stores, per ratio, the KVCO code whose Kvco/N is nearest 44 MHz/V. On a ratio change the stored
+code is loaded and the search runs, so the loop gain, and with it relock, stays nearly the same at
+every ratio and corner.
+
+The ring's tuning slope falls about six-fold from the bottom of the old window (vdd/2 -+ 3 vdd/14)
+to its top, so in lock the loop is kept in a narrow window about the calibration chord
+(vdd/2 -+ vdd/14) and moves in thirds of a band. Each FTRIM bit is built of 2^k identical unit
+cells, and a two-bit fine bank switches one more unit cell onto one (fine0) or two (fine1) of the
+three ring nodes, so the position 3 FTRIM + fine steps the ring by a third of a band with every
+carry the same size. The search ends with two decisions of 64 cycles at a tap half a fine step
+above the hold, which pick the position nearest the target at the hold; the hold tap sits at
+vdd/2 - vdd/56, the window's frequency centre, because the ring tunes faster below vdd/2 than
+above it.
 
 The controller `tintrim_ctrl` (`rtl/`) does all of this on the reference clock. At cold start it
-calibrates the five ratios in about 88 us; after that a ratio write searches (1.0 us when no
-one-band step is needed) and releases the loop, which settles to 100 ppm and 50 ps within about
-0.5 us. In lock, a window comparator on C1's top plate lets the controller step FTRIM one code at
-a time as the tile heats or cools, with the tile clock gated around each step. The register map
-and the sequences are in the datasheet (`doc/datasheet.rst`).
+calibrates the five ratios in about 87 us. Once a loop has run, a ratio write starts its search
+at the new ratio's stored FTRIM code moved by how far the running loop has drifted from its own
+calibration, and walks one-band steps to the flip; the binary search runs only when four steps
+find none. The loop is then released and settles to 100 ppm and 50 ps. In lock, a window
+comparator on C1's top plate lets the controller step the position one third of a band at a time
+as the tile heats or cools, with the tile clock gated around each step. The register map and the
+sequences are in the datasheet (`doc/datasheet.rst`).
 
 The loop itself is a tristate PFD, a current-steering pump of 45 uA with a replica amplifier that
-holds the dummy node at vctrl, and a second-order filter (22 kOhm, 5.2 pF, 130 fF) with hold switches
-and a 14-resistor ladder for the search and calibration voltages. The pump's reference current is
-(vdd/14)/Rb, with Rb of the filter's resistor kind, so Icp R follows only vdd. A TSPC divide-by-2 and
-three 2/3 cells divide by N = 2 (8 + m).
+holds the dummy node at vctrl, and a second-order filter (22 kOhm, 5.2 pF, 130 fF) with hold
+switches and a 14-resistor ladder for the search and calibration voltages, whose step below vdd/2
+is split in four for the hold tap. The pump's reference current is (vdd/14)/Rb, with Rb of the
+filter's resistor kind, so Icp R follows only vdd. A TSPC divide-by-2 and three 2/3 cells divide by
+N = 2 (8 + m).
 
 ## Results
 
