@@ -18,6 +18,10 @@ COLD, HOT = -40.0, 105.0
 FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
 TUNE_RATIOS = (24,)
+STEP_RATIOS = (24, 16)
+# Overshoot of vctrl after a frequency step in the typical linear loop (step response of the
+# closed loop G / (1 + G), half a reference period of delay): 13.8 % at 86 ns.
+UNDERSHOOT = 0.138
 TUNE_SPAN = 0.24     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
 TUNE_STEP = 0.02
 
@@ -167,9 +171,50 @@ def tuning_rows(sweep, ratios, middle_freqs):
     return rows
 
 
+def drift_rows(corner, folder):
+    """Temperature hold at the N = 24 band, from -40 to 105 C at fixed codes."""
+    cold = ring.Sweep(corner, folder, temp=COLD, name="cold")
+    hot = ring.Sweep(corner, folder, temp=HOT, name="hot")
+    half_cold, shift_up = hold_point(cold, hot)
+    half_hot, shift_down = hold_point(hot, cold)
+    margin = 1e3 * ring.WINDOW - max(half_cold, half_hot) - max(abs(shift_up), abs(shift_down))
+    spice.figure("temp_hold_margin_mv", margin)
+    spice.figure("temp_shift_mv", max(abs(shift_up), abs(shift_down)))
+    spice.figure("temp_half_band_mv", max(half_cold, half_hot))
+
+
+def tracking_steps_mv(sweep, steps, codes):
+    """Every fine step and carry from the calibrated code and from the code below it, in mV of
+    vctrl at the local slope at vdd/2 (KVCO code as calibrated), for each N in `codes`."""
+    middle = sweep.corner.vdd / 2
+    result = []
+    for ndiv, (ftrim, kvco) in codes.items():
+        above, below = sweep([(ftrim, kvco, middle + TUNE_STEP), (ftrim, kvco, middle - TUNE_STEP)])
+        slope = (above - below) / (2 * TUNE_STEP)
+        for start_code, _, _, _, share in steps:
+            if start_code in (ftrim - 1, ftrim):
+                nominal = step_nominal(sweep, start_code)
+                result.append(1e3 * share * nominal / slope)
+    return result
+
+
+def step_nominal(sweep, code):
+    """Nominal fine step at FTRIM code, Hz: a third of f(k, 0) - f(k + 1, 0) at KVCO 0 and vdd/2."""
+    middle = sweep.corner.vdd / 2
+    here, after = sweep([(code, 0, middle), (code + 1, 0, middle)])
+    return (here - after) / ring.FINE_USED
+
+
 def main():
     corner = spice.Corner()
     folder = corner.dir
+
+    # The drift row has no conditions, so it alone is measured at the corner's own point, and
+    # only there.
+    if ring.drift_point(corner):
+        drift_rows(corner, folder)
+        spice.figure("cpu_s", spice.cpu_seconds())
+        return
 
     # bands over the window at KVCO 0
     sweep = ring.Sweep(corner, folder, name="band")
@@ -202,23 +247,6 @@ def main():
                         % (middle, start_code, start_fine, stop_code, stop_fine,
                            fine_freqs[(start_code, start_fine)], fine_freqs[(stop_code, stop_fine)], share))
 
-    # tuning curves at the calibrated codes, and the window's room at N = 24
-    middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
-    tuning = tuning_rows(settled, TUNE_RATIOS, middle_freqs)
-    with open(folder / "tuning.csv", "w") as table:
-        table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
-        for ndiv in TUNE_RATIOS:
-            for row in tuning[ndiv]["segments"]:
-                table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
-    trip_low, trip_high = window.outer_trips(corner.vdd)
-
-    # temperature hold at the N = 24 band
-    cold = ring.Sweep(corner, folder, temp=COLD, name="cold")
-    hot = ring.Sweep(corner, folder, temp=HOT, name="hot")
-    half_cold, shift_up = hold_point(cold, hot)
-    half_hot, shift_down = hold_point(hot, cold)
-    margin = 1e3 * ring.WINDOW - max(half_cold, half_hot) - max(abs(shift_up), abs(shift_down))
-
     spice.figure("cover_lo_ghz", cover_low / 1e9)
     spice.figure("cover_hi_ghz", cover_high / 1e9)
     spice.figure("overlap_min_pct", overlap)
@@ -228,22 +256,44 @@ def main():
     spice.figure("bands", len(bands))
     spice.figure("f_code0_ghz", fastest / 1e9)
     spice.figure("f_code127_ghz", slowest / 1e9)
-    spice.figure("temp_hold_margin_mv", margin)
-    spice.figure("temp_shift_mv", max(abs(shift_up), abs(shift_down)))
-    spice.figure("temp_half_band_mv", max(half_cold, half_hot))
     spice.figure("fine_step_min", min(row[4] for row in steps))
     spice.figure("fine_step_max", max(row[4] for row in steps))
     spice.figure("fine_steps", len(steps))
-    spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
-    spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
-    for ndiv in TUNE_RATIOS:
-        result = tuning[ndiv]
-        spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
-        spice.figure("tune%d_kvco" % ndiv, result["kvco"])
-        spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
-        spice.figure("tune%d_top_v" % ndiv, result["top"])
-        spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
-        spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
+    # The window rows hold at wire load x1 alone, so the tuning curves are not run at x2.
+    if corner.wscale == 1.0:
+        # tuning curves at the calibrated codes, and the window's room at N = 24
+        middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
+        tuning = tuning_rows(settled, TUNE_RATIOS, middle_freqs)
+        with open(folder / "tuning.csv", "w") as table:
+            table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
+            for ndiv in TUNE_RATIOS:
+                for row in tuning[ndiv]["segments"]:
+                    table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
+        trip_low, trip_high = window.outer_trips(corner.vdd)
+
+        spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
+        spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
+        for ndiv in TUNE_RATIOS:
+            result = tuning[ndiv]
+            spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
+            spice.figure("tune%d_kvco" % ndiv, result["kvco"])
+            spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
+            spice.figure("tune%d_top_v" % ndiv, result["top"])
+            spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
+            spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
+
+        # tracking steps against the window, at the calibrated N = 24 and N = 16 codes
+        codes = {ndiv: (tuning[ndiv]["ftrim"], tuning[ndiv]["kvco"]) for ndiv in TUNE_RATIOS}
+        codes.update(calibrated(settled, [n for n in STEP_RATIOS if n not in codes], middle_freqs))
+        tracking = tracking_steps_mv(settled, steps, codes)
+        inner_low, inner_high = window.inner_trips(corner.vdd)
+        room = ring.step_room(1e3 * inner_low, 1e3 * inner_high, 1e3 * window.HYSTERESIS, tracking, UNDERSHOOT)
+        spice.figure("window_step_room_mv", room)
+        spice.figure("tracking_step_max_mv", max(abs(v) for v in tracking))
+        for ndiv in STEP_RATIOS:
+            spice.figure("step%d_ftrim" % ndiv, codes[ndiv][0])
+            spice.figure("step%d_kvco" % ndiv, codes[ndiv][1])
+
     spice.figure("cpu_s", spice.cpu_seconds())
 
 

@@ -516,6 +516,23 @@ class Sweep:
         return [self.known[p] for p in points]
 
 
+def drift_point(corner):
+    """True at a corner's own point, the one without `at` conditions, whose run folder bears the
+    corner's name alone. Only the temperature drift row is measured there."""
+    return bool(corner.name) and corner.dir.name == corner.name
+
+
+def step_room(inner_low, inner_high, hysteresis, steps_mv, undershoot):
+    """Window from trip point to trip point less the hysteresis and the largest tracking step
+    in vctrl, grown by the loop's undershoot, all in mV."""
+    steps = np.asarray(steps_mv, dtype=float)
+    if steps.ndim != 1 or not steps.size or not np.all(np.isfinite(steps)):
+        raise ValueError("tracking steps must be finite numbers")
+    if inner_high <= inner_low:
+        raise ValueError("the inner trip points are crossed")
+    return inner_high - inner_low - hysteresis - np.max(np.abs(steps)) * (1 + undershoot)
+
+
 def find_code(sweep, target, kvco=0, vctrl=None):
     """FTRIM code whose frequency at vctrl (default vdd/2) is nearest target.
 
