@@ -364,3 +364,41 @@ def test_fine_rows_over_the_codes_in_use():
     # 6.0 GHz is held by codes 8 to 12, 4.0 GHz by 108 to 112
     assert codes[0] == 7 and codes[-1] == 113
     assert (8, 2) in freqs and (14, 0) in freqs and (15, 0) not in freqs
+
+
+# the window's room for one tracking step
+
+def test_step_room_known_answer():
+    # 60 mV between trip points, 5 of hysteresis, the largest step 30 mV grown by 13.8 %
+    room = ring.step_room(320.0, 380.0, 5.0, [10.0, -30.0, 20.0], 0.138)
+    assert room == pytest.approx(60 - 5 - 30 * 1.138)
+
+
+def test_step_room_takes_the_largest_step_in_either_order():
+    assert ring.step_room(300.0, 400.0, 5.0, [12.0, 40.0], 0.1) == pytest.approx(51.0)
+    assert ring.step_room(300.0, 400.0, 5.0, [40.0, 12.0], 0.1) == pytest.approx(51.0)
+
+
+@pytest.mark.parametrize("low, high, steps", [(320.0, 380.0, []), (320.0, 380.0, [10.0, float("nan")]),
+                                              (380.0, 320.0, [10.0])])
+def test_step_room_refuses_bad_input(low, high, steps):
+    with pytest.raises(ValueError):
+        ring.step_room(low, high, 5.0, steps, 0.138)
+
+
+def test_drift_point_is_the_corner_alone(tmp_path):
+    assert ring.drift_point(SimpleNamespace(name="tt", dir=tmp_path / "tt"))
+    assert not ring.drift_point(SimpleNamespace(name="tt", dir=tmp_path / "tt_temp_-40"))
+    assert not ring.drift_point(SimpleNamespace(name="ss_hot", dir=tmp_path / "ss_hot_temp_105"))
+    assert not ring.drift_point(SimpleNamespace(name="", dir=tmp_path / ""))
+
+
+def test_tracking_steps_in_millivolts():
+    # nominal fine step 20/3 MHz; at KVCO 1 the local gain is 1.2 GHz/V
+    tent = Tent(top=0.6)
+    steps = [(9, 0, 9, 1, 0.5), (9, 2, 10, 0, 1.5), (10, 0, 10, 1, 1.0), (10, 2, 11, 0, -0.9),
+             (11, 0, 11, 1, 3.0)]
+    result = ring_bench.tracking_steps_mv(tent, steps, {24: (10, 1)})
+    unit = 20e6 / 3 / 1.2e9 * 1e3
+    assert sorted(result) == pytest.approx(sorted([0.5 * unit, 1.5 * unit, unit, -0.9 * unit]))
+    assert max(abs(v) for v in result) == pytest.approx(1.5 * unit)
