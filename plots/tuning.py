@@ -34,7 +34,7 @@ def main(run):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text("".join((spice.ANALOG / ("%s.sp" % cell)).read_text()
-                               for cell in ("ring_inv", "capbank", "varbank")))
+                               for cell in ("ring_inv", "capbank", "varbank", "bias")))
     corner = spice.Corner({"SIGNOFF_HEADER": str(run / "header.spice"),
                            "SIGNOFF_NETLIST": str(netlist),
                            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd),

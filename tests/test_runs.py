@@ -177,7 +177,8 @@ class Corner:
 def test_operating_points_come_from_the_tuning_fit(monkeypatch, tmp_path, vdd):
     asked = []
 
-    def simulate(corner, points, folder, name, temp, guesses, bias_block=False):
+    def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
+                 bias_block=True, start_time=0.0):
         asked.extend(points)
         return [5e9 * (1 - 0.01 * f) + 1e9 * (v - vdd / 2) for f, _, v in points]
 

@@ -506,10 +506,8 @@ class Sweep:
         while new:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
-            # start_time only when set, so that stand-ins for simulate need not know it
-            settle = {"start_time": self.start_time} if self.start_time else {}
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group], **settle)
+                             self.temp, [guesses[p] for p in group], start_time=self.start_time)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
