@@ -6,6 +6,7 @@
 * one, so every code step adds the same cell and a carry moves as far as a fine step.
 * Each code line comes in twice from its driver in the vco: the switch gate (ftrimk)
 * and its inverse (ftrimkb) for the pull-down.
+*
 * Each bit below is written as the exact parallel combination of its 2^k cells:
 * capacitor, wire and every device scaled by 2^k, junction areas and perimeters
 * included. The cells of a bit share their node and gate, so their own nets move

@@ -308,12 +308,30 @@ in the README's results.
        it and gated the tile for 16 to 19 % of its cycles. The carries 31 to 32 and 63 to 64 moved 3.3 and 3.8
        fine steps.
      - breaks the tile's timing
-     - Every FTRIM bit is 2^k identical unit cells, each with its own switch, net, pull-down and
-       gate buffer, and the two fine bits switch the same cell onto one and onto two of the three
-       ring nodes.
+     - Every FTRIM bit is 2^k identical unit cells, each with its own switch, net and pull-down,
+       and the two fine bits switch the same cell onto one and onto two of the three ring nodes.
+       Each code line is buffered once at the banks by two inverters sized for the switch gates
+       of every bank on the line, which hold the wide bits' gates against the ring swing.
      - ring bench rows fine_step_low and fine_step_high, and the same pair with doubled wire loads:
        every fine step and carry over the codes in use for N = 16 to 24, 0.5 to 1.5 fine steps
-     - covered: every fine step and carry over the codes in use is 0.915 to 1.164 fine steps at
-       tt, ss_hot and ff_cold and both temperature ends, and 0.919 to 1.140 with doubled wire
-       loads (ring bench runs on the design of commit 0950ed3); pytest checks the step arithmetic
-       on known answers, in both orders and on garbled input
+     - covered at tt: with the shared code line drivers every fine step and carry over the codes
+       in use is FINE_TT fine steps at both temperature ends, and FINE_TT2 with doubled wire loads
+       (ring bench at tt). The bank with a buffer in every cell gave 0.915 to 1.164 at tt, ss_hot
+       and ff_cold (commit 0950ed3); ss_hot and ff_cold have not been run on the shared drivers.
+       pytest checks the step arithmetic on known answers, in both orders and on garbled input
+   * - U13
+     - At ss_hot (0.665 V) the tracking window is 95 mV. Less 35 mV of 3σ offset and hysteresis it
+       holds 58 MHz at 0.965 GHz/V, against a fine step of 60 MHz before the loop's undershoot.
+       The ladder taps narrow the window at low supply while the offsets stay the same.
+     - breaks tracking at the slow corner
+     - The ring bench row window_step_room measures the window from the low threshold's inner trip
+       point to the high one's, less the hysteresis, less the largest tracking step in vctrl
+       (every fine step and carry from the calibrated N = 24 and N = 16 codes and the code below
+       each, over the local slope at vdd/2) grown by the typical loop's undershoot of vctrl
+       after a frequency step (13.8 %). It reads the window from the tracking window's own
+       thresholds, offset and hysteresis, so it follows when the window is narrowed.
+     - ring bench row window_step_room, at least 0 mV at every corner and both temperature ends
+     - covered at tt: STEP_TT with the window of vdd/2 ± 3 vdd/14 and a 15 mV offset, and
+       STEP_NARROW worked out from the same runs for vdd/2 ± vdd/14 and 8 mV (ring bench at tt);
+       ss_hot and ff_cold not run yet. pytest checks the arithmetic on a known answer, in both
+       orders and on garbled input
