@@ -315,7 +315,7 @@ in the README's results.
      - ring bench rows fine_step_low and fine_step_high, and the same pair with doubled wire loads:
        every fine step and carry over the codes in use for N = 16 to 24, 0.5 to 1.5 fine steps
      - covered at tt: with the shared code line drivers every fine step and carry over the codes
-       in use is FINE_TT fine steps at both temperature ends, and FINE_TT2 with doubled wire loads
+       in use is 0.953 to 1.081 fine steps at both temperature ends, and 0.939 to 1.100 with doubled wire loads
        (ring bench at tt). The bank with a buffer in every cell gave 0.915 to 1.164 at tt, ss_hot
        and ff_cold (commit 0950ed3); ss_hot and ff_cold have not been run on the shared drivers.
        pytest checks the step arithmetic on known answers, in both orders and on garbled input
@@ -331,7 +331,7 @@ in the README's results.
        after a frequency step (13.8 %). It reads the window from the tracking window's own
        thresholds, offset and hysteresis, so it follows when the window is narrowed.
      - ring bench row window_step_room, at least 0 mV at every corner and both temperature ends
-     - covered at tt: STEP_TT with the window of vdd/2 ± 3 vdd/14 and a 15 mV offset, and
-       STEP_NARROW worked out from the same runs for vdd/2 ± vdd/14 and 8 mV (ring bench at tt);
+     - covered at tt: 226 and 229 mV at 105 and −40 °C with the window of vdd/2 ± 3 vdd/14 and a 15 mV offset, and
+       40.2 and 42.7 mV worked out from the same runs for vdd/2 ± vdd/14 and 8 mV (ring bench at tt);
        ss_hot and ff_cold not run yet. pytest checks the arithmetic on a known answer, in both
        orders and on garbled input

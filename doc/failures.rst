@@ -167,8 +167,20 @@ Code-line ripple in the wide bits
    through 1 kOhm, the steps 31 to 32 and 63 to 64 at ss_hot came out 0.92 and 0.89 of a cell and
    their carries 0.83 and 0.75 fine steps. The ring swing couples through the switch drains into
    the gates, and a shared line cannot hold the gates of 32 or 64 cells. With 1 Ohm lines every
-   step was 0.99 to 1.02. Each cell now drives its own switch gate from a two-inverter buffer,
-   and the steps are 0.99 to 1.02 with the 1 kOhm lines.
+   step was 0.99 to 1.02. A two-inverter buffer in every cell fixed it (0.99 to 1.02 with the
+   1 kOhm lines), but it took the banks from 21 to 144 devices and the ring bench from 96 to 233
+   CPU seconds a point to 530 to 1090. Each code line is now buffered once in the vco, next to the
+   banks, by two inverters of 3 2^k fins, and at tt the carries 31 to 32 and 63 to 64 come out
+   0.998 and 1.015 fine steps.
+
+Ring bench over its CPU target
+   On the shared code line drivers the ring bench took 311 to 375 CPU seconds at each of its four temperature points at tt against the 300 CPU seconds
+   it aims at. The temperature drift sweeps now run only at the corner's own point (the drift row
+   has no other), and the tuning curves only at wire load x1 (the window rows are not asked at
+   x2), which changes no figure. What is left is mostly the band sweep over every code in the
+   range at both window ends and the fine steps over the codes in use, each ring run waiting 5 ns
+   for vbp to settle. Shorter settle and measure times have not been tried yet, because each
+   must first be shown to leave the printed figures where they are.
 
 Ring drifting after the operating point
    At ff_cold, fine steps measured one after another in one ring run came out 0.83 to 1.10 fine
