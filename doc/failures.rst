@@ -179,8 +179,11 @@ Ring bench over its CPU target
    has no other), and the tuning curves only at wire load x1 (the window rows are not asked at
    x2), which changes no figure. What is left is mostly the band sweep over every code in the
    range at both window ends and the fine steps over the codes in use, each ring run waiting 5 ns
-   for vbp to settle. Shorter settle and measure times have not been tried yet, because each
-   must first be shown to leave the printed figures where they are.
+   for vbp to settle. One shorter settle was tried at tt and -40 C: with every off cell's net held
+   by its pull-down, the extra cycles after a code step that turns bits off looked unneeded,
+   but without them fine_step_max moved from 1.015 to 1.035, the band step at 6 GHz from 91.83
+   to 91.72 MHz and the tuning top by 0.24 mV, and the point took 544 CPU seconds instead of 375.
+   The extra cycles stay. Shorter measure times have not been tried.
 
 Ring drifting after the operating point
    At ff_cold, fine steps measured one after another in one ring run came out 0.83 to 1.10 fine
