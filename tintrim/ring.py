@@ -285,10 +285,10 @@ def segment_slopes(vctrl, freq):
 def settle_cycles(before, after):
     """Cycles to skip after stepping from point `before` to point `after`.
 
-    A bit that switches its capacitor off leaves the bottom plate floating,
-    and that node takes longer to find its level the larger the capacitor,
-    so the wait grows with the highest bit turned off. The first point of a
-    run waits START_CYCLES for the ring to start up.
+    The wait grows with the highest bit turned off. Every off cell's net has
+    a pull-down, but without these cycles the fine steps at tt and -40 C
+    still moved by up to 2 %. The first point of a run waits START_CYCLES
+    for the ring to start up.
     """
     if before is None:
         return START_CYCLES
