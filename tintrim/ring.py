@@ -285,10 +285,10 @@ def segment_slopes(vctrl, freq):
 def settle_cycles(before, after):
     """Cycles to skip after stepping from point `before` to point `after`.
 
-    A bit that switches its capacitor off leaves the bottom plate floating,
-    and that node takes longer to find its level the larger the capacitor,
-    so the wait grows with the highest bit turned off. The first point of a
-    run waits START_CYCLES for the ring to start up.
+    The wait grows with the highest bit turned off. Every off cell's net has
+    a pull-down, but without these cycles the fine steps at tt and -40 C
+    still moved by up to 2 %. The first point of a run waits START_CYCLES
+    for the ring to start up.
     """
     if before is None:
         return START_CYCLES
@@ -506,14 +506,29 @@ class Sweep:
         while new:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
-            # start_time only when set, so that stand-ins for simulate need not know it
-            settle = {"start_time": self.start_time} if self.start_time else {}
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group], **settle)
+                             self.temp, [guesses[p] for p in group], start_time=self.start_time)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
         return [self.known[p] for p in points]
+
+
+def drift_point(corner):
+    """True at a corner's own point, the one without `at` conditions, whose run folder bears the
+    corner's name alone. Only the temperature drift row is measured there."""
+    return bool(corner.name) and corner.dir.name == corner.name
+
+
+def step_room(inner_low, inner_high, hysteresis, steps_mv, undershoot):
+    """Window from trip point to trip point less the hysteresis and the largest tracking step
+    in vctrl, grown by the loop's undershoot, all in mV."""
+    steps = np.asarray(steps_mv, dtype=float)
+    if steps.ndim != 1 or not steps.size or not np.all(np.isfinite(steps)):
+        raise ValueError("tracking steps must be finite numbers")
+    if inner_high <= inner_low:
+        raise ValueError("the inner trip points are crossed")
+    return inner_high - inner_low - hysteresis - np.max(np.abs(steps)) * (1 + undershoot)
 
 
 def find_code(sweep, target, kvco=0, vctrl=None):
