@@ -372,9 +372,9 @@ in the README's results.
      - breaks relock_fast
      - The hold for the search, the one-band steps and the release (vtap 00) sits at the window's
        frequency centre, and the search ends at the position nearest the target there (U12). The
-       gain calibration keeps its taps at vdd/2 -+ vdd/14 (01, 10). Until the ladder is redrawn
-       the model takes the hold tap at vdd/2 - vdd/56 and the window's thresholds at
-       vdd/2 -+ vdd/14.
+       gain calibration keeps its taps at vdd/2 -+ vdd/14 (01, 10). The filter's ladder splits
+       its step below vdd/2 in four, and the hold tap is the first of them, vdd/2 - vdd/56;
+       the model takes the same taps and the window's thresholds at vdd/2 -+ vdd/14.
      - Logic bench S5 residual: at lock after every released search (the R1 sweep, the cold
        start, the register run, the fast starts) C1's top plate must lie inside the window less
        its hysteresis; model bench relock rows.
@@ -422,3 +422,42 @@ in the README's results.
        40.2 and 42.7 mV worked out from the same runs for vdd/2 ± vdd/14 and 8 mV (ring bench at tt);
        ss_hot and ff_cold not run yet. pytest checks the arithmetic on a known answer, in both
        orders and on garbled input
+   * - U2
+     - ff_cold, -40 C: the high threshold (0.525 V) sat at the ring's tuning top (0.5247 V), so a
+       tracking step came only after the loop had reached the rail, and the tile clock ran at
+       165.63 ps, 0.6 % short of 6.0 GHz, while clk_en was high.
+     - breaks the tile's timing
+     - The window is narrowed to vdd/2 -+ vdd/14, taps of the filter's ladder, and the model's
+       comparators take the same thresholds. The ring bench prints the tuning range left beyond
+       each threshold's outer trip point, and the model's ramps, cold to hot and hot to cold,
+       print the shortest tile period while clk_en is high.
+     - ring bench rows window_top_room and window_bottom_room (at least 25 mV); model bench row
+       ramp_period (at least 166.667 ps)
+     - window rooms covered at tt (146 and 168 mV above, 287 mV below, worked out for the narrow
+       window from the ring bench at tt); ramp_period pending (see the pending list); the
+       figures at every corner are in the README's results
+   * - U6
+     - tt, N = 24, KVCO 1: no placement of the old window met the bandwidth rows, because the
+       slope stays within the rows only over 0.245 to 0.423 V, which holds 74 MHz with the
+       ladder's taps against band steps of 101 to 179 MHz; at ff_cold the old thresholds lay
+       7.5 mV outside the pump's range of vdd/2 -+ 0.15 V.
+     - breaks bandwidth rows or tracking
+     - Tracking in thirds of a band (U10) lets the window shrink to vdd/2 -+ vdd/14, inside the
+       span where the slope holds the rows at tt. The pump's currents and the static phase error
+       are judged at the window's outer trip points (3-sigma offset and hysteresis included).
+     - model bench rows at the trip points; detector and pump bench rows pump_range (Icp within
+       10 %) and static_phase_error at the outer trip points and vdd/2
+     - pump covered at tt: Icp within 1.0 and 1.3 % at -40 and 105 C, static phase error 14.3 ps
+       (detector and pump bench at tt, commit cf04439); model rows as in the README's results
+   * - U10
+     - The tuning curve cannot be flattened in this kit: at tt, FTRIM 25, the largest over the
+       smallest 20 mV slope over 0.22 to 0.48 V is 6.3 today, 7.5 with half the varactors lvt,
+       and 4.1 at best with turned-round pmos_slvt parts, which cost 1.57 GHz of range.
+     - rules out the varactor fix of U1 and U6
+     - Tracking in thirds of a band from a two-bit fine bank (the FTRIM unit cell on one and on
+       two of the three ring nodes), a bank of identical unit cells so that every carry is one
+       cell (U11), and a window of vdd/2 -+ vdd/14 about the calibration chord. The search ends
+       at the position nearest the target at the hold (U12).
+     - ring bench fine-step rows; model bench rows at the trip points; logic bench tracking
+       through carries both ways
+     - covered: see U11, U12 and the README's results
