@@ -175,7 +175,12 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     c_var = fit.varactor_load(corner, folder, ftrim, [kvco], corner.temp)[kvco]
 
     points, freqs = fit.global_points(ring_runs, corner.temp)
-    operating = fit.operating_points({0: (ftrim, kvco)})
+    # The codes either side of the loop's own are weighted too: the search's last one-band steps
+    # and its fine decisions run there, and the global points alone left the LSB's period 5 times
+    # too large at tt, so the model's search ended a band and a third from the ring's.
+    neighbours = {n: (code, kvco) for n, code in enumerate(range(ftrim - 2, ftrim + 3))
+                  if 0 <= code < ring.CODES}
+    operating = fit.operating_points(neighbours)
     operating_freqs = ring_runs(corner.temp, operating)
     weights = [1.0] * len(points) + [fit.OPERATING_WEIGHT] * len(operating)
     a0, a, d = fit.fit_period(points + operating, list(freqs) + list(operating_freqs), weights)
