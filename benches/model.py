@@ -178,10 +178,10 @@ def calibrate(model, name):
 POINTS = ("low", "lock", "high")    # C1 at the low threshold's outer trip point, the lock voltage, the high one's
 
 
-def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
-    """Bandwidth and margin at the lock voltage, or at vctrl; None when the ring cannot reach N fref
-    at that code or has no gain at vctrl."""
-    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel, vctrl)
+def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None, fine=0):
+    """Bandwidth and margin at the lock voltage of the position (ftrim, fine), or at vctrl; None
+    when the ring cannot reach N fref there or has no gain at vctrl."""
+    found = fit.linear_loop(params, ratio, ftrim, kvco, temp, fit.c_var_at(c_var, kvco), isel, vctrl, fine)
     if found is None:
         return None
     loop, v, kvco_n = found
@@ -189,12 +189,12 @@ def loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, vctrl=None):
             "kvco_n": kvco_n, "inside": int(abs(v - params.vdd / 2) <= fit.WINDOW)}
 
 
-def operating_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0):
+def operating_figures(params, ratio, ftrim, kvco, temp, c_var, isel=0, fine=0):
     """Loop figures at the lock voltage and with C1's top plate at each threshold's outer trip
     point, where tracking lets the loop sit for as long as the temperature drifts."""
     low, high = window.outer_trips(params.vdd)
     at = {"low": low, "lock": None, "high": high}
-    return {point: loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel, at[point]) for point in POINTS}
+    return {point: loop_figures(params, ratio, ftrim, kvco, temp, c_var, isel, at[point], fine) for point in POINTS}
 
 
 def print_loop(prefix, figures):
@@ -294,8 +294,8 @@ def relock_run(model, codes):
 
 
 def running_codes(trace, ends):
-    """FTRIM, KVCO and lock of each ratio just before the write that ends its stay."""
-    return {r: tuple(trace.value_at(name, t - 10e-9) for name in ("ftrim", "kvco", "lock"))
+    """FTRIM, KVCO, lock and fine code of each ratio just before the write that ends its stay."""
+    return {r: tuple(trace.value_at(name, t - 10e-9) for name in ("ftrim", "kvco", "lock", "fine"))
             for r, t in ends.items()}
 
 
@@ -384,8 +384,10 @@ def temperature_ramp(model, codes, c_var, direction):
     edge = write_edge(params, write)
     ftrim = trace.value_at("ftrim", stop - 1e-9)
     kvco = trace.value_at("kvco", stop - 1e-9)
-    figures = loop_figures(params, 4, ftrim, kvco, end_temp, c_var)
+    fine = trace.value_at("fine", stop - 1e-9)
+    figures = loop_figures(params, 4, ftrim, kvco, end_temp, c_var, fine=fine)
     return {"start_codes": (last_read(trace, CALF + 4) & 0x7F, calk & 0x07), "ftrim": ftrim, "kvco": kvco,
+            "fine": fine,
             "steps": last_read(trace, STEPS), "min_period_s": float(periods.min()) if periods.size else None,
             "gated_s": logic.gated_time(clk_en, ramp_start, write), "relock": relock(trace, edge, stop),
             "lost": lost, "figures": figures}
@@ -404,6 +406,7 @@ def print_ramp(direction, ramp):
         print("%s: the loop lost lock during the ramp" % prefix[:-1], flush=True)
     spice.figure(prefix + "ftrim", ramp["ftrim"])
     spice.figure(prefix + "kvco", ramp["kvco"])
+    spice.figure(prefix + "fine", ramp["fine"])
     print_loop(prefix[:-1], ramp["figures"])
     if ramp["figures"] is not None:
         spice.figure(prefix + "kvco_n_ratio", ramp["figures"]["kvco_n"] / fit.KVCO_TARGET_PER_N)
@@ -498,7 +501,7 @@ def run_bench(corner, folder, pool):
     print_relock("supply_relock", runs["supply"])
 
     # bandwidth and margin where each ratio runs: the FTRIM of its own search, the stored KVCO
-    running = {r: (f, k) for r, (f, k, _) in runs["running"].items()}
+    running = {r: (f, k) for r, (f, k, _, _) in runs["running"].items()}
     if fit.refit_codes(result, running):
         print("the ratios run at codes away from those of the calibration: %s" % running, flush=True)
         model.params = params = result.params
@@ -513,30 +516,32 @@ def run_bench(corner, folder, pool):
     spice.figure("trip_low_v", low)
     spice.figure("trip_high_v", high)
 
-    # each ratio where it runs at the corner's temperature (the FTRIM of its own search, the stored
-    # KVCO), and at each other temperature of the fit at the codes the calibration and search
-    # would pick there
-    operating = {params.temp: {r: (f, k) for r, (f, k, _) in runs["running"].items()}}
+    # each ratio where it runs at the corner's temperature (the position of its own search, the
+    # stored KVCO), and at each other temperature of the fit at the codes and position the
+    # calibration and search would pick there
+    operating = {params.temp: {r: (f, k, n) for r, (f, k, _, n) in runs["running"].items()}}
     for temp in params.osc_temps:
         if temp != params.temp:
             operating[temp] = fit.searched_codes(params, temp)
     for ratio in fit.RATIOS:
-        ftrim, kvco, locked = runs["running"][ratio]
+        ftrim, kvco, locked, fine = runs["running"][ratio]
         spice.figure("ftrim_r%d" % ratio, ftrim)
+        spice.figure("fine_r%d" % ratio, fine)
         spice.figure("kvco_r%d" % ratio, kvco)
         spice.figure("locked_r%d" % ratio, locked)
         for side, other in (("below", kvco - 1), ("above", kvco + 1)):
             if 0 <= other <= 7:
                 print_loop("r%d_%s" % (ratio, side), loop_figures(params, ratio, ftrim, other, params.temp,
-                                                                   result.c_var))
+                                                                   result.c_var, fine=fine))
     table = {}
     for temp in sorted(operating):
         for ratio in fit.RATIOS:
-            ftrim, kvco = operating[temp][ratio]
+            ftrim, kvco, fine = operating[temp][ratio]
             if temp != params.temp:
                 spice.figure("ftrim_r%d_%s" % (ratio, fit._temp_name(temp)), ftrim)
+                spice.figure("fine_r%d_%s" % (ratio, fit._temp_name(temp)), fine)
                 spice.figure("kvco_r%d_%s" % (ratio, fit._temp_name(temp)), kvco)
-            found = operating_figures(params, ratio, ftrim, kvco, temp, result.c_var)
+            found = operating_figures(params, ratio, ftrim, kvco, temp, result.c_var, fine=fine)
             if found["lock"] is not None:
                 spice.figure("r%d_%s_vlock_v" % (ratio, fit._temp_name(temp)), found["lock"]["vlock"])
                 spice.figure("r%d_%s_inside" % (ratio, fit._temp_name(temp)), found["lock"]["inside"])
@@ -551,23 +556,25 @@ def run_bench(corner, folder, pool):
     spice.figure("fallback_cal_fail", back["cal_fail"])
     spice.figure("fallback_r0_failed", int(back["failed"]))
     spice.figure("fallback_cal_high", back["high"])
-    # at the other temperatures the fallback's search decides at KVCO 7 and keeps every segment
-    fallback_codes = {params.temp: {r: f for r, (f, _, _) in back["running"].items()}}
+    # at the other temperatures the fallback's search runs at KVCO 7
+    fallback_codes = {params.temp: {r: (f, n) for r, (f, _, _, n) in back["running"].items()}}
     for temp in operating:
         if temp != params.temp:
-            fallback_codes[temp] = {r: fit.last_decision(params, r, f, fit.CAL_KVCO, temp)[0]
-                                    for r, (f, _) in fit.predicted_codes(params, temp).items()}
+            decided = {r: fit.last_decision(params, r, fit.CAL_KVCO, temp) for r in fit.RATIOS}
+            fallback_codes[temp] = {r: (f, n) for r, (f, _, n) in decided.items()}
     for ratio in fit.RATIOS:
-        ftrim, kvco, locked = back["running"][ratio]
+        ftrim, kvco, locked, fine = back["running"][ratio]
         spice.figure("fallback_isel_r%d" % ratio, back["isel"][ratio])
         spice.figure("fallback_ftrim_r%d" % ratio, ftrim)
+        spice.figure("fallback_fine_r%d" % ratio, fine)
         spice.figure("fallback_kvco_r%d" % ratio, kvco)
         spice.figure("fallback_locked_r%d" % ratio, locked)
     table = {}
     for temp in sorted(fallback_codes):
         for ratio in fit.RATIOS:
-            found = operating_figures(params, ratio, fallback_codes[temp][ratio], fit.CAL_KVCO, temp,
-                                      result.c_var, back["isel"][ratio])
+            ftrim, fine = fallback_codes[temp][ratio]
+            found = operating_figures(params, ratio, ftrim, fit.CAL_KVCO, temp, result.c_var, back["isel"][ratio],
+                                      fine)
             for point in POINTS:
                 name = point_name(ratio, temp, point)
                 table[name] = print_point("fallback_" + name, found[point])

@@ -79,7 +79,7 @@ def test_garbled_point_name_fails():
 # temperature ramps both ways
 
 def ramp(period_ps, relock_us, gated_us=1.0):
-    return {"start_codes": (31, 1), "ftrim": 20, "kvco": 0, "steps": 9, "lost": 0, "figures": None,
+    return {"start_codes": (31, 1), "ftrim": 20, "kvco": 0, "fine": 2, "steps": 9, "lost": 0, "figures": None,
             "min_period_s": None if period_ps is None else period_ps * 1e-12, "gated_s": gated_us * 1e-6,
             "relock": None if relock_us is None else relock_us * 1e-6}
 

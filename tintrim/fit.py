@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from tintrim import edges, measure, pfdcp, ring, spice, window
+from tintrim import edges, logic, measure, pfdcp, ring, spice, window
 
 FREF = 250e6
 RATIOS = range(5)
@@ -201,26 +201,20 @@ def predicted_codes(params, temp, ratios=RATIOS):
     return codes
 
 
-def last_decision(params, ratio, ftrim, kvco, temp):
-    """The search's choice between the two bands at the flip: the slower if it reaches the target
-    at the high tap, else the faster, with one varactor segment fewer if that is still fast at the
-    low tap. Returns (ftrim, kvco)."""
-    target = ndiv(ratio) * params.fref
-    mid, step = params.vdd / 2, params.vdd / 14
-    slower = ftrim + 1 if params.frequency(ftrim, kvco, mid, temp) >= target else ftrim
-    if slower == 0 or slower > 2 ** BITS - 1:
-        return ftrim, kvco
-    if params.frequency(slower, kvco, mid + step, temp) >= target:
-        return slower, kvco
-    if kvco > 0 and params.frequency(slower - 1, kvco, mid - step, temp) >= target:
-        return slower - 1, kvco - 1
-    return slower - 1, kvco
+def last_decision(params, ratio, kvco, temp):
+    """Where a running search ends at temp with KVCO kvco: the flip at the hold tap (band k fast,
+    k + 1 slow), then the slowest of positions 3k to 3k + 3 still fast at the fine tap. The
+    search leaves KVCO alone. Returns (ftrim, kvco, fine)."""
+    if ratio not in RATIOS or int(kvco) != kvco or not 0 <= kvco < KVCO_CODES:
+        raise FitError("no search at ratio %r and KVCO %r" % (ratio, kvco))
+    position = logic.rule_position(params, ratio, int(kvco), temp)
+    return position // 3, int(kvco), position % 3
 
 
 def searched_codes(params, temp, ratios=RATIOS):
-    """Codes each ratio runs at, calibrated at temp, after its own search there."""
-    return {ratio: last_decision(params, ratio, ftrim, kvco, temp)
-            for ratio, (ftrim, kvco) in predicted_codes(params, temp, ratios).items()}
+    """Codes and fine code each ratio runs at, calibrated at temp, after its own search there."""
+    return {ratio: last_decision(params, ratio, kvco, temp)
+            for ratio, (_, kvco) in predicted_codes(params, temp, ratios).items()}
 
 
 def codes_for_span(coeffs, targets):
@@ -385,7 +379,7 @@ def codes_in_use(params, temps):
     picked = {temp: predicted_codes(params, temp) for temp in temps}
     found = {}
     for temp in temps:
-        pairs = set(picked[temp].values()) | set(searched_codes(params, temp).values())
+        pairs = set(picked[temp].values()) | set((f, k) for f, k, _ in searched_codes(params, temp).values())
         pairs.add((picked[temp][RATIOS[-1]][0], CAL_KVCO))
         for other in temps:
             for ratio, (ftrim, _) in sorted(picked[temp].items()):
