@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.params import Params
-from tintrim import fit, measure, pfdcp
+from tintrim import fit, logic, measure, pfdcp
 
 CASES = Path(__file__).parent / "cases"
 
@@ -458,8 +458,8 @@ def test_corrected_kvco_as_the_controller(ftrim, calibrated, code, expected):
 def test_codes_in_use_of_typical_ring():
     params = Params.typical()
     found = fit.codes_in_use(params, (-40.0, 25.0, 105.0))
-    # every ratio's own codes, KVCO 7 at ratio 4's band
-    assert found[25.0] == [(25, 1), (25, 7), (28, 2), (32, 2), (36, 3), (42, 3)]
+    # every ratio's calibrated codes and the band of its search, KVCO 7 at ratio 4's band
+    assert found[25.0] == [(24, 1), (25, 1), (25, 7), (28, 2), (31, 2), (32, 2), (36, 3), (41, 3), (42, 3)]
     # calibrated at 105 C (FTRIM 37, KVCO 3), ratio 0 runs at -40 C at FTRIM 46, nine codes
     # up, one KVCO step more; ratio 4 at 105 C after -40 C six codes down, one step less
     assert (46, 4) in found[-40.0]
@@ -521,32 +521,57 @@ def shifted(d, period_at_25):
     return params
 
 
-def test_slower_band_kept_when_it_reaches_at_the_high_tap():
-    # FTRIM 25 at 6.002 GHz; 200 ps/V a segment puts FTRIM 26 at the high tap 40 ps faster, far above 6 GHz
-    params = shifted((-200e-12, 0.0, 0.0), 166.6e-12)
-    assert fit.last_decision(params, 4, 25, 1, 25.0) == (26, 1)
-    assert fit.last_decision(params, 4, 26, 1, 25.0) == (26, 1)
-
-
-def test_faster_band_when_the_slower_cannot_reach():
-    # 7 ps/V a segment: FTRIM 26 reaches only 5.87 GHz at the high tap
-    params = shifted((-7e-12, 0.0, 0.0), 166.6e-12)
-    assert fit.last_decision(params, 4, 25, 1, 25.0) == (25, 1)
-    assert fit.last_decision(params, 4, 26, 1, 25.0) == (25, 1)
-
-
-def test_one_segment_fewer_when_the_faster_is_still_fast_at_the_low_tap():
-    # FTRIM 25 at 6.1 GHz: still 6.05 GHz at the low tap with KVCO 1
+def test_position_one_fine_step_into_the_faster_band():
+    # FTRIM 25 at 6.1 GHz at the fine tap (vdd/2): 25 is fast at the hold tap and 26 slow, so
+    # positions 75 to 78 are read at the fine tap, 6.100, 6.039, 5.978 and 5.919 GHz
     params = shifted((-7e-12, 0.0, 0.0), 1 / 6.1e9)
-    assert fit.last_decision(params, 4, 25, 1, 25.0) == (25, 0)
-    assert fit.last_decision(params, 4, 25, 0, 25.0) == (25, 0)
-    # at 6.01 GHz the low tap takes it below 6 GHz: no change
-    assert fit.last_decision(shifted((-7e-12, 0.0, 0.0), 1 / 6.01e9), 4, 25, 2, 25.0) == (25, 2)
+    assert fit.last_decision(params, 4, 1, 25.0) == (25, 1, 1)
+
+
+def test_position_three_fine_steps_up_is_the_slower_band():
+    # FTRIM 25 at 6.0024 GHz: slow at the hold tap (5.990 GHz), so the flip is 24 to 25, and
+    # position 75 (FTRIM 25, fine 0) still reads fast at the fine tap
+    params = shifted((-7e-12, 0.0, 0.0), 166.6e-12)
+    assert fit.last_decision(params, 4, 1, 25.0) == (25, 1, 0)
+
+
+def test_position_stays_at_the_flip_band():
+    # FTRIM 25 at 6.03 GHz: fast at the hold tap (6.017 GHz), and one fine step slower reads
+    # 5.970 GHz at the fine tap
+    params = shifted((-7e-12, 0.0, 0.0), 1 / 6.03e9)
+    assert fit.last_decision(params, 4, 1, 25.0) == (25, 1, 0)
+
+
+def test_search_keeps_every_segment():
+    # the retired rule took FTRIM 25 at KVCO 0 here, one segment fewer
+    params = shifted((-7e-12, 0.0, 0.0), 1 / 6.1e9)
+    assert fit.last_decision(params, 4, 1, 25.0)[1] == 1
+    assert fit.last_decision(params, 4, 7, 25.0)[1] == 7
+
+
+def test_position_of_a_ring_too_slow_is_zero():
+    # FTRIM 0 at 4.8 GHz
+    params = shifted((-7e-12, 0.0, 0.0), 1 / 3e9)
+    assert fit.last_decision(params, 4, 1, 25.0) == (0, 1, 0)
+
+
+def test_position_of_the_typical_ring_as_the_controller_rule():
+    params = Params.typical()
+    found = {temp: fit.last_decision(params, 4, 1, temp) for temp in (-40.0, 25.0, 105.0)}
+    assert found == {-40.0: (27, 1, 2), 25.0: (24, 1, 2), 105.0: (22, 1, 0)}
+    for temp, (ftrim, kvco, fine) in found.items():
+        assert 3 * ftrim + fine == logic.rule_position(params, 4, kvco, temp)
+
+
+@pytest.mark.parametrize("ratio, kvco", [(5, 1), (-1, 1), (4, 8), (4, -1), (4, 1.5)])
+def test_search_of_garbled_codes_fails(ratio, kvco):
+    with pytest.raises(fit.FitError):
+        fit.last_decision(Params.typical(), ratio, kvco, 25.0)
 
 
 def test_searched_codes_follow_the_decision():
     params = shifted((-7e-12, 0.0, 0.0), 1 / 6.1e9)
     picked = fit.predicted_codes(params, 25.0)
     searched = fit.searched_codes(params, 25.0)
-    assert searched[4] == fit.last_decision(params, 4, *picked[4], 25.0)
+    assert searched[4] == fit.last_decision(params, 4, picked[4][1], 25.0)
     assert sorted(searched) == list(fit.RATIOS)

@@ -49,6 +49,39 @@ def test_point_past_the_tuning_top_counts_as_zero(capsys):
     assert "r4_t25_high_reach = 0" in capsys.readouterr().out
 
 
+def test_fine_code_moves_the_lock_voltage():
+    # 28 ps/V at KVCO 1 and a fine unit of 1.667 ps at 25 C: 59.5 mV up a fine code
+    params = typical_with_tuning((-7e-12, 0.0, 0.0))
+    locks = [model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR, fine=n)["lock"] for n in range(3)]
+    assert locks[1]["vlock"] - locks[0]["vlock"] == pytest.approx(1.6667e-12 / 28e-12, rel=1e-3)
+    assert locks[2]["vlock"] - locks[0]["vlock"] == pytest.approx(2 * 1.6667e-12 / 28e-12, rel=1e-3)
+    # the trip points do not move with it
+    high = [model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR, fine=n)["high"] for n in (0, 2)]
+    assert high[0]["bw_hz"] == high[1]["bw_hz"]
+
+
+def test_fine_code_out_of_range_fails():
+    params = typical_with_tuning((-7e-12, 0.0, 0.0))
+    for fine in (4, -1, 0.5):
+        with pytest.raises(ValueError):
+            model_bench.loop_figures(params, 4, 25, 1, 25.0, C_VAR, fine=fine)
+
+
+class Trace:
+    def __init__(self, values):
+        self.values = values
+
+    def value_at(self, name, time):
+        return self.values[name]
+
+
+def test_running_codes_take_the_fine_code():
+    trace = Trace({"ftrim": 24, "kvco": 1, "lock": 1, "fine": 2})
+    assert model_bench.running_codes(trace, {4: 1e-6}) == {4: (24, 1, 1, 2)}
+    with pytest.raises(KeyError):
+        model_bench.running_codes(Trace({"ftrim": 24, "kvco": 1, "lock": 1}), {4: 1e-6})
+
+
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
 def test_worst_found_in_any_order(capsys, order):
     figures = [("r0_m40_high", (3.3e6, 54.1)), ("r4_t25_lock", (10.4e6, 65.6)), ("r2_t105_low", (21.6e6, 60.0))]
