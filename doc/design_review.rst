@@ -328,15 +328,18 @@ in the README's results.
      - The model's tuning law is fitted per KVCO code over seven points between the window's outer
        trip points, at every code the search, calibration and KVCO correction pick; bandwidth,
        margin and the fallback figures are judged at the lock voltage and at each threshold's outer
-       trip point, for every ratio at the corner's temperature and both ends. The design fix
-       (tracking in thirds of a band and a narrower window) is not built.
+       trip point, for every ratio at the corner's temperature and both ends, each ratio at both
+       ends at the position the search's rule gives there. Tracking steps a third of a band and
+       the window is vdd/2 -+ vdd/14 (outer trip points 0.287 and 0.413 V at tt).
      - model bench, three operating points per ratio and temperature; the rows take the worst
-     - model part covered: at tt the per-code fit gives 1.82 and 0.33 GHz/V over those two spans and
-       the rows miss at the trip points (1.08 MHz and 25.3 deg at N = 20, 105 C, high trip point;
-       31.4 MHz at N = 16, -40 C, low trip point) while every lock voltage meets them (8.2 to
-       15.9 MHz, 62.3 deg); at ss_hot N = 22 and 24 have no gain at the high trip point and the
-       low one gives 27.8 MHz; at ff_cold N = 22 and 24 have none at 105 C and the low trip point
-       gives 31.8 MHz; pending
+     - open: on the narrow window the rows still miss (model bench on the design of commit
+       9ec5deb). At tt four points have no gain (N = 16 at 25 and 105 C and N = 18 at 105 C at
+       the high trip point, N = 22 at its lock voltage at 105 C), the worst with gain is 4.43 MHz
+       (N = 18, -40 C, high trip point), the low trip point gives up to 52.2 MHz and 31.4 deg
+       (N = 16, 25 C), and the lock voltages give 6.3 to 20.7 MHz and at least 59.8 deg. At
+       ss_hot eight points have no gain, because the fitted cubics bow or stop tuning inside the
+       window, the low trip point gives up to 51.3 MHz and 21.6 deg (N = 16, -40 C), and the lock
+       voltages give 10.3 to 27.7 MHz and at least 49.0 deg. ff_cold not run; pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
        tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only

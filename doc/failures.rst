@@ -461,6 +461,33 @@ Loop gain over the tracking window
    calibration chord, with the rows judged at its new trip points. Nothing has been changed in
    the design for it yet.
 
+Window narrowed with tracking in thirds
+   Attempt 1 at bandwidth_low, bandwidth_high and phase_margin. Tracking now steps a third of a
+   band, and the window is vdd/2 -+ vdd/14 with 8 mV of 3-sigma offset and 5 mV of hysteresis,
+   so the outer trip points are 0.287 and 0.413 V at tt. The model bench fits each code's cubic
+   over those points, takes each ratio's position from the search's rule at both temperature
+   ends, and judges the loop there. The runs on the design of commit 9ec5deb give:
+
+   ======= ========== ================= ================= ==============================
+   corner  point      bandwidth (MHz)   least margin      points without gain
+   ======= ========== ================= ================= ==============================
+   tt      lock       6.3 to 20.7       59.8 deg          N = 22, 105 C
+   tt      trips      4.4 to 52.2       31.4 deg          N = 16 at 25 and 105 C, N = 18
+                                                          at 105 C, high trip
+   ss_hot  lock       10.3 to 27.7      49.0 deg          N = 20, -40 C
+   ss_hot  trips      5.9 to 51.3       21.6 deg          N = 16 at -40 C and N = 16 to 20
+                                                          at 105 C (high), N = 18 to 22 at
+                                                          -40 C (low)
+   ======= ========== ================= ================= ==============================
+
+   The rows still miss, and now the lock voltages miss as well. Over the narrow span the fitted
+   cubics bow. At ss_hot and -40 C the KVCO 1 cubic's slope changes sign at 0.29 V, inside the
+   window, so the loop has no gain at the low trip point, and N = 20 at (33, 2) never comes down
+   to 5.0 GHz (5.016 GHz at least). At ss_hot and 105 C the KVCO 1 cubic stops tuning at
+   0.381 V, below the high trip point (0.393 V). The low trip points give the greatest
+   bandwidths, 52.2 MHz at N = 16 and 25 C at tt and 51.3 MHz at N = 16 and -40 C at ss_hot.
+   ff_cold has not been run.
+
 Logic
 -----
 
