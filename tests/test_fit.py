@@ -11,7 +11,8 @@ from tintrim import fit, logic, measure, pfdcp
 CASES = Path(__file__).parent / "cases"
 
 A0 = 40e-12
-A = tuple(5e-12 * 2 ** b * (1 + 0.03 * b) for b in range(7))
+# the low bits are whole unit cells, as the bank is built; the high ones carry the bow
+A = tuple(5e-12 * 2 ** b * (1 if b < fit.TIED_BITS else 1 + 0.03 * b) for b in range(7))
 D = (-7e-12, 2e-12, 9e-12)
 
 
@@ -52,6 +53,9 @@ def test_doubled_coefficient_is_seen(which):
     a0, a, d = A0, list(A), list(D)
     if which == "a0":
         a0 *= 2
+    elif which == "a3":
+        # the tied bits move together: a unit cell twice as large
+        a[:fit.TIED_BITS] = [2 * value for value in a[:fit.TIED_BITS]]
     elif which[0] == "a":
         a[int(which[1])] *= 2
     else:
@@ -371,9 +375,10 @@ def test_refit_measures_only_new_codes():
     moved = dict(codes)
     moved[1] = (48, 3)
     assert fit.refit_codes(result, moved)
-    # seven points from the low threshold's outer trip point (0.287 V) to the high one's (0.413 V)
-    assert sorted(p for p in ring_runs.asked if p[:2] == (48, 3)) == [
-        (48, 3, x) for x in (-0.063, -0.042, -0.021, 0.0, 0.021, 0.042, 0.063)]
+    # seven points over vdd/2 -+ 0.163 V
+    asked = sorted(p for p in ring_runs.asked if p[:2] == (48, 3))
+    assert [p[2] for p in asked] == pytest.approx([-0.163, -0.108667, -0.054333, 0.0, 0.054333, 0.108667, 0.163],
+                                                  abs=1e-6)
     assert result.codes[1] == (48, 3)
     assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
     assert result.params.osc_kvco_fitted == ((0, 2, 3, 7),)
@@ -439,8 +444,9 @@ def test_code_at_two_voltages_cannot_set_its_cubic():
         fit.fit_period(points, frequencies(own_law(), points))
 
 
-@pytest.mark.parametrize("vdd, edge", [(0.7, 0.063), (0.735, 0.0655), (0.665, 0.0605)])
-def test_tuning_offsets_reach_the_outer_trip_points(vdd, edge):
+# vdd/2 -+ (3 vdd/14 + 13 mV): wider than the window's outer trip points (63 mV at 0.7 V)
+@pytest.mark.parametrize("vdd, edge", [(0.7, 0.163), (0.735, 0.1705), (0.665, 0.1555)])
+def test_tuning_offsets_span_the_wide_window(vdd, edge):
     offsets = fit.tuning_offsets(vdd)
     assert len(offsets) == 7
     assert offsets[0] == pytest.approx(-edge, abs=1e-6)
@@ -575,3 +581,21 @@ def test_searched_codes_follow_the_decision():
     searched = fit.searched_codes(params, 25.0)
     assert searched[4] == fit.last_decision(params, 4, picked[4][1], 25.0)
     assert sorted(searched) == list(fit.RATIOS)
+
+
+def test_tied_bits_take_one_unit_cell():
+    """A bit 0 off its share of the unit shows as a fit error, not as a free coefficient."""
+    points = point_set()
+    a = list(A)
+    a[0] *= 3
+    fitted = fit.fit_period(points, frequencies((A0, tuple(a), segments(D)), points))
+    units = [fitted[1][b] / 2 ** b for b in range(fit.TIED_BITS)]
+    assert units == pytest.approx([units[0]] * fit.TIED_BITS, rel=1e-9)
+
+
+def test_tuning_points_span_at_least_the_wide_window():
+    offsets = fit.tuning_offsets(0.7)
+    half = 0.7 * fit.TUNING_HALF_SPAN + fit.window.OFFSET_3SIGMA + fit.window.HYSTERESIS
+    assert offsets[0] == pytest.approx(-half, abs=1e-6)
+    assert offsets[-1] == pytest.approx(half, abs=1e-6)
+    assert len(offsets) == fit.TUNING_POINTS

@@ -26,6 +26,13 @@ SPAN_TARGETS = [6.0e9, 4.0e9]
 OPERATING_OFFSETS = [-0.15, -0.075, 0.0, 0.075, 0.15]
 OPERATING_WEIGHT = 5.0
 TUNING_POINTS = 7           # vctrl points of a code in use, from one outer trip point to the other
+# The low bits are exactly 1, 2, 4 and 8 unit cells, and their periods, a few ps against 170, are
+# too small for the global points to set one by one: free, bit 0 came out five LSBs large at tt.
+# So they share one unit's period and the high bits carry the period's bow over the codes.
+TIED_BITS = 4
+# A code's cubic spans at least the old window's outer trip points: fitted over the narrow window
+# alone, the cubics bent back inside it, and acquisition swings vctrl well beyond it.
+TUNING_HALF_SPAN = 3 / 14   # of vdd, beside the outer trip points' offset and hysteresis
 CAL_KVCO = 7                # the gain count's code, and the fallback's
 KVCO_CODES_PER_STEP = 12    # the controller's KVCO correction after a search away from calibration
 FINE_FIT = (1, 2)          # fine codes measured at each code in use, beside fine 0
@@ -131,6 +138,8 @@ def fit_period(points, freqs, weights=None):
     rows = np.array([design_row(c, k, x, codes) for c, k, x in points])
     if not np.all(np.isfinite(rows)):
         raise FitError("points must be finite")
+    rows = np.column_stack([rows[:, :1], rows[:, 1:1 + TIED_BITS] @ (2.0 ** np.arange(TIED_BITS)),
+                            rows[:, 1 + TIED_BITS:]])
     unknowns = rows.shape[1]
     periods = 1.0 / freqs
     scale = weights / periods
@@ -143,8 +152,10 @@ def fit_period(points, freqs, weights=None):
     if rank < unknowns:
         raise FitError("points set only %d of %d coefficients" % (rank, unknowns))
     solution = solution / norm
-    cubics = {k: tuple(solution[1 + BITS + 3 * i:4 + BITS + 3 * i]) for i, k in enumerate(codes)}
-    return float(solution[0]), tuple(solution[1:1 + BITS]), fill_codes(cubics)
+    unit, rest = solution[1], solution[2:]
+    bits = [unit * 2 ** b for b in range(TIED_BITS)] + list(rest[:BITS - TIED_BITS])
+    cubics = {k: tuple(rest[BITS - TIED_BITS + 3 * i:BITS - TIED_BITS + 3 * i + 3]) for i, k in enumerate(codes)}
+    return float(solution[0]), tuple(float(b) for b in bits), fill_codes(cubics)
 
 
 def errors_pct(coeffs, points, freqs):
@@ -325,9 +336,12 @@ def operating_points(codes):
 
 
 def tuning_offsets(vdd):
-    """vctrl - vdd/2 of a code's points, from the low threshold's outer trip point to the high one's."""
+    """vctrl - vdd/2 of a code's points: the outer trip points of the window, widened to
+    vdd/2 -+ (3 vdd/14 + offset + hysteresis) where the window is narrower."""
     low, high = window.outer_trips(vdd)
-    return [round(float(x), 6) + 0.0 for x in np.linspace(low - vdd / 2, high - vdd / 2, TUNING_POINTS)]
+    margin = window.OFFSET_3SIGMA + window.HYSTERESIS
+    half = max(vdd / 2 - low, high - vdd / 2, TUNING_HALF_SPAN * vdd + margin)
+    return [round(float(x), 6) + 0.0 for x in np.linspace(-half, half, TUNING_POINTS)]
 
 
 def tuning_points(pairs, vdd):
