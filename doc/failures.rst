@@ -503,6 +503,24 @@ Window narrowed with tracking in thirds
    bandwidths, 52.2 MHz at N = 16 and 25 C at tt and 51.3 MHz at N = 16 and -40 C at ss_hot.
    ff_cold has not been run.
 
+Model ring fit: free low bits and a narrow span
+   Two faults of the fit, not of the ring, lay behind those figures. First, the low FTRIM bits
+   were fitted one by one from the global points, whose period bows a little over the codes.
+   Bit 0 came out 16.3 ps at tt in the loop bench's fit, five unit cells, against a fine unit of
+   1.0 ps, so the model's carry from (32, 2) to (33, 0) moved its ring 8 % and its search ended
+   a band and a third from the transistor ring's: the loop bench's model was not locked at its
+   reference step. Second, each code's cubic was fitted over the narrow window's outer trip
+   points alone (-+ 63 mV), where it bent back. Bits 0 to 3, which are exactly 1, 2, 4 and 8 unit
+   cells, now share one unit's period, and each cubic spans vdd/2 -+ (3 vdd/14 + offset +
+   hysteresis). The loop bench also weights the two codes either side of its own. With both, at
+   tt the unit is 2.74 to 2.96 ps against a fine unit of 0.92 to 1.18 ps over the three
+   temperatures, the operating points fit within 0.3 to 2.1 %, and the model bench gives 2.97
+   to 25.5 MHz and 50.8 deg over every operating point (worst at N = 16, 25 C, at the high and
+   low trip points), while the global points miss by up to 12 %, the bow that the three free
+   high bits cannot carry. The loop bench at tt agrees within 2.0 % at N = 16 and 12.3 % at
+   N = 24, where the model's search ends a third below the transistor ring's position (runs on
+   commit 21d95f4). A period law with a term in the square of the unit count would carry the bow.
+
 Logic
 -----
 
