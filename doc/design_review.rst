@@ -334,14 +334,11 @@ in the README's results.
        ends at the position the search's rule gives there. Tracking steps a third of a band and
        the window is vdd/2 -+ vdd/14 (outer trip points 0.287 and 0.413 V at tt).
      - model bench, three operating points per ratio and temperature; the rows take the worst
-     - open: on the narrow window the rows still miss (model bench on the design of commit
-       9ec5deb). At tt four points have no gain (N = 16 at 25 and 105 C and N = 18 at 105 C at
-       the high trip point, N = 22 at its lock voltage at 105 C), the worst with gain is 4.43 MHz
-       (N = 18, -40 C, high trip point), the low trip point gives up to 52.2 MHz and 31.4 deg
-       (N = 16, 25 C), and the lock voltages give 6.3 to 20.7 MHz and at least 59.8 deg. At
-       ss_hot eight points have no gain, because the fitted cubics bow or stop tuning inside the
-       window, the low trip point gives up to 51.3 MHz and 21.6 deg (N = 16, -40 C), and the lock
-       voltages give 10.3 to 27.7 MHz and at least 49.0 deg. ff_cold not run; pending
+     - open: on the narrow window every lock voltage meets the rows (9.6 to 17.2 MHz, at least
+       60.0 deg over every corner, ratio and temperature end), and the trip points miss, worst at
+       N = 16: 0.53 MHz and 18.7 deg at the high trip point and 27.0 MHz at the low one at ss_hot
+       and -40 C (clean-clone run of 21d95f4, after the fit's low bits were tied to one unit cell
+       and its cubics widened, design failure notes); pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
        tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only
