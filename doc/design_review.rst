@@ -315,11 +315,10 @@ in the README's results.
        of every bank on the line, which hold the wide bits' gates against the ring swing.
      - ring bench rows fine_step_low and fine_step_high, and the same pair with doubled wire loads:
        every fine step and carry over the codes in use for N = 16 to 24, 0.5 to 1.5 fine steps
-     - covered at tt: with the shared code line drivers every fine step and carry over the codes
-       in use is 0.953 to 1.081 fine steps at both temperature ends, and 0.939 to 1.100 with doubled wire loads
-       (ring bench at tt). The bank with a buffer in every cell gave 0.915 to 1.164 at tt, ss_hot
-       and ff_cold (commit 0950ed3); ss_hot and ff_cold have not been run on the shared drivers.
-       pytest checks the step arithmetic on known answers, in both orders and on garbled input
+     - covered at every corner and temperature end: every fine step and carry over the codes in
+       use is 0.927 to 1.143 fine steps, and 0.935 to 1.128 with doubled wire loads (clean-clone run of
+       21d95f4). pytest checks the step arithmetic on known answers, in both orders and on
+       garbled input
    * - U1
      - tt, N = 24, FTRIM 25, KVCO 1: the ring's slope falls from 1.82 GHz/V at vctrl 0.20 to 0.25 V
        to 0.30 GHz/V at 0.45 to 0.50 V, against the calibration's chord of 1.05 GHz/V, and tracking
@@ -418,10 +417,9 @@ in the README's results.
        after a frequency step (13.8 %). It reads the window from the tracking window's own
        thresholds, offset and hysteresis, so it follows when the window is narrowed.
      - ring bench row window_step_room, at least 0 mV at every corner and both temperature ends
-     - covered at tt: 226 and 229 mV at 105 and −40 °C with the window of vdd/2 ± 3 vdd/14 and a 15 mV offset, and
-       40.2 and 42.7 mV worked out from the same runs for vdd/2 ± vdd/14 and 8 mV (ring bench at tt);
-       ss_hot and ff_cold not run yet. pytest checks the arithmetic on a known answer, in both
-       orders and on garbled input
+     - covered at every corner and temperature end on the window of vdd/2 -+ vdd/14 with 8 mV of
+       offset: at least 20.4 mV (ss_hot, 105 C; clean-clone run of 21d95f4). pytest checks the
+       arithmetic on a known answer, in both orders and on garbled input
    * - U2
      - ff_cold, -40 C: the high threshold (0.525 V) sat at the ring's tuning top (0.5247 V), so a
        tracking step came only after the loop had reached the rail, and the tile clock ran at
@@ -433,9 +431,9 @@ in the README's results.
        print the shortest tile period while clk_en is high.
      - ring bench rows window_top_room and window_bottom_room (at least 25 mV); model bench row
        ramp_period (at least 166.667 ps)
-     - window rooms covered at tt (146 and 168 mV above, 287 mV below, worked out for the narrow
-       window from the ring bench at tt); ramp_period pending (see the pending list); the
-       figures at every corner are in the README's results
+     - window rooms covered at every corner and temperature end: at least 129 mV above and
+       272 mV below (clean-clone run of 21d95f4); ramp_period pending, 0.02 to 0.05 % short at
+       every corner
    * - U6
      - tt, N = 24, KVCO 1: no placement of the old window met the bandwidth rows, because the
        slope stays within the rows only over 0.245 to 0.423 V, which holds 74 MHz with the
@@ -447,8 +445,9 @@ in the README's results.
        are judged at the window's outer trip points (3-sigma offset and hysteresis included).
      - model bench rows at the trip points; detector and pump bench rows pump_range (Icp within
        10 %) and static_phase_error at the outer trip points and vdd/2
-     - pump covered at tt: Icp within 1.0 and 1.3 % at -40 and 105 C, static phase error 14.3 ps
-       (detector and pump bench at tt, commit cf04439); model rows as in the README's results
+     - pump covered at every corner: Icp within 1.47 % and the static phase error at most
+       17.4 ps (ss_hot, -40 C) at the outer trip points (clean-clone run of 21d95f4); the model
+       rows at the trip points are pending (U1)
    * - U10
      - The tuning curve cannot be flattened in this kit: at tt, FTRIM 25, the largest over the
        smallest 20 mV slope over 0.22 to 0.48 V is 6.3 today, 7.5 with half the varactors lvt,

@@ -105,7 +105,7 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | phase_margin | ≥ 55° | 18.7° | ss_hot, N = 16, −40 °C, high trip point | model | open: missed at the trip points (60.0° at least at every lock voltage) |
 | relock | ≤ 4 us | 1.39 us | ss_hot, 24 → 16 | model with the controller | met |
 | jitter | ≤ 5 ps | | | model estimate | open: not built |
-| ref_spur | ≤ −35 dBc | SPUR | SPURWHERE | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
+| ref_spur | ≤ −35 dBc | −65.3 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
 | static_phase_error | ≤ 20 ps | 17.4 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
 | power | ≤ 13 mW | 1.17 mW | tt, N = 24 | transistors, transistor run | met |
 | model_agreement | ≤ 20 % | AGREE | AGREEWHERE | model and transistors | met |
@@ -118,12 +118,12 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.31 to 31.8 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
 | fallback_phase_margin (stretch) | ≥ 55° | 41.5° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
 | fallback_relock (stretch) | ≤ 4 us | 1.47 us | tt | model with the controller | met |
-| range rows with wire load ×2 (stretch) | | WIRE2 | | transistors, ring bench | met |
-| divider_margin (project) | ≥ 1.0 | DIVIDER | every point | transistors, divider bench | met |
-| clock_edge (project) | ≤ 15 ps | CLKEDGE | ss_hot | transistors, clkbuf bench | met |
-| temp_hold_margin (project) | ≥ 0 mV | HOLDMARGIN | | transistors, ring bench | open: missed at fixed codes |
+| range rows with wire load ×2 (stretch) | | 3.858 / 6.359 GHz, 110.3 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
+| divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
+| clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
+| temp_hold_margin (project) | ≥ 0 mV | −1112 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
 | fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.927 to 1.143 | ff_cold, −40 °C | transistors, ring bench | met |
-| the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | FINE2 | | transistors, ring bench | met |
+| the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.935 to 1.128 | ff_cold, −40 °C | transistors, ring bench | met |
 | window_top_room (project) | ≥ 25 mV | 129 mV | ss_hot, 105 °C | transistors, ring bench | met |
 | window_bottom_room (project) | ≥ 25 mV | 272 mV | ss_hot | transistors, ring bench | met |
 | window_step_room (project) | ≥ 0 mV | 20.4 mV | ss_hot, 105 °C | transistors, ring bench | met |
