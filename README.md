@@ -174,25 +174,23 @@ tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not 
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took 64 minutes of wall
-time: 55 for the benches, 4.8 for the logic fault and about 2 for pytest, with 383 CPU minutes in
-all, so it is bound by CPU and stays well over the 30 minutes CI aims at. Most of it goes to the
-loop bench (the settling run and the transistor run of about 10 CPU minutes each at every point),
-the model bench, the pfdcp bench and the logic bench, which signoff runs twice (once more for the
-logic fault). The run at b464b4f took 45 minutes, before the ff_cold loop points and the −40 °C
-pfdcp points ran to the end and before the pfdcp decks took the step guard.
-The logic bench runs its 36 model runs in 8 worker processes and the model bench its independent
-runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one thread.
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took CITIME of wall
+time, bound by CPU, over the 60 minutes CI must stay within. Most of it goes to the loop bench (the
+settling run and the transistor run of 10 to 13 CPU minutes each at every point), the model bench,
+the ring bench on the bank of unit cells and the pfdcp bench; signoff runs the logic bench twice
+(once more for the logic fault). The logic bench runs its 45 model runs in 8 worker processes and
+the model bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run
+keeps one thread.
 
-| bench | points | CPU a point | wall a point |
-|---|---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 530 to 1090 s (runs outside CI on the bank of unit cells) | same |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 683 to 743 s | same |
-| divider | 6 (3 corners × −40 and 105 °C) | 310 to 363 s | same |
-| clkbuf | 3 | 2 s | same |
-| loop | 6 (3 corners × N = 16 and 24) | 1245 to 1552 s | same |
-| model | 3 | 1369 to 1431 s | 1254 to 1375 s |
-| logic | 1, and once more for the logic fault | 1194 s | 385 s (288 s for the fault run alone) |
+| bench | points | CPU a point |
+|---|---|---|
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 337 to 576 s; 104 to 114 s for the drift row |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 653 to 758 s |
+| divider | 6 (3 corners × −40 and 105 °C) | 396 to 459 s |
+| clkbuf | 3 | 3.5 to 3.9 s |
+| loop | 6 (3 corners × N = 16 and 24) | LOOPCPU |
+| model | 3 | 1686 to 1952 s |
+| logic | 1, and once more for the logic fault | 1850 s |
 
 ## Using it
 
