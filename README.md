@@ -108,9 +108,9 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | ref_spur | ≤ −35 dBc | −65.3 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
 | static_phase_error | ≤ 20 ps | 17.4 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
 | power | ≤ 13 mW | 1.17 mW | tt, N = 24 | transistors, transistor run | met |
-| model_agreement | ≤ 20 % | AGREE | AGREEWHERE | model and transistors | met |
+| model_agreement | ≤ 20 % | 15.3 % | ss_hot, N = 24 | model and transistors | met |
 | lock_typical | ≤ 50 ps | 1.74 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | LOCK | LOCKWHERE | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 6.21 ps | ss_hot, N = 16 | transistors, settling run | met |
 | logic_bench | 0 | 0 failures of 371 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
@@ -137,7 +137,7 @@ The loop bench makes the controller's last search decision from its own ring run
 (34, 1) with KVCO 0 at N = 24 (Kvco/N 43.7 MHz/V, lock voltage 0.350 V), and at ss_hot (16, 1)
 with KVCO 0 (53.7 MHz/V, 0.323 V). The model's own search ends a third of a band lower, at fine 0,
 at both, so the agreement there is 12.3 and 15.3 %, against 2.0 % at tt and N = 16 where both end
-at (60, 2). The reference spur is an estimate from the ripple on vctrl in the settling run
+at (60, 2); it is 8.1 % and 2.0 % at ff_cold and 14.6 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
 (sideband = Kvco A / 2 fref), not a spectrum of the transistor ring. No jitter figure is given,
 because the jitter budget is not built.
 
@@ -188,7 +188,7 @@ keeps one thread.
 | pfdcp | 6 (3 corners × −40 and 105 °C) | 653 to 758 s |
 | divider | 6 (3 corners × −40 and 105 °C) | 396 to 459 s |
 | clkbuf | 3 | 3.5 to 3.9 s |
-| loop | 6 (3 corners × N = 16 and 24) | LOOPCPU |
+| loop | 6 (3 corners × N = 16 and 24) | 1586 to 2013 s |
 | model | 3 | 1686 to 1952 s |
 | logic | 1, and once more for the logic fault | 1850 s |
 
