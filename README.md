@@ -166,7 +166,7 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   the pump's up and down currents match better.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
-- The whole CI run takes CITIME on 8 cores, against the 60 it must stay within (below).
+- The whole CI run takes about 77 minutes on 8 cores, against the 60 it must stay within (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -174,7 +174,7 @@ tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not 
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took CITIME of wall
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took about 77 minutes of wall
 time, bound by CPU, over the 60 minutes CI must stay within. Most of it goes to the loop bench (the
 settling run and the transistor run of 10 to 13 CPU minutes each at every point), the model bench,
 the ring bench on the bank of unit cells and the pfdcp bench; signoff runs the logic bench twice
