@@ -73,7 +73,9 @@ N = 2 (8 + m).
 
 Every figure below is from one clean-clone run of `.ci/run` at commit 21d95f4 on this machine
 (empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`), unless its row
-names another run. Rows marked transistors are schematics, pre-layout; rows marked model come from
+names another run. Its last line was `SIGNOFF FAIL`, only because three rows of the pending list
+(static_phase_error, ramp_relock, window_top_room) had nothing left to fail; they came off the
+list in the next commits, which change nothing that the benches run. Rows marked transistors are schematics, pre-layout; rows marked model come from
 the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
 specification's two-run form, because the whole transistor loop needs about 12 CPU seconds a
 nanosecond at a 2 ps step:
