@@ -253,6 +253,33 @@ def print_worst(table, prefix=""):
     return least, most, margin
 
 
+SLOPE_RATIOS = (0, 4)        # N = 16 and 24, whose trip slopes are printed one by one
+
+
+def print_slope_errors(params, ring_runs, operating):
+    """The fitted ring's slope at each outer trip point against the ring's, at the codes where
+    the rows judge each ratio, and the largest of them with where it lies."""
+    errors = {}
+    for temp in sorted(operating):
+        for ratio in fit.RATIOS:
+            ftrim, kvco, _ = operating[temp][ratio]
+            found = fit.slope_errors_pct(params, ring_runs, temp, ftrim, kvco)
+            if len(found) < 2:
+                print("r%d_%s: the ring has no tuning points at FTRIM %d, KVCO %d, so no slope check"
+                      % (ratio, fit._temp_name(temp), ftrim, kvco), flush=True)
+            for point, value in found.items():
+                name = point_name(ratio, temp, point)
+                errors[name] = value
+                if ratio in SLOPE_RATIOS:
+                    spice.figure(name + "_slope_err_pct", value)
+    if not errors:
+        print("tuning_slope_err_pct: no ratio has tuning points where the rows judge it", flush=True)
+        return
+    worst = max(errors, key=lambda n: abs(errors[n]))
+    spice.figure("tuning_slope_err_pct", abs(errors[worst]))
+    print("tuning_slope_err_pct lies at %s (%s, %+.1f %%)" % (worst_place(worst), worst, errors[worst]), flush=True)
+
+
 # relock
 
 def relock(trace, start, end):
@@ -461,7 +488,8 @@ def run_bench(corner, folder, pool):
     if codes != result.codes:
         print("the cold start on the refitted model chose %s, the prediction from the global fit %s"
               % (codes, result.codes), flush=True)
-    if fit.refit_codes(result, codes):
+    # the calibration's codes need the band's level; the rows judge where the ratios run
+    if fit.refit_codes(result, codes, tune=False):
         model.params = result.params
     params = result.params
     (folder / "params.json").write_text(params.to_json())
@@ -549,6 +577,7 @@ def run_bench(corner, folder, pool):
                 name = point_name(ratio, temp, point)
                 table[name] = print_point(name, found[point])
     print_worst(table)
+    print_slope_errors(params, result.state["ring"], operating)
 
     # fallback: every segment on, the pump at the logic's isel of each ratio
     back = model.collect(fallback_run)

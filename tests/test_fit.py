@@ -7,6 +7,9 @@ import pytest
 
 from model.params import Params
 from tintrim import fit, logic, measure, pfdcp
+from tintrim.ring import Sweep
+
+ring_key = Sweep.key
 
 CASES = Path(__file__).parent / "cases"
 
@@ -375,15 +378,162 @@ def test_refit_measures_only_new_codes():
     moved = dict(codes)
     moved[1] = (48, 3)
     assert fit.refit_codes(result, moved)
-    # seven points over vdd/2 -+ 0.163 V
+    # 10 mV either side of each outer trip point (63 mV), vdd/2 and vdd/2 -+ 0.163 V
     asked = sorted(p for p in ring_runs.asked if p[:2] == (48, 3))
-    assert [p[2] for p in asked] == pytest.approx([-0.163, -0.108667, -0.054333, 0.0, 0.054333, 0.108667, 0.163],
-                                                  abs=1e-6)
+    assert [p[2] for p in asked] == pytest.approx([-0.163, -0.073, -0.053, 0.0, 0.053, 0.073, 0.163], abs=1e-6)
     assert result.codes[1] == (48, 3)
     assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
     assert result.params.osc_kvco_fitted == ((0, 2, 3, 7),)
     assert result.params.osc_d[0][3] == pytest.approx(segments(D)[3], rel=1e-6)
     assert result.params.c_var == 50e-15
+
+    # the calibration's codes bring their band's level alone, or a KVCO code not yet tuned
+    before = set(result.state["operating"][25.0])
+    calibrated = dict(moved)
+    calibrated[2] = (41, 2)
+    calibrated[3] = (33, 5)
+    assert fit.refit_codes(result, calibrated, tune=False)
+    assert sorted(set(result.state["operating"][25.0]) - before) == sorted(
+        [(41, 2, 0.0)] + fit.tuning_points([(33, 5)], 0.7))
+    assert set(ring_runs.asked) == set(result.state["operating"][25.0])
+
+
+# the fit in two steps: the band law at vdd/2, each code's cubic at its pairs' own levels
+
+def operating_set(pairs):
+    points = point_set() + fit.tuning_points(pairs, 0.7)
+    return points, [1.0] * len(point_set()) + fit.tuning_weights(fit.tuning_points(pairs, 0.7), 0.7)
+
+
+def test_ring_fit_known_coefficients_come_back():
+    points, weights = operating_set([(25, 1), (30, 3)])
+    a0, a, d = fit.fit_ring(points, frequencies(own_law(), points), weights)
+    assert a0 == pytest.approx(A0, rel=1e-6)
+    assert a == pytest.approx(A, rel=1e-6)
+    for k, cubic in OWN.items():
+        assert d[k] == pytest.approx(cubic, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["double", "swap"])
+def test_ring_fit_sees_a_doubled_or_swapped_cubic(change):
+    wrong = dict(OWN)
+    d1, d2, d3 = OWN[1]
+    wrong[1] = (2 * d1, 2 * d2, 2 * d3) if change == "double" else (-d1, d2, d3)
+    points, weights = operating_set([(25, 1)])
+    fitted = fit.fit_ring(points, frequencies((A0, A, fit.fill_codes(wrong)), points), weights)
+    assert fitted[2][1] == pytest.approx(wrong[1], rel=1e-6)
+    assert fitted[2][1][0] == pytest.approx((2 if change == "double" else -1) * d1, rel=1e-6)
+
+
+def test_band_error_at_a_code_leaves_its_cubic_straight():
+    # the ring 1 % slower at FTRIM 25 than any band law gives: the one-step fit bends KVCO 1's
+    # cubic to take it up, the two-step fit keeps it and the level alone is off
+    points, weights = operating_set([(25, 1), (30, 3)])
+    freqs = np.array(frequencies(own_law(), points)) / np.array([1.01 if c == 25 else 1.0 for c, _, _ in points])
+    two = fit.fit_ring(points, freqs, weights)
+    one = fit.fit_period(points, freqs, weights)
+    assert two[2][1] == pytest.approx(OWN[1], rel=1e-6)
+    x = 0.063
+
+    def slope(cubic):
+        return cubic[0] + 2 * cubic[1] * x + 3 * cubic[2] * x * x
+
+    assert abs(slope(one[2][1]) / slope(OWN[1]) - 1) > 0.05
+    assert slope(two[2][1]) == pytest.approx(slope(OWN[1]), rel=1e-6)
+
+
+def test_ring_fit_needs_a_band_law_and_four_voltages():
+    points, weights = operating_set([(25, 1)])
+    freqs = frequencies(own_law(), points)
+    # no point at vdd/2 with bit 6
+    keep = [i for i, (c, _, x) in enumerate(points) if not (x == 0.0 and (c >> 6) & 1)]
+    with pytest.raises(fit.FitError):
+        fit.fit_ring([points[i] for i in keep], [freqs[i] for i in keep], [weights[i] for i in keep])
+    # KVCO 3 at three voltages cannot set its cubic beside its own level
+    extra = [(30, 3, x) for x in (-0.17, 0.0, 0.17)]
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(points + extra, freqs + frequencies(own_law(), extra), weights + [1.0] * 3)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -6e9, 0.0])
+def test_ring_fit_garbled_input_fails(bad):
+    points, weights = operating_set([(25, 1)])
+    freqs = frequencies(own_law(), points)
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(points, freqs[:-1], weights)
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(points, freqs, weights[:-1])
+    freqs[-3] = bad
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(points, freqs, weights)
+
+
+def test_tuning_weights_favour_vdd_2_and_the_trip_points():
+    offsets = fit.tuning_offsets(0.7)
+    weights = fit.tuning_weights([(25, 1, x) for x in offsets], 0.7)
+    far = fit.OPERATING_WEIGHT * fit.FAR_WEIGHT
+    assert weights == pytest.approx([far] + [fit.OPERATING_WEIGHT] * 2 + [fit.MID_WEIGHT]
+                                    + [fit.OPERATING_WEIGHT] * 2 + [far])
+
+
+def test_measured_points_tune_only_the_tuned_pairs():
+    points = fit.measured_points([(25, 1), (26, 1), (30, 3)], [(25, 1)], 0.7)
+    assert points == sorted(fit.tuning_points([(25, 1)], 0.7) + [(26, 1, 0.0), (30, 3, 0.0)])
+
+
+def test_tuned_pairs_take_the_searches_and_each_kvco_code():
+    params = Params.typical()
+    pairs = fit.codes_in_use(params, (-40.0, 25.0, 105.0))[25.0]
+    tuned = fit.tuned_pairs(params, 25.0, pairs)
+    searched = set((f, k) for f, k, _ in fit.searched_codes(params, 25.0).values())
+    assert searched <= set(tuned) <= set(pairs)
+    assert (fit.predicted_codes(params, 25.0)[4][0], 7) in tuned
+    assert set(k for _, k in tuned) == set(k for _, k in pairs)
+    # a pair tuned before stays tuned
+    assert (90, 5) in fit.tuned_pairs(params, 25.0, pairs, [(90, 5)])
+
+
+# slopes at the outer trip points
+
+def test_trip_slopes_of_a_straight_ring():
+    # 1 GHz/V about 4 GHz: the same slope at both trip points, from 73 and 53 mV either side
+    slopes = fit.trip_slopes(lambda x: 4e9 + 1e9 * x, 0.7)
+    assert slopes == pytest.approx({"low": 1e9, "high": 1e9}, rel=1e-9)
+    bowed = fit.trip_slopes(lambda x: 4e9 + 1e9 * x - 4e9 * x * x, 0.7)
+    assert bowed["low"] == pytest.approx(1e9 * (1 + 8 * 0.063), rel=1e-9)
+    assert bowed["high"] == pytest.approx(1e9 * (1 - 8 * 0.063), rel=1e-9)
+    assert fit.trip_slopes(lambda x: None if x > 0 else 4e9, 0.7) == {"low": 0.0}
+
+
+class KnownRing:
+    """Ring runs with a measured sweep at 25 C holding the given points."""
+
+    class Sweep:
+        key = staticmethod(ring_key)
+
+    def __init__(self, freqs):
+        self.corner = FakeCorner()
+        sweep = self.Sweep()
+        sweep.known = {ring_key((f, k, 0.35 + x)): value for (f, k, x), value in freqs.items()}
+        self.sweeps = {25.0: sweep}
+
+
+def test_slope_errors_of_a_doubled_and_a_swapped_slope():
+    params = typical_with_tuning((-7e-12, 0.0, 0.0))
+    points = fit.tuning_points([(25, 1)], 0.7)
+    exact = {p: params.frequency(25, 1, 0.35 + p[2]) for p in points}
+    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 25, 1) == pytest.approx(
+        {"low": 0.0, "high": 0.0}, abs=1e-6)
+    middle = params.frequency(25, 1, 0.35)
+    doubled = {p: middle + 2 * (value - middle) for p, value in exact.items()}
+    assert fit.slope_errors_pct(params, KnownRing(doubled), 25.0, 25, 1) == pytest.approx(
+        {"low": -50.0, "high": -50.0}, rel=1e-6)
+    swapped = {p: 2 * middle - value for p, value in exact.items()}
+    assert fit.slope_errors_pct(params, KnownRing(swapped), 25.0, 25, 1) == pytest.approx(
+        {"low": -200.0, "high": -200.0}, rel=1e-6)
+    # a pair without tuning points has no slope check, and another temperature none either
+    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 26, 1) == {}
+    assert fit.slope_errors_pct(params, KnownRing(exact), 105.0, 25, 1) == {}
 
 
 # tuning law of each KVCO code

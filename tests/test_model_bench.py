@@ -155,3 +155,50 @@ def test_clock_that_never_ran_prints_no_period(capsys):
     found = figures_of(capsys.readouterr().out)
     assert found["ramp_heat_clock_ran"] == 0
     assert "ramp_min_period_ps" not in found
+
+
+# slope at the trip points against the ring's
+
+def slope_ring(params, scales):
+    """Measured ring at 25 C: each ratio r's pair (25 + r, 1) with its slope times scales[r]."""
+    from test_fit import KnownRing
+    from tintrim import fit
+    freqs = {}
+    for ratio, scale in scales.items():
+        middle = params.frequency(25 + ratio, 1, 0.35)
+        for point in fit.tuning_points([(25 + ratio, 1)], 0.7):
+            freqs[point] = middle + scale * (params.frequency(25 + ratio, 1, 0.35 + point[2]) - middle)
+    return KnownRing(freqs)
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_slope_errors_take_the_worst_ratio(capsys, worst):
+    params = typical_with_tuning((-7e-12, 15e-12, 0.0))
+    scales = {r: 1.0 for r in range(5)}
+    scales[worst] = 2.0
+    scales[3 - worst] = 1.25
+    operating = {25.0: {r: (25 + r, 1, 0) for r in range(5)}}
+    model_bench.print_slope_errors(params, slope_ring(params, scales), operating)
+    out = capsys.readouterr().out
+    assert "tuning_slope_err_pct = 50" in out
+    assert "lies at ratio %d (N = %d), 25 C" % (worst, 16 + 2 * worst) in out
+    # N = 16 and 24 are printed one by one, the others only count in the largest
+    expected = {0: -50.0 if worst == 0 else -20.0, 4: 0.0}
+    for ratio, value in expected.items():
+        for point in ("low", "high"):
+            line = [text for text in out.splitlines() if text.startswith("r%d_t25_%s_slope_err_pct =" % (ratio, point))]
+            assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(value, abs=1e-6)
+    assert "r3_t25_low_slope_err_pct" not in out
+
+
+def test_slope_errors_without_tuning_points(capsys):
+    params = typical_with_tuning((-7e-12, 15e-12, 0.0))
+    operating = {25.0: {r: (25 + r, 1, 0) for r in range(5)}}
+    model_bench.print_slope_errors(params, slope_ring(params, {1: 1.0}), operating)
+    out = capsys.readouterr().out
+    assert "r0_t25: the ring has no tuning points at FTRIM 25, KVCO 1" in out
+    assert "tuning_slope_err_pct = 0" in out
+    model_bench.print_slope_errors(params, slope_ring(params, {}), operating)
+    out = capsys.readouterr().out
+    assert "tuning_slope_err_pct =" not in out
+    assert "no ratio has tuning points" in out

@@ -25,13 +25,17 @@ GLOBAL_OFFSETS = [-0.15, -0.075, 0.075, 0.15]
 SPAN_TARGETS = [6.0e9, 4.0e9]
 OPERATING_OFFSETS = [-0.15, -0.075, 0.0, 0.075, 0.15]
 OPERATING_WEIGHT = 5.0
-TUNING_POINTS = 7           # vctrl points of a code in use, from one outer trip point to the other
+TUNING_POINTS = 7           # vctrl points of a code in use
+SLOPE_STEP = 0.01           # V either side of a trip point or lock voltage, for the ring's slope there
+FAR_WEIGHT = 0.2            # share of a code's weight at the points beyond its trip points
+MID_WEIGHT = 15.0           # a code in use at vdd/2, in the band law
 # The low bits are exactly 1, 2, 4 and 8 unit cells, and their periods, a few ps against 170, are
 # too small for the global points to set one by one: free, bit 0 came out five LSBs large at tt.
 # So they share one unit's period and the high bits carry the period's bow over the codes.
 TIED_BITS = 4
-# A code's cubic spans at least the old window's outer trip points: fitted over the narrow window
-# alone, the cubics bent back inside it, and acquisition swings vctrl well beyond it.
+# A code's cubic reaches out to the old window's outer trip points at a low weight: fitted over
+# the narrow window alone, the cubics bent back inside it, and acquisition swings vctrl well
+# beyond it. The points that set it are a slope step either side of each outer trip point.
 TUNING_HALF_SPAN = 3 / 14   # of vdd, beside the outer trip points' offset and hysteresis
 CAL_KVCO = 7                # the gain count's code, and the fallback's
 KVCO_CODES_PER_STEP = 12    # the controller's KVCO correction after a search away from calibration
@@ -156,6 +160,66 @@ def fit_period(points, freqs, weights=None):
     bits = [unit * 2 ** b for b in range(TIED_BITS)] + list(rest[:BITS - TIED_BITS])
     cubics = {k: tuple(rest[BITS - TIED_BITS + 3 * i:BITS - TIED_BITS + 3 * i + 3]) for i, k in enumerate(codes)}
     return float(solution[0]), tuple(float(b) for b in bits), fill_codes(cubics)
+
+
+def _solve(rows, periods, weights, what):
+    """Weighted least squares of relative period residuals; fails when a column is left unset."""
+    scale = weights / periods
+    matrix = rows * scale[:, None]
+    # columns scaled to one so the rank test sees the x^3 columns
+    norm = np.linalg.norm(matrix, axis=0)
+    if np.any(norm == 0):
+        raise FitError("points leave a %s coefficient unset" % what)
+    solution, _, rank, _ = np.linalg.lstsq(matrix / norm, periods * scale, rcond=None)
+    if rank < rows.shape[1]:
+        raise FitError("points set only %d of %d %s coefficients" % (rank, rows.shape[1], what))
+    return solution / norm
+
+
+def fit_ring(points, freqs, weights=None):
+    """(a0, a[7], d[8][3]) of the same period form as fit_period, fitted in two steps.
+
+    The band law a0 + sum a_b bit_b comes from the points at vdd/2 alone. Each KVCO code's cubic
+    comes from how the period moves away from vdd/2 at each measured FTRIM code, with a level of
+    its own for every (FTRIM, KVCO) pair, so that the band law's error at a code cannot bend the
+    cubic there. Fails when the points cannot set every coefficient.
+    """
+    points = [(int(c), int(k), float(x)) for c, k, x in points]
+    freqs = np.asarray(freqs, dtype=float)
+    if len(points) == 0 or freqs.shape != (len(points),):
+        raise FitError("need one frequency for every point")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise FitError("frequencies must be positive and finite")
+    weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
+    if weights.shape != freqs.shape or not np.all(weights > 0):
+        raise FitError("weights must be positive, one a point")
+    if not all(np.isfinite(x) for _, _, x in points):
+        raise FitError("points must be finite")
+    codes = cubic_codes(points)
+    if not codes:
+        raise FitError("no point away from vdd/2")
+    periods = 1.0 / freqs
+
+    # band law from vdd/2
+    mid = np.array([x == 0.0 for _, _, x in points])
+    rows = np.array([design_row(c, k, 0.0)[:1 + BITS] for c, k, x in points])[mid]
+    rows = np.column_stack([rows[:, :1], rows[:, 1:1 + TIED_BITS] @ (2.0 ** np.arange(TIED_BITS)),
+                            rows[:, 1 + TIED_BITS:]])
+    solution = _solve(rows, periods[mid], weights[mid], "band")
+    a0, unit, rest = solution[0], solution[1], solution[2:]
+    bits = [unit * 2 ** b for b in range(TIED_BITS)] + list(rest)
+
+    # tuning cubics from every pair measured away from vdd/2, each pair at its own level
+    pairs = sorted(set((c, k) for c, k, x in points if x != 0.0))
+    chosen = np.array([(c, k) in pairs for c, k, _ in points])
+    rows = np.zeros((int(chosen.sum()), len(pairs) + 3 * len(codes)))
+    for row, (c, k, x) in zip(rows, [p for p, keep in zip(points, chosen) if keep]):
+        row[pairs.index((c, k))] = 1.0
+        column = len(pairs) + 3 * codes.index(k)
+        row[column:column + 3] = (x, x ** 2, x ** 3)
+    solution = _solve(rows, periods[chosen], weights[chosen], "tuning")[len(pairs):]
+    cubics = {k: tuple(float(v) for v in solution[3 * i:3 * i + 3]) for i, k in enumerate(codes)}
+    return float(a0), tuple(float(b) for b in bits), fill_codes(cubics)
 
 
 def errors_pct(coeffs, points, freqs):
@@ -311,19 +375,21 @@ class Ring:
         return sum(len(s.known) for s in self.sweeps.values())
 
 
-def global_points(ring_runs, temp):
-    """Global point set at one temperature and its frequencies."""
+def global_points(ring_runs, temp, kvcos=(0, 7)):
+    """Global point set at one temperature and its frequencies, the window at KVCO kvcos."""
     mid_points = [(c, 0, 0.0) for c in GLOBAL_CODES]
     mid_freqs = ring_runs(temp, mid_points)
     span = codes_for_span(fit_mid(mid_points, mid_freqs), SPAN_TARGETS)
-    window_points = [(c, k, x) for c in sorted(set(span)) for k in (0, 7) for x in GLOBAL_OFFSETS]
+    window_points = [(c, k, x) for c in sorted(set(span)) for k in kvcos for x in GLOBAL_OFFSETS]
     window_points += [(c, 7, 0.0) for c in sorted(set(span))]
     points = mid_points + window_points
     return points, mid_freqs + ring_runs(temp, window_points)
 
 
 def _global_task(ring_runs, temp):
-    points, freqs = global_points(ring_runs, temp)
+    # the codes in use bring their own KVCO codes' cubics, so the window is measured at KVCO 7
+    # alone, the gain count's code
+    points, freqs = global_points(ring_runs, temp, (CAL_KVCO,))
     return points, freqs, ring_runs.sweep(temp)
 
 
@@ -336,18 +402,39 @@ def operating_points(codes):
 
 
 def tuning_offsets(vdd):
-    """vctrl - vdd/2 of a code's points: the outer trip points of the window, widened to
-    vdd/2 -+ (3 vdd/14 + offset + hysteresis) where the window is narrower."""
+    """vctrl - vdd/2 of a code's points: a slope step either side of each outer trip point of
+    the window, vdd/2, and vdd/2 -+ (3 vdd/14 + offset + hysteresis) beyond them."""
     low, high = window.outer_trips(vdd)
     margin = window.OFFSET_3SIGMA + window.HYSTERESIS
-    half = max(vdd / 2 - low, high - vdd / 2, TUNING_HALF_SPAN * vdd + margin)
-    return [round(float(x), 6) + 0.0 for x in np.linspace(-half, half, TUNING_POINTS)]
+    below, above = vdd / 2 - low, high - vdd / 2
+    far = max(below + 2 * SLOPE_STEP, above + 2 * SLOPE_STEP, TUNING_HALF_SPAN * vdd + margin)
+    offsets = [-far, -below - SLOPE_STEP, -below + SLOPE_STEP, 0.0,
+               above - SLOPE_STEP, above + SLOPE_STEP, far]
+    return [round(float(x), 6) + 0.0 for x in offsets]
 
 
 def tuning_points(pairs, vdd):
     """Points of each (ftrim, kvco) pair across the window."""
     offsets = tuning_offsets(vdd)
     return sorted(set((int(f), int(k), x) for f, k in pairs for x in offsets))
+
+
+def tuning_weights(points, vdd):
+    """Weight of each operating point: MID_WEIGHT at vdd/2, where the point sets its band's
+    level, OPERATING_WEIGHT at the trip points, FAR_WEIGHT of that beyond them."""
+    low, high = window.outer_trips(vdd)
+    edge = max(vdd / 2 - low, high - vdd / 2) + SLOPE_STEP + 1e-6
+    return [MID_WEIGHT if x == 0.0 else OPERATING_WEIGHT * (FAR_WEIGHT if abs(x) > edge else 1.0)
+            for _, _, x in points]
+
+
+def measured_points(pairs, tuned, vdd):
+    """Operating points: the tuning points of each pair in tuned, vdd/2 alone for the other
+    pairs, whose KVCO codes take the cubic of a tuned pair."""
+    tuned = set((int(f), int(k)) for f, k in tuned)
+    found = set(tuning_points(tuned, vdd))
+    found |= set((int(f), int(k), 0.0) for f, k in pairs)
+    return sorted(found)
 
 
 def fine_points(pairs):
@@ -403,6 +490,57 @@ def codes_in_use(params, temps):
                     pairs.add((ftrim, code))
         found[temp] = sorted(pairs)
     return found
+
+
+def tuned_pairs(params, temp, pairs, tuned=()):
+    """Pairs among pairs (and tuned, those tuned already) that get tuning points at temp.
+
+    Each ratio where its search at temp ends, where the rows judge it, and KVCO 7 at ratio 4's
+    band. A pair whose KVCO code no other tuned pair has is tuned too, because the cubic is one
+    a code; the others are measured at vdd/2 alone.
+    """
+    picked = predicted_codes(params, temp)
+    chosen = set((int(f), int(k)) for f, k in tuned)
+    chosen |= set((int(f), int(k)) for f, k, _ in searched_codes(params, temp).values())
+    chosen.add((picked[RATIOS[-1]][0], CAL_KVCO))
+    for f, k in sorted(pairs):
+        if all(k != other for _, other in chosen):
+            chosen.add((int(f), int(k)))
+    return sorted(chosen)
+
+
+def trip_offsets(vdd):
+    """vctrl - vdd/2 of the two points about each outer trip point, {point: (below, above)}."""
+    offsets = tuning_offsets(vdd)
+    return {"low": (offsets[1], offsets[2]), "high": (offsets[4], offsets[5])}
+
+
+def trip_slopes(freq, vdd):
+    """Slopes in Hz/V at the outer trip points, {point: slope}, from freq(x) at the points a slope
+    step either side of each. A point whose freq is None gives no slope there."""
+    slopes = {}
+    for name, (below, above) in trip_offsets(vdd).items():
+        low, high = freq(below), freq(above)
+        if low is not None and high is not None:
+            slopes[name] = (high - low) / (above - below)
+    return slopes
+
+
+def measured_frequency(ring_runs, temp, ftrim, kvco, x):
+    """Frequency of a ring point measured already at temp, or None; never runs the ring."""
+    sweep = ring_runs.sweeps.get(temp)
+    if sweep is None:
+        return None
+    return sweep.known.get(ring.Sweep.key((ftrim, kvco, ring_runs.corner.vdd / 2 + x)))
+
+
+def slope_errors_pct(params, ring_runs, temp, ftrim, kvco):
+    """The fitted ring's slope at each outer trip point against the ring's, in percent, from the
+    same two points about each; {} where the pair has no tuning points at temp."""
+    vdd = params.vdd
+    measured = trip_slopes(lambda x: measured_frequency(ring_runs, temp, ftrim, kvco, x), vdd)
+    fitted = trip_slopes(lambda x: params.frequency(ftrim, kvco, vdd / 2 + x, temp), vdd)
+    return {name: 100.0 * (fitted[name] / slope - 1.0) for name, slope in measured.items() if slope != 0}
 
 
 def supply_sensitivity(corner, folder, ftrim, kvco, temp):
@@ -852,7 +990,7 @@ def fit_corner(corner, folder, pool=None):
     for temp in temps:
         points, freqs, ring_runs.sweeps[temp] = global_runs[temp].result()
         sets[temp] = (points, freqs)
-        coeffs[temp] = fit_period(points, freqs)
+        coeffs[temp] = fit_ring(points, freqs)
         fitted[temp] = cubic_codes(points)
         worst = float(np.max(np.abs(errors_pct(coeffs[temp], points, freqs))))
         global_error = max(global_error, worst)
@@ -865,8 +1003,11 @@ def fit_corner(corner, folder, pool=None):
     loads = pool.submit(varactor_load, corner, folder, codes[4][0], [k for _, k in codes.values()] + [CAL_KVCO],
                         corner.temp)
     pairs = codes_in_use(provisional, temps)
-    operating = {temp: tuning_points(pairs[temp], corner.vdd) for temp in temps}
-    fines = {temp: fine_points(pairs[temp]) for temp in temps}
+    tuned = {temp: tuned_pairs(provisional, temp, pairs[temp]) for temp in temps}
+    operating = {temp: measured_points(pairs[temp], tuned[temp], corner.vdd) for temp in temps}
+    # the fine unit from the bands of N = 16 and 24, the ends of the range
+    fines = {temp: fine_points([predicted_codes(provisional, temp)[r] for r in (RATIOS[0], RATIOS[-1])])
+             for temp in temps}
     runs = {temp: pool.submit(_ring_task, ring_runs, temp, operating[temp] + fines[temp]) for temp in temps}
     supply = pool.submit(supply_sensitivity, corner, folder, codes[4][0], codes[4][1], corner.temp)
     c_var = loads.result()
@@ -876,9 +1017,27 @@ def fit_corner(corner, folder, pool=None):
     for temp in temps:
         freqs, ring_runs.sweeps[temp] = runs[temp].result()
         count = len(operating[temp])
-        coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs[:count])
+        coeffs[temp], errors[temp] = _refit_with(temp, sets[temp], operating[temp], freqs[:count], corner.vdd)
         fine[temp] = fine_unit(fines[temp], freqs[count:])
         log("ring %g C: fine unit %.4g s, %.3f of the LSB" % (temp, fine[temp], fine[temp] / coeffs[temp][1][0]))
+
+    # The refitted ring can move where the searches at the other temperatures end, and the rows
+    # judge each ratio there, so those pairs are tuned too and the ring refitted once more.
+    fitted = {temp: cubic_codes(sets[temp][0] + operating[temp]) for temp in temps}
+    refitted = _params(corner, coeffs, temps, blocks, 0.0, 0.0, global_error, fitted, fine)
+    moved = {}
+    for temp in temps:
+        if temp != corner.temp:
+            new = sorted(set(tuned_pairs(refitted, temp, [], tuned[temp])) - set(tuned[temp]))
+            if new:
+                tuned[temp] = sorted(set(tuned[temp]) | set(new))
+                moved[temp] = sorted(set(tuning_points(new, corner.vdd)) - set(operating[temp]))
+    runs = {temp: pool.submit(_ring_task, ring_runs, temp, points) for temp, points in moved.items() if points}
+    for temp, task in runs.items():
+        _, ring_runs.sweeps[temp] = task.result()
+        operating[temp] = sorted(set(operating[temp]) | set(moved[temp]))
+        log("ring %g C: the searches on the refitted ring end at new codes, %d points more" % (temp, len(moved[temp])))
+        coeffs[temp], errors[temp] = _refit(ring_runs, temp, sets[temp], operating[temp], corner.vdd)
 
     sensitivity, supply_freqs = supply.result()
     log("supply sensitivity %.4g /V (%.5g and %.5g Hz)" % (sensitivity, *supply_freqs))
@@ -888,18 +1047,18 @@ def fit_corner(corner, folder, pool=None):
                  figures={"div_latency": latency, "hold_tau_s": tau})
     result.state = {"corner": corner, "ring": ring_runs, "sets": sets, "operating": operating,
                     "errors": errors, "coeffs": coeffs, "temps": temps, "blocks": blocks,
-                    "sensitivity": sensitivity, "fine": fine}
+                    "sensitivity": sensitivity, "fine": fine, "tuned": tuned}
     _finish(result)
     return result
 
 
-def _refit(ring_runs, temp, global_set, points):
-    return _refit_with(temp, global_set, points, ring_runs(temp, points))
+def _refit(ring_runs, temp, global_set, points, vdd):
+    return _refit_with(temp, global_set, points, ring_runs(temp, points), vdd)
 
 
-def _refit_with(temp, global_set, points, freqs):
-    weights = [1.0] * len(global_set[0]) + [OPERATING_WEIGHT] * len(points)
-    coeffs = fit_period(global_set[0] + points, list(global_set[1]) + list(freqs), weights)
+def _refit_with(temp, global_set, points, freqs, vdd):
+    weights = [1.0] * len(global_set[0]) + tuning_weights(points, vdd)
+    coeffs = fit_ring(global_set[0] + points, list(global_set[1]) + list(freqs), weights)
     worst = float(np.max(np.abs(errors_pct(coeffs, points, freqs))))
     codes = cubic_codes(global_set[0] + points)
     log("ring %g C: %d operating points, largest error after refit %.3g %%; cubics of KVCO %s measured, "
@@ -918,20 +1077,31 @@ def _finish(result):
                             result.operating_error_pct, fitted, state.get("fine"))
 
 
-def refit_codes(result, codes):
+def refit_codes(result, codes, tune=True):
     """Refit at the corner's temperature when codes brings operating points not yet measured.
 
-    Returns True when it did; result.params is then rebuilt.
+    With tune the codes' pairs get tuning points, as where the rows judge them; without, vdd/2
+    alone unless their KVCO code has no tuned pair yet. Returns True when it did; result.params
+    is then rebuilt.
     """
     state = result.state
     corner = state["corner"]
     temp = corner.temp
-    points = tuning_points(codes.values(), corner.vdd)
+    pairs = sorted(set((int(f), int(k)) for f, k in codes.values()))
+    tuned = state.setdefault("tuned", {}).get(temp, [])
+    if tune:
+        tuned = sorted(set(tuned) | set(pairs))
+    else:
+        for f, k in pairs:
+            if all(k != other for _, other in tuned):
+                tuned = sorted(set(tuned) | {(f, k)})
+    points = measured_points(pairs, [p for p in tuned if p in pairs], corner.vdd)
+    state["tuned"][temp] = tuned
     if set(points) <= set(state["operating"][temp]):
         return False
     state["operating"][temp] = sorted(set(state["operating"][temp]) | set(points))
     state["coeffs"][temp], state["errors"][temp] = _refit(state["ring"], temp, state["sets"][temp],
-                                                          state["operating"][temp])
+                                                          state["operating"][temp], corner.vdd)
     result.codes = {int(r): (int(f), int(k)) for r, (f, k) in codes.items()}
     _finish(result)
     return True
