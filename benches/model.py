@@ -263,10 +263,13 @@ def print_slope_errors(params, ring_runs, operating):
     for temp in sorted(operating):
         for ratio in fit.RATIOS:
             ftrim, kvco, _ = operating[temp][ratio]
-            found = fit.slope_errors_pct(params, ring_runs, temp, ftrim, kvco)
-            if len(found) < 2:
-                print("r%d_%s: the ring has no tuning points at FTRIM %d, KVCO %d, so no slope check"
+            found, code = fit.slope_errors_pct(params, ring_runs, temp, ftrim, kvco)
+            if code is None:
+                print("r%d_%s: the ring has no tuning points near FTRIM %d, KVCO %d, so no slope check"
                       % (ratio, fit._temp_name(temp), ftrim, kvco), flush=True)
+            elif code != ftrim:
+                print("r%d_%s: slopes checked at FTRIM %d, the nearest tuned code to FTRIM %d"
+                      % (ratio, fit._temp_name(temp), code, ftrim), flush=True)
             for point, value in found.items():
                 name = point_name(ratio, temp, point)
                 errors[name] = value

@@ -155,8 +155,9 @@ module tintrim_vco(vctrl, f0, f1, f2, f3, f4, f5, f6, fine0, fine1, k0, k1, k2, 
            + wk4 * `MIX(d0_k4_3, d1_k4_3, d2_k4_3) + wk5 * `MIX(d0_k5_3, d1_k5_3, d2_k5_3)
            + wk6 * `MIX(d0_k6_3, d1_k6_3, d2_k6_3) + wk7 * `MIX(d0_k7_3, d1_k7_3, d2_k7_3);
 
-        // The fit covers vdd/2 +- 0.15 V, and beyond it the cubic can turn over, which makes a
-        // loop at the rail latch there. Varactor capacitance only moves one way with vctrl, so the
+        // The fit weights the window's outer trip points and reaches vdd/2 +- (3 vdd/14 + 13 mV)
+        // at a low weight. Beyond that the cubic can turn over, which makes a loop at the rail
+        // latch there. Varactor capacitance only moves one way with vctrl, so the
         // period is held at its minimum above the turning point x_top.
         disc = d2 * d2 - 3 * d1 * d3;
         xtop = vdd / 2;

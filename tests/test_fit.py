@@ -486,7 +486,8 @@ def test_tuned_pairs_take_the_searches_and_each_kvco_code():
     pairs = fit.codes_in_use(params, (-40.0, 25.0, 105.0))[25.0]
     tuned = fit.tuned_pairs(params, 25.0, pairs)
     searched = set((f, k) for f, k, _ in fit.searched_codes(params, 25.0).values())
-    assert searched <= set(tuned) <= set(pairs)
+    assert set(tuned) <= set(pairs)
+    assert all(fit.within_reach(pair, tuned) for pair in searched)
     assert (fit.predicted_codes(params, 25.0)[4][0], 7) in tuned
     assert set(k for _, k in tuned) == set(k for _, k in pairs)
     # a pair tuned before stays tuned
@@ -519,21 +520,49 @@ class KnownRing:
 
 
 def test_slope_errors_of_a_doubled_and_a_swapped_slope():
-    params = typical_with_tuning((-7e-12, 0.0, 0.0))
+    params = typical_with_tuning((-7e-12, 15e-12, 0.0))
     points = fit.tuning_points([(25, 1)], 0.7)
     exact = {p: params.frequency(25, 1, 0.35 + p[2]) for p in points}
-    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 25, 1) == pytest.approx(
-        {"low": 0.0, "high": 0.0}, abs=1e-6)
+    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 25, 1) == (
+        pytest.approx({"low": 0.0, "high": 0.0}, abs=1e-6), 25)
     middle = params.frequency(25, 1, 0.35)
     doubled = {p: middle + 2 * (value - middle) for p, value in exact.items()}
-    assert fit.slope_errors_pct(params, KnownRing(doubled), 25.0, 25, 1) == pytest.approx(
+    assert fit.slope_errors_pct(params, KnownRing(doubled), 25.0, 25, 1)[0] == pytest.approx(
         {"low": -50.0, "high": -50.0}, rel=1e-6)
     swapped = {p: 2 * middle - value for p, value in exact.items()}
-    assert fit.slope_errors_pct(params, KnownRing(swapped), 25.0, 25, 1) == pytest.approx(
+    assert fit.slope_errors_pct(params, KnownRing(swapped), 25.0, 25, 1)[0] == pytest.approx(
         {"low": -200.0, "high": -200.0}, rel=1e-6)
-    # a pair without tuning points has no slope check, and another temperature none either
-    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 26, 1) == {}
-    assert fit.slope_errors_pct(params, KnownRing(exact), 105.0, 25, 1) == {}
+    # a pair two codes off is checked at the tuned one, three off or at another KVCO code or
+    # temperature not at all
+    errors, code = fit.slope_errors_pct(params, KnownRing(doubled), 25.0, 27, 1)
+    assert code == 25 and errors["high"] < -49.0
+    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 28, 1) == ({}, None)
+    assert fit.slope_errors_pct(params, KnownRing(exact), 25.0, 25, 2) == ({}, None)
+    assert fit.slope_errors_pct(params, KnownRing(exact), 105.0, 25, 1) == ({}, None)
+
+
+def test_nearest_tuned_code_checks_the_slope():
+    params = typical_with_tuning((-7e-12, 15e-12, 0.0))
+    freqs = {}
+    for code, scale in ((24, 2.0), (27, 1.25)):
+        middle = params.frequency(code, 1, 0.35)
+        for point in fit.tuning_points([(code, 1)], 0.7):
+            freqs[point] = middle + scale * (params.frequency(code, 1, 0.35 + point[2]) - middle)
+    # 25 lies one code from 24 and two from 27, 26 the other way round
+    assert fit.slope_errors_pct(params, KnownRing(freqs), 25.0, 25, 1)[1] == 24
+    assert fit.slope_errors_pct(params, KnownRing(freqs), 25.0, 26, 1)[1] == 27
+    assert fit.slope_errors_pct(params, KnownRing(freqs), 25.0, 26, 1)[0]["low"] == pytest.approx(-20.0, rel=1e-6)
+
+
+def test_tuned_pairs_within_reach_stand_for_their_code():
+    assert fit.within_reach((27, 1), [(25, 1)])
+    assert not fit.within_reach((28, 1), [(25, 1)])
+    assert not fit.within_reach((25, 2), [(25, 1)])
+    params = Params.typical()
+    pairs = fit.codes_in_use(params, (-40.0, 25.0, 105.0))[25.0]
+    tuned = fit.tuned_pairs(params, 25.0, pairs)
+    assert all(fit.within_reach(pair, tuned) for pair in pairs)
+    assert not any(fit.within_reach(pair, [p for p in tuned if p != pair]) for pair in tuned)
 
 
 # tuning law of each KVCO code

@@ -194,9 +194,12 @@ def test_slope_errors_take_the_worst_ratio(capsys, worst):
 def test_slope_errors_without_tuning_points(capsys):
     params = typical_with_tuning((-7e-12, 15e-12, 0.0))
     operating = {25.0: {r: (25 + r, 1, 0) for r in range(5)}}
-    model_bench.print_slope_errors(params, slope_ring(params, {1: 1.0}), operating)
+    model_bench.print_slope_errors(params, slope_ring(params, {4: 1.0}), operating)
     out = capsys.readouterr().out
-    assert "r0_t25: the ring has no tuning points at FTRIM 25, KVCO 1" in out
+    # ratio 4's pair stands for ratios 2 and 3, two and one codes away
+    assert "r0_t25: the ring has no tuning points near FTRIM 25, KVCO 1" in out
+    assert "r1_t25: the ring has no tuning points near FTRIM 26, KVCO 1" in out
+    assert "r2_t25: slopes checked at FTRIM 29, the nearest tuned code to FTRIM 27" in out
     assert "tuning_slope_err_pct = 0" in out
     model_bench.print_slope_errors(params, slope_ring(params, {}), operating)
     out = capsys.readouterr().out

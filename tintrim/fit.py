@@ -27,7 +27,10 @@ OPERATING_OFFSETS = [-0.15, -0.075, 0.0, 0.075, 0.15]
 OPERATING_WEIGHT = 5.0
 TUNING_POINTS = 7           # vctrl points of a code in use
 SLOPE_STEP = 0.01           # V either side of a trip point or lock voltage, for the ring's slope there
-FAR_WEIGHT = 0.2            # share of a code's weight at the points beyond its trip points
+# The far points keep the cubic from turning back inside the old window, no more: at a fifth of
+# the weight they pulled the fitted slope at the high trip point up to 18 % above the ring's.
+FAR_WEIGHT = 0.05           # share of a code's weight at the points beyond its trip points
+TUNING_REACH = 2            # FTRIM codes over which one pair's tuning points stand for its KVCO code
 MID_WEIGHT = 15.0           # a code in use at vdd/2, in the band law
 # The low bits are exactly 1, 2, 4 and 8 unit cells, and their periods, a few ps against 170, are
 # too small for the global points to set one by one: free, bit 0 came out five LSBs large at tt.
@@ -492,19 +495,24 @@ def codes_in_use(params, temps):
     return found
 
 
+def within_reach(pair, tuned):
+    """True when a tuned pair of the same KVCO code lies within TUNING_REACH FTRIM codes."""
+    return any(k == pair[1] and abs(f - pair[0]) <= TUNING_REACH for f, k in tuned)
+
+
 def tuned_pairs(params, temp, pairs, tuned=()):
     """Pairs among pairs (and tuned, those tuned already) that get tuning points at temp.
 
-    Each ratio where its search at temp ends, where the rows judge it, and KVCO 7 at ratio 4's
-    band. A pair whose KVCO code no other tuned pair has is tuned too, because the cubic is one
-    a code; the others are measured at vdd/2 alone.
+    Each ratio where its search at temp ends, where the rows judge it, KVCO 7 at ratio 4's band,
+    and each pair of pairs, unless a tuned pair of its KVCO code lies within TUNING_REACH codes:
+    the cubic is one a code, and the others are measured at vdd/2 alone.
     """
     picked = predicted_codes(params, temp)
     chosen = set((int(f), int(k)) for f, k in tuned)
-    chosen |= set((int(f), int(k)) for f, k, _ in searched_codes(params, temp).values())
-    chosen.add((picked[RATIOS[-1]][0], CAL_KVCO))
-    for f, k in sorted(pairs):
-        if all(k != other for _, other in chosen):
+    wanted = [(f, k) for f, k, _ in searched_codes(params, temp).values()]
+    wanted += [(picked[RATIOS[-1]][0], CAL_KVCO)] + sorted(pairs)
+    for f, k in wanted:
+        if not within_reach((int(f), int(k)), chosen):
             chosen.add((int(f), int(k)))
     return sorted(chosen)
 
@@ -536,11 +544,17 @@ def measured_frequency(ring_runs, temp, ftrim, kvco, x):
 
 def slope_errors_pct(params, ring_runs, temp, ftrim, kvco):
     """The fitted ring's slope at each outer trip point against the ring's, in percent, from the
-    same two points about each; {} where the pair has no tuning points at temp."""
+    same two points about each, at the nearest FTRIM code within TUNING_REACH that has them.
+
+    Returns (errors, that code); ({}, None) where no code near the pair has tuning points.
+    """
     vdd = params.vdd
-    measured = trip_slopes(lambda x: measured_frequency(ring_runs, temp, ftrim, kvco, x), vdd)
-    fitted = trip_slopes(lambda x: params.frequency(ftrim, kvco, vdd / 2 + x, temp), vdd)
-    return {name: 100.0 * (fitted[name] / slope - 1.0) for name, slope in measured.items() if slope != 0}
+    for code in sorted(range(ftrim - TUNING_REACH, ftrim + TUNING_REACH + 1), key=lambda c: (abs(c - ftrim), c)):
+        measured = trip_slopes(lambda x: measured_frequency(ring_runs, temp, code, kvco, x), vdd)
+        if len(measured) == 2 and all(measured.values()):
+            fitted = trip_slopes(lambda x: params.frequency(code, kvco, vdd / 2 + x, temp), vdd)
+            return {name: 100.0 * (fitted[name] / slope - 1.0) for name, slope in measured.items()}, code
+    return {}, None
 
 
 def supply_sensitivity(corner, folder, ftrim, kvco, temp):
@@ -1080,21 +1094,23 @@ def _finish(result):
 def refit_codes(result, codes, tune=True):
     """Refit at the corner's temperature when codes brings operating points not yet measured.
 
-    With tune the codes' pairs get tuning points, as where the rows judge them; without, vdd/2
-    alone unless their KVCO code has no tuned pair yet. Returns True when it did; result.params
-    is then rebuilt.
+    With tune the codes' pairs get tuning points, as where the rows judge them, unless a tuned
+    pair of their KVCO code lies within TUNING_REACH; without, vdd/2 alone unless their KVCO code
+    has no tuned pair yet. Returns True when it did; result.params is then rebuilt.
     """
     state = result.state
     corner = state["corner"]
     temp = corner.temp
     pairs = sorted(set((int(f), int(k)) for f, k in codes.values()))
-    tuned = state.setdefault("tuned", {}).get(temp, [])
-    if tune:
-        tuned = sorted(set(tuned) | set(pairs))
-    else:
-        for f, k in pairs:
-            if all(k != other for _, other in tuned):
-                tuned = sorted(set(tuned) | {(f, k)})
+    tuned = list(state.setdefault("tuned", {}).get(temp, []))
+    for pair in pairs:
+        if tune:
+            wanted = not within_reach(pair, tuned)
+        else:
+            wanted = all(pair[1] != k for _, k in tuned)
+        if wanted:
+            tuned.append(pair)
+    tuned = sorted(tuned)
     points = measured_points(pairs, [p for p in tuned if p in pairs], corner.vdd)
     state["tuned"][temp] = tuned
     if set(points) <= set(state["operating"][temp]):
