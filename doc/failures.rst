@@ -575,3 +575,60 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Model ring fit at the trip points
+   Attempt 2 at bandwidth_low, bandwidth_high and phase_margin. The misses of attempt 1 came
+   largely from the model's ring, not from the ring. The one-step fit of the period form could not
+   carry the band law's error at a code in use (the model ran 1.0 to 2.2 % fast at N = 16), and
+   since a cubic has no constant term, it bent that code's cubic to take the error up. At tt and
+   25 C, at N = 16's codes (61, 2, 1), the model's slope at the high trip point came out 0.17 of
+   its slope at the lock voltage, where the ring bench gives 0.52 from 10 mV steps.
+
+   The fit now runs in two steps. The band law comes from the points at vdd/2 alone, where a code
+   in use weighs 15 and a global point 1. Each KVCO code's cubic comes from how the period moves
+   away from vdd/2 at each measured FTRIM code, and every (FTRIM, KVCO) pair gets a level of its
+   own in that fit, so the band law's error cannot bend it. A tuned pair is measured 10 mV either
+   side of each outer trip point, at vdd/2, and at vdd/2 -+ (3 vdd/14 + 13 mV) with a twentieth
+   of the weight, which keeps the cubic from turning back inside the old window. Its
+   turning points lie 0.118 V or more above vdd/2 at tt. One tuned pair stands for its KVCO code
+   within two FTRIM codes. The others of the codes in use are measured at vdd/2 alone. At the
+   same codes the model now gives 0.515 and 1.22 for the high and low trip point's slope over
+   the lock voltage's (ring: 0.515 and 1.20), and at 105 C and (52, 1, 1) 0.539 and 1.38
+   (ring: 0.545 and 1.34).
+
+   The bench prints the fitted slope at each outer trip point against the ring's, from the same
+   two points, at the pairs where the rows judge each ratio. The runs on commit e65111a give
+   (attempt 1's clean-clone figures for 21d95f4 in brackets):
+
+   ======= ============== ============== ============= ================================================
+   corner  bw_min_mhz     bw_max_mhz     pm_min_deg    where
+   ======= ============== ============== ============= ================================================
+   tt      4.58 (2.97)    20.58 (25.5)   59.4 (50.8)   least bandwidth at N = 22, 25 C, high trip
+                                                       point; greatest at N = 22, -40 C, low trip
+                                                       point; margin at N = 16, 25 C, low trip point
+   ss_hot  3.38 (0.53)    27.35 (27.0)   50.5 (18.7)   least bandwidth at N = 24, -40 C, high trip
+                                                       point; greatest bandwidth and least margin at
+                                                       N = 20, 105 C, low trip point
+   ======= ============== ============== ============= ================================================
+
+   The fitted slope at the trip points lies within -0.6 to +7.7 % of the ring's at N = 16 and 24
+   at tt and within -13.2 to +11.1 % at ss_hot. The largest errors over every ratio are 15.5 %
+   at tt (N = 20, 25 C, high trip point of FTRIM 44 and KVCO 1, where one cubic stands for the
+   KVCO 1 codes from 44 to 63) and 19.9 % at ss_hot (N = 18, 105 C, low trip point), because a
+   code's cubic does not follow the ring's change of shape over the FTRIM codes. ff_cold has not
+   been run.
+
+   The phase margin is now met at tt. The bandwidth rows still miss, by the ring's own spread of
+   gain over the window. From the low trip point to the high one the bandwidth falls 3.4 to
+   4.3 times at tt and 4.2 to 5.4 times at ss_hot, while the rows allow 4 (5 to 20 MHz), and a
+   KVCO step changes the gain by 20 to 33 % at the low codes. On the fitted model at tt no KVCO
+   code meets both rows at N = 22 and 25 C (KVCO 0 gives 4.6 to 15.7 MHz, KVCO 1 gives 7.2 to
+   22.5 MHz) or at N = 24 and 25 C. Moving both trip points 10 mV down gives 5.26 to 21.8 MHz
+   there, and a pump current 10 % higher gives 4.96 to 23.0 MHz. A gain calibration that trims
+   the pump current in steps of about 10 % beside the KVCO code could meet the rows at tt, but at
+   ss_hot the spread itself is too wide, so the ring must tune more evenly over the window.
+
+   A band law with a term in the square of the unit count would cut the error on the global
+   points from 23 to 9 % and at the codes in use from 2.8 to 0.7 % at tt and 25 C (equal
+   weights). It is not in the model yet, because the oscillator's parameters are written by the
+   simulation driver, which has no place for a new term.
