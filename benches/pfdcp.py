@@ -19,20 +19,31 @@ EDGE = 20e-12
 NEAR = 20e-12  # offsets either side of lock for the zero crossing
 FAR = 200e-12  # offset for the pump currents
 HOLD_BAND = 1e-3  # hold settles C1 and vctrl to within 1 mV
+# With the default integration the measured cycle's charge depends on the step inside it: a bound
+# of 50 ps there instead of 10 ps moved it by up to 0.07 fC (1.5 ps of phase). The cycle before,
+# which only sets the circuit's state, runs at up to 50 ps between edges.
+CASE_STEP = 10e-12
+WARM_STEP = 50e-12
+WINDOW_LEAD = 0.2e-9  # the window guard holds CASE_STEP from this long before the measured cycle
 R_FILTER = 22e3
 C1_FILTER = 5.2e-12
 C2_FILTER = 130e-15
 
 # charge into the real filter: the supply rises at 0, and 30 ns later, on a reference falling edge,
-# hold falls and cpen rises, as in the loop bench's settling run
+# hold falls and cpen rises, as in the loop bench's settling run. The edges start 6 ns before that,
+# since the detector is held in reset while cpen is low.
 CHARGE_ERRORS = {"m100": -100e-12, "m030": -30e-12, "p030": 30e-12, "p100": 100e-12}
 CHARGE_RELEASE = FIRST_EDGE + PERIOD / 2 + 7 * PERIOD
-CHARGE_CYCLES = 16
+CHARGE_CYCLES = 8  # over 16 cycles the largest deviation fell in the first five at every corner
+CHARGE_EDGES_FROM = 6  # the edge sources start toggling at this reference cycle, ahead of the release
 CHARGE_LEAD = 0.5e-9  # charge sampled this long before each reference edge
 CHARGE_TOLERANCE = 2e-12  # measured edge spacing against the source offset
 # trtol=1 makes gear resolve the switches' turn-off: at the default, the charge a pulse leaves on
-# the filter came out 0.3 fC apart from one cycle to the next
+# the filter came out 0.3 fC apart from one cycle to the next. With it the charge per cycle moves
+# by less than 1 aC whether the step between edges is 10 or 50 ps.
 CHARGE_OPTIONS = ".option rshunt=1e10 trtol=1"
+CHARGE_STEP = 50e-12
+CHARGE_QUIET_STEP = 1e-9
 
 DECK = """\
 * pfdcp {label}
@@ -83,11 +94,12 @@ Cw_vbp vbp 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 
-* time-step guard on the edge sources
+* time-step guard on the edge sources, and a second one that holds the step fine through the measured cycle
 {guard}
 
 * nodes held by leakage alone get a defined conductance from 10 GOhm on every node
 .option rshunt=1e10
+{nodeset}
 
 .control
 {guard_control}
@@ -123,6 +135,17 @@ LEAK_POINT = """\
 alter vvc dc = {vctrl:.6g}
 op
 echo "pfdcp {key} i=$&i(vvc) hdr=$&i(vhdr)"
+destroy all
+"""
+
+# Gmin stepping takes some 560 Newton iterations for each operating point of a transient run, a
+# fifth of the run. Started from the nominal circuit's nodes at the low trip point, the points
+# from trip point to trip point took about a dozen at tt, and the charges per cycle stayed within
+# 0.2 aC of gmin stepping's. Where Newton fails from there, ngspice goes on to gmin stepping.
+NODES = """\
+alter vvc dc = {vctrl:.6g}
+op
+print all > {data}
 destroy all
 """
 
@@ -183,7 +206,7 @@ vdd vdd 0 pwl(0 0 1n {vdd})
 .ic v(vctrl)={vmid} v(xlf.c1t)={vmid}
 
 * reference and divider edges, each through two inverters
-vref refs 0 pulse(0 {vdd} {first} {edge} {edge} {width} {period})
+vref refs 0 pulse(0 {vdd} {first:.6g} {edge} {edge} {width} {period})
 vdiv divs 0 pulse(0 {vdd} {delay:.6g} {edge} {edge} {width} {period})
 Nri1 refi refs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 Nri2 refi refs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
@@ -193,6 +216,11 @@ Ndi1 divi divs vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-
 Ndi2 divi divs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 Ndi3 div divi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 Ndi4 div divi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* copies for the step guard that fall in 0.1 ps: the falling edges move no charge, so the guard
+* holds the step fine on the rising edges alone and gear's error control takes the falling ones
+vgref grefs 0 pulse(0 {vdd} {first:.6g} {edge} 0.1p {width} {period})
+vgdiv gdivs 0 pulse(0 {vdd} {delay:.6g} {edge} 0.1p {width} {period})
 
 * release: cpen rises and hold falls, each through two inverters
 vcpen cpens 0 pwl(0 0 {release:.6g} 0 {release_end:.6g} {vdd})
@@ -233,7 +261,7 @@ Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 Cw_cpeni cpeni 0 {{0.15f*wscale*cspread}}
 Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
 
-* time-step guard on the edge sources
+* time-step guards: one on the edge copies, and one that bounds the step from 4 ns before the first edge
 {guard}
 {options}
 
@@ -248,19 +276,29 @@ echo tintrim-done
 """
 
 
-def deck(corner, netlist, label, control):
-    guard, guard_control = step_guard(netlist.parent, "refs", "divs", corner.vdd)
+def window_guard(vdd, start, fine, coarse):
+    """A second step guard, on a node that steps to vdd/2 at start: fine from there on, coarse before."""
+    if not (start > 0 and 0 < fine < coarse):
+        raise ValueError("window guard needs a start after 0 and fine below coarse")
+    return ["vwin win 0 pwl(0 0 %.6g 0 %.6g %.6g)" % (start, start + EDGE, vdd / 2),
+            "Nwin win win 0 window_guard",
+            ".model window_guard tintrim_step vdd=%.6g fine=%.4g coarse=%.4g hold=1.5e-10" % (vdd, fine, coarse)]
+
+
+def deck(corner, netlist, label, control, nodes=None):
+    guard, guard_control = step_guard(netlist.parent, "refs", "divs", corner.vdd, coarse=WARM_STEP)
+    guard += window_guard(corner.vdd, FIRST_EDGE + PERIOD - PERIOD / 4 - WINDOW_LEAD, CASE_STEP, WARM_STEP)
     return DECK.format(
         label=label, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
         vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
         width=PERIOD / 2 - EDGE, period=PERIOD, control=control, guard="\n".join(guard),
-        guard_control=guard_control)
+        guard_control=guard_control, nodeset="\n".join(pfdcp.nodeset_lines(nodes)) if nodes else "")
 
 
 def case(corner, key, vctrl, offset):
     return CASE.format(
         key=key, vctrl=vctrl, vdd=corner.vdd, delay=FIRST_EDGE + offset, edge=EDGE,
-        width=PERIOD / 2 - EDGE, period=PERIOD, step="1p", tmax="10p",
+        width=PERIOD / 2 - EDGE, period=PERIOD, step="1p", tmax="%.4g" % WARM_STEP,
         start=FIRST_EDGE + PERIOD - PERIOD / 4, stop=FIRST_EDGE + 2 * PERIOD - PERIOD / 4,
         half=corner.vdd / 2)
 
@@ -271,7 +309,7 @@ def points(corner):
     return [low, corner.vdd / 2, high]
 
 
-def run_seed(corner, seed, text):
+def run_seed(corner, seed, text, nodes):
     folder = corner.dir / ("seed%02d" % seed)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
@@ -281,7 +319,7 @@ def run_seed(corner, seed, text):
         key = "v%d" % k
         control.append(case(corner, key, vctrl, 0.0))
         keys.append(key)
-    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control)), folder, "seed")
+    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control), nodes), folder, "seed")
     return pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn"))
 
 
@@ -290,6 +328,21 @@ def run_nominal(corner, text):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
+
+    # leakage and the start nodes of the transient runs, from gmin stepping
+    leak_keys = ["leak%d" % k for k in range(3)]
+    data = folder / "nodes.txt"
+    data.unlink(missing_ok=True)
+    control = [LEAK.format(vdd=corner.vdd, points="".join(
+        LEAK_POINT.format(key=key, vctrl=vctrl) for key, vctrl in zip(leak_keys, points(corner)))),
+        NODES.format(vctrl=points(corner)[0], data=data.name)]
+    log = run(deck(corner, netlist, "nominal operating points", "\n".join(control)), folder, "nodes")
+    results = pfdcp.parse_results(log)
+    pfdcp.require(results, leak_keys, ("i", "hdr"))
+    if not data.is_file():
+        raise pfdcp.MeasureError("no node voltages in %s" % data)
+    nodes = pfdcp.read_nodes(data.read_text())
+
     control, keys = [], []
     offsets = {"m": -NEAR, "p": NEAR, "z": 0.0, "fm": -FAR, "fp": FAR}
     for k, vctrl in enumerate(points(corner)):
@@ -297,13 +350,9 @@ def run_nominal(corner, text):
             key = "v%d%s" % (k, name)
             control.append(case(corner, key, vctrl, offset))
             keys.append(key)
-    leak_keys = ["leak%d" % k for k in range(3)]
-    control.append(LEAK.format(vdd=corner.vdd, points="".join(
-        LEAK_POINT.format(key=key, vctrl=vctrl) for key, vctrl in zip(leak_keys, points(corner)))))
-    log = run(deck(corner, netlist, "nominal", "\n".join(control)), folder, "nominal")
-    results = pfdcp.parse_results(log)
-    pfdcp.require(results, leak_keys, ("i", "hdr"))
-    return pfdcp.require(results, keys, ("q", "tr", "td", "tu", "tn", "tuf", "tnf")), results
+    log = run(deck(corner, netlist, "nominal", "\n".join(control), nodes), folder, "nominal")
+    found = pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn", "tuf", "tnf"))
+    return found, results, nodes
 
 
 def run_hold(corner, text):
@@ -340,7 +389,7 @@ def run_startup(corner, text):
     return pfdcp.require(pfdcp.parse_results(log), ["start"], ("hdr",))["start"]["hdr"]
 
 
-def run_held(corner, text):
+def run_held(corner, text, nodes):
     """Up and down currents from the charge check's phase errors with vctrl held at vdd/2.
 
     Same integration settings as the charge runs: the one-cycle charges of the trap runs above
@@ -353,7 +402,7 @@ def run_held(corner, text):
     control = ["option method=gear", "option trtol=1"]
     for key, error in CHARGE_ERRORS.items():
         control.append(case(corner, key, corner.vdd / 2, error))
-    log = run(deck(corner, netlist, "held", "\n".join(control)), folder, "held")
+    log = run(deck(corner, netlist, "held", "\n".join(control), nodes), folder, "held")
     results = pfdcp.require(pfdcp.parse_results(log), list(CHARGE_ERRORS), ("q",))
     held = {key: ([error], [results[key]["q"]]) for key, error in CHARGE_ERRORS.items()}
     return (pfdcp.charge_gains(held["p100"], held["p030"], 1.0)[0],
@@ -375,15 +424,18 @@ def run_charge(corner, text, up, down):
     c1 = (C1_FILTER + 0.15e-15 * corner.wscale) * corner.cspread
     c2 = (C2_FILTER + 3e-15 * corner.wscale) * corner.cspread
     level = corner.vdd / 2
-    guard, guard_control = step_guard(folder, "refs", "divs", corner.vdd)
+    guard, guard_control = step_guard(folder, "grefs", "gdivs", corner.vdd, coarse=CHARGE_QUIET_STEP)
+    guard += window_guard(corner.vdd, FIRST_EDGE + (CHARGE_EDGES_FROM - 1) * PERIOD, CHARGE_STEP, CHARGE_QUIET_STEP)
+    first = FIRST_EDGE + CHARGE_EDGES_FROM * PERIOD
     found = {}
     for key, error in CHARGE_ERRORS.items():
         data = folder / ("charge_%s.txt" % key)
         run(CHARGE_DECK.format(
             label=key, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
-            vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, delay=FIRST_EDGE + error, edge=EDGE,
+            vdd=corner.vdd, vmid=corner.vdd / 2, first=first, delay=first + error, edge=EDGE,
             width=PERIOD / 2 - EDGE, period=PERIOD, release=CHARGE_RELEASE,
-            release_end=CHARGE_RELEASE + EDGE, stop=stop, method="gear", tmax="10p", options=CHARGE_OPTIONS,
+            release_end=CHARGE_RELEASE + EDGE, stop=stop, method="gear", tmax="%.4g" % CHARGE_QUIET_STEP,
+            options=CHARGE_OPTIONS,
             guard="\n".join(guard), guard_control=guard_control, data=data.name),
             folder, "charge_%s" % key)
         time, (ref, div, cpen, vctrl, c1_top) = pfdcp.read_wave(data, 5)
@@ -410,7 +462,7 @@ def main():
     corner = Corner()
     text = corner.netlist.read_text()
 
-    nominal, extra = run_nominal(corner, text)
+    nominal, extra, nodes = run_nominal(corner, text)
     icp, up, down = [], [], []
     for k in range(3):
         r = nominal
@@ -424,7 +476,7 @@ def main():
     header = extra["leak1"]["hdr"]
     started = run_startup(corner, text)
     hold = run_hold(corner, text)
-    held_up, held_down = run_held(corner, text)
+    held_up, held_down = run_held(corner, text, nodes)
     gain_up, gain_down = run_charge(corner, text, held_up, held_down)
 
     # Each seed is run at zero offset only; the charge-to-offset slope near lock comes from the
@@ -435,7 +487,7 @@ def main():
     spe = {k: [] for k in range(3)}
     skew = {k: [] for k in range(3)}
     for seed in SEEDS:
-        r = run_seed(corner, seed, text)
+        r = run_seed(corner, seed, text, nodes)
         for k in range(3):
             c = r["v%d" % k]
             spe[k].append(pfdcp.zero_offset([0.0, NEAR], [c["q"], c["q"] + slope[k] * NEAR]))

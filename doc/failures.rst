@@ -575,3 +575,26 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Detector and pump bench run time
+--------------------------------
+
+Measured cycle at a coarser step
+   With the default integration, the charge of the measured reference cycle depends on the time
+   step inside that cycle. A step bound of 20 or 50 ps there instead of 10 ps moved a seed's
+   charge at zero offset by 7 to 73 aC (0.15 to 1.6 ps of static phase error), and a 10 ps bound
+   from 4.2 to 5.2 ns alone moved it by 4 to 15 aC. The measured cycle keeps its 10 ps bound, and
+   only the cycle before it runs at up to 50 ps between edges, which moves no charge by more than
+   1 aC.
+
+Transient runs ended before the falling edges
+   Stopping the runs at 6.2 ns, ahead of the second falling edges, moved the charges at 20 and
+   200 ps of offset by up to 31 aC, because the pump's output current has a tail that lasts more
+   than 2 ns after the pulses. The measured cycle still ends at 7.3 ns.
+
+Source stepping for the operating points
+   Source stepping found each operating point in about 220 Newton iterations, against 660 for gmin
+   stepping, and moved no charge by more than 1 aC at tt and -40 C. For seed 4 at ss_hot and
+   -40 C it failed, ngspice reported an aborted operating point and went on to its slow transient
+   one, which fails the bench. The transient runs now start Newton from the nominal circuit's
+   nodes at the low trip point, with gmin stepping behind it as before.

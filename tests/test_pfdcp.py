@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -209,3 +210,62 @@ def test_charge_bad_input_fails():
         pfdcp.cycle_errors(edges, measure.edge_times(time, div, 0.35)[::2], 6, 1e-9)
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.charge_gains(([100e-12], [np.nan]), ([30e-12], [1e-15]), 45e-6)
+
+
+# run lengths and step bounds of the bench
+spec = importlib.util.spec_from_file_location("pfdcp_bench", Path(__file__).parent.parent / "benches" / "pfdcp.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_window_guard_lines():
+    source, device, model = bench.window_guard(0.7, 3.1e-9, 10e-12, 50e-12)
+    assert source == "vwin win 0 pwl(0 0 3.1e-09 0 3.12e-09 0.35)"
+    assert device.split()[1:4] == ["win", "win", "0"]
+    assert "fine=1e-11 coarse=5e-11" in model
+
+
+def test_window_guard_covers_the_measured_cycle():
+    # fine from before the measured cycle starts, and after the first cycle's pulses have ended
+    start = bench.FIRST_EDGE + bench.PERIOD - bench.PERIOD / 4
+    window = start - bench.WINDOW_LEAD
+    assert bench.FIRST_EDGE + bench.FAR + 0.5e-9 < window < start
+    assert bench.CASE_STEP < bench.WARM_STEP
+
+
+def test_charge_edges_start_before_the_release():
+    first = bench.FIRST_EDGE + bench.CHARGE_EDGES_FROM * bench.PERIOD
+    assert first + bench.PERIOD < bench.CHARGE_RELEASE
+    assert bench.CHARGE_CYCLES >= 5
+
+
+def test_window_guard_bad_input_fails():
+    with pytest.raises(ValueError):
+        bench.window_guard(0.7, 3.1e-9, 50e-12, 10e-12)
+    with pytest.raises(ValueError):
+        bench.window_guard(0.7, 0.0, 10e-12, 50e-12)
+
+
+def test_read_nodes_known_answer():
+    nodes = pfdcp.read_nodes((CASES / "pfdcp_nodes.txt").read_text())
+    # branch currents and device-internal nodes are left out
+    assert sorted(nodes) == ["cpen", "div", "vctrl", "xcp.da", "xcp.dm"]
+    assert nodes["xcp.da"] == pytest.approx(0.3915881)
+    assert nodes["vctrl"] == pytest.approx(0.287)
+    lines = pfdcp.nodeset_lines(nodes, per_line=2)
+    assert lines == [".nodeset v(cpen)=0.6999993 v(div)=1.807575e-08",
+                     ".nodeset v(vctrl)=0.287 v(xcp.da)=0.3915881",
+                     ".nodeset v(xcp.dm)=0.2866449"]
+
+
+def test_read_nodes_bad_input_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_nodes((CASES / "pfdcp_nodes_garbled.txt").read_text())
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_nodes("")
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_nodes("vctrl = 0.287\nvctrl = 0.35\n")
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.read_nodes("vctrl = nan\n")
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.nodeset_lines({})

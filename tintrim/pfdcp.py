@@ -238,3 +238,42 @@ def cycle_errors(ref_edges, div_edges, cycles, window):
     if np.any(np.abs(errors) > window):
         raise MeasureError("a divider edge is missing near a reference edge")
     return errors
+
+
+NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def read_nodes(text):
+    """Node voltages of an operating point that 'print all' wrote, as {node: volts}.
+
+    Branch currents and internal device nodes (names with '#') are left out. Every value must be a
+    finite number and no node may repeat.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or "#" in line.split("=")[0]:
+            continue
+        match = NODE.match(line)
+        if not match:
+            raise MeasureError("garbled node line %r" % line)
+        name, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError("garbled node line %r" % line) from None
+        if not np.isfinite(volts):
+            raise MeasureError("node %s is not finite" % name)
+        if name in found:
+            raise MeasureError("node %s repeated" % name)
+        found[name] = volts
+    if not found:
+        raise MeasureError("no node voltages")
+    return found
+
+
+def nodeset_lines(nodes, per_line=8):
+    """.nodeset cards that start an operating point's Newton iteration from the given voltages."""
+    items = ["v(%s)=%.7g" % (name, volts) for name, volts in sorted(nodes.items())]
+    if not items:
+        raise MeasureError("no node voltages")
+    return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
