@@ -217,11 +217,6 @@ Ndi2 divi divs 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}}
 Ndi3 div divi vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 Ndi4 div divi 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 
-* copies for the step guard that fall in 0.1 ps: the falling edges move no charge, so the guard
-* holds the step fine on the rising edges alone and gear's error control takes the falling ones
-vgref grefs 0 pulse(0 {vdd} {first:.6g} {edge} 0.1p {width} {period})
-vgdiv gdivs 0 pulse(0 {vdd} {delay:.6g} {edge} 0.1p {width} {period})
-
 * release: cpen rises and hold falls, each through two inverters
 vcpen cpens 0 pwl(0 0 {release:.6g} 0 {release_end:.6g} {vdd})
 vhold holds 0 pwl(0 {vdd} {release:.6g} {vdd} {release_end:.6g} 0)
@@ -261,7 +256,7 @@ Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 Cw_cpeni cpeni 0 {{0.15f*wscale*cspread}}
 Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
 
-* time-step guards: one on the edge copies, and one that bounds the step from 4 ns before the first edge
+* time-step guards: one on the edge sources, and one that bounds the step from 4 ns before the first edge
 {guard}
 {options}
 
@@ -424,7 +419,7 @@ def run_charge(corner, text, up, down):
     c1 = (C1_FILTER + 0.15e-15 * corner.wscale) * corner.cspread
     c2 = (C2_FILTER + 3e-15 * corner.wscale) * corner.cspread
     level = corner.vdd / 2
-    guard, guard_control = step_guard(folder, "grefs", "gdivs", corner.vdd, coarse=CHARGE_QUIET_STEP)
+    guard, guard_control = step_guard(folder, "refs", "divs", corner.vdd, coarse=CHARGE_QUIET_STEP)
     guard += window_guard(corner.vdd, FIRST_EDGE + (CHARGE_EDGES_FROM - 1) * PERIOD, CHARGE_STEP, CHARGE_QUIET_STEP)
     first = FIRST_EDGE + CHARGE_EDGES_FROM * PERIOD
     found = {}

@@ -598,3 +598,10 @@ Source stepping for the operating points
    -40 C it failed, ngspice reported an aborted operating point and went on to its slow transient
    one, which fails the bench. The transient runs now start Newton from the nominal circuit's
    nodes at the low trip point, with gmin stepping behind it as before.
+
+Charge runs with the guard on rising edges only
+   Feeding the time-step guard with copies of the edge sources that fall in 0.1 ps left the falling
+   edges to gear's error control and saved a fifth of the charge runs' Newton iterations. At tt the
+   charges per cycle stayed within 1 aC, but at ff_cold and -40 C the gains of cycles 2 to 7 came out
+   up to 0.3 % off and no longer smooth from cycle to cycle. The guard watches both edges again, and
+   with it the gains at ff_cold and -40 C stay within 0.03 % of the 10 ps runs.
