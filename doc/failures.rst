@@ -632,3 +632,33 @@ Model ring fit at the trip points
    points from 23 to 9 % and at the codes in use from 2.8 to 0.7 % at tt and 25 C (equal
    weights). It is not in the model yet, because the oscillator's parameters are written by the
    simulation driver, which has no place for a new term.
+
+Detector and pump bench run time
+--------------------------------
+
+Measured cycle at a coarser step
+   With the default integration, the charge of the measured reference cycle depends on the time
+   step inside that cycle. A step bound of 20 or 50 ps there instead of 10 ps moved a seed's
+   charge at zero offset by 7 to 73 aC (0.15 to 1.6 ps of static phase error), and a 10 ps bound
+   from 4.2 to 5.2 ns alone moved it by 4 to 15 aC. The measured cycle keeps its 10 ps bound, and
+   only the cycle before it runs at up to 50 ps between edges, which moves no charge by more than
+   1 aC.
+
+Transient runs ended before the falling edges
+   Stopping the runs at 6.2 ns, ahead of the second falling edges, moved the charges at 20 and
+   200 ps of offset by up to 31 aC, because the pump's output current has a tail that lasts more
+   than 2 ns after the pulses. The measured cycle still ends at 7.3 ns.
+
+Source stepping for the operating points
+   Source stepping found each operating point in about 220 Newton iterations, against 660 for gmin
+   stepping, and moved no charge by more than 1 aC at tt and -40 C. For seed 4 at ss_hot and
+   -40 C it failed, ngspice reported an aborted operating point and went on to its slow transient
+   one, which fails the bench. The transient runs now start Newton from the nominal circuit's
+   nodes at the low trip point, with gmin stepping behind it as before.
+
+Charge runs with the guard on rising edges only
+   Feeding the time-step guard with copies of the edge sources that fall in 0.1 ps left the falling
+   edges to gear's error control and saved a fifth of the charge runs' Newton iterations. At tt the
+   charges per cycle stayed within 1 aC, but at ff_cold and -40 C the gains of cycles 2 to 7 came out
+   up to 0.3 % off and no longer smooth from cycle to cycle. The guard watches both edges again, and
+   with it the gains at ff_cold and -40 C stay within 0.03 % of the 10 ps runs.
