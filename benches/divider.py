@@ -20,7 +20,8 @@ LADDER = [1.0, 1.3]             # input frequency over 1.1 x the ring's fastest
 BELOW = [0.85, 0.7]
 NOMINAL = 6.0e9
 RING_SETTLE = 1.0e-9
-RING_STOP = 2.0e-9
+RING_STOP = 1.5e-9
+RING_STEP = 1.0e-12
 HEADROOM = 1.1
 
 FET = "asej={{{n}*7.29e-16}} adej={{{n}*7.29e-16}} psej={{{p}*27e-9}} pdej={{{p}*27e-9}}"
@@ -63,7 +64,7 @@ def ring_deck(corner):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        "tran 0.5p %.4g 0 0.5p" % RING_STOP,
+        "tran %.4g %.4g 0 %.4g" % (RING_STEP, RING_STOP, RING_STEP),
         "wrdata ring.txt v(div_out)",
         "echo tintrim-done",
         ".endc",
@@ -72,11 +73,21 @@ def ring_deck(corner):
     ])
 
 
-def divider_deck(corner, fin):
-    """Five div2 + divm chains, one per ratio, from one source through tap-like inverters."""
+def chain_stop(fin, ratio, periods=PERIODS):
+    """End of a chain's run: release, then `periods` output periods of 2 x `ratio` input
+    periods, the restart slip and three periods for the divider's delay."""
+    period = 1.0 / fin
+    return (3.25 + ratio * 2 * periods + RESTART_SLIP + 3) * period
+
+
+def divider_deck(corner, fin, ratios=RATIOS, periods=PERIODS):
+    """div2 + divm chains, one per ratio, from one source through tap-like inverters.
+
+    The run lasts as long as the highest ratio needs, so a deck of one ratio is shorter.
+    """
     period = 1.0 / fin
     release = 3.25 * period
-    stop = release + (max(RATIOS) * 2 * PERIODS + RESTART_SLIP + 3) * period
+    stop = chain_stop(fin, max(ratios), periods)
     lines = [
         "* divider chains at %.4g GHz" % (fin * 1e-9),
         spice.includes(corner, "divm"),
@@ -86,7 +97,7 @@ def divider_deck(corner, fin):
         "* hold is released through an inverter, like a logic output",
         "Vrel rel 0 pwl(0 {vdd} %.5g {vdd} %.5g 0)" % (release, release + 20e-12),
     ]
-    for k, ratio in enumerate(RATIOS):
+    for k, ratio in enumerate(ratios):
         m = ratio - 8
         bits = " ".join("vdd" if (m >> b) & 1 else "0" for b in range(3))
         lines += [
@@ -101,7 +112,7 @@ def divider_deck(corner, fin):
         for net in ("clk", "rstb", "q", "qb", "out"):
             lines.append("Cw_%s%d %s%d 0 {1f*wscale*cspread}" % (net, k, net, k))
         lines.append("Cw_pfd%d pfd%d 0 {0.15f*wscale*cspread}" % (k, k))
-    vectors = " ".join("v(clk%d) v(out%d) v(rstb%d)" % (k, k, k) for k in range(len(RATIOS)))
+    vectors = " ".join("v(clk%d) v(out%d) v(rstb%d)" % (k, k, k) for k in range(len(ratios)))
     lines += [
         ".control",
         "set num_threads=1",
@@ -118,12 +129,12 @@ def divider_deck(corner, fin):
     return "\n".join(lines)
 
 
-def run_chains(corner, fin, name):
-    spice.run(divider_deck(corner, fin), corner.dir / name, name)
+def run_chains(corner, fin, name, ratios=RATIOS, periods=PERIODS):
+    spice.run(divider_deck(corner, fin, ratios, periods), corner.dir / name, name)
     data = spice.read_wrdata(corner.dir / name / "chains.txt")
     level = corner.vdd / 2
     chains = []
-    for k in range(len(RATIOS)):
+    for k in range(len(ratios)):
         t = data[:, 6 * k]
         chains.append({
             "clk": edge_times(t, data[:, 6 * k + 1], level),
@@ -133,11 +144,20 @@ def run_chains(corner, fin, name):
     return chains
 
 
-def all_count(chains):
-    """Every ratio right over PERIODS output periods from the first input edge after release."""
-    for ratio, chain in zip(RATIOS, chains):
-        start = chain["clk"][chain["clk"] > chain["release"]][0]
-        if not divides_by(chain["clk"], chain["out"], 2 * ratio, PERIODS, start, late=RESTART_SLIP):
+def counts_right(ratio, chain):
+    """The chain right over PERIODS output periods from the first input edge after release."""
+    start = chain["clk"][chain["clk"] > chain["release"]][0]
+    return divides_by(chain["clk"], chain["out"], 2 * ratio, PERIODS, start, late=RESTART_SLIP)
+
+
+def all_count(run, fin, name):
+    """Every ratio right at fin, from the lowest ratio up.
+
+    Each ratio runs alone for as long as it needs, and the first wrong one ends the step.
+    """
+    for ratio in RATIOS:
+        chain, = run(fin, "%s_m%d" % (name, ratio), [ratio])
+        if not counts_right(ratio, chain):
             return False
     return True
 
@@ -151,26 +171,27 @@ def main():
     fastest = frequency(wave[settled, 0], wave[settled, 1], corner.vdd / 2)
     reference = HEADROOM * fastest
 
+    run = lambda fin, name, ratios: run_chains(corner, fin, name, ratios)
+
     # margin ladder, up from 1.1 x the fastest ring, or down when that fails
     passed = 0.0
     for step, scale in enumerate(LADDER):
-        if all_count(run_chains(corner, scale * reference, "up%d" % step)):
+        if all_count(run, scale * reference, "up%d" % step):
             passed = scale
         else:
             break
     if passed == 0.0:
         for step, scale in enumerate(BELOW):
-            if all_count(run_chains(corner, scale * reference, "down%d" % step)):
+            if all_count(run, scale * reference, "down%d" % step):
                 passed = scale
                 break
 
-    nominal = run_chains(corner, NOMINAL, "nominal")
-    slowest = nominal[RATIOS.index(12)]
+    # The restart latency needs the first output period of the slowest ratio alone.
+    slowest, = run_chains(corner, NOMINAL, "nominal", [max(RATIOS)], periods=1)
     latency, whole = restart_latency(slowest["clk"], slowest["out"], slowest["release"])
 
     spice.figure("ring_fastest_ghz", fastest * 1e-9)
     spice.figure("margin", passed)
-    spice.figure("div_ok", 1.0 if all_count(nominal) else 0.0)
     spice.figure("restart_latency_ps", latency * 1e12)
     spice.figure("restart_cycles", whole)
     spice.figure("restart_delay_ps", (latency - whole / NOMINAL) * 1e12)

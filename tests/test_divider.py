@@ -1,6 +1,8 @@
 """Divider counting, restart latency, edge rate and duty cycle."""
 
+import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -112,3 +114,59 @@ def test_flat_signal_fails():
         slowest_edge(t, np.full_like(t, 0.7), 0.14, 0.56)
     with pytest.raises(MeasureError):
         duty_cycle(t, np.zeros_like(t), 0.35)
+
+
+# the bench's chain runs
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+_spec = importlib.util.spec_from_file_location("divider_bench", BENCH)
+divider_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(divider_bench)
+
+
+def test_chain_stop_known_answer():
+    # 10 GHz, M = 12: 3.25 periods to release, 2 x 24, one of slip and three of delay
+    assert divider_bench.chain_stop(10e9, 12) == pytest.approx(55.25e-10)
+    assert divider_bench.chain_stop(10e9, 8) == pytest.approx(39.25e-10)
+    assert divider_bench.chain_stop(10e9, 12, periods=1) == pytest.approx(31.25e-10)
+
+
+def test_a_deck_of_one_ratio_holds_one_chain(tmp_path):
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    deck = divider_bench.divider_deck(corner, 10e9, [9])
+    assert "Xdm_0 q0 vdd 0 0 rstb0 out0 vdd 0 divm" in deck
+    assert "Xdm_1" not in deck
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")][0]
+    assert float(tran.split()[2]) == pytest.approx(43.25e-10, rel=1e-4)
+    assert "wrdata chains.txt v(clk0) v(out0) v(rstb0)\n" in deck
+
+
+class Chains:
+    """Stand-in for the chain runs: every ratio counts right except those in `wrong`."""
+
+    def __init__(self, wrong=()):
+        self.wrong = set(wrong)
+        self.runs = []
+
+    def __call__(self, fin, name, ratios):
+        self.runs.append((name, tuple(ratios)))
+        chains = []
+        for ratio in ratios:
+            clk = np.arange(1, 60) * 100e-12
+            step = 2 * ratio + (1 if ratio in self.wrong else 0)
+            out = clk[step::step] + 10e-12
+            chains.append({"clk": clk, "out": out, "release": 50e-12})
+        return chains
+
+
+def test_all_ratios_are_run_alone_when_each_counts_right():
+    run = Chains()
+    assert divider_bench.all_count(run, 10e9, "up0")
+    assert run.runs == [("up0_m%d" % m, (m,)) for m in (8, 9, 10, 11, 12)]
+
+
+@pytest.mark.parametrize("wrong", [(9,), (12,), (9, 12)])
+def test_the_first_wrong_ratio_ends_the_step(wrong):
+    run = Chains(wrong)
+    assert not divider_bench.all_count(run, 10e9, "up1")
+    assert run.runs[-1] == ("up1_m%d" % min(wrong), (min(wrong),))
