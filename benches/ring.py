@@ -22,8 +22,17 @@ STEP_RATIOS = (24, 16)
 # Overshoot of vctrl after a frequency step in the typical linear loop (step response of the
 # closed loop G / (1 + G), half a reference period of delay): 13.8 % at 86 ns.
 UNDERSHOOT = 0.138
-TUNE_SPAN = 0.24     # tuning curve from 0 V to vdd/2 + TUNE_SPAN
 TUNE_STEP = 0.02
+# The band ends are judged to 0.05 % and their overlaps as a share of a 1.5 % step, so the band
+# runs measure two periods, as do the tuning curves, whose rows take slopes over 20 to 100 mV.
+# The fine steps, judged to 0.01 of a third of a band step, keep three, and wait one cycle less
+# after a code step than the ring's default, which moved no fine step of the last whole run's
+# waveforms by more than 0.008. The band runs keep the default wait: with one cycle less the
+# band after 63 to 64 read 0.09 % slow at the window's top and the least overlap at tt and
+# -40 C fell from 181 to 167 %.
+BAND_CYCLES = 2
+TUNE_CYCLES = 2
+FINE_SETTLE = 1
 
 
 def band_range(sweep, low, high):
@@ -31,8 +40,8 @@ def band_range(sweep, low, high):
     middle = sweep.corner.vdd / 2
     lower, upper = middle - ring.WINDOW, middle + ring.WINDOW
     anchors = [0, 32, 64, 96, ring.CODES - 1]
-    slow = sweep([(c, 0, lower) for c in anchors])
-    fast = sweep([(c, 0, upper) for c in anchors])
+    ends = sweep([(c, 0, lower) for c in anchors] + [(c, 0, upper) for c in anchors])
+    slow, fast = ends[:len(anchors)], ends[len(anchors):]
 
     # first guess from 1/f against code between the anchors
     codes = np.arange(ring.CODES)
@@ -42,6 +51,8 @@ def band_range(sweep, low, high):
     below = codes[fast_all < low]
     first = int(above.max()) if above.size else 0
     last = int(below.min()) if below.size else ring.CODES - 1
+    # The guess from 1/f falls a code short about half the time, which costs a run of two codes.
+    first, last = max(0, first - 1), min(ring.CODES - 1, last + 1)
 
     # widen until the end bands lie wholly outside low..high
     while True:
@@ -82,13 +93,35 @@ def hold_point(found, other):
     return 1e3 * half_band, 1e3 * (moved - vctrl)
 
 
-def fine_rows(sweep, bands):
-    """Fine steps and carries at KVCO 0 and vdd/2 over the codes in use for every ratio."""
+def fine_rows(sweep, bands, calibrate=()):
+    """Fine steps and carries at KVCO 0 and vdd/2 over the codes in use for every ratio.
+
+    For each N in `calibrate` the same runs also take the calibration's likely points
+    (calibration_guess), which would otherwise need short runs of their own.
+    """
     middle = sweep.corner.vdd / 2
     codes = ring.codes_in_use(bands, [n * FREF for n in RATIOS])
     pairs = ring.fine_points(codes)
-    freqs = dict(zip(pairs, sweep([(c, 0, middle, fine) for c, fine in pairs])))
+    points = [(c, 0, middle, fine) for c, fine in pairs]
+    freqs = dict(zip(pairs, sweep(points + calibration_guess(sweep.corner, bands, calibrate))))
     return ring.fine_steps(freqs, codes), freqs
+
+
+def calibration_guess(corner, bands, ratios):
+    """The points calibrated() will most likely ask for: for each N, KVCO 3 at vdd/2 from the
+    band whose window centre is nearest N fref, k, to k + 2 and at k - 1, and KVCO 7 at
+    vdd/2 -+ vdd/14 at k and k + 1.
+
+    The curve bends over towards the window's top, so at vdd/2 the band is faster than its
+    centre and the calibration's band is k or the next slower one, k + 1.
+    """
+    middle, step = corner.vdd / 2, corner.vdd / 14
+    points = []
+    for ndiv in ratios:
+        code = int(min(bands, key=lambda row: abs((row[1] + row[2]) / 2 - ndiv * FREF))[0])
+        points += [(c, 3, middle) for c in range(code - 1, code + 3) if 0 <= c < ring.CODES]
+        points += [(c, 7, middle + sign * step) for c in (code, code + 1) if c < ring.CODES for sign in (1, -1)]
+    return points
 
 
 def calibrated(sweep, ratios, middle_freqs):
@@ -120,39 +153,23 @@ def calibrated(sweep, ratios, middle_freqs):
 
 
 def tuning_rows(sweep, ratios, middle_freqs):
-    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP from 0 V to
-    vdd/2 + TUNE_SPAN and run on to vdd while it still rises there: segment rows, chord slope,
-    tuning bottom and top, and a fine step in mV at vdd/2."""
+    """Tuning curve at the calibrated codes for each N, sampled every TUNE_STEP either side of
+    vdd/2 from 0 V to vdd: segment rows, chord slope, tuning bottom and top, and a fine step in
+    mV at vdd/2."""
     vdd = sweep.corner.vdd
     middle, step = vdd / 2, vdd / 14
     codes = calibrated(sweep, ratios, middle_freqs)
-    # The curve has risen all the way down to 0 V at every corner, so it is sampled from there
-    # in the first run rather than in a second one.
-    count = int(round(TUNE_SPAN / TUNE_STEP))
-    below = int(np.floor(middle / TUNE_STEP))
-    grid = [round(middle + TUNE_STEP * i, 6) for i in range(-below, count + 1)] + [0.0]
+    # The curve rises all the way down to 0 V at every corner and often runs on flat past
+    # vdd/2 + 0.24 V, so one run samples it over the whole supply rather than growing it in
+    # short runs of its own.
+    above = int(np.floor((vdd - middle) / TUNE_STEP + 1e-9))
+    below = int(np.floor(middle / TUNE_STEP + 1e-9))
+    grid = sorted(set([round(middle + TUNE_STEP * i, 6) for i in range(-below, above + 1)] + [0.0, round(vdd, 6)]))
     extra = [round(middle + step, 6), round(middle - step, 6)]
     points = [codes[n] + (v,) for n in ratios for v in grid + extra]
     points += [(codes[n][0] + 1, codes[n][1], middle) for n in ratios]
     freqs = dict(zip([ring.Sweep.key(p) for p in points], sweep(points)))
     curves = {n: {v: freqs[codes[n] + (v,)] for v in grid} for n in ratios}
-    while True:
-        more = []
-        for ndiv in ratios:
-            known = curves[ndiv]
-            volts = sorted(known)
-            bottom, top = ring.tuning_span(volts, [known[v] for v in volts], middle)
-            wanted = []
-            if bottom == volts[0] and volts[0] > 0:
-                wanted += [round(v, 6) for v in np.arange(volts[0] - TUNE_STEP, 0, -TUNE_STEP)] + [0.0]
-            if top == volts[-1] and volts[-1] < vdd:
-                wanted += [round(v, 6) for v in np.arange(volts[-1] + TUNE_STEP, vdd, TUNE_STEP)] + [vdd]
-            more += [codes[ndiv] + (v,) for v in sorted(set(wanted) - set(known))]
-        if not more:
-            break
-        for point, value in zip(more, sweep(more)):
-            ndiv = [n for n in ratios if codes[n] == point[:2]][0]
-            curves[ndiv][point[2]] = value
     rows = {}
     for ndiv in ratios:
         ftrim, kvco = codes[ndiv]
@@ -217,7 +234,7 @@ def main():
         return
 
     # bands over the window at KVCO 0
-    sweep = ring.Sweep(corner, folder, name="band")
+    sweep = ring.Sweep(corner, folder, name="band", cycles=BAND_CYCLES)
     bands = band_range(sweep, LOW, HIGH)
     with open(folder / "bands.csv", "w") as table:
         table.write("code,f_low_hz,f_high_hz\n")
@@ -237,9 +254,11 @@ def main():
     slowest = sweep([(ring.CODES - 1, 0, middle - ring.WINDOW)])[0]
 
     # fine steps and carries over the codes in use, in runs that start settled
-    settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START)
+    settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START, settle=FINE_SETTLE,
+                         close_guess=True)
     settled.known.update(sweep.known)
-    steps, fine_freqs = fine_rows(settled, bands)
+    window_rows = corner.wscale == 1.0
+    steps, fine_freqs = fine_rows(settled, bands, STEP_RATIOS if window_rows else ())
     with open(folder / "fine_steps.csv", "w") as table:
         table.write("kvco,vctrl_v,ftrim,fine,next_ftrim,next_fine,f_hz,next_f_hz,fine_steps\n")
         for start_code, start_fine, stop_code, stop_fine, share in steps:
@@ -260,10 +279,13 @@ def main():
     spice.figure("fine_step_max", max(row[4] for row in steps))
     spice.figure("fine_steps", len(steps))
     # The window rows hold at wire load x1 alone, so the tuning curves are not run at x2.
-    if corner.wscale == 1.0:
+    if window_rows:
         # tuning curves at the calibrated codes, and the window's room at N = 24
         middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
-        tuning = tuning_rows(settled, TUNE_RATIOS, middle_freqs)
+        curves = ring.Sweep(corner, folder, name="tune", start_time=ring.SETTLED_START, cycles=TUNE_CYCLES,
+                            settle=FINE_SETTLE, close_guess=True)
+        curves.known = settled.known
+        tuning = tuning_rows(curves, TUNE_RATIOS, middle_freqs)
         with open(folder / "tuning.csv", "w") as table:
             table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
             for ndiv in TUNE_RATIOS:
@@ -284,8 +306,8 @@ def main():
 
         # tracking steps against the window, at the calibrated N = 24 and N = 16 codes
         codes = {ndiv: (tuning[ndiv]["ftrim"], tuning[ndiv]["kvco"]) for ndiv in TUNE_RATIOS}
-        codes.update(calibrated(settled, [n for n in STEP_RATIOS if n not in codes], middle_freqs))
-        tracking = tracking_steps_mv(settled, steps, codes)
+        codes.update(calibrated(curves, [n for n in STEP_RATIOS if n not in codes], middle_freqs))
+        tracking = tracking_steps_mv(curves, steps, codes)
         inner_low, inner_high = window.inner_trips(corner.vdd)
         room = ring.step_room(1e3 * inner_low, 1e3 * inner_high, 1e3 * window.HYSTERESIS, tracking, UNDERSHOOT)
         spice.figure("window_step_room_mv", room)

@@ -162,6 +162,40 @@ def test_settle_grows_with_bit_turned_off():
     assert ring.settle_cycles((63, 0, 0.5), (64, 0, 0.2)) > ring.settle_cycles((3, 0, 0.5), (4, 0, 0.2))
 
 
+def test_a_shorter_settle_shortens_code_steps_alone():
+    assert ring.settle_cycles((31, 0, 0.5), (32, 0, 0.2), 1) == 6
+    assert ring.settle_cycles((4, 0, 0.5), (5, 0, 0.2), 1) == 2
+    assert ring.settle_cycles((24, 0, 0.35), (24, 3, 0.35), 1) == 2
+    assert ring.settle_cycles((5, 0, 0.2), (5, 0, 0.5), 1) == 1
+    assert ring.settle_cycles(None, (5, 0, 0.35), 1) == ring.START_CYCLES
+
+
+# guesses of a point's frequency
+
+def guess_sweep(close):
+    sweep = ring.Sweep(SimpleNamespace(vdd=0.7), "unused", close_guess=close)
+    sweep.known.update({(10, 0, 0.2): 5.0e9, (10, 0, 0.5): 6.0e9, (20, 0, 0.2): 4.0e9, (20, 0, 0.5): 4.8e9})
+    return sweep
+
+
+def test_close_guess_follows_vctrl():
+    sweep = guess_sweep(True)
+    assert sweep.guess(10, 0, 0.35) == pytest.approx(5.5e9)
+    assert sweep.guess(10, 0, 0.65) == pytest.approx(6.0e9)
+    # below the known points the slope of 1e9 / 0.3 V is doubled
+    assert sweep.guess(10, 0, 0.0) == pytest.approx(5.0e9 - 2 * 1e9 / 0.3 * 0.2)
+    assert sweep.guess(20, 0, 0.35) < sweep.guess(10, 0, 0.35)
+
+
+def test_close_guess_takes_kvco0_for_a_new_kvco_code():
+    close, plain = guess_sweep(True), guess_sweep(False)
+    # 1/f halfway between codes 10 and 20 at the mean of each code's two points
+    inverse = (np.mean([1 / 5.0e9, 1 / 6.0e9]) + np.mean([1 / 4.0e9, 1 / 4.8e9])) / 2
+    assert close.guess(15, 3, 0.35) == pytest.approx(1 / inverse)
+    assert plain.guess(15, 3, 0.35) == pytest.approx(9e9 / (1 + 0.03 * 15))
+    assert plain.guess(10, 0, 0.0) == pytest.approx(1 / np.mean([1 / 5.0e9, 1 / 6.0e9]))
+
+
 # fine steps and carries
 
 def fine_case():
@@ -354,6 +388,30 @@ def test_calibrated_codes_and_tuning_span():
     assert result["fine_mv"] == pytest.approx(20e6 / 3 / 1.2e9 * 1e3)
     slopes = [row[-1] for row in result["segments"]]
     assert max(slopes) == pytest.approx(1.0) and min(slopes) == pytest.approx(-1.0)
+    # one run from 0 V to vdd in 20 mV steps either side of vdd/2
+    starts = [row[3] for row in result["segments"]]
+    assert starts[0] == 0.0 and starts[1] == pytest.approx(0.01) and result["segments"][-1][4] == 0.7
+    assert np.diff(starts[1:]) == pytest.approx([0.02] * (len(starts) - 2))
+
+
+def test_calibration_guess_takes_the_band_nearest_each_ratio():
+    bands = [(c, 6.2e9 - 20e6 * c - 45e6, 6.2e9 - 20e6 * c + 45e6) for c in range(0, 120)]
+    points = ring_bench.calibration_guess(SimpleNamespace(vdd=0.7), bands, (24, 16))
+    # 6.0 GHz is the centre of code 10, 4.0 GHz of code 110
+    assert [ring.Sweep.key(p) for p in points[:8]] == [(9, 3, 0.35), (10, 3, 0.35), (11, 3, 0.35),
+                                                       (12, 3, 0.35), (10, 7, 0.4), (10, 7, 0.3),
+                                                       (11, 7, 0.4), (11, 7, 0.3)]
+    assert [p[0] for p in points[8:]] == [109, 110, 111, 112, 110, 110, 111, 111]
+    assert ring_bench.calibration_guess(SimpleNamespace(vdd=0.7), bands, ()) == []
+
+
+def test_fine_rows_take_the_calibration_points_along():
+    bands = [(c, 6.2e9 - 20e6 * c - 45e6, 6.2e9 - 20e6 * c + 45e6) for c in range(0, 120)]
+    tent, plain = Tent(top=0.7), Tent(top=0.7)
+    ring_bench.fine_rows(tent, bands, (24,))
+    ring_bench.fine_rows(plain, bands)
+    assert (10, 3, 0.35) in tent.known and (10, 7, 0.4) in tent.known
+    assert not any(key[1] != 0 for key in plain.known)
 
 
 def test_fine_rows_over_the_codes_in_use():

@@ -282,7 +282,7 @@ def segment_slopes(vctrl, freq):
     return list(zip((vctrl[:-1] + vctrl[1:]) / 2, np.diff(freq) / np.diff(vctrl)))
 
 
-def settle_cycles(before, after):
+def settle_cycles(before, after, base=SETTLE_CYCLES):
     """Cycles to skip after stepping from point `before` to point `after`.
 
     The wait grows with the highest bit turned off. Every off cell's net has
@@ -295,9 +295,9 @@ def settle_cycles(before, after):
     before, after = point(before), point(after)
     dropped = before[0] & ~after[0]
     if dropped:
-        return SETTLE_CYCLES + dropped.bit_length()
+        return base + dropped.bit_length()
     if before[:2] != after[:2] or before[3] != after[3]:
-        return SETTLE_CYCLES + 1
+        return base + 1
     return 1  # a vctrl step settles within a cycle
 
 
@@ -406,13 +406,14 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Tru
 
 
 def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
-             bias_block=True, start_time=0.0):
+             bias_block=True, start_time=0.0, cycles=MEASURE_CYCLES, settle=SETTLE_CYCLES):
     """Frequencies in Hz of the vco at (ftrim, kvco, vctrl[, fine]) points, one session.
 
     `guesses` (Hz) set each point's time slot and the step; points that show
     too few edges are run again with longer slots, up to `attempts` times.
     `temp` overrides the corner's temperature for every point. The first point waits at
-    least `start_time` seconds.
+    least `start_time` seconds. Each point is the mean over `cycles` periods after a code
+    step's wait of `settle` cycles and more (settle_cycles).
     """
     _bias_block(bias_block)
     points = [point(p) for p in points]
@@ -428,10 +429,10 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
             break
         run_name = "%s_%d" % (name, attempt)
         todo.sort(key=lambda i: (points[i][1], points[i][0], points[i][3], points[i][2]))
-        skips = [settle_cycles(points[a] if n else None, points[b])
+        skips = [settle_cycles(points[a] if n else None, points[b], settle)
                  for n, (a, b) in enumerate(zip([None] + todo[:-1], todo))]
         skips[0] = max(skips[0], int(np.ceil(start_time * guesses[todo[0]])))
-        slots = [(skip + MEASURE_CYCLES + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
+        slots = [(skip + cycles + 0.7) / (0.92 * guesses[i]) for skip, i in zip(skips, todo)]
         starts = np.concatenate([[0.0], np.cumsum(slots)[:-1]])
         stop = float(np.sum(slots))
         step = 1 / (STEPS_PER_CYCLE * max(guesses[i] for i in todo))
@@ -448,7 +449,7 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
         for i, skip, begin, slot in zip(todo, skips, starts, slots):
             inside = (data[:, 0] >= begin) & (data[:, 0] <= begin + slot)
             try:
-                result[i] = frequency(data[inside, 0], data[inside, 1], corner.vdd / 2, skip)
+                result[i] = frequency(data[inside, 0], data[inside, 1], corner.vdd / 2, skip, cycles)
             except ValueError:
                 guesses[i] /= 1.5
                 left.append(i)
@@ -459,11 +460,20 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
 
 
 class Sweep:
-    """Frequencies at one corner and temperature, simulated on demand and kept."""
+    """Frequencies at one corner and temperature, simulated on demand and kept.
 
-    def __init__(self, corner, folder, temp=None, name="vco", bias_block=True, start_time=0.0):
+    `cycles` and `settle` set each point's measurement (simulate). With `close_guess` a
+    point's guess follows vctrl through the points known at its own codes, and a KVCO code
+    not run yet is guessed from KVCO 0, which the band hardly leaves near vdd/2.
+    """
+
+    def __init__(self, corner, folder, temp=None, name="vco", bias_block=True, start_time=0.0,
+                 cycles=MEASURE_CYCLES, settle=SETTLE_CYCLES, close_guess=False):
         _bias_block(bias_block)
         self.start_time = start_time
+        self.cycles = cycles
+        self.settle = settle
+        self.close_guess = close_guess
         self.corner = corner
         self.folder = Path(folder)
         self.temp = temp
@@ -476,12 +486,14 @@ class Sweep:
 
         A fine code counts as a third of an FTRIM step.
         """
-        table = {}
-        for key, value in self.known.items():
-            f, k, _, n = point(key)
-            if k == kvco:
-                table.setdefault(f + n / 3, []).append(1 / value)
         code = ftrim + fine / 3
+        if self.close_guess:
+            along = self._along_vctrl(ftrim, kvco, vctrl, fine)
+            if along is not None:
+                return along
+        table = self._table(kvco)
+        if self.close_guess and len(table) < 2:
+            table = self._table(0)
         if len(table) < 2:
             return 9e9 / (1 + 0.03 * code)
         codes = np.array(sorted(table), dtype=float)
@@ -491,6 +503,32 @@ class Sweep:
             slope, offset = np.polyfit(codes, inverse, 1)
             value = offset + slope * code
         return float(1 / value) if value > 0 else 2e9
+
+    def _table(self, kvco):
+        """{ftrim + fine / 3: [1/f, ...]} over the known points at one KVCO code."""
+        table = {}
+        for key, value in self.known.items():
+            f, k, _, n = point(key)
+            if k == kvco:
+                table.setdefault(f + n / 3, []).append(1 / value)
+        return table
+
+    def _along_vctrl(self, ftrim, kvco, vctrl, fine):
+        """Guess from two or more known points at these codes, or None.
+
+        Between them the line is taken and above them the last value, because the curve
+        flattens there. Below them the lowest segment's slope is doubled, because the curve
+        steepens towards 0 V, so a guess errs slow and its slot long.
+        """
+        curve = sorted((point(key)[2], value) for key, value in self.known.items()
+                       if point(key)[:2] == (ftrim, kvco) and point(key)[3] == fine)
+        if len(curve) < 2:
+            return None
+        volts, values = np.array(curve).T
+        if vctrl >= volts[0]:
+            return float(np.interp(vctrl, volts, values))
+        slope = (values[1] - values[0]) / (volts[1] - volts[0])
+        return float(values[0] - 2 * max(slope, 0.0) * (volts[0] - vctrl))
 
     @staticmethod
     def key(values):
@@ -507,7 +545,8 @@ class Sweep:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group], start_time=self.start_time)
+                             self.temp, [guesses[p] for p in group], start_time=self.start_time,
+                             cycles=self.cycles, settle=self.settle)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
