@@ -25,12 +25,12 @@ UNDERSHOOT = 0.138
 TUNE_STEP = 0.02
 # The band ends are judged to 0.05 % and their overlaps as a share of a 1.5 % step, so the band
 # runs measure two periods, as do the tuning curves, whose rows take slopes over 20 to 100 mV.
-# The fine steps, judged to 0.01 of a third of a band step, keep three, and wait one cycle less
-# after a code step than the ring's default, which moved no fine step of the last whole run's
-# waveforms by more than 0.008. The band runs keep the default wait: with one cycle less the
-# band after 63 to 64 read 0.09 % slow at the window's top and the least overlap at tt and
-# -40 C fell from 181 to 167 %.
+# After a code step a band run waits one cycle more than the ring's default, so each code's
+# first point ends where its three periods ended and the window's top follows the step as late as
+# before. The fine steps, judged to 0.01 of a third of a band step, keep three periods and wait
+# one cycle less, which moved no fine step of the last whole run's waveforms by more than 0.008.
 BAND_CYCLES = 2
+BAND_SETTLE = ring.SETTLE_CYCLES + 1
 TUNE_CYCLES = 2
 FINE_SETTLE = 1
 
@@ -39,9 +39,11 @@ def band_range(sweep, low, high):
     """Codes whose bands meet low..high, with one beyond each end."""
     middle = sweep.corner.vdd / 2
     lower, upper = middle - ring.WINDOW, middle + ring.WINDOW
+    # The anchors keep their short runs, because 64 can lie among the bands found and its points
+    # run early after the operating point (design failure notes: anchor inside the bands).
     anchors = [0, 32, 64, 96, ring.CODES - 1]
-    ends = sweep([(c, 0, lower) for c in anchors] + [(c, 0, upper) for c in anchors])
-    slow, fast = ends[:len(anchors)], ends[len(anchors):]
+    slow = sweep([(c, 0, lower) for c in anchors])
+    fast = sweep([(c, 0, upper) for c in anchors])
 
     # first guess from 1/f against code between the anchors
     codes = np.arange(ring.CODES)
@@ -234,7 +236,7 @@ def main():
         return
 
     # bands over the window at KVCO 0
-    sweep = ring.Sweep(corner, folder, name="band", cycles=BAND_CYCLES)
+    sweep = ring.Sweep(corner, folder, name="band", cycles=BAND_CYCLES, settle=BAND_SETTLE)
     bands = band_range(sweep, LOW, HIGH)
     with open(folder / "bands.csv", "w") as table:
         table.write("code,f_low_hz,f_high_hz\n")
