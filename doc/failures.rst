@@ -575,3 +575,37 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Bench run time
+--------------
+
+Anchor inside the bands
+   The band search first runs five anchor codes (0, 32, 64, 96 and 127) at both ends of the
+   window, in short runs by speed, and keeps those points. At tt and -40 C code 64 lies among the
+   bands found, and its point at the window's top is the first of its own run, 8 periods after the
+   operating point, while vbp still settles: it reads about 0.1 % below the line through 63 and 65,
+   and the pair 63 and 64 sets band_overlap at 181.0 % where its neighbours overlap by about 208 %.
+   With both ends of every anchor in one call, that point followed 64's low end in the same run,
+   read 0.09 % lower still, and band_overlap fell to 166.8 %. The anchors are back in their own
+   calls, which gives the same points as before. The figure still carries the start of a run; a
+   band search that runs its anchors again inside the settled band runs would take it out.
+
+Calibration band at tt and -40 C
+   The calibration's KVCO 3 runs had no KVCO 3 point to guess from, so they were guessed at
+   9 GHz / (1 + 0.03 code), 1.5 times slow, and ran at about 33 time steps a period instead of 50.
+   That reads the ring about 0.2 % slow, and band 41 was chosen for N = 24 at tt and -40 C at
+   6.0375 GHz against 5.9434 GHz for band 42. These points now run inside the fine runs at 50
+   steps a period (6.0492 and 5.9546 GHz), so N = 24 calibrates on band 42 there.
+
+Tuning top set by a few ppm
+   Above about vdd/2 + 0.15 V the tuning curve at the calibrated codes is flat to a few ppm, and
+   window_top_room takes the first 20 mV sample that does not rise. In the clean-clone run of
+   21d95f4 at tt and -40 C the curve rose 2.6 ppm from 0.55 to 0.57 V, and the top came out at
+   0.581 V only because the samples from 0.61 V ran in a second run at a 2 % longer time step,
+   which read them 94 ppm slower. That run's deck, run again, gives the same waveform to the last
+   digit, but with its steps of code and vctrl moved 2e-5 later (0.6 ps at its end) the samples
+   near the top moved by up to 13 ppm and the rising run ended a sample lower. Any change to the
+   ring runs therefore moves the top by tens of mV. With the runs of this section the row's figure
+   went from TOPM40 to NEWM40 mV at tt and -40 C and from 146.4 to TOP105 mV at 105 C, against its
+   25 mV limit. It is not fixed: a top that stands still needs a least rise per sample, which the
+   row does not give.
