@@ -460,3 +460,19 @@ def test_tracking_steps_in_millivolts():
     unit = 20e6 / 3 / 1.2e9 * 1e3
     assert sorted(result) == pytest.approx(sorted([0.5 * unit, 1.5 * unit, unit, -0.9 * unit]))
     assert max(abs(v) for v in result) == pytest.approx(1.5 * unit)
+
+
+def test_a_default_sweep_calls_simulate_as_before(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
+                 bias_block=True, start_time=0.0, **measure):
+        calls.append(measure)
+        return [5e9 for _ in points]
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    corner = SimpleNamespace(vdd=0.7)
+    ring.Sweep(corner, tmp_path)([(10, 0, 0.35)])
+    ring.Sweep(corner, tmp_path, cycles=2, settle=3)([(10, 0, 0.35)])
+    ring.Sweep(corner, tmp_path, settle=1)([(10, 0, 0.35)])
+    assert calls == [{}, {"cycles": 2, "settle": 3}, {"settle": 1}]

@@ -544,9 +544,14 @@ class Sweep:
         while new:
             # one session per group of similar speed, so the step fits each point
             group = [p for p in new if guesses[p] > guesses[new[0]] / 1.35]
+            # a default sweep calls simulate exactly as before
+            measure = {}
+            if self.cycles != MEASURE_CYCLES:
+                measure["cycles"] = self.cycles
+            if self.settle != SETTLE_CYCLES:
+                measure["settle"] = self.settle
             found = simulate(self.corner, group, self.folder, "%s%d" % (self.name, self.runs),
-                             self.temp, [guesses[p] for p in group], start_time=self.start_time,
-                             cycles=self.cycles, settle=self.settle)
+                             self.temp, [guesses[p] for p in group], start_time=self.start_time, **measure)
             self.runs += 1
             self.known.update(zip(group, found))
             new = new[len(group):]
