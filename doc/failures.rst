@@ -599,13 +599,13 @@ Calibration band at tt and -40 C
 
 Tuning top set by a few ppm
    Above about vdd/2 + 0.18 V the tuning curve at the calibrated codes rises by less than 10 ppm a
-   20 mV sample, and window_top_room takes the first sample that does not rise. In the clean-clone run of
-   21d95f4 at tt and -40 C the curve rose 2.6 ppm from 0.55 to 0.57 V, and the top came out at
-   0.581 V only because the samples from 0.61 V ran in a second run at a 2 % longer time step,
+   20 mV sample, and window_top_room takes the first sample that does not rise. In the clean-clone
+   run of 21d95f4 at tt and -40 C the curve rose 2.6 ppm from 0.55 to 0.57 V, and the top came out
+   at 0.581 V only because the samples from 0.61 V ran in a second run at a 2 % longer time step,
    which read them 94 ppm slower. That run's deck, run again, gives the same waveform to the last
    digit, but with its steps of code and vctrl moved 2e-5 later (0.6 ps at its end) the samples
    near the top moved by up to 13 ppm and the rising run ended a sample lower. Any change to the
-   ring runs therefore moves the top by tens of mV. With the shorter runs of this section the figure
-   went from 167.9 to 100.5 mV at tt and -40 C and from 146.4 to 203.8 mV at 105 C, against its
-   25 mV limit. It is not fixed: a top that stands still needs a least rise per sample, which the
-   row does not give.
+   ring runs therefore moves the top by tens of mV. With the shorter runs of this section the
+   figure went from 167.9 to 100.5 mV at tt and -40 C and from 146.4 to 203.8 mV at 105 C, against
+   its 25 mV limit. It is not fixed: a top that stands still needs a least rise per sample, which
+   the row does not give.
