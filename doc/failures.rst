@@ -590,6 +590,12 @@ Anchor inside the bands
    calls, which gives the same points as before. The figure still carries the start of a run; a
    band search that runs its anchors again inside the settled band runs would take it out.
 
+Slowest band at tt and 105 C
+   The band range now starts a code wider at each end, so the run of two more codes that the
+   search used to add is rarely needed. At tt and 105 C that run held code 53, the slowest band,
+   whose low end (range_low) was its first point, 8 periods after the operating point: 3.80822 GHz.
+   Inside the main band run it reads 3.81023 GHz, 0.053 % higher.
+
 Calibration band at tt and -40 C
    The calibration's KVCO 3 runs had no KVCO 3 point to guess from, so they were guessed at
    9 GHz / (1 + 0.03 code), 1.5 times slow, and ran at about 33 time steps a period instead of 50.
