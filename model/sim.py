@@ -24,8 +24,6 @@ EDGE_S = 20e-12
 REF_PLATEAU_S = 0.5e-12
 FALL_S = 500e-12
 COPY_C = 1e-12
-RISE_COPY_G = 1.0       # S, the loop's copy follows a rising edge within 1 fs
-RISE_COPY_R = 500.0     # ohm, and decays over 0.5 ns after it
 DIGITAL_S = 1e-12  # every bridge and gate delay that stands for "none", the XSPICE minimum
 
 # step control, see README
@@ -214,16 +212,6 @@ def _edge_helper(node, vdd, prefix, gnd="0"):
             "C%sedge %sedge %s %g" % (prefix, prefix, gnd, COPY_C)]
 
 
-def _rise_copy(node, prefix, gnd="0"):
-    # The loop's copy of the divider charges through RISE_COPY_G and only decays through
-    # RISE_COPY_R, so it resolves the rising edges as the plain copy does but leaves out the
-    # slow falling ones, which cost the plain copy some 40 points a cycle.
-    return ["B%sedge %s %sedge I = %g * max(v(%s, %s) - v(%sedge, %s), 0)"
-            % (prefix, gnd, prefix, RISE_COPY_G, node, gnd, prefix, gnd),
-            "R%sedge %sedge %s %g" % (prefix, prefix, gnd, RISE_COPY_R),
-            "C%sedge %sedge %s %g" % (prefix, prefix, gnd, COPY_C)]
-
-
 def _ops_memory(ops, fref):
     """ops.mem lines: each op on the first reference edge after its time, one op a cycle."""
     words, cycles, last = [], [], -1
@@ -307,7 +295,7 @@ def deck(params, scenario, build):
     ports += ["kvco%d" % b for b in range(3)] + ["m%d" % b for b in range(3)]
     lines.append("Nvco vctrl %s divrstb tnode vsup div fmon 0 vco" % " ".join(ports))
     lines.append(".model vco tintrim_vco %s" % _vco_params(p, s.pin_hz, s.kvco_scale, _seed_phase(s.seed)))
-    lines += _rise_copy("div", "div")
+    lines += _edge_helper("div", vdd, "div")
 
     # detector: reset through an AND with the reset pulse, held reset while cpen is low
     lines += ["", "* detector",
