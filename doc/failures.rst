@@ -575,3 +575,30 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Model run time
+--------------
+
+Copy that follows only rising edges
+   The 1 pF copy of the divider also traces each 500 ps falling edge. A copy that charged through
+   1 S from v(div) and decayed through 500 ohm left the falls out and took 38 % less CPU over a
+   gain calibration, with the same controller events and divider edges within 0.003 ps. On the
+   logic bench's T5 case a fast start gave a divider cycle of 2.2 ns, the copy was still 60 mV up
+   when the next edge began, and that edge was crossed in one step of 7.3 ps, so the edge-step
+   guard failed the run. With 200 ohm the copy follows the falls again and the saving is gone.
+   A copy reset while v(div) is below 0.1 V, a copy clipped above 0.45 V and a copy that only
+   charges between 0.25 and 0.45 V saved nothing or crossed edges in 12 to 15 ps steps. The
+   model keeps the plain copy.
+
+Reference of one source
+   A reference of one PULSE source from 0 to vdd/2 + 1 mV with 10 ps ramps, without the second
+   source that brings it to vdd, skipped the corner at the edge time on 28 of 958 edges. A PULSE
+   source asks for its next corner only from a time point it accepts, and a point on the start of
+   the ramp that rounds into the previous period asks for nothing, so the step after it (a tenth
+   of the last one) jumped the whole 10 ps ramp. The controller then moved its outputs 10 ps late
+   on those edges. With a rise of 100 ps, longer than a tenth of the 200 ps maximum step, no
+   corner was skipped.
+
+Longer reference plateau
+   With the second ramp 100 ps after the first instead of 0.5 ps, a gain calibration took 4 %
+   fewer points, but some reference edges were seen 1 ps later and divrstb moved 1 ps late.

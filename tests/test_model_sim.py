@@ -119,6 +119,28 @@ def test_pinned_loop_period(tmp_path):
     assert np.all(np.abs(trace.f_ring - 6e9) < 1)
 
 
+def test_drifting_edges_resolved(tmp_path):
+    """A ring pinned 0.3 % fast: the divider edges walk away from the reference edges, and the
+    copy of the divider alone must keep each crossing to a short step and the periods exact."""
+    if not TOOLS:
+        pytest.fail("ngspice, openvaf and verilator are needed")
+    params = Params.typical()
+    ops = [(20e-9 + 4e-9 * r, "w", 0x08 + r, 0x81) for r in range(5)]
+    ops += [(44e-9, "w", 0x00, 4), (48e-9, "w", 0x01, 1)]
+    fast = 24 * 250e6 * 1.003
+    trace = sim.simulate(params, sim.Scenario(stop_s=2e-6, ops=ops, pin_hz=fast), tmp_path)
+
+    released = trace.events["divrstb"]
+    last = released[released[:, 1] == 1][-1, 0]
+    edges = trace.div_edges[trace.div_edges > last + 10e-9]
+    assert edges.size > 50
+    assert np.diff(edges) == pytest.approx(24 / fast, abs=0.1e-12)
+    ref = trace.ref_edges
+    offsets = edges - ref[np.clip(np.searchsorted(ref, edges), 1, ref.size - 1) - 1]
+    assert np.ptp(offsets) > 100e-12
+    assert 0 < trace.edge_step <= 3e-12
+
+
 class FakeBuild:
     osdi = Path("vco.osdi")
     library = Path("ctrl_cosim.so")
