@@ -582,8 +582,8 @@ Model run time
 Copy that follows only rising edges
    The 1 pF copy of the divider also traces each 500 ps falling edge. A copy that charged through
    1 S from v(div) and decayed through 500 ohm left the falls out and took 38 % less CPU over a
-   gain calibration, with the same controller events and divider edges within 0.003 ps. On the
-   logic bench's T5 case a fast start gave a divider cycle of 2.2 ns, the copy was still 60 mV up
+   gain calibration, with the same controller events and divider edges within 0.003 ps. In the
+   logic bench's T5 case a restarted divider gave a cycle of 2.2 ns, the copy had not decayed
    when the next edge began, and that edge was crossed in one step of 7.3 ps, so the edge-step
    guard failed the run. With 200 ohm the copy follows the falls again and the saving is gone.
    A copy reset while v(div) is below 0.1 V, a copy clipped above 0.45 V and a copy that only
@@ -593,9 +593,9 @@ Copy that follows only rising edges
 Reference of one source
    A reference of one PULSE source from 0 to vdd/2 + 1 mV with 10 ps ramps, without the second
    source that brings it to vdd, skipped the corner at the edge time on 28 of 958 edges. A PULSE
-   source asks for its next corner only from a time point it accepts, and a point on the start of
-   the ramp that rounds into the previous period asks for nothing, so the step after it (a tenth
-   of the last one) jumped the whole 10 ps ramp. The controller then moved its outputs 10 ps late
+   source asks for its next corner only from a time point it accepts. Most likely a point on the
+   start of the ramp that rounded into the previous period asked for nothing, and the step after
+   it (a tenth of the last one) jumped the whole 10 ps ramp. The controller then moved its outputs 10 ps late
    on those edges. With a rise of 100 ps, longer than a tenth of the 200 ps maximum step, no
    corner was skipped.
 
