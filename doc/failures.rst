@@ -595,9 +595,9 @@ Reference of one source
    source that brings it to vdd, skipped the corner at the edge time on 28 of 958 edges. A PULSE
    source asks for its next corner only from a time point it accepts. Most likely a point on the
    start of the ramp that rounded into the previous period asked for nothing, and the step after
-   it (a tenth of the last one) jumped the whole 10 ps ramp. The controller then moved its outputs 10 ps late
-   on those edges. With a rise of 100 ps, longer than a tenth of the 200 ps maximum step, no
-   corner was skipped.
+   it (a tenth of the last one) jumped the whole 10 ps ramp. The controller then moved its
+   outputs 10 ps late on those edges. With a rise of 100 ps, longer than a tenth of the 200 ps
+   maximum step, no corner was skipped.
 
 Longer reference plateau
    With the second ramp 100 ps after the first instead of 0.5 ps, a gain calibration took 4 %
