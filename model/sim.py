@@ -24,6 +24,9 @@ EDGE_S = 20e-12
 REF_PLATEAU_S = 0.5e-12
 FALL_S = 500e-12
 COPY_C = 1e-12
+RISE_COPY_G = 1.0       # S, the loop's copy follows a rising edge within 1 fs
+RISE_COPY_R = 500.0     # ohm, and decays over 0.5 ns after it
+RESET_COPY_G = 0.01     # S, emptied in 0.1 ns while the divider is held
 DIGITAL_S = 1e-12  # every bridge and gate delay that stands for "none", the XSPICE minimum
 
 # step control, see README
@@ -212,6 +215,20 @@ def _edge_helper(node, vdd, prefix, gnd="0"):
             "C%sedge %sedge %s %g" % (prefix, prefix, gnd, COPY_C)]
 
 
+def _rise_copy(node, hold, vdd, prefix, gnd="0"):
+    # The loop's copy of the divider charges through RISE_COPY_G and only decays through
+    # RISE_COPY_R, so it resolves the rising edges as the plain copy does but leaves out the
+    # slow falling ones, which cost the plain copy some 40 points a cycle. A restart can bring
+    # an edge before the copy has decayed, and the copy then misses the start of that edge, so
+    # it is emptied while divrstb holds the divider.
+    copy = "v(%sedge, %s)" % (prefix, gnd)
+    charge = "%g * max(v(%s, %s) - %s, 0)" % (RISE_COPY_G, node, gnd, copy)
+    reset = "%g * %s * (1 - v(%s, %s) / %.6g)" % (RESET_COPY_G, copy, hold, gnd, vdd)
+    return ["B%sedge %s %sedge I = %s - %s" % (prefix, gnd, prefix, charge, reset),
+            "R%sedge %sedge %s %g" % (prefix, prefix, gnd, RISE_COPY_R),
+            "C%sedge %sedge %s %g" % (prefix, prefix, gnd, COPY_C)]
+
+
 def _ops_memory(ops, fref):
     """ops.mem lines: each op on the first reference edge after its time, one op a cycle."""
     words, cycles, last = [], [], -1
@@ -295,7 +312,7 @@ def deck(params, scenario, build):
     ports += ["kvco%d" % b for b in range(3)] + ["m%d" % b for b in range(3)]
     lines.append("Nvco vctrl %s divrstb tnode vsup div fmon 0 vco" % " ".join(ports))
     lines.append(".model vco tintrim_vco %s" % _vco_params(p, s.pin_hz, s.kvco_scale, _seed_phase(s.seed)))
-    lines += _edge_helper("div", vdd, "div")
+    lines += _rise_copy("div", "divrstb", vdd, "div")
 
     # detector: reset through an AND with the reset pulse, held reset while cpen is low
     lines += ["", "* detector",
