@@ -580,15 +580,20 @@ Model run time
 --------------
 
 Copy that follows only rising edges
-   The 1 pF copy of the divider also traces each 500 ps falling edge. A copy that charged through
-   1 S from v(div) and decayed through 500 ohm left the falls out and took 38 % less CPU over a
-   gain calibration, with the same controller events and divider edges within 0.003 ps. In the
-   logic bench's T5 case a restarted divider gave a cycle of 2.2 ns, the copy had not decayed
-   when the next edge began, and that edge was crossed in one step of 7.3 ps, so the edge-step
-   guard failed the run. With 200 ohm the copy follows the falls again and the saving is gone.
-   A copy reset while v(div) is below 0.1 V, a copy clipped above 0.45 V and a copy that only
-   charges between 0.25 and 0.45 V saved nothing or crossed edges in 12 to 15 ps steps. The
-   model keeps the plain copy.
+   The 1 pF copy of the divider also traced each 500 ps falling edge, some 40 points a reference
+   cycle. A copy that charges through 1 S from v(div) and decays through 500 ohm leaves the falls
+   out and took 38 % less CPU over a gain calibration, with the same controller events and
+   divider edges within 0.003 ps. In the logic bench's T5 case a restarted divider gave a cycle
+   of 2.2 ns, the copy had not decayed when the next edge began, and that edge was crossed in one
+   step of 7.3 ps, so the edge-step guard failed the run. The copy is now emptied through 10 mS
+   while divrstb holds the divider, and T5's longest edge step is 2.5 ps. Every logic bench
+   verdict stays, but the model bench's relock times at tt moved by 1 to 31 reference cycles
+   (fallback_relock_24_16_us 1.16 to 1.036 us), although the phase error after the write stays
+   within 0.8 ps of the plain copy's. The settle test's 100 ppm frequency limit is 0.4 ps a
+   cycle, so any change of the time grid moves the last cycle outside it. A faster decay (200
+   ohm) makes the copy follow the falls again, and the saving is gone. A copy reset while v(div)
+   is below 0.1 V, a copy clipped above 0.45 V and a copy that only charges between 0.25 and
+   0.45 V saved nothing or crossed edges in 12 to 15 ps steps.
 
 Reference of one source
    A reference of one PULSE source from 0 to vdd/2 + 1 mV with 10 ps ramps, without the second

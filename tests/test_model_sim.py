@@ -141,6 +141,14 @@ def test_drifting_edges_resolved(tmp_path):
     assert 0 < trace.edge_step <= 3e-12
 
 
+def test_divider_copy_follows_rising_edges_only():
+    text, _ = sim.deck(Params.typical(), sim.Scenario(stop_s=1e-6), FakeBuild())
+    copy = [row for row in text.splitlines() if "divedge" in row]
+    assert copy[0] == ("Bdivedge 0 divedge I = 1 * max(v(div, 0) - v(divedge, 0), 0)"
+                       " - 0.01 * v(divedge, 0) * (1 - v(divrstb, 0) / 0.7)")
+    assert copy[1:] == ["Rdivedge divedge 0 500", "Cdivedge divedge 0 1e-12"]
+
+
 class FakeBuild:
     osdi = Path("vco.osdi")
     library = Path("ctrl_cosim.so")
