@@ -702,3 +702,35 @@ Tuning top set by a few ppm
    figure went from 167.9 to 100.5 mV at tt and -40 C and from 146.4 to 203.8 mV at 105 C, against
    its 25 mV limit. It is not fixed: a top that stands still needs a least rise per sample, which
    the row does not give.
+
+Model run time
+--------------
+
+Copy that follows only rising edges
+   The 1 pF copy of the divider also traced each 500 ps falling edge, some 40 points a reference
+   cycle. A copy that charges through 1 S from v(div) and decays through 500 ohm leaves the falls
+   out and took 38 % less CPU over a gain calibration, with the same controller events and
+   divider edges within 0.003 ps. In the logic bench's T5 case a restarted divider gave a cycle
+   of 2.2 ns, the copy had not decayed when the next edge began, and that edge was crossed in one
+   step of 7.3 ps, so the edge-step guard failed the run. The copy is now emptied through 10 mS
+   while divrstb holds the divider, and T5's longest edge step is 2.5 ps. Every logic bench
+   verdict stays, but the model bench's relock times at tt moved by 1 to 31 reference cycles
+   (fallback_relock_24_16_us 1.16 to 1.036 us), although the phase error after the write stays
+   within 0.8 ps of the plain copy's. The settle test's 100 ppm frequency limit is 0.4 ps a
+   cycle, so any change of the time grid moves the last cycle outside it. A faster decay (200
+   ohm) makes the copy follow the falls again, and the saving is gone. A copy reset while v(div)
+   is below 0.1 V, a copy clipped above 0.45 V and a copy that only charges between 0.25 and
+   0.45 V saved nothing or crossed edges in 12 to 15 ps steps.
+
+Reference of one source
+   A reference of one PULSE source from 0 to vdd/2 + 1 mV with 10 ps ramps, without the second
+   source that brings it to vdd, skipped the corner at the edge time on 28 of 958 edges. A PULSE
+   source asks for its next corner only from a time point it accepts. Most likely a point on the
+   start of the ramp that rounded into the previous period asked for nothing, and the step after
+   it (a tenth of the last one) jumped the whole 10 ps ramp. The controller then moved its
+   outputs 10 ps late on those edges. With a rise of 100 ps, longer than a tenth of the 200 ps
+   maximum step, no corner was skipped.
+
+Longer reference plateau
+   With the second ramp 100 ps after the first instead of 0.5 ps, a gain calibration took 4 %
+   fewer points, but some reference edges were seen 1 ps later and divrstb moved 1 ps late.
