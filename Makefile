@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries plots clean
+.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -23,9 +23,14 @@ test: setup pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup model-build
 	cat signoff/pending
 	signoff run $(CONFIG)
+
+# oscillator OSDI and d_cosim library in build/model-cache, shared by every bench that has the same
+# sources (a bench that finds none for its sources builds its own)
+model-build: setup
+	$(PY) -c 'from model import sim; print(sim.Build("build/model-build").path)'
 
 # signoff sim exits 1 while any row of the bench is open, so the job judges the lock row alone by
 # the line signoff prints for it, and fails when that row is not met

@@ -1,8 +1,13 @@
 """Behavioural loop runs: the fitted oscillator, the detector, pump and filter, and the shipped logic."""
 
+import fcntl
+import functools
+import hashlib
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -84,35 +89,135 @@ def _shell(command, folder, log):
         raise SimulationError("%s failed, see %s" % (command[0], folder / log))
 
 
-class Build:
-    """The oscillator's OSDI and the logic's d_cosim library, built once in folder."""
+MODEL_CACHE = ROOT / "build" / "model-cache"
+BUILT = "key.txt"
+VLNGGEN_ARGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "ctrl_cosim", "ctrl_cosim.v"]
+# openvaf's version line reads "unknown", so its executable is hashed as well
+TOOLS = [("openvaf", ["--version"], True), ("ngspice", ["--version"], False),
+         ("verilator", ["--version"], False), ("c++", ["--version"], False)]
 
-    def __init__(self, folder, sources=None):
+
+@functools.lru_cache(maxsize=None)
+def tool_lines():
+    """The first version line of every tool the build runs, and openvaf's hash."""
+    lines = []
+    for tool, args, hashed in TOOLS:
+        path = shutil.which(tool)
+        if path is None:
+            raise SimulationError("%s is not on PATH" % tool)
+        proc = subprocess.run([path] + args, capture_output=True, text=True, errors="replace",
+                              stdin=subprocess.DEVNULL)
+        words = [line.strip(" *") for line in (proc.stdout + proc.stderr).splitlines()]
+        words = [line for line in words if line]
+        if proc.returncode != 0 or not words:
+            raise SimulationError("%s %s gave no version" % (tool, " ".join(args)))
+        lines.append("%s: %s" % (tool, words[0]))
+        if hashed:
+            lines.append("%s sha256: %s" % (tool, hashlib.sha256(Path(path).resolve().read_bytes()).hexdigest()))
+    return tuple(lines)
+
+
+def build_key(files, tools):
+    """sha256 of the files' names and bytes, in order, and of the tool lines."""
+    digest = hashlib.sha256()
+    for path in files:
+        path = Path(path)
+        if not path.is_file():
+            raise SimulationError("missing build source %s" % path)
+        data = path.read_bytes()
+        digest.update(("%s %d\n" % (path.name, len(data))).encode())
+        digest.update(data)
+    for line in tools:
+        digest.update(("%s\n" % line).encode())
+    return digest.hexdigest()[:32]
+
+
+def _built(folder, key):
+    marker = folder / BUILT
+    return marker.is_file() and marker.read_text().strip() == key
+
+
+def cached_build(cache, key, make):
+    """cache/key, made by make(folder) in a temporary folder beside it when not there yet.
+
+    The finished folder is renamed into place, so that no run sees a half-made one, and a lock
+    keeps concurrent runs from making it twice. When the rename loses a race, the winner's is used.
+    """
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    final = cache / key
+    with open(cache / (".%s.lock" % key), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if _built(final, key):
+            return final
+        if final.exists():
+            # left by something other than this function: set aside, never used
+            os.rename(final, tempfile.mkdtemp(dir=cache, prefix=".stale-%s-" % key))
+        temporary = Path(tempfile.mkdtemp(dir=cache, prefix=".tmp-%s-" % key))
+        try:
+            make(temporary)
+            (temporary / BUILT).write_text(key + "\n")
+            temporary.chmod(0o755)
+            try:
+                os.rename(temporary, final)
+            except OSError:
+                if not _built(final, key):
+                    raise
+        finally:
+            if temporary.exists():
+                shutil.rmtree(temporary, ignore_errors=True)
+    if not _built(final, key):
+        raise SimulationError("no finished build in %s" % final)
+    return final
+
+
+class Build:
+    """The oscillator's OSDI and the logic's d_cosim library.
+
+    Both are built once for each set of source bytes and tool versions, in the shared cache
+    (build/model-cache/KEY), and every run with the same key uses that one. folder gets a note
+    of the cache folder in use.
+    """
+
+    def __init__(self, folder, sources=None, cache=None):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         if sources is None:
             sources = sorted(RTL.glob("tintrim_*.sv"))
+        sources = [Path(s).resolve() for s in sources]
         if not sources:
             raise SimulationError("no logic sources in %s" % RTL)
 
-        self.osdi = self.folder / "vco.osdi"
-        _shell(["openvaf", str(MODEL / "vco.va"), "-o", str(self.osdi)], self.folder, "openvaf.log")
-        if not self.osdi.is_file():
-            raise SimulationError("openvaf wrote no %s" % self.osdi)
+        vlnggen = [VLNGGEN] + sorted((VLNGGEN.parent / "src").glob("verilator_*.cpp"))
+        files = [MODEL / "vco.va", MODEL / "ctrl_cosim.v"] + sources + vlnggen
+        self.key = build_key(files, tool_lines() + tuple(VLNGGEN_ARGS))
+        self.path = cached_build(MODEL_CACHE if cache is None else cache, self.key,
+                                 lambda folder: self._make(folder, sources))
+        (self.folder / "model_cache.txt").write_text("%s\n" % self.path)
 
-        # vlnggen names the library after the .v file and refuses a folder with stale headers
-        cosim = self.folder / "cosim"
-        if cosim.exists():
-            shutil.rmtree(cosim)
+        self.osdi = self.path / "vco.osdi"
+        self.library = self.path / "cosim" / "ctrl_cosim.so"
+        for path in (self.osdi, self.library):
+            if not path.is_file():
+                raise SimulationError("the build in %s has no %s" % (self.path, path.name))
+        self.outputs = self._outputs(self.path / "cosim" / "ctrl_cosim_obj_dir" / "outputs.h")
+
+    @staticmethod
+    def _make(folder, sources):
+        osdi = folder / "vco.osdi"
+        _shell(["openvaf", str(MODEL / "vco.va"), "-o", str(osdi)], folder, "openvaf.log")
+        if not osdi.is_file():
+            raise SimulationError("openvaf wrote no %s" % osdi)
+
+        # vlnggen names the library after the .v file
+        cosim = folder / "cosim"
         cosim.mkdir()
         shutil.copy(MODEL / "ctrl_cosim.v", cosim / "ctrl_cosim.v")
-        command = ["ngspice", "-b", str(VLNGGEN), "--", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--top-module", "ctrl_cosim", "ctrl_cosim.v"] + [str(Path(s).resolve()) for s in sources]
+        command = ["ngspice", "-b", str(VLNGGEN), "--"] + VLNGGEN_ARGS + [str(s) for s in sources]
         _shell(command, cosim, "vlnggen.log")
-        self.library = cosim / "ctrl_cosim.so"
-        if not self.library.is_file():
+        if not (cosim / "ctrl_cosim.so").is_file():
             raise SimulationError("vlnggen built no library, see %s" % (cosim / "vlnggen.log"))
-        self.outputs = self._outputs(cosim / "ctrl_cosim_obj_dir" / "outputs.h")
+        Build._outputs(cosim / "ctrl_cosim_obj_dir" / "outputs.h")
 
     @staticmethod
     def _outputs(header):
