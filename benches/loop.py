@@ -32,11 +32,12 @@ STEP_AT = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
 # conductance (35 pA at mid-supply, 0.01 ps of phase error). Where the transistor run
 # stalls, it is repeated with the next settings in turn; the bench prints which ran.
 # The settling run keeps its steps at 2 ps from 30 ps before each divider edge (the
-# oscillator's own bound) until 150 ps after each reference or divider edge (the step
-# guard), and at most 50 ps elsewhere: a longer step that lands in the detector's or the
-# drivers' switching never converges again.
-SETTLE_STEP = (2e-12, 50e-12, 30e-12)   # fine, coarse, lead before a divider edge
-SETTLE_HOLD = 150e-12
+# oscillator's own bound) until 100 ps after each reference or divider edge (the step
+# guard), and at most 100 ps elsewhere: a longer step that lands in the detector's or the
+# drivers' switching never converges again. A 50 ps hold at reltol 1e-3 stalled at tt.
+SETTLE_STEP = (2e-12, 100e-12, 30e-12)   # fine, coarse, lead before a divider edge
+SETTLE_HOLD = 100e-12
+SETTLE_RELTOL = 1e-3
 TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e13", ".option rshunt=1e9"]
 
 
@@ -285,7 +286,8 @@ def settling_deck(corner, ndiv, codes, params, stop, data, folder):
     lines += ["", "* time-step guard on the reference source and the divider input"] + guard
     lines += ["", ".ic v(vctrl)=%.6g v(%s)=%.6g" % (vlock, C1_NODE, vlock), ".option rshunt=1e10", "",
               ".control"] + control + [guard_control, "set num_threads=1", "option method=gear",
-              "option reltol=1e-4", "tran 2p %.6g 0 %.3g uic" % (stop, coarse),
+              "option reltol=%g" % SETTLE_RELTOL, "save v(refin) v(divin) v(vctrl)",
+              "tran 2p %.6g 0 %.3g uic" % (stop, coarse),
               "wrdata %s v(refin) v(divin) v(vctrl)" % data,
               "echo tintrim-done", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -312,6 +314,7 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     lines += [".ic v(xpll.vctrl)=%.6g v(xpll.%s)=%.6g" % (vlock, C1_NODE, vlock),
               TRAN_ATTEMPTS[attempt] + " noopiter gminsteps=0", "",
               ".control", "set num_threads=1", "option method=trap",
+              "save v(refin) v(div) v(xpll.ringdiv) v(xpll.vctrl) i(vdd)",
               "tran %.4g %.6g 0 %.4g" % (step, stop, step),
               "wrdata %s v(refin) v(div) v(xpll.ringdiv) v(xpll.vctrl) i(vdd)" % data,
               "echo tintrim-done", ".endc", ".end", ""]
@@ -348,9 +351,11 @@ def settling_run(corner, ndiv, codes, params, folder):
 def transistor_run(corner, ndiv, codes, vlock, folder, step):
     """Short pre-run to find the divider's phase, then ten reference cycles in lock."""
     level = corner.vdd / 2
+    start = spice.cpu_seconds()
     attempt, _ = spice.retry(lambda n: spice.run(
         transistor_deck(corner, ndiv, codes, vlock, 1e-6, RELEASE + 7e-9, "pre.txt", step, n),
         folder, "pre%d" % n), len(TRAN_ATTEMPTS), label="pre")
+    pre_cpu = spice.cpu_seconds() - start
     pre = spice.read_wrdata(folder / "pre.txt")
     div = rising(pre, 3, level)
     ringdiv = rising(pre, 5, level)
@@ -379,7 +384,8 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     power = measure.average_power(time[tail], -data[tail, 9], corner.vdd)
     return {"errors": errors, "counts": counts, "power_w": power,
             "count_errors": sum(1 for c in counts if c != ndiv),
-            "correction_s": float((errors[0] - errors[-1]) * np.sign(errors[0])), "attempt": attempt}
+            "correction_s": float((errors[0] - errors[-1]) * np.sign(errors[0])), "attempt": attempt,
+            "pre_cpu_s": pre_cpu}
 
 
 def main():
@@ -389,14 +395,27 @@ def main():
     ndiv = corner.ndiv
     folder = corner.dir
 
+    cpu = {}
+    start = spice.cpu_seconds()
+
+    def phase(name):
+        nonlocal start
+        now = spice.cpu_seconds()
+        cpu[name] = now - start
+        start = now
+
     # one set of ring runs serves the code choice and the model's fit
     ring_runs = fit.Ring(corner, folder / "fit")
     codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp))
     params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
+    phase("fit")
     build = sim.Build(folder / "model_build")
     codes["osdi"] = build.osdi
+    phase("build")
     settle = settling_run(corner, ndiv, codes, params, folder)
+    phase("settle")
     tran = transistor_run(corner, ndiv, codes, settle["vctrl"], folder, step=2e-12)
+    phase("tran")
 
     spice.figure("ftrim", codes["ftrim"])
     spice.figure("fine", codes["fine"])
@@ -426,6 +445,11 @@ def main():
     np.savetxt(folder / "agree.csv", np.column_stack([np.arange(shares[0].size)] + shares),
                header="cycle transistor model", delimiter=",")
     spice.figure("agree_pct", agree.agreement_pct(settle["response"], model["response"]))
+    phase("model")
+    for name in ("fit", "build", "settle"):
+        spice.figure("%s_cpu_s" % name, cpu[name])
+    spice.figure("pre_cpu_s", tran["pre_cpu_s"])
+    spice.figure("tran_cpu_s", cpu["tran"] - tran["pre_cpu_s"])
     spice.figure("model_cpu_s", model["cpu_s"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
