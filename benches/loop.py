@@ -32,11 +32,11 @@ STEP_AT = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
 # conductance (35 pA at mid-supply, 0.01 ps of phase error). Where the transistor run
 # stalls, it is repeated with the next settings in turn; the bench prints which ran.
 # The settling run keeps its steps at 2 ps from 30 ps before each divider edge (the
-# oscillator's own bound) until 100 ps after each reference or divider edge (the step
+# oscillator's own bound) until 150 ps after each reference or divider edge (the step
 # guard), and at most 100 ps elsewhere: a longer step that lands in the detector's or the
-# drivers' switching never converges again. A 50 ps hold at reltol 1e-3 stalled at tt.
+# drivers' switching never converges again. A shorter hold moved the response at ss_hot.
 SETTLE_STEP = (2e-12, 100e-12, 30e-12)   # fine, coarse, lead before a divider edge
-SETTLE_HOLD = 100e-12
+SETTLE_HOLD = 150e-12
 SETTLE_RELTOL = 1e-3
 TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e13", ".option rshunt=1e9"]
 

@@ -575,3 +575,23 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Loop bench run time
+-------------------
+
+Looser settling run
+   At tt and N = 24 the settling run at reltol 1e-3 with the step guard's hold cut from 150 ps
+   to 50 ps stopped at 32.2 ns with "timestep too small" at kvco0, on the first reference edges
+   after the pump was enabled. The 50 ps hold at reltol 1e-4 ran through, but rejected 12 000
+   time points and took 741 CPU s, more than reltol 1e-3 with the 150 ps hold (653 s, 76 600
+   points). A 100 ps hold with a 100 ps largest step at reltol 1e-3 was the fastest (526 s,
+   62 700 points) and kept every figure at tt, but at ss_hot and N = 16 its response to the
+   reference step ran up to 1.6 % of the step ahead, and agree_pct fell from 14.61 to 13.03 %
+   (at ff_cold and N = 16 prestep_ppm_tran moved from 5.22 to 4.02 ppm). The run now keeps the
+   150 ps hold, with reltol 1e-3 and a 100 ps largest step, which gives agree_pct 14.61 % at
+   ss_hot and N = 16 (567 CPU s, 77 800 points, against 94 100 points before).
+
+Longer transistor step
+   The ten reference cycles at a 4 ps step (trap) took 444 CPU s where 2 ps takes about 680 s,
+   but correction_ps came out 105.6 ps against 127.6 ps at 2 ps (17 % less), with count_errors
+   0 and power_mw 1.177 against 1.175. The transistor run stays at 2 ps.
