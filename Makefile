@@ -18,7 +18,9 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
-test: setup pytest signoff
+# pytest runs beside the sign-off, whose benches keep the other cores busy
+test: setup
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: setup
 	$(PY) -m pytest -q tests
