@@ -1,14 +1,17 @@
 // Tracking in lock, driven by vwin on C1's top plate.
-// vhi (vlo) held for 64 cycles asks for one third of a band faster (slower), at most one step every 500
-// cycles (2 us). The gate closes one cycle before either step and opens again GATE_CYCLES after
-// it: a faster step overclocks the tile while the loop pulls in, and after a slower one the loop
-// runs fast for a while to win back the phase it lost. The first check is made when lock is
-// first declared after a release, whatever MODE.tracking says, and clk_en waits for it.
+// vhi (vlo) held for 64 cycles asks for one third of a band faster (slower), at most one step every 250
+// cycles (1 us). The gate closes one cycle before either step and opens again GATE_CYCLES after
+// it: a faster step overclocks the tile while the loop pulls in, and after either step the loop
+// runs fast for a while to win back the phase the pull-in cost. The first check is made when lock
+// is first declared after a release, whatever MODE.tracking says, and clk_en waits for it.
 module tintrim_tracking #(
   parameter logic [6:0] HOLD_CYCLES    = 7'd64,
-  parameter logic [8:0] SPACING_CYCLES = 9'd500,
-  // covers the 0.3 us the phase error needs to fall under 50 ps after a step
-  parameter logic [6:0] GATE_CYCLES    = 7'd96
+  // At ff_cold the ring drifts a third of a band in about 1.4 us on the model's 1.45 C/us ramp,
+  // so one step in 2 us fell behind until lock was lost.
+  parameter logic [8:0] SPACING_CYCLES = 9'd250,
+  // The catch-up after a step shortens the tile period below its floor in steady tracking for
+  // up to 450 ns (ss_hot, slower step), so the gate opens 504 ns after the step.
+  parameter logic [6:0] GATE_CYCLES    = 7'd125
 ) (
   input  logic       clk,
   input  logic       rst_n,
