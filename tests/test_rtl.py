@@ -544,3 +544,51 @@ def test_register_truth_is_caught(tmp_path):
                        "U5 equal write sampled -1 from a tracking decision",
                        "U5 equal write sampled +0 from a tracking decision",
                        "U5 equal write sampled +1 from a tracking decision"}
+
+
+# tracking alone with vhi held: the edges of its first two steps and of the gate around each
+TRACK_TB = """\
+module track_tb;
+  logic clk = 1'b0, rst_n = 1'b0, vhi = 1'b0;
+  logic step_faster, step_slower, gate, ready;
+  int edge_count = 0, steps = 0, rises = 0, falls = 0;
+  int step_edge[2], rise_edge[2], fall_edge[2];
+  logic gate_was = 1'b0;
+
+  tintrim_tracking dut (.clk, .rst_n, .enable(1'b1), .lock(1'b1), .tracking(1'b1), .vhi, .vlo(1'b0),
+                        .ftrim(7'd64), .fine(2'd1), .step_faster, .step_slower, .gate, .ready);
+
+  always #2 clk = !clk;
+
+  always @(negedge clk) begin
+    if (gate && !gate_was && rises < 2) rise_edge[rises++] = edge_count;
+    if (!gate && gate_was && falls < 2) fall_edge[falls++] = edge_count;
+    if (step_faster && steps < 2) step_edge[steps++] = edge_count;
+    gate_was = gate;
+  end
+
+  always @(posedge clk) edge_count++;
+
+  initial begin
+    #9 rst_n = 1'b1;
+    #8 vhi = 1'b1;
+    wait (falls == 2);
+    $display("case 0 first %0d %0d %0d", rise_edge[0], step_edge[0], fall_edge[0]);
+    $display("case 1 second %0d %0d %0d", rise_edge[1], step_edge[1], fall_edge[1]);
+    $display("finished 2");
+    $finish;
+  end
+endmodule
+"""
+TRACK_RESULT = re.compile(r"^case (\d+) \w+ (\d+) (\d+) (\d+)\s*$")
+
+
+def test_tracking_spacing_and_gate(tmp_path):
+    text = bench("track_tb", TRACK_TB, "tintrim_tracking", tmp_path)
+    (rise0, step0, fall0), (rise1, step1, fall1) = case_lines(text, TRACK_RESULT, ["first", "second"])
+    for rise, step, fall in ((rise0, step0, fall0), (rise1, step1, fall1)):
+        # closed the cycle before the step, open 126 cycles (504 ns) after it
+        assert step - rise == 1
+        assert fall - step == 126
+    # one step in 250 cycles (1 us) while vhi stays high
+    assert step1 - step0 == 251
