@@ -120,11 +120,22 @@ hold falls on the following falling edge. Lock is declared after 352 reference c
 slip of the divider against the reference, and the tile clock (clk_en) rises with it.
 
 With MODE.tracking set, vwin on C1's top plate moves the position one third of a band in lock, at
-most once in 2 us: vhi held for 64 cycles steps it faster (position - 1), vlo slower (position + 1).
-A step from fine 0 faster goes to (FTRIM - 1, 2), and one from fine 2 slower to (FTRIM + 1, 0); the
-ends are (0, 0) and (127, 2). The tile clock is gated for 96 cycles around each step. A step that
-falls due on the edge on which a ratio write or auto-relock reopens the loop is dropped, since the
-search sets the position anyway, and STEPS does not count it.
+most once in 1 us (250 cycles): vhi held for 64 cycles steps it faster (position - 1), vlo slower
+(position + 1). A step from fine 0 faster goes to (FTRIM - 1, 2), and one from fine 2 slower to
+(FTRIM + 1, 0); the ends are (0, 0) and (127, 2). A step that falls due on the edge on which a
+ratio write or auto-relock reopens the loop is dropped, since the search sets the position anyway,
+and STEPS does not count it.
+
+The tile clock is gated around each step. clk_en falls one cycle before the position moves and
+rises again 126 cycles (504 ns) after it, so each step costs the tile 508 ns of clock (26 us of
+the 100 us heating ramp at ff_cold, which takes 52 steps). The gate covers two transients. A
+faster step runs the ring fast (by up to 1.2 % on the model) until the loop has pulled vctrl back,
+and after either step the loop then runs slightly fast for a while to win back the phase the
+pull-in cost. On the model this catch-up shortens tile periods below those of steady tracking for
+up to 450 ns after a slower step (ss_hot) and 350 ns after a faster one. Between steps the pump
+still delivers a net pulse every reference cycle while the ring drifts, so at N = 24 the shortest
+period while clk_en is high stays 0.015 to 0.025 % under the 6.0 GHz period during a 1.45 C/us
+ramp, and 0.001 % under it in steady lock at a fixed temperature. No gate can remove that part.
 
 .. list-table:: Controller ports
    :header-rows: 1
@@ -324,9 +335,10 @@ each corner to the blocks' own benches, with the controller's RTL in it.
    * - Pump charge into the real filter against its held current
      - 92.6 to 96.8 % per unit phase error from cpen's rise, worst deviation 7.8 % (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
-   * - Shortest tile period while clk_en is high, tracking from -40 to 105 C
-     - 166.63 ps at 6.0 GHz (tt, 3.5 us gated in all), 166.49 ps (ss_hot, 2.4 us), 165.63 ps
-       (ff_cold, 6.7 us)
+   * - Shortest tile period while clk_en is high, tracking over -40 to 105 C at 1.45 C/us, N = 24
+     - 166.625 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.642 ps (ss_hot
+       cooling, 12.7 us), 166.625 ps (ff_cold heating, 26.4 us), each in steady tracking between
+       steps; 166.664 to 166.665 ps in steady lock at a fixed temperature
      - model with the controller
    * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
      - 1.33 us (tt, 29 tracking steps of a third on the way); before the search in thirds 1.73 us
@@ -345,7 +357,6 @@ Not yet characterised
 
 The jitter budget, the area estimate and the logic's layout are not built yet, and the window
 comparators (vwin) and the clock gate exist only as behavioural parts of the model. The static
-phase error misses its limit at ss_hot and -40 C (21.9 ps against 20 ps). At ff_cold the
-high window threshold (0.525 V) sits at the ring's tuning top, so a tracking step there comes
-after the loop has reached the rail, and the model's ramp shows a tile period 0.6 % short while
-clk_en is high. These stand in the sign-off's pending list.
+phase error misses its limit at ss_hot and -40 C (21.9 ps against 20 ps), and the shortest tile
+period while tracking a temperature ramp stays 0.015 to 0.025 % under the 6.0 GHz period (see
+Controller). These stand in the sign-off's pending list.

@@ -575,3 +575,51 @@ Searches outgrew the logic bench's waits
    before lock could be judged 2 us after the release, and T5's second search was not released
    before its run ended (12 failures of 369 checks). The bench now waits 1.8 us for a search and
    2.8 us for one that may fall back.
+
+Temperature tracking
+--------------------
+
+Tracking fell behind the heating ramp at ff_cold
+   On the model's heating ramp at ff_cold (1.45 C/us at N = 24) the loop lost lock 41 us into the
+   ramp, and with auto-relock off the tile clock stayed gated until the ratio was written again
+   (67.7 us gated in all). Near the top of the window the ring's tuning flattens, so one third of
+   a band there is about 20 mV of C1 while the drift moves C1 by 16 mV/us, and the ring needs a
+   step every 1.4 us. With one step allowed in 2 us, vhi stayed high from the first step on and
+   C1 climbed from 0.42 V to 0.73 V over 35 us of steps at the full rate until the divider
+   slipped. The ramp takes 49 steps at ff_cold against 37 at tt, because the bands near FTRIM 60
+   are narrower. Steps may now come once in 1 us (250 cycles), and the same ramp holds lock with
+   52 steps.
+
+Tile period short of 6.0 GHz while tracking
+   ramp_period asks that no tile period while clk_en is high during the two ramps at N = 24 be
+   shorter than the 6.0 GHz period. On the clean-clone run of commit 21d95f4 it missed at every
+   corner: 166.580 ps at ff_cold (heating), 166.622 ps at ss_hot (cooling) and 166.625 ps at tt
+   (heating). We took every ring period of those runs against the time since the last tracking
+   step and found three parts.
+
+   - Between steps the loop follows a ring that drifts about 12 MHz/us, so it holds a static
+     phase error (the divider 11 ps behind the reference at tt while heating, 4 to 5 ps ahead at
+     ss_hot while cooling, against 1 ps at a fixed temperature). The net pump pulse of every
+     reference cycle then modulates the period within the cycle. Because the mean period is
+     exactly that of 6.0 GHz, any such modulation makes some periods short. The shortest period
+     there is 166.625 ps at ff_cold and tt (before the first step of the heating ramp) and 166.637
+     to 166.644 ps at ss_hot. In steady lock at a fixed temperature before the ramp it is 166.664
+     to 166.665 ps.
+   - After a step the loop runs fast to win back the phase the pull-in cost. Periods fall under
+     the floor above for 450 ns after a slower step at ss_hot, 400 ns at tt and 250 ns at
+     ff_cold, and for 250 to 350 ns after a faster step. The gate opened 388 ns after the step,
+     and the ss_hot figure (166.622 ps) came just after it opened.
+   - At ff_cold the 166.580 ps came while tracking had fallen behind (the note above), with C1 at
+     0.6 V where the loop gain is low.
+
+   Attempt 1 (the step spacing of 1 us above, and the gate opened 126 cycles or 504 ns after the
+   step instead of 97) gave 166.625 ps at ff_cold heating (lock held, 52 steps, 26.4 us gated),
+   166.642 ps at ss_hot cooling (12.7 us gated) and 166.625 ps at tt heating, with 166.637 ps
+   cooling (19.3 and 20.3 us gated). Every shortest period now lies in steady tracking. At ff_cold
+   and ss_hot, where we kept the waveforms, the periods after each step's gate lie above it. The
+   ff_cold and ss_hot figures are from the ramp alone on the fitted models of the clean-clone run
+   of commit 21d95f4, the tt figures from the whole model bench.
+
+   The row is out of the controller's reach. No gate removes the modulation of steady tracking,
+   and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
+   already shows 10 to 15 ppm.
