@@ -586,9 +586,10 @@ Tracking fell behind the heating ramp at ff_cold
    a band there is about 20 mV of C1 while the drift moves C1 by 16 mV/us, and the ring needs a
    step every 1.4 us. With one step allowed in 2 us, vhi stayed high from the first step on and
    C1 climbed from 0.42 V to 0.73 V over 35 us of steps at the full rate until the divider
-   slipped. The ramp takes 49 steps at ff_cold against 37 at tt, because the bands near FTRIM 60
-   are narrower. Steps may now come once in 1 us (250 cycles), and the same ramp holds lock with
-   52 steps.
+   slipped. The ramp moves the position by about 50 thirds at ff_cold against 37 at tt, because
+   the bands near FTRIM 60 are narrower. Steps may now come once in 1 us (250 cycles), and the
+   same ramp holds lock with 52 steps, as does the cooling ramp, which took 47 before and left
+   the rest to the search after the ramp.
 
 Tile period short of 6.0 GHz while tracking
    ramp_period asks that no tile period while clk_en is high during the two ramps at N = 24 be
@@ -613,12 +614,14 @@ Tile period short of 6.0 GHz while tracking
      0.6 V where the loop gain is low.
 
    Attempt 1 (the step spacing of 1 us above, and the gate opened 126 cycles or 504 ns after the
-   step instead of 97) gave 166.625 ps at ff_cold heating (lock held, 52 steps, 26.4 us gated),
-   166.642 ps at ss_hot cooling (12.7 us gated) and 166.625 ps at tt heating, with 166.637 ps
-   cooling (19.3 and 20.3 us gated). Every shortest period now lies in steady tracking. At ff_cold
-   and ss_hot, where we kept the waveforms, the periods after each step's gate lie above it. The
-   ff_cold and ss_hot figures are from the ramp alone on the fitted models of the clean-clone run
-   of commit 21d95f4, the tt figures from the whole model bench.
+   step instead of 97) gave 166.625 ps at tt and at ff_cold, both on the heating ramp, and
+   166.642 ps at ss_hot on the cooling ramp. The other ramp gave 166.637 ps at tt and 166.643 ps
+   at ff_cold. Lock held on every ramp, the ff_cold ramps now take 52 steps each way, and the
+   time gated grew to 19.3 and 20.3 us at tt, 26.4 us each way at ff_cold and 12.7 us at ss_hot
+   (cooling). Every shortest period now lies in steady tracking. At ff_cold and ss_hot, where we
+   kept the waveforms of the ramp run alone, the periods after each step's gate lie above it. The
+   tt and ff_cold figures are from the whole model bench, the ss_hot one from the cooling ramp
+   alone on the fitted model of the clean-clone run of commit 21d95f4.
 
    The row is out of the controller's reach. No gate removes the modulation of steady tracking,
    and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
