@@ -621,7 +621,9 @@ Tile period short of 6.0 GHz while tracking
    (cooling). Every shortest period now lies in steady tracking. At ff_cold and ss_hot, where we
    kept the waveforms of the ramp run alone, the periods after each step's gate lie above it. The
    tt and ff_cold figures are from the whole model bench, the ss_hot one from the cooling ramp
-   alone on the fitted model of the clean-clone run of commit 21d95f4.
+   alone on the fitted model of the clean-clone run of commit 21d95f4. The logic bench's tracking
+   and U5 cases pass their 15 checks, with the five faster steps of its ramp now 1.0 to 1.1 us
+   apart.
 
    The row is out of the controller's reach. No gate removes the modulation of steady tracking,
    and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
