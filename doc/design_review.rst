@@ -214,9 +214,10 @@ in the README's results.
      - A faster tracking step at 6.0 GHz makes the running tile clock up to 5 ps short for about 50
        ns.
      - breaks the tile's timing
-     - clk_en falls one cycle before a tracking step and rises 96 cycles after it. The plan kept the
-       clock on through a slower step, but the model showed the loop running 1.5 % fast after one
-       while it wins back phase, so the gate now closes for both.
+     - clk_en falls one cycle before a tracking step and rises 126 cycles (504 ns) after it. The
+       plan kept the clock on through a slower step, but the model showed the loop running 1.5 %
+       fast after one while it wins back phase, so the gate now closes for both, and stays closed
+       until the catch-up after a step has died away (250 to 450 ns in the model's ramps).
      - logic bench and model bench temperature ramps: shortest tile period while clk_en is high, and
        the time gated
      - covered: logic bench shortest period 166.55 ps at 6.0 GHz (703 ppm short), 1.18 us gated;
@@ -326,8 +327,10 @@ in the README's results.
        model's (3 + k) law put KVCO 7 at 2.5 times KVCO 1 at the window's top, where the ring shows
        4.9.
      - breaks bandwidth and margin rows in ordinary operation
-     - The model's tuning law is fitted per KVCO code over seven points between the window's outer
-       trip points, at every code the search, calibration and KVCO correction pick; bandwidth,
+     - The model's tuning law is fitted per KVCO code in two steps: the band law from the points
+       at vdd/2, then each code's cubic from its own pairs' levels, with points 10 mV either side of
+       each outer trip point, at vdd/2 and, weighted a twentieth, at vdd/2 -+ (3 vdd/14 + 13 mV),
+       at the codes the ratios use; bandwidth,
        margin and the fallback figures are judged at the lock voltage and at each threshold's outer
        trip point, for every ratio at the corner's temperature and both ends, each ratio at both
        ends at the position the search's rule gives there. Tracking steps a third of a band and

@@ -85,7 +85,7 @@ nanosecond at a 2 ps step:
   two codes either side; it starts from the preset position and lock voltage with the reference
   100 ps early, lock is judged over the 25 reference cycles before 0.43 us, and then the reference
   steps 100 ps late and the response runs on for 100 cycles; its time step is held at 2 ps around
-  every reference and divider edge and at most 50 ps between them;
+  every reference and divider edge and at most 100 ps between them (reltol 1e-3);
 - the transistor run: the whole `pll` deck, started near lock with the reference early, for ten
   reference cycles, which must show exactly N ring periods in every divider period and a phase
   error that moves towards zero;
@@ -206,7 +206,7 @@ slow and fast corners and holds each figure to the specification. Only a last li
 | command | what it does |
 |---|---|
 | `make` | the typical-corner transistor loop at N = 24 (fails when lock_typical is not met), then the plots |
-| `make test` | pytest on the measurement code, the RTL checks and the model, then `signoff run signoff/tintrim.toml` whole |
+| `make test` | pytest on the measurement code, the RTL checks and the model, beside `signoff run signoff/tintrim.toml` whole |
 | `make ring` (`pfdcp`, `divider`, `clkbuf`, `loop`, `model`, `logic`) | one bench at `CORNER=tt` (or `ss_hot`, `ff_cold`) |
 | `make logic-boundaries` | the gain calibration one count either side of each code boundary, through the model (about 11 CPU minutes, in 8 worker processes) |
 
