@@ -38,7 +38,8 @@ STEP_AT = ENABLE + 2e-9 + SETTLE_TIME + LOCK_CYCLES / FREF
 SETTLE_STEP = (2e-12, 100e-12, 30e-12)   # fine, coarse, lead before a divider edge
 SETTLE_HOLD = 150e-12
 SETTLE_RELTOL = 1e-3
-TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e13", ".option rshunt=1e9"]
+# The 1 GOhm shunt comes second because ff_cold finds its operating point only with it.
+TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e9", ".option rshunt=1e13"]
 
 
 def driver(name, source, out, fins=2):
