@@ -807,3 +807,28 @@ Tile period short of 6.0 GHz while tracking
    The row is out of the controller's reach. No gate removes the modulation of steady tracking,
    and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
    already shows 10 to 15 ppm.
+
+Loop bench fit phase
+--------------------
+
+Fewer global ring points
+   The loop's model is fitted over the eleven global codes at vdd/2, the window points at the
+   two span codes (FTRIM 30 and 63 at tt) at KVCO 0 and 7, and the five codes around the loop's
+   own. At tt and N = 24 we left out the span codes' window points, 18 of the 53 points of the
+   model's fit and 3 of its 9 ring runs. The fit phase took 202 CPU s against 231 s, and the
+   model still searched to FTRIM 34, fine 0 and KVCO 0, but vstart_v moved from 0.35935 to
+   0.35116 V. The settling run starts there, so the transistor run started 9 mV lower and
+   correction_ps fell from 127.6 to 100.2 ps. agree_pct (11.99 against 12.07 %) and
+   prestep_ppm_tran (12.12 against 12.59 ppm) stayed close. From the same ring runs, four global
+   codes (0, 16, 64 and 127) without the window gave 0.35170 V and seven gave 0.35141 V, and the
+   four codes with the window gave 0.35685 V. The model's lock voltage rests on every global
+   point, although the transistor ring locks at 0.34976 V there (vlock_v), so the fit keeps its
+   whole point set.
+
+Second band search from the first code
+   The second band search (at the chosen KVCO code and the hold tap) starts again from both ends.
+   Started at the first search's code and widened outwards, it took one ring run of three codes
+   instead of five runs of ten and ended at the same position (FTRIM 34, fine 1, KVCO 0 at tt
+   and N = 24). The later ring runs then take their steps from other guesses, because fewer
+   points at KVCO 0 are known, and vstart_v moved from 0.35935 to 0.35986 V (osc_fit_err_pct
+   0.194 against 0.212 %). The search stays as it was.
