@@ -817,11 +817,11 @@ Fewer global ring points
    own. At tt and N = 24 we left out the span codes' window points, 18 of the 53 points of the
    model's fit and 3 of its 9 ring runs. The fit phase took 202 CPU s against 231 s, and the
    model still searched to FTRIM 34, fine 0 and KVCO 0, but vstart_v moved from 0.35935 to
-   0.35116 V. The settling run starts there, so the transistor run started 9 mV lower and
-   correction_ps fell from 127.6 to 100.2 ps. agree_pct (11.99 against 12.07 %) and
-   prestep_ppm_tran (12.12 against 12.59 ppm) stayed close. From the same ring runs, four global
-   codes (0, 16, 64 and 127) without the window gave 0.35170 V and seven gave 0.35141 V, and the
-   four codes with the window gave 0.35685 V. The model's lock voltage rests on every global
+   0.35116 V. The settling run's oscillator is the fitted model, and the transistor run starts
+   at the vctrl it settles to, so correction_ps fell from 127.6 to 100.2 ps. agree_pct (11.99
+   against 12.07 %) and prestep_ppm_tran (12.12 against 12.59 ppm) stayed close. In fits alone
+   at tt, four global codes (0, 16, 64 and 127) without the window gave 0.35170 V and seven gave
+   0.35141 V, and the four codes with the window gave 0.35685 V. The model's lock voltage rests on every global
    point, although the transistor ring locks at 0.34976 V there (vlock_v), so the fit keeps its
    whole point set.
 
