@@ -19,6 +19,7 @@ FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
 TUNE_RATIOS = (24,)
 STEP_RATIOS = (24, 16)
+INNER_ANCHORS = (32, 64, 96)
 # Overshoot of vctrl after a frequency step in the typical linear loop (step response of the
 # closed loop G / (1 + G), half a reference period of delay): 13.8 % at 86 ns.
 UNDERSHOOT = 0.138
@@ -41,9 +42,17 @@ def band_range(sweep, low, high):
     lower, upper = middle - ring.WINDOW, middle + ring.WINDOW
     # The anchors keep their short runs, because 64 can lie among the bands found and its points
     # run early after the operating point (design failure notes: anchor inside the bands).
-    anchors = [0, 32, 64, 96, ring.CODES - 1]
+    anchors = list(INNER_ANCHORS)
     slow = sweep([(c, 0, lower) for c in anchors])
     fast = sweep([(c, 0, upper) for c in anchors])
+
+    # Codes 0 and 127 run only when low..high may reach past the inner anchors, because the
+    # first guess between them does not use the ends.
+    ends = end_anchors(anchors, slow, fast, low, high)
+    if ends:
+        anchors = sorted(anchors + ends)
+        slow = sweep([(c, 0, lower) for c in anchors])
+        fast = sweep([(c, 0, upper) for c in anchors])
 
     # first guess from 1/f against code between the anchors
     codes = np.arange(ring.CODES)
@@ -76,6 +85,25 @@ def band_range(sweep, low, high):
     while len(bands) > 2 and bands[-2][2] < low:
         bands.pop()
     return bands
+
+
+def end_anchors(inner, slow, fast, low, high):
+    """End codes (0, 127) that the first guess of band_range needs besides the inner anchors.
+
+    Code 0 is needed unless the band of the first inner anchor lies wholly above high, and
+    code 127 unless the band of the last lies wholly below low. `slow` and `fast` are the
+    band ends at the codes in `inner`, in the same order.
+    """
+    if len(inner) < 2 or len(slow) != len(inner) or len(fast) != len(inner):
+        raise ValueError("anchors need two or more codes with both band ends")
+    order = np.argsort(inner)
+    first, last = order[0], order[-1]
+    ends = []
+    if not slow[first] > high:
+        ends.append(0)
+    if not fast[last] < low:
+        ends.append(ring.CODES - 1)
+    return ends
 
 
 def hold_point(found, other):
@@ -252,8 +280,6 @@ def main():
     _, low_next, high_next = bands[neighbour]
     step = abs(low_end + high_end - low_next - high_next) / 2
     middle = corner.vdd / 2
-    fastest = sweep([(0, 0, middle + ring.WINDOW)])[0]
-    slowest = sweep([(ring.CODES - 1, 0, middle - ring.WINDOW)])[0]
 
     # fine steps and carries over the codes in use, in runs that start settled
     settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START, settle=FINE_SETTLE,
@@ -275,8 +301,6 @@ def main():
     spice.figure("band_code_6ghz", code)
     spice.figure("band_step_6ghz_mhz", step / 1e6)
     spice.figure("bands", len(bands))
-    spice.figure("f_code0_ghz", fastest / 1e9)
-    spice.figure("f_code127_ghz", slowest / 1e9)
     spice.figure("fine_step_min", min(row[4] for row in steps))
     spice.figure("fine_step_max", max(row[4] for row in steps))
     spice.figure("fine_steps", len(steps))

@@ -358,9 +358,11 @@ class Tent:
     """6.2 GHz - 20 MHz a code (a fine code is a third of one) at vdd/2, gain 0.9 GHz/V times
     (3 + k)/3; the frequency rises up to vctrl = top and falls as fast above it."""
 
-    def __init__(self, top):
+    def __init__(self, top, fastest=6.2e9, per_code=20e6):
         self.corner = SimpleNamespace(vdd=0.7)
         self.top = top
+        self.fastest = fastest
+        self.per_code = per_code
         self.gain = 0.9e9
         self.known = {}
 
@@ -370,7 +372,7 @@ class Tent:
             code, kvco, vctrl, fine = ring.point(values_in)
             x = vctrl - 0.35
             x = x if vctrl <= self.top else 2 * (self.top - 0.35) - x
-            value = 6.2e9 - 20e6 * (code + fine / 3) + self.gain * (3 + kvco) / 3 * x
+            value = self.fastest - self.per_code * (code + fine / 3) + self.gain * (3 + kvco) / 3 * x
             self.known[ring.Sweep.key(values_in)] = value
             values.append(value)
         return values
@@ -422,6 +424,47 @@ def test_fine_rows_over_the_codes_in_use():
     # 6.0 GHz is held by codes 8 to 12, 4.0 GHz by 108 to 112
     assert codes[0] == 7 and codes[-1] == 113
     assert (8, 2) in freqs and (14, 0) in freqs and (15, 0) not in freqs
+
+
+# anchors of the band search
+
+def test_ends_run_only_past_the_inner_anchors():
+    # 40 MHz a code from 7.6 GHz and 135 MHz either side: 6.0 GHz is held from code 37 and
+    # 4.0 GHz up to code 93
+    tent = Tent(top=0.7, fastest=7.6e9, per_code=40e6)
+    bands = ring_bench.band_range(tent, 4.0e9, 6.0e9)
+    assert not any(key[0] in (0, 127) for key in tent.known)
+    assert [row[0] for row in bands] == list(range(36, 95))
+
+
+def test_ends_run_when_the_range_passes_an_inner_anchor():
+    # 20 MHz a code: 6.0 GHz is held from code 4, before the first inner anchor, and 4.0 GHz
+    # up to code 116, past the last
+    tent = Tent(top=0.7)
+    bands = ring_bench.band_range(tent, 4.0e9, 6.0e9)
+    assert (0, 0, 0.2) in tent.known and (127, 0, 0.5) in tent.known
+    assert bands[0][0] == 3 and bands[-1][0] == 117
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_anchors_known_answers_in_either_order(order):
+    inner = [32, 64, 96][::order]
+    slow = [6.1e9, 5.0e9, 3.6e9][::order]
+    fast = [6.5e9, 5.3e9, 3.9e9][::order]
+    assert ring_bench.end_anchors(inner, slow, fast, 4.0e9, 6.0e9) == []
+    # the slowest inner band reaches 4 GHz: code 127 is needed
+    late = [6.5e9, 5.3e9, 4.1e9][::order]
+    assert ring_bench.end_anchors(inner, slow, late, 4.0e9, 6.0e9) == [127]
+    # the fastest inner band holds 6 GHz: code 0 is needed
+    early = [5.9e9, 5.0e9, 3.6e9][::order]
+    assert ring_bench.end_anchors(inner, early, fast, 4.0e9, 6.0e9) == [0]
+
+
+def test_end_anchors_refuse_a_short_or_ragged_table():
+    with pytest.raises(ValueError):
+        ring_bench.end_anchors([32], [6.1e9], [6.5e9], 4.0e9, 6.0e9)
+    with pytest.raises(ValueError):
+        ring_bench.end_anchors([32, 64], [6.1e9], [6.5e9, 5.3e9], 4.0e9, 6.0e9)
 
 
 # the window's room for one tracking step
