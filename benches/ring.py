@@ -47,10 +47,13 @@ def band_range(sweep, low, high):
     fast = sweep([(c, 0, upper) for c in anchors])
 
     # Codes 0 and 127 run only when low..high may reach past the inner anchors, because the
-    # first guess between them does not use the ends.
+    # first guess between them does not use the ends. Their slow ends are guessed as if nothing
+    # were known, because the line through the inner anchors put code 0 too fast and its run
+    # short of edges twice.
     ends = end_anchors(anchors, slow, fast, low, high)
     if ends:
         anchors = sorted(anchors + ends)
+        sweep([(c, 0, lower) for c in ends], first=True)
         slow = sweep([(c, 0, lower) for c in anchors])
         fast = sweep([(c, 0, upper) for c in anchors])
 

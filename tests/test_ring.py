@@ -366,7 +366,7 @@ class Tent:
         self.gain = 0.9e9
         self.known = {}
 
-    def __call__(self, points):
+    def __call__(self, points, first=False):
         values = []
         for values_in in points:
             code, kvco, vctrl, fine = ring.point(values_in)
@@ -519,3 +519,26 @@ def test_a_default_sweep_calls_simulate_as_before(monkeypatch, tmp_path):
     ring.Sweep(corner, tmp_path, cycles=2, settle=3)([(10, 0, 0.35)])
     ring.Sweep(corner, tmp_path, settle=1)([(10, 0, 0.35)])
     assert calls == [{}, {"cycles": 2, "settle": 3}, {"settle": 1}]
+
+
+def test_a_first_call_guesses_as_if_nothing_were_known(monkeypatch):
+    seen = []
+
+    def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attempts=3,
+                 bias_block=True, start_time=0.0, **measure):
+        seen.extend(guesses)
+        return [5e9 for _ in points]
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    sweep = guess_sweep(False)
+    sweep([(0, 0, 0.2)], first=True)
+    assert seen == [pytest.approx(9e9)]
+    # the line through codes 10 and 20 puts code 0 at 7.3 GHz instead
+    seen.clear()
+    guess_sweep(False)([(0, 0, 0.2)])
+    inverse = np.polyfit([10, 20], [np.mean([1 / 5.0e9, 1 / 6.0e9]), np.mean([1 / 4.0e9, 1 / 4.8e9])], 1)[1]
+    assert seen == [pytest.approx(1 / inverse)]
+    # a fine code counts a third of a code
+    seen.clear()
+    guess_sweep(False)([(3, 0, 0.2, 1)], first=True)
+    assert seen == [pytest.approx(9e9 / (1 + 0.03 * (3 + 1 / 3)))]

@@ -459,6 +459,11 @@ def simulate(corner, points, folder, name="vco", temp=None, guesses=None, attemp
     return result
 
 
+def first_guess(ftrim, fine=0):
+    """Frequency guess with nothing known, Hz: 9 GHz / (1 + 0.03 code), a fine code a third of one."""
+    return 9e9 / (1 + 0.03 * (ftrim + fine / 3))
+
+
 class Sweep:
     """Frequencies at one corner and temperature, simulated on demand and kept.
 
@@ -495,7 +500,7 @@ class Sweep:
         if self.close_guess and len(table) < 2:
             table = self._table(0)
         if len(table) < 2:
-            return 9e9 / (1 + 0.03 * code)
+            return first_guess(ftrim, fine)
         codes = np.array(sorted(table), dtype=float)
         inverse = np.array([np.mean(table[c]) for c in sorted(table)])
         value = np.interp(code, codes, inverse, left=np.nan, right=np.nan)
@@ -536,10 +541,11 @@ class Sweep:
         ftrim, kvco, vctrl, fine = point(values)
         return (ftrim, kvco, round(vctrl, 6)) + ((fine,) if fine else ())
 
-    def __call__(self, points):
+    def __call__(self, points, first=False):
+        """Frequencies at `points`; with `first` the new points are guessed as if nothing were known."""
         points = [self.key(p) for p in points]
         new = sorted(set(p for p in points if p not in self.known))
-        guesses = {p: self.guess(*p) for p in new}
+        guesses = {p: first_guess(p[0], point(p)[3]) if first else self.guess(*p) for p in new}
         new.sort(key=lambda p: -guesses[p])
         while new:
             # one session per group of similar speed, so the step fits each point
