@@ -807,3 +807,31 @@ Tile period short of 6.0 GHz while tracking
    The row is out of the controller's reach. No gate removes the modulation of steady tracking,
    and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
    already shows 10 to 15 ppm.
+
+Ring bench run time at twice the wire load
+------------------------------------------
+
+Rows at twice the wire load
+   The points at twice the wire load are judged by five rows, not two. Besides the fine step
+   rows, range_low_2x_wire, range_high_2x_wire and band_overlap_2x_wire take cover_lo_ghz,
+   cover_hi_ghz and overlap_min_pct there, and those need every band from one beyond 6.0 GHz to
+   one beyond 4.0 GHz. The band runs therefore stay. The tuning curves, the calibration band,
+   the window rooms and the drift already ran only at wire load x1 or at the corner's own point.
+   At tt and -40 C a point at twice the wire load took 5 700 time steps in its anchor runs,
+   23 200 in its band runs and 31 900 in its fine runs.
+
+End anchors run only when needed
+   The band search guesses its range from 1/f against code through the anchors 0, 32, 64, 96 and
+   127, and the guess between 32 and 96 does not use the ends. Codes 0 and 127 now run only when
+   code 32's slow end is not above 6.0 GHz or code 96's fast end is not below 4.0 GHz. At first
+   the ends then ran with their slow end guessed from the line through the inner anchors, which
+   put code 0 too fast, so at tt and 105 C its run fell short of edges twice and the point took
+   111 more time steps than before. window_top_room moved from 203.834 to 203.558 mV there and the
+   largest fine step at twice the wire load from 1.07155 to 1.07143. The ends are now guessed as
+   if nothing were known, as they were when all five anchors ran together, and give the same
+   decks. f_code0_ghz and f_code127_ghz, which no row judges, are no longer printed at any point.
+
+   In a run of the ring bench at tt every figure came out as before to the last printed digit,
+   with fewer time steps at each point but the corner's own: 82 031 to 79 778 at -40 C, 73 486 to
+   72 420 at 105 C, and at twice the wire load 60 773 to 58 526 at -40 C and 54 730 to 53 067 at
+   105 C.
