@@ -23,10 +23,14 @@ RTL = ROOT / "rtl"
 # ngspice's own script that builds a d_cosim library with Verilator, beside its install
 VLNGGEN = Path(shutil.which("ngspice") or "/usr/local/bin/ngspice").resolve().parent.parent / "share/ngspice/scripts/vlnggen"
 
-# reference rising edges at REF_START + k / fref, 20 ps edges
+# reference rising edges at REF_START + k / fref
 REF_START = 1e-9
+REF_RISE_S = 100e-12
+REF_FALL_S = 10e-12
+REF_HIGH_V = 1e-3       # above vdd/2 at the end of the rise
+
+# divider edges of the oscillator module
 EDGE_S = 20e-12
-REF_PLATEAU_S = 0.5e-12
 FALL_S = 500e-12
 COPY_C = 1e-12
 RISE_COPY_G = 1.0       # S, the loop's copy follows a rising edge within 1 fs
@@ -354,17 +358,15 @@ def _ops_memory(ops, fref):
 
 
 def _ref_source(params, stop, ref_step):
-    """The reference as PULSE sources in series, and its rising edges.
+    """The reference as PULSE sources in series, one a train, and its rising edges.
 
-    Each rising edge is made of two 10 ps ramps, the first ending at the edge time 1 mV above
-    vdd/2. ngspice puts a breakpoint on every corner, so the bridges see the edge exactly
-    there. A PWL would do the same, but ngspice searches a PWL from its start at every
-    load, which made long runs several times slower.
+    Each rise ends at the edge time, 1 mV above vdd/2, and ngspice puts a breakpoint on that
+    corner, so the bridges see the edge exactly there. A PWL would do the same, but ngspice
+    searches a PWL from its start at every load, which made long runs several times slower.
 
-    The second ramp starts REF_PLATEAU_S after the first ends, on both edges. Where the two
-    sources put a corner at the same time, ngspice took zero steps and steps of one rounding
-    unit (2.7e-20 s) there from 2^-13 s (122.07 us) on, and d_cosim then repeated "XSPICE time
-    is behind vtime" until the run stalled.
+    A PULSE source asks for its next corner only from a time point that it accepts, and after
+    a breakpoint the step is cut to a tenth of the last one. A 10 ps rise was jumped whole on
+    28 of 958 edges of a loop run, so the rise takes REF_RISE_S, more than a tenth of MAX_STEP. Nothing times the falling edges, and they fall in REF_FALL_S from the half period.
     """
     period = 1 / params.fref
     count = int(np.ceil((stop - REF_START) * params.fref)) + 2
@@ -376,16 +378,13 @@ def _ref_source(params, stop, ref_step):
         before = int(np.ceil((when - REF_START) * params.fref - 0.75)) + 1
         rising[before:] += shift
         trains = [(REF_START, before), (rising[before], None)]
-    half, width = EDGE_S / 2, period / 2 - EDGE_S / 2
     lines, node = [], "ref"
     for index, (first, pulses) in enumerate(trains):
-        for part, (level, start) in enumerate(((params.vdd / 2 + 1e-3, first - half),
-                                                (params.vdd / 2 - 1e-3, first + REF_PLATEAU_S))):
-            below = "0" if (index, part) == (len(trains) - 1, 1) else "ref%d%d" % (index, part)
-            lines.append("Vref%d%d %s %s PULSE(0 %.6g %.15g %g %g %.15g %.15g%s)" % (
-                index, part, node, below, level, start, half, half, width, period,
-                "" if pulses is None else " %d" % pulses))
-            node = below
+        below = "0" if index == len(trains) - 1 else "ref%d" % index
+        lines.append("Vref%d %s %s PULSE(0 %.6g %.15g %g %g %.15g %.15g%s)" % (
+            index, node, below, params.vdd / 2 + REF_HIGH_V, first - REF_RISE_S, REF_RISE_S, REF_FALL_S,
+            period / 2, period, "" if pulses is None else " %d" % pulses))
+        node = below
     return "\n".join(lines), rising
 
 
