@@ -807,3 +807,29 @@ Tile period short of 6.0 GHz while tracking
    The row is out of the controller's reach. No gate removes the modulation of steady tracking,
    and the figure, rounded to 1 fs, needs it under 3 ppm where steady lock at a fixed temperature
    already shows 10 to 15 ppm.
+
+Reference of one source
+-----------------------
+
+Search decisions on a tie
+   The model's reference is now one PULSE source that rises over 100 ps to end on the edge and
+   falls over 10 ps from the half period. On the same decks of the logic bench at tt it gave 24 %
+   fewer time points in two R1 searches and 21 % fewer in T5 (CPU 12.1 to 9.0 s, 9.1 to 5.9 s and
+   16.3 to 14.0 s), and T5's controller events stayed the same except hold and cpen, which moved
+   by 1 ps. Every divider edge of the R1 runs came about 0.025 ps earlier than with the two
+   sources. In R1 at N = 16, code 64 and -4 % one divider edge lay 0.015 ps after a reference
+   edge and now lies before it, so the first count moved by one cycle, the binary search took
+   FTRIM 70 where it took 66, and lock came 152 ns later. In R1 at +1.5 % the fine code ended at
+   0 instead of 1, which raised the lock voltage's distance from the tap from 4.8 to 16.6 mV
+   (search_residual_mv 15.81 to 16.63 mV, inside the window). Both runs pass their checks, and
+   the logic bench at tt still has 0 failures of 371 checks. A count that ends on a tie of a few
+   femtoseconds goes either way with any change of the time grid, so it is not fixed.
+
+Bench run time
+   The logic bench at tt took 1096.8 CPU s (550 s on two workers) against 1412.8 s (766 s) with
+   the two sources, although that run came before the shorter tracking step spacing (gated_us
+   3.928 us then, 5.088 us now). In the model bench at tt the cold start took 183 CPU s against
+   223, the relock 46 against 65, the fallback 68 against 88 and the ramps 238 and 244 against
+   272 and 271. That earlier run also had the ring fit before it was cut to 21 global points, so
+   the bench's figures moved with the fit as well (cal_ftrim_r0 60 against 61, ramp_relock_us
+   1.236 against 1.272 us, ramp_min_period_ps 166.627 against 166.626 ps).
