@@ -366,7 +366,12 @@ def _ref_source(params, stop, ref_step):
 
     A PULSE source asks for its next corner only from a time point that it accepts, and after
     a breakpoint the step is cut to a tenth of the last one. A 10 ps rise was jumped whole on
-    28 of 958 edges of a loop run, so the rise takes REF_RISE_S, more than a tenth of MAX_STEP. Nothing times the falling edges, and they fall in REF_FALL_S from the half period.
+    28 of 958 edges of a loop run, so the rise takes REF_RISE_S, more than a tenth of MAX_STEP.
+    The fall starts at the half period.
+
+    Two sources with corners at the same instant made ngspice take zero steps there from 2^-13 s
+    (122.07 us) on, until d_cosim stalled, so the train after a phase step starts only once the
+    first has ended.
     """
     period = 1 / params.fref
     count = int(np.ceil((stop - REF_START) * params.fref)) + 2
