@@ -817,15 +817,15 @@ Search decisions on a tie
    fewer time points in two R1 searches and 21 % fewer in T5 (CPU 12.1 to 9.0 s, 9.1 to 5.9 s and
    16.3 to 14.0 s), 23 % fewer in cal_fail_low (47.5 to 37.6 s) and 19 % fewer in
    fast_start_16_24_16 (63.9 to 63.7 s). In T5, cal_fail_low and fast_start_16_24_16 every
-   controller event kept its value, hold and cpen moved by 1 ps, the others by at most 0.27 ps,
-   and the divider edges by at most 1.1 ps. Every divider edge of the R1 runs came about 0.025 ps earlier than with the two
-   sources. In R1 at N = 16, code 64 and -4 % one divider edge lay 0.015 ps after a reference
-   edge and now lies before it, so the first count moved by one cycle, the binary search took
-   FTRIM 70 where it took 66, and lock came 152 ns later. In R1 at +1.5 % the fine code ended at
-   0 instead of 1, which raised the lock voltage's distance from the tap from 4.8 to 16.6 mV
-   (search_residual_mv 15.81 to 16.63 mV, inside the window). Both runs pass their checks, and
-   the logic bench at tt still has 0 failures of 371 checks. A count that ends on a tie of a few
-   femtoseconds goes either way with any change of the time grid, so it is not fixed.
+   controller event kept its value, hold and cpen moved by 1 ps, the others by at most 0.27 ps, and
+   the divider edges by at most 1.1 ps. Every divider edge of the R1 runs came about 0.025 ps
+   earlier than with the two sources. In R1 at N = 16, code 64 and -4 % one divider edge lay 0.015
+   ps after a reference edge and now lies before it, so the first count moved by one cycle, the
+   binary search took FTRIM 70 where it took 66, and lock came 152 ns later. In R1 at +1.5 % the
+   fine code ended at 0 instead of 1, which raised the lock voltage's distance from the tap from
+   4.8 to 16.6 mV (search_residual_mv 15.81 to 16.63 mV, inside the window). Both runs pass their
+   checks, and the logic bench at tt still has 0 failures of 371 checks. A count that ends on a tie
+   of a few femtoseconds goes either way with any change of the time grid, so it is not fixed.
 
 Bench run time
    The logic bench at tt took 1096.8 CPU s (550 s on two workers) against 1412.8 s (766 s) with
