@@ -269,11 +269,12 @@ Loop
 Performance
 -----------
 
-From one clean-clone run of the sign-off at commit ce71ce9 (every bench at tt, ss_hot and ff_cold).
+From one clean-clone run of the sign-off at commit 5912275 (every bench at tt, ss_hot and ff_cold).
 "Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
 detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
 is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
-each corner to the blocks' own benches, with the controller's RTL in it.
+each corner to the blocks' own benches, with the controller's RTL in it. "Trip points" are C1's
+top plate at each window threshold's outer trip point (3-sigma offset and hysteresis included).
 
 .. list-table::
    :header-rows: 1
@@ -282,71 +283,77 @@ each corner to the blocks' own benches, with the controller's RTL in it.
      - Value
      - Source
    * - Frequency covered at KVCO 0
-     - 3.88 to 6.25 GHz or wider, every corner at -40 and 105 C
+     - 3.87 to 6.35 GHz or wider, every corner at -40 and 105 C
      - transistors, schematic; ring bench
    * - Least band overlap in 4 to 6 GHz
-     - 34 % of a band step (ss_hot, -40 C)
+     - 124 % of a band step (ss_hot, 105 C)
      - transistors, schematic; ring bench
    * - Band step near 6 GHz, tt
-     - 111 MHz; Kvco at KVCO 0 0.81 GHz/V
+     - 92 MHz at -40 C, 114 MHz at 105 C; Kvco at KVCO 0 0.97 and 1.18 GHz/V
      - transistors, schematic; ring bench
-   * - Loop bandwidth over N = 16 to 24
-     - 10.4 to 15.0 MHz (tt), 10.6 to 17.1 MHz (ss_hot), 7.8 to 10.2 MHz (ff_cold)
+   * - Loop bandwidth over N = 16 to 24 at the lock voltage
+     - 10.6 to 14.6 MHz (tt), 11.9 to 19.6 MHz (ss_hot), 10.1 to 13.7 MHz (ff_cold), both
+       temperature ends
      - model, linear loop at each ratio's calibrated code
+   * - Loop bandwidth over N = 16 to 24 at the trip points
+     - 4.58 to 20.6 MHz (tt), 3.38 to 27.4 MHz (ss_hot), 6.21 to 19.3 MHz (ff_cold)
+     - model, linear loop with the fitted ring's local slope
    * - Phase margin, least over N
-     - 62.3 deg (tt), 60.8 deg (ss_hot), 58.8 deg (ff_cold)
+     - at the lock voltage 62.9 deg (tt), 57.2 deg (ss_hot), 61.2 deg (ff_cold); at the trip
+       points 59.4 deg (tt), 50.5 deg (ss_hot), 55.9 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.25 us (tt, 24 to 16; 1.18 us 16 to 24) with the fast start and the fine decisions;
-       before them 1.44 us (tt), 1.79 us (ss_hot), 1.46 us (ff_cold)
-     - model with the controller (tt: model bench on the search in thirds; the others: sign-off
-       of ce71ce9)
+     - 1.24 us (tt), 1.38 us (ss_hot), 1.36 us (ff_cold), the slower direction
+     - model with the controller
    * - Cold-start calibration of all five ratios
-     - 87 us (tt)
+     - two 2048-cycle counts a ratio (82 us of counting); KVCO 2, 1, 1, 0, 0 for N = 16 to 24 at tt
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.46 us (tt); before the search in thirds 1.70 us (tt), 2.12 us (ss_hot), 1.13 us (ff_cold)
+     - 1.43 us (tt), 1.55 us (ss_hot), 1.36 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
-     - 9.5 to 17.9 MHz, at least 54.8 deg (ss_hot), relock 1.59 us (ss_hot) or less
+     - 14.0 to 23.5 MHz at the lock voltages, 8.3 to 32.3 MHz at the trip points, at least
+       39.8 deg (ss_hot, N = 18, low trip point), relock 1.51 us (ss_hot) or less
      - model with the controller
    * - Lock error over 25 cycles
-     - 2.0 ps (tt, N = 24), 2.3 ps (tt, N = 16), 1.3 ps (ss_hot, N = 24), 3.0 ps (ss_hot, N = 16),
-       0.14 ps (ff_cold, N = 24), 0.10 ps (ff_cold, N = 16)
+     - 1.74 ps (tt, N = 24), 2.72 ps (tt, N = 16), 3.06 ps (ss_hot, N = 24), 6.17 ps (ss_hot,
+       N = 16), 0.28 ps (ff_cold, N = 24), 0.96 ps (ff_cold, N = 16)
      - transistors, schematic; settling run
    * - Agreement of model and transistors on a 100 ps reference step
-     - 1.4 to 1.6 % (tt), 1.6 to 1.9 % (ss_hot), 2.4 % (ff_cold, N = 24), 5.5 % (ff_cold, N = 16,
-       one FTRIM code apart)
+     - 11.9 % (tt, N = 24), 1.9 % (tt, N = 16), 15.0 % (ss_hot, N = 24), 14.6 % (ss_hot, N = 16),
+       7.6 % (ff_cold, N = 24), 1.4 % (ff_cold, N = 16); where it is above 5 % the model's search
+       ends a third of a band from the transistor ring's position
      - model against the settling run
    * - Reference spur, N = 24
-     - -73.6 dBc (tt), -69.5 dBc (ss_hot), -87.9 dBc (ff_cold), estimated from vctrl ripple
+     - -72.2 dBc (tt), -65.3 dBc (ss_hot), -89.3 dBc (ff_cold), estimated from vctrl ripple
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
-     - 1.16 mW
+     - 1.17 mW
      - transistors, schematic; transistor run
-   * - Static phase error, abs(mean) + 3 sigma
-     - 17.3 ps (tt, -40 C), 12.1 ps (tt, 105 C), 21.9 ps (ss_hot, -40 C, over the 20 ps limit),
-       14.3 ps (ss_hot, 105 C), 13.6 ps (ff_cold, -40 C), 10.1 ps (ff_cold, 105 C)
+   * - Static phase error, abs(mean) + 3 sigma, at the trip points and vdd/2
+     - 14.3 ps (tt, -40 C), 12.3 ps (tt, 105 C), 17.4 ps (ss_hot, -40 C), 14.8 ps (ss_hot, 105 C),
+       11.9 ps (ff_cold, -40 C), 9.7 ps (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench, 16 seeds
    * - Pump current at vdd/2
      - 43.9 uA (tt, -40 C), 48.0 uA (tt, 105 C), 34.9 uA (ss_hot, -40 C), 38.4 uA (ss_hot, 105 C),
-       57.0 uA (ff_cold, -40 C), 62.3 uA (ff_cold, 105 C); up and down within 2.1 %
+       57.0 uA (ff_cold, -40 C), 62.3 uA (ff_cold, 105 C); up and down within 0.95 %, and within
+       1.47 % of their mean at vdd/2 over the trip points
      - transistors, schematic; pfdcp bench
    * - Pump charge into the real filter against its held current
-     - 92.6 to 96.8 % per unit phase error from cpen's rise, worst deviation 7.8 % (ff_cold, 105 C)
+     - 92.8 to 96.6 % per unit phase error from cpen's rise, worst deviation 7.5 % (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
    * - Shortest tile period while clk_en is high, tracking over -40 to 105 C at 1.45 C/us, N = 24
-     - 166.625 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.642 ps (ss_hot
-       cooling, 12.7 us), 166.625 ps (ff_cold heating, 26.4 us), each in steady tracking between
-       steps; 166.664 to 166.665 ps in steady lock at a fixed temperature
+     - 166.627 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.634 ps (ss_hot
+       heating, 13.2 us), 166.629 ps (ff_cold heating, 26.9 us), each in steady tracking between
+       steps
      - model with the controller
-   * - Relock at 105 C after calibration at -40 C and the ramp, N = 24
-     - 1.33 us (tt, 29 tracking steps of a third on the way); before the search in thirds 1.73 us
-       (tt), 1.73 us (ss_hot), 1.26 us (ff_cold)
+   * - Relock at the far end of a ramp after calibration at the other end, N = 24
+     - 1.24 us (tt, 38 tracking steps of a third on the way), 1.35 us (ss_hot), 1.30 us (ff_cold);
+       lock held over every ramp
      - model with the controller
    * - Divider
      - counts right to 1.3 x 1.1 times the ring's fastest at every point; restart 24 input periods
-       plus 69 to 142 ps
+       plus 71 to 142 ps
      - transistors, schematic; divider bench
    * - Tile clock edge, duty
      - 4.9 to 12.4 ps, 51.8 to 51.9 %
@@ -356,7 +363,7 @@ Not yet characterised
 ---------------------
 
 The jitter budget, the area estimate and the logic's layout are not built yet, and the window
-comparators (vwin) and the clock gate exist only as behavioural parts of the model. The static
-phase error misses its limit at ss_hot and -40 C (21.9 ps against 20 ps), and the shortest tile
-period while tracking a temperature ramp stays 0.015 to 0.025 % under the 6.0 GHz period (see
+comparators (vwin) and the clock gate exist only as behavioural parts of the model. The loop's
+bandwidth and margin miss their limits at the trip points at tt and ss_hot, and the shortest tile
+period while tracking a temperature ramp stays 0.01 to 0.02 % under the 6.0 GHz period (see
 Controller). These stand in the sign-off's pending list.

@@ -336,11 +336,14 @@ in the README's results.
        ends at the position the search's rule gives there. Tracking steps a third of a band and
        the window is vdd/2 -+ vdd/14 (outer trip points 0.287 and 0.413 V at tt).
      - model bench, three operating points per ratio and temperature; the rows take the worst
-     - open: on the narrow window every lock voltage meets the rows (9.6 to 17.2 MHz, at least
-       60.0 deg over every corner, ratio and temperature end), and the trip points miss, worst at
-       N = 16: 0.53 MHz and 18.7 deg at the high trip point and 27.0 MHz at the low one at ss_hot
-       and -40 C (clean-clone run of 21d95f4, after the fit's low bits were tied to one unit cell
-       and its cubics widened, design failure notes); pending
+     - open: with the fit in two steps the model's slope ratios at the trip points follow the ring
+       bench within 8 % at tt and 13 % at ss_hot (N = 16 and 24). ff_cold meets all three rows
+       (6.21 to 19.30 MHz, 55.9 deg); tt misses bandwidth_low (4.58 MHz, N = 22, 25 C, high trip
+       point) and bandwidth_high (20.58 MHz, N = 22, -40 C, low trip point) and meets the margin
+       (59.4 deg); ss_hot misses all three (3.38 MHz, N = 24, -40 C; 27.35 MHz and 50.5 deg, N = 20,
+       105 C). The loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high
+       one, more than the 4 the rows allow (clean-clone run of 5912275, attempt 2 in the design
+       failure notes); pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
        tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only
@@ -350,10 +353,12 @@ in the README's results.
        calibrating at its first temperature.
      - model bench ramps from -40 to 105 C and from 105 to -40 C: shortest tile period while clk_en
        is high (project row ramp_period, at least 166.667 ps), time gated, relock at the far end
-     - covered: at tt 166.634 ps heating (3.92 us gated, 10 steps) and 166.625 ps cooling (3.53 us
-       gated, 9 steps), both short of 166.667 ps, so ramp_period is pending; relock 1.71 and
-       1.23 us; at ss_hot 166.400 ps heating and 166.515 ps cooling, at ff_cold 166.626 and
-       166.649 ps
+     - covered: the catch-up after a step now ends before clk_en rises (126 cycles after the
+       step). The shortest periods left come from the pump's ripple in steady tracking between
+       steps: 166.627 ps heating and 166.640 ps cooling at tt, 166.634 and 166.643 ps at ss_hot,
+       166.629 and 166.645 ps at ff_cold, all short of 166.667 ps, so ramp_period is pending; lock
+       held on every ramp, and relock at the far end took 1.24 to 1.35 us (clean-clone run of
+       5912275)
    * - U9
      - CI took 63 to 64 minutes, bound by the longest serial bench (model, loop), and the per-code
        ring fit and the second ramp add to the model bench.
@@ -362,10 +367,11 @@ in the README's results.
        because the fit now measures the predicted codes before the one cold start, and its CPU
        pays for the second ramp. The bench prints CPU per part.
      - model bench at tt: CPU per part and wall time, before and after
-     - model part covered: at tt 1258 CPU s and 693 s of wall time with three workers, and
-       1108 CPU s and 753 s with two, against 1296 CPU s and 1030 s with three before the per-code
-       fit and the second ramp (the same runs vary by up to a third in CPU on the shared
-       machine); the whole CI run is not measured again
+     - open: every bench was cut where a run was longer or finer than its figure needs (design
+       failure notes, bench and model run time), and the model build is shared by content. The
+       clean-clone run of 5912275 took 64.3 minutes and 438 CPU minutes (78 and 522 at 21d95f4);
+       for its last 7 minutes only the three loop points at N = 16, which signoff starts 28 minutes
+       in, were running; pending
    * - U7
      - With the window moved below vdd/2 + vdd/14 to meet U6, every search that kept the slower
        band left the lock voltage above the window, so a tracking step had to come before clk_en
@@ -421,7 +427,7 @@ in the README's results.
        thresholds, offset and hysteresis, so it follows when the window is narrowed.
      - ring bench row window_step_room, at least 0 mV at every corner and both temperature ends
      - covered at every corner and temperature end on the window of vdd/2 -+ vdd/14 with 8 mV of
-       offset: at least 20.4 mV (ss_hot, 105 C; clean-clone run of 21d95f4). pytest checks the
+       offset: at least 24.9 mV (ss_hot, -40 C; clean-clone run of 5912275). pytest checks the
        arithmetic on a known answer, in both orders and on garbled input
    * - U2
      - ff_cold, -40 C: the high threshold (0.525 V) sat at the ring's tuning top (0.5247 V), so a
@@ -434,9 +440,9 @@ in the README's results.
        print the shortest tile period while clk_en is high.
      - ring bench rows window_top_room and window_bottom_room (at least 25 mV); model bench row
        ramp_period (at least 166.667 ps)
-     - window rooms covered at every corner and temperature end: at least 129 mV above and
-       272 mV below (clean-clone run of 21d95f4); ramp_period pending, 0.02 to 0.05 % short at
-       every corner
+     - window rooms covered at every corner and temperature end: at least 100.5 mV above and
+       272 mV below (clean-clone run of 5912275); ramp_period pending, 0.01 to 0.02 % short at
+       every corner, from the pump's ripple in steady tracking (U8)
    * - U6
      - tt, N = 24, KVCO 1: no placement of the old window met the bandwidth rows, because the
        slope stays within the rows only over 0.245 to 0.423 V, which holds 74 MHz with the
@@ -449,7 +455,7 @@ in the README's results.
      - model bench rows at the trip points; detector and pump bench rows pump_range (Icp within
        10 %) and static_phase_error at the outer trip points and vdd/2
      - pump covered at every corner: Icp within 1.47 % and the static phase error at most
-       17.4 ps (ss_hot, -40 C) at the outer trip points (clean-clone run of 21d95f4); the model
+       17.4 ps (ss_hot, -40 C) at the outer trip points (clean-clone run of 5912275); the model
        rows at the trip points are pending (U1)
    * - U10
      - The tuning curve cannot be flattened in this kit: at tt, FTRIM 25, the largest over the

@@ -71,11 +71,10 @@ N = 2 (8 + m).
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` at commit 21d95f4 on this machine
-(empty HOME, `make test`, which ran pytest and `signoff run signoff/tintrim.toml`), unless its row
-names another run. Its last line was `SIGNOFF FAIL`, only because three rows of the pending list
-(static_phase_error, ramp_relock, window_top_room) had nothing left to fail; they came off the
-list in the next commits, which change nothing that the benches run. Rows marked transistors are schematics, pre-layout; rows marked model come from
+Every figure below is from one clean-clone run of `.ci/run` at commit 5912275 on this machine
+(empty HOME, `make test`, which ran pytest beside `signoff run signoff/tintrim.toml`), unless its
+row names another run. Its last line was `SIGNOFF OPEN`: every row that failed stands in the
+pending list. Rows marked transistors are schematics, pre-layout; rows marked model come from
 the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
 specification's two-run form, because the whole transistor loop needs about 12 CPU seconds a
 nanosecond at a 2 ps step:
@@ -100,75 +99,78 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | range_low | ≤ 4.0 GHz | 3.869 GHz | ff_cold, −40 °C | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 6.348 GHz | ff_cold, −40 °C | transistors, ring bench | met |
-| band_overlap | ≥ 25 % | 124.9 % | ss_hot, 105 °C | transistors, ring bench | met |
-| bandwidth_low | ≥ 5 MHz | 0.53 MHz | ss_hot, N = 16, −40 °C, high trip point | model | open: missed at the trip points (9.6 MHz at least at every lock voltage) |
-| bandwidth_high | ≤ 20 MHz | 27.0 MHz | ss_hot, N = 16, −40 °C, low trip point | model | open: missed at the trip points (17.2 MHz at most at every lock voltage) |
-| phase_margin | ≥ 55° | 18.7° | ss_hot, N = 16, −40 °C, high trip point | model | open: missed at the trip points (60.0° at least at every lock voltage) |
-| relock | ≤ 4 us | 1.39 us | ss_hot, 24 → 16 | model with the controller | met |
+| range_high | ≥ 6.0 GHz | 6.350 GHz | ff_cold, −40 °C | transistors, ring bench | met |
+| band_overlap | ≥ 25 % | 124.2 % | ss_hot, 105 °C | transistors, ring bench | met |
+| bandwidth_low | ≥ 5 MHz | 3.38 MHz | ss_hot, N = 24, −40 °C, high trip point | model | open: missed at ss_hot and tt (4.58 MHz), met at ff_cold (6.21 MHz) |
+| bandwidth_high | ≤ 20 MHz | 27.35 MHz | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot and tt (20.58 MHz), met at ff_cold (19.30 MHz) |
+| phase_margin | ≥ 55° | 50.5° | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot, met at tt (59.4°) and ff_cold (55.9°) |
+| relock | ≤ 4 us | 1.38 us | ss_hot, 16 → 24 | model with the controller | met |
 | jitter | ≤ 5 ps | | | model estimate | open: not built |
 | ref_spur | ≤ −35 dBc | −65.3 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
 | static_phase_error | ≤ 20 ps | 17.4 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
 | power | ≤ 13 mW | 1.17 mW | tt, N = 24 | transistors, transistor run | met |
-| model_agreement | ≤ 20 % | 15.3 % | ss_hot, N = 24 | model and transistors | met |
+| model_agreement | ≤ 20 % | 15.0 % | ss_hot, N = 24 | model and transistors | met |
 | lock_typical | ≤ 50 ps | 1.74 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | 6.21 ps | ss_hot, N = 16 | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 6.17 ps | ss_hot, N = 16 | transistors, settling run | met |
 | logic_bench | 0 | 0 failures of 371 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
-| relock_fast (stretch) | ≤ 2 us | 1.39 us | ss_hot | model with the controller | met |
-| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 9.31 to 31.8 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
-| fallback_phase_margin (stretch) | ≥ 55° | 41.5° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
-| fallback_relock (stretch) | ≤ 4 us | 1.47 us | tt | model with the controller | met |
-| range rows with wire load ×2 (stretch) | | 3.858 / 6.359 GHz, 110.3 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
+| relock_fast (stretch) | ≤ 2 us | 1.38 us | ss_hot | model with the controller | met |
+| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 8.33 to 32.3 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
+| fallback_phase_margin (stretch) | ≥ 55° | 39.8° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
+| fallback_relock (stretch) | ≤ 4 us | 1.51 us | ss_hot | model with the controller | met |
+| range rows with wire load ×2 (stretch) | | 3.858 / 6.362 GHz, 109.7 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
 | temp_hold_margin (project) | ≥ 0 mV | −1112 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
-| fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.927 to 1.143 | ff_cold, −40 °C | transistors, ring bench | met |
-| the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.935 to 1.128 | ff_cold, −40 °C | transistors, ring bench | met |
-| window_top_room (project) | ≥ 25 mV | 129 mV | ss_hot, 105 °C | transistors, ring bench | met |
-| window_bottom_room (project) | ≥ 25 mV | 272 mV | ss_hot | transistors, ring bench | met |
-| window_step_room (project) | ≥ 0 mV | 20.4 mV | ss_hot, 105 °C | transistors, ring bench | met |
+| fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.921 to 1.148 | ff_cold, −40 °C | transistors, ring bench | met |
+| the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.922 to 1.143 | ff_cold, −40 °C | transistors, ring bench | met |
+| window_top_room (project) | ≥ 25 mV | 100.5 mV | tt, −40 °C | transistors, ring bench | met |
+| window_bottom_room (project) | ≥ 25 mV | 272 mV | ss_hot, −40 °C | transistors, ring bench | met |
+| window_step_room (project) | ≥ 0 mV | 24.9 mV | ss_hot, −40 °C | transistors, ring bench | met |
 | loop_count, loop_correction (project) | 0 | 0 | every point | transistors, transistor run | met |
-| pump_charge (project) | ≤ 10 % | 7.53 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
+| pump_charge (project) | ≤ 10 % | 7.52 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
 | pump_range (project) | ≤ 10 % | 1.47 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
-| ramp_relock (project) | ≤ 4 us | 2.33 us | ff_cold, −40 to 105 °C | model with the controller | met |
-| ramp_period (project) | ≥ 166.667 ps | 166.580 ps | ff_cold, −40 to 105 °C | model with the controller | open: missed at every corner |
+| ramp_relock (project) | ≤ 4 us | 1.35 us | ss_hot, −40 to 105 °C | model with the controller | met |
+| ramp_period (project) | ≥ 166.667 ps | 166.627 ps | tt, −40 to 105 °C | model with the controller | open: missed at every corner, from the pump's ripple in steady tracking |
 
 The loop bench makes the controller's last search decision from its own ring runs: at tt it runs
 (34, 1) with KVCO 0 at N = 24 (Kvco/N 43.7 MHz/V, lock voltage 0.350 V), and at ss_hot (16, 1)
 with KVCO 0 (53.7 MHz/V, 0.323 V). The model's own search ends a third of a band lower, at fine 0,
-at both, so the agreement there is 12.3 and 15.3 %, against 2.0 % at tt and N = 16 where both end
-at (60, 2); it is 8.1 % and 2.0 % at ff_cold and 14.6 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
+at both, so the agreement there is 11.9 and 15.0 %, against 1.9 % at tt and N = 16 where both end
+at (60, 2); it is 7.6 % and 1.4 % at ff_cold and 14.6 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
 (sideband = Kvco A / 2 fref), not a spectrum of the transistor ring. No jitter figure is given,
 because the jitter budget is not built.
 
-In the model at tt the cold start calibrates all five ratios in 87 us and picks KVCO 2, 1, 1, 0, 0
-for N = 16 to 24. Relock takes 1.26 us at tt, 1.39 us at ss_hot and 1.22 us at ff_cold. The search
+In the model at tt the cold start calibrates all five ratios and picks KVCO 2, 1, 1, 0, 0 for
+N = 16 to 24. Relock takes 1.24 us at tt, 1.38 us at ss_hot and 1.36 us at ff_cold. The search
 after a ratio change starts at the new ratio's stored code moved by the running loop's drift, and
 ends with two decisions at the fine tap. An equal ratio write after a 25 mV supply step searches
-once and relocks in 1.37 to 1.44 us. With calibration forced to fail high, every ratio runs with
-all segments on and the pump at 3/4 or 1/2 current and relocks within 1.47 us. After a
+once and relocks in 1.36 to 1.55 us. With calibration forced to fail high, every ratio runs with
+all segments on and the pump at 3/4 or 1/2 current and relocks within 1.51 us. After a
 calibration at one temperature end and a ramp to the other with tracking in thirds, the loop
-relocks in 2.33 us at most (ff_cold, heating). The logic bench runs the shipped controller around
+holds lock over the ramp and relocks in 1.35 us at most (ss_hot, heating). The logic bench runs the shipped controller around
 the model through 371 checks, each named after the review finding it covers.
 
 The open rows stand in `signoff/pending` with their reasons. In short:
 
-- The bandwidth and margin rows are met at every lock voltage but not at the window's outer trip
-  points, where the ring's slope at N = 16's code is far from the calibrated chord: at ss_hot and
-  −40 °C the high trip point gives 0.53 MHz and 18.7°, and the low one 27.0 MHz. Narrowing the
-  window to vdd/2 −+ vdd/14 with tracking in thirds is the first recorded attempt (design failure
+- The bandwidth and margin rows are met at every lock voltage and at ff_cold, but not at the
+  window's outer trip points at tt and ss_hot. The model's ring now follows the ring bench's
+  slope there (within 8 % at tt and 13 % at ss_hot), and what is left is the ring's own spread of
+  gain: the loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high one,
+  more than the factor of 4 the two rows allow. Two attempts are recorded (design failure
   notes). The fallback stretch rows miss likewise.
-- The shortest tile period while clk_en is high during the temperature ramps is 0.02 to 0.05 %
-  short of the 6.0 GHz period at every corner (ramp_period).
+- The shortest tile period while clk_en is high during the temperature ramps is 0.01 to 0.02 %
+  short of the 6.0 GHz period at every corner (ramp_period). The catch-up after a tracking step
+  now ends before clk_en rises; what is left is the pump's ripple while the loop follows the
+  drifting ring between steps, which no gate can remove.
 - The detector's reset pulse is 26.2 ps at ff_cold and −40 °C, under the 30 ps of its budget,
   and the hold settles in 49.6 ns at ss_hot, over its 40 ns. The static phase error is now met
   at every corner (17.4 ps at most), because the narrow window keeps vctrl nearer vdd/2, where
   the pump's up and down currents match better.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
-- The whole CI run takes about 77 minutes on 8 cores, against the 60 it must stay within (below).
+- The whole CI run takes 64 minutes on 8 cores, against the 60 it must stay within (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -176,23 +178,25 @@ tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not 
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took about 77 minutes of wall
-time, bound by CPU, over the 60 minutes CI must stay within. Most of it goes to the loop bench (the
-settling run and the transistor run of 10 to 13 CPU minutes each at every point), the model bench,
-the ring bench on the bank of unit cells and the pfdcp bench; signoff runs the logic bench twice
-(once more for the logic fault). The logic bench runs its 45 model runs in 8 worker processes and
-the model bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run
-keeps one thread.
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took 64.3 minutes of
+wall time and 438 CPU minutes, over the 60 minutes CI must stay within: 59.5 minutes for the
+benches (pytest runs beside them) and 3.7 for the logic fault. For the last 7 minutes of the
+benches only the three loop points at N = 16 were running, because signoff starts them 28
+minutes in and each runs its phases in turn. Signoff runs the logic bench twice (once more for
+the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
+bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
+thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
+of sources in `build/model-cache` and shared by every bench (`make model-build`).
 
 | bench | points | CPU a point |
 |---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 337 to 576 s; 104 to 114 s for the drift row |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 653 to 758 s |
-| divider | 6 (3 corners × −40 and 105 °C) | 396 to 459 s |
-| clkbuf | 3 | 3.5 to 3.9 s |
-| loop | 6 (3 corners × N = 16 and 24) | 1586 to 2013 s |
-| model | 3 | 1686 to 1952 s |
-| logic | 1, and once more for the logic fault | 1850 s |
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 422 to 652 s at wire ×1, 263 to 428 s at ×2; 95 to 115 s for the drift row |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 465 to 509 s |
+| divider | 6 (3 corners × −40 and 105 °C) | 190 to 201 s |
+| clkbuf | 3 | 2.5 to 3.9 s |
+| loop | 6 (3 corners × N = 16 and 24) | 1567 to 1798 s: fit 269 to 323, settling run 533 to 617, pre-run 73 to 124, transistor run 633 to 760 |
+| model | 3 | 1527 to 1787 s: block measurements 591 to 829, cold start 196 to 206, relock 65 to 66, fallback 86 to 92, each ramp 290 to 312 |
+| logic | 1, and once more for the logic fault | 1191 s (longest case 200 s) |
 
 ## Using it
 
