@@ -386,7 +386,7 @@ def transistor_run(corner, ndiv, codes, vlock, folder, step):
     return {"errors": errors, "counts": counts, "power_w": power,
             "count_errors": sum(1 for c in counts if c != ndiv),
             "correction_s": float((errors[0] - errors[-1]) * np.sign(errors[0])), "attempt": attempt,
-            "pre_cpu_s": pre_cpu}
+            "pre_cpu_s": pre_cpu, "cpu_s": spice.cpu_seconds() - start}
 
 
 def main():
@@ -408,14 +408,21 @@ def main():
     # one set of ring runs serves the code choice and the model's fit
     ring_runs = fit.Ring(corner, folder / "fit")
     codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp))
-    params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
-    phase("fit")
-    build = sim.Build(folder / "model_build")
-    codes["osdi"] = build.osdi
-    phase("build")
-    settle = settling_run(corner, ndiv, codes, params, folder)
-    phase("settle")
-    tran = transistor_run(corner, ndiv, codes, settle["vctrl"], folder, step=2e-12)
+
+    # The transistor run starts at the ring's own lock voltage at the loop's codes, so it needs
+    # nothing from the settling run, whose fitted oscillator locks some mV away, and runs beside
+    # the model's fit and the settling run.
+    own = {name: codes[name] for name in ("ftrim", "kvco", "fine")}
+    with spice.Pool(min(2, spice.worker_count(2))) as pool:
+        task = pool.submit(transistor_run, corner, ndiv, own, codes["vlock"], folder, 2e-12)
+        params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
+        phase("fit")
+        build = sim.Build(folder / "model_build")
+        codes["osdi"] = build.osdi
+        phase("build")
+        settle = settling_run(corner, ndiv, codes, params, folder)
+        phase("settle")
+        tran = task.result()
     phase("tran")
 
     spice.figure("ftrim", codes["ftrim"])
@@ -450,7 +457,7 @@ def main():
     for name in ("fit", "build", "settle"):
         spice.figure("%s_cpu_s" % name, cpu[name])
     spice.figure("pre_cpu_s", tran["pre_cpu_s"])
-    spice.figure("tran_cpu_s", cpu["tran"] - tran["pre_cpu_s"])
+    spice.figure("tran_cpu_s", tran["cpu_s"] - tran["pre_cpu_s"])
     spice.figure("model_cpu_s", model["cpu_s"])
     spice.figure("cpu_s", spice.cpu_seconds())
 
