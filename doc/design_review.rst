@@ -371,7 +371,8 @@ in the README's results.
        failure notes, bench and model run time), and the model build is shared by content. The
        clean-clone run of 5912275 took 64.3 minutes and 438 CPU minutes (78 and 522 at 21d95f4);
        for its last 7 minutes only the three loop points at N = 16, which signoff starts 28 minutes
-       in, were running; pending
+       in, were running. The loop bench now runs its transistor run beside the model's fit and the
+       settling run (14 to 15 minutes a point alone); no whole CI run has measured it; pending
    * - U7
      - With the window moved below vdd/2 + vdd/14 to meet U6, every search that kept the slower
        band left the lock voltage above the window, so a tracking step had to come before clk_en

@@ -755,6 +755,20 @@ Longer transistor step
    but correction_ps came out 105.6 ps against 127.6 ps at 2 ps (17 % less), with count_errors
    0 and power_mw 1.177 against 1.175. The transistor run stays at 2 ps.
 
+Loop points ran their phases in turn
+   On the clean-clone run of 5912275 the three loop points at N = 16 started 28 minutes in and
+   took 28 to 31 minutes each, running the fit, the settling run, the pre-run and the transistor
+   run in turn, so for the last 7 minutes of the benches only those three points were running
+   and the whole run took 64 minutes. The transistor run took its start voltage from the
+   settling run, whose fitted oscillator locks some mV away from the transistor ring (10 mV at
+   tt and N = 24: 0.359 V against the ring's own 0.350 V), so the ring started about 0.17 %
+   off frequency and drifted while the loop corrected. It now starts at the ring's own lock
+   voltage from the code choice's ring runs and runs in a second process beside the model's fit
+   and the settling run. Every settling-run and model figure is unchanged; correction_ps is
+   95.8 ps at tt and N = 24 (127.6 before), 110.1 ps at ff_cold and N = 24 (164.9) and 113.7 ps
+   at ss_hot and N = 16 (138.7), with count_errors 0, because the ring no longer drifts. A point
+   alone took 14 to 15 minutes of wall time with two workers.
+
 Temperature tracking
 --------------------
 

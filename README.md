@@ -85,9 +85,11 @@ nanosecond at a 2 ps step:
   100 ps early, lock is judged over the 25 reference cycles before 0.43 us, and then the reference
   steps 100 ps late and the response runs on for 100 cycles; its time step is held at 2 ps around
   every reference and divider edge and at most 100 ps between them (reltol 1e-3);
-- the transistor run: the whole `pll` deck, started near lock with the reference early, for ten
-  reference cycles, which must show exactly N ring periods in every divider period and a phase
-  error that moves towards zero;
+- the transistor run: the whole `pll` deck, started at the ring's own lock voltage at the loop's
+  codes (from the ring runs of the code choice) with the reference early, for ten reference
+  cycles, which must show exactly N ring periods in every divider period and a phase error that
+  moves towards zero; it needs nothing from the settling run, so it runs beside the model's fit
+  and the settling run in a second process;
 - the model: the same Verilog-A oscillator with the measured pump, detector, divider latency,
   filter and hold, and the shipped controller through d_cosim, given the same 100 ps step after
   it has locked; `agree_pct` compares the two responses, each from its own pre-step phase.
@@ -182,7 +184,9 @@ CPU seconds of each bench point in the same run, on 8 cores. The whole run took 
 wall time and 438 CPU minutes, over the 60 minutes CI must stay within: 59.5 minutes for the
 benches (pytest runs beside them) and 3.7 for the logic fault. For the last 7 minutes of the
 benches only the three loop points at N = 16 were running, because signoff starts them 28
-minutes in and each runs its phases in turn. Signoff runs the logic bench twice (once more for
+minutes in and each ran its phases in turn. Since that run the loop bench runs its transistor
+run in a second process beside the model's fit and the settling run, which took a point alone
+from about 22 to 14 to 15 minutes of wall time; no whole CI run has measured it yet. Signoff runs the logic bench twice (once more for
 the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
 bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
 thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
