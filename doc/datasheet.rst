@@ -127,15 +127,17 @@ ratio write or auto-relock reopens the loop is dropped, since the search sets th
 and STEPS does not count it.
 
 The tile clock is gated around each step. clk_en falls one cycle before the position moves and
-rises again 126 cycles (504 ns) after it, so each step costs the tile 508 ns of clock (26 us of
-the 100 us heating ramp at ff_cold, which takes 52 steps). The gate covers two transients. A
-faster step runs the ring fast (by up to 1.2 % on the model) until the loop has pulled vctrl back,
-and after either step the loop then runs slightly fast for a while to win back the phase the
-pull-in cost. On the model this catch-up shortens tile periods below those of steady tracking for
-up to 450 ns after a slower step (ss_hot) and 350 ns after a faster one. Between steps the pump
-still delivers a net pulse every reference cycle while the ring drifts, so at N = 24 the shortest
-period while clk_en is high stays 0.015 to 0.025 % under the 6.0 GHz period during a 1.45 C/us
-ramp, and 0.001 % under it in steady lock at a fixed temperature. No gate can remove that part.
+rises again 126 cycles (504 ns) after it, so each step costs the tile 508 ns of clock (26.9 us of
+the 100 us heating ramp at ff_cold, which takes 53 steps, in the clean-clone sign-off run of
+5912275). The gate covers two transients. A faster step runs the ring fast (by up to 1.2 % on the
+model) until the loop has pulled vctrl back, and after either step the loop then runs slightly
+fast for a while to win back the phase the pull-in cost. This catch-up shortens tile periods below
+those of steady tracking for up to 450 ns after a slower step (ss_hot) and 350 ns after a faster
+one (the model's ramps on the fitted models of the clean-clone run of 21d95f4). Between steps the
+pump still delivers a net pulse every reference cycle while the ring drifts, so at N = 24 the
+shortest period while clk_en is high stays 0.01 to 0.02 % under the 6.0 GHz period during a
+1.45 C/us ramp (166.627 to 166.645 ps in the run of 5912275), and 0.001 % under it in steady lock
+at a fixed temperature (run of 21d95f4). No gate can remove that part.
 
 .. list-table:: Controller ports
    :header-rows: 1

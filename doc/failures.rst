@@ -769,6 +769,14 @@ Loop points ran their phases in turn
    at ss_hot and N = 16 (138.7), with count_errors 0, because the ring no longer drifts. A point
    alone took 14 to 15 minutes of wall time with two workers.
 
+Whole CI run over 60 minutes
+   The clean-clone run of 21d95f4 took 78 minutes and 522 CPU minutes. Every bench was then cut
+   where a run was longer or finer than its figure needs (the run-time notes in this section and
+   the ones beside it), the model build was shared by content and pytest was run beside the
+   sign-off: the clean-clone run of 5912275 took 64.3 minutes and 438 CPU minutes, still over 60.
+   The loop bench running its transistor run beside the settling run is the next attempt, not yet
+   measured by a whole CI run.
+
 Temperature tracking
 --------------------
 

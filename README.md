@@ -186,7 +186,8 @@ benches (pytest runs beside them) and 3.7 for the logic fault. For the last 7 mi
 benches only the three loop points at N = 16 were running, because signoff starts them 28
 minutes in and each ran its phases in turn. Since that run the loop bench runs its transistor
 run in a second process beside the model's fit and the settling run, which took a point alone
-from about 22 to 14 to 15 minutes of wall time; no whole CI run has measured it yet. Signoff runs the logic bench twice (once more for
+from about 22 to 14 to 15 minutes of wall time (`signoff sim` of each of the six loop points at
+commit d85bd17, every loop row met); no whole CI run has measured it yet. Signoff runs the logic bench twice (once more for
 the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
 bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
 thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
