@@ -123,14 +123,8 @@ def fill_codes(cubics):
     return tuple(rows)
 
 
-def fit_period(points, freqs, weights=None):
-    """Least-squares (a0, a[7], d[8][3]) from (ftrim, kvco, x) points and their frequencies.
-
-    Every KVCO code with points away from vdd/2 gets a cubic of its own; fill_codes gives the
-    others. Residuals are relative, so a point weighs by its share of error rather than by its
-    period. Fails when the points cannot set every coefficient.
-    """
-    points = list(points)
+def _fit_inputs(points, freqs, weights):
+    """Frequencies and weights as arrays, one a point; fails on a missing or garbled one."""
     freqs = np.asarray(freqs, dtype=float)
     if len(points) == 0 or freqs.shape != (len(points),):
         raise FitError("need one frequency for every point")
@@ -139,6 +133,18 @@ def fit_period(points, freqs, weights=None):
     weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
     if weights.shape != freqs.shape or not np.all(weights > 0):
         raise FitError("weights must be positive, one a point")
+    return freqs, weights
+
+
+def fit_period(points, freqs, weights=None):
+    """Least-squares (a0, a[7], d[8][3]) from (ftrim, kvco, x) points and their frequencies.
+
+    Every KVCO code with points away from vdd/2 gets a cubic of its own; fill_codes gives the
+    others. Residuals are relative, so a point weighs by its share of error rather than by its
+    period. Fails when the points cannot set every coefficient.
+    """
+    points = list(points)
+    freqs, weights = _fit_inputs(points, freqs, weights)
     codes = cubic_codes(points)
     if not codes:
         raise FitError("no point away from vdd/2")
@@ -147,18 +153,7 @@ def fit_period(points, freqs, weights=None):
         raise FitError("points must be finite")
     rows = np.column_stack([rows[:, :1], rows[:, 1:1 + TIED_BITS] @ (2.0 ** np.arange(TIED_BITS)),
                             rows[:, 1 + TIED_BITS:]])
-    unknowns = rows.shape[1]
-    periods = 1.0 / freqs
-    scale = weights / periods
-    matrix = rows * scale[:, None]
-    # columns scaled to one so the rank test sees the x^3 columns
-    norm = np.linalg.norm(matrix, axis=0)
-    if np.any(norm == 0):
-        raise FitError("points leave a coefficient unset")
-    solution, _, rank, _ = np.linalg.lstsq(matrix / norm, periods * scale, rcond=None)
-    if rank < unknowns:
-        raise FitError("points set only %d of %d coefficients" % (rank, unknowns))
-    solution = solution / norm
+    solution = _solve(rows, 1.0 / freqs, weights, "period")
     unit, rest = solution[1], solution[2:]
     bits = [unit * 2 ** b for b in range(TIED_BITS)] + list(rest[:BITS - TIED_BITS])
     cubics = {k: tuple(rest[BITS - TIED_BITS + 3 * i:BITS - TIED_BITS + 3 * i + 3]) for i, k in enumerate(codes)}
@@ -188,14 +183,7 @@ def fit_ring(points, freqs, weights=None):
     cubic there. Fails when the points cannot set every coefficient.
     """
     points = [(int(c), int(k), float(x)) for c, k, x in points]
-    freqs = np.asarray(freqs, dtype=float)
-    if len(points) == 0 or freqs.shape != (len(points),):
-        raise FitError("need one frequency for every point")
-    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
-        raise FitError("frequencies must be positive and finite")
-    weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
-    if weights.shape != freqs.shape or not np.all(weights > 0):
-        raise FitError("weights must be positive, one a point")
+    freqs, weights = _fit_inputs(points, freqs, weights)
     if not all(np.isfinite(x) for _, _, x in points):
         raise FitError("points must be finite")
     codes = cubic_codes(points)
