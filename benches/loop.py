@@ -408,6 +408,7 @@ def main():
     # one set of ring runs serves the code choice and the model's fit
     ring_runs = fit.Ring(corner, folder / "fit")
     codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp))
+    phase("codes")
 
     # The transistor run starts at the ring's own lock voltage at the loop's codes, so it needs
     # nothing from the settling run, whose fitted oscillator locks some mV away, and runs beside
@@ -415,6 +416,8 @@ def main():
     own = {name: codes[name] for name in ("ftrim", "kvco", "fine")}
     with spice.Pool(min(2, spice.worker_count(2))) as pool:
         task = pool.submit(transistor_run, corner, ndiv, own, codes["vlock"], folder, 2e-12)
+        # with one job the run has just gone in turn; it counts its own CPU either way
+        start = spice.cpu_seconds()
         params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
         phase("fit")
         build = sim.Build(folder / "model_build")
@@ -423,7 +426,6 @@ def main():
         settle = settling_run(corner, ndiv, codes, params, folder)
         phase("settle")
         tran = task.result()
-    phase("tran")
 
     spice.figure("ftrim", codes["ftrim"])
     spice.figure("fine", codes["fine"])
@@ -453,8 +455,8 @@ def main():
     np.savetxt(folder / "agree.csv", np.column_stack([np.arange(shares[0].size)] + shares),
                header="cycle transistor model", delimiter=",")
     spice.figure("agree_pct", agree.agreement_pct(settle["response"], model["response"]))
-    phase("model")
-    for name in ("fit", "build", "settle"):
+    spice.figure("fit_cpu_s", cpu["codes"] + cpu["fit"])
+    for name in ("build", "settle"):
         spice.figure("%s_cpu_s" % name, cpu[name])
     spice.figure("pre_cpu_s", tran["pre_cpu_s"])
     spice.figure("tran_cpu_s", tran["cpu_s"] - tran["pre_cpu_s"])
