@@ -343,7 +343,9 @@ in the README's results.
        (59.4 deg); ss_hot misses all three (3.38 MHz, N = 24, -40 C; 27.35 MHz and 50.5 deg, N = 20,
        105 C). The loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high
        one, more than the 4 the rows allow (clean-clone run of 5912275, attempt 2 in the design
-       failure notes); pending
+       failure notes). Attempt 3, the pump at 1/2 and 3/4 by a zone comparator at vdd/2, met the
+       three rows on the model at ss_hot but gave a static phase error of 31.7 ps on the pump
+       bench at ss_hot and -40 C, and is not merged (design failure notes); pending
    * - U8
      - A slower tracking step lets the type-II loop win back its lag by running fast, so a cooling
        tile can see periods shorter than 6.0 GHz while clk_en is high. The model's ramp ran only
@@ -372,7 +374,8 @@ in the README's results.
        clean-clone run of 5912275 took 64.3 minutes and 438 CPU minutes (78 and 522 at 21d95f4);
        for its last 7 minutes only the three loop points at N = 16, which signoff starts 28 minutes
        in, were running. The loop bench now runs its transistor run beside the model's fit and the
-       settling run (14 to 15 minutes a point alone); no whole CI run has measured it; pending
+       settling run (14 to 15 minutes a point alone), and the CI run of 55eb610 that landed it took
+       3561 s (59.4 minutes); met
    * - U7
      - With the window moved below vdd/2 + vdd/14 to meet U6, every search that kept the slower
        band left the lock voltage above the window, so a tracking step had to come before clk_en

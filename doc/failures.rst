@@ -633,6 +633,32 @@ Model ring fit at the trip points
    weights). It is not in the model yet, because the oscillator's parameters are written by the
    simulation driver, which has no place for a new term.
 
+Pump current by the window zone
+   Attempt 3 at bandwidth_low, bandwidth_high and phase_margin, built on a side branch of 55eb610
+   and not merged. At ss_hot even KVCO 0 gives the loop 17 to 22 MHz at the lock voltage and the
+   low trip point with the pump at full current (N = 20 and 24, 105 C), and the low KVCO codes
+   are the ones whose slope falls most over the window (4.2 to 5.4 times from trip point to trip
+   point), so no code choice meets both rows there. A lower pump current moves the calibrated
+   codes up, where the segments' share flattens the curve. The change: a third comparator on
+   C1's top plate at vmid (vdd/2, with the window comparators' 8 mV offset and 5 mV hysteresis)
+   sets the pump to 1/2 below it and to 3/4 above it (isel 10 and 01, in fallback 11 and 10),
+   the gain calibration's target rises from 44 to 70.4 MHz/V per N (57.67 counts), and the model
+   bench judges five points: the two outer trip points, the lock voltage, and the furthest reach
+   of each zone (vdd/2 -+ 13 mV) at its own pump scale.
+
+   The model bench at ss_hot on that branch (signoff sim, the model at ss_hot alone) met all
+   three rows there: bandwidth 5.34 to 19.73 MHz (N = 24, -40 C, high trip point; N = 20, 105 C,
+   bottom of the high zone), margin 56.2 deg, relock 1.37 us, with KVCO codes 2 to 5; the
+   fallback gave 6.15 to 20.93 MHz and 51.5 deg. The detector and pump bench, run at ss_hot and
+   -40 C on a copy with the isel pins held at 10, gave a static phase error of 31.7 ps against
+   the limit of 20 (17.4 ps at full current in the clean-clone run of 5912275): the current term
+   grew 1.78 times for half the current. Sources and sinks of twice the fins gave 53.9 ps, and
+   four times the fins with the replica and its amplifier gave 87.6 ps and a charge deviation of
+   69 %, so the error at half current is charge that does not scale with the current (the
+   switches' injection and the sharing on the sources' and sinks' common nodes), which larger
+   devices make worse. The change would break a row that is met, so it stays off main. It needs
+   a pump whose fixed charge errors at half current are about half of today's at full current.
+
 Detector and pump bench run time
 --------------------------------
 
@@ -774,8 +800,9 @@ Whole CI run over 60 minutes
    where a run was longer or finer than its figure needs (the run-time notes in this section and
    the ones beside it), the model build was shared by content and pytest was run beside the
    sign-off: the clean-clone run of 5912275 took 64.3 minutes and 438 CPU minutes, still over 60.
-   The loop bench running its transistor run beside the settling run is the next attempt, not yet
-   measured by a whole CI run.
+   The loop bench running its transistor run beside the settling run was the second attempt: the
+   CI run of 55eb610, on the machine that lands commits, took 3561 s (59.4 minutes), within the
+   60 with 39 s to spare.
 
 Temperature tracking
 --------------------

@@ -160,8 +160,12 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   window's outer trip points at tt and ss_hot. The model's ring now follows the ring bench's
   slope there (within 8 % at tt and 13 % at ss_hot), and what is left is the ring's own spread of
   gain: the loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high one,
-  more than the factor of 4 the two rows allow. Two attempts are recorded (design failure
-  notes). The fallback stretch rows miss likewise.
+  more than the factor of 4 the two rows allow. Three attempts are recorded (design failure
+  notes): the third, the pump at 1/2 below vdd/2 and 3/4 above it by a zone comparator, met the
+  three rows on the model at ss_hot (5.34 to 19.73 MHz, 56.2 deg), but the pump at 1/2 gave a
+  static phase error of 31.7 ps at ss_hot and −40 °C against the 20 ps limit, so it is not
+  merged; it needs a pump whose fixed charge errors at half current are about half of today's.
+  The fallback stretch rows miss likewise.
 - The shortest tile period while clk_en is high during the temperature ramps is 0.01 to 0.02 %
   short of the 6.0 GHz period at every corner (ramp_period). The catch-up after a tracking step
   now ends before clk_en rises; what is left is the pump's ripple while the loop follows the
@@ -172,7 +176,8 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   the pump's up and down currents match better.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
-- The whole CI run takes 64 minutes on 8 cores, against the 60 it must stay within (below).
+- The whole CI run of 55eb610 took 3561 s (59.4 minutes) on 8 cores when it landed, within the
+  60 it must stay within, with 39 s to spare (below).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -187,7 +192,9 @@ benches only the three loop points at N = 16 were running, because signoff start
 minutes in and each ran its phases in turn. Since that run the loop bench runs its transistor
 run in a second process beside the model's fit and the settling run, which took a point alone
 from about 22 to 14 to 15 minutes of wall time (`signoff sim` of each of the six loop points at
-commit d85bd17, every loop row met); no whole CI run has measured it yet. Signoff runs the logic bench twice (once more for
+commit d85bd17, every loop row met). The CI run of 55eb610 that landed it took 3561 s
+(59.4 minutes) in all; its CPU per bench point is not on record, so the table keeps the figures
+of the run of 5912275. Signoff runs the logic bench twice (once more for
 the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
 bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
 thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
