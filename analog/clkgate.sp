@@ -1,10 +1,9 @@
 * glitch-free clock gate, en retimed by two flops on in, latched while in is low
 .subckt clkgate in en out vdd vss
-* Static master-slave flops and latch: en can sit still for microseconds, and the
-* gate must hold its state while the ring runs from 4 to 11.6 GHz.
+* Static flops and latch as in div23, so that the state holds at any clock rate,
+* the ring stopped included.
 
-* clock drivers, each net carries ten one-fin gates
-* ckb drives sixteen fins, ck ten
+* clock drivers, ckb loaded by sixteen fins of gate and ck by ten
 Npckb ckb in vdd vdd pmos_lvt l=20n nfin=3 asej={3*7.29e-16} adej={3*7.29e-16} psej={8*27e-9} pdej={8*27e-9}
 Nnckb ckb in vss vss nmos_lvt l=20n nfin=3 asej={3*7.29e-16} adej={3*7.29e-16} psej={8*27e-9} pdej={8*27e-9}
 Npck ck ckb vdd vdd pmos_lvt l=20n nfin=3 asej={3*7.29e-16} adej={3*7.29e-16} psej={8*27e-9} pdej={8*27e-9}

@@ -11,8 +11,8 @@ from tintrim import spice
 from tintrim.clkgate import count_errors, expected_pulses, min_pulse_share, peak, pulses, read_record
 from tintrim.measure import edge_times
 
-# ring frequency by process: the slowest band must pass 6.6 GHz, the fastest band runs at
-# about 11.6 GHz at ff, -40 C
+# ring frequency by process, the slow corner's worst pass case and the fastest band
+# (ff, -40 C), which ff also runs at 105 C
 FREQUENCY = {"ss": 6.6e9, "tt": 6.0e9, "ff": 11.6e9}
 
 VERNIER = 2e-12       # each en edge lands this much later in the ring period than the one before
