@@ -945,5 +945,6 @@ Clock gate bench over its CPU budget
    The first vernier run held en high and low for three ring periods each and stepped 1 ps on
    the clock edges: 90 551 time points and 204 CPU s at tt, against 150 s a point. With two ring
    periods each and a 2 ps step a point takes 75 to 94 CPU s at tt, 68 to 78 s at ss_hot and 33 to
-   40 s at ff_cold, over two runs of both temperature ends. At tt and 25 C the two-period sweep gave a shortest pulse of 50.074 % at 2 ps and
-   50.086 % at 1 ps (126 CPU s), with no count error in either.
+   40 s at ff_cold, over two runs of both temperature ends. At tt and 25 C the two-period sweep
+   gave a shortest pulse of 50.074 % at 2 ps and 50.086 % at 1 ps (126 CPU s), with no count
+   error in either.
