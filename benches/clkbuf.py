@@ -15,31 +15,14 @@ CYCLES = 12
 SETTLE = 4          # cycles left out of every figure
 STEP = 0.25e-12
 
-FET = "asej={{{n}*7.29e-16}} adej={{{n}*7.29e-16}} psej={{{p}*27e-9}} pdej={{{p}*27e-9}}"
-
-
-def inverter(name, out, inp, nfin, supply="vdd"):
-    area = FET.format(n=nfin, p=2 * nfin + 2)
-    return "\n".join([
-        "N%sp %s %s %s %s pmos_lvt l=20n nfin=%d %s" % (name, out, inp, supply, supply, nfin, area),
-        "N%sn %s %s 0 0 nmos_lvt l=20n nfin=%d %s" % (name, out, inp, nfin, area),
-    ])
-
-
 def deck(corner):
     period = 1.0 / FREQUENCY
-    edge = 0.2 * period
     return "\n".join([
         "* clock buffer at 6 GHz",
         spice.includes(corner),
         "Vdd vdd 0 {vdd}",
         "Vbuf vbuf 0 {vdd}",
-        "Vsrc src 0 pulse(0 {vdd} %.5g %.5g %.5g %.5g %.5g)" % (period / 2, edge, edge, period / 2 - edge, period),
-        "* a ring-like node into an inverter like the oscillator's clock tap",
-        inverter("r", "ring", "src", 8),
-        "Cw_ring ring 0 {1f*wscale*cspread}",
-        inverter("t", "tap", "ring", 3),
-        "Cw_tap tap 0 {1f*wscale*cspread}",
+    ] + spice.clock_tap(period) + [
         "Xbuf tap out vbuf 0 clkbuf",
         "Cclk out 0 {50f*cspread}",
         "Cw_out out 0 {1f*wscale*cspread}",

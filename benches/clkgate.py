@@ -24,17 +24,6 @@ EDGE = 10e-12         # en source edge, before its driver
 FINE = 2e-12          # step on the clock and en edges
 COARSE = 10e-12
 
-FET = "asej={{{n}*7.29e-16}} adej={{{n}*7.29e-16}} psej={{{p}*27e-9}} pdej={{{p}*27e-9}}"
-
-
-def inverter(name, out, inp, nfin, supply="vdd"):
-    area = FET.format(n=nfin, p=2 * nfin + 2)
-    return "\n".join([
-        "N%sp %s %s %s %s pmos_lvt l=20n nfin=%d %s" % (name, out, inp, supply, supply, nfin, area),
-        "N%sn %s %s 0 0 nmos_lvt l=20n nfin=%d %s" % (name, out, inp, nfin, area),
-    ])
-
-
 class Plan:
     """Times of the run: settling, en held low, then the vernier sweep."""
 
@@ -49,22 +38,16 @@ class Plan:
 
 def deck(corner, plan, guard, guard_control):
     period = plan.period
-    edge = 0.2 * period
     return "\n".join([
         "* clock gate, en vernier against the ring clock",
         spice.includes(corner),
         "Vdd vdd 0 {vdd}",
         "Vbuf vbuf 0 {vdd}",
-        "Vsrc src 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (period / 2, edge, edge, period / 2 - edge, period),
-        "* a ring-like node into an inverter like the oscillator's clock tap",
-        inverter("r", "ring", "src", 8),
-        "Cw_ring ring 0 {1f*wscale*cspread}",
-        inverter("t", "tap", "ring", 3),
-        "Cw_tap tap 0 {1f*wscale*cspread}",
+    ] + spice.clock_tap(period) + [
         "* en from a logic driver, low until the sweep",
         "Ven ensrc 0 pulse({vdd} 0 %.6g %.6g %.6g %.6g %.6g)"
         % (plan.first_en, EDGE, EDGE, plan.en_period / 2 - EDGE, plan.en_period),
-        inverter("e", "en", "ensrc", 2),
+        spice.inverter("e", "en", "ensrc", 2),
         "Cw_en en 0 {1f*wscale*cspread}",
         "Xgate tap en gated vdd 0 clkgate",
         "Cw_gated gated 0 {1f*wscale*cspread}",

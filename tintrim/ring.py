@@ -303,11 +303,7 @@ def settle_cycles(before, after, base=SETTLE_CYCLES):
 
 # decks
 
-def _device(name, drain, gate, source, bulk, model, fins, length):
-    return ("%s %s %s %s %s %s l=%s nfin=%d asej={%d*7.29e-16} adej={%d*7.29e-16} "
-            "psej={%d*27e-9} pdej={%d*27e-9}"
-            % (name, drain, gate, source, bulk, model, length, fins, fins, fins,
-               2 * fins + 2, 2 * fins + 2))
+_device = spice.device
 
 
 def _inverter(name, inp, out):

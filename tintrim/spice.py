@@ -119,6 +119,29 @@ def run(deck, folder, name="run", give_up=None):
     return text
 
 
+def device(name, drain, gate, source, bulk, model, fins, length="20n"):
+    """One FinFET instance with the junction areas of its fins."""
+    return ("%s %s %s %s %s %s l=%s nfin=%d asej={%d*7.29e-16} adej={%d*7.29e-16} "
+            "psej={%d*27e-9} pdej={%d*27e-9}"
+            % (name, drain, gate, source, bulk, model, length, fins, fins, fins,
+               2 * fins + 2, 2 * fins + 2))
+
+
+def inverter(name, out, inp, nfin, supply="vdd"):
+    return "\n".join([device("N%sp" % name, out, inp, supply, supply, "pmos_lvt", nfin),
+                      device("N%sn" % name, out, inp, "0", "0", "nmos_lvt", nfin)])
+
+
+def clock_tap(period):
+    """A clock at period on node tap, a ring-like node into an inverter like the oscillator's tap."""
+    edge = 0.2 * period
+    return ["Vsrc src 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (period / 2, edge, edge, period / 2 - edge, period),
+            inverter("r", "ring", "src", 8),
+            "Cw_ring ring 0 {1f*wscale*cspread}",
+            inverter("t", "tap", "ring", 3),
+            "Cw_tap tap 0 {1f*wscale*cspread}"]
+
+
 def step_guard(folder, a, b, vdd, fine=2e-12, coarse=50e-12, hold=150e-12):
     """The time-step guard of step.va watching nodes a and b, compiled into folder.
 
