@@ -1,6 +1,6 @@
 * tintrim integer-N clock PLL, top level
 .subckt pll ref ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 m0 m1 m2
-+ hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd vss
++ hold vtap0 vtap1 cpen isel0 isel1 divrstb clk_en div clk vdd vss
 
 * detector and pump
 xpfd ref div cpen up upb dn dnb vdd vss pfd
@@ -14,8 +14,9 @@ xlf vctrl vmid hold vtap0 vtap1 vdd vss lf
 xvco vctrl vmid ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 vbp ringclk ringdiv
 + vdd vss vco
 
-* tile clock
-xbuf ringclk clk vdd vss clkbuf
+* tile clock, gated on whole ring cycles
+xgate ringclk clk_en gclk vdd vss clkgate
+xbuf gclk clk vdd vss clkbuf
 
 * feedback divider, N = 2 (8 + m)
 xdiv2 ringdiv divrstb half halfb vdd vss div2
@@ -31,6 +32,7 @@ Cw_ibias ibias vss {1f*wscale*cspread}
 Cw_vbp vbp vss {1f*wscale*cspread}
 Cw_vmid vmid vss {1f*wscale*cspread}
 Cw_ringclk ringclk vss {1f*wscale*cspread}
+Cw_gclk gclk vss {1f*wscale*cspread}
 Cw_ringdiv ringdiv vss {1f*wscale*cspread}
 Cw_half half vss {1f*wscale*cspread}
 Cw_halfb halfb vss {1f*wscale*cspread}

@@ -303,10 +303,12 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     lines += ["Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (RELEASE, RELEASE + 20e-12),
               "Rrst rstsrc divrstb 1k"]
     lines += enable(first_ref - 1e-9)
+    # the tile clock runs from the start, as after lock
+    lines += [static("clk_en", 1)]
     lines += [ref_source("refsrc", first_ref)]
     lines += driver("dref", "refsrc", "refin")
     lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 m0 m1 m2"
-              " hold vtap0 vtap1 cpen isel0 isel1 divrstb div clk vdd 0 pll",
+              " hold vtap0 vtap1 cpen isel0 isel1 divrstb clk_en div clk vdd 0 pll",
               "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
     # From an operating point, so that vctrl and C1 start where they are set; the ring starts
     # by itself from it, and forcing its nodes breaks that point. Gmin stepping meets a
