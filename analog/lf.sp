@@ -1,5 +1,5 @@
-* second-order loop filter with hold and tap ladder
-.subckt lf vctrl vmid hold vtap0 vtap1 vdd vss
+* second-order loop filter with hold, tap ladder and reference divider
+.subckt lf vctrl vmid hold vtap0 vtap1 vdd vss vrefhi vreflo
 
 Rz vctrl c1t {22k*rspread}
 C1 c1t vss {5.2p*cspread}
@@ -9,14 +9,16 @@ C2 vctrl vss {130f*cspread}
 * Low resistance because C1 charges from it through the mux and two switches in 40 ns.
 * The step below vdd/2 is split in four, so q1 to q3 lie vdd/56 apart: the hold sits at q1, the
 * window's frequency centre, because the ring tunes faster below vdd/2 than above it.
+* The ladder draws 0.5 mA, so it is on only while hold is high. Off, it floats up to vdd through
+* its own resistors, which keeps every mux node defined with no switch idling near vdd/2.
 Rl1 vdd t13 {100*rspread}
 Rl2 t13 t12 {100*rspread}
 Rl3 t12 t11 {100*rspread}
 Rl4 t11 t10 {100*rspread}
 Rl5 t10 t9 {100*rspread}
 Rl6 t9 t8 {100*rspread}
-Rl7 t8 vmid {100*rspread}
-Rl8a vmid q1 {25*rspread}
+Rl7 t8 t7 {100*rspread}
+Rl8a t7 q1 {25*rspread}
 Rl8b q1 q2 {25*rspread}
 Rl8c q2 q3 {25*rspread}
 Rl8d q3 t6 {25*rspread}
@@ -25,7 +27,28 @@ Rl10 t5 t4 {100*rspread}
 Rl11 t4 t3 {100*rspread}
 Rl12 t3 t2 {100*rspread}
 Rl13 t2 t1 {100*rspread}
-Rl14 t1 vss {100*rspread}
+* 10 ohm short of the others: the switch below makes up the rest (10.3 ohm at tt, 7.8 to
+* 14.1 ohm over the corners, where rspread moves the ladder the same way), so the taps stay
+* within 0.6 mV of their places
+Rl14 t1 t0 {90*rspread}
+Nlsw t0 ladon vss vss nmos_lvt l=20n nfin=512 asej={512*7.29e-16} adej={512*7.29e-16} psej={1026*27e-9} pdej={1026*27e-9}
+
+* ladder switch drive, its own pair so that hold and holdb keep their load
+Nlip ladb hold vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={6*27e-9} pdej={6*27e-9}
+Nlin ladb hold vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={6*27e-9} pdej={6*27e-9}
+Nlgp ladon ladb vdd vdd pmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
+Nlgn ladon ladb vss vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={34*27e-9} pdej={34*27e-9}
+
+* reference divider, 140 kohm in 6 + 1 + 1 + 6: vmid, and the window thresholds at vdd/2 -+ vdd/14
+* The off varactor segments at vfix take about 1 fC peak to peak each ring cycle (all seven
+* units off, tt, 6.3 GHz) and 15 to 18 nA on average, so 2 pF holds vmid to 0.5 mV of ripple
+* and 0.6 mV of offset. A KVCO change moves up to 12 fC, which sets vmid back by a few mV for
+* about 70 ns, once per calibration.
+Rh1 vdd vrefhi {60k*rspread}
+Rh2 vrefhi vmid {10k*rspread}
+Rh3 vmid vreflo {10k*rspread}
+Rh4 vreflo vss {60k*rspread}
+Cmid vmid vss {2p*cspread}
 
 * tap select: 00 hold (q1), 01 low step (t6), 10 high step (t8), 11 mid (vdd/2)
 Nv0p v0b vtap0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
@@ -64,8 +87,8 @@ Nhgn holdg holdb vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-1
 * tap mux, 250 ohm transmission gates into vm
 Nm6n t6 s6 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nm6p t6 s6b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
-Nm7n vmid s7 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
-Nm7p vmid s7b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm7n t7 s7 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
+Nm7p t7 s7b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nm8n t8 s8 vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nm8p t8 s8b vm vdd pmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
 Nmqn q1 sq vm vss nmos_lvt l=20n nfin=40 asej={40*7.29e-16} adej={40*7.29e-16} psej={82*27e-9} pdej={82*27e-9}
@@ -106,7 +129,11 @@ Cw_t5 t5 vss {0.15f*wscale*cspread}
 Cw_q1 q1 vss {0.15f*wscale*cspread}
 Cw_q2 q2 vss {0.15f*wscale*cspread}
 Cw_q3 q3 vss {0.15f*wscale*cspread}
+Cw_t0 t0 vss {0.15f*wscale*cspread}
+Cw_ladb ladb vss {0.15f*wscale*cspread}
+Cw_ladon ladon vss {0.15f*wscale*cspread}
 Cw_t6 t6 vss {0.15f*wscale*cspread}
+Cw_t7 t7 vss {0.15f*wscale*cspread}
 Cw_t8 t8 vss {0.15f*wscale*cspread}
 Cw_t9 t9 vss {0.15f*wscale*cspread}
 Cw_t10 t10 vss {0.15f*wscale*cspread}

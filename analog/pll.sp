@@ -8,7 +8,7 @@ xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd vss cp
 xbias ibias vbp vdd vss bias
 
 * filter, hold and ladder
-xlf vctrl vmid hold vtap0 vtap1 vdd vss lf
+xlf vctrl vmid hold vtap0 vtap1 vdd vss vrefhi vreflo lf
 
 * oscillator
 xvco vctrl vmid ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 vbp ringclk ringdiv

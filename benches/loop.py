@@ -270,7 +270,7 @@ def settling_deck(corner, ndiv, codes, params, stop, data, folder):
               "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp",
               "xbias ibias vbp vdd 0 bias",
-              "xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf", ""]
+              "xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf", ""]
     lines += ["* fitted oscillator and dividers"] + osc
     lines += driver("ddiv", "divsrc", "divin")
     lines += [ref_stepped("refsrc", first_div - PHASE_STEP, stop, STEP_AT, REF_STEP)]

@@ -75,7 +75,7 @@ Rvtap1 vtap1 0 10k
 
 Xpfd ref div cpen up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
 Xbias ibias vbp vdd 0 bias
 
 * the oscillator header that vbp feeds
@@ -161,7 +161,7 @@ Nhi1 hold holds vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e
 Nhi2 hold holds 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 vtap0 vtap0 0 {tap0}
 vtap1 vtap1 0 {tap1}
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
 Cw_hold hold 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
@@ -235,7 +235,7 @@ Rvtap1 vtap1 0 10k
 
 Xpfd ref div cpen up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
 Xbias ibias vbp vdd 0 bias
 vhdr hdr 0 0
 Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
