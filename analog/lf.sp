@@ -42,8 +42,9 @@ Nlgn ladon ladb vss vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e
 * reference divider, 140 kohm in 6 + 1 + 1 + 6: vmid, and the window thresholds at vdd/2 -+ vdd/14
 * The off varactor segments at vfix take about 1 fC peak to peak each ring cycle (all seven
 * units off, tt, 6.3 GHz) and 15 to 18 nA on average, so 2 pF holds vmid to 0.5 mV of ripple
-* and 0.6 mV of offset. A KVCO change moves up to 12 fC, which sets vmid back by a few mV for
-* about 70 ns, once per calibration.
+* and 0.6 mV of offset. Turning all segments off with vctrl 50 mV below vmid moves 12 fC, a
+* 6 mV dip that recovers with the divider's 70 ns time constant. KVCO changes only in
+* calibration and search.
 Rh1 vdd vrefhi {60k*rspread}
 Rh2 vrefhi vmid {10k*rspread}
 Rh3 vmid vreflo {10k*rspread}
