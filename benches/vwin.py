@@ -17,26 +17,51 @@ SEEDS = range(1, 17)
 MARGIN = 25e-3
 SLOW = 10e-3 / 1e-6
 FAST = 100e-3 / 1e-6
-TRIANGLE_STEP = 10e-9
+# largest step and guarded step of each attempt at a triangle run; a later attempt follows a
+# stalled one
+TRIANGLE_STEPS = ((10e-9, 0.5e-9), (5e-9, 0.1e-9), (2e-9, 50e-12))
 # A 5 ns step that landed in an output edge stalled the run ("timestep too small"), so the step
-# guard keeps the step at GUARD_STEP while an output is more than GUARD_BAND of vdd from both
-# rails, and for GUARD_HOLD after. It watches a smooth window on each output, not the output
+# guard keeps the step short while an output is more than GUARD_BAND of vdd from both rails, and
+# for GUARD_HOLD after. With it a 10 ns step and a 100 ps guarded step still stalled two seeds of
+# 16 at tt and -40 C, hence the shorter steps of the later attempts. It watches a smooth window on each output, not the output
 # itself: the outputs rest up to about 1.5 % of vdd off their rails, which kept it busy.
-GUARD_STEP = 100e-12
+RESPONSE_GUARD_STEP = 50e-12
 GUARD_HOLD = 200e-12
 GUARD_BAND = 0.05
 GUARD_WIDTH = 5e-3
 
-# steps on c1t for the response: 10 mV past the nominal trip point from 20 mV on the other side,
-# and for the load below, between and above the thresholds
+# steps on c1t for the response: 10 mV past the nominal trip point from 20 mV on the other side
 OVERDRIVE = 10e-3
 REST = 20e-3
 HOLD = 400e-9
 EDGE = 100e-12
 RESPONSE_STEP = 1e-9
-# the load is the charge a step that switches nothing draws; the charge at a switching is kick-back
-LOAD_STEP = 5e-3
-RESTING = 80e-9  # resting current averaged over this long before each step
+# The load is small-signal, below, between and above the thresholds. From the charge of 5 mV steps
+# in the transient it came out up to 17.6 fF at tt and -40 C, where the source carried a steady
+# 62 nA for 2 us at one level against 1.5 pA from the operating point at that level.
+LOAD_FREQUENCY = 1e6
+
+LOAD_DECK = """\
+* vwin {label}
+{includes}
+
+Vdd vdd 0 {vdd}
+Vrh rh 0 {high}
+Vrl rl 0 {low}
+Rrh rh vrefhi 1k
+Rrl rl vreflo 1k
+Vin c1t 0 dc {level} ac 1
+X1 c1t vrefhi vreflo vhi vlo vdd 0 vwin
+Cl_hi vhi 0 {{1f*cspread}}
+Cl_lo vlo 0 {{1f*cspread}}
+
+.control
+set num_threads=1
+{control}
+echo tintrim-done
+.endc
+.end
+"""
 
 R_FILTER = 22e3
 C1_FILTER = 5.2e-12
@@ -89,7 +114,7 @@ def pwl(corners):
     return " ".join("%.6g %.6g" % (t, v) for t, v in corners)
 
 
-def deck(corner, netlist, label, corners, step, data, vectors, extra="", watched=(("vhi", "vlo"),)):
+def deck(corner, netlist, label, corners, step, fine, data, vectors, extra="", watched=(("vhi", "vlo"),)):
     low, high = window.thresholds(corner.vdd)
     guard, control = [], ""
     for k, pair in enumerate(watched):
@@ -101,7 +126,7 @@ def deck(corner, netlist, label, corners, step, data, vectors, extra="", watched
                          % (node, node, corner.vdd, output, GUARD_BAND * corner.vdd, GUARD_WIDTH,
                             (1 - GUARD_BAND) * corner.vdd, output, GUARD_WIDTH))
             nodes.append(node)
-        lines, control = spice.step_guard(netlist.parent, nodes[0], nodes[1], corner.vdd, fine=GUARD_STEP,
+        lines, control = spice.step_guard(netlist.parent, nodes[0], nodes[1], corner.vdd, fine=fine,
                                           coarse=step, hold=GUARD_HOLD)
         guard += [lines[0].replace("Nstep ", "Nstep%d " % k, 1)] + lines[1:] * (k == 0)
     return DECK.format(
@@ -130,7 +155,9 @@ def triangle_trips(corner, folder, seed=None, with_filter=False):
         vectors += " v(c1f) v(c1b) v(vhi2) v(vlo2) i(vdd)"
     label = "triangle, seed %d" % seed if seed is not None else "triangle, nominal"
     watched = (("vhi", "vlo"), ("vhi2", "vlo2")) if with_filter else (("vhi", "vlo"),)
-    spice.run(deck(corner, netlist, label, corners, TRIANGLE_STEP, "tri.txt", vectors, extra, watched), folder, "tri")
+    spice.retry(lambda k: spice.run(deck(corner, netlist, label, corners, *TRIANGLE_STEPS[k], "tri.txt", vectors,
+                                         extra, watched), folder, "tri"),
+                len(TRIANGLE_STEPS), label="vwin %s" % label)
     data = spice.read_wrdata(folder / "tri.txt")
     t, vin, vhi, vlo = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     half = corner.vdd / 2
@@ -154,13 +181,12 @@ def triangle_trips(corner, folder, seed=None, with_filter=False):
 
 
 def response(corner, folder, trips):
-    """Slowest response to OVERDRIVE past the nominal trip points, and the largest input load."""
+    """Slowest response to OVERDRIVE past the nominal trip points."""
     low, high = window.thresholds(corner.vdd)
     hi_up, hi_down, lo_up, lo_down = trips
-    # (level, what) for each step: a timed output edge, a load step that switches nothing, or neither
-    steps = [(low - REST + LOAD_STEP, "load"), (lo_up + OVERDRIVE, ("lo", False)), (low + REST, None),
-             (lo_down - OVERDRIVE, ("lo", True)), (high - REST - LOAD_STEP, None), (high - REST, "load"),
-             (hi_up + OVERDRIVE, ("hi", True)), (high + REST, None), (high + REST + LOAD_STEP, "load"),
+    # (level, (output, rising output)) for each step, None where nothing is timed
+    steps = [(lo_up + OVERDRIVE, ("lo", False)), (low + REST, None), (lo_down - OVERDRIVE, ("lo", True)),
+             (high - REST, None), (hi_up + OVERDRIVE, ("hi", True)), (high + REST, None),
              (hi_down - OVERDRIVE, ("hi", False))]
     corners = [(0.0, low - REST)]
     for k, (level, _) in enumerate(steps):
@@ -168,22 +194,34 @@ def response(corner, folder, trips):
         corners += [(start, corners[-1][1]), (start + EDGE, level)]
     corners.append(((len(steps) + 1) * HOLD, corners[-1][1]))
     netlist = netlist_for(corner, folder)
-    spice.run(deck(corner, netlist, "response", corners, RESPONSE_STEP, "step.txt", "v(c1t) v(vhi) v(vlo) i(vin)"),
-              folder, "step")
+    spice.run(deck(corner, netlist, "response", corners, RESPONSE_STEP, RESPONSE_GUARD_STEP, "step.txt",
+                   "v(c1t) v(vhi) v(vlo)"), folder, "step")
     data = spice.read_wrdata(folder / "step.txt")
-    t, outputs, current = data[:, 0], {"hi": data[:, 3], "lo": data[:, 5]}, -data[:, 7]
-    times, loads = [], []
-    before = low - REST
+    t, outputs = data[:, 0], {"hi": data[:, 3], "lo": data[:, 5]}
+    times = []
     for k, (level, what) in enumerate(steps):
-        start = (k + 1) * HOLD
-        if what == "load":
-            charge = vwin.step_charge(t, current, start, start + HOLD - EDGE, RESTING)
-            loads.append(abs(charge / (level - before)))
-        elif what is not None:
-            name, rising = what
-            times.append(vwin.response_time(t, outputs[name], corner.vdd / 2, start, start + HOLD, rising))
-        before = level
-    return max(times), max(loads)
+        if what is not None:
+            start = (k + 1) * HOLD
+            times.append(vwin.response_time(t, outputs[what[0]], corner.vdd / 2, start, start + HOLD, what[1]))
+    return max(times)
+
+
+def load(corner, folder):
+    """Largest small-signal capacitance on c1t below, between and above the thresholds."""
+    low, high = window.thresholds(corner.vdd)
+    levels = [low - REST, low + REST, corner.vdd / 2, high - REST, high + REST]
+    control = []
+    for k, level in enumerate(levels):
+        control += ["alter vin dc=%.6g" % level, "op", "ac lin 1 %.4g %.4g" % (LOAD_FREQUENCY, LOAD_FREQUENCY),
+                    "let load%d = imag(i(vin)) / %.6g" % (k, -2 * np.pi * LOAD_FREQUENCY), "print load%d" % k]
+    netlist = netlist_for(corner, folder)
+    text = LOAD_DECK.format(label="load", includes=spice.includes(corner).replace(str(corner.netlist), str(netlist)),
+                            vdd=corner.vdd, high=high, low=low, level=levels[0], control="\n".join(control))
+    found = spice.measures(spice.run(text, folder, "load"))
+    missing = [k for k in range(len(levels)) if "load%d" % k not in found]
+    if missing:
+        raise spice.SimulationError("no load at %s" % ", ".join("%.4g V" % levels[k] for k in missing))
+    return max(abs(found["load%d" % k]) for k in range(len(levels)))
 
 
 def main():
@@ -196,7 +234,8 @@ def main():
         trips, extras = nominal.result()
         timed = pool.submit(response, corner, corner.dir / "response", trips)
         seed_trips = [task.result()[0] for task in seeds]
-        slowest, load = timed.result()
+        slowest = timed.result()
+    capacitance = load(corner, corner.dir / "load")
 
     hi_up, hi_down, lo_up, lo_down = trips
     spice.figure("hi_trip_up_mv", (hi_up - high) * 1e3)
@@ -222,7 +261,7 @@ def main():
     spice.figure("lo_offset_mv", vwin.mean_3sigma(offsets["lo"]) * 1e3)
     spice.figure("offset_mv", max(vwin.mean_3sigma(offsets[name]) for name in offsets) * 1e3)
     spice.figure("outer_trip_mv", max(np.mean(outer[n]) + 3 * np.std(outer[n], ddof=1) for n in outer) * 1e3)
-    spice.figure("load_ff", load * 1e15)
+    spice.figure("load_ff", capacitance * 1e15)
     spice.figure("response_ns", slowest * 1e9)
     spice.figure("kickback_mv", extras["kickback"] * 1e3)
     spice.figure("supply_ua", extras["supply"] * 1e6)

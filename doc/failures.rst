@@ -937,3 +937,48 @@ Bench run time
    272 and 271. That earlier run also had the ring fit before it was cut to 21 global points, so
    the bench's figures moved with the fit as well (cal_ftrim_r0 60 against 61, ramp_relock_us
    1.236 against 1.272 us, ramp_min_period_ps 166.627 against 166.626 ps).
+
+Window comparators
+------------------
+
+Mirror second stage and output inverters stalled the triangle
+   The first cut took each latch's two load currents into an nmos mirror and drove the output
+   through two 20 nm inverters. With the mirror's input device off, its diode node was held by
+   leakage alone, and the transient stopped with "timestep too small" when the latch switched;
+   without gate tunnelling in the models it ran through. A common-source stage on one latch node
+   against a quarter of the bias current now drives each output, and the inverters are gone.
+
+Second stage turned over before the latch
+   With a 4-fin, 2 um common-source device (half the diode's fins) against a quarter of the bias
+   current, the stage turned over where the diode carried half the tail current, before the latch
+   flipped back at about 0.44 of it, so both trip points came out at +5.2 mV (no hysteresis).
+   The stage now turns over at about a fifth of the tail current in the diode.
+
+Input load of long input pairs
+   Input pairs of 28 fins at 600 nm gave 7.4 fF of small-signal load on c1t and 9.2 fF from the
+   charge of the response steps, which also holds the charge the latch kicks back when it
+   switches (about 0.12 fC). Pairs of 36 fins at 240 nm gave 3.5 to 5 fF at tt. The load was
+   then taken from the charge of 5 mV steps that switch nothing, and gave 17.6 fF at tt and
+   -40 C: at one level the source carried a steady 62 nA for 2 us in the transient, where the
+   operating point at that level draws 1.5 pA. The load is now the small-signal capacitance at
+   five levels across the window, and the switching is left to the kick-back row.
+
+Slow response
+   With 12-fin, 2 um second-stage devices on the latch nodes and 2 uA tails the 10 mV response
+   took 42 ns at tt. Second-stage devices of 4 fins at 200 nm and 3 uA tails give about 23 to
+   39 ns at tt.
+
+Long steps into the outputs' edges
+   The triangle runs at a 20 ns, then a 5 ns largest step stopped with "timestep too small" in an
+   output edge at some seeds and temperatures. A step guard on both outputs now keeps the step
+   short while an output is more than 5 % of vdd from its rails; on the raw outputs it stayed busy
+   for the whole run, because an output rests up to about 1.5 % off its rail, so it watches a
+   smooth window on each output. A run that still stalls is run again with shorter steps (10 ns
+   and 0.5 ns first, then 5 ns and 0.1 ns, then 2 ns and 50 ps); at tt and -40 C 9 of 16 seeds
+   needed the second attempt.
+
+Hysteresis against the window's margins
+   Loads of 8:12 (high comparator) and 8:10 (low) left 4.75 mV of hysteresis at one seed at tt
+   and 105 C. 8:14 and 8:12 gave 17.4 mV at least at tt and -40 C, and a high trip point 15.5 mV
+   out (mean + 3 sigma), past the 13 mV of offset and hysteresis that the window's outer trip
+   points allow. The loads are now 8:13 and 8:11.

@@ -73,22 +73,6 @@ def response_time(t, out, level, start, stop, rising):
     return float(edges[0] - start)
 
 
-def step_charge(t, current, start, stop, rest):
-    """Charge a source delivers from start to stop, less its current before start times the span.
-
-    rest is how long before start the resting current is averaged, which takes out the input's
-    leakage.
-    """
-    t, current = _samples(t, current)
-    if not t[0] <= start - rest < start < stop <= t[-1] or rest <= 0:
-        raise MeasureError("window %.4g to %.4g s (rest %.4g s) outside the run" % (start, stop, rest))
-    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
-    charge = np.trapezoid(np.interp(grid, t, current), grid)
-    before = np.union1d(t[(t > start - rest) & (t < start)], [start - rest, start])
-    resting = np.trapezoid(np.interp(before, t, current), before) / rest
-    return float(charge - resting * (stop - start))
-
-
 def kickback(t, v, reference, start=None):
     """Largest |v - reference| from start on."""
     t, v, reference = _samples(t, v, reference)
