@@ -13,22 +13,22 @@ from tintrim import spice, vwin, window  # noqa: E402
 SEEDS = range(1, 17)
 
 # triangle on c1t: slow within MARGIN of each threshold, where every seed trips
-# At 10 mV/us the output's delay moves a trip point by well under 0.1 mV.
+# At 10 mV/us an output delay of 20 to 40 ns moves each trip point out by 0.2 to 0.4 mV. That
+# widens the hysteresis by twice as much and leaves the offset, the midpoint, alone.
 MARGIN = 25e-3
 SLOW = 10e-3 / 1e-6
 FAST = 100e-3 / 1e-6
-# largest step and guarded step of each attempt at a triangle run; a later attempt follows a
-# stalled one
-TRIANGLE_STEPS = ((10e-9, 0.5e-9), (5e-9, 0.1e-9), (2e-9, 50e-12))
-# A 5 ns step that landed in an output edge stalled the run ("timestep too small"), so the step
-# guard keeps the step short while an output is more than GUARD_BAND of vdd from both rails, and
-# for GUARD_HOLD after. With it a 10 ns step and a 100 ps guarded step still stalled two seeds of
-# 16 at tt and -40 C, hence the shorter steps of the later attempts. It watches a smooth window on each output, not the output
-# itself: the outputs rest up to about 1.5 % of vdd off their rails, which kept it busy.
-RESPONSE_GUARD_STEP = 50e-12
+
+# A 5 ns step that landed in an output edge stalled the run ("timestep too small"). The step guard
+# keeps the step short while an output is more than GUARD_BAND of vdd from both rails, and for
+# GUARD_HOLD after. It watches a smooth window on each output, since the outputs rest up to about
+# 1.5 % of vdd off their rails and kept it busy when it watched them directly.
 GUARD_HOLD = 200e-12
 GUARD_BAND = 0.05
 GUARD_WIDTH = 5e-3
+# largest and guarded step of each attempt at a triangle run, a later attempt after a stall
+# At tt and -40 C 9 of 16 seeds stalled at 10 ns and 0.5 ns and ran at 5 ns and 0.1 ns.
+TRIANGLE_STEPS = ((10e-9, 0.5e-9), (5e-9, 0.1e-9), (2e-9, 50e-12))
 
 # steps on c1t for the response: 10 mV past the nominal trip point from 20 mV on the other side
 OVERDRIVE = 10e-3
@@ -36,6 +36,8 @@ REST = 20e-3
 HOLD = 400e-9
 EDGE = 100e-12
 RESPONSE_STEP = 1e-9
+RESPONSE_GUARD_STEP = 50e-12
+
 # The load is small-signal, below, between and above the thresholds. From the charge of 5 mV steps
 # in the transient it came out up to 17.6 fF at tt and -40 C, where the source carried a steady
 # 62 nA for 2 us at one level against 1.5 pA from the operating point at that level.

@@ -981,4 +981,7 @@ Hysteresis against the window's margins
    Loads of 8:12 (high comparator) and 8:10 (low) left 4.75 mV of hysteresis at one seed at tt
    and 105 C. 8:14 and 8:12 gave 17.4 mV at least at tt and -40 C, and a high trip point 15.5 mV
    out (mean + 3 sigma), past the 13 mV of offset and hysteresis that the window's outer trip
-   points allow. The loads are now 8:13 and 8:11.
+   points allow. The loads are now 8:13 and 8:11. The hysteresis still grows about 1.4 times
+   from 105 to -40 C, and at -40 C the high trip point lies 13.8 mV out (outer_trip_mv), just
+   past those 13 mV, with a nominal hysteresis of 17.8 mV against the 5 mV that the window's
+   rows take.
