@@ -26,11 +26,12 @@ Nhs vhi ha vdd vdd pmos_slvt l=200n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} p
 Nhk vhi nb vss vss nmos_lvt l=200n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 
 * low comparator, threshold 0.28 to 0.32 V: an nmos pair would leave its tail under 0.1 V at ss and
-* -40 C, so the pair is pmos, with 0.13 V or more across its tail. Loads 8:11: at equal ratios this
-* comparator had the wider hysteresis.
+* -40 C, so the pair is pmos, with 0.13 V or more across its tail. Shorter than the high pair: at
+* 240 nm it put 5.6 fF on c1t at ff and 105 C, and this comparator's offset had room. Loads 8:11:
+* at equal ratios this comparator had the wider hysteresis.
 Nlt tl pb vdd vdd pmos_lvt l=200n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
-Nl1 la c1t tl vdd pmos_slvt l=240n nfin=36 asej={36*7.29e-16} adej={36*7.29e-16} psej={74*27e-9} pdej={74*27e-9}
-Nl2 lb vreflo tl vdd pmos_slvt l=240n nfin=36 asej={36*7.29e-16} adej={36*7.29e-16} psej={74*27e-9} pdej={74*27e-9}
+Nl1 la c1t tl vdd pmos_slvt l=160n nfin=36 asej={36*7.29e-16} adej={36*7.29e-16} psej={74*27e-9} pdej={74*27e-9}
+Nl2 lb vreflo tl vdd pmos_slvt l=160n nfin=36 asej={36*7.29e-16} adej={36*7.29e-16} psej={74*27e-9} pdej={74*27e-9}
 Nld1 la la vss vss nmos_slvt l=2u nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Nld2 lb lb vss vss nmos_slvt l=2u nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
 Nlx1 la lb vss vss nmos_slvt l=2u nfin=11 asej={11*7.29e-16} adej={11*7.29e-16} psej={24*27e-9} pdej={24*27e-9}

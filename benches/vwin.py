@@ -27,7 +27,8 @@ GUARD_HOLD = 200e-12
 GUARD_BAND = 0.05
 GUARD_WIDTH = 5e-3
 # largest and guarded step of each attempt at a triangle run, a later attempt after a stall
-# At tt and -40 C 9 of 16 seeds stalled at 10 ns and 0.5 ns and ran at 5 ns and 0.1 ns.
+# At ff_cold and -40 C 14 of the 17 runs stalled at 10 ns and 0.5 ns, and 2 of them again at 5 ns
+# and 0.1 ns; at 105 C none stalled.
 TRIANGLE_STEPS = ((10e-9, 0.5e-9), (5e-9, 0.1e-9), (2e-9, 50e-12))
 
 # steps on c1t for the response: 10 mV past the nominal trip point from 20 mV on the other side
@@ -124,13 +125,16 @@ def deck(corner, netlist, label, corners, step, fine, data, vectors, extra="", w
         for output in pair:
             # at vdd/2 while the output is more than GUARD_BAND from both rails, else at 0 V
             node = "guard_%s" % output
-            guard.append("B%s %s 0 V = %.6g * 0.125 * (1 + tanh((v(%s) - %.6g) / %.4g)) * (1 + tanh((%.6g - v(%s)) / %.4g))"
+            guard.append("B%s %s 0 V = %.6g * 0.125 * (1 + tanh((v(%s) - %.6g) / %.4g))"
+                         " * (1 + tanh((%.6g - v(%s)) / %.4g))"
                          % (node, node, corner.vdd, output, GUARD_BAND * corner.vdd, GUARD_WIDTH,
                             (1 - GUARD_BAND) * corner.vdd, output, GUARD_WIDTH))
             nodes.append(node)
         lines, control = spice.step_guard(netlist.parent, nodes[0], nodes[1], corner.vdd, fine=fine,
                                           coarse=step, hold=GUARD_HOLD)
-        guard += [lines[0].replace("Nstep ", "Nstep%d " % k, 1)] + lines[1:] * (k == 0)
+        guard.append(lines[0].replace("Nstep ", "Nstep%d " % k, 1))
+        if k == 0:
+            guard += lines[1:]
     return DECK.format(
         label=label, includes=spice.includes(corner).replace(str(corner.netlist), str(netlist)),
         vdd=corner.vdd, high=high, low=low, pwl=pwl(corners), extra=extra, step=step,

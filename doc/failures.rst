@@ -957,11 +957,20 @@ Second stage turned over before the latch
 Input load of long input pairs
    Input pairs of 28 fins at 600 nm gave 7.4 fF of small-signal load on c1t and 9.2 fF from the
    charge of the response steps, which also holds the charge the latch kicks back when it
-   switches (about 0.12 fC). Pairs of 36 fins at 240 nm gave 3.5 to 5 fF at tt. The load was
-   then taken from the charge of 5 mV steps that switch nothing, and gave 17.6 fF at tt and
-   -40 C: at one level the source carried a steady 62 nA for 2 us in the transient, where the
-   operating point at that level draws 1.5 pA. The load is now the small-signal capacitance at
-   five levels across the window, and the switching is left to the kick-back row.
+   switches (about 0.12 fC). Pairs of 40, then 36 fins at 240 nm gave 7.5 and 5.1 fF from those
+   steps at tt. The load was then taken from the charge of 5 mV steps that switch nothing, which
+   gave 4.1 fF at tt and 25 C but 17.6 fF at tt and -40 C: at one level the source carried a
+   steady 62 nA for 2 us in the transient, where the operating point at that level draws 1.5 pA.
+   The load is now the small-signal capacitance at five levels across the window, and the
+   switching is left to the kick-back row.
+
+   With 36-fin, 240 nm pairs the small-signal load was met at tt and ss_hot but reached 5.60 fF
+   at ff_cold and 105 C, at 20 mV below the low threshold, where the low comparator's pmos pair
+   conducts hardest. Its offset had room (4.9 mV against 7.2 mV for the high comparator), so the
+   pmos pair went to 160 nm. That gave 5.32 fF there, now at 20 mV above the high threshold,
+   where the nmos pair conducts hardest, and a low offset of 6.3 mV. The high pair has no such
+   room (7.2 mV at ss_hot and 105 C), so vwin_load stays open at ff_cold. Attempts at 5 fF since
+   the first pairs: 3 (40 fins at 240 nm, 36 fins at 240 nm, the pmos pair at 160 nm).
 
 Slow response
    With 12-fin, 2 um second-stage devices on the latch nodes and 2 uA tails the 10 mV response
@@ -974,14 +983,15 @@ Long steps into the outputs' edges
    short while an output is more than 5 % of vdd from its rails; on the raw outputs it stayed busy
    for the whole run, because an output rests up to about 1.5 % off its rail, so it watches a
    smooth window on each output. A run that still stalls is run again with shorter steps (10 ns
-   and 0.5 ns first, then 5 ns and 0.1 ns, then 2 ns and 50 ps); at tt and -40 C 9 of 16 seeds
-   needed the second attempt.
+   and 0.5 ns first, then 5 ns and 0.1 ns, then 2 ns and 50 ps). At ff_cold and -40 C 14 of the
+   17 runs needed the second attempt and 2 the third (105 CPU s for the point); at 105 C none
+   stalled.
 
 Hysteresis against the window's margins
    Loads of 8:12 (high comparator) and 8:10 (low) left 4.75 mV of hysteresis at one seed at tt
    and 105 C. 8:14 and 8:12 gave 17.4 mV at least at tt and -40 C, and a high trip point 15.5 mV
    out (mean + 3 sigma), past the 13 mV of offset and hysteresis that the window's outer trip
-   points allow. The loads are now 8:13 and 8:11. The hysteresis still grows about 1.4 times
+   points allow. The loads are now 8:13 and 8:11. The hysteresis still grows about 1.5 times
    from 105 to -40 C, and at -40 C the high trip point lies 13.8 mV out (outer_trip_mv), just
-   past those 13 mV, with a nominal hysteresis of 17.8 mV against the 5 mV that the window's
+   past those 13 mV, with a nominal hysteresis of 17.9 mV against the 5 mV that the window's
    rows take.
