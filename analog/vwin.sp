@@ -20,8 +20,8 @@ Nhx1 ha hb vdd vdd pmos_slvt l=2u nfin=13 asej={13*7.29e-16} adej={13*7.29e-16} 
 Nhx2 hb ha vdd vdd pmos_slvt l=2u nfin=13 asej={13*7.29e-16} adej={13*7.29e-16} psej={28*27e-9} pdej={28*27e-9}
 * second stage: common source on ha against a quarter of the bias current, so that no node is held
 * by leakage alone (a mirror there stalled the transient with the kit's gate tunnelling). It turns
-* over at about a fifth of the tail current in Nhd1, which carries more than that only once the latch
-* has flipped.
+* over at about a twentieth of the tail current in Nhd1, which carries less than that until the latch
+* flips and 0.4 of it or more after.
 Nhs vhi ha vdd vdd pmos_slvt l=200n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
 Nhk vhi nb vss vss nmos_lvt l=200n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={4*27e-9} pdej={4*27e-9}
 

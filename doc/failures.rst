@@ -952,7 +952,8 @@ Second stage turned over before the latch
    With a 4-fin, 2 um common-source device (half the diode's fins) against a quarter of the bias
    current, the stage turned over where the diode carried half the tail current, before the latch
    flipped back at about 0.44 of it, so both trip points came out at +5.2 mV (no hysteresis).
-   The stage now turns over at about a fifth of the tail current in the diode.
+   The stage now turns over at about a twentieth of the tail current in the diode, which the
+   diode passes only as the latch flips.
 
 Input load of long input pairs
    Input pairs of 28 fins at 600 nm gave 7.4 fF of small-signal load on c1t and 9.2 fF from the
