@@ -44,7 +44,7 @@ class Params:
 
     vwin_offset_v: float = 0.0
     vwin_hyst_v: float = 5e-3
-    vwin_delay_s: float = 50e-9
+    vwin_delay_s: float = 41e-9      # the window comparators' bench: 40.1 ns at most for 10 mV
     gate_delay_cycles: float = 2.0
 
     # period added by one fine unit cell at each of osc_temps; None gives a third of the FTRIM LSB

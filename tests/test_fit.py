@@ -378,9 +378,9 @@ def test_refit_measures_only_new_codes():
     moved = dict(codes)
     moved[1] = (48, 3)
     assert fit.refit_codes(result, moved)
-    # 10 mV either side of each outer trip point (63 mV), vdd/2 and vdd/2 -+ 0.163 V
+    # 10 mV either side of each outer trip point (64 mV), vdd/2 and vdd/2 -+ 0.164 V
     asked = sorted(p for p in ring_runs.asked if p[:2] == (48, 3))
-    assert [p[2] for p in asked] == pytest.approx([-0.163, -0.073, -0.053, 0.0, 0.053, 0.073, 0.163], abs=1e-6)
+    assert [p[2] for p in asked] == pytest.approx([-0.164, -0.074, -0.054, 0.0, 0.054, 0.074, 0.164], abs=1e-6)
     assert result.codes[1] == (48, 3)
     assert result.params.osc_a0[0] == pytest.approx(A0, rel=1e-6)
     assert result.params.osc_kvco_fitted == ((0, 2, 3, 7),)
@@ -497,12 +497,12 @@ def test_tuned_pairs_take_the_searches_and_each_kvco_code():
 # slopes at the outer trip points
 
 def test_trip_slopes_of_a_straight_ring():
-    # 1 GHz/V about 4 GHz: the same slope at both trip points, from 73 and 53 mV either side
+    # 1 GHz/V about 4 GHz: the same slope at both trip points, from 74 and 54 mV either side
     slopes = fit.trip_slopes(lambda x: 4e9 + 1e9 * x, 0.7)
     assert slopes == pytest.approx({"low": 1e9, "high": 1e9}, rel=1e-9)
     bowed = fit.trip_slopes(lambda x: 4e9 + 1e9 * x - 4e9 * x * x, 0.7)
-    assert bowed["low"] == pytest.approx(1e9 * (1 + 8 * 0.063), rel=1e-9)
-    assert bowed["high"] == pytest.approx(1e9 * (1 - 8 * 0.063), rel=1e-9)
+    assert bowed["low"] == pytest.approx(1e9 * (1 + 8 * 0.064), rel=1e-9)
+    assert bowed["high"] == pytest.approx(1e9 * (1 - 8 * 0.064), rel=1e-9)
     assert fit.trip_slopes(lambda x: None if x > 0 else 4e9, 0.7) == {"low": 0.0}
 
 
@@ -623,8 +623,8 @@ def test_code_at_two_voltages_cannot_set_its_cubic():
         fit.fit_period(points, frequencies(own_law(), points))
 
 
-# vdd/2 -+ (3 vdd/14 + 13 mV): wider than the window's outer trip points (63 mV at 0.7 V)
-@pytest.mark.parametrize("vdd, edge", [(0.7, 0.163), (0.735, 0.1705), (0.665, 0.1555)])
+# vdd/2 -+ (3 vdd/14 + 14 mV): wider than the window's outer trip points (64 mV at 0.7 V)
+@pytest.mark.parametrize("vdd, edge", [(0.7, 0.164), (0.735, 0.1715), (0.665, 0.1565)])
 def test_tuning_offsets_span_the_wide_window(vdd, edge):
     offsets = fit.tuning_offsets(vdd)
     assert len(offsets) == 7
@@ -774,7 +774,7 @@ def test_tied_bits_take_one_unit_cell():
 
 def test_tuning_points_span_at_least_the_wide_window():
     offsets = fit.tuning_offsets(0.7)
-    half = 0.7 * fit.TUNING_HALF_SPAN + fit.window.OFFSET_3SIGMA + fit.window.HYSTERESIS
+    half = 0.7 * fit.TUNING_HALF_SPAN + fit.window.TRIP_BEYOND
     assert offsets[0] == pytest.approx(-half, abs=1e-6)
     assert offsets[-1] == pytest.approx(half, abs=1e-6)
     assert len(offsets) == fit.TUNING_POINTS

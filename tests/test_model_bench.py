@@ -28,13 +28,13 @@ def test_points_of_a_straight_curve_are_alike():
 
 
 def test_bowed_curve_loses_gain_at_the_top():
-    # dP/dv = 4 (-7 + 30 x) ps/V, less gain towards the top; the trip points lie 63 mV either side
+    # dP/dv = 4 (-7 + 30 x) ps/V, less gain towards the top; the trip points lie 64 mV either side
     params = typical_with_tuning((-7e-12, 15e-12, 0.0))
     found = model_bench.operating_figures(params, 4, 25, 1, 25.0, C_VAR)
     lock = found["lock"]
     x = lock["vlock"] - 0.35
     edge = window.outer_trips(0.7)[1] - 0.35
-    assert edge == pytest.approx(0.063)
+    assert edge == pytest.approx(0.064)
     assert found["high"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 + 30 * edge) / (-7 + 30 * x), rel=1e-6)
     assert found["low"]["kvco_n"] / lock["kvco_n"] == pytest.approx((-7 - 30 * edge) / (-7 + 30 * x), rel=1e-6)
     assert found["high"]["bw_hz"] < lock["bw_hz"] < found["low"]["bw_hz"]

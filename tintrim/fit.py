@@ -394,9 +394,9 @@ def operating_points(codes):
 
 def tuning_offsets(vdd):
     """vctrl - vdd/2 of a code's points: a slope step either side of each outer trip point of
-    the window, vdd/2, and vdd/2 -+ (3 vdd/14 + offset + hysteresis) beyond them."""
+    the window, vdd/2, and vdd/2 -+ (3 vdd/14 + the comparators' furthest trip) beyond them."""
     low, high = window.outer_trips(vdd)
-    margin = window.OFFSET_3SIGMA + window.HYSTERESIS
+    margin = window.TRIP_BEYOND
     below, above = vdd / 2 - low, high - vdd / 2
     far = max(below + 2 * SLOPE_STEP, above + 2 * SLOPE_STEP, TUNING_HALF_SPAN * vdd + margin)
     offsets = [-far, -below - SLOPE_STEP, -below + SLOPE_STEP, 0.0,

@@ -12,9 +12,13 @@ FINE = 0.5
 CAL_LOW = 0.5 - 1 / 14
 CAL_HIGH = 0.5 + 1 / 14
 
-# vwin is not on transistors yet: its 3-sigma offset is the budget of a window this narrow
+# the window comparators as their bench measures them at every corner and temperature end: a
+# 3-sigma offset of 7.25 mV at most (its row holds it to the 8 mV budget of a window this narrow),
+# a trip up to 13.85 mV beyond the threshold (mean + 3 sigma, ff_cold and -40 C), and a
+# hysteresis of up to 17.9 mV, centred on the threshold, at -40 C
 OFFSET_3SIGMA = 8e-3
-HYSTERESIS = 5e-3
+TRIP_BEYOND = 14e-3
+HYSTERESIS = 18e-3
 
 
 def thresholds(vdd):
@@ -31,10 +35,10 @@ def outer_trips(vdd):
     """Furthest C1 voltages at which each comparator may still not have tripped, (low, high).
 
     The loop can sit there for as long as the temperature drifts, so the loop's gain is judged
-    there: the threshold moved outward by the 3-sigma offset and the hysteresis.
+    there: the threshold moved outward by the furthest trip the comparators' bench measures.
     """
     low, high = thresholds(vdd)
-    return low - OFFSET_3SIGMA - HYSTERESIS, high + OFFSET_3SIGMA + HYSTERESIS
+    return low - TRIP_BEYOND, high + TRIP_BEYOND
 
 
 def inner_trips(vdd):
