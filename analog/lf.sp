@@ -1,5 +1,5 @@
 * second-order loop filter with hold, tap ladder and reference divider
-.subckt lf vctrl vmid hold vtap0 vtap1 vdd vss vrefhi vreflo
+.subckt lf vctrl vmid hold vtap0 vtap1 vdd vss vrefhi vreflo c1t
 
 Rz vctrl c1t {22k*rspread}
 C1 c1t vss {5.2p*cspread}

@@ -20,7 +20,7 @@ KVCO_TARGET_PER_N = 44e6  # calibrated Kvco/N, Hz/V
 SETTLE_TIME = 0.3e-6
 LOCK_CYCLES = 25
 TRAN_CYCLES = 10
-C1_NODE = "xlf.c1t"       # top plate of C1 inside lf
+C1_NODE = "c1t"           # top plate of C1, a port of lf
 SEED = 1                  # ring start phase of the model's oscillator
 MODEL_OPS_AT = 40e-9      # model: bus writes once the logic is out of reset
 MODEL_STEP_AT = 4e-6      # model: search, release and lock flag (352 cycles) come well before this
@@ -270,7 +270,8 @@ def settling_deck(corner, ndiv, codes, params, stop, data, folder):
               "xpfd refin divin cpen up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp",
               "xbias ibias vbp vdd 0 bias",
-              "xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf", ""]
+              "xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf",
+              "xwin c1t vrefhi vreflo vhi vlo vdd 0 vwin", ""]
     lines += ["* fitted oscillator and dividers"] + osc
     lines += driver("ddiv", "divsrc", "divin")
     lines += [ref_stepped("refsrc", first_div - PHASE_STEP, stop, STEP_AT, REF_STEP)]
@@ -279,7 +280,7 @@ def settling_deck(corner, ndiv, codes, params, stop, data, folder):
     lines += ["Vnode ringnode 0 {vdd/2}"]
     lines += ["xvb%d ringnode vctrl vmid kvco0 kvco1 kvco2 vdd 0 varbank" % i for i in range(3)]
     lines += ["", "* wire loads between blocks"]
-    for net in ("up", "upb", "dn", "dnb", "ibias", "vbp", "vmid", "divin", "refin"):
+    for net in ("up", "upb", "dn", "dnb", "ibias", "vbp", "vmid", "divin", "refin", "vrefhi", "vreflo", "c1t", "vhi", "vlo"):
         lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (net, net))
     lines.append("Cw_vctrl vctrl 0 {3f*wscale*cspread}")
     fine, coarse, _ = SETTLE_STEP
@@ -308,8 +309,9 @@ def transistor_deck(corner, ndiv, codes, vlock, first_ref, stop, data, step, att
     lines += [ref_source("refsrc", first_ref)]
     lines += driver("dref", "refsrc", "refin")
     lines += ["", "xpll refin ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ftrim6 fine0 fine1 kvco0 kvco1 kvco2 m0 m1 m2"
-              " hold vtap0 vtap1 cpen isel0 isel1 divrstb clk_en div clk vdd 0 pll",
-              "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}", ""]
+              " hold vtap0 vtap1 cpen isel0 isel1 divrstb clk_en div vhi vlo clk vdd 0 pll",
+              "Cload clk 0 {50f*cspread}", "Cw_refin refin 0 {1f*wscale*cspread}",
+              "Cw_vhi vhi 0 {1f*wscale*cspread}", "Cw_vlo vlo 0 {1f*wscale*cspread}", ""]
     # From an operating point, so that vctrl and C1 start where they are set; the ring starts
     # by itself from it, and forcing its nodes breaks that point. Gmin stepping meets a
     # singular matrix at a varactor's internal drain node, so it goes straight to source

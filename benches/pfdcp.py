@@ -75,7 +75,7 @@ Rvtap1 vtap1 0 10k
 
 Xpfd ref div cpen up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
 Xbias ibias vbp vdd 0 bias
 
 * the oscillator header that vbp feeds
@@ -161,15 +161,15 @@ Nhi1 hold holds vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e
 Nhi2 hold holds 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 vtap0 vtap0 0 {tap0}
 vtap1 vtap1 0 {tap1}
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
 Cw_hold hold 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
-.ic v(vctrl)={start:.6g} v(xlf.c1t)={start:.6g}
+.ic v(vctrl)={start:.6g} v(c1t)={start:.6g}
 
 .control
 tran 5p 100n 0 50p
-wrdata {data} v(hold) v(vctrl) v(xlf.c1t)
+wrdata {data} v(hold) v(vctrl) v(c1t)
 echo tintrim-done
 .endc
 .end
@@ -203,7 +203,7 @@ CHARGE_DECK = """\
 {includes}
 
 vdd vdd 0 pwl(0 0 1n {vdd})
-.ic v(vctrl)={vmid} v(xlf.c1t)={vmid}
+.ic v(vctrl)={vmid} v(c1t)={vmid}
 
 * reference and divider edges, each through two inverters
 vref refs 0 pulse(0 {vdd} {first:.6g} {edge} {edge} {width} {period})
@@ -235,7 +235,7 @@ Rvtap1 vtap1 0 10k
 
 Xpfd ref div cpen up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
 Xbias ibias vbp vdd 0 bias
 vhdr hdr 0 0
 Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
@@ -264,7 +264,7 @@ Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
 {guard_control}
 option method={method}
 tran 2p {stop:.6g} 0 {tmax} uic
-wrdata {data} v(ref) v(div) v(cpen) v(vctrl) v(xlf.c1t)
+wrdata {data} v(ref) v(div) v(cpen) v(vctrl) v(c1t)
 echo tintrim-done
 .endc
 .end

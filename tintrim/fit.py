@@ -675,16 +675,16 @@ Nhi1 hold holds vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e
 Nhi2 hold holds 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
 Rvtap0 vtap0 0 1k
 Rvtap1 vtap1 0 1k
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
 Cw_hold hold 0 {{1f*wscale*cspread}}
 Cw_vmid vmid 0 {{1f*wscale*cspread}}
 Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
-.ic v(vctrl)={start:.6g} v(xlf.c1t)={start:.6g}
+.ic v(vctrl)={start:.6g} v(c1t)={start:.6g}
 
 .control
 set num_threads=1
 tran 5p 120n 0 50p
-wrdata {data} v(hold) v(vctrl) v(xlf.c1t)
+wrdata {data} v(hold) v(vctrl) v(c1t)
 echo tintrim-done
 .endc
 .end
@@ -758,7 +758,7 @@ Rvtap1 vtap1 0 10k
 
 Xpfd ref div cpen up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
-Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo lf
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
 Xbias ibias vbp vdd 0 bias
 
 * the oscillator header on vbp
