@@ -364,8 +364,9 @@ top plate at each window threshold's outer trip point (3-sigma offset and hyster
 Not yet characterised
 ---------------------
 
-The jitter budget, the area estimate and the logic's layout are not built yet, and the window
-comparators (vwin) and the clock gate exist only as behavioural parts of the model. The loop's
+The jitter budget, the area estimate and the logic's layout are not built yet, and the FTRIM
+register at the bank is not in the ring yet. The window comparators miss their input-load row at
+ff_cold and 105 C (5.32 fF against 5). The loop's
 bandwidth and margin miss their limits at the trip points at tt and ss_hot, and the shortest tile
 period while tracking a temperature ramp stays 0.01 to 0.02 % under the 6.0 GHz period (see
 Controller). These stand in the sign-off's pending list.

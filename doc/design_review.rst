@@ -169,8 +169,9 @@ in the README's results.
      - A glitch-free clock gate ahead of clkbuf, closed before a search first changes FTRIM and
        opened after lock.
      - logic-bench sequence with the model's behavioural gate; transistor clock-gate bench
-     - logic bench covered (clk_en low before FTRIM moves, high only after lock); transistor clkgate
-       pending
+     - logic bench covered (clk_en low before FTRIM moves, high only after lock); the transistor
+       clkgate is built and drives clkbuf in pll; its bench meets every row at every corner and
+       temperature end (signoff sim of the clock-gate bench at 5850e4b)
    * - S4
      - The power manager rewrites the same ratio after a supply change of 10 %; without a search
        the loop cannot hold 6 GHz.
@@ -208,8 +209,11 @@ in the README's results.
        rule; one tracking step before clk_en rises if the lock voltage is outside.
      - logic bench: no step back within 20 us after a tracking step while the temperature holds, and
        the residual over the sweep; vwin bench
-     - logic bench covered (behavioural vwin with 5 mV hysteresis and 50 ns delay); transistor vwin
-       pending
+     - logic bench covered (behavioural vwin with 5 mV hysteresis); the transistor vwin is built
+       and in pll and the loop's settling run. Its bench meets offset (7.25 mV at most), hysteresis
+       (8.4 to 17.9 mV), response (40.1 ns at most) and kick-back (0.028 mV at most) at every corner
+       and temperature end, and misses the input load at ff_cold and 105 C (5.32 fF against 5, three
+       attempts; signoff sim of the vwin bench at c3f41ce); the model's comparators take its 41 ns
    * - T3
      - A faster tracking step at 6.0 GHz makes the running tile clock up to 5 ps short for about 50
        ns.
@@ -231,7 +235,11 @@ in the README's results.
      - breaks the tile's timing
      - Two flip-flops on the ring clock retime en ahead of the latch.
      - clkgate bench sweeping en across one ring period in 2 ps steps at the crossings
-     - pending (clkgate); the model carries the gate as a retimer of two ring cycles
+     - covered: the clock-gate bench sweeps en across the ring period in 2 ps steps at 6.0 GHz
+       (tt), 6.6 GHz (ss_hot) and 11.6 GHz (ff_cold), both temperature ends: shortest output pulse
+       49.05 % of a period (ss_hot, 105 C), no missing or extra cycle, and the gate opens two ring
+       edges after en (signoff sim of the clock-gate bench at 5850e4b); the model carries the gate
+       as a retimer of two ring cycles
    * - T5
      - KVCO is calibrated once; after the tile warms, tracking removes about 17 % of the capacitance
        and Kvco/N rises about 20 %, so the phase margin falls to about 53.5 deg at every later
@@ -431,8 +439,10 @@ in the README's results.
        thresholds, offset and hysteresis, so it follows when the window is narrowed.
      - ring bench row window_step_room, at least 0 mV at every corner and both temperature ends
      - covered at every corner and temperature end on the window of vdd/2 -+ vdd/14 with 8 mV of
-       offset: at least 24.9 mV (ss_hot, -40 C; clean-clone run of 5912275). pytest checks the
-       arithmetic on a known answer, in both orders and on garbled input
+       offset: at least 24.9 mV (ss_hot, -40 C; clean-clone run of 5912275) with 5 mV of hysteresis.
+       The window now takes the transistor vwin's measured trips (14 mV beyond a threshold at
+       most) and hysteresis (18 mV), and its bench holds the offset to 8 mV (7.25 mV at most).
+       pytest checks the arithmetic on a known answer, in both orders and on garbled input
    * - U2
      - ff_cold, -40 C: the high threshold (0.525 V) sat at the ring's tuning top (0.5247 V), so a
        tracking step came only after the loop had reached the rail, and the tile clock ran at

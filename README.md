@@ -30,8 +30,10 @@ controller does not drive the fine bits yet; the loop runs with them low.
                                 └─────────────────────────────────────────────────────────────┘
 ```
 
-`vwin` and `clkgate` exist so far only as behavioural parts of the model; every other block is
-transistors.
+Every block is transistors. The window comparators (`vwin`) sit on C1's top plate in `pll` and in
+the loop's settling run, and the clock gate (`clkgate`) between the ring's tap and `clkbuf` in
+`pll`; each has its own bench. The model and the logic bench carry behavioural copies of both,
+with the comparators' measured response time.
 
 ## How the loop works
 
@@ -65,7 +67,8 @@ sequences are in the datasheet (`doc/datasheet.rst`).
 The loop itself is a tristate PFD, a current-steering pump of 45 uA with a replica amplifier that
 holds the dummy node at vctrl, and a second-order filter (22 kOhm, 5.2 pF, 130 fF) with hold
 switches and a 14-resistor ladder for the search and calibration voltages, whose step below vdd/2
-is split in four for the hold tap. The pump's reference current is (vdd/14)/Rb, with Rb of the
+is split in four for the hold tap. The ladder draws current only while hold is high; vmid (also
+the off varactor segments' level) and the window thresholds come from a 140 kOhm divider. The pump's reference current is (vdd/14)/Rb, with Rb of the
 filter's resistor kind, so Icp R follows only vdd. A TSPC divide-by-2 and three 2/3 cells divide by
 N = 2 (8 + m).
 
