@@ -44,20 +44,25 @@ RESPONSE_GUARD_STEP = 50e-12
 # 62 nA for 2 us at one level against 1.5 pA from the operating point at that level.
 LOAD_FREQUENCY = 1e6
 
+# The thresholds come from lf's 140 kohm divider, 34.3 kohm from each tap; a flip-flop's input and
+# its wire load each output.
+CELL = """\
+Vrh rh 0 {high}
+Vrl rl 0 {low}
+Rrh rh vrefhi {{34.3k*rspread}}
+Rrl rl vreflo {{34.3k*rspread}}
+X1 c1t vrefhi vreflo vhi vlo vdd 0 vwin
+Cl_hi vhi 0 {{1f*cspread}}
+Cl_lo vlo 0 {{1f*cspread}}
+"""
+
 LOAD_DECK = """\
 * vwin {label}
 {includes}
 
 Vdd vdd 0 {vdd}
-Vrh rh 0 {high}
-Vrl rl 0 {low}
-Rrh rh vrefhi 1k
-Rrl rl vreflo 1k
 Vin c1t 0 dc {level} ac 1
-X1 c1t vrefhi vreflo vhi vlo vdd 0 vwin
-Cl_hi vhi 0 {{1f*cspread}}
-Cl_lo vlo 0 {{1f*cspread}}
-
+{cell}
 .control
 set num_threads=1
 {control}
@@ -74,17 +79,8 @@ DECK = """\
 {includes}
 
 Vdd vdd 0 {vdd}
-* The ladder's taps have a few hundred ohm of source resistance; 1 kohm is the worse case.
-Vrh rh 0 {high}
-Vrl rl 0 {low}
-Rrh rh vrefhi 1k
-Rrl rl vreflo 1k
 Vin c1t 0 pwl({pwl})
-X1 c1t vrefhi vreflo vhi vlo vdd 0 vwin
-* a flip-flop's input and its wire on each output
-Cl_hi vhi 0 {{1f*cspread}}
-Cl_lo vlo 0 {{1f*cspread}}
-{extra}
+{cell}{extra}
 {guard}
 .control
 set num_threads=1
@@ -101,8 +97,8 @@ FILTER = """\
 Vvc vctrl 0 pwl({pwl})
 Vrh2 rh2 0 {high}
 Vrl2 rl2 0 {low}
-Rrh2 rh2 vrefhi2 1k
-Rrl2 rl2 vreflo2 1k
+Rrh2 rh2 vrefhi2 {{34.3k*rspread}}
+Rrl2 rl2 vreflo2 {{34.3k*rspread}}
 Rz vctrl c1f {{{r:.6g}*rspread}}
 C1 c1f 0 {{{c:.6g}*cspread}}
 X2 c1f vrefhi2 vreflo2 vhi2 vlo2 vdd 0 vwin
@@ -137,7 +133,7 @@ def deck(corner, netlist, label, corners, step, fine, data, vectors, extra="", w
             guard += lines[1:]
     return DECK.format(
         label=label, includes=spice.includes(corner).replace(str(corner.netlist), str(netlist)),
-        vdd=corner.vdd, high=high, low=low, pwl=pwl(corners), extra=extra, step=step,
+        vdd=corner.vdd, cell=CELL.format(high=high, low=low), pwl=pwl(corners), extra=extra, step=step,
         stop=corners[-1][0], data=data, vectors=vectors, guard="\n".join(guard), guard_control=control)
 
 
@@ -222,7 +218,8 @@ def load(corner, folder):
                     "let load%d = imag(i(vin)) / %.6g" % (k, -2 * np.pi * LOAD_FREQUENCY), "print load%d" % k]
     netlist = netlist_for(corner, folder)
     text = LOAD_DECK.format(label="load", includes=spice.includes(corner).replace(str(corner.netlist), str(netlist)),
-                            vdd=corner.vdd, high=high, low=low, level=levels[0], control="\n".join(control))
+                            vdd=corner.vdd, cell=CELL.format(high=high, low=low), level=levels[0],
+                            control="\n".join(control))
     found = spice.measures(spice.run(text, folder, "load"))
     missing = [k for k in range(len(levels)) if "load%d" % k not in found]
     if missing:
