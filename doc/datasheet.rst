@@ -271,12 +271,13 @@ Loop
 Performance
 -----------
 
-From one clean-clone run of the sign-off at commit 5912275 (every bench at tt, ss_hot and ff_cold).
+From one clean-clone run of the sign-off at commit 5918c63 (every bench at tt, ss_hot and ff_cold).
 "Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
 detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
 is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
 each corner to the blocks' own benches, with the controller's RTL in it. "Trip points" are C1's
-top plate at each window threshold's outer trip point (3-sigma offset and hysteresis included).
+top plate at each window threshold's outer trip point, 14 mV outside it (the window comparators'
+furthest measured trip, offset and hysteresis included).
 
 .. list-table::
    :header-rows: 1
@@ -298,59 +299,60 @@ top plate at each window threshold's outer trip point (3-sigma offset and hyster
        temperature ends
      - model, linear loop at each ratio's calibrated code
    * - Loop bandwidth over N = 16 to 24 at the trip points
-     - 4.58 to 20.6 MHz (tt), 3.38 to 27.4 MHz (ss_hot), 6.21 to 19.3 MHz (ff_cold)
+     - 4.57 to 20.7 MHz (tt), 3.23 to 27.5 MHz (ss_hot), 6.13 to 19.6 MHz (ff_cold)
      - model, linear loop with the fitted ring's local slope
    * - Phase margin, least over N
      - at the lock voltage 62.9 deg (tt), 57.2 deg (ss_hot), 61.2 deg (ff_cold); at the trip
-       points 59.4 deg (tt), 50.5 deg (ss_hot), 55.9 deg (ff_cold)
+       points 59.4 deg (tt), 50.4 deg (ss_hot), 55.7 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.24 us (tt), 1.38 us (ss_hot), 1.36 us (ff_cold), the slower direction
+     - 1.26 us (tt), 1.40 us (ss_hot), 1.22 us (ff_cold), the slower direction
      - model with the controller
    * - Cold-start calibration of all five ratios
      - two 2048-cycle counts a ratio (82 us of counting); KVCO 2, 1, 1, 0, 0 for N = 16 to 24 at tt
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.43 us (tt), 1.55 us (ss_hot), 1.36 us (ff_cold)
+     - 1.41 us (tt), 1.53 us (ss_hot), 1.52 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
-     - 14.0 to 23.5 MHz at the lock voltages, 8.3 to 32.3 MHz at the trip points, at least
-       39.8 deg (ss_hot, N = 18, low trip point), relock 1.51 us (ss_hot) or less
+     - 14.0 to 23.5 MHz at the lock voltages, 8.2 to 32.4 MHz at the trip points, at least
+       39.7 deg (ss_hot, N = 18, low trip point), relock 1.57 us (ss_hot) or less
      - model with the controller
    * - Lock error over 25 cycles
-     - 1.74 ps (tt, N = 24), 2.72 ps (tt, N = 16), 3.06 ps (ss_hot, N = 24), 6.17 ps (ss_hot,
-       N = 16), 0.28 ps (ff_cold, N = 24), 0.96 ps (ff_cold, N = 16)
+     - 1.61 ps (tt, N = 24), 2.64 ps (tt, N = 16), 2.61 ps (ss_hot, N = 24), 5.81 ps (ss_hot,
+       N = 16), 0.28 ps (ff_cold, N = 24), 0.95 ps (ff_cold, N = 16)
      - transistors, schematic; settling run
    * - Agreement of model and transistors on a 100 ps reference step
-     - 11.9 % (tt, N = 24), 1.9 % (tt, N = 16), 15.0 % (ss_hot, N = 24), 14.6 % (ss_hot, N = 16),
+     - 11.9 % (tt, N = 24), 1.8 % (tt, N = 16), 15.0 % (ss_hot, N = 24), 14.8 % (ss_hot, N = 16),
        7.6 % (ff_cold, N = 24), 1.4 % (ff_cold, N = 16); where it is above 5 % the model's search
        ends a third of a band from the transistor ring's position
      - model against the settling run
    * - Reference spur, N = 24
-     - -72.2 dBc (tt), -65.3 dBc (ss_hot), -89.3 dBc (ff_cold), estimated from vctrl ripple
+     - -72.8 dBc (tt), -66.2 dBc (ss_hot), -89.3 dBc (ff_cold), estimated from vctrl ripple, with the
+       window comparators on C1
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
-     - 1.17 mW
+     - 0.85 mW (1.17 mW before the hold ladder was switched off outside hold)
      - transistors, schematic; transistor run
    * - Static phase error, abs(mean) + 3 sigma, at the trip points and vdd/2
-     - 14.3 ps (tt, -40 C), 12.3 ps (tt, 105 C), 17.4 ps (ss_hot, -40 C), 14.8 ps (ss_hot, 105 C),
-       11.9 ps (ff_cold, -40 C), 9.7 ps (ff_cold, 105 C)
+     - 13.6 ps (tt, -40 C), 12.0 ps (tt, 105 C), 16.0 ps (ss_hot, -40 C), 14.3 ps (ss_hot, 105 C),
+       10.7 ps (ff_cold, -40 C), 9.6 ps (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench, 16 seeds
    * - Pump current at vdd/2
      - 43.9 uA (tt, -40 C), 48.0 uA (tt, 105 C), 34.9 uA (ss_hot, -40 C), 38.4 uA (ss_hot, 105 C),
        57.0 uA (ff_cold, -40 C), 62.3 uA (ff_cold, 105 C); up and down within 0.95 %, and within
-       1.47 % of their mean at vdd/2 over the trip points
+       1.49 % of their mean at vdd/2 over the trip points
      - transistors, schematic; pfdcp bench
    * - Pump charge into the real filter against its held current
      - 92.8 to 96.6 % per unit phase error from cpen's rise, worst deviation 7.5 % (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
    * - Shortest tile period while clk_en is high, tracking over -40 to 105 C at 1.45 C/us, N = 24
-     - 166.627 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.634 ps (ss_hot
+     - 166.627 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.635 ps (ss_hot
        heating, 13.2 us), 166.629 ps (ff_cold heating, 26.9 us), each in steady tracking between
        steps
      - model with the controller
    * - Relock at the far end of a ramp after calibration at the other end, N = 24
-     - 1.24 us (tt, 38 tracking steps of a third on the way), 1.35 us (ss_hot), 1.30 us (ff_cold);
+     - 1.22 us (tt, 38 tracking steps of a third on the way), 1.40 us (ss_hot), 1.32 us (ff_cold);
        lock held over every ramp
      - model with the controller
    * - Divider
@@ -360,6 +362,17 @@ top plate at each window threshold's outer trip point (3-sigma offset and hyster
    * - Tile clock edge, duty
      - 4.9 to 12.4 ps, 51.8 to 51.9 %
      - transistors, schematic; clkbuf bench
+   * - Clock gate, en swept over the ring period in 2 ps steps at 6.0 GHz (tt), 6.6 GHz (ss_hot)
+       and 11.6 GHz (ff_cold)
+     - shortest output pulse 49.05 % of a period (ss_hot, 105 C), no missing or extra cycle, output
+       at most 0.12 % of vdd with en low; opens two ring edges after en
+     - transistors, schematic; clkgate bench
+   * - Window comparators on C1's top plate
+     - 3-sigma offset 7.25 mV at most over 16 seeds, hysteresis 8.4 to 17.9 mV (centred on the
+       threshold, largest at -40 C), furthest trip 13.85 mV outside a threshold, response 40.3 ns
+       for 10 mV, kick-back 0.028 mV, input load 2.9 to 5.32 fF (over its 5 fF at ff_cold and
+       105 C), 8 to 16 uA
+     - transistors, schematic; vwin bench
 
 Not yet characterised
 ---------------------

@@ -383,7 +383,8 @@ in the README's results.
        for its last 7 minutes only the three loop points at N = 16, which signoff starts 28 minutes
        in, were running. The loop bench now runs its transistor run beside the model's fit and the
        settling run (14 to 15 minutes a point alone), and the CI run of 55eb610 that landed it took
-       3561 s (59.4 minutes); met
+       3561 s (59.4 minutes); with the window comparator and clock gate benches the clean-clone run
+       of 5918c63 took 58.9 minutes and 426 CPU minutes; met
    * - U7
      - With the window moved below vdd/2 + vdd/14 to meet U6, every search that kept the slower
        band left the lock voltage above the window, so a tracking step had to come before clk_en

@@ -74,7 +74,7 @@ N = 2 (8 + m).
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` at commit 5912275 on this machine
+Every figure below is from one clean-clone run of `.ci/run` at commit 5918c63 on this machine
 (empty HOME, `make test`, which ran pytest beside `signoff run signoff/tintrim.toml`), unless its
 row names another run. Its last line was `SIGNOFF OPEN`: every row that failed stands in the
 pending list. Rows marked transistors are schematics, pre-layout; rows marked model come from
@@ -106,62 +106,67 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | range_low | ≤ 4.0 GHz | 3.869 GHz | ff_cold, −40 °C | transistors, ring bench | met |
 | range_high | ≥ 6.0 GHz | 6.350 GHz | ff_cold, −40 °C | transistors, ring bench | met |
 | band_overlap | ≥ 25 % | 124.2 % | ss_hot, 105 °C | transistors, ring bench | met |
-| bandwidth_low | ≥ 5 MHz | 3.38 MHz | ss_hot, N = 24, −40 °C, high trip point | model | open: missed at ss_hot and tt (4.58 MHz), met at ff_cold (6.21 MHz) |
-| bandwidth_high | ≤ 20 MHz | 27.35 MHz | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot and tt (20.58 MHz), met at ff_cold (19.30 MHz) |
-| phase_margin | ≥ 55° | 50.5° | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot, met at tt (59.4°) and ff_cold (55.9°) |
-| relock | ≤ 4 us | 1.38 us | ss_hot, 16 → 24 | model with the controller | met |
+| bandwidth_low | ≥ 5 MHz | 3.23 MHz | ss_hot, N = 24, −40 °C, high trip point | model | open: missed at ss_hot and tt (4.57 MHz), met at ff_cold (6.13 MHz) |
+| bandwidth_high | ≤ 20 MHz | 27.49 MHz | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot and tt (20.70 MHz), met at ff_cold (19.56 MHz) |
+| phase_margin | ≥ 55° | 50.4° | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot, met at tt (59.4°) and ff_cold (55.7°) |
+| relock | ≤ 4 us | 1.40 us | ss_hot, 16 → 24 | model with the controller | met |
 | jitter | ≤ 5 ps | | | model estimate | open: not built |
-| ref_spur | ≤ −35 dBc | −65.3 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
-| static_phase_error | ≤ 20 ps | 17.4 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
-| power | ≤ 13 mW | 1.17 mW | tt, N = 24 | transistors, transistor run | met |
+| ref_spur | ≤ −35 dBc | −66.2 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
+| static_phase_error | ≤ 20 ps | 16.0 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
+| power | ≤ 13 mW | 0.85 mW | tt, N = 24 | transistors, transistor run | met |
 | model_agreement | ≤ 20 % | 15.0 % | ss_hot, N = 24 | model and transistors | met |
-| lock_typical | ≤ 50 ps | 1.74 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | 6.17 ps | ss_hot, N = 16 | transistors, settling run | met |
+| lock_typical | ≤ 50 ps | 1.61 ps | tt, N = 24 | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 5.81 ps | ss_hot, N = 16 | transistors, settling run | met |
 | logic_bench | 0 | 0 failures of 371 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
-| relock_fast (stretch) | ≤ 2 us | 1.38 us | ss_hot | model with the controller | met |
-| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 8.33 to 32.3 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
-| fallback_phase_margin (stretch) | ≥ 55° | 39.8° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
-| fallback_relock (stretch) | ≤ 4 us | 1.51 us | ss_hot | model with the controller | met |
+| relock_fast (stretch) | ≤ 2 us | 1.40 us | ss_hot | model with the controller | met |
+| fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 8.24 to 32.4 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
+| fallback_phase_margin (stretch) | ≥ 55° | 39.7° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
+| fallback_relock (stretch) | ≤ 4 us | 1.57 us | ss_hot | model with the controller | met |
 | range rows with wire load ×2 (stretch) | | 3.858 / 6.362 GHz, 109.7 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
 | temp_hold_margin (project) | ≥ 0 mV | −1112 mV | ff_cold | transistors, ring bench | open: missed at fixed codes |
 | fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.921 to 1.148 | ff_cold, −40 °C | transistors, ring bench | met |
 | the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.922 to 1.143 | ff_cold, −40 °C | transistors, ring bench | met |
-| window_top_room (project) | ≥ 25 mV | 100.5 mV | tt, −40 °C | transistors, ring bench | met |
-| window_bottom_room (project) | ≥ 25 mV | 272 mV | ss_hot, −40 °C | transistors, ring bench | met |
-| window_step_room (project) | ≥ 0 mV | 24.9 mV | ss_hot, −40 °C | transistors, ring bench | met |
+| window_top_room (project) | ≥ 25 mV | 99.5 mV | tt, −40 °C | transistors, ring bench | met |
+| window_bottom_room (project) | ≥ 25 mV | 271 mV | ss_hot, −40 °C | transistors, ring bench | met |
+| window_step_room (project) | ≥ 0 mV | 11.9 mV | ss_hot, −40 °C | transistors, ring bench | met |
 | loop_count, loop_correction (project) | 0 | 0 | every point | transistors, transistor run | met |
 | pump_charge (project) | ≤ 10 % | 7.52 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
-| pump_range (project) | ≤ 10 % | 1.47 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
-| ramp_relock (project) | ≤ 4 us | 1.35 us | ss_hot, −40 to 105 °C | model with the controller | met |
+| pump_range (project) | ≤ 10 % | 1.49 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
+| ramp_relock (project) | ≤ 4 us | 1.40 us | ss_hot, −40 to 105 °C | model with the controller | met |
 | ramp_period (project) | ≥ 166.667 ps | 166.627 ps | tt, −40 to 105 °C | model with the controller | open: missed at every corner, from the pump's ripple in steady tracking |
+| clkgate_min_pulse, clkgate_count, clkgate_off (project) | ≥ 45 %, 0, ≤ 10 % | 49.05 %, 0, 0.12 % | ss_hot, 105 °C; every point; ff_cold | transistors, clkgate bench | met |
+| vwin_offset, vwin_hysteresis (project) | ≤ 8 mV, ≥ 5 mV | 7.25 mV, 8.41 mV | ss_hot, 105 °C | transistors, vwin bench, 16 seeds | met |
+| vwin_response, vwin_kickback (project) | ≤ 50 ns, ≤ 0.5 mV | 40.3 ns, 0.028 mV | ss_hot, 105 °C; ff_cold, −40 °C | transistors, vwin bench | met |
+| vwin_load (project) | ≤ 5 fF | 5.32 fF | ff_cold, 105 °C | transistors, vwin bench | open: missed at ff_cold and 105 °C alone |
 
 The loop bench makes the controller's last search decision from its own ring runs: at tt it runs
 (34, 1) with KVCO 0 at N = 24 (Kvco/N 43.7 MHz/V, lock voltage 0.350 V), and at ss_hot (16, 1)
 with KVCO 0 (53.7 MHz/V, 0.323 V). The model's own search ends a third of a band lower, at fine 0,
-at both, so the agreement there is 11.9 and 15.0 %, against 1.9 % at tt and N = 16 where both end
-at (60, 2); it is 7.6 % and 1.4 % at ff_cold and 14.6 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
+at both, so the agreement there is 11.9 and 15.0 %, against 1.8 % at tt and N = 16 where both end
+at (60, 2); it is 7.6 % and 1.4 % at ff_cold and 14.8 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
 (sideband = Kvco A / 2 fref), not a spectrum of the transistor ring. No jitter figure is given,
 because the jitter budget is not built.
 
 In the model at tt the cold start calibrates all five ratios and picks KVCO 2, 1, 1, 0, 0 for
-N = 16 to 24. Relock takes 1.24 us at tt, 1.38 us at ss_hot and 1.36 us at ff_cold. The search
+N = 16 to 24. Relock takes 1.26 us at tt, 1.40 us at ss_hot and 1.22 us at ff_cold. The search
 after a ratio change starts at the new ratio's stored code moved by the running loop's drift, and
 ends with two decisions at the fine tap. An equal ratio write after a 25 mV supply step searches
-once and relocks in 1.36 to 1.55 us. With calibration forced to fail high, every ratio runs with
-all segments on and the pump at 3/4 or 1/2 current and relocks within 1.51 us. After a
+once and relocks in 1.41 to 1.53 us. With calibration forced to fail high, every ratio runs with
+all segments on and the pump at 3/4 or 1/2 current and relocks within 1.57 us. After a
 calibration at one temperature end and a ramp to the other with tracking in thirds, the loop
-holds lock over the ramp and relocks in 1.35 us at most (ss_hot, heating). The logic bench runs the shipped controller around
+holds lock over the ramp and relocks in 1.40 us at most (ss_hot, heating). The logic bench runs the shipped controller around
 the model through 371 checks, each named after the review finding it covers.
 
 The open rows stand in `signoff/pending` with their reasons. In short:
 
 - The bandwidth and margin rows are met at every lock voltage and at ff_cold, but not at the
-  window's outer trip points at tt and ss_hot. The model's ring now follows the ring bench's
-  slope there (within 8 % at tt and 13 % at ss_hot), and what is left is the ring's own spread of
+  window's outer trip points at tt and ss_hot, which lie 14 mV outside the thresholds, the window
+  comparators' furthest measured trip. The model's ring follows the ring bench's slope there
+  (within 8 % at tt and 13 % at ss_hot in the run of 5912275), and what is left is the ring's own spread of
   gain: the loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high one,
   more than the factor of 4 the two rows allow. Three attempts are recorded (design failure
   notes): the third, the pump at 1/2 below vdd/2 and 3/4 above it by a zone comparator, met the
@@ -174,13 +179,15 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   now ends before clk_en rises; what is left is the pump's ripple while the loop follows the
   drifting ring between steps, which no gate can remove.
 - The detector's reset pulse is 26.2 ps at ff_cold and −40 °C, under the 30 ps of its budget,
-  and the hold settles in 49.6 ns at ss_hot, over its 40 ns. The static phase error is now met
-  at every corner (17.4 ps at most), because the narrow window keeps vctrl nearer vdd/2, where
-  the pump's up and down currents match better.
+  and the hold settles in 49.6 ns at ss_hot, over its 40 ns. The static phase error is met at
+  every corner (16.0 ps at most), because the narrow window keeps vctrl nearer vdd/2, where the
+  pump's up and down currents match better.
+- The window comparators' input load is 5.32 fF at ff_cold and 105 °C, over its 5 fF; a shorter
+  input pair would cost offset, which is already 7.25 of its 8 mV at ss_hot.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
-- The whole CI run of 55eb610 took 3561 s (59.4 minutes) on 8 cores when it landed, within the
-  60 it must stay within, with 39 s to spare (below).
+- The whole CI run took 58.9 minutes on 8 cores (clean-clone run of 5918c63), within the 60 it
+  must stay within; the CI run of 55eb610 took 3561 s (59.4 minutes) when it landed.
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
@@ -188,16 +195,10 @@ tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not 
 
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took 64.3 minutes of
-wall time and 438 CPU minutes, over the 60 minutes CI must stay within: 59.5 minutes for the
-benches (pytest runs beside them) and 3.7 for the logic fault. For the last 7 minutes of the
-benches only the three loop points at N = 16 were running, because signoff starts them 28
-minutes in and each ran its phases in turn. Since that run the loop bench runs its transistor
-run in a second process beside the model's fit and the settling run, which took a point alone
-from about 22 to 14 to 15 minutes of wall time (`signoff sim` of each of the six loop points at
-commit d85bd17, every loop row met). The CI run of 55eb610 that landed it took 3561 s
-(59.4 minutes) in all; its CPU per bench point is not on record, so the table keeps the figures
-of the run of 5912275. Signoff runs the logic bench twice (once more for
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took 58.9 minutes of
+wall time and 426 CPU minutes, within the 60 minutes CI must stay within, of which the logic fault
+took 3.8 (227 s). The loop bench runs its transistor run in a second process beside the model's
+fit and the settling run. Signoff runs the logic bench twice (once more for
 the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
 bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
 thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
@@ -205,13 +206,15 @@ of sources in `build/model-cache` and shared by every bench (`make model-build`)
 
 | bench | points | CPU a point |
 |---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 422 to 652 s at wire ×1, 263 to 428 s at ×2; 95 to 115 s for the drift row |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 465 to 509 s |
-| divider | 6 (3 corners × −40 and 105 °C) | 190 to 201 s |
-| clkbuf | 3 | 2.5 to 3.9 s |
-| loop | 6 (3 corners × N = 16 and 24) | 1567 to 1798 s: fit 269 to 323, settling run 533 to 617, pre-run 73 to 124, transistor run 633 to 760 |
-| model | 3 | 1527 to 1787 s: block measurements 591 to 829, cold start 196 to 206, relock 65 to 66, fallback 86 to 92, each ramp 290 to 312 |
-| logic | 1, and once more for the logic fault | 1191 s (longest case 200 s) |
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 399 to 551 s at wire ×1, 260 to 418 s at ×2; 89 to 115 s for the drift row |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 390 to 444 s |
+| divider | 6 (3 corners × −40 and 105 °C) | 180 to 197 s |
+| clkbuf | 3 | 2.5 to 3.0 s |
+| clkgate | 6 (3 corners × −40 and 105 °C) | 36 to 87 s (this run also ran the three corners without a temperature, for a row that lacked its temperature list) |
+| vwin | 6 (3 corners × −40 and 105 °C) | 38 to 75 s |
+| loop | 6 (3 corners × N = 16 and 24) | 1511 to 1855 s: fit 220 to 313, settling run 530 to 606, pre-run 89 to 137, transistor run 627 to 788 |
+| model | 3 | 1338 to 1563 s: block measurements 533 to 755, cold start 178 to 180, relock 45 to 47, fallback 72 to 79, each ramp 247 to 268 |
+| logic | 1, and once more for the logic fault | 1242 s (longest case 203 s) |
 
 ## Using it
 
