@@ -47,7 +47,7 @@ def deck(corner, plan, guard, guard_control):
         "* en from a logic driver, low until the sweep",
         "Ven ensrc 0 pulse({vdd} 0 %.6g %.6g %.6g %.6g %.6g)"
         % (plan.first_en, EDGE, EDGE, plan.en_period / 2 - EDGE, plan.en_period),
-        spice.inverter("e", "en", "ensrc", 2),
+        *spice.inverter("e", "en", "ensrc", 2),
         "Cw_en en 0 {1f*wscale*cspread}",
         "Xgate tap en gated vdd 0 clkgate",
         "Cw_gated gated 0 {1f*wscale*cspread}",

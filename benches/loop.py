@@ -45,11 +45,8 @@ TRAN_ATTEMPTS = [".option rshunt=1e10", ".option rshunt=1e9", ".option rshunt=1e
 def driver(name, source, out, fins=2):
     """Two transistor inverters: a clock with real edges into a block input."""
     mid = "%s_mid" % name
-    return [ring._device("N%s1p" % name, mid, source, "vdrv", "vdrv", "pmos_lvt", fins, "20n"),
-            ring._device("N%s1n" % name, mid, source, "0", "0", "nmos_lvt", fins, "20n"),
-            ring._device("N%s2p" % name, out, mid, "vdrv", "vdrv", "pmos_lvt", fins, "20n"),
-            ring._device("N%s2n" % name, out, mid, "0", "0", "nmos_lvt", fins, "20n"),
-            "Cw_%s %s 0 {0.15f*wscale*cspread}" % (mid, mid)]
+    return (spice.inverter(name + "1", mid, source, fins, "vdrv") + spice.inverter(name + "2", out, mid, fins, "vdrv")
+            + ["Cw_%s %s 0 {0.15f*wscale*cspread}" % (mid, mid)])
 
 
 def ref_source(name, first_edge):

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tintrim import spice, vwin, window  # noqa: E402
+from tintrim import pfdcp, spice, vwin, window  # noqa: E402
 
 SEEDS = range(1, 17)
 
@@ -260,9 +260,9 @@ def main():
                 outer[name].append(up - threshold if name == "hi" else threshold - down)
 
     spice.figure("hysteresis_mv", min(hysteresis) * 1e3)
-    spice.figure("hi_offset_mv", vwin.mean_3sigma(offsets["hi"]) * 1e3)
-    spice.figure("lo_offset_mv", vwin.mean_3sigma(offsets["lo"]) * 1e3)
-    spice.figure("offset_mv", max(vwin.mean_3sigma(offsets[name]) for name in offsets) * 1e3)
+    spice.figure("hi_offset_mv", pfdcp.mean_3sigma(offsets["hi"]) * 1e3)
+    spice.figure("lo_offset_mv", pfdcp.mean_3sigma(offsets["lo"]) * 1e3)
+    spice.figure("offset_mv", max(pfdcp.mean_3sigma(offsets[name]) for name in offsets) * 1e3)
     spice.figure("outer_trip_mv", max(np.mean(outer[n]) + 3 * np.std(outer[n], ddof=1) for n in outer) * 1e3)
     spice.figure("load_ff", capacitance * 1e15)
     spice.figure("response_ns", slowest * 1e9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tintrim import vwin
+from tintrim import pfdcp, vwin
 from tintrim.measure import MeasureError
 
 VDD = 0.7
@@ -73,13 +73,14 @@ def test_offset_and_hysteresis():
         vwin.offset_and_hysteresis(float("nan"), 0.4, 0.4)
 
 
-def test_mean_3sigma():
-    assert vwin.mean_3sigma([0.001, 0.003]) == pytest.approx(0.002 + 3 * np.sqrt(2e-6))
-    assert vwin.mean_3sigma([-0.001, -0.003]) == pytest.approx(0.002 + 3 * np.sqrt(2e-6))
-    with pytest.raises(MeasureError):
-        vwin.mean_3sigma([0.001])
-    with pytest.raises(MeasureError):
-        vwin.mean_3sigma([0.001, float("nan")])
+def test_offsets_over_seeds_as_the_pump_bench():
+    # the bench takes the pump bench's |mean| + 3 sigma of the seeds' offsets, in volts
+    assert pfdcp.mean_3sigma([0.001, 0.003]) == pytest.approx(0.002 + 3 * np.sqrt(2e-6))
+    assert pfdcp.mean_3sigma([-0.001, -0.003]) == pytest.approx(0.002 + 3 * np.sqrt(2e-6))
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.mean_3sigma([0.001])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.mean_3sigma([0.001, float("nan")])
 
 
 def test_response_time():

@@ -804,18 +804,14 @@ PUMP_OFFSET = 200e-12
 PUMP_TMAX = "10p"
 
 
-def _fet(name, drain, gate, source, bulk, model, fins, length="20n"):
-    return ring._device(name, drain, gate, source, bulk, model, fins, length)
-
-
 def pump_deck(corner, folder):
     drivers = []
     for name, src in (("ref", "refs"), ("div", "divs")):
         mid = name + "i"
-        drivers += [_fet("N%s1" % name, mid, src, "vdd", "vdd", "pmos_lvt", 4),
-                    _fet("N%s2" % name, mid, src, "0", "0", "nmos_lvt", 4),
-                    _fet("N%s3" % name, name, mid, "vdd", "vdd", "pmos_lvt", 4),
-                    _fet("N%s4" % name, name, mid, "0", "0", "nmos_lvt", 4),
+        drivers += [spice.device("N%s1" % name, mid, src, "vdd", "vdd", "pmos_lvt", 4),
+                    spice.device("N%s2" % name, mid, src, "0", "0", "nmos_lvt", 4),
+                    spice.device("N%s3" % name, name, mid, "vdd", "vdd", "pmos_lvt", 4),
+                    spice.device("N%s4" % name, name, mid, "0", "0", "nmos_lvt", 4),
                     "Cw_%s %s 0 {0.15f*wscale*cspread}" % (mid, mid)]
     wires = ["Cw_%s %s 0 {1f*wscale*cspread}" % (n, n)
              for n in ("ref", "div", "up", "upb", "dn", "dnb", "ibias", "vbp", "vmid")]
@@ -829,7 +825,7 @@ def pump_deck(corner, folder):
     return PUMP_DECK.format(
         includes=spice.includes(corner), vdd=corner.vdd, mid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
         width=PERIOD / 2 - EDGE, period=PERIOD, drivers="\n".join(drivers),
-        header=_fet("Nhdr", "hdr", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
+        header=spice.device("Nhdr", "hdr", "vbp", "vdd", "vdd", "pmos_lvt", 4, "40n"),
         wires="\n".join(wires), cases="\n".join(cases), guard="\n".join(guard), guard_control=guard_control)
 
 
@@ -874,14 +870,14 @@ def divider_deck(corner, data):
         lines += ["* N = %d" % ndiv(ratio),
                   # a sine through the vco's tap inverter gives ring-like edges
                   "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %.6g)" % (index, index, fin),
-                  _fet("Nc%dp" % index, "clk%d" % index, "src%d" % index, "vdd", "vdd", "pmos_lvt", 3),
-                  _fet("Nc%dn" % index, "clk%d" % index, "src%d" % index, "0", "0", "nmos_lvt", 3),
-                  _fet("Nr%dp" % index, "rstb%d" % index, "rel", "vdd", "vdd", "pmos_lvt", 2),
-                  _fet("Nr%dn" % index, "rstb%d" % index, "rel", "0", "0", "nmos_lvt", 2),
+                  spice.device("Nc%dp" % index, "clk%d" % index, "src%d" % index, "vdd", "vdd", "pmos_lvt", 3),
+                  spice.device("Nc%dn" % index, "clk%d" % index, "src%d" % index, "0", "0", "nmos_lvt", 3),
+                  spice.device("Nr%dp" % index, "rstb%d" % index, "rel", "vdd", "vdd", "pmos_lvt", 2),
+                  spice.device("Nr%dn" % index, "rstb%d" % index, "rel", "0", "0", "nmos_lvt", 2),
                   "Xd2_%d clk%d rstb%d q%d qb%d vdd 0 div2" % (index, index, index, index, index),
                   "Xdm_%d q%d %s rstb%d out%d vdd 0 divm" % (index, index, bits, index, index),
-                  _fet("Np%dp" % index, "pfd%d" % index, "out%d" % index, "vdd", "vdd", "pmos_lvt", 2),
-                  _fet("Np%dn" % index, "pfd%d" % index, "out%d" % index, "0", "0", "nmos_lvt", 2),
+                  spice.device("Np%dp" % index, "pfd%d" % index, "out%d" % index, "vdd", "vdd", "pmos_lvt", 2),
+                  spice.device("Np%dn" % index, "pfd%d" % index, "out%d" % index, "0", "0", "nmos_lvt", 2),
                   "Cw_pfd%d pfd%d 0 {0.15f*wscale*cspread}" % (index, index)]
         lines += ["Cw_%s%d %s%d 0 {1f*wscale*cspread}" % (n, index, n, index)
                   for n in ("clk", "rstb", "q", "qb", "out")]

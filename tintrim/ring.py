@@ -303,14 +303,6 @@ def settle_cycles(before, after, base=SETTLE_CYCLES):
 
 # decks
 
-_device = spice.device
-
-
-def _inverter(name, inp, out):
-    return [_device("N%sp" % name, out, inp, "vdd", "vdd", "pmos_lvt", 2, "20n"),
-            _device("N%sn" % name, out, inp, "0", "0", "nmos_lvt", 2, "20n")]
-
-
 def _bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
@@ -322,7 +314,7 @@ def bias_lines():
     """The bias block, its ibias sunk from a diode like the pump's, and vbp for the header."""
     return ["* bias block",
             "Xbias ibias vbp vdd 0 bias",
-            _device("Nibias", "ibias", "ibias", "vdd", "vdd", "pmos_lvt", 24, "60n"),
+            spice.device("Nibias", "ibias", "ibias", "vdd", "vdd", "pmos_lvt", 24, "60n"),
             "Cw_ibias ibias 0 {1f*wscale*cspread}",
             "Cw_vbp vbp 0 {1f*wscale*cspread}", ""]
 
@@ -383,7 +375,7 @@ def vco_deck(corner, points, starts, stop, step, path, temp=None, bias_block=Tru
         lines.append("Cw_%s %s 0 {1f*wscale*cspread}" % (tap, tap))
         for index in range(2):
             load = "%s_l%d" % (tap, index)
-            lines += _inverter(load, tap, load)
+            lines += spice.inverter(load, load, tap, 2)
             lines.append("Cw_%s %s 0 {0.15f*wscale*cspread}" % (load, load))
     # Gmin stepping can meet a singular matrix at the internal drain node of a
     # varactor (drain tied to source), so the operating point goes straight to

@@ -128,17 +128,17 @@ def device(name, drain, gate, source, bulk, model, fins, length="20n"):
 
 
 def inverter(name, out, inp, nfin, supply="vdd"):
-    return "\n".join([device("N%sp" % name, out, inp, supply, supply, "pmos_lvt", nfin),
-                      device("N%sn" % name, out, inp, "0", "0", "nmos_lvt", nfin)])
+    return [device("N%sp" % name, out, inp, supply, supply, "pmos_lvt", nfin),
+            device("N%sn" % name, out, inp, "0", "0", "nmos_lvt", nfin)]
 
 
 def clock_tap(period):
     """A clock at period on node tap, a ring-like node into an inverter like the oscillator's tap."""
     edge = 0.2 * period
     return ["Vsrc src 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (period / 2, edge, edge, period / 2 - edge, period),
-            inverter("r", "ring", "src", 8),
+            *inverter("r", "ring", "src", 8),
             "Cw_ring ring 0 {1f*wscale*cspread}",
-            inverter("t", "tap", "ring", 3),
+            *inverter("t", "tap", "ring", 3),
             "Cw_tap tap 0 {1f*wscale*cspread}"]
 
 

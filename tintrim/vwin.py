@@ -53,14 +53,6 @@ def offset_and_hysteresis(rising, falling, threshold):
     return 0.5 * (rising + falling) - threshold, hysteresis
 
 
-def mean_3sigma(values):
-    """|mean| + 3 sigma (sample) over seeds."""
-    v = np.asarray(values, dtype=float)
-    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
-        raise MeasureError("need two or more finite values")
-    return abs(v.mean()) + 3.0 * v.std(ddof=1)
-
-
 def response_time(t, out, level, start, stop, rising):
     """Time from start to the output's first crossing of level in the given direction before stop."""
     t, out = _samples(t, out)
