@@ -295,7 +295,7 @@ furthest measured trip, offset and hysteresis included).
      - 92 MHz at -40 C, 114 MHz at 105 C; Kvco at KVCO 0 0.97 and 1.18 GHz/V
      - transistors, schematic; ring bench
    * - Loop bandwidth over N = 16 to 24 at the lock voltage
-     - 10.6 to 14.6 MHz (tt), 11.9 to 19.6 MHz (ss_hot), 10.1 to 13.7 MHz (ff_cold), both
+     - 10.6 to 14.6 MHz (tt), 11.9 to 19.6 MHz (ss_hot), 10.0 to 13.7 MHz (ff_cold), both
        temperature ends
      - model, linear loop at each ratio's calibrated code
    * - Loop bandwidth over N = 16 to 24 at the trip points

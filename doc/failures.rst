@@ -949,6 +949,29 @@ Clock gate bench over its CPU budget
    gave a shortest pulse of 50.074 % at 2 ps and 50.086 % at 1 ps (126 CPU s), with no count
    error in either.
 
+Code register at the bank
+-------------------------
+
+Register clocked too slowly at the slow codes
+   A register at the bank, built and benched on a side branch and not merged, brought the
+   reference into the ring's domain by two flip-flops on the ring divided by 4 and loaded all
+   nine code bits on one edge. At ss_hot and 105 C the ring at FTRIM 63, KVCO 3 and vdd/2 runs
+   at 2.4 GHz, the load came after the logic's outputs had moved on, and the carry bench found
+   bit 0 not moved after (63, 2) to (64, 0). On the ring divided by 2 every code loaded.
+
+Short period at every carry
+   With the register on the ring divided by 2, every carry the bench stepped (31 to 32, 63 to 64
+   and their fine carries, both ways, KVCO 3, vctrl at vdd/2) gave one ring period short of the
+   faster setting's by 4.6 ps or more: 21.4 and 26.6 ps at most at tt (-40 and 105 C), 29.9 and
+   32.6 ps at ss_hot, 14.2 and 21.3 ps at ff_cold, against 0 within 0.05 ps. The same steps
+   applied straight to the vco's code lines, all nine bits at once, came out shorter still (17.1
+   to 20.2 ps at 31 to 32 and its fine carries at tt), and a fine step that switches two cells
+   gave none, so the cause lies in the bank's own response to a carry (the charge that 31 to 64
+   cells and their nets exchange with a ring node in mid-swing), not in the register. It has not
+   been isolated yet. No period exceeded the slower setting's by more than 0.1 fine step. The
+   clock gate holds clk_en low from one cycle before every tracking step, so the tile clock does
+   not see these periods.
+
 Window comparators
 ------------------
 
