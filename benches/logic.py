@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.params import Params  # noqa: E402
-from model.sim import REF_START, Build, Scenario, simulate  # noqa: E402
+from model.sim import REF_START, Build, Scenario, _ops_memory, simulate  # noqa: E402
 from tintrim import logic, rtl, spice, window  # noqa: E402
 from tintrim.logic import Events, LogicError  # noqa: E402
 from tintrim.spice import SimulationError, cpu_seconds  # noqa: E402
@@ -859,6 +859,77 @@ def judge_fast_start(bench, case, run, codes, ratio, write, binary):
     return None if locked is None else locked - write
 
 
+def ratio_writes(ops, fref):
+    """(time, edge) of every RATIO write, edge the reference edge that ends its bus cycle, on
+    which the registers take it. The bus cycles are the model driver's, one op a cycle."""
+    _, cycles = _ops_memory(ops, fref)
+    ordered = sorted(ops, key=lambda op: op[0])
+    return [(op[0], cycle + 1) for op, (cycle, kind, addr) in zip(ordered, cycles)
+            if kind == "w" and addr == RATIO]
+
+
+def on_edge(t, fref, start=REF_START):
+    """Index of the reference edge at time t, which must lie on one."""
+    edge = logic.edge_index(t, fref, start)
+    if abs(t - start - edge / fref) > 0.01 / fref:
+        raise LogicError("%.6f us lies between reference edges" % (t * 1e6))
+    return edge
+
+
+def fast_release_cycles(ftrim, divrstb, searches, writes, fref, start=REF_START):
+    """Reference cycles from the edge that takes a ratio write to the release of the search it
+    starts, for every search whose first one-band step finds the flip. Such a search has four
+    count windows: the start code, its neighbour, and the two fine decisions at the faster of the
+    two and at that band or the next. searches are (open, release) and writes (time, edge).
+    Returns (write time, cycles) pairs."""
+    found = []
+    edges = [edge for _, edge in writes]
+    if any(not np.isfinite(t) for t, _ in writes) or np.any(np.diff(edges) <= 0):
+        raise LogicError("write times are not finite or their edges not increasing")
+    for opened, release in searches:
+        if not (np.isfinite(opened) and np.isfinite(release) and opened < release):
+            raise LogicError("search from %r to %r" % (opened, release))
+        first, last = on_edge(opened, fref, start), on_edge(release, fref, start)
+
+        # The write that this search serves is the last before the release, taken no earlier
+        # than the edge before the one that opens the loop.
+        served = [(t, edge) for t, edge in writes if first - 1 <= edge < last]
+        if not served:
+            continue
+        write, edge = served[-1]
+        seen = logic.trials(ftrim, divrstb, write, release)
+        if len(seen) != 4 or abs(seen[1] - seen[0]) != 1 or seen[2] != min(seen[:2]) or seen[3] - seen[2] not in (0, 1):
+            continue
+        found.append((write, last - edge))
+    return found
+
+
+def release_counts(counted):
+    """(cycles, [case of each fast start]) from (cycles, case, write) notes, fewest cycles first."""
+    if not counted:
+        raise LogicError("no fast start release counted")
+    by_count = {}
+    for cycles, case, _ in counted:
+        by_count.setdefault(int(cycles), []).append(case)
+    return sorted(by_count.items())
+
+
+def note_release_cycles(bench, runs):
+    """Keeps the release count of every fast start that finds the flip at its first step, over
+    every run that came back."""
+    def count():
+        for case, run in sorted(runs.items()):
+            if isinstance(run, BaseException):
+                continue
+            writes = ratio_writes(run.scenario.ops, run.params.fref)
+            for write, cycles in fast_release_cycles(run["ftrim"], run["divrstb"], run.searches(), writes,
+                                                     run.params.fref):
+                bench.notes.setdefault("release_cycles", []).append((cycles, case, write))
+        return []
+
+    bench.check("fast", "fast start release count", count)
+
+
 def case_fast_start(bench, base):
     codes = stored(base)
     locked_at = SETUP_S + SEARCH_S + LOCK_LIMIT_S
@@ -1096,6 +1167,13 @@ def main():
     for judge in judges:
         judge()
 
+    if "fast" in groups:
+        started = cpu_seconds()
+        note_release_cycles(bench, bench.runs)
+        print("fast start release counts taken in %.2f cpu s" % (cpu_seconds() - started))
+        bench.check("fast", "fast start release counted", logic.present, bench.notes.get("release_cycles", []),
+                    "fast start that finds the flip at its first step")
+
     spice.figure("failures", bench.failures)
     spice.figure("checks", bench.checks)
     spice.figure("unknown_outputs", unknown)
@@ -1108,6 +1186,15 @@ def main():
     fast = bench.notes.get("fast_relock")
     if fast:
         spice.figure("fast_start_relock_us", max(fast) * 1e6)
+    counted = bench.notes.get("release_cycles")
+    if counted:
+        counts = release_counts(counted)
+        for value, cases in counts:
+            print("fast start release: %d cycles from the edge that takes the write, in %d fast starts (%s)" % (
+                value, len(cases), ", ".join(sorted(set(cases)))))
+        spice.figure("release_cycles", counts[-1][0])
+        spice.figure("release_cycles_min", counts[0][0])
+        spice.figure("release_counted", len(counted))
     tile = outcome.get("tile")
     if tile and tile[0] is not None:
         spice.figure("min_tile_period_ps", tile[0] * 1e12)
