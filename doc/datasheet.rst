@@ -81,8 +81,9 @@ Controller
 ----------
 
 ``tintrim_ctrl`` (SystemVerilog, ``rtl/``) runs on the 250 MHz reference and drives every
-control pin of the analog block. After reset it holds vctrl at vdd/2 with the pump off and the
-tile clock gated. Setting MODE.enable starts the cold start: every ratio without a valid stored
+control pin of the analog block. After reset it holds vctrl at the hold tap (vtap 00,
+vdd/2 - vdd/56, 0.3375 V at 0.7 V) with the pump off, the divider held and the tile clock gated,
+at FTRIM 64, fine 0 and KVCO 3. Setting MODE.enable starts the cold start: every ratio without a valid stored
 code is searched and calibrated in turn (about 18 us each, 88 us for all five), and then the
 current ratio is searched and the loop released. A write to RATIO starts a search of the new
 ratio with its stored KVCO code, corrected by one step per 12 codes that the search ends away
@@ -113,11 +114,12 @@ window's frequency centre. A search for the gain calibration stops at band k wit
 decisions. For example, a ratio stored at FTRIM 24 whose loop ran at ratio 0 at (51, 1) after
 calibrating at FTRIM 52 starts at code 23.
 
-A fast start that finds the flip at its first step takes 247 reference cycles (0.99 us) from the
-write to the release, 38 more for each further step, and a search that falls back to the binary
-search about 2.3 us. At release the divider restarts on a rising reference edge, and cpen rises and
-hold falls on the following falling edge. Lock is declared after 352 reference cycles without a
-slip of the divider against the reference, and the tile clock (clk_en) rises with it.
+A fast start that finds the flip at its first step releases the loop 246 reference cycles (0.984 us)
+after the reference edge that takes the RATIO write (the edge that ends its bus cycle), 38 more for
+each further step, and a search that falls back to the binary search about 2.3 us. At release the
+divider restarts on a rising reference edge, and cpen rises and hold falls on the following falling
+edge. Lock is declared after 352 reference cycles without a slip of the divider against the
+reference, and the tile clock (clk_en) rises with it.
 
 With MODE.tracking set, vwin on C1's top plate moves the position one third of a band in lock, at
 most once in 1 us (250 cycles): vhi held for 64 cycles steps it faster (position - 1), vlo slower

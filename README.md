@@ -11,7 +11,8 @@ oscillator is tuned. A 7-bit switched-capacitor bank (FTRIM) on each ring node s
 loop gain Kvco/N can be held near one value across ratios and corners. The bank is built of
 identical unit cells (bit k is 2^k of them), and two fine bits switch one more cell onto one or two
 of the three ring nodes, for steps of a third of a band with carries of the same size. The
-controller does not drive the fine bits yet; the loop runs with them low.
+controller drives the fine bits beside FTRIM: the search's last two decisions place the position
+3 FTRIM + fine, and each tracking step moves it by one fine step.
 
 ```
  ref 250M ─►┌─────┐ up/dn ┌──────┐ vctrl ┌──────────────────────────┐ ring ┌─────────┐ ┌────────┐
