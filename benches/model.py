@@ -337,6 +337,124 @@ def print_relock(name, value):
         print("%s: no relock within the %.0f us window" % (name, RELOCK_WINDOW * 1e6), flush=True)
 
 
+# relock on the search's slow path
+
+TAP_HOLD, TAP_FINE = 0, 3
+BINARY_TRIALS = 7
+
+
+def far_band(params, ratio):
+    """The end of the temperature range whose calibration band for ratio lies farther from the
+    one at the corner's temperature, and that band."""
+    here = logic.calibration_band(params, ratio, params.temp)
+    bands = {end: logic.calibration_band(params, ratio, end) for end in (fit.COLD, fit.HOT)}
+    far = max(bands, key=lambda end: abs(bands[end] - here))
+    return far, bands[far]
+
+
+def search_path(ftrim, vtap, divrstb, busy, write, fref):
+    """The search a ratio write starts, read from its count windows up to the release.
+
+    write is the reference edge the write is driven on. The FTRIM of each window at the hold tap
+    is split into the fast start's trials, the binary search's seven and the one-band steps after
+    it; binary stays empty where the fast start found the flip. decisions are the binary search's
+    first six, True for fast, as its next trial shows them.
+    """
+    releases = busy.falls(write)
+    if not releases:
+        raise logic.LogicError("no release after the write at %.3f us" % (write * 1e6))
+    release = releases[0]
+    hold, fine = [], 0
+    for t in divrstb.rises(write, release):
+        tap = int(vtap.at(t))
+        if tap == TAP_HOLD:
+            hold.append(int(ftrim.at(t)))
+        elif tap == TAP_FINE:
+            fine += 1
+        else:
+            raise logic.LogicError("count window at %.3f us on tap %d" % (t * 1e6, tap))
+    if not hold:
+        raise logic.LogicError("no count window at the hold tap from the write at %.3f us to the release"
+                               % (write * 1e6))
+
+    quick = hold[:logic.QUICK_STEPS + 1]
+    steps = set(np.diff(quick).tolist())
+    if steps and (len(steps) > 1 or abs(steps.pop()) != 1):
+        raise logic.LogicError("fast start trials %s are not one-band steps" % quick)
+    rest = hold[logic.QUICK_STEPS + 1:]
+    binary, decisions, after = rest[:BINARY_TRIALS], [], rest[BINARY_TRIALS:]
+    if rest and (rest[0] != 64 or len(binary) < BINARY_TRIALS):
+        raise logic.LogicError("trials %s after the fast start's are no binary search from 64" % rest)
+    for index in range(len(binary) - 1):
+        bit, next_bit = 1 << (6 - index), 1 << (5 - index)
+        if binary[index + 1] not in (binary[index] | next_bit, (binary[index] & ~bit) | next_bit):
+            raise logic.LogicError("trials %s are no binary search" % binary)
+        decisions.append(bool(binary[index + 1] & bit))
+    walk = set(np.diff(binary[-1:] + after).tolist())
+    if walk and (len(walk) > 1 or abs(walk.pop()) != 1):
+        raise logic.LogicError("trials %s after the binary search are not one-band steps" % after)
+    cycles = logic.edge_index(release, fref, sim.REF_START) - logic.edge_index(write, fref, sim.REF_START)
+    return {"quick": quick, "binary": binary, "decisions": decisions, "after": after, "fine_windows": fine,
+            "release_cycles": cycles}
+
+
+def slow_relock_run(model, codes):
+    """Lock at N = 16 on its own calibration, then write N = 24, whose FTRIM and KVCO codes were
+    restored through CALF and CALK from a calibration at the end of the temperature range where
+    its band lies farther from today's.
+
+    The fast start then begins bands away from the flip, so its four steps find none and the
+    binary search runs.
+    """
+    params = model.params
+    far, band = far_band(params, 4)
+    stale = dict(codes)
+    stale[4] = (band, fit.predicted_codes(params, far, (4,))[4][1])
+    first = BUS_START + 12 * 4e-9
+    write = first + LOCK_WAIT
+    stop = write + RELOCK_WINDOW
+    ops = preset_ops(stale) + [(first, "w", RATIO, 0), (first + 4e-9, "w", MODE, ENABLE),
+                               (write - 0.2e-6, "r", SEARCHES), (write, "w", RATIO, 4),
+                               (stop - 0.2e-6, "r", SEARCHES)]
+    trace = model.run("slow_relock", sim.Scenario(stop_s=stop, ops=ops,
+                                                  preset={"vctrl": params.vdd / 2, "c1": params.vdd / 2}))
+    edge = write_edge(params, write)
+    position = 3 * trace.value_at("ftrim", edge - 1e-9) + trace.value_at("fine", edge - 1e-9)
+    path = search_path(events(trace, "ftrim"), events(trace, "vtap"), events(trace, "divrstb"),
+                       events(trace, "busy"), edge, params.fref)
+    before, after = [value for _, value in reads_of(trace, SEARCHES)]
+    return {"far": far, "stored": stale[4][0], "calibrated": codes[4][0],
+            "start": logic.fast_start_code(stale[4][0], codes[0][0], position), "path": path,
+            "searches": (after - before) % 256,
+            "settled_before_write": relock(trace, write_edge(params, first + 4e-9), edge) is not None,
+            "relock": relock(trace, edge, stop)}
+
+
+def print_slow_relock(slow):
+    """Figures of the slow path's relock; its relock is printed only where the trace shows the
+    fast start's steps, from the start code, and then the binary search."""
+    path = slow["path"]
+    spice.figure("slow_far_temp_c", slow["far"])
+    spice.figure("slow_stored_ftrim", slow["stored"])
+    spice.figure("slow_stale_bands", slow["stored"] - slow["calibrated"])
+    spice.figure("slow_settled_before_write", int(slow["settled_before_write"]))
+    spice.figure("slow_start_code", slow["start"])
+    spice.figure("slow_first_trial", path["quick"][0])
+    spice.figure("slow_searches", slow["searches"])
+    spice.figure("slow_windows", len(path["quick"]) + len(path["binary"]) + len(path["after"]) + path["fine_windows"])
+    spice.figure("slow_release_cycles", path["release_cycles"])
+    decisions = " ".join("fast" if fast else "slow" for fast in path["decisions"])
+    print("slow_relock: FTRIM trials %s from the fast start, binary %s (%s), then %s; %d at the fine tap"
+          % (path["quick"], path["binary"], decisions or "none", path["after"], path["fine_windows"]), flush=True)
+    taken = int(bool(path["binary"]) and path["quick"][0] == slow["start"] and slow["searches"] == 1)
+    spice.figure("slow_path", taken)
+    if not taken:
+        print("slow_relock: the search did not take the slow path from the fast start's code %d, so no "
+              "slow_relock_us" % slow["start"], flush=True)
+        return
+    print_relock("slow_relock", slow["relock"])
+
+
 # scenarios
 
 def fallback_scale(params, ftrim, ratio):
@@ -522,6 +640,7 @@ def run_bench(corner, folder, pool):
         spice.figure("cal_kvco_r%d" % ratio, codes[ratio][1])
 
     # relock from the stored codes, each ratio's own search, the equal write after a supply step
+    slow_run = model.submit(pool, slow_relock_run, codes)
     runs = model.collect(model.submit(pool, relock_run, codes))
     up, down = runs["up"], runs["down"]
     print_relock("relock_16_24", up)
@@ -530,6 +649,13 @@ def run_bench(corner, folder, pool):
     spice.figure("supply_lock_before_write", runs["lock_before_write"])
     spice.figure("supply_searches", runs["searches"])
     print_relock("supply_relock", runs["supply"])
+
+    # relock on the search's slow path, from codes restored at the far temperature end
+    # A run that aborts twice or a search that cannot be read prints no slow_relock_us, so its row fails.
+    try:
+        print_slow_relock(model.collect(slow_run))
+    except (spice.SimulationError, logic.LogicError) as error:
+        print("slow_relock: no figures: %s" % str(error).splitlines()[0][-200:], flush=True)
 
     # bandwidth and margin where each ratio runs: the FTRIM of its own search, the stored KVCO
     running = {r: (f, k) for r, (f, k, _, _) in runs["running"].items()}
