@@ -401,7 +401,7 @@ def search_path(ftrim, vtap, divrstb, busy, write, fref):
 def slow_relock_run(model, codes):
     """Lock at N = 16 on its own calibration, then write N = 24, whose FTRIM and KVCO codes were
     restored through CALF and CALK from a calibration at the end of the temperature range where
-    its band lies farther from today's.
+    its band lies farther from the corner's own.
 
     The fast start then begins bands away from the flip, so its four steps find none and the
     binary search runs.
