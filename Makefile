@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries plots clean
+.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries crossings plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -51,6 +51,12 @@ ring pfdcp divider clkbuf loop model logic: setup
 logic-boundaries: setup
 	mkdir -p build/logic-boundaries
 	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic-boundaries $(PY) benches/logic.py boundaries | tee build/logic-boundaries/result.txt
+
+# Each block's shortest bench at the four crossings of the corners' process, supply and
+# temperature and R and C spreads, three at once (about 1300 CPU s a crossing). Writes
+# doc/crossings.csv; the make fails when a row is not met there.
+crossings: setup
+	$(PY) doc/crossings.py
 
 plots: setup
 	$(PY) plots/tuning.py
