@@ -288,8 +288,12 @@ def main():
     settled = ring.Sweep(corner, folder, name="fine", start_time=ring.SETTLED_START, settle=FINE_SETTLE,
                          close_guess=True)
     settled.known.update(sweep.known)
-    window_rows = corner.wscale == 1.0
-    steps, fine_freqs = fine_rows(settled, bands, STEP_RATIOS if window_rows else ())
+    # At wire load x2 the calibration's likely points run after the fine steps, in runs of their
+    # own, so that the fine steps keep the runs they had before the window's room was measured there.
+    doubled = corner.wscale != 1.0
+    steps, fine_freqs = fine_rows(settled, bands, () if doubled else STEP_RATIOS)
+    if doubled:
+        settled(calibration_guess(corner, bands, STEP_RATIOS))
     with open(folder / "fine_steps.csv", "w") as table:
         table.write("kvco,vctrl_v,ftrim,fine,next_ftrim,next_fine,f_hz,next_f_hz,fine_steps\n")
         for start_code, start_fine, stop_code, stop_fine, share in steps:
@@ -307,43 +311,41 @@ def main():
     spice.figure("fine_step_min", min(row[4] for row in steps))
     spice.figure("fine_step_max", max(row[4] for row in steps))
     spice.figure("fine_steps", len(steps))
-    # The window rows hold at wire load x1 alone, so the tuning curves are not run at x2.
-    if window_rows:
-        # tuning curves at the calibrated codes, and the window's room at N = 24
-        middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
-        curves = ring.Sweep(corner, folder, name="tune", start_time=ring.SETTLED_START, cycles=TUNE_CYCLES,
-                            settle=FINE_SETTLE, close_guess=True)
-        curves.known = settled.known
-        tuning = tuning_rows(curves, TUNE_RATIOS, middle_freqs)
-        with open(folder / "tuning.csv", "w") as table:
-            table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
-            for ndiv in TUNE_RATIOS:
-                for row in tuning[ndiv]["segments"]:
-                    table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
-        trip_low, trip_high = window.outer_trips(corner.vdd)
-
-        spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
-        spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
+    # tuning curves at the calibrated codes, and the window's room at N = 24
+    middle_freqs = {code: value for (code, fine), value in fine_freqs.items() if fine == 0}
+    curves = ring.Sweep(corner, folder, name="tune", start_time=ring.SETTLED_START, cycles=TUNE_CYCLES,
+                        settle=FINE_SETTLE, close_guess=True)
+    curves.known = settled.known
+    tuning = tuning_rows(curves, TUNE_RATIOS, middle_freqs)
+    with open(folder / "tuning.csv", "w") as table:
+        table.write("ndiv,ftrim,kvco,vctrl_v,next_vctrl_v,f_hz,next_f_hz,slope_over_chord\n")
         for ndiv in TUNE_RATIOS:
-            result = tuning[ndiv]
-            spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
-            spice.figure("tune%d_kvco" % ndiv, result["kvco"])
-            spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
-            spice.figure("tune%d_top_v" % ndiv, result["top"])
-            spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
-            spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
+            for row in tuning[ndiv]["segments"]:
+                table.write("%d,%d,%d,%.4f,%.4f,%.6e,%.6e,%.4f\n" % row)
+    trip_low, trip_high = window.outer_trips(corner.vdd)
 
-        # tracking steps against the window, at the calibrated N = 24 and N = 16 codes
-        codes = {ndiv: (tuning[ndiv]["ftrim"], tuning[ndiv]["kvco"]) for ndiv in TUNE_RATIOS}
-        codes.update(calibrated(curves, [n for n in STEP_RATIOS if n not in codes], middle_freqs))
-        tracking = tracking_steps_mv(curves, steps, codes)
-        inner_low, inner_high = window.inner_trips(corner.vdd)
-        room = ring.step_room(1e3 * inner_low, 1e3 * inner_high, 1e3 * window.HYSTERESIS, tracking, UNDERSHOOT)
-        spice.figure("window_step_room_mv", room)
-        spice.figure("tracking_step_max_mv", max(abs(v) for v in tracking))
-        for ndiv in STEP_RATIOS:
-            spice.figure("step%d_ftrim" % ndiv, codes[ndiv][0])
-            spice.figure("step%d_kvco" % ndiv, codes[ndiv][1])
+    spice.figure("window_top_room_mv", 1e3 * (tuning[24]["top"] - trip_high))
+    spice.figure("window_bottom_room_mv", 1e3 * (trip_low - tuning[24]["bottom"]))
+    for ndiv in TUNE_RATIOS:
+        result = tuning[ndiv]
+        spice.figure("tune%d_ftrim" % ndiv, result["ftrim"])
+        spice.figure("tune%d_kvco" % ndiv, result["kvco"])
+        spice.figure("tune%d_chord_mhz_v" % ndiv, result["chord"] / 1e6)
+        spice.figure("tune%d_top_v" % ndiv, result["top"])
+        spice.figure("tune%d_bottom_v" % ndiv, result["bottom"])
+        spice.figure("tune%d_fine_step_mv" % ndiv, result["fine_mv"])
+
+    # tracking steps against the window, at the calibrated N = 24 and N = 16 codes
+    codes = {ndiv: (tuning[ndiv]["ftrim"], tuning[ndiv]["kvco"]) for ndiv in TUNE_RATIOS}
+    codes.update(calibrated(curves, [n for n in STEP_RATIOS if n not in codes], middle_freqs))
+    tracking = tracking_steps_mv(curves, steps, codes)
+    inner_low, inner_high = window.inner_trips(corner.vdd)
+    room = ring.step_room(1e3 * inner_low, 1e3 * inner_high, 1e3 * window.HYSTERESIS, tracking, UNDERSHOOT)
+    spice.figure("window_step_room_mv", room)
+    spice.figure("tracking_step_max_mv", max(abs(v) for v in tracking))
+    for ndiv in STEP_RATIOS:
+        spice.figure("step%d_ftrim" % ndiv, codes[ndiv][0])
+        spice.figure("step%d_kvco" % ndiv, codes[ndiv][1])
 
     spice.figure("cpu_s", spice.cpu_seconds())
 
