@@ -1045,10 +1045,10 @@ Bias current at the low resistor spread
 
 Repeated time stamps at the triangle's turn
    At the same crossing the bench stopped with "time is not increasing". In 3 of the 17 triangle
-   runs of the diagnosis run (seeds 4, 9 and 16) ngspice took 14 or 15 steps of less than 0.1 ps at the triangle's
-   turn (10.45 us, c1t at 0.405 V), where both outputs rest at their rails. wrdata prints time
-   to nine digits, so those rows carry one time stamp, and the trip point reader refuses them.
-   The bench has not been changed yet.
+   runs of the diagnosis run (seeds 4, 9 and 16) ngspice took 14 or 15 steps of less than 0.1 ps
+   at the triangle's turn (10.45 us, c1t at 0.405 V), where both outputs rest at their rails.
+   wrdata prints time to nine digits, so those rows carry one time stamp, and the trip point
+   reader refuses them. The bench has not been changed yet.
 
 Input load at ff, 105 C and the low supply
    At the crossing of ff, 105 C and 0.665 V with R and C at 0.8 (make crossings) vwin_load came
