@@ -53,8 +53,9 @@ logic-boundaries: setup
 	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic-boundaries $(PY) benches/logic.py boundaries | tee build/logic-boundaries/result.txt
 
 # Each block's shortest bench at the four crossings of the corners' process, supply and
-# temperature and R and C spreads, three at once (about 1300 CPU s a crossing). Writes
-# doc/crossings.csv; the make fails when a row is not met there.
+# temperature and R and C spreads, three at once (about 600 CPU s a crossing). Writes
+# doc/crossings.csv; the make fails when a row is not met there. doc/crossings.py --collect reads
+# the last runs again without simulating.
 crossings: setup
 	$(PY) doc/crossings.py
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossings of the sign-off corners, judged against its rows.
-
-Writes doc/crossings.csv and prints a table of the rows. With --collect it reads the run folders
-of an earlier run again and simulates nothing.
-"""
+"""Each block's short bench at the crossings of the sign-off corners, judged against its rows."""
 
 import argparse
 import csv

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Ring margins at wire load x1 and x2 from the ring bench logs of sign-off runs, as an rst table.
-
-    wire_report.py --source "CI run of abc1234" build/signoff/tintrim [more run folders]
-
-Each run folder is what signoff run or signoff sim leaves (spec/values.csv and spec/ring/POINT/).
-Every corner of the configuration must be there at both temperature ends and both wire scales.
-"""
+"""Ring margins at wire load x1 and x2 from the ring bench logs of sign-off run folders, as rst."""
 
 import argparse
 import csv
