@@ -1032,26 +1032,26 @@ Hysteresis against the window's margins
    rows take.
 
 Bias current at the low resistor spread
-   Each comparator's bias is Rb (130 kOhm, with the resistor spread) into an nmos diode, so at
-   R 0.8 the two comparators draw 12.0 uA against 8.7 uA at ss_hot (R 1.2) and 105 C. At the
-   crossing of ss, 105 C and 0.665 V with R and C at 0.8 (make crossings at b136278) the bench
-   gave no figures (next note). A diagnosis run of the same bench at 0910038 with the repeated
-   rows dropped gave a hysteresis of 1.80 mV at its worst seed (5 mV) and 6.1 mV nominal, an
-   offset of 8.55 mV (8 mV, high comparator) and a load of 5.33 fF (5 fF), against 8.41 mV,
-   7.25 mV and 4.02 fF at ss_hot and 105 C in the same kind of run. With R at 0.8 and C at 1.2 the hysteresis, offset and load came out
-   within 0.03 mV and 0.01 fF of those, so the resistor spread through Rb sets them. A bias that
-   does not follow the resistor spread would remove the cause. The design is unchanged so far,
-   and no attempt at these limits has been made at the crossing.
+   Each comparator's bias is Rb (130 kOhm, with the resistor spread) into an nmos diode, so at R
+   0.8 the two comparators draw 12.0 uA against 8.7 uA at ss_hot (R 1.2) and 105 C. At the crossing
+   of ss, 105 C and 0.665 V with R and C at 0.8 (make crossings at b136278) the bench gave no
+   figures (next note). A diagnosis run of the same bench at 0910038 with the repeated rows dropped
+   gave a hysteresis of 1.80 mV at its worst seed (5 mV) and 6.1 mV nominal, an offset of 8.55 mV
+   (8 mV, high comparator) and a load of 5.33 fF (5 fF), against 8.41 mV, 7.25 mV and 4.02 fF at
+   ss_hot and 105 C in the same kind of run. With R at 0.8 and C at 1.2 the hysteresis, offset and
+   load came out within 0.03 mV and 0.01 fF of those, so the resistor spread through Rb sets them.
+   A bias that does not follow the resistor spread would remove the cause. The design is unchanged
+   so far, and no attempt at these limits has been made at the crossing.
 
 Repeated time stamps at the triangle's turn
    At the same crossing the bench stopped with "time is not increasing". In 3 of the 17 triangle
-   runs of the diagnosis run (seeds 4, 9 and 16) ngspice took 14 or 15 steps of less than 0.1 ps
-   at the triangle's turn (10.45 us, c1t at 0.405 V), where both outputs rest at their rails.
-   wrdata prints time to nine digits, so those rows carry one time stamp, and the trip point
-   reader refuses them. The bench has not been changed yet.
+   runs of the diagnosis run (seeds 4, 9 and 16) ngspice took 14 or 15 steps of less than 0.1 ps at
+   the triangle's turn (10.45 us, c1t at 0.405 V), where both outputs rest at their rails. wrdata
+   prints time to nine digits, so those rows carry one time stamp, and the trip point reader
+   refuses them. The bench has not been changed yet.
 
 Input load at ff, 105 C and the low supply
    At the crossing of ff, 105 C and 0.665 V with R and C at 0.8 (make crossings at b136278)
    vwin_load came out at 5.33 fF (5 fF), 20 mV above the high threshold, the point and about the
-   figure of the open miss at ff_cold and 105 C (5.32 fF). The offset (7.20 mV) and hysteresis (8.80 mV) were
-   met there.
+   figure of the open miss at ff_cold and 105 C (5.32 fF). The offset (7.20 mV) and hysteresis
+   (8.80 mV) were met there.
