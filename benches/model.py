@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear, sim  # noqa: E402
-from tintrim import fit, logic, measure, spice, window  # noqa: E402
+from tintrim import fit, jitter, logic, measure, spice, window  # noqa: E402
 
 # registers
 RATIO, MODE, STATUS, SEARCHES, STEPS = 0x00, 0x01, 0x02, 0x05, 0x06
@@ -542,6 +542,10 @@ def run_bench(corner, folder, pool):
     ramp_runs = {direction: model.submit(pool, temperature_ramp, codes, result.c_var, direction)
                  for direction in RAMPS}
 
+    # the jitter budget's ring and pump runs at N = 24's position, beside the model's long runs
+    jitter_position = tuple(int(runs["running"][4][n]) for n in (0, 1, 3))    # FTRIM, KVCO, fine
+    jitter_run = pool.submit(jitter.measure_sources, corner, folder / "jitter", params, jitter_position)
+
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
     low, high = window.outer_trips(params.vdd)
     spice.figure("trip_low_v", low)
@@ -629,6 +633,13 @@ def run_bench(corner, folder, pool):
                   % (direction, str(error).splitlines()[0][-200:]), flush=True)
             ramps[direction] = None
     print_ramps(ramps)
+
+    # jitter budget at N = 24, an estimate from simulated sensitivities and device noise
+    sources = jitter_run.result()
+    model.cpu += sources["cpu_s"]
+    model.costs["jitter"] = sources["cpu_s"]
+    jitter.report(params, sources, jitter_position, result.c_var, folder / "phase_noise.csv",
+                  {point: worst_place(point_name(4, params.temp, point)) for point in POINTS})
     return model, result
 
 
