@@ -99,9 +99,24 @@ def test_periodic_interpolation_wraps():
 # noise output
 
 def test_noise_fit_returns_white_and_flicker():
-    white, flicker = jitter.fit_noise(*jitter.read_noise(CASES / "jitter_noise.txt"))
-    assert white == pytest.approx(2e-23, rel=1e-4)
-    assert flicker == pytest.approx(1e-16, rel=1e-4)
+    freq, density = jitter.read_noise(CASES / "jitter_noise.txt")
+    white, flicker = jitter.fit_noise(freq, density)
+    assert white == pytest.approx(4e-23 + 1e-22, rel=0.05)
+    assert flicker == pytest.approx(1e-16, rel=0.05)
+
+
+def test_noise_split_into_broadband_slow_and_flicker():
+    broadband, slow, flicker = jitter.split_noise(*jitter.read_noise(CASES / "jitter_noise.txt"), 6e9)
+    assert broadband == pytest.approx(4e-23, rel=0.02)
+    assert slow == pytest.approx(1e-22, rel=0.05)
+    assert flicker == pytest.approx(1e-16, rel=0.05)
+
+
+def test_noise_split_needs_the_carrier_band():
+    freq, density = jitter.read_noise(CASES / "jitter_noise.txt")
+    low = freq < 1e9
+    with pytest.raises(jitter.JitterError):
+        jitter.split_noise(freq[low], density[low], 6e9)
 
 
 @pytest.mark.parametrize("name", ["jitter_noise_garbled.txt", "jitter_noise_text.txt", "no_such_file.txt"])
@@ -118,38 +133,61 @@ def test_empty_noise_fails(tmp_path):
 
 # ring coefficients
 
-def ring_case(scale=1.0):
+def ring_case(scale=1.0, **levels):
+    """h = H sin + D on n0, the nodes a third of a cycle apart; each noise part at its level times
+    (1 + cos) over the cycle."""
     grid = np.arange(40) / 40
     isf = scale * (1e14 * np.sin(2 * np.pi * grid) + 2e13)
     phases = np.arange(16) / 16
-    white = np.tile((1e-23 * (1 + np.cos(2 * np.pi * phases)))[:, None], (1, 3))
-    return grid, isf, phases, white, 1e6 * white, [0.0, 2 / 3, 1 / 3]
+    shape = np.tile((1 + np.cos(2 * np.pi * phases))[:, None], (1, 3))
+    noise = {name: levels.get(name, 0.0) * shape for name in jitter.NOISE_PARTS}
+    return grid, isf, phases, noise, [0.0, 2 / 3, 1 / 3]
+
+
+EVERY = {"broadband": 1e-23, "slow": 1e-22, "flicker": 1e-16, "common_slow": 1e-22, "common_flicker": 1e-16}
 
 
 def test_isf_twice_as_large_gives_6_db_more():
     freq = jitter.offsets(101)
-    before = jitter.ring_coefficients(*ring_case())
-    after = jitter.ring_coefficients(*ring_case(2.0))
-    for one, two in zip(before, after):
-        assert 10 * np.log10(two / one) == pytest.approx(20 * np.log10(2), abs=1e-9)
-    parts = [jitter.phase_noise(TYPICAL, 24, ab, (0.0, 0.0), 0.0, 25.0, freq)["ring"] for ab in (before, after)]
+    before = jitter.ring_coefficients(*ring_case(**EVERY))
+    after = jitter.ring_coefficients(*ring_case(2.0, **EVERY))
+    for name in before:
+        assert 10 * np.log10(after[name] / before[name]) == pytest.approx(20 * np.log10(2), abs=1e-9)
+    parts = [jitter.phase_noise(TYPICAL, 24, c, (0.0, 0.0), 0.0, 25.0, freq)["ring"] for c in (before, after)]
     assert 10 * np.log10(parts[1] / parts[0]) == pytest.approx(6.0206, abs=1e-3)
 
 
-def test_white_ring_coefficient_against_the_mean_of_h_squared():
-    # h = H sin + D, white = W (1 + cos): mean(h^2 W) = W (H^2 / 2 + D^2) for each node
-    grid, isf, phases, white, flicker, delays = ring_case()
-    a, b = jitter.ring_coefficients(grid, isf, phases, white, 0 * flicker, delays)
-    assert a == pytest.approx(3 * 1e-23 * (1e28 / 2 + 4e26), rel=0.01)
-    assert b == 0.0
+def test_broadband_coefficient_is_the_mean_of_h_squared_times_the_density():
+    # mean((H sin + D)^2 W (1 + cos)) = W (H^2 / 2 + D^2) for each node
+    found = jitter.ring_coefficients(*ring_case(broadband=1e-23))
+    assert found["broadband"] == pytest.approx(3 * 1e-23 * (1e28 / 2 + 4e26), rel=0.01)
+    assert found["slow"] == found["flicker"] == 0.0
 
 
-def test_flicker_ring_coefficient_counts_only_the_isf_mean():
-    # flat flicker: (mean h sqrt F)^2 = D^2 F, the sine part gone
-    grid, isf, phases, white, _, delays = ring_case()
-    flat = np.full_like(white, 1e-17)
-    _, b = jitter.ring_coefficients(grid, isf, phases, 0 * white, flat, delays)
-    assert b == pytest.approx(3 * 4e26 * 1e-17, rel=1e-3)
+def test_slow_noise_counts_only_the_isf_mean():
+    # a flat density: (mean h sqrt S)^2 = D^2 S, the sine part gone
+    grid, isf, phases, noise, delays = ring_case()
+    noise["slow"] = np.full((16, 3), 1e-22)
+    noise["flicker"] = np.full((16, 3), 1e-16)
+    found = jitter.ring_coefficients(grid, isf, phases, noise, delays)
+    assert found["slow"] == pytest.approx(3 * 4e26 * 1e-22, rel=1e-3)
+    assert found["flicker"] == pytest.approx(3 * 4e26 * 1e-16, rel=1e-3)
+
+
+def test_bias_noise_adds_over_the_nodes_in_amplitude():
+    # the same flat density as the bias block's: three nodes in amplitude, nine times one node
+    grid, isf, phases, noise, delays = ring_case()
+    noise["common_slow"] = np.full((16, 3), 1e-22)
+    found = jitter.ring_coefficients(grid, isf, phases, noise, delays)
+    assert found["slow"] == pytest.approx(9 * 4e26 * 1e-22, rel=1e-3)
+    assert found["common_slow"] == found["slow"]
+
+
+def test_ring_coefficients_refuse_a_missing_node():
+    grid, isf, phases, noise, delays = ring_case(**EVERY)
+    noise["flicker"] = noise["flicker"][:, :2]
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_coefficients(grid, isf, phases, noise, delays)
 
 
 # transfers and the budget
@@ -167,7 +205,8 @@ def test_transfers_at_their_ends():
 
 def test_reference_floor_in_band_is_n_squared_higher():
     freq = np.array([1e4])
-    parts = jitter.phase_noise(TYPICAL, 24, (0.0, 0.0), (0.0, 0.0), 0.0, 25.0, freq)
+    silent = dict.fromkeys(("broadband", "slow", "flicker"), 0.0)
+    parts = jitter.phase_noise(TYPICAL, 24, silent, (0.0, 0.0), 0.0, 25.0, freq)
     assert 10 * np.log10(parts["reference"][0] / 2) == pytest.approx(-150 + 20 * np.log10(24), abs=0.01)
 
 
@@ -178,3 +217,29 @@ def test_worst_point_in_both_orders():
     assert jitter.worst(table) == "high"
     with pytest.raises(jitter.JitterError):
         jitter.worst({})
+
+
+def test_isf_ignores_an_extra_crossing_while_the_kick_settles():
+    kicked, reference, times, charges, case = crossing_case()
+    glitch = times[1] + 0.2 * case["period"]
+    kicked[0] = np.sort(np.append(kicked[0], glitch))
+    kicked[3] = np.sort(np.append(kicked[3], glitch + 1e-12))
+    _, h, _ = jitter.isf_from_crossings(kicked, reference, times, charges)
+    assert h == pytest.approx(case["isf"], rel=1e-6)
+
+
+def test_pump_noise_scales_with_its_duty():
+    freq = np.array([1e5, 1e6])
+    silent = dict.fromkeys(("broadband", "slow", "flicker"), 0.0)
+    white = [jitter.phase_noise(TYPICAL, 24, silent, (1e-22, 0.0), duty, 25.0, freq)["pump"] for duty in (0.01, 0.02)]
+    assert white[1] / white[0] == pytest.approx(2.0)
+    flicker = [jitter.phase_noise(TYPICAL, 24, silent, (0.0, 1e-17), duty, 25.0, freq)["pump"] for duty in (0.01, 0.02)]
+    assert flicker[1] / flicker[0] == pytest.approx(4.0)
+
+
+def test_resistor_noise_follows_the_absolute_temperature():
+    freq = np.array([1e6])
+    silent = dict.fromkeys(("broadband", "slow", "flicker"), 0.0)
+    parts = [jitter.phase_noise(TYPICAL, 24, silent, (0.0, 0.0), 0.0, temp, freq)["resistor"] for temp in (25.0, 105.0)]
+    assert parts[1] / parts[0] == pytest.approx(378.15 / 298.15)
+    assert parts[0][0] == pytest.approx(4 * 1.380649e-23 * 298.15 * 22e3 * jitter.transfers(TYPICAL, 24, freq)["resistor"][0])

@@ -35,9 +35,12 @@ GOLDEN = (np.sqrt(5.0) - 1.0) / 2.0
 
 # device noise at the cycle's bias points
 NOISE_PHASES = 16
-NOISE_BAND = (1e3, 1e8)       # Hz, where each density is fitted as white plus 1/f
+NOISE_SWEEP = (1e3, 12e9)     # Hz, every .noise
 NOISE_POINTS = 5              # a decade
+NOISE_FIT = (1e3, 3e7)        # Hz, where the low-offset density is fitted as white plus 1/f
+BROADBAND = (0.25, 2.0)       # of the carrier, where the ring's broadband density is read
 GRID = 400                    # phase points of the cycle averages
+NOISE_PARTS = ("broadband", "slow", "flicker", "common_slow", "common_flicker")
 NODES = 3
 
 
@@ -96,8 +99,8 @@ def isf_deck(corner, position, vctrl, temp, times, charges, stop, step, data):
               ".option noopiter gminsteps=0 %s" % ring.SHUNTS[0], "",
               ".control", "set num_threads=1", "option method=trap", "option temp=%g" % temp,
               "tran %.4g %.4g 0 %.4g" % (step, stop, step),
-              "wrdata %s %s i(vdd)" % (data, " ".join("v(x%s.xvco.n%d)" % (copy, k)
-                                                      for copy in ("kick", "ref") for k in range(NODES))),
+              "wrdata %s %s i(vdd) v(xref.vbp)" % (data, " ".join("v(x%s.xvco.n%d)" % (copy, k)
+                                                                  for copy in ("kick", "ref") for k in range(NODES))),
               "echo tintrim-done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -190,20 +193,43 @@ def read_noise(path):
     return freq, amplitude ** 2
 
 
-def fit_noise(freq, density):
-    """(white, flicker) of density = white + flicker / f, fitted in relative error."""
+def fit_noise(freq, density, band=NOISE_FIT, scale=None):
+    """(white, flicker) of density = white + flicker / f within band, fitted in error relative to
+    scale (the density itself unless given)."""
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
-    if freq.shape != density.shape or freq.size < 3 or not np.all(density > 0):
+    scale = density if scale is None else np.asarray(scale, dtype=float)
+    if freq.shape != density.shape or scale.shape != density.shape:
+        raise JitterError("a noise fit needs one density a frequency")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    freq, density, scale = freq[inside], density[inside], scale[inside]
+    if freq.size < 3 or not np.all(scale > 0) or not np.all(np.isfinite(density)):
         raise JitterError("a noise fit needs three or more positive densities")
-    rows = np.column_stack([np.ones_like(freq), 1 / freq]) / density[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(freq), rcond=None)
+    rows = np.column_stack([np.ones_like(freq), 1 / freq]) / scale[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(rows, density / scale, rcond=None)
     if not (np.isfinite(white) and np.isfinite(flicker)):
         raise JitterError("noise fit failed")
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
-def _noise_controls(sources, outputs, files, band=NOISE_BAND):
+def split_noise(freq, density, carrier=F_OUT):
+    """(broadband, slow, flicker) of a node's current noise, A^2/Hz.
+
+    Broadband is the density near the carrier, which reaches the sidebands of every harmonic.
+    What the density holds at low offsets beyond it is fitted as slow white plus 1/f, and only
+    the ISF's DC part upconverts it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    near = (freq >= BROADBAND[0] * carrier) & (freq <= BROADBAND[1] * carrier)
+    if np.count_nonzero(near) < 2 or freq.shape != density.shape:
+        raise JitterError("the noise sweep does not reach %.3g to %.3g Hz" % tuple(np.array(BROADBAND) * carrier))
+    broadband = float(np.mean(density[near]))
+    low, flicker = fit_noise(freq, density)
+    return broadband, max(low - broadband, 0.0), flicker
+
+
+def _noise_controls(sources, outputs, files, band=NOISE_SWEEP):
     """Control lines for one .noise of each output, each spectrum written to its file."""
     lines = []
     for n, (source, output, name) in enumerate(zip(sources, outputs, files)):
@@ -212,7 +238,7 @@ def _noise_controls(sources, outputs, files, band=NOISE_BAND):
     return lines
 
 
-def ring_noise_deck(corner, position, vctrl, temp, held):
+def ring_noise_deck(corner, position, vctrl, temp, held, vbp=None, prefix="ring"):
     """The ring with n0 to n2 held at each row of `held` in turn; .noise of each node's current.
 
     Each node is held by a DC source through a 0 V source, whose current a noiseless H source
@@ -221,6 +247,8 @@ def ring_noise_deck(corner, position, vctrl, temp, held):
     lines = ["* ring noise at held bias points", spice.includes(corner, "vco"), ""]
     lines += _ring_body(corner, position, vctrl, temp)
     lines += ["Vdd vdd 0 {vdd}"]
+    if vbp is not None:
+        lines += ["Vbp vbp 0 %.6g" % vbp]
     for k in range(NODES):
         lines += ["Vh%d h%d 0 DC %.6g AC 1" % (k, k, held[0][k]), "Vs%d h%d xvco.n%d 0" % (k, k, k),
                   "Hs%d o%d 0 Vs%d 1" % (k, k, k)]
@@ -231,7 +259,7 @@ def ring_noise_deck(corner, position, vctrl, temp, held):
     files = []
     for n, volts in enumerate(held):
         lines += ["alter @vh%d[dc] = %.6g" % (k, v) for k, v in enumerate(volts)]
-        names = ["ring_%d_%d.txt" % (n, k) for k in range(NODES)]
+        names = ["%s_%d_%d.txt" % (prefix, n, k) for k in range(NODES)]
         block = _noise_controls(["vh%d" % k for k in range(NODES)], ["o%d" % k for k in range(NODES)], names)
         lines += [re.sub(r"setplot noise(\d+)", lambda m: "setplot noise%d" % (int(m.group(1)) + 2 * count), line)
                   for line in block]
@@ -296,8 +324,8 @@ def ring_sources(corner, folder, position, vctrl, temp, kicks=KICKS, phases=NOIS
     """Impulse sensitivity of n0 and the noise at every node over one cycle, at one held vctrl.
 
     Returns a dict: isf (phase, h in rad/C), period, node delays in cycles, the linearity ratio,
-    the kick's share of the swing charge and the noise (phase, node, white, flicker) at each held
-    point.
+    the kick's share of the swing charge, and the broadband, slow and flicker noise (phase, node)
+    at each held point.
     """
     folder = Path(folder)
     period = 1 / F_OUT
@@ -331,35 +359,75 @@ def ring_sources(corner, folder, position, vctrl, temp, kicks=KICKS, phases=NOIS
     start = rises[0][-2]
     at = start + np.arange(phases) / phases * period
     held = np.column_stack([np.interp(at, time, data[:, 2 * k + 7]) for k in range(NODES)])
-    noise_deck, files = ring_noise_deck(corner, position, vctrl, temp, held)
-    spice.run(noise_deck, folder, "noise")
-    noise = np.array([[fit_noise(*read_noise(folder / name)) for name in names] for names in files])
-    return {"isf_phase": phase[full], "isf": h[full], "period": period, "delays": np.array(delays),
-            "linearity": float(linearity), "kick_share": KICK_CHARGE / swing if swing > 0 else np.nan,
-            "noise_phase": (at - start) / period, "white": noise[:, :, 0], "flicker": noise[:, :, 1],
-            "held": held}
+    found = {"isf_phase": phase[full], "isf": h[full], "period": period, "delays": np.array(delays),
+             "linearity": float(linearity), "kick_share": KICK_CHARGE / swing if swing > 0 else np.nan,
+             "noise_phase": (at - start) / period, "held": held}
+    vbp = float(np.mean(data[steady, 15]))
+    found.update(ring_noise(corner, folder, position, vctrl, temp, held, vbp, 1 / period))
+    return found
+
+
+def ring_noise(corner, folder, position, vctrl, temp, held, vbp, carrier):
+    """Noise densities (phase, node) with the nodes held at each row of held, A^2/Hz.
+
+    A second run holds the header's gate at vbp, which leaves out the bias block. The stages'
+    own noise (broadband, slow, flicker) comes from that run, and the bias block's share (common
+    slow and flicker), which enters every node together, from the difference of the two.
+    """
+    folder = Path(folder)
+    deck, files = ring_noise_deck(corner, position, vctrl, temp, held)
+    spice.run(deck, folder, "noise")
+    deck, own_files = ring_noise_deck(corner, position, vctrl, temp, held, vbp, "own")
+    spice.run(deck, folder, "own")
+    found = {name: np.zeros((len(held), NODES)) for name in NOISE_PARTS}
+    for n in range(len(held)):
+        for k in range(NODES):
+            freq, every = read_noise(folder / files[n][k])
+            own_freq, own = read_noise(folder / own_files[n][k])
+            if not np.array_equal(freq, own_freq):
+                raise JitterError("the two noise runs differ in frequencies")
+            parts = split_noise(freq, own, carrier) + fit_noise(freq, every - own, scale=every)
+            for name, value in zip(NOISE_PARTS, parts):
+                found[name][n, k] = max(value, 0.0)
+    return found
 
 
 # phase noise
 
-def ring_coefficients(isf_phase, isf, noise_phase, white, flicker, delays):
-    """(a, b) of the free-running ring's S_phi(f) = a / (2 pi f)^2 + b / (f (2 pi f)^2).
+def ring_coefficients(isf_phase, isf, noise_phase, noise, delays):
+    """Coefficients of the free-running ring's S_phi(f) = (broadband + slow) / (2 pi f)^2
+    + flicker / (f (2 pi f)^2), in rad^2/s^2/Hz and rad^2/s^2.
 
-    Node k's sensitivity is n0's moved by its delay behind n0, because the three stages are
-    alike. White noise counts through the mean of h^2 times its density, flicker through the
-    square of the mean of h times the square root of its density.
+    noise holds (phase, node) arrays of NOISE_PARTS. Node k's sensitivity is n0's moved by its
+    delay behind n0, because the three stages are alike. Broadband noise counts through the mean
+    of h^2 times its density, slow white and flicker through the square of the mean of h times
+    the square root of the density. The stages' own noise adds in power over the nodes, the bias
+    block's in amplitude, because it enters every node from the one header.
     """
-    white = np.asarray(white, dtype=float)
-    flicker = np.asarray(flicker, dtype=float)
-    if white.shape != flicker.shape or white.ndim != 2 or white.shape[1] != len(delays):
+    arrays = {name: np.asarray(noise[name], dtype=float) for name in NOISE_PARTS}
+    shape = arrays["broadband"].shape
+    if any(a.shape != shape for a in arrays.values()) or len(shape) != 2 or shape[1] != len(delays):
         raise JitterError("noise must be (phase, node) arrays, one column a node")
     grid = (np.arange(GRID) + 0.5) / GRID
-    a = b = 0.0
+    means = {name: [] for name in NOISE_PARTS}
     for k, delay in enumerate(delays):
         h = periodic(isf_phase, isf, grid - delay)
-        a += np.mean(h ** 2 * periodic(noise_phase, white[:, k], grid))
-        b += np.mean(h * np.sqrt(periodic(noise_phase, flicker[:, k], grid))) ** 2
-    return float(a), float(b)
+        density = {name: periodic(noise_phase, arrays[name][:, k], grid) for name in NOISE_PARTS}
+        means["broadband"].append(np.mean(h ** 2 * density["broadband"]))
+        for name in NOISE_PARTS[1:]:
+            means[name].append(np.mean(h * np.sqrt(np.maximum(density[name], 0.0))))
+    own = {name: float(np.sum(np.square(means[name]))) for name in ("slow", "flicker")}
+    common = {name: float(np.sum(means["common_" + name]) ** 2) for name in ("slow", "flicker")}
+    return {"broadband": float(np.sum(means["broadband"])), "slow": own["slow"] + common["slow"],
+            "flicker": own["flicker"] + common["flicker"], "common_slow": common["slow"],
+            "common_flicker": common["flicker"]}
+
+
+def free_running(ring_coeffs, freq):
+    """S_phi of the free-running ring at offsets freq, rad^2/Hz."""
+    freq = np.asarray(freq, dtype=float)
+    w = 2 * np.pi * freq
+    return (ring_coeffs["broadband"] + ring_coeffs["slow"]) / w ** 2 + ring_coeffs["flicker"] / (freq * w ** 2)
 
 
 def _linear():
@@ -385,7 +453,7 @@ def transfers(loop, ndiv, freq):
             "reference": np.abs(ndiv * gain * error) ** 2}
 
 
-def phase_noise(loop, ndiv, ring_ab, pump, duty, temp, freq):
+def phase_noise(loop, ndiv, ring_coeffs, pump, duty, temp, freq):
     """One-sided S_phi at the output in rad^2/Hz of each source, at offsets freq.
 
     pump is (white, flicker) with both sources on; the pump conducts for `duty` of each reference
@@ -394,9 +462,7 @@ def phase_noise(loop, ndiv, ring_ab, pump, duty, temp, freq):
     """
     freq = np.asarray(freq, dtype=float)
     gains = transfers(loop, ndiv, freq)
-    w = 2 * np.pi * freq
-    a, b = ring_ab
-    free = a / w ** 2 + b / (freq * w ** 2)
+    free = free_running(ring_coeffs, freq)
     pump_density = duty * pump[0] + duty ** 2 * pump[1] / freq
     resistor = 4 * BOLTZMANN * (temp + KELVIN) * loop.r
     reference = 2 * 10 ** (REF_FLOOR_DBC / 10)
@@ -424,10 +490,10 @@ def jitter_s(freq, density, carrier=F_OUT):
     return rms_phase(freq, density) / (2 * np.pi * carrier)
 
 
-def budget(loop, ndiv, ring_ab, pump, duty, temp, freq=None):
+def budget(loop, ndiv, ring_coeffs, pump, duty, temp, freq=None):
     """Jitter in seconds of each source and in all, and the densities, at one loop."""
     freq = offsets() if freq is None else freq
-    parts = phase_noise(loop, ndiv, ring_ab, pump, duty, temp, freq)
+    parts = phase_noise(loop, ndiv, ring_coeffs, pump, duty, temp, freq)
     result = {name: jitter_s(freq, parts[name]) for name in SOURCES}
     result["total"] = jitter_s(freq, sum(parts[name] for name in SOURCES))
     return result, freq, parts
@@ -500,17 +566,17 @@ def point_loops(params, position, c_var):
 
 def budgets(params, found, position, c_var):
     """Budget at each operating point, or None where the loop cannot hold N fref there."""
-    ring_ab = ring_coefficients(found["isf_phase"], found["isf"], found["noise_phase"], found["white"],
-                                found["flicker"], found["delays"])
+    ring_coeffs = ring_coefficients(found["isf_phase"], found["isf"], found["noise_phase"], found,
+                                    found["delays"])
     duty = params.reset_s * params.fref
     table = {}
     for point, loop in point_loops(params, position, c_var).items():
         if loop is None:
             table[point] = None
             continue
-        result, freq, parts = budget(loop, fit.ndiv(RATIO), ring_ab, found["pump"], duty, params.temp)
+        result, freq, parts = budget(loop, fit.ndiv(RATIO), ring_coeffs, found["pump"], duty, params.temp)
         table[point] = dict(result, freq=freq, parts=parts, bw_hz=_linear().bandwidth(loop))
-    return table, ring_ab
+    return table, ring_coeffs
 
 
 def worst(table):
@@ -524,7 +590,7 @@ def worst(table):
 def report(params, found, position, c_var, csv, places):
     """Print the budget's figures, each with the words that it is an estimate, and write the
     worst point's phase noise by source to csv. places names each point in words."""
-    table, (white, flicker) = budgets(params, found, position, c_var)
+    table, ring_coeffs = budgets(params, found, position, c_var)
     name = worst(table)
     chosen = table[name]
     print("jitter: %s at 6.0 GHz, 10 kHz to 125 MHz; the ring's sensitivity and noise at the lock "
@@ -546,13 +612,18 @@ def report(params, found, position, c_var, csv, places):
     print("jitter_ps lies at the %s (bandwidth %.2f MHz)" % (places[name], chosen["bw_hz"] / 1e6), flush=True)
     for source, figure in zip(SOURCES, ("jitter_ring_ps", "jitter_pump_ps", "jitter_resistor_ps", "jitter_ref_ps")):
         estimate(figure, chosen[source] * 1e12, ", at the same point")
-    free = white / (2 * np.pi * 1e6) ** 2 + flicker / (1e6 * (2 * np.pi * 1e6) ** 2)
+    stages = dict(ring_coeffs, slow=ring_coeffs["slow"] - ring_coeffs["common_slow"],
+                  flicker=ring_coeffs["flicker"] - ring_coeffs["common_flicker"])
+    own = jitter_s(chosen["freq"], free_running(stages, chosen["freq"]) * (chosen["parts"]["ring"]
+                                                                           / free_running(ring_coeffs, chosen["freq"])))
+    estimate("jitter_ring_stages_ps", own * 1e12, ", the ring without the bias block's noise, at the same point")
+    free = free_running(ring_coeffs, 1e6)
     estimate("jitter_ring_free_dbc_1mhz", 10 * np.log10(free / 2), ", the free-running ring at 1 MHz offset")
     estimate("jitter_isf_rms_rad_per_fc", float(np.sqrt(np.mean(found["isf"] ** 2))) * 1e-15)
     estimate("jitter_kick_share_pct", 100 * found["kick_share"], ", kick charge over a node's swing charge")
     estimate("jitter_kick_linearity", found["linearity"], ", half the kick over half the full kick's shift")
     if not LINEARITY[0] <= found["linearity"] <= LINEARITY[1]:
         raise JitterError("half the kick gave %.3g of half the shift: the kick is not small" % found["linearity"])
-    write_csv(csv, chosen["freq"][::20], {s: chosen["parts"][s][::20] for s in SOURCES},
+    write_csv(csv, chosen["freq"][::10], {s: chosen["parts"][s][::10] for s in SOURCES},
               "phase noise by source at the %s, N = 24, %s" % (places[name], ESTIMATE))
     return table
