@@ -1030,3 +1030,28 @@ Hysteresis against the window's margins
    from 105 to -40 C, and at -40 C the high trip point lies 13.8 mV out (outer_trip_mv), just
    past those 13 mV, with a nominal hysteresis of 17.9 mV against the 5 mV that the window's
    rows take.
+
+Jitter budget
+-------------
+
+Kicked ring read a whole cycle off
+   The first reading of the charge kicks paired the kicked ring's crossings with the reference
+   ring's by their count. A kick while n0 fell through vdd/2 gave it an extra crossing, and the
+   kick after it read a shift of a whole period. Each reference crossing is now paired with the
+   nearest kicked one, and only from two cycles after the kick, when the shift has settled.
+
+.noise without an AC input
+   ngspice stops a noise analysis with "ac input not found" unless its input source has an AC
+   value. The sources that hold the ring's nodes and vctrl carry AC 1.
+
+Bias noise counted as broadband
+   The first budget fitted each node's short-circuit noise from 1 kHz to 100 MHz as white plus
+   1/f and counted the white part through the mean of h^2, as noise that reaches the sidebands
+   of every harmonic. While a stage's pmos conducts, most of that white noise comes from the bias
+   block (beta multiplier and its resistor), which the header mirrors 200 times onto vr, and vr's
+   capacitance shunts it above about 100 MHz: near the carrier a node sees 3.4 to 7.0e-23 A^2/Hz,
+   against up to 2.2e-22 at low offsets. The ring came out at 2.9 ps at tt and the lock voltage
+   (4.08 ps at the high trip point in the model bench). The broadband density is now read from
+   1.5 to 12 GHz, the low-offset excess goes through the mean of h alone, and the bias block's
+   share, from a second .noise with the header's gate held at vbp, adds over the three nodes in
+   amplitude, because it enters all of them through the one header.

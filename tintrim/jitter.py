@@ -23,13 +23,13 @@ ESTIMATE = "model estimate from simulated sensitivities and device noise"
 
 # charge kicks
 STEPS_PER_CYCLE = 200
-KICKS = 30
-KICK_CYCLES = 4               # between kicks; the phase has settled to 0.1 % within two
-SETTLE_CYCLES = 2.5           # after a kick, before its crossings count
+KICKS = 24
+KICK_CYCLES = 3               # between kicks; the phase has settled to 0.1 % within two
+SETTLE_CYCLES = 2.0           # after a kick, before its crossings count
 KICK_CHARGE = 1e-15           # C, about 3 % of a node's swing charge at tt
 KICK_WIDTH = 1e-12            # flat top
 KICK_EDGE = 0.5e-12
-KICK_START = 1.5e-9
+KICK_START = 1.0e-9
 LINEARITY = (0.8, 1.25)       # half the charge must give half the shift within this ratio
 GOLDEN = (np.sqrt(5.0) - 1.0) / 2.0
 
@@ -68,13 +68,13 @@ def _ring_body(corner, position, vctrl, temp):
 
 
 def kick_plan(period, count=KICKS, cycles=KICK_CYCLES, start=KICK_START, charge=KICK_CHARGE):
-    """Kick centres and charges: count kicks at golden-ratio steps of phase, then one of half the
-    charge at the phase of the kick whose number is count // 2."""
-    times, charges = [], []
-    for n in range(count + 1):
-        phase = ((count // 2 if n == count else n) * GOLDEN) % 1.0
-        times.append(start + n * cycles * period + phase * period)
-        charges.append(charge / 2 if n == count else charge)
+    """Kick centres and charges: count kicks at golden-ratio steps of phase, each at least
+    `cycles` after the one before, then one of half the charge at the phase of kick count // 2."""
+    phases = [(n * GOLDEN) % 1.0 for n in range(count)] + [(count // 2 * GOLDEN) % 1.0]
+    times = [start + phases[0] * period]
+    for before, phase in zip(phases[:-1], phases[1:]):
+        times.append(times[-1] + (cycles + (phase - before) % 1.0) * period)
+    charges = [charge] * count + [charge / 2]
     return np.array(times), np.array(charges)
 
 
