@@ -29,11 +29,11 @@ def noise_cases():
     freq = 10 ** np.arange(3.0, 10.08, 0.2)
     amplitude = np.sqrt(BROADBAND + SLOW / (1 + (freq / POLE) ** 2) + FLICKER / freq)
     rows = "".join(" %.6e  %.6e\n" % pair for pair in zip(freq, amplitude))
-    (HERE / "jitter_noise.txt").write_text(rows)
+    (HERE / "jitter_noise.txt").write_text("# %s\n%s" % (HEADER, rows))
     garbled = rows.splitlines(keepends=True)
     garbled[7] = " 1.584893e+04  nan\n"
-    (HERE / "jitter_noise_garbled.txt").write_text("".join(garbled))
-    (HERE / "jitter_noise_text.txt").write_text("Error: no such vector onoise_spectrum\n")
+    (HERE / "jitter_noise_garbled.txt").write_text("# %s\n%s" % (HEADER, "".join(garbled)))
+    (HERE / "jitter_noise_text.txt").write_text("# %s\nError: no such vector onoise_spectrum\n" % HEADER)
 
 
 def crossing_cases():
