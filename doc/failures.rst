@@ -1048,9 +1048,9 @@ Bias noise counted as broadband
    The first budget fitted each node's short-circuit noise from 1 kHz to 100 MHz as white plus
    1/f and counted the white part through the mean of h^2, as noise that reaches the sidebands
    of every harmonic. While a stage's pmos conducts, most of that white noise comes from the bias
-   block (beta multiplier and its resistor), which the header mirrors 200 times onto vr, and vr's
-   capacitance shunts it above about 100 MHz: near the carrier a node sees 3.4 to 7.0e-23 A^2/Hz,
-   against up to 2.2e-22 at low offsets. In the model bench at tt the budget came to 2.73 ps at
+   block (beta multiplier and its resistor), which the header mirrors 200 times onto vr, and the
+   header's gate and vr shunt it above about 100 MHz: near the carrier a node sees 3.4 to
+   7.0e-23 A^2/Hz, against up to 2.2e-22 at low offsets. In the model bench at tt the budget came to 2.73 ps at
    the lock voltage and 4.08 ps at the high trip point. The broadband density is now read from
    1.5 to 12 GHz, the low-offset excess goes through the mean of h alone, and the bias block's
    share, from a second .noise with the header's gate held at vbp, adds over the three nodes in
