@@ -1055,3 +1055,29 @@ Input load at ff, 105 C and the low supply
    vwin_load came out at 5.33 fF (5 fF), 20 mV above the high threshold, the point and about the
    figure of the open miss at ff_cold and 105 C (5.32 fF). The offset (7.20 mV) and hysteresis
    (8.80 mV) were met there.
+
+Jitter budget
+-------------
+
+Kicked ring read a whole cycle off
+   The first reading of the charge kicks paired the kicked ring's crossings with the reference
+   ring's by their count. A kick while n0 fell through vdd/2 gave it an extra crossing, and the
+   kick after it read a shift of a whole period. Each reference crossing is now paired with the
+   nearest kicked one, and only from two cycles after the kick, when the shift has settled.
+
+.noise without an AC input
+   ngspice stops a noise analysis with "ac input not found" unless its input source has an AC
+   value. The sources that hold the ring's nodes and vctrl carry AC 1.
+
+Bias noise counted as broadband
+   The first budget fitted each node's short-circuit noise from 1 kHz to 100 MHz as white plus
+   1/f and counted the white part through the mean of h^2, as noise that reaches the sidebands
+   of every harmonic. While a stage's pmos conducts, most of that white noise comes from the bias
+   block (beta multiplier and its resistor), which the header mirrors 200 times onto vr, and the
+   header's gate and vr shunt it above about 100 MHz: near the carrier a node sees 3.4 to
+   7.0e-23 A^2/Hz, against up to 2.2e-22 at low offsets. In the model bench at tt the budget came to 2.73 ps at
+   the lock voltage and 4.08 ps at the high trip point. The broadband density is now read from
+   1.5 to 12 GHz, the low-offset excess goes through the mean of h alone, and the bias block's
+   share, from a second .noise with the header's gate held at vbp, adds over the three nodes in
+   amplitude, because it enters all of them through the one header. The budget is now 2.30 and
+   3.46 ps there.
