@@ -93,24 +93,28 @@ def static(net, high):
     return "R%s %s %s 1k" % (net, net, "vdd" if high else "0")
 
 
-def last_decision(corner, sweep, target, code, kvco):
-    """The controller's last search decisions from the band nearest target at the hold tap: the
-    flip there (band k fast, k + 1 slow), then the slowest of the positions 3k to 3k + 3 that is
-    still fast at the fine tap. Returns (FTRIM, fine)."""
+def last_decision(corner, sweep, ndiv, code, kvco, latency):
+    """The controller's last search decisions on the ring from code, the band nearest the target
+    at the hold tap: (FTRIM, fine, flip, fine margins), each decision by its count
+    (fit.searched_position)."""
     taps = window.taps(corner.vdd)
-    hold, fine_tap = taps[0], taps[3]
-    (at_hold,) = sweep([(code, kvco, hold)])
-    k = code if at_hold >= target else code - 1
-    if k < 0:
-        return 0, 0
-    if k >= ring.CODES - 1:
-        return ring.CODES - 1, 2
-    (first,) = sweep([(k, kvco, fine_tap, 2)])
-    if first >= target:
-        (second,) = sweep([(k + 1, kvco, fine_tap, 0)])
-        return (k + 1, 0) if second >= target else (k, 2)
-    (second,) = sweep([(k, kvco, fine_tap, 1)])
-    return (k, 1) if second >= target else (k, 0)
+    vctrl = {"hold": taps[0], "fine": taps[3]}
+
+    def frequency(ftrim, tap, fine):
+        point = (ftrim, kvco, vctrl[tap]) + ((fine,) if fine else ())
+        (value,) = sweep([point])
+        return value
+
+    return fit.searched_position(frequency, ndiv, code, latency, FREF, ring.CODES)
+
+
+def divider_latency(corner, folder, ndiv):
+    """The divider's restart latency at ndiv, and the CPU seconds it took."""
+    start = spice.cpu_seconds()
+    latency = fit.measure_divider(corner, folder)
+    if ndiv not in latency:
+        raise fit.FitError("no divider latency measured at N = %d" % ndiv)
+    return latency[ndiv], spice.cpu_seconds() - start
 
 
 def tuning_fit(sweep, ftrim, kvco, fine, points=5):
@@ -120,8 +124,11 @@ def tuning_fit(sweep, ftrim, kvco, fine, points=5):
     return ring.fit_tuning(vctrl, sweep([(ftrim, kvco, v, fine) for v in vctrl]))
 
 
-def choose_codes(corner, ndiv, sweep):
-    """Band search, gain calibration at KVCO 7, the search's fine decisions, lock voltage."""
+def choose_codes(corner, ndiv, sweep, latency):
+    """Band search, gain calibration at KVCO 7, the search's fine decisions, lock voltage.
+
+    latency() gives the divider's restart latency at ndiv, which the search's counts take.
+    """
     target = ndiv * FREF
 
     # search with the reset KVCO code, calibrate, search again with the chosen code
@@ -132,11 +139,12 @@ def choose_codes(corner, ndiv, sweep):
     scaled = [abs(kvco7) * (3 + k) / 10 / ndiv for k in range(8)]
     kvco = int(np.argmin([abs(s - KVCO_TARGET_PER_N) for s in scaled]))
     hold = window.taps(corner.vdd)[0]
-    ftrim, fine = last_decision(corner, sweep, target, ring.find_code(sweep, target, kvco=kvco, vctrl=hold), kvco)
-    fit = tuning_fit(sweep, ftrim, kvco, fine)
-    vlock = ring.vctrl_for(fit, target)
-    return {"ftrim": ftrim, "fine": fine, "kvco": kvco, "vlock": vlock, "fit": fit,
-            "kvco_hz_v": ring.gain(fit, vlock), "kvco7_hz_v": kvco7}
+    nearest = ring.find_code(sweep, target, kvco=kvco, vctrl=hold)
+    ftrim, fine, flip, margins = last_decision(corner, sweep, ndiv, nearest, kvco, latency())
+    curve = tuning_fit(sweep, ftrim, kvco, fine)
+    vlock = ring.vctrl_for(curve, target)
+    return {"ftrim": ftrim, "fine": fine, "kvco": kvco, "vlock": vlock, "fit": curve, "flip": flip, "margins": margins,
+            "kvco_hz_v": ring.gain(curve, vlock), "kvco7_hz_v": kvco7}
 
 
 def controls(ftrim, kvco, ndiv, fine=0):
@@ -156,8 +164,8 @@ def controls(ftrim, kvco, ndiv, fine=0):
     return lines
 
 
-def model_params(corner, ndiv, codes, folder, ring_runs):
-    """Params at this corner from the blocks' own decks.
+def model_params(corner, ndiv, codes, folder, ring_runs, latency):
+    """Params at this corner from the blocks' own decks and the divider's latency at ndiv.
 
     The loop runs at one temperature, so the ring is fitted there alone, over the global
     points and five vctrl points at the loop's codes, which are weighted; the loop's KVCO code
@@ -167,9 +175,6 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     ftrim, kvco, fine = codes["ftrim"], codes["kvco"], codes["fine"]
     blocks = fit.filter_values(corner)
     blocks.update(fit.measure_pump(corner, folder))
-    latency = fit.measure_divider(corner, folder)
-    if ndiv not in latency:
-        raise fit.FitError("no divider latency measured at N = %d" % ndiv)
     blocks["hold_r"], _ = fit.hold_resistance(corner, folder, blocks["c1"], blocks["c2"])
     c_var = fit.varactor_load(corner, folder, ftrim, [kvco], corner.temp)[kvco]
 
@@ -181,8 +186,8 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
                   if 0 <= code < ring.CODES}
     operating = fit.operating_points(neighbours)
     operating_freqs = ring_runs(corner.temp, operating)
-    weights = [1.0] * len(points) + [fit.OPERATING_WEIGHT] * len(operating)
-    a0, a, d = fit.fit_period(points + operating, list(freqs) + list(operating_freqs), weights)
+    weights = [1.0] * len(points) + fit.decision_weights(operating, {codes["flip"], codes["flip"] + 1})
+    a0, a, d = fit.fit_ring(points + operating, list(freqs) + list(operating_freqs), weights)
     error = float(np.max(np.abs(fit.errors_pct((a0, a, d), operating, operating_freqs))))
     fine_points = fit.fine_points({(ftrim, kvco)})
     unit = fit.fine_unit(fine_points, ring_runs(corner.temp, fine_points))
@@ -192,7 +197,7 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     params = Params(vdd=corner.vdd, fref=FREF, temp=corner.temp, osc_temps=(corner.temp,),
                     osc_a0=(a0,), osc_a=(a,), osc_d=(d,), osc_kvco_fitted=(fit.cubic_codes(points + operating),),
                     osc_vdd_sens=0.0,
-                    osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency[ndiv], osc_fine=(unit,), **blocks)
+                    osc_fit_err_pct=error, c_var=c_var, div_latency_s=latency, osc_fine=(unit,), **blocks)
     vlock = fit.lock_voltage(params, ftrim, kvco, ndiv * FREF, corner.temp, fine)
     if abs(vlock - corner.vdd / 2) > ring.WINDOW:
         raise fit.FitError("the fitted ring locks at %.4g V, outside the tuning window" % vlock)
@@ -406,25 +411,41 @@ def main():
         cpu[name] = now - start
         start = now
 
-    # one set of ring runs serves the code choice and the model's fit
+    # One set of ring runs serves the code choice and the model's fit. The divider's latency,
+    # which the search's counts take, is measured beside the code choice's ring runs.
     ring_runs = fit.Ring(corner, folder / "fit")
-    codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp))
-    phase("codes")
-
-    # The transistor run starts at the ring's own lock voltage at the loop's codes, so it needs
-    # nothing from the settling run, whose fitted oscillator locks some mV away, and runs beside
-    # the model's fit and the settling run.
-    own = {name: codes[name] for name in ("ftrim", "kvco", "fine")}
     with spice.Pool(min(2, spice.worker_count(2))) as pool:
-        task = pool.submit(transistor_run, corner, ndiv, own, codes["vlock"], folder, 2e-12)
+        divider = pool.submit(divider_latency, corner, folder / "fit", ndiv)
         # with one job the run has just gone in turn; it counts its own CPU either way
         start = spice.cpu_seconds()
-        params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs)
+        codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp), lambda: divider.result()[0])
+        latency, divider_cpu = divider.result()
+        phase("codes")
+
+        # The transistor run starts at the ring's own lock voltage at the loop's codes, so it
+        # needs nothing from the settling run, whose fitted oscillator locks some mV away, and
+        # runs beside the model's fit and the settling run.
+        own = {name: codes[name] for name in ("ftrim", "kvco", "fine")}
+        task = pool.submit(transistor_run, corner, ndiv, own, codes["vlock"], folder, 2e-12)
+        start = spice.cpu_seconds()
+        params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs, latency)
         phase("fit")
         build = sim.Build(folder / "model_build")
         codes["osdi"] = build.osdi
         phase("build")
-        settle = settling_run(corner, ndiv, codes, params, folder)
+
+        # The model's own search goes first, and the settling run takes the position it ends at,
+        # so that the two responses compare one loop. Where it ends away from the code choice,
+        # position_diff says so.
+        model = model_run(params, codes, ndiv, build, folder / "model")
+        searched = dict(codes, ftrim=model["ftrim"], fine=model["fine"], kvco=model["kvco"])
+        searched["vstart"] = fit.lock_voltage(params, searched["ftrim"], searched["kvco"], ndiv * FREF,
+                                              corner.temp, searched["fine"])
+        if searched["vstart"] is None or abs(searched["vstart"] - corner.vdd / 2) > ring.WINDOW:
+            raise fit.FitError("the fitted ring at the model's position (%d, %d) does not lock inside the "
+                               "tuning window" % (searched["ftrim"], searched["fine"]))
+        start = spice.cpu_seconds()
+        settle = settling_run(corner, ndiv, searched, params, folder)
         phase("settle")
         tran = task.result()
 
@@ -443,20 +464,24 @@ def main():
     spice.figure("tran_attempt", tran["attempt"])
     spice.figure("prestep_ppm_tran", agree.prestep_ppm(settle["response"]))
 
-    # model against the settling run on the reference step
-    model = model_run(params, codes, ndiv, build, folder / "model")
+    # model against the settling run on the reference step, at one position
     spice.figure("osc_fit_err_pct", params.osc_fit_err_pct)
-    spice.figure("vstart_v", codes["vstart"])
+    spice.figure("vstart_v", searched["vstart"])
     spice.figure("model_ftrim", model["ftrim"])
     spice.figure("model_fine", model["fine"])
     spice.figure("model_kvco_code", model["kvco"])
+    spice.figure("position_diff", fit.position_difference((model["ftrim"], model["fine"]),
+                                                          (codes["ftrim"], codes["fine"])))
+    if codes["margins"]:
+        spice.figure("fine_margin_ppm", min(abs(m) for m in codes["margins"]) * 1e6)
+    spice.figure("div_latency_ps", latency * 1e12)
     spice.figure("model_lock_us", model["lock_s"] * 1e6)
     spice.figure("prestep_ppm_model", agree.prestep_ppm(model["response"]))
     shares = [agree.normalised(settle["response"]), agree.normalised(model["response"])]
     np.savetxt(folder / "agree.csv", np.column_stack([np.arange(shares[0].size)] + shares),
                header="cycle transistor model", delimiter=",")
     spice.figure("agree_pct", agree.agreement_pct(settle["response"], model["response"]))
-    spice.figure("fit_cpu_s", cpu["codes"] + cpu["fit"])
+    spice.figure("fit_cpu_s", cpu["codes"] + cpu["fit"] + divider_cpu)
     for name in ("build", "settle"):
         spice.figure("%s_cpu_s" % name, cpu[name])
     spice.figure("pre_cpu_s", tran["pre_cpu_s"])

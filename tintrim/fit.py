@@ -32,6 +32,9 @@ SLOPE_STEP = 0.01           # V either side of a trip point or lock voltage, for
 FAR_WEIGHT = 0.05           # share of a code's weight at the points beyond its trip points
 TUNING_REACH = 2            # FTRIM codes over which one pair's tuning points stand for its KVCO code
 MID_WEIGHT = 15.0           # a code in use at vdd/2, in the band law
+# The search's fine decisions read the ring at vdd/2 (the fine tap) in the flip's two bands, and a
+# count there sees 0.05 %, so those two points all but set the band law.
+DECISION_WEIGHT = 1000.0
 # The low bits are exactly 1, 2, 4 and 8 unit cells, and their periods, a few ps against 170, are
 # too small for the global points to set one by one: free, bit 0 came out five LSBs large at tt.
 # So they share one unit's period and the high bits carry the period's bow over the codes.
@@ -267,6 +270,82 @@ def predicted_codes(params, temp, ratios=RATIOS):
     return codes
 
 
+# search decisions by count
+STEP_WINDOW = 32     # reference cycles of the one-band steps at the hold tap
+FINE_WINDOW = 64     # and of each fine decision at the fine tap
+
+
+def count_edge(ndiv, length, latency, fref=FREF):
+    """Ring frequency from which a window of length reference cycles counts length divider edges.
+
+    The divider restarts on a reference edge and its k-th edge comes k N ring periods later,
+    less the ring's phase at the restart, plus the restart latency. So the ring must beat
+    N fref by about latency fref / length, and the phase moves the edge by up to 1/(length N).
+    The phase is taken at half a period, the middle of the counts it allows.
+    """
+    if int(ndiv) != ndiv or ndiv < 2 or int(length) != length or length < 1:
+        raise FitError("no count window of %r cycles at N = %r" % (length, ndiv))
+    if not (np.isfinite(latency) and 0 <= latency < length / fref):
+        raise FitError("restart latency %r s does not fit a window of %d cycles" % (latency, length))
+    return (length * ndiv - 0.5) / (length / fref - latency)
+
+
+def searched_position(frequency, ndiv, code, latency, fref=FREF, codes=128):
+    """(FTRIM, fine, flip, fine margins) where the search ends on a ring of known frequencies.
+
+    frequency(code, tap, fine) gives the ring at the hold tap ("hold") or the fine tap ("fine").
+    From code the one-band steps at the hold tap find the flip, band k fast and k + 1 slow by
+    the count of STEP_WINDOW cycles. The first fine decision reads (k, 2) at the fine tap, then
+    (k + 1, 0) if it was fast, else (k, 1), and the slowest position read fast is kept, each by
+    the count of FINE_WINDOW cycles. flip is k, and the margins are each fine decision's frequency
+    over the count's edge, less 1 (negative when read slow).
+    """
+    if int(code) != code or not 0 <= code < codes:
+        raise FitError("no search from code %r" % (code,))
+    step_edge = count_edge(ndiv, STEP_WINDOW, latency, fref)
+    fine_edge = count_edge(ndiv, FINE_WINDOW, latency, fref)
+
+    def read(code, tap, fine, edge):
+        value = frequency(code, tap, fine)
+        if not (np.isfinite(value) and value > 0):
+            raise FitError("ring frequency %r at (%d, %d) on the %s tap" % (value, code, fine, tap))
+        return value / edge - 1.0
+
+    # flip at the hold tap
+    k = int(code)
+    if read(k, "hold", 0, step_edge) >= 0:
+        while k < codes - 1 and read(k + 1, "hold", 0, step_edge) >= 0:
+            k += 1
+    else:
+        k -= 1
+        while k >= 0 and read(k, "hold", 0, step_edge) < 0:
+            k -= 1
+    if k < 0:
+        return 0, 0, 0, ()
+    if k == codes - 1:
+        return codes - 1, 2, k, ()
+
+    # two fine decisions at the fine tap
+    first = read(k, "fine", 2, fine_edge)
+    if first >= 0:
+        second = read(k + 1, "fine", 0, fine_edge)
+        position = (k + 1, 0) if second >= 0 else (k, 2)
+    else:
+        second = read(k, "fine", 1, fine_edge)
+        position = (k, 1) if second >= 0 else (k, 0)
+    return position + (k, (first, second))
+
+
+def position_difference(position, other):
+    """(FTRIM, fine) position less other, in fine steps (3 FTRIM + fine, fine 0 to 2)."""
+    steps = []
+    for ftrim, fine in (position, other):
+        if int(ftrim) != ftrim or int(fine) != fine or not (0 <= ftrim < 2 ** BITS and 0 <= fine < 3):
+            raise FitError("no search position (%r, %r)" % (ftrim, fine))
+        steps.append(3 * int(ftrim) + int(fine))
+    return steps[0] - steps[1]
+
+
 def last_decision(params, ratio, kvco, temp):
     """Where a running search ends at temp with KVCO kvco: the flip at the hold tap (band k fast,
     k + 1 slow), then the slowest of positions 3k to 3k + 3 still fast at the fine tap. The
@@ -417,6 +496,20 @@ def tuning_weights(points, vdd):
     edge = max(vdd / 2 - low, high - vdd / 2) + SLOPE_STEP + 1e-6
     return [MID_WEIGHT if x == 0.0 else OPERATING_WEIGHT * (FAR_WEIGHT if abs(x) > edge else 1.0)
             for _, _, x in points]
+
+
+def decision_weights(points, bands):
+    """Weight of each operating point: DECISION_WEIGHT at vdd/2 for the FTRIM codes in bands (the
+    flip's two), MID_WEIGHT at vdd/2 for the others, OPERATING_WEIGHT away from it."""
+    if window.FINE != 0.5:
+        raise FitError("the fine tap is not at vdd/2, where the operating points lie")
+    weights = []
+    for code, _, x in points:
+        if x == 0.0:
+            weights.append(DECISION_WEIGHT if int(code) in bands else MID_WEIGHT)
+        else:
+            weights.append(OPERATING_WEIGHT)
+    return weights
 
 
 def measured_points(pairs, tuned, vdd):
