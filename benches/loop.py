@@ -108,6 +108,13 @@ def last_decision(corner, sweep, ndiv, code, kvco, latency):
     return fit.searched_position(frequency, ndiv, code, latency, FREF, ring.CODES)
 
 
+def fine_margin_ppm(margins):
+    """The fine decision nearest its count's edge: the smaller |margin| of the two, in ppm."""
+    if margins is None or len(margins) != 2 or not all(np.isfinite(m) for m in margins):
+        raise ValueError("two finite fine margins expected, not %r" % (margins,))
+    return 1e6 * min(abs(m) for m in margins)
+
+
 def divider_latency(corner, folder, ndiv):
     """The divider's restart latency at ndiv, and the CPU seconds it took."""
     start = spice.cpu_seconds()
@@ -473,7 +480,7 @@ def main():
     spice.figure("position_diff", fit.position_difference((model["ftrim"], model["fine"]),
                                                           (codes["ftrim"], codes["fine"])))
     if codes["margins"]:
-        spice.figure("fine_margin_ppm", min(abs(m) for m in codes["margins"]) * 1e6)
+        spice.figure("fine_margin_ppm", fine_margin_ppm(codes["margins"]))
     spice.figure("div_latency_ps", latency * 1e12)
     spice.figure("model_lock_us", model["lock_s"] * 1e6)
     spice.figure("prestep_ppm_model", agree.prestep_ppm(model["response"]))
