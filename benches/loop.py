@@ -150,8 +150,8 @@ def choose_codes(corner, ndiv, sweep, latency):
     ftrim, fine, flip, margins = last_decision(corner, sweep, ndiv, nearest, kvco, latency())
     curve = tuning_fit(sweep, ftrim, kvco, fine)
     vlock = ring.vctrl_for(curve, target)
-    return {"ftrim": ftrim, "fine": fine, "kvco": kvco, "vlock": vlock, "fit": curve, "flip": flip, "margins": margins,
-            "kvco_hz_v": ring.gain(curve, vlock), "kvco7_hz_v": kvco7}
+    return {"ftrim": ftrim, "fine": fine, "kvco": kvco, "vlock": vlock, "fit": curve, "flip": flip,
+            "margins": margins, "kvco_hz_v": ring.gain(curve, vlock), "kvco7_hz_v": kvco7}
 
 
 def controls(ftrim, kvco, ndiv, fine=0):
@@ -174,10 +174,11 @@ def controls(ftrim, kvco, ndiv, fine=0):
 def model_params(corner, ndiv, codes, folder, ring_runs, latency):
     """Params at this corner from the blocks' own decks and the divider's latency at ndiv.
 
-    The loop runs at one temperature, so the ring is fitted there alone, over the global
-    points and five vctrl points at the loop's codes, which are weighted; the loop's KVCO code
-    gets a tuning cubic of its own. ring_runs holds the ring's runs of the code choice, and the
-    operating points are among them.
+    The loop runs at one temperature, so the ring is fitted there alone (fit.fit_ring), over the
+    global points and five vctrl points at the loop's codes, which are weighted, most of all the
+    flip's two bands at vdd/2, where the search's fine decisions read the ring; the loop's KVCO
+    code gets a tuning cubic of its own. ring_runs holds the ring's runs of the code choice, and
+    the operating points are among them.
     """
     ftrim, kvco, fine = codes["ftrim"], codes["kvco"], codes["fine"]
     blocks = fit.filter_values(corner)

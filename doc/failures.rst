@@ -293,6 +293,33 @@ Loop bench and model on different codes
    makes the controller's last decision from its own ring runs at the taps, and the two agree
    within 2.8 % there (sign-off of b464b4f).
 
+Loop bench and model a fine step apart
+   In the clean-clone sign-off of 5918c63 the model's own search ended a third of a band below
+   the loop bench's code choice at tt N = 24 ((34, 0) against (34, 1)), at ss_hot N = 16 and 24
+   and at ff_cold N = 24, and the agreement read 7.6 to 15.0 % there against 1.4 and 1.8 % where
+   the two met. Both sides were wrong. The bench called a position fast when the ring reached
+   N fref at the fine tap, but the controller counts divider edges over 64 reference cycles from
+   a restart, and the divider's first edge comes its restart latency (265 ps at tt, N = 24) after
+   the N-th ring edge. A window therefore counts 64 only from 711 ppm above N fref at tt, N = 24
+   (the ring's phase at the restart moves that by -+326 ppm). The ring's (34, 1) is 140 ppm above
+   N fref at the fine tap, so the controller keeps (34, 0). Separately, the model's ring came from the one-step
+   period fit, which ran 1700 ppm slow at vdd/2 at tt and 4200 ppm slow at ss_hot, because its
+   cubic cannot follow the ring's bow over the old window. So at ss_hot N = 24 the model read
+   (16, 1), which is 2305 ppm fast on the ring, as slow.
+
+   The bench now makes each decision by the count (a 32-cycle window at the hold tap, 64 at the
+   fine tap), with the latency from the divider deck measured beside its ring runs and the ring's
+   phase taken at half a period. The model's ring takes the two-step fit, with the flip's two
+   bands at vdd/2 weighted 1000. Refitted from the same ring runs at four loop points, the model
+   is then within 10 ppm of the ring at (k, 0) and (k + 1, 0) and within 320 ppm at (k, 1) and
+   (k, 2), where the fine bank's second step is a little smaller than its first and the model has
+   one unit for both. The settling run now takes the position the model's search ends at, so
+   the agreement always compares one loop, and loop.position_diff prints the model's position
+   less the bench's. Both runs then end at (34, 0) at tt N = 24 and (16, 1) at ss_hot N = 24, and the
+   agreement is 1.71 and 1.83 % (runs of d5c65db). A decision whose ring frequency lies within
+   the phase's spread of the count's edge (fine_margin_ppm under 326 ppm at N = 24 and 488 ppm at
+   N = 16) can go either way on the ring as in the model.
+
 Model runs stalled after 122 us
    The ramp at ss_hot and ff_cold stopped in the co-simulation ("XSPICE time is behind vtime"),
    and so did a locked run at constant temperature at tt, at 122.073 us. The two PULSE ramps of
