@@ -302,9 +302,9 @@ Loop bench and model a fine step apart
    a restart, and the divider's first edge comes its restart latency (265 ps at tt, N = 24) after
    the N-th ring edge. A window therefore counts 64 only from 711 ppm above N fref at tt, N = 24
    (the ring's phase at the restart moves that by -+326 ppm). The ring's (34, 1) is 140 ppm above
-   N fref at the fine tap, so the controller keeps (34, 0). Separately, the model's ring came from the one-step
-   period fit, which ran 1700 ppm slow at vdd/2 at tt and 4200 ppm slow at ss_hot, because its
-   cubic cannot follow the ring's bow over the old window. So at ss_hot N = 24 the model read
+   N fref at the fine tap, so the controller keeps (34, 0). Separately, the model's ring came
+   from the one-step period fit, which ran 1700 ppm slow at vdd/2 at tt and 4200 ppm slow at
+   ss_hot, because its cubic cannot follow the ring's bow over the old window. So at ss_hot N = 24 the model read
    (16, 1), which is 2305 ppm fast on the ring, as slow.
 
    The bench now makes each decision by the count (a 32-cycle window at the hold tap, 64 at the
@@ -315,10 +315,27 @@ Loop bench and model a fine step apart
    (k, 2), where the fine bank's second step is a little smaller than its first and the model has
    one unit for both. The settling run now takes the position the model's search ends at, so
    the agreement always compares one loop, and loop.position_diff prints the model's position
-   less the bench's. Both runs then end at (34, 0) at tt N = 24 and (16, 1) at ss_hot N = 24, and the
-   agreement is 1.71 and 1.83 % (runs of d5c65db). A decision whose ring frequency lies within
-   the phase's spread of the count's edge (fine_margin_ppm under 326 ppm at N = 24 and 488 ppm at
-   N = 16) can go either way on the ring as in the model.
+   less the bench's. At all six loop points the two now end at the same position, and the
+   agreement is 1.50 to 3.35 %:
+
+   ==========  ========  =================  =========  ===========
+   point       position  before (5918c63)   agreement  fine margin
+   ==========  ========  =================  =========  ===========
+   tt 24       (34, 0)   (34, 1), 11.9 %    1.71 %     571 ppm
+   tt 16       (60, 1)   (60, 2), 1.8 %     1.50 %     30 ppm
+   ss_hot 24   (16, 1)   (16, 1), 15.0 %    1.83 %     1420 ppm
+   ss_hot 16   (34, 2)   (34, 2), 14.8 %    3.35 %     324 ppm
+   ff_cold 24  (65, 2)   (65, 2), 7.6 %     1.91 %     1514 ppm
+   ff_cold 16  (110, 1)  1.4 %              1.52 %     1013 ppm
+   ==========  ========  =================  =========  ===========
+
+   The runs are single points of the loop bench on d5c65db (N = 24 at tt and ss_hot) and dec41ce
+   (the others). The before column gives the bench's position and the agreement in the sign-off
+   of 5918c63; the positions at ss_hot N = 16 and ff_cold N = 24 are the old code choice on the
+   same ring runs. A decision whose ring frequency lies within the phase's spread of the count's edge
+   (a fine margin under 326 ppm at N = 24 and 488 ppm at N = 16, as at tt N = 16 and ss_hot
+   N = 16) can go either way on the ring as in the model, so position_diff can still read one
+   step there with another ring phase.
 
 Model runs stalled after 122 us
    The ramp at ss_hot and ff_cold stopped in the co-simulation ("XSPICE time is behind vtime"),
