@@ -33,7 +33,7 @@ FAR_WEIGHT = 0.05           # share of a code's weight at the points beyond its 
 TUNING_REACH = 2            # FTRIM codes over which one pair's tuning points stand for its KVCO code
 MID_WEIGHT = 15.0           # a code in use at vdd/2, in the band law
 # The search's fine decisions read the ring at vdd/2 (the fine tap) in the flip's two bands, and a
-# count there sees 0.05 %, so those two points all but set the band law.
+# count there resolves 0.07 to 0.1 %, so those two points all but set the band law.
 DECISION_WEIGHT = 1000.0
 # The low bits are exactly 1, 2, 4 and 8 unit cells, and their periods, a few ps against 170, are
 # too small for the global points to set one by one: free, bit 0 came out five LSBs large at tt.
