@@ -6,7 +6,7 @@ and the plan and worked concrete cases through it. A second reading of the plan 
 S1 to S5, and a review of the revision after the first loop (in-lock tracking, the clock gate,
 the release sequence, the two-sided last search decision and the KVCO correction) added T1 to T5.
 A review of the logic and model as built added the U cases, of which those fixed or measured so
-far are listed.
+far are listed, and a review of the tracking hardware as built added V1 to V6.
 Each fault below was fixed in the plan or in the design, and each names the test or run that
 covers it and whether that test runs today. "Pending" means the part that will cover it is not
 built yet, and the case stands in the sign-off's pending list. Figures are from the runs named
@@ -484,3 +484,73 @@ in the README's results.
      - ring bench fine-step rows; model bench rows at the trip points; logic bench tracking
        through carries both ways
      - covered: see U11, U12 and the README's results
+   * - V1
+     - The model's own search ended one fine step below the loop bench's code choice at 5 of 9
+       loop points (tt N = 24: the bench ran (34, 1), the model ended at (34, 0)), always lower.
+       The agreement then compared two loops at different lock voltages: 7.6 to 15.0 % there
+       against 1.4 to 2.2 % where both picked the same position.
+     - the agreement row measured a code difference as much as the model
+     - Both sides were wrong. The bench called a position fast when the ring reached N fref at
+       the fine tap, while the controller counts W divider edges in W reference cycles after a
+       restart, so the divider's restart latency lifts the count's edge by 386 to 1037 ppm at
+       tt, N = 24 (tt's (34, 1) is only 140 ppm fast there). The model's one-step ring fit ran
+       1700 to 4600 ppm slow at the fine tap (ss_hot's (16, 1) is 2305 ppm fast on the ring
+       and read slow in the model). The bench now decides every step by the controller's count
+       with the latency measured at its N, the model's ring is fitted in two steps with the
+       flip's two bands weighted at the fine tap, and the settling run takes the position at
+       which the model's search ends, so the agreement compares one loop.
+     - loop bench row loop_position (the model's position less the bench's, 0 at every loop
+       point), printed beside fine_margin_ppm, the distance from the count's edge
+     - covered at every loop point: loop_position 0 and the agreement 1.50 to 3.35 % (single
+       loop points at d5c65db, dec41ce and 84b7c3f); where fine_margin_ppm is inside the ring's
+       phase spread at restart (30 ppm at tt, N = 16) the count can go either way in silicon
+       too. The model bench's own prediction of positions at the far temperature ends still
+       decides by frequency without the latency
+   * - V2
+     - When four one-band steps find no flip, the binary search runs and further steps follow:
+       546 to 660 cycles from a write to the release against 246 for a fast start, and no model
+       case ran that path.
+     - relock near its limit, unseen
+     - A model case restores N = 24's codes from a calibration at the temperature end farther
+       from the corner's own band (8 to 18 bands off), writes N = 24 from a locked N = 16, and
+       reads from the trace that the four steps, the binary search from 64 and the steps after
+       it ran.
+     - model bench row slow_relock (at most 4 us)
+     - covered at every corner: 2.48 us at tt, 2.73 us at ss_hot and 2.49 us at ff_cold, 547 to
+       585 cycles from the write to the release (model bench runs at 54edf80)
+   * - V3
+     - The datasheet gave 247 cycles from a write to the release of a fast start where the RTL
+       gives 246 (3 + 232 + 11, counted from the edge that takes the write), said that the
+       controller holds vctrl at vdd/2 after reset (it idles at the hold tap) and the README
+       that the controller does not drive the fine bits.
+     - the documents disagreed with the design
+     - The documents follow the RTL. The logic bench counts every fast start that finds the
+       flip at its first step.
+     - logic bench rows fast_release_cycles and fast_release_cycles_min (246)
+     - covered: 246 in all 10 fast starts of the logic bench (run of 0101408)
+   * - V4
+     - ramp_period asks that no tile period while clk_en is high be shorter than the 6.0 GHz
+       period at N = 24, which is exactly the locked loop's mean period, so any ripple makes some
+       periods shorter (0.024 % in the built loop).
+     - none to the tile; the row cannot pass in any locked loop
+     - None. The row stays as it is and pending, with this analysis in its reason.
+     - signoff/pending
+     - open, by analysis
+   * - V5
+     - The FTRIM register at the bank (side branch): the ring ran 14 to 33 ps short during every
+       carry it stepped, and shorter still with the steps applied straight to the code lines.
+     - a short ring period inside the loop at every carry
+     - To find the order of the cells' switching in the bench, and switch each node's cells while
+       that node is low, or make before break. Work for after the specification stands.
+     - ring bench, the period excursion at every carry
+     - pending (ftrim-register)
+   * - V6
+     - The window sits on the steepest flank of the tuning curve: over 128 mV from trip point to
+       trip point about vdd/2 the slope changes 1.96 to 4.72 times, against 1.07 to 1.44 times
+       centred near 0.19 V, where the varactors' C-V step lies.
+     - the cause of the missed bandwidth and margin rows
+     - For the fourth attempt at those rows: the window near the slope's peak, the hold and fine
+       taps and vfix with it, the loop gain scaled down by the slope's rise and the pump's
+       range moved there. Work for after the specification stands.
+     - model bench rows at the trip points; pfdcp over the new window; ring bench window rows
+     - pending (bandwidth_low, bandwidth_high, phase_margin)
