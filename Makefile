@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries plots clean
+.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries ratio-sweep wire-loop plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -51,6 +51,20 @@ ring pfdcp divider clkbuf loop model logic: setup
 logic-boundaries: setup
 	mkdir -p build/logic-boundaries
 	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic-boundaries $(PY) benches/logic.py boundaries | tee build/logic-boundaries/result.txt
+
+# The closed loop at tt, each point in its own signoff sim and folder, two points at once (four
+# processes). A point costs 1500 to 1850 CPU s. The record goes to build/NAME/results.txt and to
+# doc/, and the target fails when any point's run fails, after every point has run.
+SWEEP := $(PY) -m tintrim.sweep --config $(CONFIG) --bench loop --corner tt --jobs 2
+
+ratio-sweep: setup
+	$(SWEEP) --target $@ --folder build/$@ --doc doc/ratio_sweep.txt --title "Closed loop at tt over the five ratios" \
+		--point ndiv=16 --point ndiv=18 --point ndiv=20 --point ndiv=22 --point ndiv=24
+
+# every wire load doubled
+wire-loop: setup
+	$(SWEEP) --target $@ --folder build/$@ --doc doc/wire_loop.txt --title "Closed loop at tt, N = 24, wire loads doubled" \
+		--point "ndiv=24 wscale=2"
 
 plots: setup
 	$(PY) plots/tuning.py

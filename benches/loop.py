@@ -167,7 +167,8 @@ def model_params(corner, ndiv, codes, folder, ring_runs):
     ftrim, kvco, fine = codes["ftrim"], codes["kvco"], codes["fine"]
     blocks = fit.filter_values(corner)
     blocks.update(fit.measure_pump(corner, folder))
-    latency = fit.measure_divider(corner, folder)
+    # the divider deck runs this N alone, so every ratio of the loop gets its own latency
+    latency = fit.measure_divider(corner, folder, [r for r in fit.RATIOS if fit.ndiv(r) == ndiv])
     if ndiv not in latency:
         raise fit.FitError("no divider latency measured at N = %d" % ndiv)
     blocks["hold_r"], _ = fit.hold_resistance(corner, folder, blocks["c1"], blocks["c2"])

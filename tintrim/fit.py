@@ -856,15 +856,20 @@ DIVIDER_RATIOS = (0, 4)
 DIVIDER_STEPS = 25
 
 
-def divider_deck(corner, data):
-    """div2 + divm for N = 16 and 24, each clocked at its own N x fref through a vco-like tap."""
-    release = 3.25 / (ndiv(DIVIDER_RATIOS[0]) * FREF)
-    stop = release + (ndiv(DIVIDER_RATIOS[0]) + 4) / (ndiv(DIVIDER_RATIOS[0]) * FREF)
-    step = 1 / (DIVIDER_STEPS * ndiv(DIVIDER_RATIOS[-1]) * FREF)
+def divider_deck(corner, data, ratios=DIVIDER_RATIOS):
+    """div2 + divm at each ratio, each clocked at its own N x fref through a vco-like tap."""
+    # Release, stop and step follow the ends of the loop's range whichever ratios run, so a
+    # ratio's latency is measured on the same time axis alone or beside another.
+    slowest, fastest = ndiv(RATIOS[0]), ndiv(RATIOS[-1])
+    release = 3.25 / (slowest * FREF)
+    stop = release + (slowest + 4) / (slowest * FREF)
+    step = 1 / (DIVIDER_STEPS * fastest * FREF)
     lines = ["* divider restart", spice.includes(corner, "divm"), "", "Vdd vdd 0 {vdd}",
              "Vrel rel 0 pwl(0 {vdd} %.5g {vdd} %.5g 0)" % (release, release + EDGE)]
     vectors = []
-    for index, ratio in enumerate(DIVIDER_RATIOS):
+    for index, ratio in enumerate(ratios):
+        if ratio not in RATIOS:
+            raise FitError("divider ratio code %s is not one of the loop's" % ratio)
         fin = ndiv(ratio) * FREF
         bits = " ".join("vdd" if (ratio >> b) & 1 else "0" for b in range(3))
         lines += ["* N = %d" % ndiv(ratio),
@@ -898,13 +903,16 @@ def divider_latency(clock, out, release, n):
     return latency - (after[n - 1] - after[0])
 
 
-def measure_divider(corner, folder):
+def measure_divider(corner, folder, ratios=DIVIDER_RATIOS):
+    """Restart latency at each ratio code, keyed by N."""
     run_folder = Path(folder) / "divider"
-    spice.run(divider_deck(corner, "divider.txt"), run_folder, "divider")
+    spice.run(divider_deck(corner, "divider.txt", ratios), run_folder, "divider")
     data = spice.read_wrdata(run_folder / "divider.txt")
+    if data.shape[1] != 6 * len(ratios):
+        raise FitError("divider record has %d columns, %d expected" % (data.shape[1], 6 * len(ratios)))
     level = corner.vdd / 2
     found = {}
-    for index, ratio in enumerate(DIVIDER_RATIOS):
+    for index, ratio in enumerate(ratios):
         time = data[:, 6 * index]
         clock = measure.edge_times(time, data[:, 6 * index + 1], level)
         out = measure.edge_times(time, data[:, 6 * index + 3], level)
