@@ -259,6 +259,86 @@ def test_divider_latency_needs_edges():
         fit.divider_latency(clock[:12], out[:1], 2.0e-9, 16)
 
 
+class Corner:
+    vdd = 0.7
+    header = Path("/nokit/header.spice")
+    netlist = Path("/nokit/cells.spice")
+
+
+def deck_lines(deck, start):
+    return [line for line in deck.splitlines() if line.startswith(start)]
+
+
+def test_divider_deck_of_one_ratio_keeps_the_time_axis():
+    both = fit.divider_deck(Corner, "d.txt")
+    alone = fit.divider_deck(Corner, "d.txt", [2])
+    assert deck_lines(both, "* N = ") == ["* N = 16", "* N = 24"]
+    assert deck_lines(alone, "* N = ") == ["* N = 20"]
+    # ratio code 2 sets m1 alone
+    assert "Xdm_0 q0 0 vdd 0 rstb0 out0 vdd 0 divm" in alone
+    assert "Xdm_1" not in alone and "sin({vdd/2} {vdd/2} 5e+09)" in alone
+    for start in ("tran ", "Vrel "):
+        assert deck_lines(alone, start) == deck_lines(both, start)
+    assert "wrdata d.txt v(clk0) v(out0) v(rstb0)\n" in alone
+
+
+def test_divider_deck_refuses_a_ratio_outside_the_loop():
+    with pytest.raises(fit.FitError):
+        fit.divider_deck(Corner, "d.txt", [5])
+
+
+def pulses(time, rises, width, vdd=0.7, ramp=10e-12):
+    """Rising edges through vdd/2 exactly at rises, each high for width."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
+    return vdd * wave
+
+
+def divider_record(ratios, delays, release=0.8125e-9):
+    """wrdata columns of the divider deck: the output follows edge N + 1 after release by delay."""
+    time = np.arange(0, 6e-9, 1e-12)
+    columns = []
+    for ratio, delay in zip(ratios, delays):
+        n = fit.ndiv(ratio)
+        period = 1 / (n * fit.FREF)
+        clock = np.arange(0.3 * period, time[-1] - period, period)
+        after = clock[clock > release]
+        out = [after[n] + delay]
+        for wave in (pulses(time, clock, period / 2), pulses(time, out, 4 * period),
+                     pulses(time, [release], 10e-9)):
+            columns += [time, wave]
+    return np.column_stack(columns)
+
+
+def fake_run(record):
+    def run(deck, folder, name):
+        Path(folder).mkdir(parents=True)
+        np.savetxt(Path(folder) / "divider.txt", record)
+        return "tintrim-done"
+    return run
+
+
+@pytest.mark.parametrize("ratios, delays", [((0, 4), (98e-12, 61e-12)), ((4, 0), (61e-12, 98e-12)),
+                                            ((2,), (75e-12,))])
+def test_measure_divider_keys_each_latency_by_its_n(monkeypatch, tmp_path, ratios, delays):
+    monkeypatch.setattr(fit.spice, "run", fake_run(divider_record(ratios, delays)))
+    found = fit.measure_divider(Corner, tmp_path, ratios)
+    assert sorted(found) == sorted(fit.ndiv(r) for r in ratios)
+    for ratio, delay in zip(ratios, delays):
+        period = 1 / (fit.ndiv(ratio) * fit.FREF)
+        assert found[fit.ndiv(ratio)] == pytest.approx(period + delay, abs=1e-14)
+
+
+def test_measure_divider_fails_on_a_short_or_missing_record(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.spice, "run", fake_run(divider_record([2], [75e-12])))
+    with pytest.raises(fit.FitError):
+        fit.measure_divider(Corner, tmp_path, [0, 4])
+    monkeypatch.setattr(fit.spice, "run", lambda deck, folder, name: "tintrim-done")
+    with pytest.raises(fit.spice.SimulationError):
+        fit.measure_divider(Corner, tmp_path / "empty", [2])
+
+
 # hold path and varactor load
 
 def test_decay_constant_of_known_exponential():

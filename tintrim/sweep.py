@@ -68,11 +68,11 @@ def parse_output(text, bench="loop"):
 
 
 def row_status(verdict):
-    """met, missed, not measured or other, from a row's verdict text."""
-    for word in ("not measured", "met", "missed"):
+    """met, not measured or not met, from a row's verdict text."""
+    for word in ("not measured", "met"):
         if verdict.startswith(word):
             return word
-    return verdict.split(":")[0] or "unknown"
+    return "not met"
 
 
 def run_point(config, bench, corner, settings, folder):
@@ -133,11 +133,11 @@ def position(figures):
 
 
 def table(results):
-    head = ["point"] + [c[0] for c in COLUMNS] + ["position", "model_pos", "cpu_s", "rows missed", "run"]
+    head = ["point"] + [c[0] for c in COLUMNS] + ["position", "model_pos", "cpu_s", "rows not met", "run"]
     body = []
     for result in results:
         figures = result["figures"]
-        missed = [row for row, verdict in sorted(result["rows"].items()) if row_status(verdict) == "missed"]
+        missed = [row for row, verdict in sorted(result["rows"].items()) if row_status(verdict) != "met"]
         body.append([" ".join("%s=%s" % item for item in result["settings"])]
                     + [fmt(figures, name, form) for _, name, form in COLUMNS]
                     + list(position(figures)) + [fmt(figures, "cpu_s", "%.0f"),
