@@ -79,7 +79,7 @@ def run_point(config, bench, corner, settings, folder):
     """One signoff sim of the bench at the corner and point, in its own folder."""
     name = point_name(settings)
     out = folder / name
-    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", os.path.relpath(out, ROOT)]
     for key, value in settings:
         command += ["--at", "%s=%s" % (key, value)]
     log = folder / ("%s.log" % name)
@@ -215,7 +215,8 @@ def main(argv=None):
     print(table(results))
     failed = [r["name"] for r in results if r["error"]]
     if failed:
-        print("failed points: %s (see %s)" % (", ".join(failed), folder / "results.txt"), file=sys.stderr)
+        print("failed points: %s (see %s)" % (", ".join(failed), os.path.relpath(folder / "results.txt", ROOT)),
+              file=sys.stderr)
         return 1
     return 0
 
