@@ -251,6 +251,22 @@ def test_divider_latency_from_the_nth_edge(n, period):
     assert fit.divider_latency(clock, out, 2.0e-9, n) == pytest.approx(period + 98e-12, rel=1e-9)
 
 
+@pytest.mark.parametrize("slip", [-1, 1])
+def test_divider_latency_refuses_a_first_period_off_by_one(slip):
+    clock, out = divider_edges(20, 200e-12, 98e-12, 2.0e-9)
+    after = clock[clock > 2.0e-9]
+    with pytest.raises(fit.FitError):
+        fit.divider_latency(clock, np.array([after[20 + slip] + 98e-12]), 2.0e-9, 20)
+
+
+def test_release_phase_moves_only_a_release_near_an_edge():
+    release = 3.25 / (16 * fit.FREF)
+    # N = 16, 20 and 24 keep their sine; 18 and 22 fall 0.16 and 0.97 of a period after an edge
+    assert [fit.release_phase(fit.ndiv(r) * fit.FREF, release) for r in (0, 2, 4)] == [0.0, 0.0, 0.0]
+    assert fit.release_phase(18 * fit.FREF, release) == pytest.approx(360 * (0.55 - 0.15625), abs=1e-9)
+    assert fit.release_phase(22 * fit.FREF, release) == pytest.approx(360 * (1.55 - 0.96875), abs=1e-9)
+
+
 def test_divider_latency_needs_edges():
     clock, out = divider_edges(16, 250e-12, 98e-12, 2.0e-9)
     with pytest.raises(measure.MeasureError):
@@ -277,6 +293,7 @@ def test_divider_deck_of_one_ratio_keeps_the_time_axis():
     # ratio code 2 sets m1 alone
     assert "Xdm_0 q0 0 vdd 0 rstb0 out0 vdd 0 divm" in alone
     assert "Xdm_1" not in alone and "sin({vdd/2} {vdd/2} 5e+09)" in alone
+    assert "sin({vdd/2} {vdd/2} 4.5e+09 0 0 141.8)" in fit.divider_deck(Corner, "d.txt", [1])
     for start in ("tran ", "Vrel "):
         assert deck_lines(alone, start) == deck_lines(both, start)
     assert "wrdata d.txt v(clk0) v(out0) v(rstb0)\n" in alone

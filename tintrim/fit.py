@@ -854,6 +854,21 @@ def measure_pump(corner, folder):
 
 DIVIDER_RATIOS = (0, 4)
 DIVIDER_STEPS = 25
+# Where the release falls in its ratio's clock cycle, as a fraction of a period after a clock
+# rising edge. Within about 40 ps after an edge the flops leave reset before that edge and the
+# first period counts N - 1 (N = 18 and 22 at the shared release time), so outside the safe
+# span the clock's sine is advanced to put the release at RELEASE_AT.
+RELEASE_SAFE = (0.3, 0.8)
+RELEASE_AT = 0.55
+
+
+def release_phase(fin, release):
+    """Phase in degrees for the clock's sine; the tap inverter's output rises half a period
+    after the sine's rising zero crossing."""
+    after = (release * fin - 0.5) % 1
+    if RELEASE_SAFE[0] <= after <= RELEASE_SAFE[1]:
+        return 0.0
+    return 360 * ((RELEASE_AT - after) % 1)
 
 
 def divider_deck(corner, data, ratios=DIVIDER_RATIOS):
@@ -872,9 +887,11 @@ def divider_deck(corner, data, ratios=DIVIDER_RATIOS):
             raise FitError("divider ratio code %s is not one of the loop's" % ratio)
         fin = ndiv(ratio) * FREF
         bits = " ".join("vdd" if (ratio >> b) & 1 else "0" for b in range(3))
+        phase = release_phase(fin, release)
+        sine = "%.6g" % fin + (" 0 0 %.4g" % phase if phase else "")
         lines += ["* N = %d" % ndiv(ratio),
                   # a sine through the vco's tap inverter gives ring-like edges
-                  "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %.6g)" % (index, index, fin),
+                  "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %s)" % (index, index, sine),
                   spice.device("Nc%dp" % index, "clk%d" % index, "src%d" % index, "vdd", "vdd", "pmos_lvt", 3),
                   spice.device("Nc%dn" % index, "clk%d" % index, "src%d" % index, "0", "0", "nmos_lvt", 3),
                   spice.device("Nr%dp" % index, "rstb%d" % index, "rel", "vdd", "vdd", "pmos_lvt", 2),
@@ -896,7 +913,9 @@ def divider_deck(corner, data, ratios=DIVIDER_RATIOS):
 
 def divider_latency(clock, out, release, n):
     """Output edge after release, from the n-th clock rising edge after release."""
-    latency, _ = edges.restart_latency(clock, out, release)
+    latency, whole = edges.restart_latency(clock, out, release)
+    if whole != n:
+        raise FitError("first divider period after release holds %d clock periods, not %d" % (whole, n))
     after = np.asarray(clock)[np.asarray(clock) > release]
     if after.size < n:
         raise FitError("only %d clock edges after release, %d needed" % (after.size, n))
