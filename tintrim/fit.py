@@ -855,9 +855,9 @@ def measure_pump(corner, folder):
 DIVIDER_RATIOS = (0, 4)
 DIVIDER_STEPS = 25
 # Where the release falls in its ratio's clock cycle, as a fraction of a period after a clock
-# rising edge. Within about 40 ps after an edge the flops leave reset before that edge and the
-# first period counts N - 1 (N = 18 and 22 at the shared release time), so outside the safe
-# span the clock's sine is advanced to put the release at RELEASE_AT.
+# rising edge. Released close to an edge (0.16 of a period after one at N = 18, 0.03 before one
+# at N = 22) the first period held N - 1 clock periods, so outside the safe span the clock's
+# sine is advanced to put the release at RELEASE_AT.
 RELEASE_SAFE = (0.3, 0.8)
 RELEASE_AT = 0.55
 
