@@ -220,6 +220,21 @@ Predicted divider phase
    With the supplies ramping up in the same run, vctrl was disturbed and the prediction missed by
    1.2 ns. The transistor run now starts from an operating point with vctrl and C1 preset.
 
+Divider restart at N = 18 and 22
+   The loop bench at N = 18, 20 and 22 needs the divider's restart latency at its own ratio, so
+   the fit's divider deck now runs the loop's ratio alone. Its release time (812.5 ps) was chosen
+   for N = 16 and 24, and it falls 0.16 of a clock period after an edge at N = 18 and 0.03 of a
+   period before one at N = 22. There the first period after release held N - 1 clock periods,
+   and the latency came out as 98.6 and 98.0 ps at tt instead of the 321.5 and 280.7 ps that a
+   release 60 ps later gives (349, 299 and 265 ps at N = 16, 20 and 24). The first sweep at tt,
+   with the short latency, met every row but gave lock_ps 0.19 and 0.66 ps and spur_dbc -86.0
+   and -83.1 dBc at N = 18 and 22, against 1.6 to 2.6 ps and -72.5 to -73.7 dBc at the other
+   three ratios. The deck now advances a ratio's clock so that the release falls 0.55 of a
+   period after an edge when it is not already 0.3 to 0.8 of a period after one, which leaves
+   the decks of N = 16, 20 and 24 as they were, and the latency is refused when the first period
+   is not N clock periods. All five ratios then hold N at tt, ss_hot and ff_cold, and the sweep
+   gave lock_ps 2.25 and 1.97 ps and spur_dbc -73.1 and -72.7 dBc at N = 18 and 22.
+
 Supply sensitivity window at N = 16
    The fit measures the ring's supply sensitivity in a window sized for 6 GHz, and at the N = 16
    codes (4 GHz) it caught too few edges. The model bench measures it at ratio 4's codes only,
