@@ -53,7 +53,7 @@ logic-boundaries: setup
 	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic-boundaries $(PY) benches/logic.py boundaries | tee build/logic-boundaries/result.txt
 
 # The closed loop at tt, each point in its own signoff sim and folder, two points at once (four
-# processes). A point costs 1500 to 1850 CPU s. The record goes to build/NAME/results.txt and to
+# processes). A point costs about 800 CPU s. The record goes to build/NAME/results.txt and to
 # doc/, and the target fails when any point's run fails, after every point has run.
 SWEEP := $(PY) -m tintrim.sweep --config $(CONFIG) --bench loop --corner tt --jobs 2
 
