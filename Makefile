@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tintrim.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf loop model logic logic-boundaries crossings plots clean
+.PHONY: all setup test pytest signoff model-build lock-loop ring pfdcp divider clkbuf clkgate vwin linear loop model logic logic-boundaries crossings ratio-sweep wire-loop plots clean
 
 # typical-corner transistor lock at N = 24, with its plots
 all: lock-loop plots
@@ -44,7 +44,7 @@ lock-loop: setup
 	@grep '^row lock_typical,' $(LOOP_LOG) || { echo "no lock_typical row in $(LOOP_LOG)"; exit 1; }
 	@grep -q '^row lock_typical, met' $(LOOP_LOG)
 
-ring pfdcp divider clkbuf loop model logic: setup
+ring pfdcp divider clkbuf clkgate vwin linear loop model logic: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the code choice one count either side of each boundary, through the model (about 11 CPU minutes)
@@ -58,6 +58,20 @@ logic-boundaries: setup
 # the last runs again without simulating.
 crossings: setup
 	$(PY) doc/crossings.py
+
+# The closed loop at tt, each point in its own signoff sim and folder, two points at once (four
+# processes). A point costs about 800 CPU s. The record goes to build/NAME/results.txt and to
+# doc/, and the target fails when any point's run fails, after every point has run.
+SWEEP := $(PY) -m tintrim.sweep --config $(CONFIG) --bench loop --corner tt --jobs 2
+
+ratio-sweep: setup
+	$(SWEEP) --target $@ --folder build/$@ --doc doc/ratio_sweep.txt --title "Closed loop at tt over the five ratios" \
+		--point ndiv=16 --point ndiv=18 --point ndiv=20 --point ndiv=22 --point ndiv=24
+
+# every wire load doubled
+wire-loop: setup
+	$(SWEEP) --target $@ --folder build/$@ --doc doc/wire_loop.txt --title "Closed loop at tt, N = 24, wire loads doubled" \
+		--point "ndiv=24 wscale=2"
 
 plots: setup
 	$(PY) plots/tuning.py

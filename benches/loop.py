@@ -118,7 +118,8 @@ def fine_margin_ppm(margins):
 def divider_latency(corner, folder, ndiv):
     """The divider's restart latency at ndiv, and the CPU seconds it took."""
     start = spice.cpu_seconds()
-    latency = fit.measure_divider(corner, folder)
+    # the divider deck runs this N alone, so every ratio of the loop gets its own latency
+    latency = fit.measure_divider(corner, folder, [r for r in fit.RATIOS if fit.ndiv(r) == ndiv])
     if ndiv not in latency:
         raise fit.FitError("no divider latency measured at N = %d" % ndiv)
     return latency[ndiv], spice.cpu_seconds() - start

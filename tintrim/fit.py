@@ -947,22 +947,44 @@ def measure_pump(corner, folder):
 
 DIVIDER_RATIOS = (0, 4)
 DIVIDER_STEPS = 25
+# Where the release falls in its ratio's clock cycle, as a fraction of a period after a clock
+# rising edge. Released close to an edge (0.16 of a period after one at N = 18, 0.03 before one
+# at N = 22) the first period held N - 1 clock periods, so outside the safe span the clock's
+# sine is advanced to put the release at RELEASE_AT.
+RELEASE_SAFE = (0.3, 0.8)
+RELEASE_AT = 0.55
 
 
-def divider_deck(corner, data):
-    """div2 + divm for N = 16 and 24, each clocked at its own N x fref through a vco-like tap."""
-    release = 3.25 / (ndiv(DIVIDER_RATIOS[0]) * FREF)
-    stop = release + (ndiv(DIVIDER_RATIOS[0]) + 4) / (ndiv(DIVIDER_RATIOS[0]) * FREF)
-    step = 1 / (DIVIDER_STEPS * ndiv(DIVIDER_RATIOS[-1]) * FREF)
+def release_phase(fin, release):
+    """Phase in degrees for the clock's sine; the tap inverter's output rises half a period
+    after the sine's rising zero crossing."""
+    after = (release * fin - 0.5) % 1
+    if RELEASE_SAFE[0] <= after <= RELEASE_SAFE[1]:
+        return 0.0
+    return 360 * ((RELEASE_AT - after) % 1)
+
+
+def divider_deck(corner, data, ratios=DIVIDER_RATIOS):
+    """div2 + divm at each ratio, each clocked at its own N x fref through a vco-like tap."""
+    # Release, stop and step follow the ends of the loop's range whichever ratios run, so a
+    # ratio's latency is measured on the same time axis alone or beside another.
+    slowest, fastest = ndiv(RATIOS[0]), ndiv(RATIOS[-1])
+    release = 3.25 / (slowest * FREF)
+    stop = release + (slowest + 4) / (slowest * FREF)
+    step = 1 / (DIVIDER_STEPS * fastest * FREF)
     lines = ["* divider restart", spice.includes(corner, "divm"), "", "Vdd vdd 0 {vdd}",
              "Vrel rel 0 pwl(0 {vdd} %.5g {vdd} %.5g 0)" % (release, release + EDGE)]
     vectors = []
-    for index, ratio in enumerate(DIVIDER_RATIOS):
+    for index, ratio in enumerate(ratios):
+        if ratio not in RATIOS:
+            raise FitError("divider ratio code %s is not one of the loop's" % ratio)
         fin = ndiv(ratio) * FREF
         bits = " ".join("vdd" if (ratio >> b) & 1 else "0" for b in range(3))
+        phase = release_phase(fin, release)
+        sine = "%.6g" % fin + (" 0 0 %.4g" % phase if phase else "")
         lines += ["* N = %d" % ndiv(ratio),
                   # a sine through the vco's tap inverter gives ring-like edges
-                  "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %.6g)" % (index, index, fin),
+                  "Vsrc%d src%d 0 sin({vdd/2} {vdd/2} %s)" % (index, index, sine),
                   spice.device("Nc%dp" % index, "clk%d" % index, "src%d" % index, "vdd", "vdd", "pmos_lvt", 3),
                   spice.device("Nc%dn" % index, "clk%d" % index, "src%d" % index, "0", "0", "nmos_lvt", 3),
                   spice.device("Nr%dp" % index, "rstb%d" % index, "rel", "vdd", "vdd", "pmos_lvt", 2),
@@ -984,20 +1006,25 @@ def divider_deck(corner, data):
 
 def divider_latency(clock, out, release, n):
     """Output edge after release, from the n-th clock rising edge after release."""
-    latency, _ = edges.restart_latency(clock, out, release)
+    latency, whole = edges.restart_latency(clock, out, release)
+    if whole != n:
+        raise FitError("first divider period after release holds %d clock periods, not %d" % (whole, n))
     after = np.asarray(clock)[np.asarray(clock) > release]
     if after.size < n:
         raise FitError("only %d clock edges after release, %d needed" % (after.size, n))
     return latency - (after[n - 1] - after[0])
 
 
-def measure_divider(corner, folder):
+def measure_divider(corner, folder, ratios=DIVIDER_RATIOS):
+    """Restart latency at each ratio code, keyed by N."""
     run_folder = Path(folder) / "divider"
-    spice.run(divider_deck(corner, "divider.txt"), run_folder, "divider")
+    spice.run(divider_deck(corner, "divider.txt", ratios), run_folder, "divider")
     data = spice.read_wrdata(run_folder / "divider.txt")
+    if data.shape[1] != 6 * len(ratios):
+        raise FitError("divider record has %d columns, %d expected" % (data.shape[1], 6 * len(ratios)))
     level = corner.vdd / 2
     found = {}
-    for index, ratio in enumerate(DIVIDER_RATIOS):
+    for index, ratio in enumerate(ratios):
         time = data[:, 6 * index]
         clock = measure.edge_times(time, data[:, 6 * index + 1], level)
         out = measure.edge_times(time, data[:, 6 * index + 3], level)
