@@ -230,8 +230,11 @@ slow and fast corners and holds each figure to the specification. Only a last li
 |---|---|
 | `make` | the typical-corner transistor loop at N = 24 (fails when lock_typical is not met), then the plots |
 | `make test` | pytest on the measurement code, the RTL checks and the model, beside `signoff run signoff/tintrim.toml` whole |
-| `make ring` (`pfdcp`, `divider`, `clkbuf`, `loop`, `model`, `logic`) | one bench at `CORNER=tt` (or `ss_hot`, `ff_cold`) |
+| `make ring` (`pfdcp`, `divider`, `clkbuf`, `linear`, `loop`, `model`, `logic`) | one bench at `CORNER=tt` (or `ss_hot`, `ff_cold`) |
 | `make logic-boundaries` | the gain calibration one count either side of each code boundary, through the model (about 11 CPU minutes, in 8 worker processes) |
+| `make ratio-sweep` | the closed loop at tt for N = 16, 18, 20, 22 and 24, two points at once (about 15 CPU minutes a point); writes `doc/ratio_sweep.txt` |
+| `make wire-loop` | the closed loop at tt and N = 24 with every wire load doubled; writes its record beside the sweep's |
+| `make crossings` | each block's short bench at the four corner crossings, three at once (about 10 CPU minutes a crossing); writes `doc/crossings.csv` |
 
 It also needs OpenVAF, Verilator and Icarus Verilog, which the model and the logic bench use.
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
