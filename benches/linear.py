@@ -88,9 +88,16 @@ def main():
         cpu[name] = now - start
         start = now
 
+    # The search's fine decisions count divider edges, so they take the divider's restart latency.
+    latency = fit.measure_divider(corner, folder, [r for r in fit.RATIOS if fit.ndiv(r) in RATIOS])
+    missing = [ndiv for ndiv in RATIOS if ndiv not in latency]
+    if missing:
+        raise fit.FitError("no divider latency measured at N = %s" % missing)
+    phase("divider")
+
     # codes and lock voltage of each ratio, one set of ring runs for both
     sweep = fit.Ring(corner, folder / "ring").sweep(corner.temp)
-    codes = {ndiv: loop_bench.choose_codes(corner, ndiv, sweep) for ndiv in RATIOS}
+    codes = {ndiv: loop_bench.choose_codes(corner, ndiv, sweep, lambda ndiv=ndiv: latency[ndiv]) for ndiv in RATIOS}
     phase("ring")
 
     pump = fit.measure_pump(corner, folder)

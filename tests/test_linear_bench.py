@@ -108,3 +108,38 @@ def test_extremes_of_garbled_tables_fail(index):
     table = {int(n): v for n, v in CASES["ratios_garbled"][index].items()}
     with pytest.raises(ValueError):
         linear_bench.extremes(table)
+
+
+class _Stop(Exception):
+    pass
+
+
+def _stub_corner(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"dir": tmp_path, "temp": 25.0, "vdd": 0.7})()
+    monkeypatch.setattr(linear_bench.spice, "Corner", lambda: corner)
+    monkeypatch.setattr(linear_bench.fit, "Ring", lambda corner, folder: type("R", (), {"sweep": lambda self, t: None})())
+    return corner
+
+
+def test_each_ratio_decides_with_its_own_divider_latency(monkeypatch, tmp_path):
+    _stub_corner(monkeypatch, tmp_path)
+    monkeypatch.setattr(linear_bench.fit, "measure_divider", lambda corner, folder, ratios: {16: 271e-12, 24: 301e-12})
+    seen = {}
+
+    def choose(corner, ndiv, sweep, latency):
+        seen[ndiv] = latency()
+        if len(seen) == 2:
+            raise _Stop
+        return {}
+
+    monkeypatch.setattr(linear_bench.loop_bench, "choose_codes", choose)
+    with pytest.raises(_Stop):
+        linear_bench.main()
+    assert seen == {16: 271e-12, 24: 301e-12}
+
+
+def test_a_ratio_without_a_divider_latency_fails(monkeypatch, tmp_path):
+    _stub_corner(monkeypatch, tmp_path)
+    monkeypatch.setattr(linear_bench.fit, "measure_divider", lambda corner, folder, ratios: {16: 271e-12})
+    with pytest.raises(linear_bench.fit.FitError, match="24"):
+        linear_bench.main()
