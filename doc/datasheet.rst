@@ -116,7 +116,8 @@ calibrating at FTRIM 52 starts at code 23.
 
 A fast start that finds the flip at its first step releases the loop 246 reference cycles (0.984 us)
 after the reference edge that takes the RATIO write (the edge that ends its bus cycle), 38 more for
-each further step, and a search that falls back to the binary search about 2.3 us. At release the
+each further step. A search whose four steps find no flip falls back to the binary search and
+releases the loop 547 to 585 cycles after the write (model bench, slow-path case). At release the
 divider restarts on a rising reference edge, and cpen rises and hold falls on the following falling
 edge. Lock is declared after 352 reference cycles without a slip of the divider against the
 reference, and the tile clock (clk_en) rises with it.
@@ -273,7 +274,7 @@ Loop
 Performance
 -----------
 
-From one clean-clone run of the sign-off at commit 5918c63 (every bench at tt, ss_hot and ff_cold).
+From one clean-clone run of the sign-off at commit 85e93d3 (every bench at tt, ss_hot and ff_cold).
 "Settling run" and "transistor run" are the two runs of the loop bench: the first has transistor
 detector, pump, bias and filter around the model's Verilog-A oscillator and dividers, the second
 is the whole transistor loop for ten reference cycles. "Model" is the behavioural loop, fitted at
@@ -308,29 +309,45 @@ furthest measured trip, offset and hysteresis included).
        points 59.4 deg (tt), 50.4 deg (ss_hot), 55.7 deg (ff_cold)
      - model, linear loop
    * - Relock, N = 16 to 24 and back, write to 100 ppm and 50 ps
-     - 1.26 us (tt), 1.40 us (ss_hot), 1.22 us (ff_cold), the slower direction
+     - 1.26 us (tt), 1.37 us (ss_hot), 1.22 us (ff_cold), the slower direction
      - model with the controller
+   * - Relock on the search's slow path, N = 16 to 24 with N = 24's codes restored from a
+       calibration at the far temperature end, write to 100 ppm and 50 ps
+     - 2.48 us (tt), 2.73 us (ss_hot), 2.49 us (ff_cold); 547 to 585 reference cycles from the
+       write to the release
+     - model with the controller
+   * - Integrated jitter at 6.0 GHz, N = 24, 10 kHz to 125 MHz
+     - 3.46 ps (tt), 4.08 ps (ss_hot), 3.26 ps (ff_cold) with C1 at the high trip point, where the
+       bandwidth is lowest; 2.30, 2.59 and 2.48 ps at the lock voltage. At tt the ring gives
+       3.45 ps (2.25 ps from its stages, the rest from the bias block through the header), the
+       pump 0.15, the resistor 0.18 and the reference floor 0.08 ps
+     - model estimate from simulated sensitivities and device noise
+   * - Loop bandwidth and margin at the lock voltage, N = 16 and 24, at the corner's temperature
+     - 12.0 to 13.3 MHz, 64.2 deg (tt); 9.8 to 13.7 MHz, 63.5 deg (ss_hot); 11.0 to 12.2 MHz,
+       61.2 deg (ff_cold)
+     - transistors, schematic; linear bench (pump, ring slope and varactor load at the codes the
+       search and calibration choose)
    * - Cold-start calibration of all five ratios
      - two 2048-cycle counts a ratio (82 us of counting); KVCO 2, 1, 1, 0, 0 for N = 16 to 24 at tt
      - model with the controller
    * - Relock after an equal ratio write following a 25 mV supply step
-     - 1.41 us (tt), 1.53 us (ss_hot), 1.52 us (ff_cold)
+     - 1.40 us (tt), 1.59 us (ss_hot), 1.52 us (ff_cold)
      - model with the controller
    * - Fallback (every segment on): bandwidth, margin, relock
      - 14.0 to 23.5 MHz at the lock voltages, 8.2 to 32.4 MHz at the trip points, at least
-       39.7 deg (ss_hot, N = 18, low trip point), relock 1.57 us (ss_hot) or less
+       39.7 deg (ss_hot, N = 18, low trip point), relock 1.55 us (ss_hot) or less
      - model with the controller
    * - Lock error over 25 cycles
-     - 1.61 ps (tt, N = 24), 2.64 ps (tt, N = 16), 2.61 ps (ss_hot, N = 24), 5.81 ps (ss_hot,
-       N = 16), 0.28 ps (ff_cold, N = 24), 0.95 ps (ff_cold, N = 16)
+     - 1.91 ps (tt, N = 24), 2.72 ps (tt, N = 16), 2.37 ps (ss_hot, N = 24), 5.35 ps (ss_hot,
+       N = 16), 0.64 ps (ff_cold, N = 24), 0.87 ps (ff_cold, N = 16)
      - transistors, schematic; settling run
    * - Agreement of model and transistors on a 100 ps reference step
-     - 11.9 % (tt, N = 24), 1.8 % (tt, N = 16), 15.0 % (ss_hot, N = 24), 14.8 % (ss_hot, N = 16),
-       7.6 % (ff_cold, N = 24), 1.4 % (ff_cold, N = 16); where it is above 5 % the model's search
-       ends a third of a band from the transistor ring's position
+     - 1.60 % (tt, N = 24), 1.55 % (tt, N = 16), 1.92 % (ss_hot, N = 24), 3.51 % (ss_hot, N = 16),
+       1.91 % (ff_cold, N = 24), 1.52 % (ff_cold, N = 16); the model's own search ends at the
+       loop bench's position at every point, and the settling run runs there
      - model against the settling run
    * - Reference spur, N = 24
-     - -72.8 dBc (tt), -66.2 dBc (ss_hot), -89.3 dBc (ff_cold), estimated from vctrl ripple, with the
+     - -72.6 dBc (tt), -67.8 dBc (ss_hot), -87.3 dBc (ff_cold), estimated from vctrl ripple, with the
        window comparators on C1
      - transistors, schematic; settling run
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
@@ -349,12 +366,12 @@ furthest measured trip, offset and hysteresis included).
      - 92.8 to 96.6 % per unit phase error from cpen's rise, worst deviation 7.5 % (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench
    * - Shortest tile period while clk_en is high, tracking over -40 to 105 C at 1.45 C/us, N = 24
-     - 166.627 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.635 ps (ss_hot
+     - 166.626 ps at 6.0 GHz (tt heating, 19.3 us of the 100 us ramp gated), 166.634 ps (ss_hot
        heating, 13.2 us), 166.629 ps (ff_cold heating, 26.9 us), each in steady tracking between
        steps
      - model with the controller
    * - Relock at the far end of a ramp after calibration at the other end, N = 24
-     - 1.22 us (tt, 38 tracking steps of a third on the way), 1.40 us (ss_hot), 1.32 us (ff_cold);
+     - 1.22 us (tt, 38 tracking steps of a third on the way), 1.40 us (ss_hot), 1.30 us (ff_cold);
        lock held over every ramp
      - model with the controller
    * - Divider
@@ -376,12 +393,38 @@ furthest measured trip, offset and hysteresis included).
        105 C), 8 to 16 uA
      - transistors, schematic; vwin bench
 
+Every wire load doubled
+-----------------------
+
+The ring with its bank and varactors is run with every wire load at x1 and x2 at every corner and
+temperature end. Overlap, coverage and the fine steps barely move. The band step and Kvco at
+6 GHz rise a little, the top room moves with the FTRIM code that the calibration picks, and the
+window's step room falls by 2.6 to 16 mV, to 2.1 mV at ss_hot and 105 C, where the N = 16
+calibration picks KVCO 0 and the largest tracking step grows from 37.6 to 51.8 mV. With every
+wire load doubled the closed loop at tt and N = 24 locks within 1.96 ps, with a spur of
+-69.8 dBc and 0.88 mW (make wire-loop at cd1488b).
+
+.. include:: wire_report.rst
+
+Corner crossings and ratios
+---------------------------
+
+Each block's short bench was run once at the crossings of the corners (make crossings at
+b136278): slow and cold (ss, -40 C, 0.735 V, R and C 1.2), fast and hot at the low supply (ff,
+105 C, 0.665 V, R and C 0.8), and passives against transistors (ss at 105 C with R and C 0.8, ff
+at -40 C with R and C 1.2). The ring, detector and pump, divider, clock buffer and clock gate met
+every row there. The window comparators' input load is 5.33 fF at fast and hot, and at ss and
+105 C with R 0.8 their hysteresis falls to 1.80 mV at the worst seed and their offset rises to
+8.55 mV, because their bias follows the resistor spread. The closed loop at tt meets every loop
+row at N = 16, 18, 20, 22 and 24 (make ratio-sweep), within 1.61 to 2.64 ps, with spurs of
+-72.5 to -73.7 dBc and 0.74 to 0.85 mW (run at 443dadb).
+
 Not yet characterised
 ---------------------
 
-The jitter budget, the area estimate and the logic's layout are not built yet, and the FTRIM
-register at the bank is not in the ring yet. The window comparators miss their input-load row at
-ff_cold and 105 C (5.32 fF against 5). The loop's
+The area estimate and the logic's layout are not built yet, and the FTRIM register at the bank
+is not in the ring yet. The window comparators miss their input-load row at ff_cold and 105 C
+(5.32 fF against 5), and their hysteresis, offset and load at ss, 105 C with R 0.8. The loop's
 bandwidth and margin miss their limits at the trip points at tt and ss_hot, and the shortest tile
-period while tracking a temperature ramp stays 0.01 to 0.02 % under the 6.0 GHz period (see
-Controller). These stand in the sign-off's pending list.
+period while tracking a temperature ramp stays 0.02 % under the 6.0 GHz period, which no locked
+loop can avoid (see Controller). These stand in the sign-off's pending list.

@@ -501,11 +501,11 @@ in the README's results.
        which the model's search ends, so the agreement compares one loop.
      - loop bench row loop_position (the model's position less the bench's, 0 at every loop
        point), printed beside fine_margin_ppm, the distance from the count's edge
-     - covered at every loop point: loop_position 0 and the agreement 1.50 to 3.35 % (single
-       loop points at d5c65db, dec41ce and 84b7c3f); where fine_margin_ppm is inside the ring's
-       phase spread at restart (30 ppm at tt, N = 16) the count can go either way in silicon
-       too. The model bench's own prediction of positions at the far temperature ends still
-       decides by frequency without the latency
+     - covered at every loop point: loop_position 0 and the agreement 1.52 to 3.51 %
+       (clean-clone run of 85e93d3, against 7.6 to 15.0 % before); where fine_margin_ppm is
+       inside the spread of the ring's phase at the restart (30 ppm at tt, N = 16) the count
+       can go either way in silicon too. The model bench's own prediction of positions at the
+       far temperature ends still decides by frequency without the latency
    * - V2
      - When four one-band steps find no flip, the binary search runs and further steps follow:
        546 to 660 cycles from a write to the release against 246 for a fast start, and no model
@@ -517,7 +517,7 @@ in the README's results.
        it ran.
      - model bench row slow_relock (at most 4 us)
      - covered at every corner: 2.48 us at tt, 2.73 us at ss_hot and 2.49 us at ff_cold, 547 to
-       585 cycles from the write to the release (model bench runs at 54edf80)
+       585 cycles from the write to the release (clean-clone run of 85e93d3)
    * - V3
      - The datasheet gave 247 cycles from a write to the release of a fast start where the RTL
        gives 246 (3 + 232 + 11, counted from the edge that takes the write), said that the
@@ -527,7 +527,7 @@ in the README's results.
      - The documents follow the RTL. The logic bench counts every fast start that finds the
        flip at its first step.
      - logic bench rows fast_release_cycles and fast_release_cycles_min (246)
-     - covered: 246 in all 10 fast starts of the logic bench (run of 0101408)
+     - covered: 246 in all 10 fast starts of the logic bench (clean-clone run of 85e93d3)
    * - V4
      - ramp_period asks that no tile period while clk_en is high be shorter than the 6.0 GHz
        period at N = 24, which is exactly the locked loop's mean period, so any ripple makes some

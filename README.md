@@ -75,20 +75,22 @@ N = 2 (8 + m).
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` at commit 5918c63 on this machine
+Every figure below is from one clean-clone run of `.ci/run` at commit 85e93d3 on this machine
 (empty HOME, `make test`, which ran pytest beside `signoff run signoff/tintrim.toml`), unless its
 row names another run. Its last line was `SIGNOFF OPEN`: every row that failed stands in the
-pending list. Rows marked transistors are schematics, pre-layout; rows marked model come from
-the behavioural loop fitted to transistor benches at the same corner. The closed loop uses the
-specification's two-run form, because the whole transistor loop needs about 12 CPU seconds a
-nanosecond at a 2 ps step:
+pending list, and all three faults were caught. Rows marked transistors are schematics,
+pre-layout; rows marked model come from the behavioural loop fitted to transistor benches at the
+same corner. The closed loop uses the specification's two-run form, because the whole transistor
+loop needs about 12 CPU seconds a nanosecond at a 2 ps step:
 
-- the settling run: transistor detector, pump, bias and filter, with the ring and dividers as
-  the model's Verilog-A oscillator, fitted at that corner to the ring at the loop's codes and the
-  two codes either side; it starts from the preset position and lock voltage with the reference
-  100 ps early, lock is judged over the 25 reference cycles before 0.43 us, and then the reference
-  steps 100 ps late and the response runs on for 100 cycles; its time step is held at 2 ps around
-  every reference and divider edge and at most 100 ps between them (reltol 1e-3);
+- the settling run: transistor detector, pump, bias, filter and window comparators, with the ring
+  and dividers as the model's Verilog-A oscillator, fitted at that corner to the ring at the
+  loop's codes and the two codes either side; it starts from the position at which the model's
+  own search ends (which must equal the bench's own code choice, row loop_position) and its lock
+  voltage, with the reference 100 ps early, lock is judged over the 25 reference cycles before
+  0.43 us, and then the reference steps 100 ps late and the response runs on for 100 cycles; its
+  time step is held at 2 ps around every reference and divider edge and at most 100 ps between
+  them (reltol 1e-3);
 - the transistor run: the whole `pll` deck, started at the ring's own lock voltage at the loop's
   codes (from the ring runs of the code choice) with the reference early, for ten reference
   cycles, which must show exactly N ring periods in every divider period and a phase error that
@@ -110,21 +112,21 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | bandwidth_low | ≥ 5 MHz | 3.23 MHz | ss_hot, N = 24, −40 °C, high trip point | model | open: missed at ss_hot and tt (4.57 MHz), met at ff_cold (6.13 MHz) |
 | bandwidth_high | ≤ 20 MHz | 27.49 MHz | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot and tt (20.70 MHz), met at ff_cold (19.56 MHz) |
 | phase_margin | ≥ 55° | 50.4° | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot, met at tt (59.4°) and ff_cold (55.7°) |
-| relock | ≤ 4 us | 1.40 us | ss_hot, 16 → 24 | model with the controller | met |
-| jitter | ≤ 5 ps | | | model estimate | open: not built |
-| ref_spur | ≤ −35 dBc | −66.2 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
+| relock | ≤ 4 us | 1.37 us | ss_hot, 16 → 24 | model with the controller | met |
+| jitter | ≤ 5 ps | 4.08 ps | ss_hot, N = 24, 105 °C, high trip point | model estimate from simulated sensitivities and device noise | met (3.46 ps at tt, 3.26 ps at ff_cold) |
+| ref_spur | ≤ −35 dBc | −67.8 dBc | ss_hot, N = 24 | transistors, settling run (vctrl ripple through the fitted Kvco) | met |
 | static_phase_error | ≤ 20 ps | 16.0 ps | ss_hot, −40 °C | transistors, pfdcp bench, 16 seeds | met |
 | power | ≤ 13 mW | 0.85 mW | tt, N = 24 | transistors, transistor run | met |
-| model_agreement | ≤ 20 % | 15.0 % | ss_hot, N = 24 | model and transistors | met |
-| lock_typical | ≤ 50 ps | 1.61 ps | tt, N = 24 | transistors, settling run | met |
-| lock_corners | ≤ 50 ps | 5.81 ps | ss_hot, N = 16 | transistors, settling run | met |
-| logic_bench | 0 | 0 failures of 371 checks | | RTL in the model | met |
+| model_agreement | ≤ 20 % | 3.51 % | ss_hot, N = 16 | model and transistors | met |
+| lock_typical | ≤ 50 ps | 1.91 ps | tt, N = 24 | transistors, settling run | met |
+| lock_corners | ≤ 50 ps | 5.35 ps | ss_hot, N = 16 | transistors, settling run | met |
+| logic_bench | 0 | 0 failures of 373 checks | | RTL in the model | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL, Icarus | met |
 | logic flow rows | | | | OpenROAD | open: not built |
-| relock_fast (stretch) | ≤ 2 us | 1.40 us | ss_hot | model with the controller | met |
+| relock_fast (stretch) | ≤ 2 us | 1.37 us | ss_hot | model with the controller | met |
 | fallback_bandwidth_low, _high (stretch) | 5 to 20 MHz | 8.24 to 32.4 MHz | tt; ff_cold, N = 18, 105 °C, low trip point | model | high row missed |
 | fallback_phase_margin (stretch) | ≥ 55° | 39.7° | ss_hot, N = 18, 105 °C, low trip point | model | missed |
-| fallback_relock (stretch) | ≤ 4 us | 1.57 us | ss_hot | model with the controller | met |
+| fallback_relock (stretch) | ≤ 4 us | 1.55 us | ss_hot | model with the controller | met |
 | range rows with wire load ×2 (stretch) | | 3.858 / 6.362 GHz, 109.7 % | ff_cold, −40 °C; ss_hot, −40 °C | transistors, ring bench | met |
 | divider_margin (project) | ≥ 1.0 | 1.3 (top of the tested ladder) | every point | transistors, divider bench | met |
 | clock_edge (project) | ≤ 15 ps | 12.4 ps | ss_hot | transistors, clkbuf bench | met |
@@ -132,90 +134,178 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 | fine_step_low, _high (project) | 0.5 to 1.5 fine steps | 0.921 to 1.148 | ff_cold, −40 °C | transistors, ring bench | met |
 | the same with wire load ×2 (project) | 0.5 to 1.5 fine steps | 0.922 to 1.143 | ff_cold, −40 °C | transistors, ring bench | met |
 | window_top_room (project) | ≥ 25 mV | 99.5 mV | tt, −40 °C | transistors, ring bench | met |
-| window_bottom_room (project) | ≥ 25 mV | 271 mV | ss_hot, −40 °C | transistors, ring bench | met |
+| window_bottom_room (project) | ≥ 25 mV | 271 mV | ss_hot | transistors, ring bench | met |
 | window_step_room (project) | ≥ 0 mV | 11.9 mV | ss_hot, −40 °C | transistors, ring bench | met |
 | loop_count, loop_correction (project) | 0 | 0 | every point | transistors, transistor run | met |
+| loop_position (project) | 0 | 0 | every point | the model's search against the loop bench's code choice | met |
+| bandwidth_lock_low, _high (project) | 5 to 20 MHz | 9.82 to 13.65 MHz | ss_hot, N = 16 and 24 | transistors, linear bench | met |
+| phase_margin_lock (project) | ≥ 55° | 61.2° | ff_cold, N = 16 | transistors, linear bench | met |
 | pump_charge (project) | ≤ 10 % | 7.52 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
 | pump_range (project) | ≤ 10 % | 1.49 % | ff_cold, 105 °C | transistors, pfdcp bench | met |
+| slow_relock (project) | ≤ 4 us | 2.73 us | ss_hot, 16 → 24, N = 24's codes from −40 °C | model with the controller | met |
 | ramp_relock (project) | ≤ 4 us | 1.40 us | ss_hot, −40 to 105 °C | model with the controller | met |
-| ramp_period (project) | ≥ 166.667 ps | 166.627 ps | tt, −40 to 105 °C | model with the controller | open: missed at every corner, from the pump's ripple in steady tracking |
+| ramp_period (project) | ≥ 166.667 ps | 166.626 ps | tt, −40 to 105 °C | model with the controller | open: out of reach for any locked loop (design review V4) |
+| fast_release_cycles, _min (project) | 246 | 246 in all 10 fast starts | | RTL in the model | met |
 | clkgate_min_pulse, clkgate_count, clkgate_off (project) | ≥ 45 %, 0, ≤ 10 % | 49.05 %, 0, 0.12 % | ss_hot, 105 °C; every point; ff_cold | transistors, clkgate bench | met |
 | vwin_offset, vwin_hysteresis (project) | ≤ 8 mV, ≥ 5 mV | 7.25 mV, 8.41 mV | ss_hot, 105 °C | transistors, vwin bench, 16 seeds | met |
 | vwin_response, vwin_kickback (project) | ≤ 50 ns, ≤ 0.5 mV | 40.3 ns, 0.028 mV | ss_hot, 105 °C; ff_cold, −40 °C | transistors, vwin bench | met |
 | vwin_load (project) | ≤ 5 fF | 5.32 fF | ff_cold, 105 °C | transistors, vwin bench | open: missed at ff_cold and 105 °C alone |
 
-The loop bench makes the controller's last search decision from its own ring runs: at tt it runs
-(34, 1) with KVCO 0 at N = 24 (Kvco/N 43.7 MHz/V, lock voltage 0.350 V), and at ss_hot (16, 1)
-with KVCO 0 (53.7 MHz/V, 0.323 V). The model's own search ends a third of a band lower, at fine 0,
-at both, so the agreement there is 11.9 and 15.0 %, against 1.8 % at tt and N = 16 where both end
-at (60, 2); it is 7.6 % and 1.4 % at ff_cold and 14.8 % at ss_hot and N = 16. The reference spur is an estimate from the ripple on vctrl in the settling run
-(sideband = Kvco A / 2 fref), not a spectrum of the transistor ring. No jitter figure is given,
-because the jitter budget is not built.
+The loop bench makes the controller's search decisions from its own ring runs by the
+controller's own counts: a window reads fast when it gives W divider edges in W reference
+cycles after a restart, with the divider's restart latency measured at the bench's N (265 to
+394 ps) and the ring's phase at half a period. At N = 24 it runs (34, 0) with KVCO 0 at tt
+(lock voltage 0.319 V), (16, 1) at ss_hot and (65, 2) at ff_cold. The model's ring is fitted with
+the flip's two bands weighted at the fine tap, its own search ends at the same position at every
+loop point, and the settling run takes that position, so the agreement compares one loop:
+1.52 to 3.51 %. Where the ring's frequency lies within the spread of its phase at the restart
+from the count's edge (fine_margin_ppm, 30 ppm at tt and N = 16), the count could go either way
+in silicon as well. The reference spur is an estimate from the ripple on vctrl in the settling
+run (sideband = Kvco A / 2 fref), not a spectrum of the transistor ring.
+
+The jitter is a model estimate from simulated sensitivities and device noise, made by the model
+bench at N = 24 at the position of its own search: the ring's impulse sensitivity from 24 charge
+kicks in one transient at 200 steps a cycle, `.noise` with the ring's nodes held at 16 points of
+the cycle, the pump's `.noise` scaled by the share of each reference period in which it
+conducts, the filter resistor's 4kTR and a −150 dBc/Hz reference floor, each through the linear
+loop at that corner, integrated from 10 kHz to 125 MHz. The worst point is always the high trip
+point, where the bandwidth is lowest: 3.46 ps at tt (ring 3.45, pump 0.15, resistor 0.18,
+reference 0.08 ps), 4.08 ps at ss_hot and 3.26 ps at ff_cold; at the lock voltage it is 2.30 to
+2.59 ps. The ring's stages alone give 2.25, 3.66 and 1.19 ps. The rest is the bias block's noise,
+which the header mirrors 200 times onto the ring's supply with no filter on its gate; a low-pass
+there would leave the stages' own share. The plot of phase noise by source at tt is
+`plots/phase_noise_tt.png`.
 
 In the model at tt the cold start calibrates all five ratios and picks KVCO 2, 1, 1, 0, 0 for
-N = 16 to 24. Relock takes 1.26 us at tt, 1.40 us at ss_hot and 1.22 us at ff_cold. The search
+N = 16 to 24. Relock takes 1.26 us at tt, 1.37 us at ss_hot and 1.22 us at ff_cold. The search
 after a ratio change starts at the new ratio's stored code moved by the running loop's drift, and
 ends with two decisions at the fine tap. An equal ratio write after a 25 mV supply step searches
-once and relocks in 1.41 to 1.53 us. With calibration forced to fail high, every ratio runs with
-all segments on and the pump at 3/4 or 1/2 current and relocks within 1.57 us. After a
-calibration at one temperature end and a ramp to the other with tracking in thirds, the loop
-holds lock over the ramp and relocks in 1.40 us at most (ss_hot, heating). The logic bench runs the shipped controller around
-the model through 371 checks, each named after the review finding it covers.
+once and relocks in 1.40 to 1.59 us. With N = 24's codes restored from a calibration at the far
+temperature end (8, 9 and 18 bands off at tt, ss_hot and ff_cold), the fast start's four steps
+find no flip and the binary search runs: the release comes 547 to 585 reference cycles after
+the write, and relock takes 2.48 us at tt, 2.73 us at ss_hot and 2.49 us at ff_cold. With
+calibration forced to fail high, every ratio runs with all segments on and the pump at 3/4 or
+1/2 current and relocks within 1.55 us. After a calibration at one temperature end and a ramp
+to the other with tracking in thirds, the loop holds lock over the ramp and relocks in 1.40 us
+at most (ss_hot, heating). The logic bench runs the shipped controller around the model through
+373 checks, each named after the review finding it covers; every fast start in it releases the
+loop 246 reference cycles after the edge that takes the write.
 
 The open rows stand in `signoff/pending` with their reasons. In short:
 
-- The bandwidth and margin rows are met at every lock voltage and at ff_cold, but not at the
-  window's outer trip points at tt and ss_hot, which lie 14 mV outside the thresholds, the window
-  comparators' furthest measured trip. The model's ring follows the ring bench's slope there
-  (within 8 % at tt and 13 % at ss_hot in the run of 5912275), and what is left is the ring's own spread of
-  gain: the loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high one,
-  more than the factor of 4 the two rows allow. Three attempts are recorded (design failure
-  notes): the third, the pump at 1/2 below vdd/2 and 3/4 above it by a zone comparator, met the
-  three rows on the model at ss_hot (5.34 to 19.73 MHz, 56.2 deg), but the pump at 1/2 gave a
-  static phase error of 31.7 ps at ss_hot and −40 °C against the 20 ps limit, so it is not
-  merged; it needs a pump whose fixed charge errors at half current are about half of today's.
+- The bandwidth and margin rows are met at every lock voltage (the linear bench's rows, 9.82 to
+  13.65 MHz and 61.2° at least) and at ff_cold, but not at the window's outer trip points at tt
+  and ss_hot, which lie 14 mV outside the thresholds, the window comparators' furthest measured
+  trip. The loop's bandwidth falls 3.4 to 5.4 times from the low trip point to the high one, more
+  than the factor of 4 the two rows allow, because the window sits on the steepest flank of the
+  tuning curve (design review V6). Three attempts are recorded (design failure notes); the next
+  one, which moves the window to the flat top of the slope, waits until the specification stands.
   The fallback stretch rows miss likewise.
-- The shortest tile period while clk_en is high during the temperature ramps is 0.01 to 0.02 %
-  short of the 6.0 GHz period at every corner (ramp_period). The catch-up after a tracking step
-  now ends before clk_en rises; what is left is the pump's ripple while the loop follows the
-  drifting ring between steps, which no gate can remove.
+- The shortest tile period while clk_en is high during the temperature ramps is 0.02 % short of
+  the 6.0 GHz period at every corner (ramp_period). The row's limit is the locked loop's mean
+  period, so any ripple on vctrl makes some periods shorter, and no locked loop can meet it.
 - The detector's reset pulse is 26.2 ps at ff_cold and −40 °C, under the 30 ps of its budget,
-  and the hold settles in 49.6 ns at ss_hot, over its 40 ns. The static phase error is met at
-  every corner (16.0 ps at most), because the narrow window keeps vctrl nearer vdd/2, where the
-  pump's up and down currents match better.
+  and the hold settles in 49.6 ns at ss_hot, over its 40 ns (clean-clone run of 5918c63).
 - The window comparators' input load is 5.32 fF at ff_cold and 105 °C, over its 5 fF; a shorter
   input pair would cost offset, which is already 7.25 of its 8 mV at ss_hot.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
-- The whole CI run took 58.9 minutes on 8 cores (clean-clone run of 5918c63), within the 60 it
-  must stay within; the CI run of 55eb610 took 3561 s (59.4 minutes) when it landed.
+- The whole CI run took 34.7 minutes on 8 cores (clean-clone run of 85e93d3), within the 60 it
+  must stay within.
 
-The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`) and
+The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`),
+`plots/phase_noise_tt.png` (phase noise by source at tt and N = 24 from the model bench's run at
+cb5c8c7, whose jitter figures equal those of the run above, made by `plots/phase_noise.py`) and
 `plots/lock_tt.png` (the lock transient and the 100 ps step response of model and settling run at
 tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not been made again).
 
+## Runs outside CI
+
+These runs are make targets, run once and recorded with the commit they ran at, failures too.
+
+The five-ratio sweep (`make ratio-sweep` at 443dadb, `doc/ratio_sweep.txt`) runs the closed loop
+at tt for every ratio. Every loop row is met at every ratio:
+
+| N | lock_ps | agree_pct | spur_dbc | count errors | wrong sign | power (mW) | position, bench (model) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| 16 | 2.64 | 1.92 | −73.7 | 0 | 0 | 0.74 | 60/2 (60/2) | 721 |
+| 18 | 2.25 | 1.63 | −73.1 | 0 | 0 | 0.77 | 52/0 (52/0) | 718 |
+| 20 | 2.43 | 1.74 | −72.5 | 0 | 0 | 0.79 | 45/0 (45/0) | 759 |
+| 22 | 1.97 | 11.00 | −72.7 | 0 | 0 | 0.82 | 39/1 (39/0) | 782 |
+| 24 | 1.61 | 11.94 | −72.8 | 0 | 0 | 0.85 | 34/1 (34/0) | 770 |
+
+That commit came before the loop bench's code choice was mended (design review V1), so at N = 22
+and 24 the model still ends a fine step below the bench's position and the agreement reads
+11 to 12 %. The loop bench measures the divider's restart latency at its own N alone; the first
+sweep found that N = 18 and 22 counted N − 1 in the first period after a release that fell at
+a clock edge, and the deck now phases each ratio's clock so that the release falls between
+edges (design failure notes: divider restart at N = 18 and 22).
+
+With every wire load doubled (`make wire-loop` at cd1488b, `doc/wire_loop.txt`) the loop at tt and
+N = 24 locks within 1.96 ps, with a spur of −69.8 dBc, no count error and 0.88 mW, at
+position (32, 1). The ring with its bank and varactors at wire load ×1 and ×2 at every corner and
+temperature end is in `doc/wire_report.rst`, made by `doc/wire_report.py` from the ring bench's
+logs.
+
+The corner crossings (`make crossings` at b136278, `doc/crossings.csv`) run each block's short
+bench at slow and cold (ss, −40 °C, 0.735 V, R and C 1.2), fast and hot at the low supply
+(ff, 105 °C, 0.665 V, R and C 0.8), and passives against transistors (ss at 105 °C and 0.665 V
+with R and C 0.8; ff at −40 °C and 0.735 V with R and C 1.2). The ring, detector and pump,
+divider, clock buffer and clock gate meet every row at all four. The window comparators miss
+their input load at fast and hot (5.33 fF against 5), as at ff_cold and 105 °C, and at ss,
+105 °C with R 0.8 their bench stops on repeated time stamps at the triangle's turn; with those
+rows dropped a diagnosis run gives a hysteresis of 1.80 mV at the worst seed, an offset of
+8.55 mV and a load of 5.33 fF, because the comparators' bias follows the resistor spread through
+Rb. Both stand in the pending list (crossings-vwin). At ff, −40 °C with R 1.2 the divider's
+margin is 1.0 (the ladder's lowest rung, still met) against 1.3 at every CI point.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the tree, and it
+must turn a passing row into a failing one:
+
+| fault | slip | row that catches it |
+|---|---|---|
+| `logic_short_windows.patch` | the first plan's short search windows (1, 2, 4, 8 cycles at the top bits) | logic_bench |
+| `pump_mirror_ratio.patch` | the pump's reference diode drawn with the replica source's 120 fins instead of 24, so Icp is about 1 × ibias | bandwidth_lock_low (linear bench, every corner) |
+| `clkgate_one_flop.patch` | the clock gate's second retiming flop fed from en, as the first is, so en reaches the gate a ring cycle early | clkgate_count (every corner and temperature end) |
+
+The fourth, a slip in the logic's layout flow, comes with the flow, which is not built yet. The
+clock gate's latch made transparent on the wrong phase was tried as the second circuit fault
+first, and the gate bench caught it at tt alone: at the sweep's 6.6 and 11.6 GHz of ss_hot and
+ff_cold the change passes the latch only near the clock's falling edge and cuts no pulse.
+
 ## Benches and CPU
 
-CPU seconds of each bench point in the same run, on 8 cores. The whole run took 58.9 minutes of
-wall time and 426 CPU minutes, within the 60 minutes CI must stay within, of which the logic fault
-took 3.8 (227 s). The loop bench runs its transistor run in a second process beside the model's
-fit and the settling run. Signoff runs the logic bench twice (once more for
-the logic fault). The logic bench runs its 45 model runs in 8 worker processes and the model
-bench its independent runs in 4 (`TINTRIM_JOBS` sets either count); every ngspice run keeps one
-thread. The oscillator's OSDI and the controller's d_cosim library are built once for each set
-of sources in `build/model-cache` and shared by every bench (`make model-build`).
+CPU seconds of each bench point in the same run, on 8 cores. The whole run took 34.7 minutes of
+wall time (2080 s, pytest and the model build included), within the 60 minutes CI must stay
+within: the benches took 229 CPU minutes and the sign-off's spec check 1803 s of wall, and the
+three faults 241 s of wall after it. The benches are listed longest first in
+`signoff/tintrim.toml`, so that the loop and model points start first and the short benches fill
+the cores at the end. The clean-clone run of 5918c63, with the ring bench first and fewer
+benches, took 58.9 minutes and about twice the CPU a point; which part of the difference comes
+from the order and which from the load on the machine was not measured. The loop bench runs its transistor run
+in a second process beside the model's fit and the settling run. The logic bench runs its 47
+model runs in 8 worker processes and the model bench its independent runs in 4 (`TINTRIM_JOBS`
+sets either count); every ngspice run keeps one thread. The oscillator's OSDI and the
+controller's d_cosim library are built once for each set of sources in `build/model-cache` and
+shared by every bench (`make model-build`).
 
 | bench | points | CPU a point |
 |---|---|---|
-| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 399 to 551 s at wire ×1, 260 to 418 s at ×2; 89 to 115 s for the drift row |
-| pfdcp | 6 (3 corners × −40 and 105 °C) | 390 to 444 s |
-| divider | 6 (3 corners × −40 and 105 °C) | 180 to 197 s |
-| clkbuf | 3 | 2.5 to 3.0 s |
-| clkgate | 6 (3 corners × −40 and 105 °C) | 36 to 87 s (this run also ran the three corners without a temperature, for a row that lacked its temperature list) |
-| vwin | 6 (3 corners × −40 and 105 °C) | 38 to 75 s |
-| loop | 6 (3 corners × N = 16 and 24) | 1511 to 1855 s: fit 220 to 313, settling run 530 to 606, pre-run 89 to 137, transistor run 627 to 788 |
-| model | 3 | 1338 to 1563 s: block measurements 533 to 755, cold start 178 to 180, relock 45 to 47, fallback 72 to 79, each ramp 247 to 268 |
-| logic | 1, and once more for the logic fault | 1242 s (longest case 203 s) |
+| loop | 6 (3 corners × N = 16 and 24) | 824 to 924 s: fit 112 to 137 (the divider's latency at the bench's N alone), settling run 284 to 297, pre-run 47 to 73, transistor run 349 to 426, model 3 to 6 |
+| model | 3 | 816 to 909 s: block measurements 252 to 353, cold start 83 to 90, relock 24 to 31, slow-path relock 6 to 11, fallback 36 to 40, each ramp 117 to 127, jitter budget 141 to 163 (in the pool beside the ramps) |
+| logic | 1 | 503 s (47 runs, 172 s of wall) |
+| ring | 15 (3 corners × −40 and 105 °C × wire ×1 and ×2, and the drift row at each corner) | 200 to 294 s at wire ×1, 176 to 272 s at ×2 (the window's rooms and tracking steps now run at ×2 too); 52 to 58 s for the drift row |
+| pfdcp | 6 (3 corners × −40 and 105 °C) | 204 to 228 s |
+| divider | 6 (3 corners × −40 and 105 °C) | 89 to 106 s |
+| linear | 3 | 104 to 125 s (divider 13 to 16, ring 66 to 76, pump 10, varactor load 4 to 11) |
+| clkgate | 6 (3 corners × −40 and 105 °C) | 18 to 48 s |
+| vwin | 6 (3 corners × −40 and 105 °C) | 23 to 46 s |
+| clkbuf | 3 | 1.7 to 1.8 s |
+| fault logic_short_windows | the logic bench once | 485 s (108 s of wall, 7 failures) |
+| fault pump_mirror_ratio | the linear bench at 3 corners | 96 to 121 s a corner (bandwidth_lock_low 2.38 to 3.23 MHz) |
+| fault clkgate_one_flop | the clock gate bench at 6 points | 15 to 39 s a point (clkgate_count 73 to 140) |
 
 ## Using it
 
