@@ -84,6 +84,9 @@ Vin c1t 0 pwl({pwl})
 {guard}
 .control
 set num_threads=1
+* wrdata's default nine digits merge the sub-0.1 ps steps that ngspice can take at the
+* triangle's turn into one time stamp
+set numdgt=15
 {guard_control}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata {data} {vectors}
