@@ -1107,7 +1107,9 @@ Repeated time stamps at the triangle's turn
    runs of the diagnosis run (seeds 4, 9 and 16) ngspice took 14 or 15 steps of less than 0.1 ps at
    the triangle's turn (10.45 us, c1t at 0.405 V), where both outputs rest at their rails. wrdata
    prints time to nine digits, so those rows carry one time stamp, and the trip point reader
-   refuses them. The bench has not been changed yet.
+   refuses them. The triangle and step decks now set numdgt to 15 before wrdata, and the bench
+   at that crossing gives its figures (signoff sim of the vwin bench at 83e6649: hysteresis
+   1.80 mV, offset 8.55 mV, load 5.33 fF, response 34.3 ns); at tt the figures are unchanged.
 
 Input load at ff, 105 C and the low supply
    At the crossing of ff, 105 C and 0.665 V with R and C at 0.8 (make crossings at b136278)

@@ -253,10 +253,11 @@ bench at slow and cold (ss, −40 °C, 0.735 V, R and C 1.2), fast and hot at th
 with R and C 0.8; ff at −40 °C and 0.735 V with R and C 1.2). The ring, detector and pump,
 divider, clock buffer and clock gate meet every row at all four. The window comparators miss
 their input load at fast and hot (5.33 fF against 5), as at ff_cold and 105 °C, and at ss,
-105 °C with R 0.8 their bench stops on repeated time stamps at the triangle's turn; with those
-rows dropped a diagnosis run gives a hysteresis of 1.80 mV at the worst seed, an offset of
-8.55 mV and a load of 5.33 fF, because the comparators' bias follows the resistor spread through
-Rb. Both stand in the pending list (crossings-vwin). At ff, −40 °C with R 1.2 the divider's
+105 °C with R 0.8 they miss their hysteresis (1.80 mV at the worst seed), offset (8.55 mV) and
+load (5.33 fF), because the comparators' bias follows the resistor spread through Rb. There the
+crossing run stopped on repeated time stamps at the triangle's turn; the bench now writes
+15 digits, and these figures are from `signoff sim` of the vwin bench at that crossing at
+83e6649. Both misses stand in the pending list (crossings-vwin). At ff, −40 °C with R 1.2 the divider's
 margin is 1.0 (the ladder's lowest rung, still met) against 1.3 at every CI point.
 
 ## Faults
