@@ -334,12 +334,12 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 | folder | contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block: leaves `pfd`, `cp`, `lf`, `bias`, `ring_inv`, `capbank`, `varbank`, `div2`, `div23`, `clkbuf`; parents `vco`, `divm`, `pll` |
+| `analog/` | one SPICE subcircuit a block: leaves `pfd`, `cp`, `lf`, `bias`, `ring_inv`, `capbank`, `varbank`, `div2`, `div23`, `clkgate`, `clkbuf`, `vwin`; parents `vco`, `divm`, `pll` |
 | `rtl/` | the controller `tintrim_ctrl` and its submodules, and its Icarus reset test |
 | `benches/` | command benches that signoff runs at each corner; each prints `name = number` figures and its CPU seconds |
-| `tintrim/` | the Python behind the benches: ngspice runs, waveform measurements, ring sweeps, detector and pump arithmetic, the model's fit, the agreement measure and the logic bench's checks |
+| `tintrim/` | the Python behind the benches: ngspice runs, waveform measurements, ring sweeps, detector and pump arithmetic, the model's fit, the agreement measure, the jitter budget, the sweep's record and the logic bench's checks |
 | `model/` | the behavioural loop: Verilog-A ring and divider, detector, pump and filter, the controller through d_cosim, and the linear loop |
 | `signoff/` | `tintrim.toml` (cells, benches, the project's own rows, the faults), the locked `tintrim.limits.toml`, and `pending` |
-| `doc/` | design review table, design failures, datasheet |
+| `doc/` | design review table, design failures, datasheet, the wire load report and the crossing, sweep and wire-loop records, each with the script that writes it |
 | `plots/` | the plots and their generators |
 | `tests/` | pytest, with inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
