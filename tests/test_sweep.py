@@ -66,3 +66,16 @@ def test_garbled_or_doubled_figures_fail():
     with pytest.raises(sweep.SweepError):
         sweep.parse_output(line + "\n" + line)
     assert "no figures" in sweep.failure({"figures": {}, "exit": 1}, "")
+
+
+def test_a_shortened_figure_line_keeps_its_first_figures():
+    line = "loop tt ndiv=24.0 wscale=2.0: ftrim=32, fine=1, tran_cpu_s=334.06 and 2 more"
+    figures, _ = sweep.parse_output(line)
+    assert figures == {"ftrim": 32.0, "fine": 1.0, "tran_cpu_s": 334.06}
+
+
+def test_figures_of_the_bench_log():
+    text = "ftrim = 45\nbw_min_mhz lies at ratio 3\nagree_pct = 1.81963\njitter_ps: an estimate\ncpu_s = 842.5\n"
+    assert sweep.parse_figures(text) == {"ftrim": 45.0, "agree_pct": 1.81963, "cpu_s": 842.5}
+    with pytest.raises(sweep.SweepError, match="agree_pct"):
+        sweep.parse_figures("ftrim = 45\nagree_pct = 1.8x\n")

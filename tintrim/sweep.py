@@ -51,7 +51,9 @@ def parse_output(text, bench="loop"):
     for line in text.splitlines():
         if line.startswith(bench + " ") and ": " in line and "=" in line.split(": ", 1)[1]:
             lines += 1
-            for item in line.split(": ", 1)[1].split(", "):
+            # signoff shortens a long line to its first figures and 'and N more'
+            shown = re.sub(r" and \d+ more$", "", line.split(": ", 1)[1])
+            for item in shown.split(", "):
                 name, sep, value = item.partition("=")
                 if not sep or not re.fullmatch(r"[A-Za-z0-9_]+", name):
                     raise SweepError("unreadable figure %r" % item)
@@ -65,6 +67,19 @@ def parse_output(text, bench="loop"):
     if lines > 1:
         raise SweepError("%d figure lines of bench %s, one expected" % (lines, bench))
     return figures, rows
+
+
+def parse_figures(text):
+    """Every figure of a bench's own log, one 'name = number' a line."""
+    figures = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"([A-Za-z0-9_]+) = (\S+)", line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise SweepError("figure %s is not a number: %r" % found.groups()) from None
+    return figures
 
 
 def row_status(verdict):
@@ -98,7 +113,14 @@ def run_point(config, bench, corner, settings, folder):
         result["error"] = str(error)
     command_logs = sorted(out.glob("spec/%s/*/command.log" % bench))
     if command_logs:
-        result["tail"] = command_logs[0].read_text(errors="replace").splitlines()[-TAIL_LINES:]
+        own = command_logs[0].read_text(errors="replace")
+        result["tail"] = own.splitlines()[-TAIL_LINES:]
+        # the bench's own log holds every figure, signoff's line only the first of them
+        if result["error"] is None:
+            try:
+                result["figures"].update(parse_figures(own))
+            except SweepError as error:
+                result["error"] = str(error)
     else:
         result["tail"] = text.splitlines()[-TAIL_LINES:]
     if result["error"] is None:
