@@ -401,8 +401,8 @@ temperature end. Overlap, coverage and the fine steps barely move. The band step
 6 GHz rise a little, the top room moves with the FTRIM code that the calibration picks, and the
 window's step room falls by 2.6 to 16 mV, to 2.1 mV at ss_hot and 105 C, where the N = 16
 calibration picks KVCO 0 and the largest tracking step grows from 37.6 to 51.8 mV. With every
-wire load doubled the closed loop at tt and N = 24 locks within 1.96 ps, with a spur of
--69.8 dBc and 0.88 mW (make wire-loop at cd1488b).
+wire load doubled the closed loop at tt and N = 24 locks within 2.06 ps, with a spur of
+-70.9 dBc and 0.88 mW (make wire-loop at 5c674a8).
 
 .. include:: wire_report.rst
 
@@ -416,8 +416,9 @@ at -40 C with R and C 1.2). The ring, detector and pump, divider, clock buffer a
 every row there. The window comparators' input load is 5.33 fF at fast and hot, and at ss and
 105 C with R 0.8 their hysteresis falls to 1.80 mV at the worst seed and their offset rises to
 8.55 mV, because their bias follows the resistor spread. The closed loop at tt meets every loop
-row at N = 16, 18, 20, 22 and 24 (make ratio-sweep), within 1.61 to 2.64 ps, with spurs of
--72.5 to -73.7 dBc and 0.74 to 0.85 mW (run at 443dadb).
+row at N = 16, 18, 20, 22 and 24 (make ratio-sweep at 5c674a8), within 1.91 to 2.72 ps, with
+spurs of -72.6 to -73.2 dBc and 0.74 to 0.85 mW; at N = 20 the model's own search ends 14 fine
+steps from the loop bench's position.
 
 Not yet characterised
 ---------------------

@@ -223,29 +223,33 @@ tt and N = 24 from the sign-off of ce71ce9, made by `plots/lock.py`; it has not 
 
 These runs are make targets, run once and recorded with the commit they ran at, failures too.
 
-The five-ratio sweep (`make ratio-sweep` at 443dadb, `doc/ratio_sweep.txt`) runs the closed loop
-at tt for every ratio. Every loop row is met at every ratio:
+The five-ratio sweep (`make ratio-sweep` at 5c674a8, `doc/ratio_sweep.txt`) runs the closed loop
+at tt for every ratio. Every loop row is met at every ratio, but the model's position at N = 20:
 
 | N | lock_ps | agree_pct | spur_dbc | count errors | wrong sign | power (mW) | position, bench (model) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| 16 | 2.64 | 1.92 | −73.7 | 0 | 0 | 0.74 | 60/2 (60/2) | 721 |
-| 18 | 2.25 | 1.63 | −73.1 | 0 | 0 | 0.77 | 52/0 (52/0) | 718 |
-| 20 | 2.43 | 1.74 | −72.5 | 0 | 0 | 0.79 | 45/0 (45/0) | 759 |
-| 22 | 1.97 | 11.00 | −72.7 | 0 | 0 | 0.82 | 39/1 (39/0) | 782 |
-| 24 | 1.61 | 11.94 | −72.8 | 0 | 0 | 0.85 | 34/1 (34/0) | 770 |
+| 16 | 2.72 | 1.55 | −73.2 | 0 | 0 | 0.74 | 60/1 (60/1) | 765 |
+| 18 | 2.25 | 1.64 | −73.1 | 0 | 0 | 0.77 | 52/0 (52/0) | 782 |
+| 20 | 2.38 | 1.82 | −72.6 | 0 | 0 | 0.79 | 45/0 (49/2) | 772 |
+| 22 | 2.03 | 2.09 | −73.1 | 0 | 0 | 0.82 | 39/1 (39/1) | 777 |
+| 24 | 1.91 | 1.60 | −72.6 | 0 | 0 | 0.85 | 34/0 (34/0) | 789 |
 
-That commit came before the loop bench's code choice was mended (design review V1), so at N = 22
-and 24 the model still ends a fine step below the bench's position and the agreement reads
-11 to 12 %. The loop bench measures the divider's restart latency at its own N alone; the first
-sweep found that N = 18 and 22 counted N − 1 in the first period after a release that fell at
-a clock edge, and the deck now phases each ratio's clock so that the release falls between
-edges (design failure notes: divider restart at N = 18 and 22).
+At N = 20 the model's own search ends at (49, 2), 14 fine steps from the bench's (45, 0), so
+loop_position misses there (it is a CI row at N = 16 and 24 alone); the settling run follows the
+model's position, where the fitted ring locks too, so the agreement still compares one loop. It
+stands in the pending list (ratio-sweep-position). Before the code choice was mended (design
+review V1), the sweep at 443dadb ended both at (45, 0) at N = 20, and a fine step apart at
+N = 22 and 24 (agreement 11.0 and 11.9 %). The loop bench measures the divider's restart
+latency at its own N alone; the first sweep found that N = 18 and 22 counted N − 1 in the first
+period after a release that fell at a clock edge, and the deck now phases each ratio's clock so
+that the release falls between edges (design failure notes: divider restart at N = 18 and 22).
 
-With every wire load doubled (`make wire-loop` at cd1488b, `doc/wire_loop.txt`) the loop at tt and
-N = 24 locks within 1.96 ps, with a spur of −69.8 dBc, no count error and 0.88 mW, at
-position (32, 1). The ring with its bank and varactors at wire load ×1 and ×2 at every corner and
-temperature end is in `doc/wire_report.rst`, made by `doc/wire_report.py` from the ring bench's
-logs.
+With every wire load doubled (`make wire-loop` at 5c674a8, `doc/wire_loop.txt`) the loop at tt
+and N = 24 locks within 2.06 ps, with a spur of −70.9 dBc, no count error, 0.88 mW and an
+agreement of 2.47 %, at position (32, 1) in the bench and the model. The ring with its bank and
+varactors at wire load ×1 and ×2 at every corner and temperature end is in
+`doc/wire_report.rst`, made by `doc/wire_report.py` from the ring bench's logs of the
+clean-clone run of 85e93d3.
 
 The corner crossings (`make crossings` at b136278, `doc/crossings.csv`) run each block's short
 bench at slow and cold (ss, −40 °C, 0.735 V, R and C 1.2), fast and hot at the low supply
@@ -323,7 +327,7 @@ slow and fast corners and holds each figure to the specification. Only a last li
 | `make test` | pytest on the measurement code, the RTL checks and the model, beside `signoff run signoff/tintrim.toml` whole |
 | `make ring` (`pfdcp`, `divider`, `clkbuf`, `linear`, `loop`, `model`, `logic`) | one bench at `CORNER=tt` (or `ss_hot`, `ff_cold`) |
 | `make logic-boundaries` | the gain calibration one count either side of each code boundary, through the model (about 11 CPU minutes, in 8 worker processes) |
-| `make ratio-sweep` | the closed loop at tt for N = 16, 18, 20, 22 and 24, two points at once (about 15 CPU minutes a point); writes `doc/ratio_sweep.txt` |
+| `make ratio-sweep` | the closed loop at tt for N = 16, 18, 20, 22 and 24, two points at once (about 800 CPU s a point); writes `doc/ratio_sweep.txt` |
 | `make wire-loop` | the closed loop at tt and N = 24 with every wire load doubled; writes its record beside the sweep's |
 | `make crossings` | each block's short bench at the four corner crossings, three at once (about 10 CPU minutes a crossing); writes `doc/crossings.csv` |
 
