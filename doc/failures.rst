@@ -352,6 +352,22 @@ Loop bench and model a fine step apart
    N = 16) can go either way on the ring as in the model, so position_diff can still read one
    step there with another ring phase.
 
+Model ring's bit 4 at N = 20
+   In the five-ratio sweep at 5c674a8 the model's search at tt, N = 20 ended at (49, 2) against
+   the loop bench's (45, 0). Its binary search read code 48 fast (5141 MHz at the hold tap
+   against 4787 MHz on the ring) and its steps then read 49 fast, so it found its flip four
+   bands away. The fit's weighted points are the flip's two bands and the global codes, and no
+   weighted point sets bit 4, the only free bit near the loop's codes: with the low bits' unit
+   cell pinned at 3.14 ps by codes 45 and 46, bit 4 came out 35.4 ps against 50.2 ps for its 16
+   cells, and the fitted ring ran about 7 % fast at codes 48 to 56. Taking the codes that the
+   binary search tries on its way to the flip into the fit at vdd/2 brings every code either
+   search tries within 0.9 % of the ring, and the loop bench at tt and N = 20 then ends at
+   (45, 0) with every row met. At N = 16, though, the model's first fine decision, (60, 2) at
+   184 ppm below the count's edge (30 ppm on the ring), lies inside the 488 ppm either side that
+   the ring's phase at the restart spans, and with that fit the model ends at (60, 2) against
+   the bench's (60, 1). That change is kept on the local branch n20 and not merged, because it
+   moves a CI row at a decision that the ring's phase, not the fit, settles.
+
 Model runs stalled after 122 us
    The ramp at ss_hot and ff_cold stopped in the co-simulation ("XSPICE time is behind vtime"),
    and so did a locked run at constant temperature at tt, at 122.073 us. The two PULSE ramps of
