@@ -504,8 +504,10 @@ in the README's results.
      - covered at every loop point: loop_position 0 and the agreement 1.52 to 3.51 %
        (clean-clone run of 85e93d3, against 7.6 to 15.0 % before); where fine_margin_ppm is
        inside the spread of the ring's phase at the restart (30 ppm at tt, N = 16) the count
-       can go either way in silicon too. The model bench's own prediction of positions at the
-       far temperature ends still decides by frequency without the latency
+       can go either way in silicon too. In the five-ratio sweep at 5c674a8 the model ends 14
+       fine steps away at N = 20, where its fitted ring runs 7 % fast at the binary search's
+       trial codes (pending, ratio-sweep-position). The model bench's own prediction of
+       positions at the far temperature ends still decides by frequency without the latency
    * - V2
      - When four one-band steps find no flip, the binary search runs and further steps follow:
        546 to 660 cycles from a write to the release against 246 for a fast start, and no model
