@@ -211,7 +211,9 @@ The open rows stand in `signoff/pending` with their reasons. In short:
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
   controller follows it by steps of a third of a band in lock.
 - The whole CI run took 34.7 minutes on 8 cores (clean-clone run of 85e93d3), within the 60 it
-  must stay within.
+  must stay within. A second clean-clone run at 65d15a1, after the window comparator bench's
+  wrdata change and the sweep records, gave the same figures at every row, SIGNOFF OPEN and all
+  three faults caught, in 31.9 minutes (1916 s).
 
 The plots are `plots/tuning_tt.png` (tuning curves at tt, made by `plots/tuning.py`),
 `plots/phase_noise_tt.png` (phase noise by source at tt and N = 24 from the model bench's run at
