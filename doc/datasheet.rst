@@ -387,10 +387,10 @@ furthest measured trip, offset and hysteresis included).
        at most 0.12 % of vdd with en low; opens two ring edges after en
      - transistors, schematic; clkgate bench
    * - Window comparators on C1's top plate
-     - 3-sigma offset 7.25 mV at most over 16 seeds, hysteresis 8.4 to 17.9 mV (centred on the
-       threshold, largest at -40 C), furthest trip 13.85 mV outside a threshold, response 40.3 ns
-       for 10 mV, kick-back 0.028 mV, input load 2.9 to 5.32 fF (over its 5 fF at ff_cold and
-       105 C), 8 to 16 uA
+     - 3-sigma offset 7.25 mV at most over 16 seeds, hysteresis 8.4 to 12.3 mV at the worst seed
+       (centred on the threshold, largest at -40 C), furthest trip 13.85 mV outside a threshold,
+       response 40.3 ns for 10 mV, kick-back 0.028 mV, input load 2.9 to 5.32 fF (over its 5 fF at
+       ff_cold and 105 C), 8 to 16 uA
      - transistors, schematic; vwin bench
 
 Every wire load doubled

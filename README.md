@@ -205,7 +205,10 @@ The open rows stand in `signoff/pending` with their reasons. In short:
   the 6.0 GHz period at every corner (ramp_period). The row's limit is the locked loop's mean
   period, so any ripple on vctrl makes some periods shorter, and no locked loop can meet it.
 - The detector's reset pulse is 26.2 ps at ff_cold and −40 °C, under the 30 ps of its budget,
-  and the hold settles in 49.6 ns at ss_hot, over its 40 ns (clean-clone run of 5918c63).
+  the hold settles in 49.6 ns at ss_hot, over its 40 ns, and the static phase error of 16.0 ps
+  at ss_hot and −40 °C is over its 15 ps budget, though within the specification's 20 ps
+  (clean-clone run of 65d15a1). The ring's share of the jitter (3.25 to 4.07 ps) is over its
+  1.2 ps budget, from the bias block's noise. These budgets stand in the pending list.
 - The window comparators' input load is 5.32 fF at ff_cold and 105 °C, over its 5 fF; a shorter
   input pair would cost offset, which is already 7.25 of its 8 mV at ss_hot.
 - The ring moves about 20 % between −40 and 105 °C at fixed codes (the temp_hold_margin row); the
