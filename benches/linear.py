@@ -79,20 +79,11 @@ def extremes(table):
 def main():
     corner = spice.Corner()
     folder = corner.dir
-    cpu = {}
-    start = spice.cpu_seconds()
-
-    def phase(name):
-        nonlocal start
-        now = spice.cpu_seconds()
-        cpu[name] = now - start
-        start = now
+    phase = spice.Phases()
+    cpu = phase.cpu
 
     # The search's fine decisions count divider edges, so they take the divider's restart latency.
-    latency = fit.measure_divider(corner, folder, [r for r in fit.RATIOS if fit.ndiv(r) in RATIOS])
-    missing = [ndiv for ndiv in RATIOS if ndiv not in latency]
-    if missing:
-        raise fit.FitError("no divider latency measured at N = %s" % missing)
+    latency = fit.measure_divider_at(corner, folder, RATIOS)
     phase("divider")
 
     # codes and lock voltage of each ratio, one set of ring runs for both

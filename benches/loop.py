@@ -119,10 +119,8 @@ def divider_latency(corner, folder, ndiv):
     """The divider's restart latency at ndiv, and the CPU seconds it took."""
     start = spice.cpu_seconds()
     # the divider deck runs this N alone, so every ratio of the loop gets its own latency
-    latency = fit.measure_divider(corner, folder, [r for r in fit.RATIOS if fit.ndiv(r) == ndiv])
-    if ndiv not in latency:
-        raise fit.FitError("no divider latency measured at N = %d" % ndiv)
-    return latency[ndiv], spice.cpu_seconds() - start
+    latency = fit.measure_divider_at(corner, folder, [ndiv])[ndiv]
+    return latency, spice.cpu_seconds() - start
 
 
 def tuning_fit(sweep, ftrim, kvco, fine, points=5):
@@ -411,14 +409,8 @@ def main():
     ndiv = corner.ndiv
     folder = corner.dir
 
-    cpu = {}
-    start = spice.cpu_seconds()
-
-    def phase(name):
-        nonlocal start
-        now = spice.cpu_seconds()
-        cpu[name] = now - start
-        start = now
+    phase = spice.Phases()
+    cpu = phase.cpu
 
     # One set of ring runs serves the code choice and the model's fit. The divider's latency,
     # which the search's counts take, is measured beside the code choice's ring runs.
@@ -426,7 +418,7 @@ def main():
     with spice.Pool(min(2, spice.worker_count(2))) as pool:
         divider = pool.submit(divider_latency, corner, folder / "fit", ndiv)
         # with one job the run has just gone in turn; it counts its own CPU either way
-        start = spice.cpu_seconds()
+        phase.restart()
         codes = choose_codes(corner, ndiv, ring_runs.sweep(corner.temp), lambda: divider.result()[0])
         latency, divider_cpu = divider.result()
         phase("codes")
@@ -436,7 +428,7 @@ def main():
         # runs beside the model's fit and the settling run.
         own = {name: codes[name] for name in ("ftrim", "kvco", "fine")}
         task = pool.submit(transistor_run, corner, ndiv, own, codes["vlock"], folder, 2e-12)
-        start = spice.cpu_seconds()
+        phase.restart()
         params, codes["vstart"] = model_params(corner, ndiv, codes, folder / "fit", ring_runs, latency)
         phase("fit")
         build = sim.Build(folder / "model_build")
@@ -453,7 +445,7 @@ def main():
         if searched["vstart"] is None or abs(searched["vstart"] - corner.vdd / 2) > ring.WINDOW:
             raise fit.FitError("the fitted ring at the model's position (%d, %d) does not lock inside the "
                                "tuning window" % (searched["ftrim"], searched["fine"]))
-        start = spice.cpu_seconds()
+        phase.restart()
         settle = settling_run(corner, ndiv, searched, params, folder)
         phase("settle")
         tran = task.result()

@@ -356,6 +356,28 @@ def test_measure_divider_fails_on_a_short_or_missing_record(monkeypatch, tmp_pat
         fit.measure_divider(Corner, tmp_path / "empty", [2])
 
 
+
+def test_measure_divider_at_takes_the_ratios_of_the_n_asked(monkeypatch, tmp_path):
+    asked = []
+
+    def measure(corner, folder, ratios):
+        asked.append(list(ratios))
+        return {fit.ndiv(r): 1e-10 * (r + 1) for r in ratios}
+
+    monkeypatch.setattr(fit, "measure_divider", measure)
+    assert fit.measure_divider_at(Corner, tmp_path, [24, 16]) == {24: 5e-10, 16: 1e-10}
+    assert asked == [[4, 0]]
+    with pytest.raises(fit.FitError, match="N = 17"):
+        fit.measure_divider_at(Corner, tmp_path, [16, 17])
+    assert len(asked) == 1
+
+
+def test_measure_divider_at_fails_on_an_n_not_measured(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "measure_divider", lambda corner, folder, ratios: {16: 1e-10})
+    with pytest.raises(fit.FitError, match="N = 24"):
+        fit.measure_divider_at(Corner, tmp_path, [16, 24])
+
+
 # hold path and varactor load
 
 def test_decay_constant_of_known_exponential():

@@ -40,3 +40,14 @@ def test_worker_count_default_and_override():
 def test_worker_count_not_a_positive_integer_fails(text):
     with pytest.raises(spice.SimulationError):
         spice.worker_count(4, {"TINTRIM_JOBS": text})
+
+
+def test_phases_count_from_the_last_phase_or_a_restart(monkeypatch):
+    clock = iter([10.0, 12.5, 20.0, 21.0, 30.0])
+    monkeypatch.setattr(spice, "cpu_seconds", lambda: next(clock))
+    phase = spice.Phases()
+    phase("codes")
+    phase.restart()
+    phase("fit")
+    phase("settle")
+    assert phase.cpu == {"codes": 2.5, "fit": 1.0, "settle": 9.0}

@@ -1035,6 +1035,18 @@ def measure_divider(corner, folder, ratios=DIVIDER_RATIOS):
     return found
 
 
+def measure_divider_at(corner, folder, ndivs):
+    """Restart latency at each divide ratio N of ndivs alone, keyed by N."""
+    loop = {ndiv(ratio): ratio for ratio in RATIOS}
+    missing = [n for n in ndivs if n not in loop]
+    if not missing:
+        found = measure_divider(corner, folder, [loop[n] for n in ndivs])
+        missing = [n for n in ndivs if n not in found]
+    if missing:
+        raise FitError("no divider latency measured at N = %s" % ", ".join("%d" % n for n in missing))
+    return found
+
+
 # the model's parameters
 
 @dataclass

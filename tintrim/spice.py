@@ -198,6 +198,22 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
+class Phases:
+    """CPU seconds of a bench's phases; each counts from the end of the last or from restart()."""
+
+    def __init__(self):
+        self.cpu = {}
+        self.restart()
+
+    def restart(self):
+        self._start = cpu_seconds()
+
+    def __call__(self, name):
+        now = cpu_seconds()
+        self.cpu[name] = now - self._start
+        self._start = now
+
+
 def figure(name, value):
     """Print one figure the way signoff reads it."""
     if value is None or not np.isfinite(value):
