@@ -382,14 +382,10 @@ def search_path(ftrim, vtap, divrstb, busy, write, fref):
     if steps and (len(steps) > 1 or abs(steps.pop()) != 1):
         raise logic.LogicError("fast start trials %s are not one-band steps" % quick)
     rest = hold[logic.QUICK_STEPS + 1:]
-    binary, decisions, after = rest[:BINARY_TRIALS], [], rest[BINARY_TRIALS:]
+    binary, after = rest[:BINARY_TRIALS], rest[BINARY_TRIALS:]
     if rest and (rest[0] != 64 or len(binary) < BINARY_TRIALS):
         raise logic.LogicError("trials %s after the fast start's are no binary search from 64" % rest)
-    for index in range(len(binary) - 1):
-        bit, next_bit = 1 << (6 - index), 1 << (5 - index)
-        if binary[index + 1] not in (binary[index] | next_bit, (binary[index] & ~bit) | next_bit):
-            raise logic.LogicError("trials %s are no binary search" % binary)
-        decisions.append(bool(binary[index + 1] & bit))
+    decisions = logic.binary_decisions(binary)
     walk = set(np.diff(binary[-1:] + after).tolist())
     if walk and (len(walk) > 1 or abs(walk.pop()) != 1):
         raise logic.LogicError("trials %s after the binary search are not one-band steps" % after)

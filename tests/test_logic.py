@@ -572,3 +572,11 @@ def test_relocks_within():
     assert logic.relocks_within(never, at_edge(100), 2 * US, 10 * US)
     with pytest.raises(LogicError):
         logic.relocks_within(lock, at_edge(100), 4 * US, 3 * US)
+
+
+def test_binary_decisions_read_each_kept_bit():
+    assert logic.binary_decisions([64, 32, 48, 40, 36, 34, 35]) == [False, True, False, False, False, True]
+    assert logic.binary_decisions([64, 96, 80, 72, 68, 66, 65]) == [True, False, False, False, False, False]
+    assert logic.binary_decisions([]) == []
+    with pytest.raises(logic.LogicError):
+        logic.binary_decisions([64, 32, 40])

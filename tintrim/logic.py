@@ -197,12 +197,21 @@ def binary_trials(ftrim, start, end):
     if len(codes) < 7 or codes[0] != 64:
         raise LogicError("search from %.3f us has no binary start at 64: %s" % (start * 1e6, codes[:8]))
     trials = [int(c) for c in codes[:7]]
-    for index in range(1, 7):
+    binary_decisions(trials)
+    return trials
+
+
+def binary_decisions(trials):
+    """The decisions of a binary search from its trial codes, MSB first, True for fast (the bit
+    kept); fails where a trial does not follow from the one before."""
+    decisions = []
+    for index in range(1, len(trials)):
         bit = 1 << (6 - index)
         previous = trials[index - 1]
         if trials[index] not in (previous | bit, (previous & ~(bit << 1)) | bit):
             raise LogicError("codes %s are not a binary search" % trials)
-    return trials
+        decisions.append(bool(trials[index] & (bit << 1)))
+    return decisions
 
 
 def search_code(final, ideal):
