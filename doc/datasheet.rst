@@ -87,11 +87,7 @@ at FTRIM 64, fine 0 and KVCO 3. Setting MODE.enable starts the cold start: every
 code is searched and calibrated in turn (about 18 us each, 88 us for all five), and then the
 current ratio is searched and the loop released. A write to RATIO starts a search of the new
 ratio with its stored KVCO code, corrected by one step per 12 codes that the search ends away
-from the code the calibration was found at. A write during a search restarts it with the newest
-ratio, however close to the search's last decision it comes: the search is cleared when the
-restart is dispatched, so the loop is released only by the restarted search, at the newest
-ratio's band. Each accepted write outside a calibration starts a search of its own, also one that
-arrives on the cycle after another (see RATIO and SEARCHES below).
+from the code the calibration was found at.
 
 The loop runs at a position of 3 FTRIM + fine, where each step of the fine code is a third of a
 band and a higher position is slower. The controller drives ftrim and fine from one register, so
@@ -141,6 +137,16 @@ pump still delivers a net pulse every reference cycle while the ring drifts, so 
 shortest period while clk_en is high stays 0.01 to 0.02 % under the 6.0 GHz period during a
 1.45 C/us ramp (166.627 to 166.645 ps in the run of 5912275), and 0.001 % under it in steady lock
 at a fixed temperature (run of 21d95f4). No gate can remove that part.
+
+Special cases
+~~~~~~~~~~~~~
+
+A write during a search restarts it with the newest ratio, however close to the search's last
+decision it comes: the search is cleared when the restart is dispatched, so the loop is released
+only by the restarted search, at the newest ratio's band. Each accepted write outside a
+calibration starts a search of its own, also one that arrives on the cycle after another (see
+RATIO and SEARCHES below). A ratio whose calibration failed runs in the fallback described after
+the register table.
 
 .. list-table:: Controller ports
    :header-rows: 1

@@ -5,6 +5,11 @@ steps (N = 16, 18, 20, 22, 24) from a 250 MHz reference, on ASAP7 FinFETs at 0.7
 105 °C. The design is pre-layout, on the kit's predictive models. The power manager rewrites the
 divide ratio on every voltage and frequency change, so the loop is built around fast, steady relock.
 
+The design is judged by `signoff`, the machine's sign-off command (`signoff run
+signoff/tintrim.toml`), whose last line decides: only `SIGNOFF PASS` is signed off. Today it ends
+`SIGNOFF OPEN`, with every row that is not met on the pending list (`signoff/pending`); the table
+under Results gives each row's figure.
+
 The oscillator is a three-stage inverter ring that we tune the way a digitally controlled LC
 oscillator is tuned. A 7-bit switched-capacitor bank (FTRIM) on each ring node sets the band, and a
 3-bit array of switchable MOS varactor segments (KVCO) on the tuning node sets the gain, so that the
