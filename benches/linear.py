@@ -20,6 +20,10 @@ _spec.loader.exec_module(loop_bench)
 
 RATIOS = (16, 24)
 
+# the lock-voltage rows, which the pump current's scale range must keep
+BW_LOW, BW_HIGH, PM_LOW = 5e6, 20e6, 55.0
+SCALES = np.round(np.arange(0.30, 2.005, 0.01), 2)
+
 
 def _positive(name, value):
     try:
@@ -76,6 +80,35 @@ def extremes(table):
             "pm_min": (margin, table[margin]["pm_deg"])}
 
 
+def rows_hold(figures):
+    """True where the bandwidth and margin of every ratio meet the lock-voltage rows."""
+    return all(BW_LOW <= f["bw_hz"] <= BW_HIGH and f["pm_deg"] >= PM_LOW for f in figures.values())
+
+
+def scale_range(held, scales=SCALES):
+    """Lowest and highest pump current scale of the run of scales around 1 at which the rows
+    hold; (1, 1) where they fail at 1 itself.
+
+    held(scale) says whether the rows hold with the pump's currents times scale. The scales must
+    rise and hold 1, and the range stops at the first scale on either side that fails.
+    """
+    scales = np.asarray(scales, dtype=float)
+    if scales.ndim != 1 or scales.size < 3 or np.any(np.diff(scales) <= 0):
+        raise ValueError("scales must rise")
+    centre = np.flatnonzero(np.isclose(scales, 1.0))
+    if centre.size != 1:
+        raise ValueError("scales must hold 1")
+    centre = int(centre[0])
+    if not held(1.0):
+        return 1.0, 1.0
+    low = high = centre
+    while low > 0 and held(scales[low - 1]):
+        low -= 1
+    while high < scales.size - 1 and held(scales[high + 1]):
+        high += 1
+    return float(scales[low]), float(scales[high])
+
+
 def main():
     corner = spice.Corner()
     folder = corner.dir
@@ -104,6 +137,13 @@ def main():
              for ndiv in RATIOS}
     worst = extremes(table)
 
+    # the range of pump current, as a share of this corner's nominal, over which the rows hold
+    def held(scale):
+        scaled = {"i_up": pump["i_up"] * scale, "i_dn": pump["i_dn"] * scale}
+        return rows_hold({ndiv: loop_figures(scaled, filter_values, c_var[codes[ndiv]["kvco"]],
+                                             codes[ndiv]["kvco_hz_v"], ndiv) for ndiv in RATIOS})
+    scale_low, scale_high = scale_range(held)
+
     spice.figure("i_up_ua", pump["i_up"] * 1e6)
     spice.figure("i_dn_ua", pump["i_dn"] * 1e6)
     spice.figure("r_kohm", filter_values["r"] / 1e3)
@@ -124,6 +164,8 @@ def main():
     spice.figure("bw_lock_min_mhz", worst["bw_min"][1] / 1e6)
     spice.figure("bw_lock_max_mhz", worst["bw_max"][1] / 1e6)
     spice.figure("pm_lock_min_deg", worst["pm_min"][1])
+    spice.figure("icp_scale_low_pct", 100 * scale_low)
+    spice.figure("icp_scale_high_pct", 100 * scale_high)
     for name, (ndiv, _) in worst.items():
         print("%s lies at N = %d" % (name, ndiv), flush=True)
 

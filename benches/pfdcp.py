@@ -9,10 +9,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tintrim import measure, pfdcp, window  # noqa: E402
-from tintrim.spice import (Corner, SimulationError, cpu_seconds, figure, includes, read_wrdata, run,  # noqa: E402
-                           step_guard, with_mismatch)
+from tintrim.spice import (Corner, Pool, SimulationError, cpu_seconds, figure, includes, read_wrdata,  # noqa: E402
+                           run, step_guard, with_mismatch, worker_count)
 
-SEEDS = range(1, 17)
+# 128 seeds hold the 3-sigma figure to about 6 % (16 seeds gave 16.0 ps at ss_hot and -40 C where
+# seeds 1 to 192 gave 26.0 ps); the pump currents are operating points, so they take more
+SEEDS = range(1, 129)
+CURRENT_SEEDS = range(1, 193)
+JOBS = 4  # seed runs at once, unless TINTRIM_JOBS says otherwise
 PERIOD = 4e-9
 FIRST_EDGE = 0.3e-9
 EDGE = 20e-12
@@ -136,6 +140,76 @@ alter vvc dc = {vctrl:.6g}
 op
 echo "pfdcp {key} i=$&i(vvc) hdr=$&i(vhdr)"
 destroy all
+"""
+
+# pump inputs held static through two inverters each, vctrl held: up and down currents at DC
+CURRENT_DECK = """\
+* pfdcp pump current {label}
+{includes}
+
+vdd vdd 0 {vdd}
+vvc vctrl 0 {vmid}
+
+* up and dn each through two inverters, upb and dnb from the first
+vups ups 0 0
+vdns dns 0 0
+Nui1 upb ups vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nui2 upb ups 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nui3 up upb vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Nui4 up upb 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi1 dnb dns vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi2 dnb dns 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi3 dn dnb vdd vdd pmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+Ndi4 dn dnb 0 0 nmos_lvt l=20n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* static controls through 10 kohm
+vcpen cpens 0 {vdd}
+Rcpen cpens cpen 10k
+Risel0 isel0 0 10k
+Risel1 isel1 0 10k
+Rhold hold 0 10k
+Rvtap0 vtap0 0 10k
+Rvtap1 vtap1 0 10k
+
+Xcp up upb dn dnb cpen isel0 isel1 vctrl ibias vdd 0 cp
+Xlf vctrl vmid hold vtap0 vtap1 vdd 0 vrefhi vreflo c1t lf
+Xbias ibias vbp vdd 0 bias
+vhdr hdr 0 0
+Nhdr hdr vbp vdd vdd pmos_lvt l=40n nfin=4 asej={{4*7.29e-16}} adej={{4*7.29e-16}} psej={{10*27e-9}} pdej={{10*27e-9}}
+
+* wire loads between blocks
+Cw_up up 0 {{1f*wscale*cspread}}
+Cw_upb upb 0 {{1f*wscale*cspread}}
+Cw_dn dn 0 {{1f*wscale*cspread}}
+Cw_dnb dnb 0 {{1f*wscale*cspread}}
+Cw_ibias ibias 0 {{1f*wscale*cspread}}
+Cw_vbp vbp 0 {{1f*wscale*cspread}}
+Cw_vmid vmid 0 {{1f*wscale*cspread}}
+Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
+.option rshunt=1e10
+
+.control
+{control}
+echo tintrim-done
+.endc
+.end
+"""
+
+# one sweep over the three vctrl points for each side, which start from one another's solution
+CURRENT_SWEEP = """\
+alter {source} dc = {vdd}
+dc vvc {low:.6g} {high:.6g} {step:.6g}
+let current = i(vvc)
+let first = current[0]
+let middle = current[1]
+let last = current[2]
+let count = length(current)
+echo "pfdcp {side}0 i=$&first"
+echo "pfdcp {side}1 i=$&middle"
+echo "pfdcp {side}2 i=$&last"
+echo "pfdcp {side}n n=$&count"
+destroy all
+alter {source} dc = 0
 """
 
 # Gmin stepping takes some 560 Newton iterations for each operating point of a transient run, a
@@ -305,26 +379,53 @@ def points(corner):
 
 
 def run_seed(corner, seed, text, nodes):
-    folder = corner.dir / ("seed%02d" % seed)
+    """One seed at each vctrl point: its charge at zero offset, then at NEAR on the side where its
+    zero lies, and its zero crossing through the two."""
+    folder = corner.dir / ("seed%03d" % seed)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(with_mismatch(text, seed))
-    control, keys = [], []
-    for k, vctrl in enumerate(points(corner)):
-        key = "v%d" % k
-        control.append(case(corner, key, vctrl, 0.0))
-        keys.append(key)
-    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control), nodes), folder, "seed")
-    return pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn"))
+    found = {}
+    keys = ["v%d" % k for k in range(len(points(corner)))]
+    control = [case(corner, key, vctrl, 0.0) for key, vctrl in zip(keys, points(corner))]
+    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control), nodes), folder, "zero")
+    zero = pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn"))
+    sides = {key: pfdcp.side_offset(zero[key]["q"], NEAR) for key in keys}
+    control = [case(corner, key + "s", vctrl, sides[key]) for key, vctrl in zip(keys, points(corner))]
+    log = run(deck(corner, netlist, "seed %d, side" % seed, "\n".join(control), nodes), folder, "side")
+    side = pfdcp.require(pfdcp.parse_results(log), [key + "s" for key in keys], ("q",))
+    for key in keys:
+        c = zero[key]
+        found[key] = {"spe": pfdcp.seed_offset(c["q"], sides[key], side[key + "s"]["q"], PERIOD / 2),
+                      "skew": (c["tu"] - c["tr"]) - (c["tn"] - c["td"])}
+    return found
 
 
-def run_nominal(corner, text):
+def run_currents(corner, seed, text):
+    """Up and down currents into vctrl at each vctrl point; seed 0 is the nominal circuit."""
+    folder = corner.dir / ("current%03d" % seed)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(with_mismatch(text, seed) if seed else text)
+    low, _, high = points(corner)
+    control = "".join(CURRENT_SWEEP.format(source=source, side=side, vdd=corner.vdd, low=low, high=high,
+                                           step=(high - low) / 2) for source, side in (("vups", "u"), ("vdns", "d")))
+    log = run(CURRENT_DECK.format(label="seed %d" % seed, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
+                                  vdd=corner.vdd, vmid=corner.vdd / 2, control=control), folder, "current")
+    keys = ["%s%d" % (side, k) for k in range(len(points(corner))) for side in "ud"]
+    results = pfdcp.parse_results(log)
+    found = pfdcp.require(results, keys, ("i",))
+    if any(pfdcp.require(results, [side + "n"], ("n",))[side + "n"]["n"] != len(points(corner)) for side in "ud"):
+        raise pfdcp.MeasureError("the current sweep did not give one point for each vctrl point")
+    return [pfdcp.mean_current(found["u%d" % k]["i"], found["d%d" % k]["i"]) for k in range(len(points(corner)))]
+
+
+def run_nodes(corner, text):
+    """Leakage and the start nodes of the transient runs, from gmin stepping."""
     folder = corner.dir / "nominal"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
-
-    # leakage and the start nodes of the transient runs, from gmin stepping
     leak_keys = ["leak%d" % k for k in range(3)]
     data = folder / "nodes.txt"
     data.unlink(missing_ok=True)
@@ -336,8 +437,13 @@ def run_nominal(corner, text):
     pfdcp.require(results, leak_keys, ("i", "hdr"))
     if not data.is_file():
         raise pfdcp.MeasureError("no node voltages in %s" % data)
-    nodes = pfdcp.read_nodes(data.read_text())
+    return results, pfdcp.read_nodes(data.read_text())
 
+
+def run_nominal(corner, nodes):
+    """The nominal circuit at each vctrl point, near lock and far from it."""
+    folder = corner.dir / "nominal"
+    netlist = folder / "cells.spice"
     control, keys = [], []
     offsets = {"m": -NEAR, "p": NEAR, "z": 0.0, "fm": -FAR, "fp": FAR}
     for k, vctrl in enumerate(points(corner)):
@@ -346,8 +452,7 @@ def run_nominal(corner, text):
             control.append(case(corner, key, vctrl, offset))
             keys.append(key)
     log = run(deck(corner, netlist, "nominal", "\n".join(control), nodes), folder, "nominal")
-    found = pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn", "tuf", "tnf"))
-    return found, results, nodes
+    return pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn", "tuf", "tnf"))
 
 
 def run_hold(corner, text):
@@ -457,47 +562,57 @@ def main():
     corner = Corner()
     text = corner.netlist.read_text()
 
-    nominal, extra, nodes = run_nominal(corner, text)
-    icp, up, down = [], [], []
-    for k in range(3):
-        r = nominal
-        iu, idn = pfdcp.pump_currents(r["v%dfm" % k]["q"], r["v%dz" % k]["q"], r["v%dfp" % k]["q"], FAR)
-        up.append(iu)
-        down.append(idn)
-        icp.append(0.5 * (iu + idn))
-    zero = nominal["v1z"]
-    reset = 0.5 * ((zero["tuf"] - zero["tu"]) + (zero["tnf"] - zero["tn"]))
-    leak = pfdcp.worst(abs(extra["leak%d" % k]["i"]) for k in range(3))
-    header = extra["leak1"]["hdr"]
-    started = run_startup(corner, text)
-    hold = run_hold(corner, text)
-    held_up, held_down = run_held(corner, text, nodes)
-    gain_up, gain_down = run_charge(corner, text, held_up, held_down)
+    extra, nodes = run_nodes(corner, text)
 
-    # Each seed is run at zero offset only; the charge-to-offset slope near lock comes from the
-    # nominal run at +-20 ps, which keeps a point within about 15 CPU minutes.
-    slope = [(nominal["v%dp" % k]["q"] - nominal["v%dm" % k]["q"]) / (2 * NEAR) for k in range(3)]
-    if min(slope) <= 0:
-        raise pfdcp.MeasureError("net charge does not rise with the offset")
-    spe = {k: [] for k in range(3)}
-    skew = {k: [] for k in range(3)}
-    for seed in SEEDS:
-        r = run_seed(corner, seed, text, nodes)
+    # the seeds run in workers beside the nominal runs
+    with Pool(worker_count(JOBS)) as pool:
+        seed_runs = [pool.submit(run_seed, corner, seed, text, nodes) for seed in SEEDS]
+        current_runs = [pool.submit(run_currents, corner, seed, text) for seed in (0, *CURRENT_SEEDS)]
+
+        nominal = run_nominal(corner, nodes)
+        icp, up, down = [], [], []
         for k in range(3):
-            c = r["v%d" % k]
-            spe[k].append(pfdcp.zero_offset([0.0, NEAR], [c["q"], c["q"] + slope[k] * NEAR]))
-            skew[k].append((c["tu"] - c["tr"]) - (c["tn"] - c["td"]))
+            r = nominal
+            iu, idn = pfdcp.pump_currents(r["v%dfm" % k]["q"], r["v%dz" % k]["q"], r["v%dfp" % k]["q"], FAR)
+            up.append(iu)
+            down.append(idn)
+            icp.append(0.5 * (iu + idn))
+        zero = nominal["v1z"]
+        reset = 0.5 * ((zero["tuf"] - zero["tu"]) + (zero["tnf"] - zero["tn"]))
+        leak = pfdcp.worst(abs(extra["leak%d" % k]["i"]) for k in range(3))
+        header = extra["leak1"]["hdr"]
+        started = run_startup(corner, text)
+        hold = run_hold(corner, text)
+        held_up, held_down = run_held(corner, text, nodes)
+        gain_up, gain_down = run_charge(corner, text, held_up, held_down)
+
+        # every seed's zero crossing on its own charge slope
+        spe = {k: [] for k in range(3)}
+        skew = {k: [] for k in range(3)}
+        for task in seed_runs:
+            r = task.result()
+            for k in range(3):
+                spe[k].append(r["v%d" % k]["spe"])
+                skew[k].append(r["v%d" % k]["skew"])
+        nominal_currents = current_runs[0].result()
+        currents = [task.result() for task in current_runs[1:]]
+    current_low, current_high = pfdcp.current_range(currents, nominal_currents[1])
 
     spe_ps = pfdcp.worst(pfdcp.mean_3sigma(np.array(spe[k]) * 1e12) for k in range(3))
     skew_ps = pfdcp.worst(3 * np.std(np.array(skew[k]) * 1e12, ddof=1) for k in range(3))
     current_ps = pfdcp.worst(pfdcp.mean_3sigma((np.array(spe[k]) - np.array(skew[k])) * 1e12) for k in range(3))
+    no_slope = sum(abs(value) >= PERIOD / 2 for k in range(3) for value in spe[k])
 
     figure("spe_nominal_ps", pfdcp.worst(abs(pfdcp.zero_offset(
         [-NEAR, 0.0, NEAR], [nominal["v%d%s" % (k, n)]["q"] for n in "mzp"])) * 1e12 for k in range(3)))
     figure("spe_ps", spe_ps)
     figure("skew_3sigma_ps", skew_ps)
     figure("current_term_ps", current_ps)
+    figure("seeds_without_slope", no_slope)
     figure("icp_ua", icp[1] * 1e6)
+    figure("icp_dc_ua", nominal_currents[1] * 1e6)
+    figure("icp_seed_low_pct", 100 * current_low)
+    figure("icp_seed_high_pct", 100 * current_high)
     figure("icp_var_pct", pfdcp.deviation_pct(up + down, icp[1]))
     figure("updn_mismatch_pct", pfdcp.worst(pfdcp.mismatch_pct(u, d) for u, d in zip(up, down)))
     figure("leak_na", leak * 1e9)

@@ -143,3 +143,50 @@ def test_a_ratio_without_a_divider_latency_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(linear_bench.fit, "measure_divider", lambda corner, folder, ratios: {16: 271e-12})
     with pytest.raises(linear_bench.fit.FitError, match="24"):
         linear_bench.main()
+
+
+def test_scale_range_known_answer():
+    assert linear_bench.scale_range(lambda s: 0.5 <= s <= 1.4) == (0.5, 1.4)
+    assert linear_bench.scale_range(lambda s: s <= 1.27) == (0.3, 1.27)
+    assert linear_bench.scale_range(lambda s: s >= 0.81) == (0.81, 2.0)
+    # the range is the run around 1: a band that holds again further out does not count
+    assert linear_bench.scale_range(lambda s: 0.9 <= s <= 1.1 or s >= 1.5 or s <= 0.4) == (0.9, 1.1)
+    # rows that fail at the measured current give no range
+    assert linear_bench.scale_range(lambda s: s >= 1.2) == (1.0, 1.0)
+
+
+def test_scale_range_bad_scales_fail():
+    with pytest.raises(ValueError):
+        linear_bench.scale_range(lambda s: True, [0.5, 0.9, 1.1])
+    with pytest.raises(ValueError):
+        linear_bench.scale_range(lambda s: True, [1.2, 1.0, 0.8])
+
+
+def test_rows_hold_each_limit():
+    good = {"bw_hz": 10e6, "pm_deg": 60.0}
+    assert linear_bench.rows_hold({16: good, 24: good})
+    for bad in ({"bw_hz": 4.9e6, "pm_deg": 60.0}, {"bw_hz": 20.1e6, "pm_deg": 60.0},
+                {"bw_hz": 10e6, "pm_deg": 54.9}):
+        assert not linear_bench.rows_hold({16: good, 24: bad})
+        assert not linear_bench.rows_hold({16: bad, 24: good})
+
+
+def test_scale_range_of_a_loop():
+    # the phase-peak case: the bandwidth grows with the pump current, so the range ends where the
+    # bandwidth rows end, each within a 1 % step of the linear model's own crossing
+    case = CASES["good"]
+    kvco = optimum_kvco(case)[0]
+
+    def bandwidth(scale):
+        pump = {"i_up": case["pump"]["i_up"] * scale, "i_dn": case["pump"]["i_dn"] * scale}
+        return linear_bench.loop_figures(pump, case["filter"], case["c_var"], kvco, case["ndiv"],
+                                         case["fref"])["bw_hz"]
+
+    def held(scale):
+        pump = {"i_up": case["pump"]["i_up"] * scale, "i_dn": case["pump"]["i_dn"] * scale}
+        return linear_bench.rows_hold({24: linear_bench.loop_figures(
+            pump, case["filter"], case["c_var"], kvco, case["ndiv"], case["fref"])})
+
+    low, high = linear_bench.scale_range(held)
+    assert bandwidth(low) >= 5e6 > bandwidth(low - 0.01)
+    assert bandwidth(high) <= 20e6 < bandwidth(high + 0.01)

@@ -269,3 +269,74 @@ def test_read_nodes_bad_input_fails():
         pfdcp.read_nodes("vctrl = nan\n")
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.nodeset_lines({})
+
+
+def seed_spe(**kwargs):
+    """A seed's zero from its charge at zero offset and at 20 ps on its zero's side."""
+    zero = net_charge(0.0, **kwargs)
+    side = pfdcp.side_offset(zero, 20e-12)
+    return pfdcp.seed_offset(zero, side, net_charge(side, **kwargs), 2e-9)
+
+
+def test_seed_offset_takes_its_own_slope():
+    # a 10 % weak down side: div early by 40 ps x 4.5/40.5, where the three-point search puts it
+    assert seed_spe(down=40.5e-6) == pytest.approx(-40e-12 * 4.5 / 40.5, rel=1e-9, abs=0)
+    assert seed_spe(down=40.5e-6) == pytest.approx(spe(down=40.5e-6), rel=1e-9, abs=0)
+    # a 10 % weak up side: div late by 40 ps x 4.5/40.5
+    assert seed_spe(up=40.5e-6) == pytest.approx(40e-12 * 4.5 / 40.5, rel=1e-9, abs=0)
+    # a planted 10 ps skew in each path, at full and at a fifth of the current
+    for current in (45e-6, 9e-6):
+        assert seed_spe(up_delay=10e-12, up=current, down=current) == pytest.approx(10e-12, rel=1e-9, abs=0)
+        assert seed_spe(down_delay=10e-12, up=current, down=current) == pytest.approx(-10e-12, rel=1e-9, abs=0)
+    # past the side offset the line through the two is still that side's
+    assert seed_spe(down=22.5e-6) == pytest.approx(-40e-12, rel=1e-9, abs=0)
+
+
+def test_side_offset():
+    assert pfdcp.side_offset(1e-16, 20e-12) == -20e-12
+    assert pfdcp.side_offset(-1e-16, 20e-12) == 20e-12
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.side_offset(np.nan, 20e-12)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.side_offset(1e-16, 0.0)
+
+
+def test_seed_offset_without_slope_counts_at_the_limit():
+    # no current, or charge that falls with the offset: the pump cannot lock
+    assert pfdcp.seed_offset(0.0, 20e-12, 0.0, 2e-9) == 2e-9
+    assert pfdcp.seed_offset(-1e-16, 20e-12, -2e-16, 2e-9) == 2e-9
+    # a tiny slope far from zero is clipped
+    assert pfdcp.seed_offset(1e-15, -20e-12, 0.999999e-15, 2e-9) == -2e-9
+
+
+def test_seed_offset_bad_input_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.seed_offset(np.nan, 20e-12, 1e-15, 2e-9)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.seed_offset(-1e-15, 0.0, 1e-15, 2e-9)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.seed_offset(-1e-15, 20e-12, 1e-15, 10e-12)
+
+
+def test_mean_current_and_range():
+    assert pfdcp.mean_current(46e-6, -44e-6) == pytest.approx(45e-6, rel=1e-12, abs=0)
+    assert pfdcp.mean_current(1e-13, -2e-13) == pytest.approx(1.5e-13, rel=1e-12, abs=0)
+    # unequal values in both orders: the least and greatest are found wherever they sit
+    seeds = [[45e-6, 46e-6, 44e-6], [30e-6, 45e-6, 60e-6], [45e-6, 45e-6, 45e-6]]
+    for order in (seeds, seeds[::-1], [row[::-1] for row in seeds]):
+        low, high = pfdcp.current_range(order, 45e-6)
+        assert low == pytest.approx(30 / 45)
+        assert high == pytest.approx(60 / 45)
+    # a seed with no current reads as none, not as a missing value
+    assert pfdcp.current_range([[45e-6], [0.0]], 45e-6)[0] == 0.0
+
+
+def test_current_range_bad_input_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.mean_current(np.nan, -45e-6)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.current_range([[45e-6, np.nan]], 45e-6)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.current_range([], 45e-6)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.current_range([[45e-6]], 0.0)

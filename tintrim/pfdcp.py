@@ -79,6 +79,55 @@ def zero_offset(offsets, charges):
     return x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
 
 
+def side_offset(charge_zero, near):
+    """The offset at which to take a seed's second charge: on the side where its zero lies."""
+    if not (np.isfinite(charge_zero) and near > 0):
+        raise MeasureError("charge and offset must be finite, the offset positive")
+    return -near if charge_zero > 0 else near
+
+
+def seed_offset(charge_zero, side, charge_side, limit):
+    """Offset (div after ref, s) at which one seed's net charge per cycle is zero.
+
+    charge_zero is the seed's charge at zero offset and charge_side its charge at the offset side
+    (see side_offset), so the zero lies on the line through the two and each seed takes its own
+    charge slope on the side where its zero lies (the slope has a kink at zero, up on one side and
+    down on the other). Where the charge does not rise with the offset the pump has nothing to
+    lock with, and the seed counts at limit (half a reference period, the largest error a phase
+    detector can tell); every offset is clipped to +-limit.
+    """
+    values = np.array([charge_zero, side, charge_side, limit], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("charges and offsets must be finite")
+    if not 0 < abs(side) < limit:
+        raise MeasureError("need 0 < |side| < limit")
+    slope = (charge_side - charge_zero) / side
+    if slope <= 0:
+        return float(limit)
+    return float(np.clip(-charge_zero / slope, -limit, limit))
+
+
+def mean_current(up, down):
+    """Pump current as the loop sees it: the mean of the up current into vctrl (positive) and the
+    down current out of it (negative). A side that gives nothing counts as zero."""
+    if not (np.isfinite(up) and np.isfinite(down)):
+        raise MeasureError("pump currents must be finite")
+    return 0.5 * (float(up) - float(down))
+
+
+def current_range(currents, nominal):
+    """Least and greatest pump current over seeds and vctrl points, as shares of nominal.
+
+    currents holds one list of currents (one per vctrl point) for each seed.
+    """
+    c = np.asarray(currents, dtype=float)
+    if c.ndim != 2 or c.size == 0 or not np.all(np.isfinite(c)):
+        raise MeasureError("need a current for every seed and point")
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise MeasureError("nominal pump current must be positive")
+    return float(c.min() / nominal), float(c.max() / nominal)
+
+
 def pump_currents(charge_minus, charge_zero, charge_plus, step):
     """Up and down currents from net charges at offsets -step, 0 and +step.
 
