@@ -25,6 +25,9 @@ Operating conditions
      - N x 250 MHz, N = 16, 18, 20, 22, 24 (4.0 to 6.0 GHz), into 50 fF
    * - Resistor and capacitor spread
      - +-20 % each, one spread for all resistors and one for all capacitors
+   * - Mismatch
+     - a threshold offset on every transistor, Gaussian with sigma 29 mV / sqrt(nfin x L / 20 nm),
+       one draw a device and seed, over fixed seeds
 
 Pins
 ----
@@ -270,7 +273,9 @@ Loop
    * - Filter
      - R = 22 kOhm, C1 = 5.2 pF, C2 = 130 fF
    * - Tracking window
-     - vdd/2 +- vdd/14 on C1's top plate (300 to 400 mV at 0.7 V)
+     - vdd/2 +- vdd/14 on C1's top plate (300 to 400 mV at 0.7 V). Over the tracking window
+       adjacent FTRIM bands do not meet at ss_hot; the fine positions, a third of a band apart,
+       cover the gaps.
    * - Hold taps
      - 00 vdd/2 - vdd/56, 01 vdd/2 - vdd/14, 10 vdd/2 + vdd/14, 11 vdd/2 (values until the
        ladder is redrawn)
@@ -294,10 +299,12 @@ furthest measured trip, offset and hysteresis included).
    * - Figure
      - Value
      - Source
-   * - Frequency covered at KVCO 0
+   * - Frequency covered at KVCO 0, each band one FTRIM code at fine 0, vctrl over
+       vdd/2 +- 0.15 V
      - 3.87 to 6.35 GHz or wider, every corner at -40 and 105 C
      - transistors, schematic; ring bench
-   * - Least band overlap in 4 to 6 GHz
+   * - Least band overlap in 4 to 6 GHz, each band one FTRIM code at fine 0, vctrl over
+       vdd/2 +- 0.15 V
      - 124 % of a band step (ss_hot, 105 C)
      - transistors, schematic; ring bench
    * - Band step near 6 GHz, tt
@@ -359,7 +366,8 @@ furthest measured trip, offset and hysteresis included).
    * - Power at 6.0 GHz, tt, buffer into 50 fF included
      - 0.85 mW (1.17 mW before the hold ladder was switched off outside hold)
      - transistors, schematic; transistor run
-   * - Static phase error, abs(mean) + 3 sigma, at the trip points and vdd/2
+   * - Static phase error, abs(mean) + 3 sigma over seeds of the mismatch under Operating
+       conditions, at the trip points and vdd/2
      - 13.6 ps (tt, -40 C), 12.0 ps (tt, 105 C), 16.0 ps (ss_hot, -40 C), 14.3 ps (ss_hot, 105 C),
        10.7 ps (ff_cold, -40 C), 9.6 ps (ff_cold, 105 C)
      - transistors, schematic; pfdcp bench, 16 seeds
@@ -393,7 +401,7 @@ furthest measured trip, offset and hysteresis included).
        at most 0.12 % of vdd with en low; opens two ring edges after en
      - transistors, schematic; clkgate bench
    * - Window comparators on C1's top plate
-     - 3-sigma offset 7.25 mV at most over 16 seeds, hysteresis 8.4 to 12.3 mV at the worst seed
+     - 3-sigma offset 7.25 mV at most over 16 seeds of the mismatch under Operating conditions, hysteresis 8.4 to 12.3 mV at the worst seed
        (centred on the threshold, largest at -40 C), furthest trip 13.85 mV outside a threshold,
        response 40.3 ns for 10 mV, kick-back 0.028 mV, input load 2.9 to 5.32 fF (over its 5 fF at
        ff_cold and 105 C), 8 to 16 uA

@@ -85,8 +85,10 @@ Every figure below is from one clean-clone run of `.ci/run` at commit 85e93d3 on
 row names another run. Its last line was `SIGNOFF OPEN`: every row that failed stands in the
 pending list, and all three faults were caught. Rows marked transistors are schematics,
 pre-layout; rows marked model come from the behavioural loop fitted to transistor benches at the
-same corner. The closed loop uses the specification's two-run form, because the whole transistor
-loop needs about 12 CPU seconds a nanosecond at a 2 ps step:
+same corner. Rows under mismatch (the static phase error, the pump current's seeds and the window
+comparators' offset) use the threshold offset that the datasheet states under operating
+conditions, over fixed seeds. The closed loop uses the specification's two-run form, because
+the whole transistor loop needs about 12 CPU seconds a nanosecond at a 2 ps step:
 
 - the settling run: transistor detector, pump, bias, filter and window comparators, with the ring
   and dividers as the model's Verilog-A oscillator, fitted at that corner to the ring at the
@@ -111,9 +113,9 @@ hysteresis included) at the corner's temperature and at both temperature ends.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 3.869 GHz | ff_cold, −40 °C | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 6.350 GHz | ff_cold, −40 °C | transistors, ring bench | met |
-| band_overlap | ≥ 25 % | 124.2 % | ss_hot, 105 °C | transistors, ring bench | met |
+| range_low | ≤ 4.0 GHz | 3.869 GHz | ff_cold, −40 °C | transistors, ring bench (each band one FTRIM code at fine 0, vctrl over vdd/2 ± 0.15 V) | met |
+| range_high | ≥ 6.0 GHz | 6.350 GHz | ff_cold, −40 °C | transistors, ring bench (each band one FTRIM code at fine 0, vctrl over vdd/2 ± 0.15 V) | met |
+| band_overlap | ≥ 25 % | 124.2 % | ss_hot, 105 °C | transistors, ring bench (each band one FTRIM code at fine 0, vctrl over vdd/2 ± 0.15 V; over the tracking window, vdd/2 ± vdd/14, adjacent bands do not meet at ss_hot, and the fine positions cover the gaps) | met |
 | bandwidth_low | ≥ 5 MHz | 3.23 MHz | ss_hot, N = 24, −40 °C, high trip point | model | open: missed at ss_hot and tt (4.57 MHz), met at ff_cold (6.13 MHz) |
 | bandwidth_high | ≤ 20 MHz | 27.49 MHz | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot and tt (20.70 MHz), met at ff_cold (19.56 MHz) |
 | phase_margin | ≥ 55° | 50.4° | ss_hot, N = 20, 105 °C, low trip point | model | open: missed at ss_hot, met at tt (59.4°) and ff_cold (55.7°) |
