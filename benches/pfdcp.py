@@ -28,6 +28,10 @@ HOLD_BAND = 1e-3  # hold settles C1 and vctrl to within 1 mV
 # which only sets the circuit's state, runs at up to 50 ps between edges.
 CASE_STEP = 10e-12
 WARM_STEP = 50e-12
+# The seeds run with gear at up to 50 ps between edges, for about a fifth less CPU. At tt and
+# -40 C seed 1's charges came out within 9.4 aC (0.2 ps) of gear with trtol=1 at 10 ps, and the
+# static phase errors of seeds 1 to 6 within 0.6 ps of the trapezoidal runs at 10 ps.
+SEED_OPTIONS = "option method=gear"
 WINDOW_LEAD = 0.2e-9  # the window guard holds CASE_STEP from this long before the measured cycle
 R_FILTER = 22e3
 C1_FILTER = 5.2e-12
@@ -354,9 +358,10 @@ def window_guard(vdd, start, fine, coarse):
             ".model window_guard tintrim_step vdd=%.6g fine=%.4g coarse=%.4g hold=1.5e-10" % (vdd, fine, coarse)]
 
 
-def deck(corner, netlist, label, control, nodes=None):
+def deck(corner, netlist, label, control, nodes=None, fine_window=True):
     guard, guard_control = step_guard(netlist.parent, "refs", "divs", corner.vdd, coarse=WARM_STEP)
-    guard += window_guard(corner.vdd, FIRST_EDGE + PERIOD - PERIOD / 4 - WINDOW_LEAD, CASE_STEP, WARM_STEP)
+    if fine_window:
+        guard += window_guard(corner.vdd, FIRST_EDGE + PERIOD - PERIOD / 4 - WINDOW_LEAD, CASE_STEP, WARM_STEP)
     return DECK.format(
         label=label, includes=includes(corner).replace(str(corner.netlist), str(netlist)),
         vdd=corner.vdd, vmid=corner.vdd / 2, first=FIRST_EDGE, edge=EDGE,
@@ -387,12 +392,13 @@ def run_seed(corner, seed, text, nodes):
     netlist.write_text(with_mismatch(text, seed))
     found = {}
     keys = ["v%d" % k for k in range(len(points(corner)))]
-    control = [case(corner, key, vctrl, 0.0) for key, vctrl in zip(keys, points(corner))]
-    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control), nodes), folder, "zero")
+    control = [SEED_OPTIONS] + [case(corner, key, vctrl, 0.0) for key, vctrl in zip(keys, points(corner))]
+    log = run(deck(corner, netlist, "seed %d" % seed, "\n".join(control), nodes, fine_window=False), folder, "zero")
     zero = pfdcp.require(pfdcp.parse_results(log), keys, ("q", "tr", "td", "tu", "tn"))
     sides = {key: pfdcp.side_offset(zero[key]["q"], NEAR) for key in keys}
-    control = [case(corner, key + "s", vctrl, sides[key]) for key, vctrl in zip(keys, points(corner))]
-    log = run(deck(corner, netlist, "seed %d, side" % seed, "\n".join(control), nodes), folder, "side")
+    control = [SEED_OPTIONS] + [case(corner, key + "s", vctrl, sides[key]) for key, vctrl in zip(keys, points(corner))]
+    log = run(deck(corner, netlist, "seed %d, side" % seed, "\n".join(control), nodes, fine_window=False),
+              folder, "side")
     side = pfdcp.require(pfdcp.parse_results(log), [key + "s" for key in keys], ("q",))
     for key in keys:
         c = zero[key]
