@@ -23,7 +23,7 @@ Nvt ts vbp vdd vdd pmos_lvt l=40n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} pse
 * rvt pair for headroom, large for its offset (0.68 mV sigma each)
 Nva oa vr ts vdd pmos_rvt l=750n nfin=48 asej={48*7.29e-16} adej={48*7.29e-16} psej={98*27e-9} pdej={98*27e-9}
 Nvb og vs ts vdd pmos_rvt l=750n nfin=48 asej={48*7.29e-16} adej={48*7.29e-16} psej={98*27e-9} pdej={98*27e-9}
-* slvt load, so oa sits near og and both halves of the pair keep 0.2 V at 105 C (0.72 mV sigma each)
+* slvt load, so oa sits near og and both halves of the pair keep 0.18 V at 105 C (0.72 mV sigma each)
 Nvl1 oa oa vss vss nmos_slvt l=1u nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={66*27e-9} pdej={66*27e-9}
 Nvl2 og oa vss vss nmos_slvt l=1u nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={66*27e-9} pdej={66*27e-9}
 * wide and short to keep og low, inside the loop so its own offset does not count
@@ -31,7 +31,7 @@ Nvi ibias og vs vss nmos_slvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16
 * 0.5 % under (vdd/14)/9u for the amplifier's systematic offset at 25 C
 Rt vs vm {5.53k*rspread}
 Rb vm vss {5.53k*rspread}
-* 80 fF puts the V-to-I loop at 40 to 110 MHz with 60 degrees or more
+* 80 fF puts the V-to-I loop at 39 to 110 MHz with 60 degrees or more
 Cg og vss {80f*cspread}
 
 * wire loads

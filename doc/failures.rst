@@ -103,6 +103,83 @@ Pump and filter budgets missed at the slow corner
    mismatch is 6.6 % at ss_hot and -40 C (budget 3 %), and hold settling takes 54 ns at ss_hot
    (budget 40 ns). They stand in the pending list.
 
+Bias V-to-I offset under mismatch
+   Under the project's threshold mismatch the V-to-I amplifier's input offset had a sigma of
+   about half its 50 mV reference. Over seeds 1 to 192 (operating points, mismatch on every
+   device of bias and cp, pump at isel 00 into vctrl = vdd/2, at commit b16aaff) ibias had a
+   sigma of 0.50 to 0.60 of vdd/14/Rb at tt, ss and ff, and at -40 C 6 to 9 seeds came out
+   under a tenth of it, with Nvi off and no pump current. The pump current ranged from 0.001
+   to 3.04 of nominal. The pair was one fin at 100 nm (13 mV of threshold sigma each) in
+   strong inversion, and the load four fins at 60 nm in weak inversion with three times the
+   pair's gm, so the load's offset counted threefold. The loop gain was only 7 to 16 dB.
+
+   The first four attempts below were run over the same seeds with mismatch on the bias block
+   alone, at tt, ss and ff and both temperature ends, with the spread taken against each
+   point's nominal ibias. The last two were run without mismatch.
+
+   - Larger devices at vdd/14 (rvt pair 64 fins at 1 um, slvt load 32 fins at 2 um) gave a
+     sigma of 2.1 to 2.6 % at -40 C but 5.1 to 6.8 % at 105 C, with 25 to 36 seeds outside
+     8 %. The pmos threshold falls by about 0.45 mV/K and the nmos threshold by 0.1 mV/K, so at
+     105 C the pair kept only 0.11 V across it and left saturation.
+   - vdd/7 across twice the resistance, with the pair and load 64 fins at 1 um, gave 1.1 to
+     1.9 %, but one seed at -11 % at ss and 105 C. Nvi (16 fins at 60 nm) held og 0.1 V above
+     oa, so the two halves of the pair had different drops and a systematic offset of -2.6 to
+     -5.6 % came from it.
+   - Nvi at 32 fins and 20 nm and the load at 32 fins and 1 um brought og down to oa and gave
+     1.25 to 1.7 % with every seed within 5.0 %.
+   - At vdd/14 with four times that load area (rvt pair 80 fins at 1.25 um, slvt load 120 fins
+     at 1 um) the sigma was 1.9 to 2.6 % and the worst seed -9.6 % at ss and 105 C.
+   - With 30 fF on og that cell's loop crossed at 82 to 175 MHz with only 11 to 49 degrees,
+     because the pair's gate capacitance on the 34 kOhm divider added a pole. With vr held by
+     a large capacitor the margin at 100 fF rose by 14 to 21 degrees at tt and ff.
+   - 100 fF on og gave 46 to 76 degrees, but at ss and -40 C og rose at the tail's slew rate for
+     about 10 ns after the supply and ibias took up to 20 ns to settle within 1 mV. Capacitors
+     across the divider (60 and 300 fF) held vr at vdd/7 during the supply ramp but stretched
+     the settling to 23 to 57 ns.
+
+   The amplifier now holds vdd/7 at the top of two equal resistors, Rt over Rb, so Rb carries
+   (vdd/14)/Rb and the amplifier's offset counts half as much. The rvt pair is 48 fins at
+   750 nm and the slvt load 32 fins at 1 um, Nvi is 32 fins at 20 nm, the divider is
+   120k/20k and og has 80 fF. Each half of the pair keeps 0.17 V or more across it at every
+   corner and temperature end. The figures below are from the cell at commit 8f5b3bd, over
+   seeds 1 to 192 (operating points, the pump at isel 00 into vctrl = vdd/2).
+
+   ========= ======================== ======================== =========================
+   point     ibias, bias mismatch     ibias, bias mismatch     Icp, bias and cp mismatch
+             (sigma)                  (range)                  (range)
+   ========= ======================== ======================== =========================
+   tt -40 C  1.5 %                    -3.3 to +5.3 %           0.705 to 1.359
+   tt 25 C   1.6 %                    -3.5 to +5.3 %           0.750 to 1.288
+   tt 105 C  1.7 %                    -4.0 to +5.3 %           0.791 to 1.228
+   ss -40 C  1.6 %                    -3.5 to +5.6 %           0.705 to 1.358
+   ss 105 C  1.8 %                    -4.8 to +5.5 %           0.791 to 1.225
+   ff -40 C  1.4 %                    -3.1 to +5.0 %           0.708 to 1.357
+   ff 105 C  1.6 %                    -3.7 to +5.0 %           0.792 to 1.228
+   ========= ======================== ======================== =========================
+
+   The amplifier's systematic offset is -1.0 to +1.0 % of its reference over the corners and
+   temperatures (+1.0 to +10.8 % before), and Rb is trimmed for 9.0 uA at tt and 25 C. The Icp
+   goal of 0.65 to 1.35 is missed by seed 20 at -40 C. With that seed's pump offsets and an
+   ideal bias block the pump alone gives 1.348, and the bias block adds 1.0 %, so the pump's
+   own mirror sets it.
+
+   The loop crosses at 39 to 110 MHz with 60 to 82 degrees (loop gain by voltage injection at
+   Nvb's gate, pump attached, nominal). From a 1 ns supply ramp with the pump enabled, over the
+   same seeds with mismatch on bias and cp, ibias settles within 1 mV in a median of 8.4 to
+   19.2 ns over the points, against 8.8 to 23.2 ns before. The slowest seed (108, whose beta
+   multiplier runs at a tenth to a fifth of its nominal current) takes 162 ns at ss and -40 C,
+   against 285 ns for the slowest seed before. Every seed comes up. Four seeds at ff and -40 C
+   (35, 65, 139 and 178) stopped the trapezoidal run with a time step too small at vbp 0.4 ns
+   into the ramp, as four did before the change, and came up with gear integration. From a
+   20 ns ramp every seed comes up as well, and ibias is within 1 mV a median of 2.8 to 11.5 ns
+   after the ramp ends.
+
+   The pfdcp bench (signoff sim at 8f5b3bd) gives icp 44.41 / 45.94 uA at tt and -40 / 105 C
+   (43.85 / 47.98 uA before) with vbp unchanged at 8.41 / 13.90 uA, and static_phase_error,
+   pump_charge and pump_range are met at tt, ss_hot and ff_cold. The linear bench (signoff sim
+   at 8f5b3bd) gives 9.23 to 13.13 MHz and 61.2 degrees or more at tt, ss_hot and ff_cold
+   (9.82 to 13.65 MHz before, the low end at ss_hot).
+
 Behavioural loop and model
 --------------------------
 
