@@ -158,10 +158,11 @@ Bias V-to-I offset under mismatch
    ========= ======================== ======================== =========================
 
    The amplifier's systematic offset is -1.0 to +1.0 % of its reference over the corners and
-   temperatures (+1.0 to +10.8 % before), and Rb is trimmed for 9.0 uA at tt and 25 C. The Icp
-   goal of 0.65 to 1.35 is missed by seed 20 at -40 C. With that seed's pump offsets and an
-   ideal bias block the pump alone gives 1.348, and the bias block adds 1.0 %, so the pump's
-   own mirror sets it.
+   temperatures (+1.0 to +10.8 % before), and Rb is trimmed for 9.0 uA at tt and 25 C. The
+   highest pump current, 1.359 of nominal at -40 C (seed 20 of these draws over bias and cp),
+   lies over the 135 % of row pump_seed_high. With that seed's pump offsets and an ideal bias
+   block the pump alone gives 1.348, and the bias block adds 1.0 %, so the pump's own mirror
+   sets it.
 
    The loop crosses at 39 to 110 MHz with 60 to 82 degrees (loop gain by voltage injection at
    Nvb's gate, pump attached, nominal). From a 1 ns supply ramp with the pump enabled, over the
