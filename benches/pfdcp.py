@@ -44,6 +44,10 @@ CHARGE_TOLERANCE = 2e-12  # measured edge spacing against the source offset
 CHARGE_OPTIONS = ".option rshunt=1e10 trtol=1"
 CHARGE_STEP = 50e-12
 CHARGE_QUIET_STEP = 1e-9
+# A 50 ps step into the supply ramp diverged at tt and -40 C, and every shorter retry from its
+# iterate with it ("timestep too small" at 0.44 ns), so the ramp runs at up to 10 ps. The charges
+# per cycle of the nominal pump moved by less than 0.1 aC.
+SUPPLY_STEP = 10e-12
 
 DECK = """\
 * pfdcp {label}
@@ -256,7 +260,8 @@ Cw_vctrl vctrl 0 {{3f*wscale*cspread}}
 Cw_cpeni cpeni 0 {{0.15f*wscale*cspread}}
 Cw_holdi holdi 0 {{0.15f*wscale*cspread}}
 
-* time-step guards: one on the edge sources, and one that bounds the step from 4 ns before the first edge
+* time-step guards: one on the edge sources, one that bounds the step from 4 ns before the first edge,
+* and one on the supply ramp
 {guard}
 {options}
 
@@ -421,6 +426,9 @@ def run_charge(corner, text, up, down):
     level = corner.vdd / 2
     guard, guard_control = step_guard(folder, "refs", "divs", corner.vdd, coarse=CHARGE_QUIET_STEP)
     guard += window_guard(corner.vdd, FIRST_EDGE + (CHARGE_EDGES_FROM - 1) * PERIOD, CHARGE_STEP, CHARGE_QUIET_STEP)
+    guard += ["Nsupply vdd vdd 0 supply_guard",
+              ".model supply_guard tintrim_step vdd=%.6g fine=%.4g coarse=%.4g hold=1.5e-10"
+              % (corner.vdd, SUPPLY_STEP, CHARGE_QUIET_STEP)]
     first = FIRST_EDGE + CHARGE_EDGES_FROM * PERIOD
     found = {}
     for key, error in CHARGE_ERRORS.items():
