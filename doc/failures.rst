@@ -88,7 +88,8 @@ Down current missing after power-up
    doubled, and the capacitors on ibias and in the bias loop are smaller. vgn and ibias settle
    within 1 mV 10 to 22 ns after the supply over the corners, and the settling run at tt and
    N = 24 undershoots to -18 ps. The pfdcp bench now measures the pump's charge against phase
-   error into the real filter from cpen's rising edge.
+   error into the real filter from cpen's rising edge. The compensation and the capacitors on vgn
+   and ibias changed again with the pump's degeneration (see Pump up/down match under mismatch).
 
 Pump charge into the real filter short of its held current
    With vctrl free the pump delivers 91 to 95 % of the charge per unit phase error that it gives
@@ -102,6 +103,69 @@ Pump and filter budgets missed at the slow corner
    and 105 C (budget 30 to 50 ps, gate delays spread 1.7 times over the corners), the up/down
    mismatch is 6.6 % at ss_hot and -40 C (budget 3 %), and hold settling takes 54 ns at ss_hot
    (budget 40 ns). They stand in the pending list.
+
+Pump up/down match under mismatch
+   Over 192 seeds, where the sign-off ran 16, static_phase_error missed at ss_hot and -40 C with
+   26.0 ps at the high trip point (sigma 8.2 ps), 25.7 ps at vdd/2 and 25.2 ps at the low trip
+   point, and reached 23.5 to 24.1 ps at tt and -40 C over 96 seeds. The cause is the up/down
+   current mismatch, which acts over the overlap of up and down in every cycle. With mismatch on
+   the sources, sinks, their series switches, the replica branch and the reference diode alone,
+   64 seeds gave a sigma of 8.9 ps at ss_hot and -40 C, against 1.5 ps for the detector, 1.5 ps
+   for the trim amplifier and follower, 1.6 ps for the steering switches and drivers and 0.1 ps
+   for bias and filter. The sources and sinks run at about 0.4 uA a fin, near weak inversion,
+   where the 1.5 mV sigma of a 120-fin mirror at 60 nm is several percent of current.
+
+   The design loop judged each seed on its own charge slope (net charge at -20 and +20 ps of
+   offset, zero crossing between them) over seeds 1 to 128, with mismatch on detector, pump and
+   filter and the bias block nominal, because the bias V-to-I's offset leaves some seeds with no
+   current. At b16aaff this gives 27.1, 27.8 and 28.1 ps at ss_hot and -40 C (low trip point,
+   vdd/2, high trip point). Candidates were screened by the DC up/down mismatch over 64 seeds with
+   mismatch on the pump alone, 8.3 % sigma at b16aaff at ss_hot and -40 C:
+
+   * sources and sinks of 60 fins at 120 nm, the same gate area at four times the current
+     density: 5.7 % (3.9 % at 105 C)
+   * 60 fins at 240 nm: 3.1 %, but the current at the high trip point 3.3 % under its vdd/2 value
+     at 105 C
+   * 120 fins at 180 nm: 3.6 %
+   * degeneration by 100, 200, 300, 400 and 500 kohm x fin in every mirror of ibias and every
+     sink: 4.0, 2.7, 2.0, 1.6 and 1.3 %. From 400 kohm the sources run short of headroom at the
+     high trip point at 105 C (sigma 1.8 and 2.4 % there, current 3.7 and 6.5 % low).
+   * 300 kohm x fin with 60 fins at 120 nm: 1.4 % at vdd/2, but 10.9 % of current lost at the high
+     trip point at 105 C, which breaks pump_range
+
+   300 kohm x fin alone gave 10.3 ps at ss_hot and -40 C in the seed runs, but the degenerated
+   replica sink has about a quarter of the transconductance, and the trim loop kept only 41 degrees
+   of margin there and reached its down current (within 1 %) 56 ns after the supply instead of
+   24 ns. The compensation is now 100 fF with 20 kohm in series from vgn to rep, 0.15 pF on vgn and
+   70 fF on ibias. This gives 62.8 degrees or more over the corners and temperature ends (least at
+   ff_cold and -40 C), and the up and down currents are within 1 % of their final values 24.2 and
+   19.0 ns after the supply at ss_hot and -40 C (23.6 and 23.8 ns before) and 23.8 and 20.9 ns at
+   ss_hot and 105 C (25.2 and 24.4 ns before). These are loop-gain and start-up runs of bias and
+   pump at fe1c289. The compensation changes left the seed figures within 0.1 ps.
+
+   The fix is the 300 kohm x fin degeneration with that compensation (fe1c289). The seed runs give
+   10.3, 10.1 and 10.4 ps at ss_hot and -40 C, 9.8, 10.7 and 11.2 ps at ss_hot and 105 C, 8.5,
+   8.0 and 9.0 ps at tt and -40 C, 7.9, 8.7 and 9.1 ps at tt and 105 C, 7.5, 7.0 and 6.8 ps at
+   ff_cold and -40 C and 6.5, 6.9 and 7.4 ps at ff_cold and 105 C (low trip point, vdd/2, high trip
+   point), all within the architecture's budget of 15 ps. This is the fourth recorded attempt at
+   the match. At half current (isel 10, held on a copy of the bench) seeds 1 to 64 give 17.4 ps at
+   ss_hot and -40 C, against 37.7 ps at b16aaff.
+
+   With the resistors in place, a 50 ps step into the 1 ns supply ramp of the charge runs diverged
+   at tt and -40 C ("timestep too small" at 0.44 ns), so those runs now hold the ramp at up to
+   10 ps with a third step guard on vdd (84bb559). The charge gains at tt and 105 C and at ss_hot
+   came out the same to the fourth digit.
+
+   With signoff sim at 84bb559, the pfdcp bench (its 16 seeds on the nominal slope, with the bias
+   block's mismatch) gives a static phase error of 10.95 and 10.35 ps at tt (-40 and 105 C), 12.77
+   and 12.32 ps at ss_hot (16.03 and 14.28 ps at b16aaff) and 8.73 and 8.43 ps at ff_cold.
+   pump_charge is 7.79 % at most (ff_cold, 105 C), pump_range 1.85 % at most (ss_hot, 105 C), Icp
+   43.4 and 46.4 uA at tt, the leakage 0.34 nA at most, and the reset pulse is unchanged (26.2 ps
+   at ff_cold and -40 C to 49.0 ps at ss_hot and 105 C). The linear bench meets its three lock rows
+   at tt, ss_hot and ff_cold (9.46 to 13.13 MHz, 61.2 degrees at least), and the loop bench at tt
+   and N = 24 locks within 1.95 ps, with a spur of -72.6 dBc, 0.85 mW and a model agreement of
+   1.23 %. The pump's noise with both sources on at vdd/2 fell from 6.5 to 4.2 pA/rtHz white at
+   tt and 25 C, and its flicker coefficient 15 times (the jitter model's pump noise run).
 
 Behavioural loop and model
 --------------------------
